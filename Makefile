@@ -1,0 +1,44 @@
+# RIDAL build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/ridal.toml
+RTL := $(sort $(wildcard rtl/*.sv))
+export TMPDIR ?= /tmp
+export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
+
+.PHONY: all lock plots rtl test pytest signoff pending clean
+
+# main job: the whole loop at typical, its plots and the results table
+all: lock plots
+
+lock:
+	$(SIGNOFF) sim $(CONFIG) lock --corner tt
+
+plots:
+	$(PYTHON) scripts/plots.py
+
+# logic, compiled and synthesised from source
+rtl: build/rtl/ctrl.vvp build/rtl/synth.log
+
+build/rtl/ctrl.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s ctrl $(RTL)
+
+build/rtl/synth.log: $(RTL)
+	mkdir -p build/rtl
+	yosys -q -l $@ -p "read_slang $(RTL); synth -top ctrl; check -assert; stat" > /dev/null
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: rtl pytest signoff pending
+
+clean:
+	rm -rf build

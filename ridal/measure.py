@@ -1,0 +1,184 @@
+"""Edge, count and spur measurements."""
+
+import numpy as np
+
+
+def _values(name, values, least=1):
+    # check a 1-D record of finite numbers
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise ValueError(f"{name}: expected a 1-D array, got shape {values.shape}")
+    if values.size < least:
+        raise ValueError(f"{name}: needs at least {least} values, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: holds NaN or infinite values")
+    return values
+
+
+def edge_train(name, edges, least=2):
+    """Edge times as an array, checked to be finite and strictly increasing."""
+    edges = _values(name, edges, least)
+    step = np.diff(edges)
+    if np.any(step <= 0):
+        first = int(np.flatnonzero(step <= 0)[0])
+        raise ValueError(f"{name}: times must increase strictly (edge {first + 1} is not after edge {first})")
+    return edges
+
+
+def _regular(name, edges, tolerance):
+    # reject a train with a missing or an extra edge
+    edges = edge_train(name, edges, 3)
+    step = np.diff(edges)
+    period = np.median(step)
+    odd = np.flatnonzero(np.abs(step / period - 1) > tolerance)
+    if odd.size:
+        first = int(odd[0])
+        raise ValueError(f"{name}: period after edge {first} is {step[first] / period:.2f} times the median, "
+                         "so an edge is missing or extra")
+    return edges, period
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, interpolated linearly between samples."""
+    t = _values("time", t, 2)
+    v = _values("signal", v, 2)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} samples but the signal has {v.size}")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase strictly")
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if not np.isfinite(level):
+        raise ValueError(f"level must be finite, not {level}")
+    span = f"{v.min():g} to {v.max():g}"
+
+    # turn a falling edge into a rising one
+    if edge == "fall":
+        v, level = -v, -level
+    before, after = v[:-1], v[1:]
+    hits = np.flatnonzero((before < level) & (after >= level))
+    if hits.size == 0:
+        raise ValueError(f"signal ({span}) never crosses {abs(level):g} on a {edge} edge")
+    share = (level - before[hits]) / (after[hits] - before[hits])
+    return t[hits] + share * (t[hits + 1] - t[hits])
+
+
+def periods(edges):
+    """Intervals between successive edges."""
+    return np.diff(edge_train("edges", edges))
+
+
+def frequency(edges):
+    """Mean frequency over the whole periods between the first and last edge."""
+    edges = edge_train("edges", edges)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def time_error(ref_edges, fb_edges, tolerance=0.25):
+    """fb minus the nearest ref edge, for every fb edge; positive when fb is late.
+
+    Both trains must be regular to within tolerance of the reference period, and
+    successive fb edges must pair with successive ref edges, so a missing edge or a
+    cycle slip fails instead of shifting the pairing.
+    """
+    ref, period = _regular("reference edges", ref_edges, tolerance)
+    fb, fb_period = _regular("feedback edges", fb_edges, tolerance)
+    if abs(fb_period / period - 1) > tolerance:
+        raise ValueError(f"feedback period {fb_period:.4g} s does not match the reference period {period:.4g} s")
+
+    # pair each fb edge with the nearest ref edge
+    index = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+    nearest = np.where(fb - ref[index - 1] <= ref[index] - fb, index - 1, index)
+    error = fb - ref[nearest]
+    far = np.flatnonzero(np.abs(error) > period / 2)
+    if far.size:
+        raise ValueError(f"feedback edge {far[0]} lies over half a period from every reference edge")
+    jump = np.flatnonzero(np.diff(nearest) != 1)
+    if jump.size:
+        raise ValueError(f"feedback edges {jump[0]} and {jump[0] + 1} do not pair with successive reference edges "
+                         "(missing edge or cycle slip)")
+    return error
+
+
+def peak_to_peak(values, last=None):
+    """Peak-to-peak of the last values (all of them when last is None)."""
+    values = _values("values", values, 2)
+    if last is not None:
+        if int(last) != last or last < 2:
+            raise ValueError(f"last must be a whole number of at least 2, not {last}")
+        if values.size < last:
+            raise ValueError(f"asked for the last {last} values, only {values.size} given")
+        values = values[-int(last):]
+    return float(values.max() - values.min())
+
+
+def spurs(edges, f_ref, tolerance=0.25):
+    """Spur level in dBc at each reference offset h*f_ref up to f_out/2.
+
+    The edges' deviation from a straight-line fit is the clock's time deviation,
+    sampled once per output period. A sinusoidal time deviation of amplitude A at
+    offset f_m gives sidebands of 20*log10(pi*f_out*A) dBc each.
+
+    Leakage is held down in two ways. The record is cut to the longest whole number
+    of reference cycles that also holds a whole number of output periods, so every
+    reference harmonic falls on a DFT bin. A periodic Hann window then leaves a tone
+    on a bin in that bin and its two neighbours only, with no scalloping loss, and
+    the sidelobes of anything off the bins (settling, the fit's residue) fall at
+    18 dB per octave.
+    """
+    edges, _ = _regular("edges", edges, tolerance)
+    if not (np.isfinite(f_ref) and f_ref > 0):
+        raise ValueError(f"f_ref must be a positive frequency, not {f_ref}")
+    edges = edges - edges[0]
+    f_out = 1 / np.polyfit(np.arange(edges.size), edges, 1)[0]
+    ratio = f_out / f_ref
+    if ratio < 2:
+        raise ValueError(f"no reference offset below f_out/2 (f_out/f_ref = {ratio:.3f})")
+
+    # cut the latest coherent record
+    for cycles in range(int((edges.size - 1) / ratio), 1, -1):
+        if abs(cycles * ratio - round(cycles * ratio)) < 0.01:
+            break
+    else:
+        raise ValueError(f"{edges.size} edges hold no two whole reference cycles of whole output periods "
+                         f"(f_out/f_ref = {ratio:.4f})")
+    count = round(cycles * ratio)
+    record = edges[-count:]
+
+    # take the deviation from a straight line
+    index = np.arange(count)
+    slope, offset = np.polyfit(index, record, 1)
+    deviation = record - (offset + slope * index)
+    f_out = 1 / slope
+
+    # evaluate the windowed DFT at each reference harmonic
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * index / count)
+    harmonics = np.arange(1, int(f_out / (2 * f_ref) + 0.01) + 1)
+    offsets = harmonics * f_ref
+    tone = np.exp(-2j * np.pi * np.outer(offsets / f_out, index))
+    amplitude = 2 * np.abs(tone @ (window * deviation)) / window.sum()
+
+    # halve the one at f_out/2, where the sampled tone is real and its DFT holds all of it
+    amplitude[np.abs(2 * offsets - f_out) < 1e-3 * f_out] /= 2
+
+    # floor at 1 zs, far below the resolution of edge times, so a noiseless clock stays finite
+    amplitude = np.maximum(amplitude, 1e-21)
+    return offsets, 20 * np.log10(np.pi * f_out * amplitude)
+
+
+def spur_dbc(edges, f_ref, tolerance=0.25):
+    """Largest spur at a reference offset, in dBc."""
+    return float(spurs(edges, f_ref, tolerance)[1].max())
+
+
+def counts_in_windows(edges, window_starts, window_length):
+    """Edges in each window [start, start + length), so abutting windows share none."""
+    edges = edge_train("edges", edges)
+    starts = _values("window starts", window_starts)
+    if not (np.isfinite(window_length) and window_length > 0):
+        raise ValueError(f"window length must be positive, not {window_length}")
+    ends = starts + window_length
+    if starts.min() < edges[0] or ends.max() > edges[-1]:
+        raise ValueError(f"windows span {starts.min():.4g} to {ends.max():.4g} s, outside the edge record "
+                         f"{edges[0]:.4g} to {edges[-1]:.4g} s")
+    return np.searchsorted(edges, ends, "left") - np.searchsorted(edges, starts, "left")

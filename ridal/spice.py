@@ -1,0 +1,130 @@
+"""Run ngspice decks for the benches."""
+
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    wire: float
+    ratio: int
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner():
+    # read the corner that signoff sets
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+    if missing:
+        raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+    env = os.environ
+    return Corner(
+        name=env.get("SIGNOFF_CORNER", "tt"),
+        vdd=float(env["SIGNOFF_VDD"]),
+        temp=float(env["SIGNOFF_TEMP"]),
+        rscale=float(env.get("SIGNOFF_RSCALE", 1)),
+        cscale=float(env.get("SIGNOFF_CSCALE", 1)),
+        wire=float(env.get("SIGNOFF_WIRE", 1)),
+        ratio=int(float(env.get("SIGNOFF_RATIO", 16))),
+        header=Path(env["SIGNOFF_HEADER"]),
+        netlist=Path(env["SIGNOFF_NETLIST"]),
+        folder=Path(env["SIGNOFF_DIR"]),
+    )
+
+
+@dataclass
+class Result:
+    measures: dict
+    steps: int
+    cpu_s: float
+    log: Path
+    vectors: dict = field(default_factory=dict)
+
+
+_MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
+_FATAL = re.compile(r"(^error|fatal|aborted|timestep too small|singular matrix|no such vector|simulation interrupted|unknown subckt|unknown model|could not find)", re.I)
+
+
+def run(name, body, corner_, measures=(), waves=None, includes=()):
+    """Write NAME.sp in the corner's folder, run it, return its measures.
+
+    body holds the circuit and analysis lines; waves is a list of vector
+    expressions written by wrdata to NAME.dat after the run.
+    """
+    folder = corner_.folder
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    data = folder / f"{name}.dat"
+    lines = [f"* {name}", f".include {corner_.header}", f".include {corner_.netlist}"]
+    lines += [f".include {Path(item).resolve()}" for item in includes]
+    lines.append(body)
+    lines.append(".options acct")
+    lines.append(".control")
+    lines.append("run")
+    if waves:
+        lines.append("set wr_singlescale")
+        lines.append("set wr_vecnames")
+        lines.append(f"wrdata {data} " + " ".join(waves))
+    lines.append(".endc")
+    lines.append(".end")
+    deck.write_text("\n".join(lines) + "\n")
+    if data.exists():
+        data.unlink()
+
+    # run it, one thread
+    started = time.process_time()
+    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += proc.stdout
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+    for line in text.splitlines():
+        if _FATAL.search(line.strip()):
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+
+    # collect measures and statistics
+    found = {}
+    for line in text.splitlines():
+        hit = _MEASURE.match(line)
+        if hit:
+            try:
+                found[hit.group(1).lower()] = float(hit.group(2))
+            except ValueError:
+                pass
+    lost = [m for m in measures if m.lower() not in found]
+    if lost:
+        raise SimulationError(f"{name}: measures missing: {', '.join(lost)} (see {log})")
+    steps = int(found.get("accepted timepoints", 0))
+    hit = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
+    if hit:
+        steps = int(hit.group(1))
+    hit = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
+    cpu = float(hit.group(1)) if hit else time.process_time() - started
+
+    result = Result(found, steps, cpu, log)
+    if waves:
+        if not data.exists():
+            raise SimulationError(f"{name}: no waveform data written (see {log})")
+        table = np.loadtxt(data, skiprows=1)
+        if table.ndim != 2 or table.shape[0] < 2:
+            raise SimulationError(f"{name}: waveform data empty (see {log})")
+        heads = data.read_text().splitlines()[0].split()
+        result.vectors = {head: table[:, index] for index, head in enumerate(heads)}
+    return result

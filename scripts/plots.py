@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Datasheet plots."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "doc" / "plots"
+
+
+def newest(bench, corner, name):
+    # take the newest run of the bench, from signoff run or signoff sim
+    found = [path for path in (ROOT / "build" / "signoff").glob(f"*/spec/{bench}/{corner}/{name}") if path.is_file()]
+    if not found:
+        raise SystemExit(f"plots: no {name} from bench {bench} at {corner}; run the bench first")
+    return max(found, key=lambda path: path.stat().st_mtime)
+
+
+def rows(path):
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def tuning(corner="tt"):
+    source = newest("osc", corner, "tuning.csv")
+    table = rows(source)
+    bands = sorted({int(row["band"]) for row in table})
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for band in bands:
+        points = sorted((int(row["fine"]), float(row["f_ghz"])) for row in table if int(row["band"]) == band)
+        axes.plot([code for code, _ in points], [value for _, value in points], color="tab:blue", lw=0.8)
+    axes.axhspan(2.5, 4.0, color="tab:green", alpha=0.12, label="2.5 to 4.0 GHz")
+    axes.set_xlabel("fine code")
+    axes.set_ylabel("ck0 frequency (GHz)")
+    axes.set_title(f"Tuning curves, 32 bands, {corner}, transistors (osc bench)", fontsize=9)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    target = OUT / f"tuning_{corner}.png"
+    figure.savefig(target)
+    print(f"plots: {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
+
+
+def lock(corner="tt"):
+    source = newest("lock", corner, "lock_error.csv")
+    table = rows(source)
+    cycles = [int(row["cycle"]) for row in table]
+    error = [float(row["error_ps"]) for row in table]
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    axes.plot(cycles, error, marker=".", lw=0.8)
+    axes.axhline(0, color="grey", lw=0.5)
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("fb - ref at the PFD (ps)")
+    axes.set_title(f"Lock from presets, whole loop on transistors, {corner} (lock bench)", fontsize=9)
+    figure.tight_layout()
+    target = OUT / f"lock_{corner}.png"
+    figure.savefig(target)
+    print(f"plots: {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    wanted = sys.argv[1:] or ["tuning", "lock"]
+    for name in wanted:
+        {"tuning": tuning, "lock": lock}[name]()
+
+
+if __name__ == "__main__":
+    main()
