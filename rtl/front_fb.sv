@@ -1,0 +1,45 @@
+// Feedback-domain sign front end
+
+module front_fb (
+    input  logic fb,
+    input  logic rst_n,
+    input  logic bb,
+    output logic up_toggle,
+    output logic down_toggle
+);
+
+    logic armed_meta, armed;
+    logic second, first_sign;
+
+    // Release the reset on fb edges
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n) begin
+            armed_meta <= 1'b0;
+            armed      <= 1'b0;
+        end else begin
+            armed_meta <= 1'b1;
+            armed      <= armed_meta;
+        end
+
+    // Pair the signs and toggle on +2 or -2
+    // A mixed pair sums to zero and sends nothing, so only single-bit
+    // toggles reach the logic clock and no data word crosses. A toggle holds
+    // for at least two fb periods (2.5 clk_div8 periods at N = 10), so the
+    // synchroniser takes every change exactly once.
+    always_ff @(posedge fb or negedge rst_n)
+        if (!rst_n) begin
+            second      <= 1'b0;
+            first_sign  <= 1'b0;
+            up_toggle   <= 1'b0;
+            down_toggle <= 1'b0;
+        end else if (armed) begin
+            second <= !second;
+            if (!second)
+                first_sign <= bb;
+            else if (first_sign && bb)
+                up_toggle <= !up_toggle;
+            else if (!first_sign && !bb)
+                down_toggle <= !down_toggle;
+        end
+
+endmodule

@@ -1,0 +1,129 @@
+"""Smoke test of the ctrl co-simulation under ngspice."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from ridal import cosim, spice  # noqa: E402
+
+KIT_CELLS = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp")
+MODELS = Path("/opt/pdk/asap7/models/ngspice/7nm_TT.pm")
+OSDI = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
+SCRATCH = ROOT / "build" / "tests" / "cosim"
+VDD = 0.7
+
+BAND, FINE, ICP, RATIO = 7, 512, 9, 13
+P_CODE, S_CODE = 5, 3
+
+
+def kit_subcircuits(names, target):
+    """Copy kit cells and the parasitic subcircuits they call, M devices renamed to N."""
+    blocks = {}
+    current = None
+    text = KIT_CELLS.read_text()
+    for line in text.splitlines():
+        head = line.split()
+        if head and head[0].lower() == ".subckt":
+            current = head[1]
+            blocks[current] = []
+        if current is not None:
+            blocks[current].append(line)
+            if head and head[0].lower() == ".ends":
+                current = None
+
+    # gather the cells and what they instantiate
+    wanted, queue = [], list(names)
+    while queue:
+        name = queue.pop()
+        if name in wanted:
+            continue
+        if name not in blocks:
+            raise FileNotFoundError(f"{name} not in {KIT_CELLS}")
+        wanted.append(name)
+        joined = "\n".join(blocks[name]).replace("\n+", " ")
+        for line in joined.splitlines():
+            if line[:1].lower() == "x":
+                queue.append(line.split()[-1] if "$" not in line else line.split("$")[0].split()[-1])
+
+    # rename the devices for the OSDI model, which takes no W
+    lines = [f"* {', '.join(names)} from {KIT_CELLS.name}, converted for the OSDI model by tests/cosim"]
+    for name in reversed(wanted):
+        for line in blocks[name]:
+            if line.startswith("M"):
+                line = re.sub(r"\s[Ww]=\S+", "", "N" + line)
+            lines.append(line)
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def run_smoke(case, bb_level):
+    folder = SCRATCH / case
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.dat"):
+        stale.unlink()
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+    header = folder / "header.spice"
+    header.write_text(f"* typical\n.include {MODELS}\n.temp 25\n.param vdd={VDD}\n")
+    cells = kit_subcircuits([cosim.INVERTER], folder / "kit_cells.spice")
+
+    lines = cosim.spice_lines(folder, BAND, FINE, ICP, RATIO, VDD)
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "vreset rst_n 0 pwl(0 0 4n 0 4.02n {vdd})",
+        "vclock clk_div8 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)",
+        "vfeedback fb 0 pulse(0 {vdd} 1.3n 20p 20p 1.23n 2.5n)",
+        f"vsign bb 0 {bb_level * VDD}",
+        ".options method=trap",
+        ".tran 5p 160n",
+    ]
+    corner = spice.Corner(name="tt", vdd=VDD, temp=25, rscale=1, cscale=1, wire=1, ratio=RATIO,
+                          header=header, netlist=cells, folder=folder)
+    waves = [f"v({net})" for net in cosim.OUTPUTS]
+    print(f"running {case}: bb held at {bb_level * VDD:.2f} V", flush=True)
+    result = spice.run(case, "\n".join(lines), corner, waves=waves)
+    time = result.vectors["time"]
+    levels = {net: result.vectors[f"v({net})"] for net in cosim.OUTPUTS}
+    codes = cosim.decode(levels, VDD)
+    print(f"{case}: steps = {result.steps}, cpu_s = {result.cpu_s:.1f}", flush=True)
+    return time, codes
+
+
+def window(time, code, start, stop):
+    # time-weighted mean of a code over [start, stop]
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, code)))
+
+
+def check_static(time, codes):
+    late = time > 20e-9
+    assert np.all(codes["band"][late] == BAND), "band is not the preset"
+    assert np.all(codes["icp"][late] == ICP), "icp is not the preset"
+    assert np.all(codes["cp_en"][late] == 1), "cp_en is not asserted with the presets"
+    assert np.all(codes["p"][late] == P_CODE) and np.all(codes["s"][late] == S_CODE), "P, S do not match N = 13"
+
+
+def test_fine_rises_with_bb_high():
+    time, codes = run_smoke("smoke_high", 1)
+    check_static(time, codes)
+    start = window(time, codes["fine"], 6e-9, 12e-9)
+    end = window(time, codes["fine"], 130e-9, 160e-9)
+    print(f"fine from {start:.2f} to {end:.2f}", flush=True)
+    assert start == pytest.approx(FINE, abs=0.5), "fine does not start at the preset"
+    assert end > FINE + 2, "fine did not rise with bb held high"
+
+
+def test_fine_falls_with_bb_low():
+    time, codes = run_smoke("smoke_low", 0)
+    check_static(time, codes)
+    start = window(time, codes["fine"], 6e-9, 12e-9)
+    end = window(time, codes["fine"], 130e-9, 160e-9)
+    print(f"fine from {start:.2f} to {end:.2f}", flush=True)
+    assert start == pytest.approx(FINE, abs=0.5), "fine does not start at the preset"
+    assert end < FINE - 2, "fine did not fall with bb held low"
