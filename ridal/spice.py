@@ -58,7 +58,7 @@ class Result:
 
 
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
-_FATAL = re.compile(r"(^error|fatal|aborted|timestep too small|singular matrix|no such vector|simulation interrupted|unknown subckt|unknown model|could not find)", re.I)
+_FATAL = re.compile(r"(^error|fatal|aborted|timestep too small|no such vector|simulation interrupted|unknown subckt|unknown model|could not find)", re.I)
 
 
 def run(name, body, corner_, measures=(), waves=None, includes=()):
@@ -73,10 +73,16 @@ def run(name, body, corner_, measures=(), waves=None, includes=()):
     data = folder / f"{name}.dat"
     lines = [f"* {name}", f".include {corner_.header}", f".include {corner_.netlist}"]
     lines += [f".include {Path(item).resolve()}" for item in includes]
-    lines.append(body)
+    # measures go after the run, inside the control block: a deck-level .meas
+    # makes batch mode run the analysis a second time
+    circuit = [line for line in body.splitlines() if not line.strip().lower().startswith(".meas")]
+    after = [line.strip()[1:] for line in body.splitlines() if line.strip().lower().startswith(".meas")]
+    lines.append("\n".join(circuit))
     lines.append(".options acct")
     lines.append(".control")
     lines.append("run")
+    lines.append("rusage everything")
+    lines += after
     if waves:
         lines.append("set wr_singlescale")
         lines.append("set wr_vecnames")

@@ -1,0 +1,47 @@
+* bias
+* The constant-gm resistor rref is a scaled copy of the proportional resistor
+* in prop (R = 5k*{rscale}), ratio 1:1, so the reference current, and every
+* current mirrored from it, tracks 1/R.
+.subckt bias ibias vbp vbg vpref vdd vss
+
+* constant-gm core
+Nn1 ng ng vss vss nmos_lvt l=40n nfin=4         $ diode, about 11 uA near moderate inversion
+Nn2 pg ng src vss nmos_lvt l=40n nfin=12        $ 3x N1 sets delta-Vgs = I*rref
+Rref src vss {5k*rscale}                        $ copy of the prop R, 1:1
+Np3 pg pg vdd vdd pmos_lvt l=40n nfin=8         $ mirror diode, low Vsg for 0.665 V headroom
+Np4 ng pg vdd vdd pmos_lvt l=40n nfin=8         $ matches Np3, Vsd close to Np3
+Cng ng vss {200f*cscale}                        $ quiets the core gates, filters mirror noise
+Cpg pg vdd {200f*cscale}                        $ same filter on the PMOS gates
+
+* start-up
+* Nst pulls pg down and ng up while the core carries no current, and is cut
+* off once Nsense pulls st below ng.
+Rst vdd st {200k*rscale}                        $ weak pull-up, 3.5 uA at most
+Nsense st ng vss vss nmos_lvt l=40n nfin=4      $ copies the core, sinks far more than Rst gives
+Nst pg st ng vss nmos_lvt l=40n nfin=2          $ injects start-up current, off in operation
+
+* ibias out, 10 uA
+Npib ibias pg vdd vdd pmos_lvt l=40n nfin=8     $ 1:1 copy of the core current
+
+* vbg and vpref, 20 uA each
+Nnbg vbg ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current
+Npbg vbg vbg vdd vdd pmos_lvt l=40n nfin=4      $ reference PMOS that prop mirrors
+Nnpr vpref ng vss vss nmos_lvt l=40n nfin=8     $ 2x the core current
+Nppr vpref vpref vdd vdd pmos_lvt l=40n nfin=4  $ separate diode for the vp node
+Cpr vpref vdd {1p*cscale}                       $ holds vpref against the pump pulses
+
+* vbp for the DACs
+Nnbp vbp ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current, about 21 uA
+Npbp vbp vbp vdd vdd pmos_lvt l=80n nfin=22     $ 22 DAC fins in parallel, about 1 uA a fin
+Cbp vbp vdd {0.5p*cscale}                       $ filters bias noise, short enough to settle in 1 ns
+
+* net loads
+Cw1 ng vss {0.15f*wire}
+Cw2 pg vss {0.15f*wire}
+Cw3 src vss {0.15f*wire}
+Cw4 st vss {0.15f*wire}
+Cw5 ibias vss {0.15f*wire}
+Cw6 vbg vss {0.15f*wire}
+Cw7 vpref vss {0.15f*wire}
+Cw8 vbp vss {0.15f*wire}
+.ends bias

@@ -1,0 +1,79 @@
+# RIDAL
+
+RIDAL is a clock IP for the memory controller of a DRAM interface: a hybrid PLL on the ASAP7 FinFET kit at
+0.7 V (5% either way), -40 to 125 °C. It multiplies a 250 MHz reference by an integer N from 10 to 16 and
+delivers eight phases, 45° apart, at 2.5 to 4.0 GHz for the CK and quarter-cycle strobe paths. This is a
+pre-layout design on predictive models: the circuits are hand-written SPICE simulated in ngspice, the logic is
+SystemVerilog, and the measurements are Python.
+
+The loop filter F(z) = Kprop + Kint/(z-1) is split in two. A tri-state PFD and a charge pump into a resistor form
+the analog proportional path. A sense-amplifier bang-bang detector and a digital accumulator form the integral
+path, which drives a fine current DAC beside a coarse band DAC. The ring oscillator takes the sum of the band,
+fine and proportional currents.
+
+```
+ref ──► refbuf ──┬──────────────► pfd ──up/dn──► pump ──► prop (R, Cp, gm) ──── i_prop ──┐
+                 │                 ▲                ▲ icp, cp_en                          │
+                 │                 │ fb             │                                     ▼
+                 │   fb ──► bbpd ──┴── bb ──► ctrl ─┼── fine ──► dac_fine ──── i_fine ──► ring ──► cml2cmos ×8 ──► ck[7:0]
+                 │                        ▲  │      └── band ──► dac_band ──── i_band ──►  ▲            │
+                 └──── ref ───────────────┘  │                                            │ bias       │
+                                             │ p, s                                                    │
+             fb ◄── counter ◄── prescaler ◄──┴──────────────────────────────────────────────── ck0 ◄──┤
+             clk_div8, state[3:0] ◄── div8 (Johnson) ◄─────────────────────────────────────── ck4 ◄──┘
+```
+
+## Results
+
+Figures from schematic simulation (no layout exists). Each names its bench and corner; the bench tables of the
+datasheet give every figure with its CPU time. `signoff/pending` lists every row not met or not built yet.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Lowest frequency of the band set | at most 2.5 GHz | 2.07 GHz tt, 2.24 GHz slow | osc bench, tt and slow |
+| Highest frequency of the band set | at least 4.0 GHz | 4.65 GHz tt, 4.57 GHz slow | osc bench, tt and slow |
+| Least band overlap | at least 10% | 54% tt, 56% slow | osc bench, tt and slow |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 cycles | at most 10 ps | pending | lock bench, tt |
+| Power of the analog blocks | at most 13 mW | pending | lock bench, tt |
+| Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
+| Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
+
+The z-domain model, the loop bench, the mismatch bench, the flow and the rest of the logic are not built yet.
+
+The datasheet (`doc/datasheet.rst`) has the blocks, ports, corners and every bench's CPU time.
+
+## Using the project
+
+You need the tools of this machine where they lie: ngspice 45 with the BSIM-CMG OSDI model, Icarus Verilog 13,
+Yosys with `read_slang`, and the ASAP7 kit under `$PDK_ROOT`. Python packages are in `requirements.txt`. Every
+package named by the specification is served (numpy, scipy, control, cocotb, pytest), with matplotlib for the
+plots.
+
+| Command | What it runs |
+|---|---|
+| `make` | the whole transistor loop at typical (the `lock` bench), then the plots |
+| `make test` | the logic compiled and synthesised from source, the Python and cocotb tests, and `signoff run` |
+| `make rtl` | the logic through Icarus and Yosys only |
+| `make plots` | the tuning curves and lock transient from the newest bench runs |
+| `.ci/run` | installs the packages, then `make test`, then prints `signoff/pending` |
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the
+project's benches at the typical, slow and fast corners and holds each figure to the specification's limits,
+which are copied unchanged into `signoff/ridal.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of unmet figures
+and of parts not built yet.
+
+While designing, run one bench at one corner, for example
+`signoff sim signoff/ridal.toml osc --corner slow`.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `spice/` | one subcircuit a block, and the top level `pll.sp` |
+| `rtl/` | the logic (`ctrl` and its modules) |
+| `benches/` | the signoff command benches |
+| `ridal/` | the ngspice runner, measurements, oscillator helpers, the monitor reference and the co-simulation glue |
+| `tests/` | pytest and cocotb tests; `tests/cases/` holds inputs written here, `tests/fixtures/` files from elsewhere |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design failures and plots |
