@@ -23,17 +23,18 @@ def newest(bench, corner, name):
 
 
 def rows(path):
+    # skip the generator's comment lines
     with open(path, newline="") as handle:
-        return list(csv.DictReader(handle))
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
 
 
 def tuning(corner="tt"):
-    source = newest("osc", corner, "tuning.csv")
+    source = newest("osc", corner, "osc_tuning.csv")
     table = rows(source)
     bands = sorted({int(row["band"]) for row in table})
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for band in bands:
-        points = sorted((int(row["fine"]), float(row["f_ghz"])) for row in table if int(row["band"]) == band)
+        points = sorted((int(row["fine"]), float(row["f_GHz"])) for row in table if int(row["band"]) == band)
         axes.plot([code for code, _ in points], [value for _, value in points], color="tab:blue", lw=0.8)
     axes.axhspan(2.5, 4.0, color="tab:green", alpha=0.12, label="2.5 to 4.0 GHz")
     axes.set_xlabel("fine code")
