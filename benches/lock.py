@@ -21,8 +21,8 @@ REF_EDGE = 30e-12
 MAX_STEP = 2e-12
 
 # proportional path at typical, from the pfd_pump and prop benches
-PUMP_UNIT = 2.42e-6
-PROP_GM = 460e-6
+PUMP_UNIT = 2.66e-6
+PROP_GM = 974e-6
 PROP_R = 5e3
 ALPHA = 0.18
 

@@ -7,20 +7,20 @@ Cp vp vpref {212f*cscale}
 
 * transconductor
 * The fin count follows from alpha = Kring*gm*Icp*R/f_out = 0.18 at 4 GHz:
-*   gm = 0.18*f_out/(Kring*Icp*R) = 720 MHz/(4.6 MHz/uA * 43 uA * 5k) = 730 uS
+*   gm = 0.18*f_out/(Kring*Icp*R) = 720 MHz/(3.4 MHz/uA * 43 uA * 5k) = 985 uS
 *   nfin = gm/gm1, with gm1 = 61 uS per fin of this device at the vpref bias
-*   and the vring of 4 GHz (0.435 V at typical), so nfin = 12.
+*   and the vring of 4 GHz (0.433 V at typical), so nfin = 16.
 * Kring is the tracking bench figure at typical near 4 GHz. Reset nfin when
-* it moves, and keep Nmon at one fin per twelve of Ngm.
-Ngm vring vp vdd vdd pmos_lvt l=40n nfin=12 $ 3 x the vpref diode, gm about 730 uS
+* it moves, and keep Nmon at one fin per sixteen of Ngm.
+Ngm vring vp vdd vdd pmos_lvt l=40n nfin=16 $ 4 x the vpref diode, gm about 980 uS
 
 * current clamp
-* A 1/12 replica of the transconductor is compared with 7.5 uA set from vbg.
-* Past that threshold (about 90 uA in the transconductor) the comparison
+* A 1/16 replica of the transconductor is compared with 7.5 uA set from vbg.
+* Past that threshold (about 120 uA in the transconductor) the comparison
 * node turns on a follower that holds vp up, so a held UP cannot push the
 * ring past 4.4 GHz. Below the threshold the follower is off and the small
 * signal gain does not see it.
-Nmon mon vp vdd vdd pmos_lvt l=40n nfin=1 $ 1/12 replica of the transconductor
+Nmon mon vp vdd vdd pmos_lvt l=40n nfin=1 $ 1/16 replica of the transconductor
 Nrf nd vbg vdd vdd pmos_lvt l=40n nfin=2 $ 10 uA from the vbg reference
 Nnd nd nd vss vss nmos_lvt l=40n nfin=4 $ diode of the threshold mirror
 Nsk mon nd vss vss nmos_lvt l=40n nfin=3 $ 7.5 uA threshold
