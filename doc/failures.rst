@@ -25,3 +25,47 @@ Decoupling capacitors started at the wrong voltage
 Time step collapse above 2 ps
    With a largest step of 3 ps or 5 ps the whole loop stopped with a time step too small after 2.6 to 7.2 ns, with
    and without the co-simulated logic, and with either integration method. A largest step of 2 ps runs through.
+
+Phase detector, pump and proportional path
+------------------------------------------
+
+Kit NAND gate stalls the simulator
+   The kit's NAND2xp5 alone ended in a time step too small at a 10 ps step limit. The phase-path blocks use gates
+   of their own devices instead.
+
+Floating nodes of the dynamic PFD
+   The dynamic flip-flops of the PFD left nodes floating at DC, and the operating point was singular. Weak keepers
+   hold them.
+
+StrongARM stalled at rest
+   With precharge devices on the outputs and on the internal nodes, all held at exactly vdd, the simulation
+   stalled. The internal precharge was removed; those nodes reset through the cross-coupled pair.
+
+Latch loading the sampler unevenly
+   A NAND set-reset latch loaded the sense amplifier by its state, which gave hysteresis. Inverters buffer the
+   sampler now, with a NOR latch behind them, and no hysteresis is left at 0.25 ps steps.
+
+Detector zero 12 ps late
+   The sense amplifier decided 12 ps after the true zero. Two more stages on the data path bring the zero to
+   -2.1, -4.1 and -1.1 ps at tt, slow and fast.
+
+Series current limit halved the transconductance
+   A limiting device biased from vbg in series with the transconductor gave 186 uS where about 390 uS was
+   expected. A clamp on vp with a 1/16 replica of the transconductor limits the current and leaves gm unchanged.
+
+Operating point at -40 C
+   The phase-path benches found no operating point at the fast corner. They start from the 25 C operating point
+   as initial conditions, because the bias takes about 50 ns to start from zero.
+
+Oscillator gain below the first guess
+   The transconductor was sized for 8 MHz per uA of ring current. The ring gives about 3.4 MHz per uA near 4 GHz,
+   so the transconductor grew from 11 to 16 fins for alpha of 0.18 at the mid pump code.
+
+Tracking missed at slow and fast (open)
+   Kp*Icp*R tracks the fine DAC gain to -36.5% at slow and -68% at fast, against 8%. At slow the transconductor
+   runs near triode with 0.22 V across it at 125 C, so gm*R falls by a third. At fast the fine DAC gain is 4.1
+   times its typical value. Neither is fixed yet.
+
+Pump charge offset at slow (open)
+   Switching charge of the pump moves the PFD's zero by 9.1 ps at slow, which puts the skew between the PFD and the
+   detector at -13.2 ps against 15 ps.
