@@ -69,3 +69,31 @@ Tracking missed at slow and fast (open)
 Pump charge offset at slow (open)
    Switching charge of the pump moves the PFD's zero by 9.1 ps at slow, which puts the skew between the PFD and the
    detector at -13.2 ps against 15 ps.
+
+Feedback divider and div8
+-------------------------
+
+Charge sharing in a TSPC stage with logic in its input
+   A series node charged in an earlier reload cycle shared onto the floating first-stage node when the load
+   signal rose with the clock high, lifting it to 0.24 V and corrupting a reload (a count of 15 instead of P).
+   The next-state logic moved into static gates ahead of plain nine-transistor TSPC flip-flops.
+
+Self-correction aimed at the wrong cycle
+   With inverting flip-flops the cycle through state 0000 is the invalid Johnson cycle, so the first correction
+   gate gave output pulses three to five clocks apart. An exhaustive search against the right cycle gave
+   ``d1 = x2*x3 + x0``, which brings all 16 start states into the Johnson cycle within five clocks.
+
+Output dip of a TSPC flip-flop holding a one
+   The output fell to 0.47 V at each clock edge while the precharged node was still falling. Three-fin evaluate
+   devices and a 40 nm output pull-down leave a dip of about 0.1 V.
+
+Mixed P, S capture at the reload (open)
+   A P, S change inside the counter's sampling window, about 95 ps before the fb edge at slow, can load a mixed
+   code (17 while both codes were 13), because a TSPC stage takes a rising input a few ps later than a falling
+   one. Matched reload gates closed it at tt but not at slow. A mixed code never stops the counter. The fix is in
+   the logic: update P and S from the fb domain just after fb rises, so the change lands at least 2 ns from any
+   reload.
+
+P = 1 held fb high
+   A code of P = 1 left fb high for good. A NAND at the fb flip-flop's input now gives an edge every second
+   reload, so no code stops the counter.
