@@ -82,8 +82,12 @@ Each row names the test or run that covers it and says whether that test exists 
      - N = 16 with fb 3 ns late: a long UP pulse raises the ring by about 680 MHz to about 4.7 GHz, beyond the
        4.4 GHz the divider needs to reach. If it drops edges, UP stays on and the loop latches up.
      - serious
-     - The extra current of the transconductor is limited, and the divider's highest frequency is measured.
-     - FIX_R9
+     - A clamp on vp, set by a replica of the transconductor, limits its extra current, and the divider is sized
+       with margin beyond 4.4 GHz.
+     - The divider bench holds the divider to at least 4.4 GHz at every corner; it divides right at 5.3 GHz, the
+       highest clock tried, at tt, slow and fast (built). The clamp holds the extra current with UP held for 5 ns at
+       code 31 to 71, 44 and 105 uA at tt, slow and fast, about +360 MHz at fast (tracking bench, built). The
+       transistor run at N = 16 with fb 3 ns late is not built yet (pending).
    * - R10
      - A ref edge between the wrap of the Johnson state and the update of the Gray count captures the new state with
        the old count, so about 5% of counts read eight ring cycles low.
