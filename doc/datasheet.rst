@@ -129,47 +129,92 @@ Corners
      - -20%
      - 10
 
-Oscillator
-----------
+Block figures
+-------------
 
-Figures of the osc bench (ring, eight cml2cmos buffers, both DACs and bias, every band at fine 0 and 1023 stepped
-in one transient).
+Figures from the whole ``signoff run`` on a clean clone (commit b703ee3), except where a row says otherwise. The
+osc bench steps every band at fine 0 and 1023 inside one transient of the ring, the eight cml2cmos buffers, both
+DACs and the bias.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Limit
      - tt
      - slow
-     - tt, wire loads doubled
-   * - Lowest frequency, band 0 fine 0
-     - 2.07 GHz
-     - 2.24 GHz
+     - fast
+   * - Lowest frequency, band 0 fine 0 (osc)
+     - at most 2.5 GHz
      - 2.04 GHz
-   * - Highest frequency, band 31 fine 1023
+     - 2.24 GHz
+     - 1.91 GHz
+   * - Highest frequency, band 31 fine 1023 (osc)
+     - at least 4.0 GHz
+     - 4.58 GHz
+     - 4.53 GHz
      - 4.65 GHz
-     - 4.57 GHz
-     - 4.60 GHz
-   * - Least overlap of neighbouring bands over 2.5 to 4.0 GHz
-     - 54%
-     - 56%
-     - 54%
-   * - CPU time
-     - 721 s
-     - 740 s
-     - 814 s
+   * - Least band overlap over 2.5 to 4.0 GHz (osc)
+     - at least 10%
+     - 54.0%
+     - 56.4%
+     - 53.8%
+   * - The same, every wire load doubled (osc, wire = 2)
+     - as above
+     - 2.02, 4.53 GHz, 53.9%
+     - 2.21, 4.47 GHz, 56.5%
+     - 1.89, 4.60 GHz, 53.8%
+   * - Feedback periods with a wrong N (divider)
+     - 0
+     - 0
+     - 1
+     - 0
+   * - Highest clock tried at which N = 16 divides right (divider)
+     - at least 4.4 GHz
+     - 5.3 GHz
+     - 5.3 GHz
+     - 5.3 GHz
+   * - div8 errors, with bad start states (divider)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - PFD and pump dead zone (pfd_pump)
+     - at most 1 ps
+     - 0
+     - 0
+     - 0
+   * - Up and down mismatch, worst code (pfd_pump)
+     - at most 5%
+     - 1.69%
+     - 7.84%
+     - 0.90%
+   * - Largest step between pump codes from 8 up (pfd_pump)
+     - at most 12%
+     - 11.68%
+     - 11.65%
+     - 11.71%
+   * - Tracking of Kp*Icp*R against the fine DAC gain (tracking)
+     - within 8%
+     - 0 (reference)
+     - -36.2%
+     - -70.3%
+   * - Detector zero from zero skew (bbpd, runs outside signoff)
+     - within 15 ps
+     - -2.1 ps
+     - -4.1 ps
+     - -1.1 ps
 
-Phase detector and pump
------------------------
-
-Figures of the pfd_pump bench at tt: no dead zone (0.0 ps), up and down pulses of 40 ps at zero skew, a pump unit
-of 2.66 uA, 43 uA at code 16, up and down currents within 1.7% of each other, and at most 11.7% between
-neighbouring codes from code 8 up. The bench took 161 s of CPU time and 67,664 accepted steps.
+The pump unit is 2.66 uA at tt (43 uA at code 16). The transconductor gives about 974 uS at tt, so that
+alpha is 0.18 near the mid pump code with the ring's 3.4 MHz per uA near 4 GHz. The divider's clock-to-fb delay at
+4 GHz is 67, 90 and 51 ps at tt, slow and fast.
 
 Bench cost
 ----------
 
-Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The whole transistor loop costs about
+Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). In the whole run on a clean clone,
+with eight simulations at once, the osc bench took 1,423 to 1,507 s and 80,439 steps a corner, the divider 739 to
+1,425 s and about 150,100 steps, pfd_pump 199 to 395 s, and tracking 271 to 402 s. The whole transistor loop costs about
 31 ms of CPU a time step at a largest step of 2 ps, about 14 s a nanosecond of loop time: a first 8-cycle run of
 the lock bench at tt took 576 s for 41 ns and 18,621 steps, and finding its presets with four oscillator runs and
 two free runs of the whole loop took 1,089 s more.

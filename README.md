@@ -30,13 +30,16 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest frequency of the band set | at most 2.5 GHz | 2.07 GHz tt, 2.24 GHz slow | osc bench, tt and slow |
-| Highest frequency of the band set | at least 4.0 GHz | 4.65 GHz tt, 4.57 GHz slow | osc bench, tt and slow |
-| Least band overlap | at least 10% | 54% tt, 56% slow | osc bench, tt and slow |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 cycles | at most 10 ps | pending | lock bench, tt |
-| Power of the analog blocks | at most 13 mW | pending | lock bench, tt |
+| Lowest frequency of the band set | at most 2.5 GHz | 2.04 tt, 2.24 slow, 1.91 fast GHz | osc bench |
+| Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.53 slow, 4.65 fast GHz | osc bench |
+| Least band overlap over 2.5 to 4.0 GHz | at least 10% | 54.0 tt, 56.4 slow, 53.8 fast % | osc bench |
+| The same three, every wire load doubled | as above | 1.89 to 2.21 GHz, 4.47 to 4.60 GHz, at least 53.8% | osc bench, wire = 2 |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 cycles | at most 10 ps | LOCK_FIGURE | lock bench, tt |
+| Power of the analog blocks | at most 13 mW | POWER_FIGURE | lock bench, tt |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
+
+The oscillator figures are from the whole `signoff run` on a clean clone (commit b703ee3), at every corner.
 
 The z-domain model, the loop bench, the mismatch bench, the flow and the rest of the logic are not built yet.
 
