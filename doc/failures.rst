@@ -97,3 +97,33 @@ Mixed P, S capture at the reload (open)
 P = 1 held fb high
    A code of P = 1 left fb high for good. A NAND at the fb flip-flop's input now gives an edge every second
    reload, so no code stops the counter.
+
+Oscillator, DACs and bias
+-------------------------
+
+Ring held in its static state
+   With the cross-coupled latch at 0.25 or 0.375 of the main inverter, the ring stayed latched at tt and slow. At
+   0.75 of the main inverter it started in all 27 start-up cases tried (three corners, three currents, from a
+   slow ramp, the latched state and all-zero).
+
+DAC switching kicked the bias
+   The first DACs ran at 30 nA a fin, about 22,000 fins and 2 pF on vbp. Each code step kicked vbp with a 5 ns
+   time constant, and ck0 drifted by 5% within one counting window. The band DAC now runs at about 1 uA a fin, the
+   fine DAC has its own low-density mirror, and the vbp capacitor is 0.5 pF.
+
+Time step collapse at fast
+   The oscillator bench stopped with a time step too small at fast. The cause was an unloaded dummy inverter in
+   cml2cmos that switched in about 2 ps; gate-only loads replaced it. The bench's largest step is 2.5 ps, and 5 ps
+   still fails.
+
+Buffers slow to start
+   With a 1 MOhm self-bias resistor, ck0 stayed stuck for over 3 ns after the ring started at fast. The resistor is
+   200 kOhm.
+
+Band step over 110 MHz at fast
+   With 15-fin units the largest band step at fast was 111 MHz. A 14.5-fin unit and a 210-fin base bring it to
+   108.7 MHz.
+
+Oscillator gain read low
+   The first preset search read Kring at half its value near 4 GHz, because of start-up drift in its first window.
+   It now averages the windows before and after the current step.

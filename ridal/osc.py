@@ -233,12 +233,13 @@ def band_figures(low, high, check_low=2.5e9, check_high=4.0e9):
     }
 
 
-def find_code(corner, target, name="osc_find", kick=4e-6):
+def find_code(corner, target, name="osc_find", kick=10e-6):
     """Band and fine code nearest target (Hz), with Kring there.
 
     Three short runs: every fourth band at mid fine code, then the three bands
-    around the estimate at fine 0 and 1023, and last the chosen code twice with
-    an ideal step of kick amperes into vring before the second window.
+    around the estimate at fine 0 and 1023, and last the chosen code held over
+    four windows with an ideal current of kick amperes into vring during the
+    third.
     """
     cpu = 0.0
     steps = 0
@@ -267,14 +268,15 @@ def find_code(corner, target, name="osc_find", kick=4e-6):
     fine = int(round(FINE_MAX * (target - low) / (high - low)))
     fine = min(max(fine, 0), FINE_MAX)
 
-    # the chosen code, then the same code with the kick into vring
-    extra = [(START + WINDOW, kick)]
-    freqs, _, result = run_points(f"{name}_kring", corner, [(band, fine), (band, fine)], extra=extra)
+    # the chosen code four times: settling, before, with the kick, after
+    extra = [(START + 2 * (WINDOW + SETTLE) - SETTLE, kick), (START + 3 * (WINDOW + SETTLE) - SETTLE, 0.0)]
+    freqs, _, result = run_points(f"{name}_kring", corner, [(band, fine)] * 4, extra=extra)
     cpu += result.cpu_s
     steps += result.steps
-    return {"band": band, "fine": fine, "f_hz": float(freqs[0]),
-            "kring_hz_per_a": float((freqs[1] - freqs[0]) / kick),
-            "cpu_s": cpu, "steps": steps}
+    # average the windows either side so that a slow drift cancels
+    kring = (freqs[2] - (freqs[1] + freqs[3]) / 2) / kick
+    return {"band": band, "fine": fine, "f_hz": float((freqs[1] + freqs[3]) / 2),
+            "kring_hz_per_a": float(kring), "cpu_s": cpu, "steps": steps}
 
 
 def main():
