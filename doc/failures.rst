@@ -127,3 +127,11 @@ Band step over 110 MHz at fast
 Oscillator gain read low
    The first preset search read Kring at half its value near 4 GHz, because of start-up drift in its first window.
    It now averages the windows before and after the current step.
+
+Free-running frequency drifted for over 100 ns (open)
+   In the first 64-cycle run of the whole loop at tt the time error grew from 69 ps toward a static 1.9 ns and was
+   still moving 330 ps over the last 32 cycles, although the proportional path corrected in the right direction.
+   The ring's free-running frequency kept falling long after the presets were measured, because only five bias
+   nets had initial values and the DAC mirrors started from 0 V. The bench now takes every net of the bias, pump,
+   prop and both DACs from an operating point at the preset codes; a whole 64-cycle run with that start has not
+   been made yet.

@@ -57,7 +57,7 @@ def lock(corner="tt"):
     axes.axhline(0, color="grey", lw=0.5)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("fb - ref at the PFD (ps)")
-    axes.set_title(f"Lock from presets, whole loop on transistors, {corner} (lock bench)", fontsize=9)
+    axes.set_title(f"Time error from presets, whole loop on transistors, {corner} (lock bench)", fontsize=9)
     figure.tight_layout()
     target = OUT / f"lock_{corner}.png"
     figure.savefig(target)

@@ -34,12 +34,14 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.53 slow, 4.65 fast GHz | osc bench |
 | Least band overlap over 2.5 to 4.0 GHz | at least 10% | 54.0 tt, 56.4 slow, 53.8 fast % | osc bench |
 | The same three, every wire load doubled | as above | 1.89 to 2.21 GHz, 4.47 to 4.60 GHz, at least 53.8% | osc bench, wire = 2 |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 cycles | at most 10 ps | not met yet: a first 8-cycle run at tt ended 437 ps behind, with the error still growing (see `signoff/pending`) | lock bench, tt |
-| Power of the analog blocks | at most 13 mW | 0.57 mW in that 8-cycle run, last 4 cycles | lock bench, tt |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 cycles | at most 10 ps | not met: 387 ps; the time error settled toward a static 1.9 ns while the free-running frequency kept falling (see `signoff/pending`) | lock bench, tt |
+| Power of the analog blocks | at most 13 mW | 0.59 mW, last 32 cycles of the same run | lock bench, tt |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-The oscillator figures are from the whole `signoff run` on a clean clone (commit b703ee3), at every corner.
+The oscillator figures are from the whole `signoff run` on a clean clone (commit b703ee3), at every corner. The lock
+figures are from a 64-cycle run of the lock bench at tt on the same circuits, with presets from the mean free-running
+period.
 
 The z-domain model, the loop bench, the mismatch bench, the flow and the rest of the logic are not built yet.
 
