@@ -2,6 +2,7 @@
 """Whole loop on transistors."""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,7 @@ START_ERROR = 100e-12
 PRE_STOP = 17e-9
 SETTLE = 1e-9
 REF_EDGE = 30e-12
+RING_SUPPLY = 0.43
 MAX_STEP = 2e-12
 
 # proportional path at typical, from the pfd_pump and prop benches
@@ -33,21 +35,40 @@ def pump_code(kring, target):
     return int(min(max(round(current / PUMP_UNIT), 1), 31))
 
 
-def bias_point(corner):
-    """Bias voltages at the corner, from an operating point of bias, pump and prop."""
-    body = """
-vdd vdd 0 {vdd}
-vring vring 0 0.5
+def bias_point(corner, codes):
+    """Operating point of bias, pump, prop and both DACs at the preset codes, as .ic lines."""
+    levels = []
+    for name, width in (("band", 5), ("fine", 10)):
+        for bit in range(width):
+            level = corner.vdd if codes[name] >> bit & 1 else 0.0
+            levels.append(f"v{name}{bit} {name}{bit} 0 {level}")
+    body = "\n".join(levels) + f"""
+vdd vdd 0 {{vdd}}
+vring vring 0 {RING_SUPPLY}
 xbias ibias vbp vbg vpref vdd 0 bias
 xpump 0 0 0 0 0 0 0 0 vp ibias vdd 0 pump
 xprop vp vpref vring vbg vdd 0 prop
-.dc vring 0.5 0.6 0.1
+xband band0 band1 band2 band3 band4 vbp vring vdd 0 dac_band
+xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring vdd 0 dac_fine
+.op
 """
-    nodes = ["vbp", "vbg", "vpref", "vp", "ibias"]
-    body += "\n".join(f".meas dc {node}_v find v({node}) at=0.5" for node in nodes)
-    result = spice.run("lock_bias", body, corner,
-                       measures=[f"{node}_v" for node in nodes])
-    return {node: result.measures[f"{node}_v"] for node in nodes}, result
+    result = spice.run("lock_bias", body, corner, control=["print all"])
+
+    # every net of these blocks but the codes and the ring supply
+    point = {}
+    for line in result.log.read_text(errors="replace").splitlines():
+        hit = re.match(r"^\s*([a-z][\w.]*)\s*=\s*([-+0-9.e]+)\s*$", line, re.I)
+        if not hit or "#" in line:
+            continue
+        node = hit.group(1).lower()
+        if node in ("vdd", "vring") or re.fullmatch(r"(band|fine)\d", node):
+            continue
+        if node.split(".")[0] in ("xbias", "xpump", "xprop", "xband", "xfine") or "." not in node:
+            point[node] = float(hit.group(2))
+    if not {"vbp", "vbg", "vpref", "vp", "ibias"} <= set(point):
+        raise spice.SimulationError(f"lock_bias: bias voltages missing from {result.log}")
+    lines = [f".ic v(xpll.{node})={value:.5f}" for node, value in sorted(point.items())]
+    return "\n".join(lines), point, result
 
 
 def deck(corner, codes, ref_delay, reset_release, stop, lines, start, measure_power=True):
@@ -72,7 +93,8 @@ vrst rst_n 0 pwl(0 0 {reset_release:.9e} 0 {reset_release + 20e-12:.9e} {vdd})
 {lines}
 
 * start from the bias point, the ring off its symmetric point
-.ic v(vdd)={vdd} {start} v(xpll.r0)=0 v(xpll.r4)={vdd}
+{start}
+.ic v(vdd)={vdd} v(xpll.r0)=0 v(xpll.r4)={vdd}
 .options method=trap
 .tran 1p {stop:.6e} 0 {MAX_STEP} uic
 """ + (f".meas tran ivdd avg i(vdd) from={stop - SETTLED * REF_PERIOD:.6e} to={stop:.6e}\n" if measure_power else "")
@@ -86,12 +108,8 @@ def main():
     steps = 0
 
     # presets from short oscillator runs
+    start = ""
     includes = [Path("spice/pll.sp")]
-    point, result = bias_point(corner)
-    cpu += result.cpu_s
-    steps += result.steps
-    start = " ".join(f"v(xpll.{node})={value:.4f}" for node, value in point.items())
-    print(f"bias point: {start}", flush=True)
 
     def presets(aim, name):
         found = osc.find_code(corner, aim, name=name)
@@ -104,6 +122,10 @@ def main():
 
     def free_run(codes, name):
         # whole loop with reset held: the ring runs free at the preset codes
+        nonlocal start
+        start, point, result = bias_point(corner, codes)
+        print(f"{name}: bias point vbp {point['vbp']:.4f} vpref {point['vpref']:.4f} V, "
+              f"{len(point)} nets from the operating point", flush=True)
         lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"],
                                             ratio, corner.vdd, supply=("vdd", "0")))
         run = spice.run(name, deck(corner, codes, 1.0, 1.0, PRE_STOP, lines, start, False), corner,

@@ -61,7 +61,7 @@ _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 _FATAL = re.compile(r"(^error|fatal|aborted|timestep too small|no such vector|simulation interrupted|unknown subckt|unknown model|could not find)", re.I)
 
 
-def run(name, body, corner_, measures=(), waves=None, includes=()):
+def run(name, body, corner_, measures=(), waves=None, includes=(), control=()):
     """Write NAME.sp in the corner's folder, run it, return its measures.
 
     body holds the circuit and analysis lines; waves is a list of vector
@@ -83,6 +83,7 @@ def run(name, body, corner_, measures=(), waves=None, includes=()):
     lines.append("run")
     lines.append("rusage everything")
     lines += after
+    lines += list(control)
     if waves:
         lines.append("set wr_singlescale")
         lines.append("set wr_vecnames")
