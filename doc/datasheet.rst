@@ -217,5 +217,6 @@ with eight simulations at once, the osc bench took 1,423 to 1,507 s and 80,439 s
 1,425 s and about 150,100 steps, pfd_pump 199 to 395 s, and tracking 271 to 402 s. The whole transistor loop costs about
 31 ms of CPU a time step at a largest step of 2 ps, about 14 s a nanosecond of loop time: a first 8-cycle run of
 the lock bench at tt took 576 s for 41 ns and 18,621 steps, and finding its presets with four oscillator runs and
-two free runs of the whole loop took 1,089 s more.
+two free runs of the whole loop took 1,089 s more. The first 64-cycle run of the lock bench took 5,875 s of CPU
+time and 195,052 accepted steps in all, presets included.
 

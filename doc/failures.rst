@@ -133,5 +133,5 @@ Free-running frequency drifted for over 100 ns (open)
    still moving 330 ps over the last 32 cycles, although the proportional path corrected in the right direction.
    The ring's free-running frequency kept falling long after the presets were measured, because only five bias
    nets had initial values and the DAC mirrors started from 0 V. The bench now takes every net of the bias, pump,
-   prop and both DACs from an operating point at the preset codes; a whole 64-cycle run with that start has not
-   been made yet.
+   prop and both DACs from an operating point at the preset codes. A 30 ns free run of the whole loop from that start
+   held 3.902 to 3.905 GHz from its second period on. A whole 64-cycle run with that start has not been made yet.
