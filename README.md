@@ -45,7 +45,7 @@ period.
 
 The z-domain model, the loop bench, the mismatch bench, the flow and the rest of the logic are not built yet.
 
-The datasheet (`doc/datasheet.rst`) has the blocks, ports, corners and every bench's CPU time.
+The datasheet has the blocks, ports, corners, block figures and the cost of the benches.
 
 ## Using the project
 
