@@ -134,13 +134,13 @@ def main():
         edges = edges[edges > SETTLE]
         if len(edges) < 2:
             raise spice.SimulationError(f"{name}: {len(edges)} fb edges after {SETTLE * 1e9:.1f} ns, 2 needed")
-        # the bias is still settling, so the last period counts
+        # the first period still holds the start-up
         frequency = ratio / (edges[-1] - edges[-2])
         print(f"{name}: fb edges at {', '.join(f'{t * 1e9:.3f}' for t in edges)} ns, "
               f"ring at {frequency / 1e9:.4f} GHz", flush=True)
         return edges, frequency, lines, run
 
-    # the loop's own loads move the ring, so aim the codes again once
+    # the transconductor current and the loop's loads move the ring, so aim the codes again once
     codes, found = presets(target, "lock_find")
     cpu += found["cpu_s"]
     steps += found["steps"]
