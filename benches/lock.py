@@ -71,7 +71,7 @@ xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring vdd 
     return "\n".join(lines), point, result
 
 
-def deck(corner, codes, ref_delay, reset_release, stop, lines, start, measure_power=True):
+def deck(corner, ref_delay, reset_release, stop, lines, start, measure_power=True):
     vdd = corner.vdd
     high = REF_PERIOD / 2 - REF_EDGE
     return f"""
@@ -108,7 +108,6 @@ def main():
     steps = 0
 
     # presets from short oscillator runs
-    start = ""
     includes = [Path("spice/pll.sp")]
 
     def presets(aim, name):
@@ -122,13 +121,12 @@ def main():
 
     def free_run(codes, name):
         # whole loop with reset held: the ring runs free at the preset codes
-        nonlocal start
         start, point, result = bias_point(corner, codes)
         print(f"{name}: bias point vbp {point['vbp']:.4f} vpref {point['vpref']:.4f} V, "
               f"{len(point)} nets from the operating point", flush=True)
         lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"],
                                             ratio, corner.vdd, supply=("vdd", "0")))
-        run = spice.run(name, deck(corner, codes, 1.0, 1.0, PRE_STOP, lines, start, False), corner,
+        run = spice.run(name, deck(corner, 1.0, 1.0, PRE_STOP, lines, start, False), corner,
                         waves=["v(fb)"], includes=includes)
         edges = measure.crossings(run.vectors["time"], run.vectors["v(fb)"], corner.vdd / 2, "rise")
         edges = edges[edges > SETTLE]
@@ -138,19 +136,19 @@ def main():
         frequency = ratio / (edges[-1] - edges[-2])
         print(f"{name}: fb edges at {', '.join(f'{t * 1e9:.3f}' for t in edges)} ns, "
               f"ring at {frequency / 1e9:.4f} GHz", flush=True)
-        return edges, frequency, lines, run
+        return edges, frequency, lines, start, run
 
     # the transconductor current and the loop's loads move the ring, so aim the codes again once
     codes, found = presets(target, "lock_find")
     cpu += found["cpu_s"]
     steps += found["steps"]
-    edges, frequency, lines, run = free_run(codes, "lock_free")
+    edges, frequency, lines, start, run = free_run(codes, "lock_free")
     cpu += run.cpu_s
     steps += run.steps
     codes, found = presets(target * found["f_hz"] / frequency, "lock_refind")
     cpu += found["cpu_s"]
     steps += found["steps"]
-    edges, frequency, lines, run = free_run(codes, "lock_pre")
+    edges, frequency, lines, start, run = free_run(codes, "lock_pre")
     cpu += run.cpu_s
     steps += run.steps
     print(f"preset_error_mhz = {(frequency - target) / 1e6:.2f}")
@@ -164,7 +162,7 @@ def main():
 
     # the locking run
     stop = first_ref + CYCLES * REF_PERIOD + REF_PERIOD / 4
-    run = spice.run("lock", deck(corner, codes, first_ref, release, stop, lines, start), corner,
+    run = spice.run("lock", deck(corner, first_ref, release, stop, lines, start), corner,
                     measures=["ivdd"], waves=["v(refb)", "v(fb)", "v(xpll.vp)", "v(xpll.vring)"],
                     includes=includes)
     cpu += run.cpu_s
@@ -183,8 +181,9 @@ def main():
     with open(corner.folder / "lock_error.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_ns", "error_ps"])
-        for index, (edge, value) in enumerate(zip(ref_edges, error)):
-            writer.writerow([index, f"{edge * 1e9:.4f}", f"{value * 1e12:.3f}"])
+        # each fb edge with the reference edge it pairs with
+        for index, (edge, value) in enumerate(zip(fb_edges, error)):
+            writer.writerow([index, f"{(edge - value) * 1e9:.4f}", f"{value * 1e12:.3f}"])
 
     power = -run.measures["ivdd"] * corner.vdd
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")

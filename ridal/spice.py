@@ -118,7 +118,7 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=()):
     lost = [m for m in measures if m.lower() not in found]
     if lost:
         raise SimulationError(f"{name}: measures missing: {', '.join(lost)} (see {log})")
-    steps = int(found.get("accepted timepoints", 0))
+    steps = 0
     hit = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
     if hit:
         steps = int(hit.group(1))
