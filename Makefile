@@ -7,13 +7,17 @@ RTL := $(sort $(wildcard rtl/*.sv))
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: all lock plots rtl test pytest signoff pending clean
+.PHONY: all lock cases plots rtl test pytest signoff pending clean
 
 # main job: the whole loop at typical, its plots and the results table
 all: lock plots
 
 lock:
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
+
+# review case runs too long for every CI run (signoff/cases.toml)
+cases:
+	$(SIGNOFF) sim signoff/cases.toml lock_late --corner tt
 
 plots:
 	$(PYTHON) scripts/plots.py

@@ -100,14 +100,15 @@ vrst rst_n 0 pwl(0 0 {reset_release:.9e} 0 {reset_release + 20e-12:.9e} {vdd})
 """ + (f".meas tran ivdd avg i(vdd) from={stop - SETTLED * REF_PERIOD:.6e} to={stop:.6e}\n" if measure_power else "")
 
 
-def main():
-    corner = spice.corner()
+def start_conditions(corner, target):
+    """Preset codes from short oscillator runs, aimed again from a free run of the whole loop.
+
+    Returns the codes, the fb edges of the last free run, its co-simulation lines,
+    the bias point's .ic lines, its ring frequency, and the CPU seconds and steps spent.
+    """
     ratio = corner.ratio
-    target = ratio / REF_PERIOD
     cpu = 0.0
     steps = 0
-
-    # presets from short oscillator runs
     includes = [Path("spice/pll.sp")]
 
     def presets(aim, name):
@@ -151,6 +152,14 @@ def main():
     edges, frequency, lines, start, run = free_run(codes, "lock_pre")
     cpu += run.cpu_s
     steps += run.steps
+    return codes, edges, lines, start, frequency, cpu, steps
+
+
+def main():
+    corner = spice.corner()
+    target = corner.ratio / REF_PERIOD
+    includes = [Path("spice/pll.sp")]
+    codes, edges, lines, start, frequency, cpu, steps = start_conditions(corner, target)
     print(f"preset_error_mhz = {(frequency - target) / 1e6:.2f}")
 
     # place the reference 100 ps ahead of the second fb edge, release reset after the first

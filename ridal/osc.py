@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from ridal import spice
+from ridal import measure, spice
 
 BANDS = 32
 FINE_MAX = 1023
@@ -23,35 +23,27 @@ class MeasureError(RuntimeError):
     pass
 
 
-def rising_edges(time, wave, level, falling=False):
-    """Times where wave rises (or falls) through level, interpolated between samples."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise MeasureError("time and wave must be equal 1-D arrays of two samples or more")
-    if not np.all(np.isfinite(wave)) or not np.all(np.diff(time) > 0):
-        raise MeasureError("wave has non-finite samples or time is not increasing")
-    above = wave - level
-    if falling:
-        above = -above
-    hits = np.where((above[:-1] < 0) & (above[1:] >= 0))[0]
-    share = -above[hits] / (above[hits + 1] - above[hits])
-    return time[hits] + share * (time[hits + 1] - time[hits])
+def edges(time, wave, level, edge="rise"):
+    """Interpolated crossings of level (ridal.measure), with its errors as MeasureError."""
+    try:
+        return measure.crossings(time, wave, level, edge)
+    except ValueError as error:
+        raise MeasureError(str(error)) from error
 
 
 def frequency(time, wave, level, start, stop, least=3):
     """Mean frequency from the rising edges inside [start, stop]."""
-    edges = rising_edges(time, wave, level)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < least:
-        raise MeasureError(f"only {edges.size} rising edges between {start:.3e} and {stop:.3e} s")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    rises = edges(time, wave, level)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < least:
+        raise MeasureError(f"only {rises.size} rising edges between {start:.3e} and {stop:.3e} s")
+    return measure.frequency(rises)
 
 
 def duty(time, wave, level, start, stop):
     """Share of each period spent above level, averaged over [start, stop]."""
-    rises = rising_edges(time, wave, level)
-    falls = rising_edges(time, wave, level, falling=True)
+    rises = edges(time, wave, level)
+    falls = edges(time, wave, level, "fall")
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < 3:
         raise MeasureError(f"only {rises.size} rising edges between {start:.3e} and {stop:.3e} s")

@@ -17,19 +17,12 @@ def square(freq, share, stop=4e-9, step=1e-12):
     return time, np.where(position < share, 0.7, 0.0)
 
 
-def test_rising_edges_of_a_sine():
-    print("rising edges of a 2.5 GHz sine")
-    time, wave = sine(2.5e9)
-    edges = osc.rising_edges(time, wave, 0.35)
-    assert edges[0] == pytest.approx(400e-12, abs=1e-13)
-    assert np.allclose(np.diff(edges), 400e-12, atol=1e-14)
-
-
-def test_falling_edges_sit_half_a_period_later():
-    print("falling edges against rising edges")
+def test_edges_of_a_sine_both_ways():
+    print("rising and falling edges of a 2.5 GHz sine")
     time, wave = sine(2.5e9, phase=0.3)
-    rises = osc.rising_edges(time, wave, 0.35)
-    falls = osc.rising_edges(time, wave, 0.35, falling=True)
+    rises = osc.edges(time, wave, 0.35)
+    falls = osc.edges(time, wave, 0.35, "fall")
+    assert np.allclose(np.diff(rises), 400e-12, atol=1e-14)
     first = falls[falls > rises[0]][0]
     assert first - rises[0] == pytest.approx(200e-12, abs=1e-14)
 
