@@ -3,9 +3,9 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +21,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # compile and run the reset testbench
-    started = time.process_time()
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         sys.exit("logic: no RTL in rtl/")
@@ -39,7 +38,9 @@ def main():
         sys.exit("logic: reset_tb printed no result")
 
     # vvp exits 1 on an unknown output; the count is the figure
-    print(f"cpu_s = {time.process_time() - started:.2f}")
+    # CPU of the compiler and simulator processes; an event-driven run has no time steps
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.2f}")
     print("steps = 0")
 
 

@@ -199,11 +199,45 @@ DACs and the bias.
      - 0 (reference)
      - -36.2%
      - -70.3%
-   * - Detector zero from zero skew (bbpd, runs outside signoff)
+   * - Detector zero from zero skew (bbpd, ``signoff sim`` at each corner, commit 91f9845)
      - within 15 ps
-     - -2.1 ps
-     - -4.1 ps
-     - -1.1 ps
+     - -2.13 ps
+     - -4.13 ps
+     - -1.13 ps
+
+Whole loop at typical
+---------------------
+
+From ``signoff sim signoff/ridal.toml lock --corner tt`` on commit 91f9845: every analog block as transistors, the
+logic co-simulated in Icarus with its accumulator acting, N = 16, 64 reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - Peak-to-peak time error at the PFD over the last 32 cycles
+     - at most 10 ps
+     - 1.31 ps
+   * - Mean time error over the same cycles (fb minus ref)
+     - none set
+     - -245 ps
+   * - Supply power of the analog blocks over the same cycles
+     - at most 13 mW
+     - 0.575 mW
+   * - Preset frequency error (free run of the whole loop at the presets)
+     - none set
+     - +55.6 MHz
+   * - Presets found by the bench (band, fine, icp)
+     - none set
+     - 18, 528, 11
+
+The loop settles on the proportional path within about 15 cycles (the lock transient plot) to the static
+error that holds the presets' 55.6 MHz off; over the last 32 cycles the integral path moved it by 1.4 ps. The
+presets are aimed by two oscillator searches and two free runs: the ring runs faster in the loop than in the
+oscillator bench (by 9.0% at band 23 and 10.4% at band 18, from the prop's quiescent current and the loop's
+loads), and the second aim assumed the first ratio.
 
 The pump unit is 2.66 uA at tt (43 uA at code 16). The transconductor gives about 974 uS at tt, so that
 alpha is 0.18 near the mid pump code with the ring's 3.4 MHz per uA near 4 GHz. The divider's clock-to-fb delay at
@@ -218,5 +252,7 @@ with eight simulations at once, the osc bench took 1,423 to 1,507 s and 80,439 s
 31 ms of CPU a time step at a largest step of 2 ps, about 14 s a nanosecond of loop time: a first 8-cycle run of
 the lock bench at tt took 576 s for 41 ns and 18,621 steps, and finding its presets with four oscillator runs and
 two free runs of the whole loop took 1,089 s more. The first 64-cycle run of the lock bench took 5,875 s of CPU
-time and 195,052 accepted steps in all, presets included.
+time and 195,052 accepted steps in all, presets included; the run above took 6,199 s and 200,050 steps. The bbpd
+bench took 175 to 179 s and about 128,600 steps a corner, monitor_ref 0.24 s (Python alone, no steps), and the
+logic bench 0.18 s of Icarus (an event-driven run, no time steps).
 

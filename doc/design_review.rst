@@ -103,8 +103,11 @@ Each row names the test or run that covers it and says whether that test exists 
      - The skew between the PFD's and the detector's zero is measured in block benches at each corner. The
        transistor run must start at the detector's zero with the matching fine code and measure the spur before its
        phase step.
-     - The bbpd bench measures the offset of the detector's zero (built). The transistor run started in lock is not
-       built yet (pending: loop).
+     - The bbpd bench measures the offset of the detector's zero (built): the PFD's zero lies 1.95, 3.88 and
+       0.97 ps from the detector's at tt, slow and fast (``signoff sim`` of the bbpd bench, commit 91f9845). The
+       lock bench shows the other side of the case: 64 cycles from presets 55.6 MHz off end at a static -245 ps
+       that the integral path has barely begun to remove. The transistor run started in lock is not built yet
+       (pending: loop).
    * - R12
      - After a ratio step lock is either later than 1 us, when the sign history is cleared, or can be set before
        phase lock, when it is kept, because a wrong fine code leaves about 83 ps of phase error with the right mean

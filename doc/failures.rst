@@ -128,10 +128,17 @@ Oscillator gain read low
    The first preset search read Kring at half its value near 4 GHz, because of start-up drift in its first window.
    It now averages the windows before and after the current step.
 
-Free-running frequency drifted for over 100 ns (open)
+Free-running frequency drifted for over 100 ns
    In the first 64-cycle run of the whole loop at tt the time error grew from 69 ps toward a static 1.9 ns and was
    still moving 330 ps over the last 32 cycles, although the proportional path corrected in the right direction.
    The ring's free-running frequency kept falling long after the presets were measured, because only five bias
    nets had initial values and the DAC mirrors started from 0 V. The bench now takes every net of the bias, pump,
-   prop and both DACs from an operating point at the preset codes. A 30 ns free run of the whole loop from that start
-   held 3.902 to 3.905 GHz from its second period on. A whole 64-cycle run with that start has not been made yet.
+   prop and both DACs from an operating point at the preset codes. With that start the 64-cycle run at tt settled
+   within about 15 cycles and gave 1.31 ps peak-to-peak over the last 32 (lock bench, commit 91f9845).
+
+Presets 55.6 MHz off in the loop (open)
+   The same run settled at a static -245 ps, because its presets left the ring 55.6 MHz fast. The bench aims the
+   oscillator search a second time by the ratio of loop to oscillator-bench frequency seen at the first codes, but
+   that ratio moves with the band (1.090 at band 23, 1.104 at band 18). The integral path moves the error by about
+   1.4 ps in 32 cycles. The fix belongs to the calibration logic, which aims band and fine in the loop itself; it is
+   not built yet.

@@ -34,14 +34,18 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.53 slow, 4.65 fast GHz | osc bench |
 | Least band overlap over 2.5 to 4.0 GHz | at least 10% | 54.0 tt, 56.4 slow, 53.8 fast % | osc bench |
 | The same three, every wire load doubled | as above | 1.89 to 2.21 GHz, 4.47 to 4.60 GHz, at least 53.8% | osc bench, wire = 2 |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 cycles | at most 10 ps | not met: 387 ps; the time error settled toward a static 1.9 ns while the free-running frequency kept falling (see `signoff/pending`) | lock bench, tt |
-| Power of the analog blocks | at most 13 mW | 0.59 mW, last 32 cycles of the same run | lock bench, tt |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 cycles | at most 10 ps | 1.31 ps, about a static -245 ps (below) | lock bench, tt |
+| Power of the analog blocks | at most 13 mW | 0.575 mW, last 32 cycles of the same run | lock bench, tt |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
 The oscillator figures are from the whole `signoff run` on a clean clone (commit b703ee3), at every corner. The lock
-figures are from a 64-cycle run of the lock bench at tt on the same circuits, with presets from the mean free-running
-period.
+figures are from `signoff sim signoff/ridal.toml lock --corner tt` on commit 91f9845 (the same circuits): 64
+reference cycles from a 69 ps start, 6,199 s of CPU and 200,050 accepted steps, presets included. The presets left
+the ring 55.6 MHz fast, so the proportional path holds the loop at a static -245 ps (fb early) after about 15 cycles;
+the integral path moved it by 1.4 ps over the last 32 cycles, which is most of the 1.31 ps. At that rate the integral path
+would take about 5,600 cycles (22 us) to remove the skew, a straight-line estimate that no run has checked; the calibration that aims the presets in the loop is not
+built yet, and the rows that judge the static skew (reference spur, sign balance) wait for the loop bench.
 
 The z-domain model, the loop bench, the mismatch bench, the flow and the rest of the logic are not built yet.
 
