@@ -28,12 +28,16 @@ def main():
     codes, edges, lines, start, frequency, cpu, steps = start_conditions(corner, target)
     print(f"preset_error_mhz = {(frequency - target) / 1e6:.2f}")
 
-    # the second free-run fb edge comes LATE after a reference edge; reset is released
-    # after the first fb edge, before that reference edge
-    first_ref = edges[1] - LATE
-    release = edges[0] + 0.1e-9
-    if not release < first_ref - REF_EDGE:
-        raise spice.SimulationError("the reference edge falls before the reset release")
+    # the first free-run fb edge comes LATE after a reference edge. The fb glitch at the
+    # start sets DN in the PFD, so an earlier reference edge clears it first (one period
+    # before), and reset is released just after that edge, so the pump acts on the whole
+    # first UP pulse
+    first_ref = edges[0] - LATE
+    while first_ref - REF_PERIOD > REF_EDGE:
+        first_ref -= REF_PERIOD
+    if first_ref + REF_PERIOD > edges[0] - LATE + REF_EDGE:
+        raise spice.SimulationError("no reference edge clears the PFD before the late edge")
+    release = first_ref + 0.1e-9
     stop = first_ref + CYCLES * REF_PERIOD + REF_PERIOD / 4
     print(f"first ref edge at {first_ref * 1e9:.3f} ns, reset released at {release * 1e9:.3f} ns", flush=True)
     run = spice.run("lock_late", deck(corner, first_ref, release, stop, lines, start, False), corner,
@@ -46,8 +50,12 @@ def main():
     ref_edges = measure.crossings(time, run.vectors["v(refb)"], half, "rise")
     fb_edges = measure.crossings(time, run.vectors["v(fb)"], half, "rise")
     ring_edges = measure.crossings(time, run.vectors["v(ck0)"], half, "rise")
-    ref_edges = ref_edges[ref_edges > release]
+    # from the reference edge that starts the late UP pulse
+    ref_edges = ref_edges[ref_edges > first_ref + REF_PERIOD / 2]
     fb_edges = fb_edges[fb_edges > ref_edges[0]]
+    if abs(fb_edges[0] - ref_edges[0] - LATE) > 0.2e-9:
+        raise spice.SimulationError(f"the first fb edge came {(fb_edges[0] - ref_edges[0]) * 1e9:.3f} ns after "
+                                    f"the reference edge, not {LATE * 1e9:.1f} ns")
     count = min(ref_edges.size, fb_edges.size)
     if count < CYCLES - 4:
         raise spice.SimulationError(f"only {count} fb edges after the first reference edge of {CYCLES}")
@@ -66,6 +74,7 @@ def main():
 
     within = np.flatnonzero(np.abs(error) > 100e-12)
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
+    print(f"free_run_ghz = {frequency / 1e9:.4f}")
     print(f"ring_peak_ghz = {peak / 1e9:.4f}")
     print(f"divide_errors = {wrong}")
     print(f"last_cycle_over_100ps = {int(within[-1]) if within.size else -1}")
