@@ -21,6 +21,42 @@ from lock import CYCLES, REF_EDGE, REF_PERIOD, SETTLED, deck, start_conditions
 LATE = 3e-9
 
 
+def figures(vectors, vdd, ratio, first_ref, free_edge):
+    """Figures of a late start from its waves: time, v(refb), v(fb) and v(ck0)."""
+    time = vectors["time"]
+    half = vdd / 2
+    ref_edges = measure.crossings(time, vectors["v(refb)"], half, "rise")
+    fb_edges = measure.crossings(time, vectors["v(fb)"], half, "rise")
+    ring_edges = measure.crossings(time, vectors["v(ck0)"], half, "rise")
+    # from the reference edge that starts the late UP pulse
+    ref_edges = ref_edges[ref_edges > first_ref + REF_PERIOD / 2]
+    fb_edges = fb_edges[fb_edges > ref_edges[0]]
+    # UP must act in the first period: its fb edge comes before the free run's, and late
+    lead = fb_edges[0] - ref_edges[0]
+    if not (fb_edges[0] < free_edge and lead > LATE / 2):
+        raise spice.SimulationError(f"the first fb edge came {lead * 1e9:.3f} ns after its reference edge and "
+                                    f"{(fb_edges[0] - free_edge) * 1e12:.0f} ps from the free run's: not an UP start")
+    count = min(ref_edges.size, fb_edges.size)
+    if count < CYCLES - 4:
+        raise spice.SimulationError(f"only {count} fb edges after the first reference edge of {CYCLES}")
+    error = fb_edges[:count] - ref_edges[:count]
+
+    # ring cycles in each feedback period, and the ring's highest frequency over eight cycles
+    cycles = np.diff(np.searchsorted(ring_edges, fb_edges[:count]))
+    ring_mid = ring_edges[(ring_edges > fb_edges[0]) & (ring_edges < fb_edges[count - 1])]
+    peak = float(np.max(8 / (ring_mid[8:] - ring_mid[:-8])))
+    # first cycle from which the error stays within 10 ps of its last value
+    away = np.flatnonzero(np.abs(error - error[-1]) >= 10e-12)
+    return {
+        "initial_error_ps": f"{error[0] * 1e12:.2f}",
+        "ring_peak_ghz": f"{peak / 1e9:.4f}",
+        "divide_errors": int(np.count_nonzero(cycles != ratio)),
+        "settled_cycle": int(away[-1] + 1) if away.size else 0,
+        "mean_error_ps": f"{np.mean(error[-SETTLED:]) * 1e12:.3f}",
+        "lock_pp_ps": f"{measure.peak_to_peak(error[-SETTLED:]) * 1e12:.3f}",
+    }, error
+
+
 def main():
     corner = spice.corner()
     ratio = corner.ratio
@@ -45,41 +81,14 @@ def main():
     cpu += run.cpu_s
     steps += run.steps
 
-    time = run.vectors["time"]
-    half = corner.vdd / 2
-    ref_edges = measure.crossings(time, run.vectors["v(refb)"], half, "rise")
-    fb_edges = measure.crossings(time, run.vectors["v(fb)"], half, "rise")
-    ring_edges = measure.crossings(time, run.vectors["v(ck0)"], half, "rise")
-    # from the reference edge that starts the late UP pulse
-    ref_edges = ref_edges[ref_edges > first_ref + REF_PERIOD / 2]
-    fb_edges = fb_edges[fb_edges > ref_edges[0]]
-    if abs(fb_edges[0] - ref_edges[0] - LATE) > 0.2e-9:
-        raise spice.SimulationError(f"the first fb edge came {(fb_edges[0] - ref_edges[0]) * 1e9:.3f} ns after "
-                                    f"the reference edge, not {LATE * 1e9:.1f} ns")
-    count = min(ref_edges.size, fb_edges.size)
-    if count < CYCLES - 4:
-        raise spice.SimulationError(f"only {count} fb edges after the first reference edge of {CYCLES}")
-    error = fb_edges[:count] - ref_edges[:count]
-
-    # ring cycles in each feedback period, and the ring's highest frequency over eight cycles
-    cycles = np.diff(np.searchsorted(ring_edges, fb_edges[:count]))
-    wrong = int(np.count_nonzero(cycles != ratio))
-    ring_mid = ring_edges[(ring_edges > fb_edges[0]) & (ring_edges < fb_edges[count - 1])]
-    peak = float(np.max(8 / (ring_mid[8:] - ring_mid[:-8])))
-
+    found, error = figures(run.vectors, corner.vdd, ratio, first_ref, edges[0])
     with open(corner.folder / "lock_late_error.csv", "w") as handle:
-        handle.write("cycle,ref_ns,error_ps\n")
-        for index, (edge, value) in enumerate(zip(ref_edges, error)):
-            handle.write(f"{index},{edge * 1e9:.4f},{value * 1e12:.3f}\n")
-
-    within = np.flatnonzero(np.abs(error) > 100e-12)
-    print(f"initial_error_ps = {error[0] * 1e12:.2f}")
+        handle.write("cycle,error_ps\n")
+        for index, value in enumerate(error):
+            handle.write(f"{index},{value * 1e12:.3f}\n")
     print(f"free_run_ghz = {frequency / 1e9:.4f}")
-    print(f"ring_peak_ghz = {peak / 1e9:.4f}")
-    print(f"divide_errors = {wrong}")
-    print(f"last_cycle_over_100ps = {int(within[-1]) if within.size else -1}")
-    print(f"mean_error_ps = {np.mean(error[-SETTLED:]) * 1e12:.3f}")
-    print(f"lock_pp_ps = {measure.peak_to_peak(error[-SETTLED:]) * 1e12:.3f}")
+    for key, value in found.items():
+        print(f"{key} = {value}")
     print(f"band = {codes['band']}")
     print(f"fine = {codes['fine']}")
     print(f"icp = {codes['icp']}")

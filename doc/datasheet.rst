@@ -239,6 +239,12 @@ presets are aimed by two oscillator searches and two free runs: the ring runs fa
 oscillator bench (by 9.0% at band 23 and 10.4% at band 18, from the prop's quiescent current and the loop's
 loads), and the second aim assumed the first ratio.
 
+A late start, the whole loop at tt with N = 16 and fb 3 ns behind the reference (lock_late case bench, one run on
+commit 1ac3f16, figures from its saved waves as the design review table says): the ring peaked at 4.276 GHz against
+4.056 GHz free-running, every feedback period held 16 ring cycles, and the error went from 2,723 ps to within 10 ps
+of its final -246 ps from cycle 27 on, with 2.64 ps peak-to-peak over the last 32 cycles. The locking transient took
+130,063 accepted steps.
+
 The pump unit is 2.66 uA at tt (43 uA at code 16). The transconductor gives about 974 uS at tt, so that
 alpha is 0.18 near the mid pump code with the ring's 3.4 MHz per uA near 4 GHz. The divider's clock-to-fb delay at
 4 GHz is 67, 90 and 51 ps at tt, slow and fast.

@@ -87,7 +87,12 @@ Each row names the test or run that covers it and says whether that test exists 
      - The divider bench holds the divider to at least 4.4 GHz at every corner; it divides right at 5.3 GHz, the
        highest clock tried, at tt, slow and fast (built). The clamp holds the extra current with UP held for 5 ns at
        code 31 to 71, 44 and 105 uA at tt, slow and fast, about +360 MHz at fast (tracking bench, built). The
-       transistor run at N = 16 with fb 3 ns late is not built yet (pending).
+       lock_late case bench (``make cases``, the whole transistor loop at tt, N = 16, fb 3 ns late) was run once
+       on commit 1ac3f16: the ring peaked at 4.276 GHz against 4.056 GHz free-running, every feedback period held
+       16 ring cycles, and the error went from 2,723 ps to within 10 ps of its final -246 ps from cycle 27 on. The
+       run's transient ended, but the bench's first-edge check, since corrected, stopped it before it printed; the
+       figures are from the run's saved waves through the corrected analysis, and the corrected bench has not been
+       run end to end. Slow and fast have no such run.
    * - R10
      - A ref edge between the wrap of the Johnson state and the update of the Gray count captures the new state with
        the old count, so about 5% of counts read eight ring cycles low.

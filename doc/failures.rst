@@ -26,6 +26,15 @@ Time step collapse above 2 ps
    With a largest step of 3 ps or 5 ps the whole loop stopped with a time step too small after 2.6 to 7.2 ns, with
    and without the co-simulated logic, and with either integration method. A largest step of 2 ps runs through.
 
+Late start read as an early one
+   The first whole-loop run with fb 3 ns late at N = 16 settled at +3.755 ns, which is -245 ps against the next
+   reference edge. The fb glitch at the start of the transient had set DN in the PFD, so the PFD paired each fb edge
+   with the next reference edge and saw fb 1 ns early, and the ring never rose above 4.023 GHz. The case bench now
+   sends one reference edge before the late one to clear the PFD and releases reset after it. Its first check then
+   asked for the first fb edge within 0.2 ns of 3 ns after its reference edge, and stopped the bench after a good
+   run: the UP pulse had already moved that edge 246 ps earlier, to 2.723 ns. The check now asks that the first fb
+   edge comes before the free run's and more than 1.5 ns after its reference edge.
+
 Phase detector, pump and proportional path
 ------------------------------------------
 

@@ -63,6 +63,7 @@ plots.
 | `make` | the whole transistor loop at typical (the `lock` bench), then the plots |
 | `make test` | the logic compiled and synthesised from source, the Python and cocotb tests, and `signoff run` |
 | `make rtl` | the logic through Icarus and Yosys only |
+| `make cases` | review case runs too long for CI: the whole loop at tt with fb 3 ns late (`signoff/cases.toml`) |
 | `make plots` | the tuning curves and lock transient from the newest bench runs |
 | `.ci/run` | installs the packages, then `make test`, then prints `signoff/pending` |
 
