@@ -15,8 +15,9 @@ all: lock plots
 lock:
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
 
-# review case runs too long for every CI run (signoff/cases.toml)
+# recorded whole-loop runs too long for every CI run (signoff/cases.toml)
 cases:
+	$(SIGNOFF) sim signoff/cases.toml freerun --corner tt
 	$(SIGNOFF) sim signoff/cases.toml lock_late --corner tt
 
 plots:
@@ -37,12 +38,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: rtl pytest signoff pending
+# the Python tests run beside signoff, whose lock bench is the longest job
+test: rtl
+	$(MAKE) --no-print-directory -j2 -O pytest signoff
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

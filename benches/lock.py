@@ -13,20 +13,28 @@ import numpy as np
 from ridal import cosim, measure, osc, spice
 
 REF_PERIOD = 4e-9
-CYCLES = 64
+CYCLES = 44
 SETTLED = 32
+TAIL = 16
 START_ERROR = 100e-12
-PRE_STOP = 17e-9
-SETTLE = 1e-9
+LEAD_IN = 8e-9
+CLEAR_START = 0.3e-9
+CLEAR_WIDTH = 0.5e-9
+RELEASE = 1e-9
 REF_EDGE = 30e-12
 RING_SUPPLY = 0.43
 MAX_STEP = 2e-12
+SIGN_DELAY = 1e-9
+INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
 
 # proportional path at typical, from the pfd_pump and prop benches
 PUMP_UNIT = 2.66e-6
 PROP_GM = 974e-6
 PROP_R = 5e3
 ALPHA = 0.18
+
+# nets of the oscillator level that are ports of pll's own nets
+SHARED_NETS = ("vp", "vpref", "vring")
 
 
 def pump_code(kring, target):
@@ -36,7 +44,7 @@ def pump_code(kring, target):
 
 
 def bias_point(corner, codes):
-    """Operating point of bias, pump, prop and both DACs at the preset codes, as .ic lines."""
+    """Operating point of bias, pump, prop and both DACs at the preset codes, as .ic lines of the loop."""
     levels = []
     for name, width in (("band", 5), ("fine", 10)):
         for bit in range(width):
@@ -54,7 +62,7 @@ xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring vdd 
 """
     result = spice.run("lock_bias", body, corner, control=["print all"])
 
-    # every net of these blocks but the codes and the ring supply
+    # every net of these blocks but the codes and the supplies
     point = {}
     for line in result.log.read_text(errors="replace").splitlines():
         hit = re.match(r"^\s*([a-z][\w.]*)\s*=\s*([-+0-9.e]+)\s*$", line, re.I)
@@ -67,17 +75,30 @@ xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring vdd 
             point[node] = float(hit.group(2))
     if not {"vbp", "vbg", "vpref", "vp", "ibias"} <= set(point):
         raise spice.SimulationError(f"lock_bias: bias voltages missing from {result.log}")
-    lines = [f".ic v(xpll.{node})={value:.5f}" for node, value in sorted(point.items())]
+
+    # these blocks sit in the oscillator level of the loop
+    names = {node: f"xpll.{node}" if node in SHARED_NETS else f"xpll.xosc.{node}" for node in point}
+    lines = [f".ic v({names[node]})={value:.5f}" for node, value in sorted(point.items())]
+    lines.append(f".ic v(xpll.vring)={RING_SUPPLY}")
     return "\n".join(lines), point, result
 
 
-def deck(corner, ref_delay, reset_release, stop, lines, start, measure_power=True):
+def deck(corner, lines, start, stop, held=False):
+    """The loop with its reference parked until steer() places it.
+
+    Reset is released at once, or held. A reference pulse early on clears the
+    DN state that the fb glitch at the start leaves in the PFD, so the pump
+    rests until the first real fb edge.
+    """
     vdd = corner.vdd
-    high = REF_PERIOD / 2 - REF_EDGE
+    reset = "0" if held else f"pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 20e-12:.3e} {vdd})"
     return f"""
-* supply and reference: 50 ohm source with 30 ps edges and a pad load
+* supply, and the reference through 50 ohm with 30 ps edges and a pad load
+* vstart and vclear add single pulses that clear the PFD
 vdd vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {vdd} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {high:.6e} {REF_PERIOD})
+vref refsrc refclear 0
+vclear refclear refstart 0
+vstart refstart 0 pulse(0 {vdd} {CLEAR_START:.3e} {REF_EDGE} {REF_EDGE} {CLEAR_WIDTH:.3e} 1)
 rref refsrc ref 50
 cref ref 0 20f
 
@@ -87,117 +108,129 @@ xpll ref band0 band1 band2 band3 band4
 + icp0 icp1 icp2 icp3 icp4 cp_en p0 p1 p2 p3 s0 s1 s2
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk_div8 state0 state1 state2 state3
 + fb bb refb vdd 0 pll
+{chr(10).join(osc.next_stage("vdd", "0"))}
 
 * logic, co-simulated
-vrst rst_n 0 pwl(0 0 {reset_release:.9e} 0 {reset_release + 20e-12:.9e} {vdd})
+vrst rst_n 0 {reset}
 {lines}
 
 * start from the bias point, the ring off its symmetric point
 {start}
-.ic v(vdd)={vdd} v(xpll.r0)=0 v(xpll.r4)={vdd}
+.ic v(vdd)={vdd} v(xpll.xosc.r0)=0 v(xpll.xosc.r4)={vdd}
 .options method=trap
 .tran 1p {stop:.6e} 0 {MAX_STEP} uic
-""" + (f".meas tran ivdd avg i(vdd) from={stop - SETTLED * REF_PERIOD:.6e} to={stop:.6e}\n" if measure_power else "")
+"""
+
+
+def steer(corner, fb_period, error):
+    """Control lines: run to the first real rising fb edge, then place the reference.
+
+    That edge sets DN, so a pulse right after it clears the PFD, at the cost of a
+    DN pulse of a few tens of ps. The first regular reference edge comes error
+    ahead of the next fb edge, predicted from fb_period.
+    """
+    vdd = corner.vdd
+    half = vdd / 2
+    high = REF_PERIOD / 2 - REF_EDGE
+    lines = []
+    # the glitch at the start, its fall, then the first real edge
+    for crossing in (">", "<", ">"):
+        lines += [f"stop when v(fb) {crossing} {half}", "resume" if lines else "run", "delete all"]
+    lines += [
+        "let last = length(time) - 1",
+        f"let edge = time[last - 1] + ({half} - v(fb)[last - 1]) * (time[last] - time[last - 1])"
+        " / (v(fb)[last] - v(fb)[last - 1])",
+        f"let first = edge + {fb_period - error:.6e} - {REF_EDGE / 2:.3e}",
+        f"let clear = time[last] + {REF_EDGE:.3e}",
+        "let clearwidth = (first - clear) / 2",
+        "print edge first clear",
+        f"alter vref pulse = [ 0 {vdd} $&first {REF_EDGE} {REF_EDGE} {high:.6e} {REF_PERIOD} ]",
+        f"alter vclear pulse = [ 0 {vdd} $&clear {REF_EDGE} {REF_EDGE} $&clearwidth 1 ]",
+        "resume",
+    ]
+    return lines
 
 
 def start_conditions(corner, target):
-    """Preset codes from short oscillator runs, aimed again from a free run of the whole loop.
+    """Preset codes from the oscillator chain, and the loop's bias point at those codes.
 
-    Returns the codes, the fb edges of the last free run, its co-simulation lines,
-    the bias point's .ic lines, its ring frequency, and the CPU seconds and steps spent.
+    Returns the codes, the chain's frequency at them, the co-simulation lines, the
+    .ic lines, and the CPU seconds and steps spent.
     """
-    ratio = corner.ratio
-    cpu = 0.0
-    steps = 0
-    includes = [Path("spice/pll.sp")]
+    found = osc.find_code(corner, target, name="lock_find")
+    codes = {"band": found["band"], "fine": found["fine"], "icp": pump_code(found["kring_hz_per_a"], target)}
+    print(f"lock_find: band {codes['band']} fine {codes['fine']} icp {codes['icp']}, "
+          f"{found['f_hz'] / 1e9:.5f} GHz in the oscillator chain for {target / 1e9:.5f} GHz, "
+          f"Kring {found['kring_hz_per_a'] / 1e12:.3f} MHz/uA", flush=True)
+    start, point, result = bias_point(corner, codes)
+    print(f"lock_bias: vbp {point['vbp']:.4f} vpref {point['vpref']:.4f} V, "
+          f"{len(point)} nets from the operating point", flush=True)
+    lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"],
+                                        corner.ratio, corner.vdd, supply=("vdd", "0")))
+    return codes, found["f_hz"], lines, start, found["cpu_s"] + result.cpu_s, found["steps"] + result.steps
 
-    def presets(aim, name):
-        found = osc.find_code(corner, aim, name=name)
-        codes = {"band": found["band"], "fine": found["fine"],
-                 "icp": pump_code(found["kring_hz_per_a"], target)}
-        print(f"{name}: band {codes['band']} fine {codes['fine']} icp {codes['icp']}, "
-              f"{found['f_hz'] / 1e9:.4f} GHz in the oscillator bench for {aim / 1e9:.4f} GHz, "
-              f"Kring {found['kring_hz_per_a'] / 1e12:.2f} MHz/uA", flush=True)
-        return codes, found
 
-    def free_run(codes, name):
-        # whole loop with reset held: the ring runs free at the preset codes
-        start, point, result = bias_point(corner, codes)
-        print(f"{name}: bias point vbp {point['vbp']:.4f} vpref {point['vpref']:.4f} V, "
-              f"{len(point)} nets from the operating point", flush=True)
-        lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"],
-                                            ratio, corner.vdd, supply=("vdd", "0")))
-        run = spice.run(name, deck(corner, 1.0, 1.0, PRE_STOP, lines, start, False), corner,
-                        waves=["v(fb)"], includes=includes)
-        edges = measure.crossings(run.vectors["time"], run.vectors["v(fb)"], corner.vdd / 2, "rise")
-        edges = edges[edges > SETTLE]
-        if len(edges) < 2:
-            raise spice.SimulationError(f"{name}: {len(edges)} fb edges after {SETTLE * 1e9:.1f} ns, 2 needed")
-        # the first period still holds the start-up
-        frequency = ratio / (edges[-1] - edges[-2])
-        print(f"{name}: fb edges at {', '.join(f'{t * 1e9:.3f}' for t in edges)} ns, "
-              f"ring at {frequency / 1e9:.4f} GHz", flush=True)
-        return edges, frequency, lines, start, run
-
-    # the transconductor current and the loop's loads move the ring, so aim the codes again once
-    codes, found = presets(target, "lock_find")
-    cpu += found["cpu_s"]
-    steps += found["steps"]
-    edges, frequency, lines, start, run = free_run(codes, "lock_free")
-    cpu += run.cpu_s
-    steps += run.steps
-    codes, found = presets(target * found["f_hz"] / frequency, "lock_refind")
-    cpu += found["cpu_s"]
-    steps += found["steps"]
-    edges, frequency, lines, start, run = free_run(codes, "lock_pre")
-    cpu += run.cpu_s
-    steps += run.steps
-    return codes, edges, lines, start, frequency, cpu, steps
+def released(run, corner, name):
+    """Reference and fb edges from the first regular reference edge that steer() placed."""
+    text = run.log.read_text(errors="replace")
+    placed = {}
+    for key in ("clear", "first"):
+        hit = re.search(rf"^{key}\s*=\s*([-+0-9.e]+)", text, re.M | re.I)
+        if not hit:
+            raise spice.SimulationError(f"{name}: the run never placed its reference (see {run.log})")
+        placed[key] = float(hit.group(1))
+    time = run.vectors["time"]
+    ref_edges = measure.crossings(time, run.vectors["v(refb)"], corner.vdd / 2, "rise")
+    fb_edges = measure.crossings(time, run.vectors["v(fb)"], corner.vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > (placed["clear"] + placed["first"]) / 2]
+    return placed["first"], ref_edges, fb_edges[fb_edges > placed["first"] - REF_PERIOD / 2]
 
 
 def main():
     corner = spice.corner()
     target = corner.ratio / REF_PERIOD
-    includes = [Path("spice/pll.sp")]
-    codes, edges, lines, start, frequency, cpu, steps = start_conditions(corner, target)
-    print(f"preset_error_mhz = {(frequency - target) / 1e6:.2f}")
-
-    # place the reference 100 ps ahead of the second fb edge, release reset after the first
-    first_ref = edges[1] - START_ERROR
-    while first_ref - REF_PERIOD > REF_EDGE:
-        first_ref -= REF_PERIOD
-    release = edges[0] + 0.1e-9
-    print(f"first ref edge at {first_ref * 1e9:.3f} ns, reset released at {release * 1e9:.3f} ns", flush=True)
+    codes, f_chain, lines, start, cpu, steps = start_conditions(corner, target)
+    fb_period = corner.ratio / f_chain
+    print(f"preset_error_mhz = {(f_chain - target) / 1e6:.3f}", flush=True)
 
     # the locking run
-    stop = first_ref + CYCLES * REF_PERIOD + REF_PERIOD / 4
-    run = spice.run("lock", deck(corner, first_ref, release, stop, lines, start), corner,
-                    measures=["ivdd"], waves=["v(refb)", "v(fb)", "v(xpll.vp)", "v(xpll.vring)"],
-                    includes=includes)
+    stop = LEAD_IN + CYCLES * REF_PERIOD + REF_PERIOD / 2
+    run = spice.run("lock", deck(corner, lines, start, stop), corner,
+                    waves=["v(refb)", "v(fb)", "v(bb)", "i(vdd)", "v(xpll.vp)", "v(xpll.vring)"],
+                    includes=INCLUDES, steer=steer(corner, fb_period, START_ERROR))
     cpu += run.cpu_s
     steps += run.steps
+    first, ref_edges, fb_edges = released(run, corner, "lock")
+    print(f"lock: first regular reference edge at {first * 1e9:.3f} ns, {len(fb_edges)} fb edges from it",
+          flush=True)
 
     # time error at the PFD inputs, cycle by cycle
-    time = run.vectors["time"]
-    ref_edges = measure.crossings(time, run.vectors["v(refb)"], corner.vdd / 2, "rise")
-    fb_edges = measure.crossings(time, run.vectors["v(fb)"], corner.vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > release]
-    fb_edges = fb_edges[fb_edges > release]
     error = measure.time_error(ref_edges, fb_edges)
-    if len(error) < CYCLES - 4:
-        raise spice.SimulationError(f"only {len(error)} cycles paired of {CYCLES}")
-    tail = error[-SETTLED:]
+    if len(error) < SETTLED + 4:
+        raise spice.SimulationError(f"only {len(error)} cycles paired, {SETTLED + 4} needed")
     with open(corner.folder / "lock_error.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_ns", "error_ps"])
-        # each fb edge with the reference edge it pairs with
         for index, (edge, value) in enumerate(zip(fb_edges, error)):
             writer.writerow([index, f"{(edge - value) * 1e9:.4f}", f"{value * 1e12:.3f}"])
 
-    power = -run.measures["ivdd"] * corner.vdd
+    # detector signs a nanosecond after each of the last fb edges
+    time = run.vectors["time"]
+    late, early = measure.sign_counts(fb_edges[len(error) - TAIL:len(error)] + SIGN_DELAY, time,
+                                      run.vectors["v(bb)"], corner.vdd / 2)
+
+    # supply power over the cycles judged
+    paired = fb_edges[:len(error)]
+    opens, closes = paired[-SETTLED - 1], paired[-1]
+    inside = (time >= opens) & (time <= closes)
+    power = -np.trapezoid(run.vectors["i(vdd)"][inside], time[inside]) / (closes - opens) * corner.vdd
+
+    print(f"cycles = {len(error)}")
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
-    print(f"mean_error_ps = {np.mean(tail) * 1e12:.3f}")
-    print(f"lock_pp_ps = {measure.peak_to_peak(tail) * 1e12:.3f}")
+    print(f"mean_error_ps = {np.mean(error[-TAIL:]) * 1e12:.3f}")
+    print(f"signs_late = {late}")
+    print(f"signs_early = {early}")
+    print(f"lock_pp_ps = {measure.peak_to_peak(error, last=SETTLED) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"band = {codes['band']}")
     print(f"fine = {codes['fine']}")

@@ -4,8 +4,9 @@
 The long UP pulse of such a start drives the ring above its locked frequency; the
 divider must keep dividing by N through it, and the loop must still lock. The run
 starts like the lock bench (same presets and bias point), only the reference is
-placed 3 ns ahead of fb. Edges are paired in order, as the PFD pairs them, so a
-slipped cycle shows as a growing error instead of a wrong pairing.
+placed 3 ns ahead of the fb edge it predicts. Edges are paired in order, as the
+PFD pairs them, so a slipped cycle shows as a growing error instead of a wrong
+pairing.
 """
 
 import sys
@@ -16,22 +17,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from ridal import measure, spice
-from lock import CYCLES, REF_EDGE, REF_PERIOD, SETTLED, deck, start_conditions
+from lock import INCLUDES, LEAD_IN, REF_PERIOD, SETTLED, deck, released, start_conditions, steer
 
 LATE = 3e-9
+CYCLES = 64
 
 
-def figures(vectors, vdd, ratio, first_ref, free_edge):
-    """Figures of a late start from its waves: time, v(refb), v(fb) and v(ck0)."""
-    time = vectors["time"]
-    half = vdd / 2
-    ref_edges = measure.crossings(time, vectors["v(refb)"], half, "rise")
-    fb_edges = measure.crossings(time, vectors["v(fb)"], half, "rise")
-    ring_edges = measure.crossings(time, vectors["v(ck0)"], half, "rise")
-    # from the reference edge that starts the late UP pulse
-    ref_edges = ref_edges[ref_edges > first_ref + REF_PERIOD / 2]
+def figures(vectors, vdd, ratio, ref_edges, fb_edges, free_edge):
+    """Figures of a late start from its waves and the edges after the reset release."""
+    ring_edges = measure.crossings(vectors["time"], vectors["v(ck0)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > ref_edges[0]]
-    # UP must act in the first period: its fb edge comes before the free run's, and late
+    # UP must act in the first period: its fb edge comes before the predicted free one, and late
     lead = fb_edges[0] - ref_edges[0]
     if not (fb_edges[0] < free_edge and lead > LATE / 2):
         raise spice.SimulationError(f"the first fb edge came {lead * 1e9:.3f} ns after its reference edge and "
@@ -61,32 +57,25 @@ def main():
     corner = spice.corner()
     ratio = corner.ratio
     target = ratio / REF_PERIOD
-    codes, edges, lines, start, frequency, cpu, steps = start_conditions(corner, target)
-    print(f"preset_error_mhz = {(frequency - target) / 1e6:.2f}")
+    codes, frequency, lines, start, cpu, steps = start_conditions(corner, target)
+    print(f"preset_error_mhz = {(frequency - target) / 1e6:.3f}")
 
-    # the first free-run fb edge comes LATE after a reference edge. The fb glitch at the
-    # start sets DN in the PFD, so an earlier reference edge clears it first (one period
-    # before), and reset is released just after that edge, so the pump acts on the whole
-    # first UP pulse
-    first_ref = edges[0] - LATE
-    while first_ref - REF_PERIOD > REF_EDGE:
-        first_ref -= REF_PERIOD
-    if first_ref + REF_PERIOD > edges[0] - LATE + REF_EDGE:
-        raise spice.SimulationError("no reference edge clears the PFD before the late edge")
-    release = first_ref + 0.1e-9
-    stop = first_ref + CYCLES * REF_PERIOD + REF_PERIOD / 4
-    print(f"first ref edge at {first_ref * 1e9:.3f} ns, reset released at {release * 1e9:.3f} ns", flush=True)
-    run = spice.run("lock_late", deck(corner, first_ref, release, stop, lines, start, False), corner,
-                    waves=["v(refb)", "v(fb)", "v(ck0)", "v(xpll.vp)"], includes=[Path("spice/pll.sp")])
+    # the first reference edge comes LATE ahead of the next fb edge
+    stop = LEAD_IN + CYCLES * REF_PERIOD + REF_PERIOD / 2
+    run = spice.run("lock_late", deck(corner, lines, start, stop), corner,
+                    waves=["v(refb)", "v(fb)", "v(ck0)", "v(xpll.vp)"], includes=INCLUDES,
+                    steer=steer(corner, ratio / frequency, LATE))
     cpu += run.cpu_s
     steps += run.steps
+    first, ref_edges, fb_edges = released(run, corner, "lock_late")
+    print(f"first regular reference edge at {first * 1e9:.3f} ns", flush=True)
 
-    found, error = figures(run.vectors, corner.vdd, ratio, first_ref, edges[0])
+    found, error = figures(run.vectors, corner.vdd, ratio, ref_edges, fb_edges, ref_edges[0] + LATE)
     with open(corner.folder / "lock_late_error.csv", "w") as handle:
         handle.write("cycle,error_ps\n")
         for index, value in enumerate(error):
             handle.write(f"{index},{value * 1e12:.3f}\n")
-    print(f"free_run_ghz = {frequency / 1e9:.4f}")
+    print(f"chain_ghz = {frequency / 1e9:.5f}")
     for key, value in found.items():
         print(f"{key} = {value}")
     print(f"band = {codes['band']}")

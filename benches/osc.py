@@ -7,8 +7,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ridal import spice  # noqa: E402
-from ridal.osc import BANDS, FINE_MAX, band_figures, duty, run_points, window_mean  # noqa: E402
+from ridal import measure, spice  # noqa: E402
+from ridal.osc import (BANDS, FINE_MAX, SWEEP_EDGES, SWEEP_SETTLE, SWEEP_WINDOW, band_figures,  # noqa: E402
+                       duty, edges, run_points, window_mean)
+
+PHASES = [f"v(ck{index})" for index in range(8)]
+SPACING_STEP = 2e-12
+# the buffers' self-bias settles from the start with about 1.8 ns, and an input offset moves rising edges
+SPACING_START = 10e-9
 
 CHECK_LOW = 2.5e9
 CHECK_HIGH = 4.0e9
@@ -40,11 +46,13 @@ def main():
     corner = spice.corner()
     points = sweep_order()
     print(f"osc: {len(points)} code points at corner {corner.name}, wire {corner.wire:g}", flush=True)
-    freqs, windows, result = run_points("osc", corner, points)
+    freqs, windows, result = run_points("osc", corner, points, settle=SWEEP_SETTLE, window=SWEEP_WINDOW,
+                                        start=2e-9, least=SWEEP_EDGES)
     low, high = tables(points, freqs)
     if not (np.all(np.diff(low) > 0) and np.all(np.diff(high) > 0) and np.all(high > low)):
         print("osc: frequency is not monotonic in the band code", flush=True)
-    print(f"osc: {result.steps} steps, {result.cpu_s:.1f} s CPU", flush=True)
+    print(f"osc: {result.steps} steps at a largest step of {result.tmax * 1e12:g} ps, {result.cpu_s:.1f} s CPU",
+          flush=True)
 
     # tuning table
     table = corner.folder / "osc_tuning.csv"
@@ -58,23 +66,39 @@ def main():
 
     found = band_figures(low, high, CHECK_LOW, CHECK_HIGH)
 
-    # gains near 2.5 and 4.0 GHz: fine LSB and Kring from the ring current change
+    # gains near 2.5 and 4.0 GHz: fine LSB and Kring from the change of the core current
     for label, target in (("2g5", 2.5e9), ("4g0", 4.0e9)):
         band = int(np.argmin(np.abs((low + high) / 2 - target)))
         at_low = points.index((band, 0))
         at_high = points.index((band, FINE_MAX))
-        current_low = window_mean(result, "i(Vsense)", *windows[at_low])
-        current_high = window_mean(result, "i(Vsense)", *windows[at_high])
+        current_low = -window_mean(result, "i(Vcore)", *windows[at_low])
+        current_high = -window_mean(result, "i(Vcore)", *windows[at_high])
         found[f"band_{label}"] = band
         found[f"kvco_fine_{label}_khz_per_code"] = (high[band] - low[band]) / FINE_MAX / 1e3
         found[f"kring_{label}_ghz_per_ma"] = (high[band] - low[band]) / (current_high - current_low) / 1e12
 
-    # ring current and vring at the points nearest 2.5, 4.0 and 4.4 GHz
-    for label, target in (("2g5", 2.5e9), ("4g0", 4.0e9), ("4g4", 4.4e9)):
-        index = nearest(points, freqs, target)
+    # core current and vring at the points nearest 2.5, 4.0 and 4.4 GHz
+    labels = (("2g5", 2.5e9), ("4g0", 4.0e9), ("4g4", 4.4e9))
+    chosen = [nearest(points, freqs, target) for _, target in labels]
+    for (label, _), index in zip(labels, chosen):
+        opens, closes = windows[index]
         found[f"ring_{label}_f_ghz"] = freqs[index] / 1e9
-        found[f"ring_{label}_ma"] = window_mean(result, "i(Vsense)", *windows[index]) * 1e3
-        found[f"vring_{label}_v"] = window_mean(result, "v(vring)", *windows[index])
+        found[f"core_{label}_ma"] = -window_mean(result, "i(Vcore)", opens, closes) * 1e3
+        found[f"vring_{label}_v"] = window_mean(result, "v(vring)", opens, closes)
+
+    # phase spacing at the same codes, at a finer step and over longer windows
+    print("osc: phase spacing at the codes nearest 2.5, 4.0 and 4.4 GHz", flush=True)
+    _, spaced, fine_run = run_points("osc_spacing", corner, [points[index] for index in chosen], waves=PHASES[1:],
+                                     start=SPACING_START, max_steps=(SPACING_STEP,))
+    time = fine_run.vectors["time"]
+    edges_by_phase = [edges(time, fine_run.vectors[wave], corner.vdd / 2) for wave in PHASES]
+    spacing = []
+    for (label, _), (opens, closes) in zip(labels, spaced):
+        rises = [crossing[(crossing >= opens) & (crossing <= closes)] for crossing in edges_by_phase]
+        _, largest = measure.phase_spacing(rises)
+        found[f"spacing_{label}_ps"] = largest * 1e12
+        spacing.append(largest)
+    found["spacing_ps"] = max(spacing) * 1e12
 
     # power and duty cycle at the point nearest 4 GHz
     index = nearest(points, freqs, 4.0e9)
@@ -88,8 +112,9 @@ def main():
     # DAC headroom at 4.4 GHz
     found["dac_headroom_mv"] = (corner.vdd - found["vring_4g4_v"]) * 1e3
 
-    found["cpu_s"] = result.cpu_s
-    found["steps"] = result.steps
+    found["max_step_ps"] = result.tmax * 1e12
+    found["cpu_s"] = result.cpu_s + fine_run.cpu_s
+    found["steps"] = result.steps + fine_run.steps
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

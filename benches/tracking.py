@@ -10,10 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ridal import spice  # noqa: E402
+from ridal.osc import LEVEL, next_stage  # noqa: E402
 from pfd_pump import crossings, transient, window_mean  # noqa: E402
 
 # operating point near 4 GHz at typical
-BAND = 20
+BAND = 23
 FINE_LOW = 256
 FINE_HIGH = 768
 ICP_CODE = 16
@@ -60,24 +61,22 @@ def steps_of(values):
 
 
 def ring_deck(corner):
-    """Bias, pump, prop, both DACs, ring and eight buffers, vp forced around vpref."""
+    """The oscillator level with UP held and cp_en stepped, vp forced around vpref."""
     vdd = corner.vdd
-    phases = " ".join(f"p{k}" for k in range(8))
+    icp = " ".join(f"icp{k}" for k in range(5))
+    band = " ".join(f"band{k}" for k in range(5))
+    fine = " ".join(f"fine{k}" for k in range(10))
+    phases = " ".join(f"ck{k}" for k in range(8))
     lines = [
         f"Vdd vdd 0 {vdd}",
-        "Xbias ibias vbp vbg vpref vdd 0 bias",
-        "Xpump up 0 icp0 icp1 icp2 icp3 icp4 en vp ibias vdd 0 pump",
-        "Xprop vp vpref vring vbg vdd 0 prop",
-        "Xfine " + " ".join(f"fine{k}" for k in range(10)) + " vbp vring vdd 0 dac_fine",
-        "Xband " + " ".join(f"band{k}" for k in range(5)) + " vbp vring vdd 0 dac_band",
-        f"Xring vring {phases} 0 ring",
-        "Ikick 0 p0 pulse(0 20u 50p 10p 10p 50p)",
+        f".include {LEVEL}",
+        f"Xosc up 0 {icp} en {band} {fine} vp vpref vring {phases} tap0 tap4 vdd vdd 0 oscillator",
+        "Ctap0 tap0 0 {0.15f*wire}",
+        "Ctap4 tap4 0 {0.15f*wire}",
+        *next_stage("vdd", "0"),
+        f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}",
         f"Vup up 0 {vdd}",
     ]
-    for k in range(8):
-        lines.append(f"Xck{k} p{k} p{(k + 4) % 8} ck{k} vdd 0 cml2cmos")
-        lines.append(f"Nld{k}n ld{k} ck{k} 0 0 nmos_rvt l=20n nfin=3")
-        lines.append(f"Nld{k}p ld{k} ck{k} vdd vdd pmos_rvt l=20n nfin=3")
 
     # vp held at vpref plus an offset, pump current read in the source
     offsets = [segment[1] for segment in PLAN]
@@ -95,7 +94,7 @@ def ring_deck(corner):
     for k in range(10):
         lines.append(driver(f"f{k}", f"fine{k}", steps_of([(segment[0] >> k) & 1 for segment in PLAN]), vdd))
     lines.append(driver("en", "en", steps_of([segment[2] for segment in PLAN]), vdd))
-    lines.append(".options method=trap")
+    lines.append(".options method=trap rshunt=1e9")
     stop = begin(len(PLAN))
     return "\n".join(lines), stop
 

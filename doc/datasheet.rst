@@ -52,6 +52,13 @@ Blocks
 Each block is one subcircuit in ``spice/``, and ``spice/pll.sp`` connects them. Every device carries the reason
 for its size beside it. The DACs carry a ``vss`` port beyond the plan's port list, for their switch drivers.
 
+The blocks that set the ring frequency (bias, pump, prop, both DACs, the ring, the eight cml2cmos buffers and
+the eight tap buffers) form one level, ``spice/oscillator.sp``. The loop uses it, and so do the osc bench, the
+lock bench's preset search and the tracking bench, with the pump idle (up, dn and cp_en low), so that every code,
+band edge and gain is measured on the oscillator the loop sees. Its phase buffers have a supply port of their own
+(``vddb``) so that a bench can read the ring supply's current apart. The benches put the gate load of a 2 + 2 fin
+clock buffer on every phase as the next stage.
+
 .. list-table::
    :header-rows: 1
 
@@ -88,14 +95,17 @@ for its size beside it. The DACs carry a ``vss`` port beyond the plan's port lis
    * - cml2cmos
      - reduced-swing differential input to full CMOS output
      - inp, inn, out, vdd, vss
+   * - tapbuf
+     - two-inverter tap on every phase, 4 fins of load on the phase, drives a divider clock
+     - in, out, vdd, vss
    * - prescaler
-     - TSPC divide-by-2 or 3
+     - TSPC divide-by-2 or 3, behind the tap of ck0
      - clk, mc, out, vdd, vss
    * - counter
      - TSPC pulse-swallow program counter, N = 2P + S, P and S from a shadow register
      - clk, p[3:0], s[2:0], mc, fb, vdd, vss
    * - div8
-     - self-correcting TSPC Johnson divide-by-8
+     - self-correcting TSPC Johnson divide-by-8, behind the tap of ck4
      - clk, out, state[3:0], vdd, vss
 
 Corners

@@ -121,3 +121,114 @@ Each row names the test or run that covers it and says whether that test exists 
      - After acquisition the history is cleared and lock needs 64 new signs within 32 alongside the four count
        windows. Relock and cold-lock times end when lock is high and the phase has settled.
      - Not built yet: the lock detector and the model (pending: logic, model).
+
+Review of the first closed loop
+-------------------------------
+
+The netlists of the first closed loop (every analog block as transistors, locked at typical in CI) were read,
+with the waveform of its lock run, its benches and its CI run. Two short runs checked what that reading suspected.
+One was an operating point of the bias, pump and prop, and the other a transient of the ring with its eight buffers
+and the clock loads of the loop. The revised plan then went with the specification to one reviewer who had no part
+in it and who looked for faults at mode changes, in the sequences of the logic and in the CPU plan. Four of its
+five findings held, and the fifth, the dithered fine code reaching 1024, was already covered by R7.
+
+Each row names the test or run that covers it and says whether that test exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The oscillator bench measured a different oscillator from the one in the loop. At its quiescent point the
+       transconductor feeds 80 uA at tt (66 uA at slow) into the ring supply, about 13% of the ring current, and
+       the oscillator chain left prop out. At the same codes the loop ran 358 MHz (9.0%) faster than the bench at
+       band 23 and 10.4% faster at band 18. The presets were therefore 55.6 MHz off, the pump code was set from the
+       wrong gain with alpha near 0.26 instead of 0.18, and the range rows described another set of bands.
+     - serious
+     - One oscillator level, ``oscillator``, holds the bias, pump, prop, both DACs, the ring, the eight cml2cmos
+       buffers and a tap buffer on every phase. The top level of the loop uses it, and so do the osc bench, the
+       preset search of the lock bench and the tracking bench. On the benches the pump is idle with up, dn and
+       cp_en low, so vp sits at its quiescent point through R.
+     - The osc bench measures the range rows again with this level at every corner (built). The freerun case bench,
+       run by ``make cases`` and not in CI, compares a whole-loop run at tt with reset held against the oscillator
+       chain at the same codes, and the datasheet records the result (built).
+   * - F2
+     - The eight phases carried unequal loads. The dummy loads were 2 + 2 fins, while the clock gate of the
+       prescaler was about 18 fins and that of the div8 about 28. At 4.4 GHz and tt on nominal devices ck4 landed
+       3.4 ps late and ck0 1.7 ps late, with edges of 12 and 9 ps against 5 ps. That is most of the 4 ps quadrature
+       row before any mismatch, and slow edges turn noise into jitter.
+     - serious
+     - Every phase drives one identical buffer of two inverters (``tapbuf``). The prescaler sits behind the buffer
+       of ck0 and the div8 behind the buffer of ck4, so no phase sees the clock gate of a divider.
+     - The osc bench prints the largest deviation of the eight phases from equal spacing (``spacing_ps``) at the
+       points nearest 2.5, 4.0 and 4.4 GHz, and a row of the project's own (``phase_spacing``) holds it within
+       0.5 ps at every corner (built).
+   * - F3
+     - The lock run ended away from the lock point of the loop. After 64 cycles from presets 55.6 MHz off, the
+       proportional path held a static error of -245 ps, every detector sign was the same, and the integral path
+       had moved 1.4 ps in 32 cycles. The lock_typical row passed on its peak-to-peak figure alone. Each cycle the
+       pump lifts vp by 35 mV, which decays with the time constant of R and Cp, so the proportional path removes
+       0.22 ring cycles (56 ps) in every reference period. A hand estimate puts the resulting reference spur near
+       -13 dBc against -32 dBc, and the lock detector would never assert.
+     - serious
+     - The lock bench finds its presets with the oscillator chain alone, without free runs of the whole loop, and
+       during the run places the reference 100 ps ahead of the predicted fb edge. It prints the mean error of the
+       last 16 cycles and how many detector signs of each polarity fell among them. Rows on the lock point, a mean
+       within 15 ps of zero with signs of both polarities, come with the geared acquisition of the logic.
+     - The lock bench prints these figures (built). The rows on the lock point are not built yet, since they wait
+       for the geared acquisition (pending: logic).
+   * - F4
+     - CI did not fit its time limit. The first CI run took 81 minutes on 8 cores, and a run of the same commit on a
+       clean clone during this review took 103. The lock bench alone used 103 minutes of CPU under a time-out of
+       115, where the plan allowed 60 and the hard limit is 120. The model, loop and mismatch benches and the reruns
+       of osc and model with doubled wire loads would add about 300 minutes of CPU.
+     - serious
+     - Whole-loop runs are sized at 15.5 s of CPU a nanosecond, and the lock bench is cut to 38 reference cycles
+       within 45 minutes of CPU. The osc bench is cheaper, with a largest step of 4 ps and shorter windows.
+       ``.ci/run`` prints its wall time, and the bench cost table of the datasheet gives the CPU time and steps of
+       each bench.
+     - The wall time printed by ``.ci/run`` and the bench cost table of the datasheet (built).
+   * - F5
+     - Tracking misses by -36% at slow and -70% at fast. Calibration measures only the fine gain, so at -70% the
+       calibrated alpha is about 0.05 and the bandwidth near 2 MHz, below the 5 MHz of its row.
+     - serious
+     - The circuits must track. The transconductor needs headroom at slow, and the unit current of the fine DAC
+       must follow the reference of the pump at fast.
+     - The tracking row at every corner, and the bandwidth rows of the model with the gains of each corner. Not built
+       yet, and the tracking row still misses at slow and fast (pending: ``ridal:spec:tracking``).
+   * - F6
+     - Lock detection judges 256 signs while both time budgets allow for 64. If the 256-sign sum holds only signs
+       taken after acquisition, lock comes 1.02 us after it and relock takes 1.62 us. If the sum runs on, 64 new
+       equal signs bring it to at most 94 against 128, so a static skew held by the proportional path reads as lock,
+       and the count cannot tell the difference.
+     - serious
+     - The sum is cleared when the gear returns to the tracking step, and lock needs the next 64 signs to sum within
+       32 alongside four count windows. The 256-sign sum then serves loss of lock alone.
+     - A relock from 15 to 16 under cocotb, timed from ctrl against the model, and a case with the integral path
+       frozen 2 MHz off, where lock must stay low. Not built yet (pending: logic, ``case_lock_after_relock``).
+   * - F7
+     - Below 3 GHz the captured count word is overwritten before the logic loads it. With a tick every two
+       reference cycles each word is held 8 ns, and the synchroniser with its edge detect loads it two to three
+       logic periods later, which is 6.4 to 9.6 ns at 2.5 GHz. There half of the phases load the next word, so
+       windows become 14 or 18 cycles long, a 16-cycle count can be 312 MHz off and a 128-cycle calibration count
+       39 MHz off.
+     - serious
+     - Window ticks are at least four reference cycles apart, and each captured word is held until the logic has
+       loaded it.
+     - The logic bench with the ring of the model running free at 2.35 and 2.45 GHz, where every count must be
+       within one of 16*f/f_ref. Not built yet (pending: logic).
+   * - F8
+     - A relock that takes its band step from 16-cycle counts can land up to 70 MHz off. At an 80 MHz band step
+       adjacent 16-cycle counts differ by 5.12 ring cycles and read 4, 5 or 6. On a reading of 4 the logic moves
+       four bands for a 250 MHz step and lands 70 MHz high, and the gear, sized for 15 MHz, needs 93 more cycles,
+       so relock takes 1.15 us.
+     - serious
+     - After the new codes are set, one 32-cycle count runs with the pump off, and the fine code is set from its
+       reading before the gear starts, which leaves less than 10 MHz.
+     - A model relock from 15 to 16 with the recorded band step forced to 62.5 MHz, which must end within 1 us. Not
+       built yet (pending: model, logic).

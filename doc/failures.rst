@@ -122,8 +122,8 @@ DAC switching kicked the bias
 
 Time step collapse at fast
    The oscillator bench stopped with a time step too small at fast. The cause was an unloaded dummy inverter in
-   cml2cmos that switched in about 2 ps; gate-only loads replaced it. The bench's largest step is 2.5 ps, and 5 ps
-   still fails.
+   cml2cmos that switched in about 2 ps; gate-only loads replaced it. The bench then ran at a largest step of
+   2.5 ps, and 5 ps still failed.
 
 Buffers slow to start
    With a 1 MOhm self-bias resistor, ck0 stayed stuck for over 3 ns after the ring started at fast. The resistor is
@@ -145,9 +145,34 @@ Free-running frequency drifted for over 100 ns
    prop and both DACs from an operating point at the preset codes. With that start the 64-cycle run at tt settled
    within about 15 cycles and gave 1.31 ps peak-to-peak over the last 32 (lock bench, commit 91f9845).
 
-Presets 55.6 MHz off in the loop (open)
-   The same run settled at a static -245 ps, because its presets left the ring 55.6 MHz fast. The bench aims the
-   oscillator search a second time by the ratio of loop to oscillator-bench frequency seen at the first codes, but
-   that ratio moves with the band (1.090 at band 23, 1.104 at band 18). The integral path moves the error by about
-   1.4 ps in 32 cycles. The fix belongs to the calibration logic, which aims band and fine in the loop itself; it is
-   not built yet.
+Presets 55.6 MHz off in the loop
+   The same run settled at a static -245 ps, because its presets left the ring 55.6 MHz fast. The oscillator bench
+   had no prop, whose transconductor sources about 80 uA into the ring supply at rest, so the loop ran 9.0 to 10.4%
+   faster than the bench at the same codes, and a second aim by the ratio seen at the first codes missed because the
+   ratio moves with the band. Every bench that gives the loop a code now runs the oscillator level of the loop
+   itself, with the pump idle, and the lock bench aims its presets with it alone.
+
+Band set 0.55 GHz high with prop in the chain
+   With prop's quiescent current in the oscillator chain, the first sweep at tt ran from 2.60 to 4.93 GHz, so the
+   lowest band missed the 2.5 GHz row. The band DAC's fixed base came down from 210 to 130 fins, which gives back
+   the 80 uA that prop adds.
+
+No operating point for the oscillator chain
+   With pump, prop and the tap buffers in the chain, the operating point failed in gmin and source stepping, with a
+   singular matrix at gate-only nodes. A 1 GOhm shunt on every node (0.7 nA at most) lets it through.
+
+Dividers stall the oscillator bench above 2 ps
+   The prescaler or div8 on the tap buffers stopped the transient with a time step too small within 1 ns at a 3,
+   4 or 5 ps largest step, with either integration method; without them the chain runs at 4 ps. They sit two
+   stages behind the phases, so the oscillator benches leave them out and run at 4 ps, a third of the cost at
+   2.5 ps with them.
+
+Two edges in a 1 ns window
+   The first sweep with 1 ns windows found only two ck0 edges at the lowest band, where the bench asks for three.
+   Sweep windows are 1.2 ns and take one whole period as enough, and the preset search keeps 1.8 ns windows for its
+   final codes.
+
+Phase spacing read through the time step
+   At a 4 ps step the spacing figure read 0.04 to 0.32 ps on circuits that are symmetric by construction, which is
+   the error of interpolating edges between samples over three cycles. The spacing is measured in a run of its own
+   at a 2 ps step with 1.8 ns windows.

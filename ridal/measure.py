@@ -182,3 +182,75 @@ def counts_in_windows(edges, window_starts, window_length):
         raise ValueError(f"windows span {starts.min():.4g} to {ends.max():.4g} s, outside the edge record "
                          f"{edges[0]:.4g} to {edges[-1]:.4g} s")
     return np.searchsorted(edges, ends, "left") - np.searchsorted(edges, starts, "left")
+
+
+def phase_spacing(edges_by_phase, period=None):
+    """Deviation of ck0..ck7 from an even T/8 grid, and the largest one, in seconds.
+
+    Each phase's offset after a ck0 edge is averaged over the cycles in which every
+    phase has an edge within one period; the grid c + k*T/8 is fitted in c alone.
+    T is the mean ck0 period unless given.
+    """
+    if len(edges_by_phase) != 8:
+        raise ValueError(f"expected eight phases ck0..ck7, got {len(edges_by_phase)}")
+    phases = [edge_train(f"ck{k} edges", edges, 3) for k, edges in enumerate(edges_by_phase)]
+    ck0 = phases[0]
+    if period is None:
+        period = (ck0[-1] - ck0[0]) / (ck0.size - 1)
+    elif not (np.isfinite(period) and period > 0):
+        raise ValueError(f"period must be positive, not {period}")
+
+    # first edge of each phase at or after every ck0 edge
+    offsets = np.full((8, ck0.size), np.inf)
+    for k, edges in enumerate(phases):
+        index = np.searchsorted(edges, ck0, "left")
+        found = index < edges.size
+        offsets[k, found] = edges[index[found]] - ck0[found]
+
+    # average over whole cycles
+    whole = np.all(offsets < period, axis=0)
+    if not whole.any():
+        raise ValueError(f"no ck0 edge has an edge of every phase within the following {period:.4g} s")
+    mean = offsets[:, whole].mean(axis=1)
+
+    # fit the grid
+    deviation = mean - np.arange(8) * period / 8
+    deviation -= deviation.mean()
+    far = np.flatnonzero(np.abs(deviation) > period / 16)
+    if far.size:
+        k = int(far[0])
+        raise ValueError(f"ck{k} lies {deviation[k]:.4g} s off the even grid, beyond T/16 = {period / 16:.4g} s, "
+                         "so phases are swapped or one is missing")
+    return deviation, float(np.abs(deviation).max())
+
+
+def sign_counts(sample_times, time, wave, level):
+    """Reads of wave above and below level at the sample times, as (above, below).
+
+    A read within 5% of the wave's full span of level is undecided and fails.
+    """
+    time = _values("time", time, 2)
+    wave = _values("signal", wave, 2)
+    samples = _values("sample times", sample_times)
+    if time.size != wave.size:
+        raise ValueError(f"time has {time.size} samples but the signal has {wave.size}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    if not np.isfinite(level):
+        raise ValueError(f"level must be finite, not {level}")
+    outside = np.flatnonzero((samples < time[0]) | (samples > time[-1]))
+    if outside.size:
+        first = int(outside[0])
+        raise ValueError(f"sample {first} at {samples[first]:.4g} s lies outside the record "
+                         f"{time[0]:.4g} to {time[-1]:.4g} s")
+
+    # read each sample
+    read = np.interp(samples, time, wave)
+    margin = 0.05 * (wave.max() - wave.min())
+    near = np.flatnonzero(np.abs(read - level) <= margin)
+    if near.size:
+        first = int(near[0])
+        raise ValueError(f"sample {first} at {samples[first]:.4g} s reads {read[first]:.4g}, within {margin:.3g} "
+                         f"of level {level:g}, so it is undecided")
+    above = int(np.count_nonzero(read > level))
+    return above, samples.size - above

@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -10,12 +11,22 @@ from ridal import measure, spice
 BANDS = 32
 FINE_MAX = 1023
 DRIVER = "INVx1_ASAP7_75t_R"
+ICP_IDLE = 16
+
+# largest time steps, the second only where the first stalls
+STEPS = (4e-12, 2e-12)
+LEVEL = Path(__file__).resolve().parents[1] / "spice" / "oscillator.sp"
 
 # Settling after a code step and the counting window, in seconds. The vring
 # node and the DAC legs settle within about 1 ns, the rest is margin.
 SETTLE = 1.3e-9
 WINDOW = 1.8e-9
 START = 3.0e-9
+
+# shorter settling and window where a sweep needs band edges, not presets
+SWEEP_SETTLE = 0.7e-9
+SWEEP_WINDOW = 1.2e-9
+SWEEP_EDGES = 2
 EDGE = 20e-12
 
 
@@ -84,52 +95,57 @@ def code_drivers(name, width, steps, vdd):
     return lines
 
 
-def chain(corner, steps, stop, extra=None, tmax=2e-12):
-    """Deck body: bias, DACs, ring and eight cml2cmos, with codes stepped.
+def next_stage(vdd_net, vss_net):
+    """The gate load of a 2 + 2 fin clock buffer on every phase, the same in every deck that runs the oscillator.
+
+    Gate-only devices: an unloaded output of its own would switch in about 2 ps and stall the time step.
+    """
+    lines = ["* next stage on every phase"]
+    for index in range(8):
+        lines.append(f"Nnext{index}n {vss_net} ck{index} {vss_net} {vss_net} nmos_lvt l=20n nfin=2")
+        lines.append(f"Nnext{index}p {vdd_net} ck{index} {vdd_net} {vdd_net} pmos_lvt l=20n nfin=2")
+    return lines
+
+
+def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE):
+    """Deck body: the oscillator level with the pump idle and a next stage on every phase, codes stepped.
+
+    The dividers are left out. They hang behind the tap buffers, two stages from
+    the phases, and their dynamic nodes stall the time step above 2 ps.
 
     steps is a list of (time, band, fine); extra is a list of (time, amps) for
-    an ideal current step into vring, or None.
+    an ideal current step into vring, or None. icp is the idle pump's code.
     """
     vdd = corner.vdd
     ports_band = " ".join(f"band{index}" for index in range(5))
     ports_fine = " ".join(f"fine{index}" for index in range(10))
-    phases = " ".join(f"p{index}" for index in range(8))
+    ports_icp = " ".join(f"icp{index}" for index in range(5))
+    phases = " ".join(f"ck{index}" for index in range(8))
     lines = [
-        "* supplies: core (bias, DACs, ring), buffers, code drivers and loads",
-        "* Vsense reads the ring current between the DACs and vring",
+        "* supplies: core (bias, pump, prop, DACs, ring), phase buffers, code drivers and loads",
         "Vcore vdd 0 {vdd}",
         "Vbuf vddb 0 {vdd}",
         "Vlog vddl 0 {vdd}",
         "",
-        "* oscillator chain",
-        "Xbias ibias vbp vbg vpref vdd 0 bias",
-        "Nibias ibias ibias 0 0 nmos_lvt l=40n nfin=4",
-        f"Xband {ports_band} vbp vdac vdd 0 dac_band",
-        f"Xfine {ports_fine} vbp vdac vdd 0 dac_fine",
-        "Vsense vdac vring 0",
-        f"Xring vring {phases} 0 ring",
+        "* oscillator chain, pump idle with up and dn low and cp_en low",
+        f"Xosc 0 0 {ports_icp} cp_en0 {ports_band} {ports_fine} vp vpref vring {phases} tap0 tap4 vdd vddb 0 oscillator",
+        "Ctap0 tap0 0 {0.15f*wire}",
+        "Ctap4 tap4 0 {0.15f*wire}",
     ]
-    for index in range(8):
-        lines.append(f"Xck{index} p{index} p{(index + 4) % 8} ck{index} vddb 0 cml2cmos")
 
-    # next-stage loads: two kit inverter inputs on ck0 and ck4, one elsewhere
-    for index in range(8):
-        lines.append(f"Xload{index} 0 vddl ck{index} load{index} {DRIVER}")
-        lines.append(f"Cload{index} load{index} 0 {{0.15f*wire}}")
-    for index in (0, 4):
-        lines.append(f"Xloadb{index} 0 vddl ck{index} loadb{index} {DRIVER}")
-        lines.append(f"Cloadb{index} loadb{index} 0 {{0.15f*wire}}")
+    lines += next_stage("vddl", "0")
 
     # codes through kit inverters
     lines += code_drivers("band", 5, [(when, band) for when, band, _ in steps], vdd)
     lines += code_drivers("fine", 10, [(when, fine) for when, _, fine in steps], vdd)
-    for index in range(5):
-        lines.append(f"Cband{index} band{index} 0 {{0.15f*wire}}")
-    for index in range(10):
-        lines.append(f"Cfine{index} fine{index} 0 {{0.15f*wire}}")
+    lines += code_drivers("icp", 5, [(0.0, icp)], vdd)
+    lines += code_drivers("cp_en", 1, [(0.0, 0)], vdd)
+    for name, width in (("band", 5), ("fine", 10), ("icp", 5), ("cp_en", 1)):
+        for index in range(width):
+            lines.append(f"C{name}{index} {name}{index} 0 {{0.15f*wire}}")
 
-    # kick the ring off its symmetric operating point
-    lines.append("Ikick 0 p0 pulse(0 20u 50p 10p 10p 50p)")
+    # start the ring off its symmetric operating point
+    lines.append(f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}")
     if extra:
         points = ["0 0"]
         last = 0.0
@@ -138,7 +154,8 @@ def chain(corner, steps, stop, extra=None, tmax=2e-12):
             last = amps
         lines.append(f"Iextra vdd vring pwl({' '.join(points)})")
 
-    lines.append(".options method=trap")
+    # the shunt gives the operating point a path at every node, 0.7 nA at most
+    lines.append(".options method=trap rshunt=1e9")
     lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
     return "\n".join(lines)
 
@@ -157,22 +174,38 @@ def schedule(points, settle=SETTLE, window=WINDOW, start=START):
     return steps, windows, when
 
 
-def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, tmax=2.5e-12):
-    """Run one stepped transient; return frequencies, windows and the result."""
-    steps, windows, stop = schedule(points, settle, window)
-    body = chain(corner, steps, stop, extra, tmax)
+def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, start=START, waves=(), least=3,
+               max_steps=STEPS):
+    """Run one stepped transient; return frequencies, windows and the result.
+
+    The run takes the largest step of max_steps that gets through; result.tmax says which.
+    """
+    steps, windows, stop = schedule(points, settle, window, start)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = spice.run(name, body, corner, waves=["v(ck0)", "i(Vcore)", "i(Vbuf)", "i(Vsense)", "v(vring)"])
+    for tmax in max_steps:
+        body = chain(corner, steps, stop, extra, tmax)
+        try:
+            result = spice.run(name, body, corner, waves=["v(ck0)", "i(Vcore)", "i(Vbuf)", "v(vring)", *waves],
+                               includes=[LEVEL])
+            break
+        except spice.SimulationError as error:
+            if "too small" not in str(error).lower() or tmax == max_steps[-1]:
+                raise
+            log = corner.folder / f"{name}.log"
+            log.replace(log.with_name(f"{name}.step{tmax * 1e12:g}ps.log"))
+            print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, again smaller",
+                  flush=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.tmax = tmax
     time = result.vectors["time"]
 
-    # take CPU time and steps from the child and the data when the log has none
+    # take CPU time and steps from the children and the data when the log has none
     if result.steps == 0:
         result.steps = int(time.size)
     child = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     result.cpu_s = max(result.cpu_s, child)
     ck0 = result.vectors["v(ck0)"]
-    freqs = [frequency(time, ck0, corner.vdd / 2, opens, closes) for opens, closes in windows]
+    freqs = [frequency(time, ck0, corner.vdd / 2, opens, closes, least) for opens, closes in windows]
     return np.array(freqs), windows, result
 
 
@@ -228,28 +261,32 @@ def band_figures(low, high, check_low=2.5e9, check_high=4.0e9):
 def find_code(corner, target, name="osc_find", kick=10e-6):
     """Band and fine code nearest target (Hz), with Kring there.
 
-    Three short runs: every fourth band at mid fine code, then the three bands
-    around the estimate at fine 0 and 1023, and last the chosen code held over
-    four windows with an ideal current of kick amperes into vring during the
-    third.
+    Four short runs: every fourth band at mid fine code, the three bands around
+    the estimate at fine 0 and 1023, the chosen code, and last the code
+    corrected by the local fine gain, held over four windows with an ideal
+    current of kick amperes into vring during the third.
     """
     cpu = 0.0
     steps = 0
 
+    def run(label, points, **timing):
+        nonlocal cpu, steps
+        freqs, _, result = run_points(f"{name}_{label}", corner, points, **timing)
+        cpu += result.cpu_s
+        steps += result.steps
+        return freqs
+
     # coarse band sweep at mid fine code
     coarse = list(range(0, BANDS, 4)) + [BANDS - 1]
-    freqs, _, result = run_points(f"{name}_coarse", corner, [(band, 512) for band in coarse])
-    cpu += result.cpu_s
-    steps += result.steps
+    freqs = run("coarse", [(band, 512) for band in coarse], settle=SWEEP_SETTLE, window=SWEEP_WINDOW,
+                least=SWEEP_EDGES)
     estimate = float(np.interp(target, freqs, coarse))
     centre = int(round(estimate))
 
     # both fine ends of the bands around the estimate
     nearby = [band for band in (centre - 1, centre, centre + 1) if 0 <= band < BANDS]
     points = [(band, 0) for band in nearby] + [(band, FINE_MAX) for band in reversed(nearby)]
-    freqs, _, result = run_points(f"{name}_bands", corner, points)
-    cpu += result.cpu_s
-    steps += result.steps
+    freqs = run("bands", points, settle=SWEEP_SETTLE, window=SWEEP_WINDOW, least=SWEEP_EDGES)
     ends = dict(zip(points, freqs))
     inside = [band for band in nearby if ends[(band, 0)] <= target <= ends[(band, FINE_MAX)]]
     if not inside:
@@ -257,18 +294,20 @@ def find_code(corner, target, name="osc_find", kick=10e-6):
     band = min(inside, key=lambda item: abs((target - ends[(item, 0)])
                                             / (ends[(item, FINE_MAX)] - ends[(item, 0)]) - 0.5))
     low, high = ends[(band, 0)], ends[(band, FINE_MAX)]
-    fine = int(round(FINE_MAX * (target - low) / (high - low)))
-    fine = min(max(fine, 0), FINE_MAX)
+    step = (high - low) / FINE_MAX
+    fine = min(max(int(round((target - low) / step)), 0), FINE_MAX)
 
-    # the chosen code four times: settling, before, with the kick, after
+    # the chosen code, then aim again with the local fine gain
+    first = run("aim", [(band, fine)] * 2)[1]
+    fine = min(max(fine + int(round((target - first) / step)), 0), FINE_MAX)
+
+    # the final code four times: settling, before, with the kick, after
     extra = [(START + 2 * (WINDOW + SETTLE) - SETTLE, kick), (START + 3 * (WINDOW + SETTLE) - SETTLE, 0.0)]
-    freqs, _, result = run_points(f"{name}_kring", corner, [(band, fine)] * 4, extra=extra)
-    cpu += result.cpu_s
-    steps += result.steps
+    freqs = run("kring", [(band, fine)] * 4, extra=extra)
     # average the windows either side so that a slow drift cancels
     kring = (freqs[2] - (freqs[1] + freqs[3]) / 2) / kick
-    return {"band": band, "fine": fine, "f_hz": float((freqs[1] + freqs[3]) / 2),
-            "kring_hz_per_a": float(kring), "cpu_s": cpu, "steps": steps}
+    return {"band": band, "fine": fine, "f_hz": float((freqs[1] + freqs[3]) / 2), "f_first_hz": float(first),
+            "fine_step_hz": float(step), "kring_hz_per_a": float(kring), "cpu_s": cpu, "steps": steps}
 
 
 def main():

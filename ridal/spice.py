@@ -59,13 +59,18 @@ class Result:
 
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 _FATAL = re.compile(r"(^error|fatal|aborted|timestep too small|no such vector|simulation interrupted|unknown subckt|unknown model|could not find)", re.I)
+# a steered run stops on purpose, and says so at each stop
+_FATAL_STEERED = re.compile(r"(^error|fatal|aborted|timestep too small|no such vector|unknown subckt|unknown model|could not find)", re.I)
+_TRAN = re.compile(r"^\s*\.tran\s+\S+\s+([-+0-9.eE]+)(\s|$)", re.I | re.M)
 
 
-def run(name, body, corner_, measures=(), waves=None, includes=(), control=()):
+def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), steer=("run",)):
     """Write NAME.sp in the corner's folder, run it, return its measures.
 
     body holds the circuit and analysis lines; waves is a list of vector
-    expressions written by wrdata to NAME.dat after the run.
+    expressions written by wrdata to NAME.dat after the run. steer holds the
+    control lines that run the analysis, for a run that stops, alters a
+    source and resumes.
     """
     folder = corner_.folder
     deck = folder / f"{name}.sp"
@@ -80,7 +85,7 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=()):
     lines.append("\n".join(circuit))
     lines.append(".options acct")
     lines.append(".control")
-    lines.append("run")
+    lines += list(steer)
     lines.append("rusage everything")
     lines += after
     lines += list(control)
@@ -100,11 +105,12 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=()):
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     text += proc.stdout
+    fatal = _FATAL_STEERED if "resume" in steer else _FATAL
+    for line in text.splitlines():
+        if fatal.search(line.strip()):
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
-    for line in text.splitlines():
-        if _FATAL.search(line.strip()):
-            raise SimulationError(f"{name}: {line.strip()} (see {log})")
 
     # collect measures and statistics
     found = {}
@@ -134,4 +140,10 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=()):
             raise SimulationError(f"{name}: waveform data empty (see {log})")
         heads = data.read_text().splitlines()[0].split()
         result.vectors = {head: table[:, index] for index, head in enumerate(heads)}
+
+        # a transient must reach its stop time, whatever ngspice's exit code
+        stop = _TRAN.search(body)
+        if stop and "time" in result.vectors and result.vectors["time"][-1] < float(stop.group(1)) * (1 - 1e-9):
+            raise SimulationError(f"{name}: the transient ended at {result.vectors['time'][-1]:.4e} s, "
+                                  f"before its stop at {float(stop.group(1)):.4e} s (see {log})")
     return result

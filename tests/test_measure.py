@@ -287,3 +287,161 @@ def test_counts_in_windows_boundary_edge_counts_once():
 def test_counts_in_windows_bad_input(edges, starts, length, message):
     with pytest.raises(ValueError, match=message):
         measure.counts_in_windows(edges, starts, length)
+
+
+# phase spacing
+
+def eight_phases(delays=(0.0,) * 8, count=40, start=1.234e-9, early=()):
+    # ck0..ck7 at F_OUT, phase k delayed by delays[k]; phases in early start one period sooner
+    period = 1 / F_OUT
+    trains = []
+    for k in range(8):
+        first = start + k * period / 8 + delays[k] - (period if k in early else 0.0)
+        trains.append(first + np.arange(count) * period)
+    return trains
+
+
+def test_phase_spacing_of_ideal_phases():
+    print("spacing of eight ideal phases at 4 GHz")
+    deviation, largest = measure.phase_spacing(eight_phases())
+    assert deviation == pytest.approx(np.zeros(8), abs=1e-15)
+    assert largest == pytest.approx(0.0, abs=1e-15)
+    deviation, largest = measure.phase_spacing(eight_phases(), period=1 / F_OUT)
+    assert largest == pytest.approx(0.0, abs=1e-15)
+
+
+def test_phase_spacing_of_two_delayed_phases_in_both_orders():
+    print("spacing with ck4 and ck0 delayed by 3.4 ps and 1.7 ps, then swapped")
+    # the grid takes up the mean delay, 5.1 ps / 8 = 0.6375 ps, from every phase
+    delays = np.zeros(8)
+    delays[4], delays[0] = 3.4e-12, 1.7e-12
+    deviation, largest = measure.phase_spacing(eight_phases(delays))
+    known = np.array([1.0625, -0.6375, -0.6375, -0.6375, 2.7625, -0.6375, -0.6375, -0.6375]) * 1e-12
+    assert deviation == pytest.approx(known, abs=1e-16)
+    assert largest == pytest.approx(2.7625e-12, abs=1e-16)
+
+    delays[4], delays[0] = 1.7e-12, 3.4e-12
+    deviation, largest = measure.phase_spacing(eight_phases(delays))
+    known = np.array([2.7625, -0.6375, -0.6375, -0.6375, 1.0625, -0.6375, -0.6375, -0.6375]) * 1e-12
+    assert deviation == pytest.approx(known, abs=1e-16)
+    assert largest == pytest.approx(2.7625e-12, abs=1e-16)
+
+
+def test_phase_spacing_averages_over_cycles():
+    print("spacing with ck2 moving +-0.5 ps on alternate cycles")
+    trains = eight_phases()
+    trains[2] = trains[2] + 0.5e-12 * (-1.0) ** np.arange(trains[2].size)
+    deviation, largest = measure.phase_spacing(trains)
+    assert largest == pytest.approx(0.0, abs=1e-15)
+
+
+def test_phase_spacing_of_a_phase_starting_before_ck0():
+    print("spacing with ck6 and ck7 starting a period before ck0")
+    deviation, largest = measure.phase_spacing(eight_phases(early=(6, 7)))
+    assert largest == pytest.approx(0.0, abs=1e-15)
+    # 3.4 ps on ck6 alone leaves 3.4 * 7/8 on it and -3.4/8 on the rest
+    delays = np.zeros(8)
+    delays[6] = 3.4e-12
+    deviation, largest = measure.phase_spacing(eight_phases(delays, early=(6,)))
+    known = np.full(8, -0.425e-12)
+    known[6] = 2.975e-12
+    assert deviation == pytest.approx(known, abs=1e-16)
+    assert largest == pytest.approx(2.975e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ck2 and ck6 swapped", "swapped"),
+    ("seven phases", "eight phases"),
+    ("nine phases", "eight phases"),
+    ("empty phase", "at least 3"),
+    ("two edges", "at least 3"),
+    ("nan", "NaN"),
+    ("reversed", "increase"),
+    ("no whole cycle", "no ck0 edge"),
+    ("zero period", "positive"),
+])
+def test_phase_spacing_bad_input(case, message):
+    print(f"spacing fails: {case}")
+    trains = eight_phases()
+    period = None
+    if case == "ck2 and ck6 swapped":
+        trains[2], trains[6] = trains[6], trains[2]
+    elif case == "seven phases":
+        del trains[5]
+    elif case == "nine phases":
+        trains.append(trains[7])
+    elif case == "empty phase":
+        trains[3] = []
+    elif case == "two edges":
+        trains[3] = trains[3][:2]
+    elif case == "nan":
+        trains[3][7] = np.nan
+    elif case == "reversed":
+        trains[3] = trains[3][::-1]
+    elif case == "no whole cycle":
+        trains[5] = trains[5] + 100 / F_OUT
+    elif case == "zero period":
+        period = 0.0
+    with pytest.raises(ValueError, match=message):
+        measure.phase_spacing(trains, period)
+
+
+# sign counts
+
+def square_wave(cycles, period=1e-9, edge=20e-12, high=0.7):
+    # trapezoid high for the first half of each cycle, with linear edges
+    time = np.arange(0.0, cycles * period + 0.5e-12, 1e-12)
+    position = (time / period) % 1.0
+    knots = np.array([0.0, edge, period / 2, period / 2 + edge, period]) / period
+    return time, np.interp(position, knots, [0.0, high, high, 0.0, 0.0])
+
+
+def sample_times(high_cycles, low_cycles, period=1e-9):
+    # middle of the high half or of the low half of the named cycles
+    return np.concatenate([(np.asarray(high_cycles) + 0.25) * period, (np.asarray(low_cycles) + 0.75) * period])
+
+
+def test_sign_counts_in_both_orders():
+    print("sign counts of 5 high and 11 low reads, then 11 high and 5 low")
+    time, wave = square_wave(16)
+    cycles = np.arange(16)
+    assert measure.sign_counts(sample_times(cycles[:5], cycles[5:]), time, wave, 0.35) == (5, 11)
+    assert measure.sign_counts(sample_times(cycles[:11], cycles[11:]), time, wave, 0.35) == (11, 5)
+    assert measure.sign_counts(sample_times(cycles[3:14], cycles[:3]), time, wave, 0.35) == (11, 3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("middle of a rise", "undecided"),
+    ("middle of a fall", "undecided"),
+    ("before the record", "outside the record"),
+    ("after the record", "outside the record"),
+    ("nan in wave", "NaN"),
+    ("nan in time", "NaN"),
+    ("nan in samples", "NaN"),
+    ("time not increasing", "increase"),
+    ("no samples", "at least 1"),
+])
+def test_sign_counts_bad_input(case, message):
+    print(f"sign counts fail: {case}")
+    time, wave = square_wave(16)
+    samples = sample_times([0, 1, 2], [3, 4])
+    if case == "middle of a rise":
+        samples = np.append(samples, 3e-9 + 10e-12)
+    elif case == "middle of a fall":
+        samples = np.append(samples, 3.5e-9 + 10e-12)
+    elif case == "before the record":
+        samples = np.append(samples, -1e-12)
+    elif case == "after the record":
+        samples = np.append(samples, time[-1] + 1e-12)
+    elif case == "nan in wave":
+        wave[100] = np.nan
+    elif case == "nan in time":
+        time[100] = np.nan
+    elif case == "nan in samples":
+        samples[2] = np.nan
+    elif case == "time not increasing":
+        time[100] = time[99]
+    elif case == "no samples":
+        samples = []
+    with pytest.raises(ValueError, match=message):
+        measure.sign_counts(samples, time, wave, 0.35)

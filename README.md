@@ -19,9 +19,13 @@ ref ──► refbuf ──┬──────────────► pfd 
                  │                        ▲  │      └── band ──► dac_band ──── i_band ──►  ▲            │
                  └──── ref ───────────────┘  │                                            │ bias       │
                                              │ p, s                                                    │
-             fb ◄── counter ◄── prescaler ◄──┴──────────────────────────────────────────────── ck0 ◄──┤
-             clk_div8, state[3:0] ◄── div8 (Johnson) ◄─────────────────────────────────────── ck4 ◄──┘
+             fb ◄── counter ◄── prescaler ◄──┴─────────────────────────────── tap0 ◄── tapbuf ◄── ck0 ◄──┤
+             clk_div8, state[3:0] ◄── div8 (Johnson) ◄────────────────────── tap4 ◄── tapbuf ◄── ck4 ◄──┘
 ```
+
+Every phase drives one tap buffer, so the eight phases carry equal loads and the dividers hang behind the taps
+of ck0 and ck4. Bias, pump, prop, both DACs, the ring, its buffers and the taps form one level, `oscillator`, which
+the loop and every bench that gives the loop a code or a gain run alike.
 
 ## Results
 
