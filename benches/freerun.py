@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from ridal import measure, spice
+from ridal.osc import run_points
 from lock import INCLUDES, REF_PERIOD, deck, start_conditions
 
 STOP = 24e-9
@@ -17,6 +18,12 @@ def main():
     corner = spice.corner()
     target = corner.ratio / REF_PERIOD
     codes, chain, lines, start, cpu, steps = start_conditions(corner, target)
+
+    # the same code at the osc bench's step
+    freqs, _, bench = run_points("freerun_bench_step", corner, [(codes["band"], codes["fine"])] * 2)
+    cpu += bench.cpu_s
+    steps += bench.steps
+    at_bench_step = freqs[1]
 
     # the loop with its reference parked and reset held: the ring runs free at the presets
     run = spice.run("freerun", deck(corner, lines, start, STOP, held=True), corner, waves=["v(ck0)", "v(fb)"],
@@ -36,6 +43,9 @@ def main():
     print(f"loop_fb_ghz = {divided / 1e9:.6f}")
     print(f"difference_pct = {(loop / chain - 1) * 100:.4f}")
     print(f"difference_mhz = {(loop - chain) / 1e6:.3f}")
+    print(f"chain_bench_step_ghz = {at_bench_step / 1e9:.6f}")
+    print(f"bench_step_max_ps = {bench.tmax * 1e12:g}")
+    print(f"difference_bench_step_pct = {(loop / at_bench_step - 1) * 100:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"steps = {steps}")
 

@@ -15,6 +15,10 @@ ICP_IDLE = 16
 
 # largest time steps, the second only where the first stalls
 STEPS = (4e-12, 2e-12)
+
+# Trapezoidal integration slows a ring by about (2 pi f h)^2 / 12, 0.08% at 4 GHz
+# and 4 ps, so codes aimed for the loop are measured at the loop's own 2 ps step.
+LOOP_STEP = 2e-12
 LEVEL = Path(__file__).resolve().parents[1] / "spice" / "oscillator.sp"
 
 # Settling after a code step and the counting window, in seconds. The vring
@@ -297,13 +301,13 @@ def find_code(corner, target, name="osc_find", kick=10e-6):
     step = (high - low) / FINE_MAX
     fine = min(max(int(round((target - low) / step)), 0), FINE_MAX)
 
-    # the chosen code, then aim again with the local fine gain
-    first = run("aim", [(band, fine)] * 2)[1]
+    # the chosen code, then aim again with the local fine gain, both at the loop's step
+    first = run("aim", [(band, fine)] * 2, max_steps=(LOOP_STEP,))[1]
     fine = min(max(fine + int(round((target - first) / step)), 0), FINE_MAX)
 
     # the final code four times: settling, before, with the kick, after
     extra = [(START + 2 * (WINDOW + SETTLE) - SETTLE, kick), (START + 3 * (WINDOW + SETTLE) - SETTLE, 0.0)]
-    freqs = run("kring", [(band, fine)] * 4, extra=extra)
+    freqs = run("kring", [(band, fine)] * 4, extra=extra, max_steps=(LOOP_STEP,))
     # average the windows either side so that a slow drift cancels
     kring = (freqs[2] - (freqs[1] + freqs[3]) / 2) / kick
     return {"band": band, "fine": fine, "f_hz": float((freqs[1] + freqs[3]) / 2), "f_first_hz": float(first),
