@@ -13,14 +13,12 @@ import numpy as np
 from ridal import cosim, measure, osc, spice
 
 REF_PERIOD = 4e-9
-CYCLES = 44
+CYCLES = 42
 SETTLED = 32
 TAIL = 16
 START_ERROR = 100e-12
 LEAD_IN = 8e-9
-CLEAR_START = 0.3e-9
-CLEAR_WIDTH = 0.5e-9
-RELEASE = 1e-9
+RELEASE_DELAY = 0.1e-9
 REF_EDGE = 30e-12
 RING_SUPPLY = 0.43
 MAX_STEP = 2e-12
@@ -84,21 +82,15 @@ xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring vdd 
 
 
 def deck(corner, lines, start, stop, held=False):
-    """The loop with its reference parked until steer() places it.
-
-    Reset is released at once, or held. A reference pulse early on clears the
-    DN state that the fb glitch at the start leaves in the PFD, so the pump
-    rests until the first real fb edge.
-    """
+    """The loop with its reference parked and reset held until steer() places and releases them."""
     vdd = corner.vdd
-    reset = "0" if held else f"pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 20e-12:.3e} {vdd})"
+    reset = "0" if held else f"pulse(0 {vdd} 1 20p 20p 1 2)"
     return f"""
 * supply, and the reference through 50 ohm with 30 ps edges and a pad load
-* vstart and vclear add single pulses that clear the PFD
+* vclear adds one pulse that clears the PFD before the first regular edge
 vdd vdd 0 {{vdd}}
 vref refsrc refclear 0
-vclear refclear refstart 0
-vstart refstart 0 pulse(0 {vdd} {CLEAR_START:.3e} {REF_EDGE} {REF_EDGE} {CLEAR_WIDTH:.3e} 1)
+vclear refclear 0 0
 rref refsrc ref 50
 cref ref 0 20f
 
@@ -110,7 +102,7 @@ xpll ref band0 band1 band2 band3 band4
 + fb bb refb vdd 0 pll
 {chr(10).join(osc.next_stage("vdd", "0"))}
 
-* logic, co-simulated
+* logic, co-simulated, in reset until steer() releases it
 vrst rst_n 0 {reset}
 {lines}
 
@@ -123,11 +115,12 @@ vrst rst_n 0 {reset}
 
 
 def steer(corner, fb_period, error):
-    """Control lines: run to the first real rising fb edge, then place the reference.
+    """Control lines: run to the first real rising fb edge, then place the reference and release reset.
 
-    That edge sets DN, so a pulse right after it clears the PFD, at the cost of a
-    DN pulse of a few tens of ps. The first regular reference edge comes error
-    ahead of the next fb edge, predicted from fb_period.
+    That edge leaves DN set in the PFD, so a pulse right after it clears the PFD
+    while the pump is still off. The first regular reference edge comes error
+    ahead of the next fb edge, predicted from fb_period. The pump comes on at the
+    second clk_div8 edge after the release, so it may miss part of the first pulse.
     """
     vdd = corner.vdd
     half = vdd / 2
@@ -143,9 +136,11 @@ def steer(corner, fb_period, error):
         f"let first = edge + {fb_period - error:.6e} - {REF_EDGE / 2:.3e}",
         f"let clear = time[last] + {REF_EDGE:.3e}",
         "let clearwidth = (first - clear) / 2",
-        "print edge first clear",
+        f"let release = clear + {RELEASE_DELAY:.3e}",
+        "print edge first clear release",
         f"alter vref pulse = [ 0 {vdd} $&first {REF_EDGE} {REF_EDGE} {high:.6e} {REF_PERIOD} ]",
         f"alter vclear pulse = [ 0 {vdd} $&clear {REF_EDGE} {REF_EDGE} $&clearwidth 1 ]",
+        f"alter vrst pulse = [ 0 {vdd} $&release 20p 20p 1 2 ]",
         "resume",
     ]
     return lines
@@ -160,7 +155,8 @@ def start_conditions(corner, target):
     found = osc.find_code(corner, target, name="lock_find")
     codes = {"band": found["band"], "fine": found["fine"], "icp": pump_code(found["kring_hz_per_a"], target)}
     print(f"lock_find: band {codes['band']} fine {codes['fine']} icp {codes['icp']}, "
-          f"{found['f_hz'] / 1e9:.5f} GHz in the oscillator chain for {target / 1e9:.5f} GHz, "
+          f"{found['f_hz'] / 1e9:.5f} GHz predicted in the oscillator chain for {target / 1e9:.5f} GHz "
+          f"({found['f_read_hz'] / 1e9:.5f} GHz read at fine {found['fine_read']}), "
           f"Kring {found['kring_hz_per_a'] / 1e12:.3f} MHz/uA", flush=True)
     start, point, result = bias_point(corner, codes)
     print(f"lock_bias: vbp {point['vbp']:.4f} vpref {point['vpref']:.4f} V, "

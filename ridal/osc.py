@@ -17,7 +17,7 @@ ICP_IDLE = 16
 STEPS = (4e-12, 2e-12)
 
 # Trapezoidal integration slows a ring by about (2 pi f h)^2 / 12, 0.08% at 4 GHz
-# and 4 ps, so codes aimed for the loop are measured at the loop's own 2 ps step.
+# and 4 ps, so the codes aimed for the loop are read at the loop's own 2 ps step.
 LOOP_STEP = 2e-12
 LEVEL = Path(__file__).resolve().parents[1] / "spice" / "oscillator.sp"
 
@@ -265,10 +265,12 @@ def band_figures(low, high, check_low=2.5e9, check_high=4.0e9):
 def find_code(corner, target, name="osc_find", kick=10e-6):
     """Band and fine code nearest target (Hz), with Kring there.
 
-    Four short runs: every fourth band at mid fine code, the three bands around
-    the estimate at fine 0 and 1023, the chosen code, and last the code
-    corrected by the local fine gain, held over four windows with an ideal
-    current of kick amperes into vring during the third.
+    Three short runs: every fourth band at mid fine code, both fine ends of the
+    band whose mid code lies nearest, and the interpolated code held over four
+    windows at the loop's step, with an ideal current of kick amperes into vring
+    during the third. The fine code is then moved by the local fine gain, and
+    f_hz is the frequency that gain predicts there; f_read_hz is the reading at
+    fine_read.
     """
     cpu = 0.0
     steps = 0
@@ -284,34 +286,28 @@ def find_code(corner, target, name="osc_find", kick=10e-6):
     coarse = list(range(0, BANDS, 4)) + [BANDS - 1]
     freqs = run("coarse", [(band, 512) for band in coarse], settle=SWEEP_SETTLE, window=SWEEP_WINDOW,
                 least=SWEEP_EDGES)
-    estimate = float(np.interp(target, freqs, coarse))
-    centre = int(round(estimate))
+    band = int(round(float(np.interp(target, freqs, coarse))))
 
-    # both fine ends of the bands around the estimate
-    nearby = [band for band in (centre - 1, centre, centre + 1) if 0 <= band < BANDS]
-    points = [(band, 0) for band in nearby] + [(band, FINE_MAX) for band in reversed(nearby)]
-    freqs = run("bands", points, settle=SWEEP_SETTLE, window=SWEEP_WINDOW, least=SWEEP_EDGES)
-    ends = dict(zip(points, freqs))
-    inside = [band for band in nearby if ends[(band, 0)] <= target <= ends[(band, FINE_MAX)]]
-    if not inside:
-        raise MeasureError(f"{target / 1e9:.3f} GHz lies in none of bands {nearby}")
-    band = min(inside, key=lambda item: abs((target - ends[(item, 0)])
-                                            / (ends[(item, FINE_MAX)] - ends[(item, 0)]) - 0.5))
-    low, high = ends[(band, 0)], ends[(band, FINE_MAX)]
+    # both fine ends of that band
+    low, high = run("ends", [(band, 0), (band, FINE_MAX)], settle=SWEEP_SETTLE, window=SWEEP_WINDOW,
+                    least=SWEEP_EDGES)
+    if not low <= target <= high:
+        raise MeasureError(f"{target / 1e9:.3f} GHz lies outside band {band}, {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
     step = (high - low) / FINE_MAX
-    fine = min(max(int(round((target - low) / step)), 0), FINE_MAX)
+    read = min(max(int(round((target - low) / step)), 0), FINE_MAX)
 
-    # the chosen code, then aim again with the local fine gain, both at the loop's step
-    first = run("aim", [(band, fine)] * 2, max_steps=(LOOP_STEP,))[1]
-    fine = min(max(fine + int(round((target - first) / step)), 0), FINE_MAX)
-
-    # the final code four times: settling, before, with the kick, after
+    # the code four times: settling, before, with the kick, after
     extra = [(START + 2 * (WINDOW + SETTLE) - SETTLE, kick), (START + 3 * (WINDOW + SETTLE) - SETTLE, 0.0)]
-    freqs = run("kring", [(band, fine)] * 4, extra=extra, max_steps=(LOOP_STEP,))
+    freqs = run("kring", [(band, read)] * 4, extra=extra, max_steps=(LOOP_STEP,))
     # average the windows either side so that a slow drift cancels
     kring = (freqs[2] - (freqs[1] + freqs[3]) / 2) / kick
-    return {"band": band, "fine": fine, "f_hz": float((freqs[1] + freqs[3]) / 2), "f_first_hz": float(first),
-            "fine_step_hz": float(step), "kring_hz_per_a": float(kring), "cpu_s": cpu, "steps": steps}
+    at_read = float((freqs[1] + freqs[3]) / 2)
+
+    # aim again with the local fine gain
+    fine = min(max(read + int(round((target - at_read) / step)), 0), FINE_MAX)
+    return {"band": band, "fine": fine, "f_hz": at_read + (fine - read) * step, "fine_read": read,
+            "f_read_hz": at_read, "fine_step_hz": float(step), "kring_hz_per_a": float(kring),
+            "cpu_s": cpu, "steps": steps}
 
 
 def main():
