@@ -218,46 +218,37 @@ DACs and the bias.
 Whole loop at typical
 ---------------------
 
-From ``signoff sim signoff/ridal.toml lock --corner tt`` on commit 91f9845: every analog block as transistors, the
-logic co-simulated in Icarus with its accumulator acting, N = 16, 64 reference cycles.
+LOCK_SECTION
+
+Oscillator chain against the loop
+---------------------------------
+
+The freerun case bench (``make cases``, outside CI) finds the presets as the lock bench does, reads the oscillator
+chain at those codes at both largest steps, and runs the whole loop at the same codes with reset held and the
+reference parked. One run at tt on commit 599d779, N = 16, band 23, fine 402:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-   * - Peak-to-peak time error at the PFD over the last 32 cycles
-     - at most 10 ps
-     - 1.31 ps
-   * - Mean time error over the same cycles (fb minus ref)
-     - none set
-     - -245 ps
-   * - Supply power of the analog blocks over the same cycles
-     - at most 13 mW
-     - 0.575 mW
-   * - Preset frequency error (free run of the whole loop at the presets)
-     - none set
-     - +55.6 MHz
-   * - Presets found by the bench (band, fine, icp)
-     - none set
-     - 18, 528, 11
+   * - Run
+     - ck0 frequency
+     - Loop against it
+   * - Oscillator chain at the loop's 2 ps step (window from 6.1 to 7.9 ns)
+     - 4.000367 GHz
+     - -0.041% (-1.64 MHz)
+   * - Oscillator chain at the osc bench's 4 ps step
+     - 3.995907 GHz
+     - +0.071%
+   * - Whole loop, reset held, from 12 to 24 ns (fb times 16: 3.998586 GHz)
+     - 3.998726 GHz
+     - 
 
-The loop settles on the proportional path within about 15 cycles (the lock transient plot) to the static
-error that holds the presets' 55.6 MHz off; over the last 32 cycles the integral path moved it by 1.4 ps. The
-presets are aimed by two oscillator searches and two free runs: the ring runs faster in the loop than in the
-oscillator bench (by 9.0% at band 23 and 10.4% at band 18, from the prop's quiescent current and the loop's
-loads), and the second aim assumed the first ratio.
-
-A late start, the whole loop at tt with N = 16 and fb 3 ns behind the reference (lock_late case bench, one run on
-commit 1ac3f16, figures from its saved waves as the design review table says): the ring peaked at 4.276 GHz against
-4.056 GHz free-running, every feedback period held 16 ring cycles, and the error went from 2,723 ps to within 10 ps
-of its final -246 ps from cycle 27 on, with 2.64 ps peak-to-peak over the last 32 cycles. The locking transient took
-130,063 accepted steps.
-
-The pump unit is 2.66 uA at tt (43 uA at code 16). The transconductor gives about 974 uS at tt, so that
-alpha is 0.18 near the mid pump code with the ring's 3.4 MHz per uA near 4 GHz. The divider's clock-to-fb delay at
-4 GHz is 67, 90 and 51 ps at tt, slow and fast.
+The loop runs within 0.05% of the chain at the same step, so the presets land within about 2 MHz of the target
+(1.3 MHz low in this run) and leave a static skew of a few ps. The remaining 0.04% was not traced further; the
+dividers, which the chain leaves out, and the loop's slower settling from its start are the candidates. At 4 ps the
+trapezoidal rule slows the ring by about (2 pi f h)^2/12, 0.08% at 4 GHz, so the osc bench reads every band edge
+about 0.07% low. That is far inside the margins of the range rows, and the preset search reads its final code at
+2 ps. The run took 590 s of CPU and 31,488 accepted steps.
 
 Bench cost
 ----------

@@ -26,6 +26,19 @@ Time step collapse above 2 ps
    With a largest step of 3 ps or 5 ps the whole loop stopped with a time step too small after 2.6 to 7.2 ns, with
    and without the co-simulated logic, and with either integration method. A largest step of 2 ps runs through.
 
+Presets aimed at the bench's step
+   With the preset search at the oscillator bench's 4 ps step, the whole loop at the chosen codes ran 0.084%
+   (3.3 MHz) faster than the chain (freerun case bench). Trapezoidal integration slows a ring by about
+   (2 pi f h)^2/12, which is 0.08% at 4 GHz and 4 ps and 0.02% at the loop's 2 ps. The search now reads its final
+   code at 2 ps, and the loop then ran 0.031% below the chain.
+
+Reference placed from the start-up glitch
+   The first lock bench that placed its own reference released reset at 1 ns, with one reference pulse early on to
+   clear the PFD. The fb glitch at the start had not set DN, so that pulse left UP set, and from the moment the
+   pump came on it pulled vp from 0.283 to 0.221 V for about 4 ns. The first regular edge then met fb 3 ps early
+   instead of 100 ps late. The bench now holds reset until the first real fb edge, clears the PFD right after that
+   edge while the pump is still off, and releases reset only then.
+
 Late start read as an early one
    The first whole-loop run with fb 3 ns late at N = 16 settled at +3.755 ns, which is -245 ps against the next
    reference edge. The fb glitch at the start of the transient had set DN in the PFD, so the PFD paired each fb edge
@@ -73,7 +86,9 @@ Oscillator gain below the first guess
 Tracking missed at slow and fast (open)
    Kp*Icp*R tracks the fine DAC gain to -36.5% at slow and -68% at fast, against 8%. At slow the transconductor
    runs near triode with 0.22 V across it at 125 C, so gm*R falls by a third. At fast the fine DAC gain is 4.1
-   times its typical value. Neither is fixed yet.
+   times its typical value. Neither is fixed yet. Measured again on the oscillator level with prop (tracking
+   bench at every corner, commit c0b2e7a), the row reads -33.7% at slow, where the transconductor gives 548 uS
+   against 980 uS at tt, and +19.1% at fast.
 
 Pump charge offset at slow (open)
    Switching charge of the pump moves the PFD's zero by 9.1 ps at slow, which puts the skew between the PFD and the
@@ -130,8 +145,8 @@ Buffers slow to start
    200 kOhm.
 
 Band step over 110 MHz at fast
-   With 15-fin units the largest band step at fast was 111 MHz. A 14.5-fin unit and a 210-fin base bring it to
-   108.7 MHz.
+   With 15-fin units the largest band step at fast was 111 MHz. A 14.5-fin unit and a 210-fin base brought it to
+   108.7 MHz, and with the base at 130 fins beside prop it is 107.8 MHz.
 
 Oscillator gain read low
    The first preset search read Kring at half its value near 4 GHz, because of start-up drift in its first window.
