@@ -142,9 +142,11 @@ Corners
 Block figures
 -------------
 
-Figures from the whole ``signoff run`` on a clean clone (commit b703ee3), except where a row says otherwise. The
-osc bench steps every band at fine 0 and 1023 inside one transient of the ring, the eight cml2cmos buffers, both
-DACs and the bias.
+Figures from the clean-clone CI run of commit 9d91a67 (``.ci/run``, the whole ``signoff run``) at every corner.
+The osc bench steps every band at fine 0 and 1023 inside one transient of the
+oscillator level (bias, pump idle, prop, both DACs, the ring, the eight cml2cmos and the eight tap buffers) at a
+largest step of 4 ps, with 2 ps only where 4 ps stalls (fast at wire = 1). It then reads the phase spacing at the
+codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settling.
 
 .. list-table::
    :header-rows: 1
@@ -156,24 +158,54 @@ DACs and the bias.
      - fast
    * - Lowest frequency, band 0 fine 0 (osc)
      - at most 2.5 GHz
-     - 2.04 GHz
-     - 2.24 GHz
-     - 1.91 GHz
+     - 2.06 GHz
+     - 2.21 GHz
+     - 1.95 GHz
    * - Highest frequency, band 31 fine 1023 (osc)
      - at least 4.0 GHz
      - 4.58 GHz
-     - 4.53 GHz
-     - 4.65 GHz
+     - 4.49 GHz
+     - 4.67 GHz
    * - Least band overlap over 2.5 to 4.0 GHz (osc)
      - at least 10%
-     - 54.0%
-     - 56.4%
-     - 53.8%
+     - 52.3%
+     - 55.9%
+     - 52.3%
    * - The same, every wire load doubled (osc, wire = 2)
      - as above
-     - 2.02, 4.53 GHz, 53.9%
-     - 2.21, 4.47 GHz, 56.5%
-     - 1.89, 4.60 GHz, 53.8%
+     - 2.04, 4.53 GHz, 52.9%
+     - 2.19, 4.44 GHz, 56.0%
+     - 1.93, 4.62 GHz, 52.0%
+   * - Largest deviation of the eight phases from equal spacing (osc)
+     - at most 0.5 ps (own row)
+     - 0.087 ps
+     - 0.107 ps
+     - 0.063 ps
+   * - The same, every wire load doubled (osc, wire = 2)
+     - at most 0.5 ps
+     - 0.110 ps
+     - 0.124 ps
+     - 0.053 ps
+   * - Largest band step, least fine span in band steps (osc)
+     - 110 MHz, 1.8 (plan)
+     - 103.2 MHz, 2.08
+     - 100.2 MHz, 2.27
+     - 107.8 MHz, 2.10
+   * - Fine step and Kring in the band nearest 4 GHz (osc)
+     - none set
+     - 143 kHz, 4.80 MHz/uA
+     - 131 kHz, 4.17 MHz/uA
+     - 159 kHz, 5.13 MHz/uA
+   * - Headroom across the DACs at 4.4 GHz (osc)
+     - 120 mV (plan)
+     - 257 mV
+     - 209 mV
+     - 301 mV
+   * - Core and phase buffer power near 4 GHz (osc)
+     - none set
+     - 0.49, 0.09 mW
+     - 0.49, 0.08 mW
+     - 0.52, 0.11 mW
    * - Feedback periods with a wrong N (divider)
      - 0
      - 0
@@ -207,9 +239,9 @@ DACs and the bias.
    * - Tracking of Kp*Icp*R against the fine DAC gain (tracking)
      - within 8%
      - 0 (reference)
-     - -36.2%
-     - -70.3%
-   * - Detector zero from zero skew (bbpd, ``signoff sim`` at each corner, commit 91f9845)
+     - -33.7%
+     - +19.1%
+   * - Detector zero from zero skew (bbpd)
      - within 15 ps
      - -2.13 ps
      - -4.13 ps
@@ -218,7 +250,56 @@ DACs and the bias.
 Whole loop at typical
 ---------------------
 
-LOCK_SECTION
+Every analog block runs as transistors and the logic is co-simulated in Icarus with its accumulator acting, at
+N = 16. The bench finds its presets with the oscillator chain alone: a sweep of every fourth band and both fine
+ends of the chosen band at 4 ps, then one code read at the loop's 2 ps step with a current kick for Kring, and the
+fine code moved by the local fine gain. It holds reset until the first real fb edge, clears the PFD while the pump
+is still off, releases reset, and places the first regular reference edge 100 ps ahead of the next fb edge, which
+it predicts from the chain's frequency. The pump comes on at the second clk_div8 edge after the release, so it may
+act on part of the first pulse only. The run then lasts 42 reference cycles.
+
+Figures from ``signoff sim signoff/ridal.toml lock --corner tt`` on commit 599d779. The clean-clone CI run of
+commit 9d91a67 ran the same bench code and gave the same figures to the last digit, with 2,357 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - Peak-to-peak time error at the PFD over the last 32 cycles
+     - at most 10 ps
+     - 3.61 ps
+   * - Error at the first regular reference edge (fb minus ref)
+     - none set
+     - +88.3 ps
+   * - Mean time error over the last 16 cycles
+     - none set
+     - +3.77 ps
+   * - Detector signs over the last 16 cycles, fb late and fb early
+     - none set yet
+     - 16 and 0
+   * - Supply power of the analog blocks over the last 32 cycles
+     - at most 13 mW
+     - 0.601 mW
+   * - Presets (band, fine, icp) and the chain's frequency there
+     - none set
+     - 23, 402, 12 at 4.00000 GHz
+   * - CPU time and accepted steps, presets included
+     - 45 min (plan)
+     - 2,269 s (37.8 min), 103,169
+
+The error falls to 0.70 to 0.72 of itself each cycle (the lock transient plot), so the loop's alpha is near 0.29
+against the 0.18 that the pump code aims at (design failures, "Proportional gain above its aim"). The loop ends at
+a static +3.8 ps with every detector sign late. That error is the proportional path holding the presets' small
+frequency error (the loop runs about 1.3 MHz below the chain, as the next section shows) plus the 2 ps between
+the PFD's zero and the detector's. The tracking step moves it only slowly, so the lock point at the detector's
+zero waits for the geared acquisition of the logic, and no row judges it yet.
+
+The lock_late case bench (fb 3 ns late, ``make cases``) uses the same start procedure, but it has not been run
+since the oscillator level and the start procedure changed. Its last run, on the first loop's circuits (commit
+1ac3f16), peaked at 4.276 GHz, kept 16 ring cycles in every feedback period and settled within 10 ps of its final
+error from cycle 27 on.
 
 Oscillator chain against the loop
 ---------------------------------
@@ -253,13 +334,61 @@ about 0.07% low. That is far inside the margins of the range rows, and the prese
 Bench cost
 ----------
 
-Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). In the whole run on a clean clone,
-with eight simulations at once, the osc bench took 1,423 to 1,507 s and 80,439 steps a corner, the divider 739 to
-1,425 s and about 150,100 steps, pfd_pump 199 to 395 s, and tracking 271 to 402 s. The whole transistor loop costs about
-31 ms of CPU a time step at a largest step of 2 ps, about 14 s a nanosecond of loop time: a first 8-cycle run of
-the lock bench at tt took 576 s for 41 ns and 18,621 steps, and finding its presets with four oscillator runs and
-two free runs of the whole loop took 1,089 s more. The first 64-cycle run of the lock bench took 5,875 s of CPU
-time and 195,052 accepted steps in all, presets included; the run above took 6,199 s and 200,050 steps. The bbpd
-bench took 175 to 179 s and about 128,600 steps a corner, monitor_ref 0.24 s (Python alone, no steps), and the
-logic bench 0.18 s of Icarus (an event-driven run, no time steps).
+Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The table gives them from the
+clean-clone CI run of commit 9d91a67 on 8 cores (``.ci/run`` with an empty HOME), where up to eight simulations
+ran at once. A run is one corner. The osc bench runs six times, because the doubled-wire rows rerun it.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU a run
+     - Accepted steps a run
+     - CPU in CI
+   * - lock (tt)
+     - 1
+     - 2,357 s
+     - 103,169
+     - 39.3 min
+   * - osc
+     - 6
+     - 485 to 836 s (836 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
+     - 40,134, and 70,858 at fast
+     - 58.3 min
+   * - divider
+     - 3
+     - 522 to 679 s
+     - about 150,100
+     - 29.3 min
+   * - tracking
+     - 3
+     - 152 to 292 s (slow and fast rerun typical as their reference)
+     - 25,870 to 51,750
+     - 11.9 min
+   * - pfd_pump
+     - 3
+     - 108 to 272 s
+     - 67,664 to 165,446
+     - 8.2 min
+   * - bbpd
+     - 3
+     - 145 to 151 s
+     - about 128,600
+     - 7.4 min
+   * - monitor_ref, logic
+     - 1 each
+     - 0.2 s each (Python and Icarus, no time steps)
+     - none
+     - 0.0 min
+   * - Sum
+     - 
+     - 
+     - 
+     - 154.3 min
+
+The CI run took 39 min 24 s of wall time, with the Python tests beside ``signoff run``, and the lock bench was
+its longest job. On a 2-core machine the sum above sets CI's time, about 80 minutes. The whole transistor loop
+costs about 12 s of CPU a nanosecond of loop time at a largest step of 2 ps when it runs alone (2,111 s for
+178 ns and 89,649 steps in the lock run of commit 599d779), and about 14 s with seven other simulations beside it
+(2,653 s for 186 ns in the 44-cycle run of the design failure "Reference placed from the start-up glitch"). Whole-loop runs are sized at 15.5 s a nanosecond.

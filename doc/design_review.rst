@@ -156,7 +156,8 @@ Each row names the test or run that covers it and says whether that test exists 
        cp_en low, so vp sits at its quiescent point through R.
      - The osc bench measures the range rows again with this level at every corner (built). The freerun case bench,
        run by ``make cases`` and not in CI, compares a whole-loop run at tt with reset held against the oscillator
-       chain at the same codes, and the datasheet records the result (built).
+       chain at the same codes (built). Its run at tt put the loop 0.041% below the chain at the loop's own 2 ps
+       step, and the datasheet records it.
    * - F2
      - The eight phases carried unequal loads. The dummy loads were 2 + 2 fins, while the clock gate of the
        prescaler was about 18 fins and that of the div8 about 28. At 4.4 GHz and tt on nominal devices ck4 landed
@@ -180,16 +181,18 @@ Each row names the test or run that covers it and says whether that test exists 
        during the run places the reference 100 ps ahead of the predicted fb edge. It prints the mean error of the
        last 16 cycles and how many detector signs of each polarity fell among them. Rows on the lock point, a mean
        within 15 ps of zero with signs of both polarities, come with the geared acquisition of the logic.
-     - The lock bench prints these figures (built). The rows on the lock point are not built yet, since they wait
-       for the geared acquisition (pending: logic).
+     - The lock bench prints these figures (built). Its run at tt ends at a mean of +3.8 ps with all 16 signs late,
+       a static error that the tracking step alone removes only slowly. The rows on the lock point are not built
+       yet, since they wait for the geared acquisition (pending: logic).
    * - F4
      - CI did not fit its time limit. The first CI run took 81 minutes on 8 cores, and a run of the same commit on a
        clean clone during this review took 103. The lock bench alone used 103 minutes of CPU under a time-out of
        115, where the plan allowed 60 and the hard limit is 120. The model, loop and mismatch benches and the reruns
        of osc and model with doubled wire loads would add about 300 minutes of CPU.
      - serious
-     - Whole-loop runs are sized at 15.5 s of CPU a nanosecond, and the lock bench is cut to 38 reference cycles
-       within 45 minutes of CPU. The osc bench is cheaper, with a largest step of 4 ps and shorter windows.
+     - Whole-loop runs are sized at 15.5 s of CPU a nanosecond, and the lock bench is cut to 42 reference cycles
+       from its first regular edge, within 45 minutes of CPU. The osc bench is cheaper, with a largest step of 4 ps
+       and shorter windows.
        ``.ci/run`` prints its wall time, and the bench cost table of the datasheet gives the CPU time and steps of
        each bench.
      - The wall time printed by ``.ci/run`` and the bench cost table of the datasheet (built).

@@ -39,6 +39,15 @@ Reference placed from the start-up glitch
    instead of 100 ps late. The bench now holds reset until the first real fb edge, clears the PFD right after that
    edge while the pump is still off, and releases reset only then.
 
+Proportional gain above its aim (open)
+   The lock bench sets the pump code for alpha = 0.18 from Kring read with a current kick into vring and the
+   transconductor's 974 uS at typical, which gives code 12. In the 42-cycle run at tt (commit 599d779) the error
+   fell to 0.70 to 0.72 of itself each cycle, so the loop's alpha is near 0.29, about 1.6 times the aim. The first
+   loop, on the old oscillator bench, fell by 0.74 a cycle at code 11. The tracking bench, from the vp steps of
+   the same level, puts alpha at 0.18 at code 16, which would be 0.135 at code 12. The three readings have not been
+   brought together yet. Until they are, the loop's bandwidth sits near the top of its row, and the model's block
+   runs must take the gain from a run that sees it as the loop does.
+
 Late start read as an early one
    The first whole-loop run with fb 3 ns late at N = 16 settled at +3.755 ns, which is -245 ps against the next
    reference edge. The fb glitch at the start of the transient had set DN in the PFD, so the PFD paired each fb edge

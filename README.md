@@ -34,22 +34,24 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest frequency of the band set | at most 2.5 GHz | 2.04 tt, 2.24 slow, 1.91 fast GHz | osc bench |
-| Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.53 slow, 4.65 fast GHz | osc bench |
-| Least band overlap over 2.5 to 4.0 GHz | at least 10% | 54.0 tt, 56.4 slow, 53.8 fast % | osc bench |
-| The same three, every wire load doubled | as above | 1.89 to 2.21 GHz, 4.47 to 4.60 GHz, at least 53.8% | osc bench, wire = 2 |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 cycles | at most 10 ps | 1.31 ps, about a static -245 ps (below) | lock bench, tt |
-| Power of the analog blocks | at most 13 mW | 0.575 mW, last 32 cycles of the same run | lock bench, tt |
+| Lowest frequency of the band set | at most 2.5 GHz | 2.06 tt, 2.21 slow, 1.95 fast GHz | osc bench |
+| Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.49 slow, 4.67 fast GHz | osc bench |
+| Least band overlap over 2.5 to 4.0 GHz | at least 10% | 52.3 tt, 55.9 slow, 52.3 fast % | osc bench |
+| The same three, every wire load doubled | as above | 1.93 to 2.19 GHz, 4.44 to 4.62 GHz, at least 52.0% | osc bench, wire = 2 |
+| Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.09 tt, 0.11 slow, 0.06 fast ps, at most 0.12 with wire doubled | osc bench |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 of 42 cycles | at most 10 ps | 3.61 ps from an 88 ps start | lock bench, tt |
+| Power of the analog blocks | at most 13 mW | 0.601 mW, last 32 cycles of the same run | lock bench, tt |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-The oscillator figures are from the whole `signoff run` on a clean clone (commit b703ee3), at every corner. The lock
-figures are from `signoff sim signoff/ridal.toml lock --corner tt` on commit 91f9845 (the same circuits): 64
-reference cycles from a 69 ps start, 6,199 s of CPU and 200,050 accepted steps, presets included. The presets left
-the ring 55.6 MHz fast, so the proportional path holds the loop at a static -245 ps (fb early) after about 15 cycles;
-the integral path moved it by 1.4 ps over the last 32 cycles, which is most of the 1.31 ps. At that rate the integral path
-would take about 5,600 cycles (22 us) to remove the skew, a straight-line estimate that no run has checked; the calibration that aims the presets in the loop is not
-built yet, and the rows that judge the static skew (reference spur, sign balance) wait for the loop bench.
+Every figure is from the clean-clone CI run of commit 9d91a67 (`.ci/run`, the whole `signoff run`, 39 min 24 s
+of wall time on 8 cores), the oscillator rows at every corner and the lock rows at tt. Every bench that gives the
+loop a code or a gain runs the loop's own oscillator level, prop included, so the range rows describe the band set
+that the loop has. With reset held, the loop runs within 0.05% of that chain at the same codes (freerun case bench,
+tt). The lock bench finds its presets with the chain alone, within 2 MHz of the target, and places its reference
+100 ps ahead of fb during the run. Over the last 16 of its 42 cycles the error averages +3.77 ps with every detector
+sign late. The proportional path holds that small static error, and the lock point at the detector's zero waits for
+the geared acquisition of the logic.
 
 The z-domain model, the loop bench, the mismatch bench, the flow and the rest of the logic are not built yet.
 
@@ -65,11 +67,11 @@ plots.
 | Command | What it runs |
 |---|---|
 | `make` | the whole transistor loop at typical (the `lock` bench), then the plots |
-| `make test` | the logic compiled and synthesised from source, the Python and cocotb tests, and `signoff run` |
+| `make test` | the logic compiled and synthesised from source, then the Python and cocotb tests beside `signoff run` |
 | `make rtl` | the logic through Icarus and Yosys only |
-| `make cases` | review case runs too long for CI: the whole loop at tt with fb 3 ns late (`signoff/cases.toml`) |
+| `make cases` | recorded whole-loop runs too long for CI (`signoff/cases.toml`): the loop held in reset against the oscillator chain, and the loop at tt with fb 3 ns late |
 | `make plots` | the tuning curves and lock transient from the newest bench runs |
-| `.ci/run` | installs the packages, then `make test`, then prints `signoff/pending` |
+| `.ci/run` | installs the packages, then `make test`, then prints `signoff/pending` and its own wall time |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the
 project's benches at the typical, slow and fast corners and holds each figure to the specification's limits,
@@ -84,7 +86,7 @@ While designing, run one bench at one corner, for example
 
 | Folder | Content |
 |---|---|
-| `spice/` | one subcircuit a block, and the top level `pll.sp` |
+| `spice/` | one subcircuit a block, the oscillator level `oscillator.sp` and the top level `pll.sp` |
 | `rtl/` | the logic (`ctrl` and its modules) |
 | `benches/` | the signoff command benches |
 | `ridal/` | the ngspice runner, measurements, oscillator helpers, the monitor reference and the co-simulation glue |
