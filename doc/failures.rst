@@ -191,6 +191,11 @@ Dividers stall the oscillator bench above 2 ps
    stages behind the phases, so the oscillator benches leave them out and run at 4 ps, a third of the cost at
    2.5 ps with them.
 
+Chain stalls above 2 ps at fast (open)
+   At fast and wire = 1 the chain alone stops within 1 ns at 3 and at 4 ps, with the trouble reported at the bias
+   nodes, even with the ring started gently or not kicked at all. The bench then falls back to 2 ps, which costs
+   836 s against about 550 s at the other corners. The cause is not found yet.
+
 Two edges in a 1 ns window
    The first sweep with 1 ns windows found only two ck0 edges at the lowest band, where the bench asks for three.
    Sweep windows are 1.2 ns and take one whole period as enough, and the preset search keeps 1.8 ns windows for its
