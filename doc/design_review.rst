@@ -91,8 +91,11 @@ Each row names the test or run that covers it and says whether that test exists 
        on commit 1ac3f16: the ring peaked at 4.276 GHz against 4.056 GHz free-running, every feedback period held
        16 ring cycles, and the error went from 2,723 ps to within 10 ps of its final -246 ps from cycle 27 on. The
        run's transient ended, but the bench's first-edge check, since corrected, stopped it before it printed; the
-       figures are from the run's saved waves through the corrected analysis, and the corrected bench has not been
-       run end to end. Slow and fast have no such run.
+       figures are from the run's saved waves through the corrected analysis. On the oscillator level with its tap
+       buffers and the new start procedure, the bench ran end to end once on commit 8ee39da: from 2,945 ps the ring
+       peaked at 4.224 GHz, no feedback period divided by other than 16, and the error stayed within 10 ps of its
+       final +3.9 ps from cycle 31 on, with 4.0 ps peak-to-peak over the last 32 of 64 cycles. Slow and fast have
+       no such run.
    * - R10
      - A ref edge between the wrap of the Johnson state and the update of the Gray count captures the new state with
        the old count, so about 5% of counts read eight ring cycles low.
