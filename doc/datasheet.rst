@@ -297,7 +297,7 @@ the PFD's zero and the detector's. The tracking step moves it only slowly, so th
 zero waits for the geared acquisition of the logic, and no row judges it yet.
 
 The lock_late case bench (``make cases``) starts the same way with fb 3 ns late, so the pump may act on part of
-the first 3 ns UP pulse only. One run at tt on commit 8ee39da, N = 16, 64 cycles: the error started at 2,945 ps,
+the first 3 ns UP pulse only. One run at tt on commit 857ef56, N = 16, 64 cycles: the error started at 2,945 ps,
 the ring peaked at 4.224 GHz, every feedback period held 16 ring cycles, and the error stayed within 10 ps of its
 final +3.9 ps from cycle 31 on, with 4.0 ps peak-to-peak over the last 32 cycles. It took 3,676 s of CPU and
 147,497 accepted steps, presets included.

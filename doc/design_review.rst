@@ -92,7 +92,7 @@ Each row names the test or run that covers it and says whether that test exists 
        16 ring cycles, and the error went from 2,723 ps to within 10 ps of its final -246 ps from cycle 27 on. The
        run's transient ended, but the bench's first-edge check, since corrected, stopped it before it printed; the
        figures are from the run's saved waves through the corrected analysis. On the oscillator level with its tap
-       buffers and the new start procedure, the bench ran end to end once on commit 8ee39da: from 2,945 ps the ring
+       buffers and the new start procedure, the bench ran end to end once on commit 857ef56: from 2,945 ps the ring
        peaked at 4.224 GHz, no feedback period divided by other than 16, and the error stayed within 10 ps of its
        final +3.9 ps from cycle 31 on, with 4.0 ps peak-to-peak over the last 32 of 64 cycles. Slow and fast have
        no such run.
