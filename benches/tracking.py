@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ridal import spice  # noqa: E402
-from ridal.osc import LEVEL, next_stage  # noqa: E402
+from ridal.osc import LEVEL, instance, next_stage  # noqa: E402
 from pfd_pump import crossings, transient, window_mean  # noqa: E402
 
 # operating point near 4 GHz at typical
@@ -63,16 +63,10 @@ def steps_of(values):
 def ring_deck(corner):
     """The oscillator level with UP held and cp_en stepped, vp forced around vpref."""
     vdd = corner.vdd
-    icp = " ".join(f"icp{k}" for k in range(5))
-    band = " ".join(f"band{k}" for k in range(5))
-    fine = " ".join(f"fine{k}" for k in range(10))
-    phases = " ".join(f"ck{k}" for k in range(8))
     lines = [
         f"Vdd vdd 0 {vdd}",
         f".include {LEVEL}",
-        f"Xosc up 0 {icp} en {band} {fine} vp vpref vring {phases} tap0 tap4 vdd vdd 0 oscillator",
-        "Ctap0 tap0 0 {0.15f*wire}",
-        "Ctap4 tap4 0 {0.15f*wire}",
+        *instance("up", "en", "vdd"),
         *next_stage("vdd", "0"),
         f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}",
         f"Vup up 0 {vdd}",

@@ -111,6 +111,20 @@ def next_stage(vdd_net, vss_net):
     return lines
 
 
+def instance(up, cp_en, vddb):
+    """The oscillator level as Xosc, dn low, codes on band*, fine* and icp*, the divider taps loaded by wire alone."""
+    ports_band = " ".join(f"band{index}" for index in range(5))
+    ports_fine = " ".join(f"fine{index}" for index in range(10))
+    ports_icp = " ".join(f"icp{index}" for index in range(5))
+    phases = " ".join(f"ck{index}" for index in range(8))
+    return [
+        f"Xosc {up} 0 {ports_icp} {cp_en} {ports_band} {ports_fine} vp vpref vring {phases} tap0 tap4 vdd {vddb} 0 "
+        "oscillator",
+        "Ctap0 tap0 0 {0.15f*wire}",
+        "Ctap4 tap4 0 {0.15f*wire}",
+    ]
+
+
 def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE):
     """Deck body: the oscillator level with the pump idle and a next stage on every phase, codes stepped.
 
@@ -121,10 +135,6 @@ def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE):
     an ideal current step into vring, or None. icp is the idle pump's code.
     """
     vdd = corner.vdd
-    ports_band = " ".join(f"band{index}" for index in range(5))
-    ports_fine = " ".join(f"fine{index}" for index in range(10))
-    ports_icp = " ".join(f"icp{index}" for index in range(5))
-    phases = " ".join(f"ck{index}" for index in range(8))
     lines = [
         "* supplies: core (bias, pump, prop, DACs, ring), phase buffers, code drivers and loads",
         "Vcore vdd 0 {vdd}",
@@ -132,9 +142,7 @@ def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE):
         "Vlog vddl 0 {vdd}",
         "",
         "* oscillator chain, pump idle with up and dn low and cp_en low",
-        f"Xosc 0 0 {ports_icp} cp_en0 {ports_band} {ports_fine} vp vpref vring {phases} tap0 tap4 vdd vddb 0 oscillator",
-        "Ctap0 tap0 0 {0.15f*wire}",
-        "Ctap4 tap4 0 {0.15f*wire}",
+        *instance("0", "cp_en0", "vddb"),
     ]
 
     lines += next_stage("vddl", "0")

@@ -58,9 +58,11 @@ class Result:
 
 
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
-_FATAL = re.compile(r"(^error|fatal|aborted|timestep too small|no such vector|simulation interrupted|unknown subckt|unknown model|could not find)", re.I)
+_FAILURES = ("^error", "fatal", "aborted", "timestep too small", "no such vector", "simulation interrupted",
+             "unknown subckt", "unknown model", "could not find")
+_FATAL = re.compile("(" + "|".join(_FAILURES) + ")", re.I)
 # a steered run stops on purpose, and says so at each stop
-_FATAL_STEERED = re.compile(r"(^error|fatal|aborted|timestep too small|no such vector|unknown subckt|unknown model|could not find)", re.I)
+_FATAL_STEERED = re.compile("(" + "|".join(item for item in _FAILURES if item != "simulation interrupted") + ")", re.I)
 _TRAN = re.compile(r"^\s*\.tran\s+\S+\s+([-+0-9.eE]+)(\s|$)", re.I | re.M)
 
 
