@@ -31,6 +31,9 @@ PROP_GM = 974e-6
 PROP_R = 5e3
 ALPHA = 0.18
 
+# deck nets into the logic, in the order of cosim.INPUTS
+LOGIC_INPUTS = ("refb", "fb", "bb", "clk_div8", "state0", "state1", "state2", "state3", "rst_n")
+
 # nets of the oscillator level that are ports of pll's own nets
 SHARED_NETS = ("vp", "vpref", "vring")
 
@@ -162,7 +165,7 @@ def start_conditions(corner, target):
     print(f"lock_bias: vbp {point['vbp']:.4f} vpref {point['vpref']:.4f} V, "
           f"{len(point)} nets from the operating point", flush=True)
     lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"],
-                                        corner.ratio, corner.vdd, supply=("vdd", "0")))
+                                        corner.ratio, corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0")))
     return codes, found["f_hz"], lines, start, found["cpu_s"] + result.cpu_s, found["steps"] + result.steps
 
 
@@ -226,6 +229,7 @@ def main():
     print(f"mean_error_ps = {np.mean(error[-TAIL:]) * 1e12:.3f}")
     print(f"signs_late = {late}")
     print(f"signs_early = {early}")
+    print(f"signs_fewer = {min(late, early)}")
     print(f"lock_pp_ps = {measure.peak_to_peak(error, last=SETTLED) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"band = {codes['band']}")

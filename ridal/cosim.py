@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 
-INPUTS = ("fb", "bb", "clk_div8", "rst_n")
-CODES = (("band", 5), ("fine", 10), ("icp", 5), ("cp_en", 1), ("p", 4), ("s", 3))
+INPUTS = ("refclk", "fb", "bb", "clk_div8", "state0", "state1", "state2", "state3", "rst_n")
+CODES = (("band", 5), ("fine", 10), ("icp", 5), ("cp_en", 1), ("p", 4), ("s", 3), ("lock", 1), ("lol", 1))
 OUTPUTS = tuple(name if width == 1 else f"{name}{bit}" for name, width in CODES for bit in range(width))
 VVP_LIBRARY = "ivlng"
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -25,8 +25,12 @@ def _check_code(name, value, width):
     return int(value)
 
 
-def wrapper_text(band, fine, icp, ratio, module="ctrl_cosim"):
-    """Verilog wrapper with one input and one output vector around ctrl."""
+def wrapper_text(band, fine, icp, ratio, module="ctrl_cosim", track=False):
+    """Verilog wrapper with one input and one output vector around ctrl.
+
+    The presets are loaded at reset, and the loop starts in geared acquisition,
+    or in tracking with track.
+    """
     band = _check_code("band", band, 5)
     fine = _check_code("fine", fine, 10)
     icp = _check_code("icp", icp, 5)
@@ -44,20 +48,23 @@ module {module} (
     output wire [{len(OUTPUTS) - 1}:0] dout
 );
 
-    wire fb, bb, clk_div8, rst_n;
+    wire refclk, fb, bb, clk_div8, rst_n;
+    wire [3:0] state;
     wire [4:0] band, icp;
     wire [9:0] fine;
     wire [3:0] p;
     wire [2:0] s;
-    wire cp_en, fine_rail_hi, fine_rail_lo;
+    wire cp_en, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
 
-    assign {{fb, bb, clk_div8, rst_n}} = din;
+    assign {{refclk, fb, bb, clk_div8, state[0], state[1], state[2], state[3], rst_n}} = din;
 
     ctrl logic_core (
-        .fb(fb), .bb(bb), .clk_div8(clk_div8), .rst_n(rst_n),
+        .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
         .ratio(5'd{ratio}),
         .preset_en(1'b1), .preset_band(5'd{band}), .preset_fine(10'd{fine}), .preset_icp(5'd{icp}),
+        .preset_track(1'b{1 if track else 0}),
         .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .p(p), .s(s),
+        .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
         .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
     );
 
@@ -70,13 +77,13 @@ endmodule
 """
 
 
-def compile_wrapper(folder, band, fine, icp, ratio, module="ctrl_cosim"):
+def compile_wrapper(folder, band, fine, icp, ratio, module="ctrl_cosim", track=False):
     """Write the wrapper into folder and compile it with iverilog; return the vvp file."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / f"{module}.sv"
     image = folder / f"{module}.vvp"
-    source.write_text(wrapper_text(band, fine, icp, ratio, module))
+    source.write_text(wrapper_text(band, fine, icp, ratio, module, track))
     rtl = sorted(RTL.glob("*.sv"))
     if not rtl:
         raise CosimError(f"no RTL in {RTL}")
@@ -90,12 +97,14 @@ def compile_wrapper(folder, band, fine, icp, ratio, module="ctrl_cosim"):
 
 
 def spice_lines(folder, band, fine, icp, ratio, vdd, prefix="", inputs=INPUTS,
-                supply=("vdd", "vss"), logic_delay=20e-12, bridge_delay=1e-12, edge=10e-12):
+                supply=("vdd", "vss"), logic_delay=20e-12, bridge_delay=1e-12, edge=10e-12, track=False):
     """Compile ctrl for d_cosim in folder and return the SPICE lines that place it.
 
-    inputs names the analog nets of fb, bb, clk_div8 and rst_n; every output
-    net (band0..4, fine0..9, icp0..4, cp_en, p0..3, s0..2) carries prefix and is
-    driven by one kit inverter from supply = (vdd net, vss net).
+    inputs names the analog nets of refclk, fb, bb, clk_div8, state0..3 and
+    rst_n in that order; every output net (band0..4, fine0..9, icp0..4, cp_en,
+    p0..3, s0..2, lock, lol) carries prefix and is driven by one kit inverter
+    from supply = (vdd net, vss net). The loop starts in geared acquisition
+    from the presets, or in tracking with track.
     """
     if not re.fullmatch(r"[A-Za-z0-9_]*", prefix):
         raise CosimError(f"prefix {prefix!r} must be letters, digits or underscores")
@@ -103,7 +112,7 @@ def spice_lines(folder, band, fine, icp, ratio, vdd, prefix="", inputs=INPUTS,
         raise CosimError(f"inputs must name {', '.join(INPUTS)}")
     if not 0.3 < vdd < 1.2:
         raise CosimError(f"supply {vdd} V is out of range")
-    image = compile_wrapper(folder, band, fine, icp, ratio, module=f"{prefix}ctrl_cosim")
+    image = compile_wrapper(folder, band, fine, icp, ratio, module=f"{prefix}ctrl_cosim", track=track)
     vdd_net, vss_net = supply
     tag = f"{prefix}ctrl"
     digital_in = [f"{tag}_d_{name}" for name in INPUTS]
@@ -111,7 +120,8 @@ def spice_lines(folder, band, fine, icp, ratio, vdd, prefix="", inputs=INPUTS,
     driven = [f"{tag}_n_{name}" for name in OUTPUTS]
 
     lines = [
-        f"* ctrl co-simulated in Icarus, generated by ridal/cosim.py (band {band}, fine {fine}, icp {icp}, N {ratio})",
+        f"* ctrl co-simulated in Icarus, generated by ridal/cosim.py (band {band}, fine {fine}, icp {icp}, "
+        f"N {ratio}, {'tracking' if track else 'geared acquisition'})",
         f".model {tag}_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} "
         f"rise_delay={bridge_delay:.6g} fall_delay={bridge_delay:.6g}",
         f"a{tag}_in [{' '.join(inputs)}] [{' '.join(digital_in)}] {tag}_adc",

@@ -5,7 +5,8 @@ module front_fb (
     input  logic rst_n,
     input  logic bb,
     output logic up_toggle,
-    output logic down_toggle
+    output logic down_toggle,
+    output logic level_toggle
 );
 
     logic armed_meta, armed;
@@ -21,17 +22,19 @@ module front_fb (
             armed      <= armed_meta;
         end
 
-    // Pair the signs and toggle on +2 or -2
-    // A mixed pair sums to zero and sends nothing, so only single-bit
-    // toggles reach the logic clock and no data word crosses. A toggle holds
-    // for at least two fb periods (2.5 clk_div8 periods at N = 10), so the
-    // synchroniser takes every change exactly once.
+    // Pair the signs and toggle on +2, -2 or 0
+    // Each pair moves exactly one of three toggles, so only single-bit
+    // toggles reach the logic clock and no data word crosses, and the logic
+    // can count signs exactly. A toggle holds for at least two fb periods
+    // (2.5 clk_div8 periods at N = 10), so the synchroniser takes every
+    // change exactly once.
     always_ff @(posedge fb or negedge rst_n)
         if (!rst_n) begin
-            second      <= 1'b0;
-            first_sign  <= 1'b0;
-            up_toggle   <= 1'b0;
-            down_toggle <= 1'b0;
+            second       <= 1'b0;
+            first_sign   <= 1'b0;
+            up_toggle    <= 1'b0;
+            down_toggle  <= 1'b0;
+            level_toggle <= 1'b0;
         end else if (armed) begin
             second <= !second;
             if (!second)
@@ -40,6 +43,8 @@ module front_fb (
                 up_toggle <= !up_toggle;
             else if (!first_sign && !bb)
                 down_toggle <= !down_toggle;
+            else
+                level_toggle <= !level_toggle;
         end
 
 endmodule

@@ -1,4 +1,4 @@
-// Integral accumulator with dither
+// Integral accumulator with gear and dither
 
 module integral #(
     // Step per detector sign is 2^STEP_SHIFT of an 18-bit accumulator whose
@@ -6,53 +6,162 @@ module integral #(
     // Kfine * 2^(STEP_SHIFT - 8) and beta = sqrt(2/pi)/sigma * Kfine * 2^(STEP_SHIFT - 8) / (f_out * f_ref),
     // with Kfine in Hz per fine code and sigma the rms time error at the detector.
     // STEP_SHIFT = 4 at Kfine = 0.19 MHz gives 12 kHz per sign and beta = 0.0025 at 4 GHz and sigma = 3.8 ps.
-    parameter int STEP_SHIFT = 4
+    // On a steep fine DAC (fine_steep from gain calibration) the loop tracks
+    // at STEP_SHIFT - 1, and every gear shift below moves down with it.
+    parameter int STEP_SHIFT = 4,
+    // Acquisition starts 2^NARROW_STEPS above the tracking step, one code a
+    // sign, from a calibration or a preset, whose error is the 2 MHz of a
+    // 128-cycle count, and 2^WIDE_STEPS above, four codes a sign, from a
+    // relock or a rail step, whose 32-cycle count or band step leaves up to
+    // 10 MHz. Each removes its largest error within 20 cycles down to 0.13 MHz a code.
+    parameter int NARROW_STEPS = 4,
+    parameter int WIDE_STEPS = 6,
+    // Pairs held at a gear start while the proportional path pulls the phase in
+    parameter int HOLD_PAIRS = 10,
+    // Pairs of the old step a reversal takes back, at shifts of the tracking shift + 3 and up
+    parameter int TAKE_BACK = 3,
+    // Pairs after a halving to a small step before a reversal counts again
+    parameter int DWELL_PAIRS = 2
 ) (
     input  logic       clk,
     input  logic       reset,
     input  logic [9:0] start_code,
+    input  logic       start_tracking,
+    input  logic       load,
+    input  logic [9:0] load_code,
+    input  logic       gear_start,
+    input  logic       gear_wide,
+    input  logic       fine_steep,
     input  logic       enable,
     input  logic       up,
     input  logic       down,
+    input  logic       level,
     output logic [9:0] fine,
+    output logic [9:0] code,
+    output logic [3:0] gear_shift,
+    output logic       gear_done,
     output logic       rail_hi,
     output logic       rail_lo
 );
 
     // Cap the accumulator at 1023 with empty low bits, so the dither carry
     // can never lift the code past 1023 and wrap it to 0 on ten wires.
-    localparam logic [17:0] ACC_MAX = {10'h3ff, 8'h00};
-    localparam logic [19:0] PAIR_STEP = 20'd1 << (STEP_SHIFT + 1);
+    localparam logic [17:0] ACC_MAX     = {10'h3ff, 8'h00};
+    localparam logic [4:0]  HOLD_START   = 5'(HOLD_PAIRS);
+
+    // The ladder of shifts, from the tracking step up
+    logic [3:0] track_shift, narrow_shift, wide_shift, back_shift, dwell_shift;
+    assign track_shift  = 4'(STEP_SHIFT) - {3'd0, fine_steep};
+    assign narrow_shift = track_shift + 4'(NARROW_STEPS);
+    assign wide_shift   = track_shift + 4'(WIDE_STEPS);
+    assign back_shift   = track_shift + 4'd3;
+    assign dwell_shift  = track_shift + 4'd2;
+
+    function automatic logic [17:0] saturated_raise(input logic [17:0] value, input logic [19:0] step);
+        logic [19:0] sum;
+        sum = {2'b00, value} + step;
+        return sum > {2'b00, ACC_MAX} ? ACC_MAX : sum[17:0];
+    endfunction
+
+    function automatic logic [17:0] saturated_lower(input logic [17:0] value, input logic [19:0] step);
+        logic [19:0] difference;
+        difference = {2'b00, value} - step;
+        return difference[19] ? 18'd0 : difference[17:0];
+    endfunction
 
     logic [17:0] acc;
     logic [7:0]  residue;
-    logic [19:0] widened, raised, lowered;
+    logic        last_up, have_last;
+    logic        step_event, reversal;
+    logic [4:0]  hold;
+    logic [1:0]  dwell;
+    logic [3:0]  shift_now;
+    logic [19:0] full_step, half_step, back_step;
+    logic [17:0] raised_full, raised_back, lowered_full, lowered_back;
     logic [17:0] acc_next;
     logic [8:0]  dither_sum;
 
-    // Step and saturate
-    assign widened = {2'b00, acc};
-    assign raised  = widened + PAIR_STEP;
-    assign lowered = widened - PAIR_STEP;
+    // Hold the first pairs after a gear start
+    // The pump comes on at any phase, and while the proportional path pulls
+    // it in, about 20 cycles at the lowest alpha, the signs tell the phase and
+    // not the frequency. Stepping on them would walk the integral 40 codes away.
+    assign step_event = enable && up != down && hold == 5'd0;
 
-    assign acc_next = !enable || up == down ? acc
-                    : up ? (raised > {2'b00, ACC_MAX} ? ACC_MAX : raised[17:0])
-                    : (lowered[19] ? 18'd0 : lowered[17:0]);
+    // Halve the step at a reversal of the summed sign
+    // At the small steps the phase sits within the detector's noise right
+    // after a halving, so the pairs of the dwell neither reverse nor set the
+    // direction, which stays that of the halving pair.
+    assign reversal   = step_event && have_last && up != last_up && dwell == 2'd0;
+    assign shift_now  = reversal && gear_shift > track_shift ? gear_shift - 4'd1 : gear_shift;
+    assign gear_done  = reversal && gear_shift == track_shift + 4'd1;
+
+    // Take back the overshoot of the loop's lag at a reversal
+    // A reversal shows 9 to 13 cycles after the frequency crossed, the phase
+    // lag of the proportional path and the integral path's delay, so at the
+    // large steps the integral has overshot by about TAKE_BACK pairs. The
+    // reversing pair moves back by those pairs of the old step and the halved step.
+    assign full_step = 20'd2 << gear_shift;
+    assign half_step = gear_shift > track_shift ? 20'd1 << gear_shift : full_step;
+    assign back_step = gear_shift >= back_shift ? half_step + 20'(TAKE_BACK) * full_step : half_step;
+
+    // Step and saturate, both steps ready before the sign arrives
+    // The sign comes through its synchroniser late in the cycle, so it only
+    // selects among sums formed from registers, within 1.25 ns at 800 MHz.
+    assign raised_full  = saturated_raise(acc, full_step);
+    assign raised_back  = saturated_raise(acc, back_step);
+    assign lowered_full = saturated_lower(acc, full_step);
+    assign lowered_back = saturated_lower(acc, back_step);
+
+    assign acc_next = !step_event ? acc
+                    : up ? (reversal ? raised_back : raised_full)
+                    : (reversal ? lowered_back : lowered_full);
 
     // Add the dropped bits to the residue, first order
     assign dither_sum = {1'b0, residue} + {1'b0, acc[7:0]};
 
     always_ff @(posedge clk)
         if (reset) begin
-            acc     <= {start_code, 8'h00};
-            residue <= 8'h00;
-            fine    <= start_code;
+            acc        <= {start_code, 8'h00};
+            residue    <= 8'h00;
+            fine       <= start_code;
+            gear_shift <= start_tracking ? track_shift : narrow_shift;
+            hold       <= start_tracking ? 5'd0 : HOLD_START;
+            dwell      <= 2'd0;
+            have_last  <= 1'b0;
+            last_up    <= 1'b0;
         end else begin
-            acc     <= acc_next;
             residue <= dither_sum[7:0];
             fine    <= acc[17:8] + {9'd0, dither_sum[8]};
+
+            // load a code, or take the pair
+            if (load)
+                acc <= {load_code, 8'h00};
+            else
+                acc <= acc_next;
+
+            // restart the gear, or count the held pairs, or follow the reversals
+            if (gear_start) begin
+                gear_shift <= gear_wide ? wide_shift : narrow_shift;
+                hold       <= HOLD_START;
+                dwell      <= 2'd0;
+                have_last  <= 1'b0;
+            end else if (hold != 5'd0) begin
+                if (enable && (up || down || level))
+                    hold <= hold - 5'd1;
+            end else if (reversal) begin
+                gear_shift <= shift_now;
+                dwell      <= shift_now > track_shift && shift_now <= dwell_shift ? 2'(DWELL_PAIRS) : 2'd0;
+                last_up    <= up;
+            end else if (step_event) begin
+                if (dwell != 2'd0)
+                    dwell <= dwell - 2'd1;
+                else
+                    last_up <= up;
+                have_last <= 1'b1;
+            end
         end
 
+    assign code    = acc[17:8];
     assign rail_hi = acc == ACC_MAX;
     assign rail_lo = acc == 18'd0;
 

@@ -19,10 +19,14 @@ def test_lines_use_one_vector_each_way():
     instance = next(line for line in lines if line.startswith("atop_ctrl "))
     vectors = instance.split("[")[1:]
     assert len(vectors) == 2
-    assert len(vectors[0].split("]")[0].split()) == 4
-    assert len(vectors[1].split("]")[0].split()) == 28
+    assert len(vectors[0].split("]")[0].split()) == 9
+    bridge = next(line for line in lines if line.startswith("atop_ctrl_in "))
+    assert bridge.split("[")[1].split("]")[0].split() == ["refclk", "fb", "bb", "clk_div8", "state0", "state1",
+                                                          "state2", "state3", "rst_n"]
+    assert len(vectors[1].split("]")[0].split()) == 30
     inverters = [line for line in lines if line.endswith(cosim.INVERTER)]
-    assert len(inverters) == 28
+    assert len(inverters) == 30
+    assert inverters[-1].split()[4] == "top_lol"
     assert inverters[0].split()[1:5] == ["vss", "vdd", "top_ctrl_n_band0", "top_band0"]
     assert any("in_low=0.35 in_high=0.35" in line for line in lines)
     assert (SCRATCH / "top_ctrl_cosim.vvp").exists()
@@ -34,8 +38,13 @@ def test_wrapper_complements_in_spice_order():
     assert "`timescale" in text
     body = text.split("assign dout = ~{")[1].split("}")[0].split(",")
     assert [item.strip() for item in body][:2] == ["band[0]", "band[1]"]
-    assert body[-1].strip() == "s[2]"
+    assert [item.strip() for item in body][-3:] == ["s[2]", "lock", "lol"]
     assert "10'd700" in text and "5'd11" in text
+    assert ".preset_track(1'b0)" in text
+    assert ".preset_track(1'b1)" in cosim.wrapper_text(9, 700, 12, 11, track=True)
+    inputs = text.split("assign {")[1].split("}")[0].split(",")
+    assert [item.strip() for item in inputs] == ["refclk", "fb", "bb", "clk_div8", "state[0]", "state[1]",
+                                                 "state[2]", "state[3]", "rst_n"]
 
 
 @pytest.mark.parametrize("band, fine, icp, ratio", [(32, 0, 0, 10), (0, 1024, 0, 10), (0, 0, -1, 10), (0, 0, 0, 32), (0, 1.5, 0, 10)])
@@ -53,12 +62,13 @@ def test_bad_prefix_and_supply_fail():
 
 def test_decode_known_levels_and_missing_net():
     levels = {net: 0.0 for net in cosim.OUTPUTS}
-    for net in ("band0", "band2", "fine9", "fine1", "icp4", "cp_en", "p3", "s1"):
+    for net in ("band0", "band2", "fine9", "fine1", "icp4", "cp_en", "p3", "s1", "lol"):
         levels[net] = 0.7
     levels["fine0"] = np.array([0.0, 0.7])
     codes = cosim.decode(levels, 0.7)
     assert codes["band"] == 5 and codes["icp"] == 16 and codes["cp_en"] == 1
     assert codes["p"] == 8 and codes["s"] == 2
+    assert codes["lock"] == 0 and codes["lol"] == 1
     assert list(codes["fine"]) == [514, 515]
     del levels["s2"]
     with pytest.raises(cosim.CosimError, match="s2"):

@@ -73,10 +73,15 @@ def run_smoke(case, bb_level):
     cells = kit_subcircuits([cosim.INVERTER], folder / "kit_cells.spice")
 
     lines = cosim.spice_lines(folder, BAND, FINE, ICP, RATIO, VDD)
+
+    # Johnson state of a 4 GHz ring, state0 150 ps ahead of clk_div8, each bit one ring cycle later
+    for bit in range(4):
+        lines.append(f"vstate{bit} state{bit} 0 pulse(0 {{vdd}} {0.85 + 0.25 * bit:.2f}n 20p 20p 0.98n 2n)")
     lines += [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "vreset rst_n 0 pwl(0 0 4n 0 4.02n {vdd})",
+        "vreference refclk 0 pulse(0 {vdd} 0.3n 20p 20p 1.98n 4n)",
         "vclock clk_div8 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)",
         "vfeedback fb 0 pulse(0 {vdd} 1.3n 20p 20p 1.23n 2.5n)",
         f"vsign bb 0 {bb_level * VDD}",

@@ -10,9 +10,11 @@ module ctrl_clock_tb #(
     logic       fb_enable = 1'b0;
     logic [4:0] divide = 5'd10;
     logic [4:0] phase = 5'd0;
+    logic [4:0] tree = 5'd2;
+    logic [7:0] ref_quarters = 8'd40;
     logic       count_clear = 1'b1;
 
-    logic       bb, rst_n, preset_en;
+    logic       bb, rst_n, preset_en, preset_track;
     logic [4:0] ratio, preset_band, preset_icp;
     logic [9:0] preset_fine;
 
@@ -20,18 +22,25 @@ module ctrl_clock_tb #(
     logic [9:0] fine;
     logic [3:0] p;
     logic [2:0] s;
-    logic       cp_en, fine_rail_hi, fine_rail_lo;
+    logic       cp_en, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
 
     logic [31:0] tick = 0;
-    logic        fb_raw, fb_gate = 1'b0, fb, clk_div8;
-    logic [31:0] up_count, down_count;
+    logic        fb_raw, fb_gate = 1'b0, fb, clk_div8, refclk;
+    logic [3:0]  state;
+    logic [2:0]  johnson;
+    logic [31:0] up_count, down_count, level_count;
 
     // Count quarter ring periods
     always #(QUARTER_PS) tick <= restart ? 32'd0 : tick + 32'd1;
 
     // Divide the ring by N for fb and by 8 for the logic, shifted by phase quarters
+    // The Johnson state steps on each ring rising edge and clk_div8 follows
+    // state[0] by tree quarters of the clock-tree delay.
     assign fb_raw   = !restart && (tick % (4 * divide)) < 2 * divide;
-    assign clk_div8 = !restart && ((tick + phase) % 32) < 16;
+    assign johnson  = ((tick + phase) / 4) % 8;
+    assign state    = restart ? 4'b0000 : johnson < 4 ? 4'b1111 >> (3 - johnson) : 4'b1111 << (johnson - 3);
+    assign clk_div8 = !restart && ((tick + phase + 32 - tree) % 32) < 16;
+    assign refclk   = !restart && (tick % ref_quarters) < ref_quarters / 2;
 
     // Gate fb only while it is low
     always @(negedge fb_raw or posedge restart)
@@ -39,21 +48,24 @@ module ctrl_clock_tb #(
     assign fb = fb_raw && fb_gate;
 
     ctrl dut (
-        .fb(fb), .bb(bb), .clk_div8(clk_div8), .rst_n(rst_n),
+        .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
         .ratio(ratio), .preset_en(preset_en), .preset_band(preset_band),
-        .preset_fine(preset_fine), .preset_icp(preset_icp),
+        .preset_fine(preset_fine), .preset_icp(preset_icp), .preset_track(preset_track),
         .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .p(p), .s(s),
+        .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
         .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
     );
 
     // Count the sign events that reach the accumulator
     always @(posedge clk_div8 or posedge count_clear)
         if (count_clear) begin
-            up_count   <= 0;
-            down_count <= 0;
+            up_count    <= 0;
+            down_count  <= 0;
+            level_count <= 0;
         end else if (!dut.reset) begin
-            up_count   <= up_count + dut.up_event;
-            down_count <= down_count + dut.down_event;
+            up_count    <= up_count + dut.up_event;
+            down_count  <= down_count + dut.down_event;
+            level_count <= level_count + dut.level_event;
         end
 
 endmodule

@@ -3,10 +3,14 @@
 
 module reset_tb;
 
-    logic       fb = 1'b0, bb = 1'b0, clk_div8 = 1'b0, rst_n = 1'b1;
+    localparam int OUTPUT_BITS = 34;
+
+    logic       ring = 1'b0, refclk = 1'b0, fb = 1'b0, bb = 1'b0, rst_n = 1'b1;
     logic       clocks_on = 1'b0;
+    logic [3:0] state = 4'b0000;
+    logic       clk_div8;
     logic [4:0] ratio = 5'd13;
-    logic       preset_en = 1'b0;
+    logic       preset_en = 1'b0, preset_track = 1'b0;
     logic [4:0] preset_band = 5'd5, preset_icp = 5'd27;
     logic [9:0] preset_fine = 10'd700;
 
@@ -14,25 +18,33 @@ module reset_tb;
     logic [9:0] fine;
     logic [3:0] p;
     logic [2:0] s;
-    logic       cp_en, fine_rail_hi, fine_rail_lo;
+    logic       cp_en, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
 
-    logic [29:0] outputs, unknown_bits;
+    logic [OUTPUT_BITS-1:0] outputs, unknown_bits;
     integer      checks = 0;
-    integer      unknowns, bit_index, round, cycle;
+    integer      unknowns, bit_index, round, cycle, fb_count = 0;
 
     ctrl dut (
-        .fb(fb), .bb(bb), .clk_div8(clk_div8), .rst_n(rst_n),
+        .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
         .ratio(ratio), .preset_en(preset_en), .preset_band(preset_band),
-        .preset_fine(preset_fine), .preset_icp(preset_icp),
+        .preset_fine(preset_fine), .preset_icp(preset_icp), .preset_track(preset_track),
         .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .p(p), .s(s),
+        .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
         .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
     );
 
-    assign outputs = {band, fine, icp, cp_en, p, s, fine_rail_hi, fine_rail_lo};
+    assign outputs = {band, fine, icp, cp_en, p, s, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo};
 
-    // Run the ring-derived clocks, logic at ring/8 and fb at ring/13
-    always #1000 if (clocks_on) clk_div8 = !clk_div8;
-    always #1625 if (clocks_on) fb = !fb;
+    // Run a 4 GHz ring, its Johnson divider and a 250 MHz reference
+    // clk_div8 follows state[0] through 150 ps of clock tree, fb is ring/13.
+    always #125 if (clocks_on) ring = !ring;
+    always #2000 if (clocks_on) refclk = !refclk;
+    always @(posedge ring) state <= {state[2:0], !state[3]};
+    assign #150 clk_div8 = state[0];
+    always @(posedge ring) begin
+        fb_count = fb_count == 12 ? 0 : fb_count + 1;
+        fb <= fb_count < 6;
+    end
 
     // Change the detector sign after each fb edge
     integer seed = 7;
@@ -41,7 +53,7 @@ module reset_tb;
     // Mark every output bit that is x or z
     task automatic check(input string when);
         checks = checks + 1;
-        for (int index = 0; index < 30; index++)
+        for (int index = 0; index < OUTPUT_BITS; index++)
             if ($isunknown(outputs[index])) unknown_bits[index] = 1'b1;
         if ($isunknown(outputs))
             $display("unknown outputs %s: %b", when, outputs);
@@ -49,9 +61,10 @@ module reset_tb;
 
     initial begin
         unknown_bits = '0;
-        for (round = 0; round < 2; round++) begin
-            $display("reset round %0d, preset_en = %0d", round, round);
-            preset_en = round[0];
+        for (round = 0; round < 3; round++) begin
+            preset_en    = round != 0;
+            preset_track = round == 2;
+            $display("reset round %0d, preset_en = %0d, preset_track = %0d", round, preset_en, preset_track);
 
             // assert reset with the clocks stopped
             #2000 rst_n = 1'b0;
@@ -62,17 +75,18 @@ module reset_tb;
             repeat (4) @(posedge clk_div8);
             #100 check("in reset, clocks running");
 
-            // release and watch the outputs
+            // release and watch the outputs through the first modes
             #333 rst_n = 1'b1;
-            for (cycle = 0; cycle < 200; cycle++) begin
+            for (cycle = 0; cycle < 400; cycle++) begin
                 @(posedge clk_div8);
                 #100 check("after release");
             end
+            $display("round %0d ends in mode %0d", round, dut.mode);
             clocks_on = 1'b0;
         end
 
         unknowns = 0;
-        for (bit_index = 0; bit_index < 30; bit_index++)
+        for (bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
             unknowns = unknowns + unknown_bits[bit_index];
         $display("reset_checks = %0d", checks);
         $display("reset_unknowns = %0d", unknowns);

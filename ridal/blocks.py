@@ -1,0 +1,255 @@
+"""Block measurements for the loop model."""
+
+import ast
+import operator
+import re
+import resource
+
+import numpy as np
+
+from ridal import osc, spice
+
+# SPICE scale suffixes, longest first so that "meg" wins over "m"
+SUFFIXES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
+            ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.I)
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+# pump codes read at the operating point, both directions
+PUMP_CODES = tuple(range(1, 32))
+
+# vp offsets that read the proportional gain, as tracking.py uses
+KP_OFFSET = 0.02
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 5k, 212f or 1.2e-3 (units after the suffix are ignored)."""
+    hit = _NUMBER.match(text.strip())
+    if not hit:
+        raise BlockError(f"not a SPICE number: {text!r}")
+    value = float(hit.group(1))
+    tail = hit.group(2).lower()
+    for suffix, scale in SUFFIXES:
+        if tail.startswith(suffix):
+            return value * scale
+    return value
+
+
+def evaluate(expression, params):
+    """Value of a brace expression of numbers, parameters and + - * / ( )."""
+    text = expression.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    names = {key.lower(): float(value) for key, value in params.items()}
+
+    # turn SPICE numbers into plain ones before parsing
+    def plain(match):
+        return repr(spice_number(match.group(0)))
+
+    text = re.sub(r"(?<![a-z_\d.])(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?[a-z]*", plain, text, flags=re.I)
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError as error:
+        raise BlockError(f"cannot read the expression {expression!r}") from error
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in names:
+                raise BlockError(f"unknown parameter {node.id!r} in {expression!r}")
+            return names[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            sign = -1.0 if isinstance(node.op, ast.USub) else 1.0
+            return sign * value(node.operand)
+        raise BlockError(f"unsupported term in {expression!r}")
+
+    return value(tree)
+
+
+def subckt_lines(text, name):
+    """Lines of one subcircuit, continuation lines joined, comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    body = None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if body is not None:
+                raise BlockError(f"subcircuit {name} is defined twice")
+            body = []
+            continue
+        if body is not None and head == ".ends" and (len(words) == 1 or words[1].lower() == name.lower()):
+            return body
+        if body is not None and not head.startswith("*"):
+            body.append(line.split("$")[0].strip())
+    raise BlockError(f"subcircuit {name} not found or not closed")
+
+
+def element_value(text, subckt, element, params):
+    """Value of a two-terminal element (R or C) of a subcircuit, its expression evaluated with params."""
+    found = [line.split() for line in subckt_lines(text, subckt)
+             if line.split() and line.split()[0].lower() == element.lower()]
+    if len(found) != 1:
+        raise BlockError(f"{subckt}: {len(found)} elements named {element}")
+    words = found[0]
+    if len(words) < 4:
+        raise BlockError(f"{subckt}: element {element} has no value")
+    return evaluate(words[3], params), (words[1], words[2])
+
+
+def loop_filter(corner):
+    """R and Cp of prop at the corner, from the corner's netlist and its rscale and cscale."""
+    text = corner.netlist.read_text()
+    params = {"rscale": corner.rscale, "cscale": corner.cscale, "wire": corner.wire}
+    resistance, nodes_r = element_value(text, "prop", "Rp", params)
+    capacitance, nodes_c = element_value(text, "prop", "Cp", params)
+
+    # both must sit between vp and vpref
+    for label, nodes in (("Rp", nodes_r), ("Cp", nodes_c)):
+        if {node.lower() for node in nodes} != {"vp", "vpref"}:
+            raise BlockError(f"prop: {label} joins {nodes[0]} and {nodes[1]}, not vp and vpref")
+    if not (resistance > 0 and capacitance > 0):
+        raise BlockError(f"prop: R = {resistance:g}, Cp = {capacitance:g}")
+    return resistance, capacitance
+
+
+def pump_deck(corner, codes=PUMP_CODES):
+    """Bias and pump with vp held at vpref, and control lines that read the current at every code."""
+    vdd = corner.vdd
+    lines = [
+        f"Vdd vdd 0 {vdd}",
+        "Xbias ibias vbp vbg vpref vdd 0 bias",
+        "Xpump up dn c0 c1 c2 c3 c4 en vp ibias vdd 0 pump",
+        "Ehold hold 0 vpref 0 1",
+        "Vmeas vpm hold 0",
+        "Rmeas vp vpm 20",
+        "Vup up 0 0",
+        "Vdn dn 0 0",
+        "Ven en 0 0",
+        *[f"Vc{bit} c{bit} 0 0" for bit in range(5)],
+        ".options rshunt=1e9",
+    ]
+
+    # one operating point per code and direction, then both off
+    steer = [f"alter ven = {vdd:.4g}"]
+    state = [0] * 5
+    for direction, other in (("up", "dn"), ("dn", "up")):
+        steer += [f"alter v{direction} = {vdd:.4g}", f"alter v{other} = 0"]
+        for code in codes:
+            for bit in range(5):
+                level = (code >> bit) & 1
+                if level != state[bit]:
+                    steer.append(f"alter vc{bit} = {vdd * level:.4g}")
+                    state[bit] = level
+            steer += ["op", f"let {direction}{code} = i(vmeas)", f"print {direction}{code}"]
+    steer += ["alter ven = 0", "op", "let leak = i(vmeas)", "print leak", "let vq = v(vpref)", "print vq"]
+    measures = [f"{direction}{code}" for direction in ("up", "dn") for code in codes] + ["leak", "vq"]
+    return "\n".join(lines), steer, measures
+
+
+def pump_currents(corner, name="model_pump", codes=PUMP_CODES):
+    """Up and down currents at each code, and the leakage and vpref with cp_en low, at the operating point."""
+    body, steer, measures = pump_deck(corner, codes)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = spice.run(name, body, corner, measures=measures, steer=steer)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.cpu_s = max(result.cpu_s, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+
+    # up sinks from vp, so the held source delivers it
+    up = np.array([-result.measures[f"up{code}"] for code in codes])
+    down = np.array([result.measures[f"dn{code}"] for code in codes])
+    return np.array(codes), up, down, abs(result.measures["leak"]), result.measures["vq"], result
+
+
+def unit_current(codes, up, down):
+    """Slope of the mean of up and down currents over the codes, as pfd_pump.py fits it."""
+    codes = np.asarray(codes, dtype=float)
+    mean = (np.asarray(up, dtype=float) + np.asarray(down, dtype=float)) / 2
+    if codes.size < 2 or codes.size != mean.size:
+        raise BlockError("unit_current: needs two or more codes with one current each")
+    if np.any(mean <= 0):
+        raise BlockError(f"pump current not positive at code {int(codes[np.argmax(mean <= 0)])}")
+    unit = float(np.polyfit(codes, mean, 1)[0])
+    if unit <= 0:
+        raise BlockError("pump current does not rise with the code")
+    return unit
+
+
+def level_pwl(steps, levels):
+    """PWL points of a level that changes with the code steps of osc.schedule."""
+    if len(steps) != len(levels):
+        raise BlockError(f"{len(steps)} code steps but {len(levels)} levels")
+    points = [f"0 {levels[0]:.6g}"]
+    for (when, _, _), before, after in zip(steps[1:], levels[:-1], levels[1:]):
+        if after != before:
+            points.append(f"{when:.6e} {before:.6g} {when + osc.EDGE:.6e} {after:.6g}")
+    return " ".join(points)
+
+
+def chain_vp(name, corner, points, levels, settle, window, start, least=osc.SWEEP_EDGES, max_steps=osc.STEPS):
+    """The oscillator chain with vp held at a level for each (band, fine) point.
+
+    vp is held against ground, not against vpref, because current through R
+    moves vpref by more than half the offset at the operating point and keeps
+    it moving for several ns. Returns the frequencies, the mean vp in each
+    window and the result.
+    """
+    steps, windows, stop = osc.schedule(points, settle, window, start)
+    forcing = ["* vp held", f"Vvp vp 0 pwl({level_pwl(steps, levels)})"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for tmax in max_steps:
+        body = osc.chain(corner, steps, stop, None, tmax) + "\n" + "\n".join(forcing)
+        try:
+            result = spice.run(name, body, corner, waves=["v(ck0)", "v(vp)", "v(vpref)"], includes=[osc.LEVEL])
+            break
+        except spice.SimulationError as error:
+            if "too small" not in str(error).lower() or tmax == max_steps[-1]:
+                raise
+            log = corner.folder / f"{name}.log"
+            log.replace(log.with_name(f"{name}.step{tmax * 1e12:g}ps.log"))
+            print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, again smaller",
+                  flush=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.tmax = tmax
+    if result.steps == 0:
+        result.steps = int(result.vectors["time"].size)
+    result.cpu_s = max(result.cpu_s, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+
+    # frequency and vp in every window
+    time = result.vectors["time"]
+    ck0 = result.vectors["v(ck0)"]
+    freqs = np.array([osc.frequency(time, ck0, corner.vdd / 2, opens, closes, least) for opens, closes in windows])
+    vp = np.array([osc.window_mean(result, "v(vp)", opens, closes) for opens, closes in windows])
+    return freqs, vp, windows, result
+
+
+def proportional_gain(freq_low, freq_high, vp_low, vp_high):
+    """Kp in Hz per volt toward a faster ring, from the windows at the lower and the higher vp.
+
+    The transconductor is a PMOS with its gate on vp, so the ring speeds up as vp
+    falls and the pump's up current pulls vp down. The model's prop deviation is
+    counted toward a faster ring, so Kp is positive.
+    """
+    if vp_high <= vp_low:
+        raise BlockError(f"vp offsets did not separate: {vp_low:.5f} V and {vp_high:.5f} V")
+    kp = (freq_low - freq_high) / (vp_high - vp_low)
+    if kp <= 0:
+        raise BlockError(f"ring does not speed up as vp falls: {freq_low:.6e} Hz at {vp_low:.5f} V, "
+                         f"{freq_high:.6e} Hz at {vp_high:.5f} V")
+    return kp

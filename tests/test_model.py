@@ -1,0 +1,359 @@
+"""Known-answer tests of the loop model."""
+
+import json
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from ridal import model
+
+F_REF = 250e6
+
+
+def typical(**changes):
+    # 32 bands 68 MHz apart, 143 kHz a fine code, Kp 4.67 GHz/V, pole of R and Cp at 150 MHz
+    ring = []
+    for band in range(32):
+        low = 2.25e9 + 68e6 * band
+        ring += [(band, 0, low), (band, 1023, low + 143e3 * 1023)]
+    values = dict(corner="tt", ring=tuple(ring), kp=((4e9, 4.67e9),), icp_unit_a=2.66e-6, r_ohm=5e3,
+                  cp_f=1 / (2 * math.pi * 5e3 * 150e6))
+    values.update(changes)
+    return model.Gains(**values)
+
+
+def two_bands():
+    # bands 0 and 4 measured, band 4 with a third point at fine 512
+    ring = ((0, 0, 2.0e9), (0, 1023, 2.2e9), (4, 0, 2.4e9), (4, 512, 2.5e9), (4, 1023, 2.64e9))
+    return model.Gains(corner="hand", ring=ring, kp=((3e9, 4e9), (4e9, 5e9)), icp_unit_a=2e-6, r_ohm=4e3,
+                       cp_f=0.2e-12)
+
+
+# continuous type-II loop
+
+@pytest.mark.parametrize("zeta, known", [(0.707, 2.09), (1.0, 1.25), (2.0, 0.40)])
+def test_type2_peaking_against_its_closed_form(zeta, known):
+    print(f"type-II peaking at zeta {zeta}")
+    fn = 1e6
+    bandwidth, peaking = model.response_figures(lambda f: abs(model.type2_transfer(f, zeta, fn)), 1e3, 1e9)
+    assert peaking == pytest.approx(model.type2_peaking_db(zeta), abs=1e-4)
+    assert model.type2_peaking_db(zeta) == pytest.approx(known, abs=0.01)
+    assert bandwidth == pytest.approx(model.type2_bandwidth(zeta, fn), rel=1e-6)
+
+
+def test_type2_bandwidth_at_zeta_one():
+    print("type-II bandwidth at zeta 1, sqrt(3 + sqrt(10)) fn")
+    assert model.type2_bandwidth(1.0, 1e6) == pytest.approx(2.4823e6, rel=1e-4)
+
+
+# quantization
+
+def test_quantization_term_with_typed_numbers():
+    print("L(1 MHz) for a 143 kHz step at 250 MHz")
+    level = model.quantization_noise(143e3, 1e6, 250e6)
+    assert level == pytest.approx(6.8163e-12, rel=1e-4)
+    assert 10 * math.log10(level) == pytest.approx(-111.66, abs=0.01)
+    assert model.quantization_noise(286e3, 2e6, 250e6) == pytest.approx(level, rel=1e-12)
+
+
+# z-domain loop
+
+def proportional_bandwidth(alpha):
+    # |H| = alpha / |z - 1 + alpha| falls to 1/sqrt(2) where |z - 1 + alpha|^2 = 2 alpha^2
+    cosine = (2 - 2 * alpha - alpha ** 2) / (2 * (1 - alpha))
+    return math.acos(cosine) * F_REF / (2 * math.pi)
+
+
+@pytest.mark.parametrize("alpha, known", [(0.18, 7.92e6), (0.12, 5.09e6)])
+def test_proportional_loop_bandwidth(alpha, known):
+    print(f"proportional loop alone at alpha {alpha}")
+    bandwidth, peaking = model.transfer_figures(alpha, 0.0, 0.0, 3.5, F_REF)
+    assert bandwidth == pytest.approx(proportional_bandwidth(alpha), rel=1e-6)
+    assert bandwidth == pytest.approx(known, rel=0.005)
+    assert peaking == pytest.approx(0.0, abs=1e-9)
+    z = np.exp(2j * np.pi * bandwidth / F_REF)
+    assert abs(alpha / (z - 1 + alpha)) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+
+
+def test_slow_discrete_loop_matches_the_continuous_one():
+    print("alpha 0.02, beta 1e-4 without delay against zeta 1")
+    alpha, beta = 0.02, 1e-4
+    zeta, fn = model.type2_equivalent(alpha, beta, F_REF)
+    assert zeta == pytest.approx(1.0)
+    assert fn == pytest.approx(397.9e3, rel=1e-3)
+    bandwidth, peaking = model.transfer_figures(alpha, beta, 0.0, 0.0, F_REF)
+    assert bandwidth == pytest.approx(model.type2_bandwidth(zeta, fn), rel=0.02)
+    assert peaking == pytest.approx(model.type2_peaking_db(zeta), abs=0.05)
+
+
+def test_delay_lowers_the_bandwidth_and_raises_the_peaking():
+    print("delay 3 against 4, with the pole and without")
+    carry = math.exp(-1 / (F_REF * 5e3 * 0.2122e-12))
+    quick = model.transfer_figures(0.12, 0.0019, carry, 3, F_REF)
+    slow = model.transfer_figures(0.12, 0.0019, carry, 4, F_REF)
+    bare = model.transfer_figures(0.12, 0.0019, 0.0, 3, F_REF)
+    assert slow[0] < quick[0]
+    assert slow[1] > quick[1] > bare[1]
+
+    # the pole holds back 2.3% of each pulse for later cycles, a small change
+    assert quick[0] == pytest.approx(bare[0], rel=0.01)
+
+
+def test_difference_equations_give_the_transfer():
+    print("time-domain loop at 6 MHz against H(z)")
+    alpha, beta, carry, delay = 0.18, 0.0019, 0.023, 3
+    count = 6000
+    cycles = np.arange(count)
+    reference = np.sin(2 * np.pi * 6e6 / F_REF * cycles)
+    output = np.zeros(count)
+    errors = np.zeros(count)
+    filtered = 0.0
+    for k in range(count - 1):
+        errors[k] = output[k] - reference[k]
+        filtered = (1 - carry) * errors[k] + carry * filtered
+        integral = beta * errors[:max(k - delay + 1, 0)].sum()
+        output[k + 1] = output[k] - alpha * filtered - integral
+    tail = slice(count // 2, count)
+    window = np.hanning(count // 2)
+    gain = np.abs(np.fft.rfft(output[tail] * window)).max() / np.abs(np.fft.rfft(reference[tail] * window)).max()
+    z = np.exp(2j * np.pi * 6e6 / F_REF)
+    assert gain == pytest.approx(abs(model.closed_loop(z, alpha, beta, carry, delay)), rel=1e-3)
+
+
+def test_unstable_loop_fails():
+    print("alpha 2.1 is unstable")
+    with pytest.raises(ValueError, match="unstable"):
+        model.transfer_figures(2.1, 0.001, 0.0, 3, F_REF)
+    with pytest.raises(ValueError, match="unstable"):
+        model.transfer_figures(2.1, 0.0, 0.0, 3, F_REF)
+
+
+# loop gains
+
+def test_alpha_and_beta_from_typical_gains():
+    print("alpha at icp 12 and 4 GHz, beta at 0.19 MHz a code")
+    gains = typical()
+    assert model.alpha_of(gains, 4e9, 12) == pytest.approx(0.18633, rel=1e-4)
+    assert model.beta_of(gains, 4e9, 0.19e6) == pytest.approx(0.002493, rel=1e-3)
+    assert model.beta_of(replace(gains, sigma_s=1.9e-12), 4e9, 0.19e6) == pytest.approx(0.004987, rel=1e-3)
+    assert model.pole_hz(gains) == pytest.approx(150e6, rel=1e-9)
+    assert model.detector_gain(3.8e-12) == pytest.approx(2.0997e11, rel=1e-4)
+
+
+def test_jitter_transfer_of_typical_gains_and_a_halved_pump():
+    print("jitter transfer at N = 16, icp 12, then with half the pump unit current")
+    bandwidth, peaking, alpha, beta = model.jitter_transfer(typical(), 16, 12)
+    assert alpha == pytest.approx(0.18633, rel=1e-4)
+    assert beta == pytest.approx(0.0018766, rel=1e-3)
+    assert bandwidth == pytest.approx(8.38e6, rel=0.01)
+    assert peaking == pytest.approx(0.38, abs=0.02)
+    halved, _, alpha, _ = model.jitter_transfer(typical(icp_unit_a=1.33e-6), 16, 12)
+    assert alpha == pytest.approx(0.09317, rel=1e-3)
+    assert halved < 5e6
+
+
+# gains
+
+def test_frequency_interpolation_by_hand():
+    print("frequency within and between measured bands")
+    gains = two_bands()
+    assert gains.frequency(0, 0) == 2.0e9
+    assert gains.frequency(0, 511.5) == pytest.approx(2.1e9, rel=1e-12)
+    assert gains.frequency(4, 256) == pytest.approx(2.45e9, rel=1e-12)
+    assert gains.frequency(4, 767.5) == pytest.approx(2.57e9, rel=1e-12)
+    assert gains.frequency(2, 0) == pytest.approx(2.2e9, rel=1e-12)
+    assert gains.frequency(1, 1023) == pytest.approx(2.31e9, rel=1e-12)
+    assert gains.frequency(3, 512) == pytest.approx(0.25 * (2.0e9 + 0.2e9 * 512 / 1023) + 0.75 * 2.5e9, rel=1e-12)
+    assert gains.kfine(0) == pytest.approx(0.2e9 / 1023, rel=1e-12)
+    assert gains.kfine(2) == pytest.approx(0.22e9 / 1023, rel=1e-12)
+
+
+def test_kp_interpolation_by_hand():
+    print("kp between and beyond its points")
+    gains = two_bands()
+    assert gains.kp_at(3.5e9) == pytest.approx(4.5e9, rel=1e-12)
+    assert gains.kp_at(3.25e9) == pytest.approx(4.25e9, rel=1e-12)
+    assert gains.kp_at(2e9) == 4e9
+    assert gains.kp_at(5e9) == 5e9
+
+
+@pytest.mark.parametrize("band, fine, message", [
+    (5, 0, "outside the measured bands"),
+    (-1, 0, "outside the measured bands"),
+    (2, 1024, "outside 0..1023"),
+    (2, -1, "outside 0..1023"),
+])
+def test_frequency_out_of_range(band, fine, message):
+    with pytest.raises(ValueError, match=message):
+        two_bands().frequency(band, fine)
+
+
+def test_band_and_fine_for_a_frequency():
+    gains = typical()
+    band = model.band_for(gains, 4e9)
+    assert band == 25
+    assert gains.frequency(band, model.fine_for(gains, band, 4e9)) == pytest.approx(4e9, abs=143e3)
+
+
+def test_json_round_trip():
+    print("gains to JSON and back")
+    gains = two_bands()
+    again = model.Gains.from_json(gains.to_json())
+    assert again == gains
+    assert again.frequency(3, 512) == gains.frequency(3, 512)
+
+
+def garble(case):
+    data = json.loads(two_bands().to_json())
+    if case.startswith("missing "):
+        del data[case.split()[1]]
+    elif case == "unknown field":
+        data["gain"] = 1.0
+    elif case == "text for a number":
+        data["r_ohm"] = "5k"
+    elif case == "negative capacitor":
+        data["cp_f"] = -0.2e-12
+    elif case == "bool for a number":
+        data["icp_unit_a"] = True
+    elif case == "short ring row":
+        data["ring"][1] = [0, 1023]
+    elif case == "band 40":
+        data["ring"][0][0] = 40
+    elif case == "fractional fine":
+        data["ring"][2][1] = 0.5
+    elif case == "no fine 1023":
+        data["ring"] = data["ring"][1:]
+    elif case == "ring not a list":
+        data["ring"] = 2.0e9
+    elif case == "empty kp":
+        data["kp"] = []
+    elif case == "empty corner":
+        data["corner"] = " "
+    return json.dumps(data)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing corner", "miss the field"),
+    ("missing ring", "miss the field"),
+    ("missing kp", "miss the field"),
+    ("missing r_ohm", "miss the field"),
+    ("missing cp_f", "miss the field"),
+    ("missing f_ref", "miss the field"),
+    ("missing sigma_s", "miss the field"),
+    ("missing delay_cycles", "miss the field"),
+    ("unknown field", "unknown field"),
+    ("text for a number", "must be a number"),
+    ("negative capacitor", "must be above 0"),
+    ("bool for a number", "must be a number"),
+    ("short ring row", "3 entries"),
+    ("band 40", "0..31"),
+    ("fractional fine", "whole code"),
+    ("no fine 1023", "fine 0 and 1023"),
+    ("ring not a list", "list of 3-tuples"),
+    ("empty kp", "kp is empty"),
+    ("empty corner", "corner must be a name"),
+])
+def test_from_json_fails_on_a_garbled_field(case, message):
+    print(f"gains refused: {case}")
+    with pytest.raises(ValueError, match=message):
+        model.Gains.from_json(garble(case))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not JSON"),
+    ("{corner: tt}", "not JSON"),
+    ("[1, 2]", "JSON object"),
+    ('{"corner": "tt", "r_ohm": NaN}', "miss the field"),
+    (None, "not JSON"),
+])
+def test_from_json_fails_on_garbage(text, message):
+    with pytest.raises(ValueError, match=message):
+        model.Gains.from_json(text)
+
+
+def test_from_json_fails_on_nan():
+    data = json.loads(two_bands().to_json())
+    data["sigma_s"] = float("nan")
+    with pytest.raises(ValueError, match="finite"):
+        model.Gains.from_json(json.dumps(data))
+
+
+# sign-level runs
+
+def test_error_decays_by_one_minus_alpha_before_the_integral_acts():
+    print("noiseless run from 100 ps, first cycles")
+    gains = typical()
+    band = model.band_for(gains, 4e9)
+    fine = model.fine_for(gains, band, 4e9)
+    run = model.run_lock(gains, 16, 12, fine, 64, 1, noise=False, start_error_s=100e-12)
+    alpha = model.alpha_of(gains, 4e9, 12)
+    keep = 1 - alpha * (1 - model.carry_of(gains))
+    drift = (4e9 - gains.frequency(band, fine)) / 4e9 / F_REF
+    assert run["error_s"][1] == pytest.approx(100e-12 * keep + drift, rel=0.01)
+    assert run["error_s"][3] / run["error_s"][2] == pytest.approx(keep, abs=0.02)
+
+
+def test_paired_signs_step_the_accumulator():
+    print("64 cycles of late fb with the fine DAC pinned 2 MHz slow, delay 5")
+    gains = typical(delay_cycles=5.0)
+    band = model.band_for(gains, 4e9)
+    fine = model.fine_for(gains, band, 4e9 - 2e6)
+    run = model.run_lock(gains, 16, 12, fine, 64, 1, noise=False, start_error_s=20e-12, pin_fine=fine)
+    assert set(run["signs"]) == {1}
+
+    # pairs end on odd cycles and act 4.5 cycles later, so 30 of 32 land, each 2 * 16 / 256 of a code
+    assert run["fine"] == pytest.approx(fine + 30 * 32 / 256, abs=1e-12)
+
+
+@pytest.mark.parametrize("ratio", [10, 16])
+def test_lock_holds_for_a_millisecond(ratio):
+    print(f"1 ms of lock at N = {ratio}, with the budget's noise")
+    gains = typical()
+    f_out = ratio * F_REF
+    band = model.band_for(gains, f_out)
+    icp = round(0.18 / model.alpha_of(gains, f_out, 1))
+    run = model.run_lock(gains, ratio, icp, model.fine_for(gains, band, f_out), 250_000, 11)
+    print(f"lock at cycle {run['lock_cycle']}, rms {run['rms_error_s'] * 1e12:.2f} ps")
+    assert run["lock"] and not run["lol"]
+    assert run["lock_cycle"] == model.LOCK_SIGNS - 1
+    assert abs(run["mean_error_s"]) < 1e-12
+    assert abs(run["sign_mean"]) < 0.01
+
+
+def test_noiseless_lock_at_a_detector_offset():
+    print("noiseless lock with the detector's zero at 5 ps")
+    gains = typical(bbpd_offset_s=5e-12)
+    band = model.band_for(gains, 4e9)
+    run = model.run_lock(gains, 16, 12, model.fine_for(gains, band, 4e9), 20_000, 3, noise=False)
+    assert run["lock"] and not run["lol"]
+    assert run["mean_error_s"] == pytest.approx(5e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("offset_hz", [2e6, -2e6])
+def test_pinned_fine_dac_sets_loss_of_lock(offset_hz):
+    print(f"fine DAC pinned {offset_hz / 1e6:+.0f} MHz off")
+    gains = typical()
+    band = model.band_for(gains, 4e9)
+    fine = model.fine_for(gains, band, 4e9 + offset_hz)
+    run = model.run_lock(gains, 16, 12, fine, 2000, 5, pin_fine=fine)
+    assert run["lol"] and not run["lock"] and run["lock_cycle"] is None
+    assert run["lol_cycle"] < 500
+    assert run["lol_reason"] == "signs"
+    assert math.copysign(1, run["mean_error_s"]) == math.copysign(1, -offset_hz)
+
+
+def test_run_lock_bad_input():
+    gains = typical()
+    with pytest.raises(ValueError, match="at least 64"):
+        model.run_lock(gains, 16, 12, 500, 10, 1)
+    with pytest.raises(ValueError, match="0..1023"):
+        model.run_lock(gains, 16, 12, 1024, 100, 1)
+
+
+def test_tracking_shift_follows_the_logic_rule():
+    # gain calibration halves the tracking step when the fine span dc exceeds 7 N
+    assert model.tracking_shift(71, 10) == model.STEP_SHIFT - 1
+    assert model.tracking_shift(70, 10) == model.STEP_SHIFT
+    assert model.tracking_shift(78, 16) == model.STEP_SHIFT
