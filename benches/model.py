@@ -140,7 +140,7 @@ def main():
     unit, leakage, quiescent, pump_run = measure_pump(corner)
     ring, kp, bands, ring_runs = measure_ring(corner, quiescent)
     steps = pump_run.steps + sum(run.steps for run in ring_runs)
-    print("model: detector offset not run, as the ngspice budget at fast has no room for it, so bbpd_offset_s is 0",
+    print("model: detector offset not run, so bbpd_offset_s is 0 (listed in signoff/pending as model_detector_offset)",
           flush=True)
 
     # gains as measured

@@ -10,10 +10,14 @@ name at the corner given.
 Operation
 ---------
 
-After reset the logic holds the band, fine and pump codes given at its preset inputs, or the mid codes without
-them, and keeps the pump off. Once reset is released the pump is enabled, the PFD and pump correct each
-reference cycle through the resistor and the transconductor, and the bang-bang detector steps the integral
-accumulator, whose top ten bits drive the fine DAC.
+An asynchronous reset loads the mid band and fine codes, so that the ring runs and clocks the logic, and keeps
+the pump off. After reset the logic calibrates the loop by itself: it waits 0.19 us for the bias, finds the band
+on ring-cycle counts, measures the fine DAC's gain and sets the pump code and the starting fine code from it,
+then closes the loop in geared acquisition. The PFD and pump correct each reference cycle through the resistor
+and the transconductor, and the bang-bang detector steps the integral accumulator, whose top ten bits drive the
+fine DAC. ``lock`` rises once the loop sits at the detector's zero. A one-step change of ``ratio`` relocks
+without a search; a larger one searches again. With ``preset_en`` high at reset the logic skips the search and
+calibration and starts from the preset codes, in geared acquisition, or in tracking with ``preset_track``.
 
 Ports
 -----
@@ -36,9 +40,18 @@ Ports
    * - ratio[4:0]
      - in
      - N, 10 to 16
-   * - preset_en, preset_band[4:0], preset_fine[9:0], preset_icp[4:0]
+   * - preset_en, preset_band[4:0], preset_fine[9:0], preset_icp[4:0], preset_track
      - in
-     - presets loaded at reset
+     - presets loaded at reset for benches, and whether to start in tracking rather than geared acquisition
+   * - lock, lol
+     - out
+     - phase lock, and loss of lock, sticky until reset
+   * - cal_fail, ratio_bad
+     - out
+     - calibration refused (the loop is left with the pump off), and a ratio outside 10 to 16 refused
+   * - fine_rail_hi, fine_rail_lo
+     - out
+     - the integral accumulator at a rail
    * - ck[7:0]
      - out
      - eight phases, ck0 at 0 degrees, ck2 at 90 degrees
@@ -107,6 +120,66 @@ clock buffer on every phase as the next stage.
    * - div8
      - self-correcting TSPC Johnson divide-by-8, behind the tap of ck4
      - clk, out, state[3:0], vdd, vss
+
+Logic
+-----
+
+``ctrl`` is synthesisable SystemVerilog in ``rtl/``, one module a file. It runs on clk_div8 (f_out/8), takes a
+window tick from the reference every four reference cycles and the detector's signs from fb, each through a
+two-flop synchroniser, and holds its codes with an asynchronous reset so that the ring runs and clocks it before
+the synchronous reset is released.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - front_ref, ring_count, gray_count
+     - Gray count of clk_div8 edges with a second copy on the falling edge; every four reference cycles the
+       reference captures both with the div8's Johnson state, which selects the settled copy, and the word is
+       held until the logic has loaded it. Counts are in ring cycles, 15.6 MHz a 16-cycle window.
+   * - window_count
+     - sums ring counts over 16, 32 or 128 reference cycles, dropping the intervals that a code change can reach
+   * - front_fb
+     - pairs the detector's signs on fb and sends a pair of +2 or -2 as a toggle of its own, and a pair of 0 as a
+       third, so that no word crosses into clk_div8
+   * - sequencer
+     - the modes RESET, SEARCH, CALIBRATE, ACQUIRE, TRACK, RELOCK and FAIL (``ctrl.mode`` 0 to 6)
+   * - band_search
+     - five successive-approximation steps and a neighbour check on 16-cycle counts; records the band step
+   * - gain_cal
+     - 128-cycle counts at fine 0 and 1023 give the fine span dc; fine = 1023 (128 N - c0) / dc, icp =
+       74 N / dc, and the tracking shift is 3 when dc > 7 N, else 4; a dc under 32 or a target outside the span
+       is refused (``cal_fail``, pump off)
+   * - integral
+     - 18-bit saturating accumulator, fine code in its top ten bits with first-order dither; the geared step
+   * - lock_detect
+     - lock when the 64 signs after the gear returns sum within 32, four 16-cycle windows in a row lie within 8
+       ring cycles (one clk_div8 edge) of 16 N, and the fine code is more than 16 codes from a rail; sticky loss of
+       lock on two windows in a row 16 ring cycles off, the sum of the last 256 signs past 224 twice in a row, or
+       the fine code within 16 codes of a rail. A loss of lock starts the judgement again, so lock can rise
+       again while ``lol`` stays set
+   * - ratio_qual
+     - takes the ratio after four equal samples and refuses one outside 10 to 16 (``ratio_bad``)
+   * - shift_divide, shift_multiply
+     - the shift-and-add division and multiplication of calibration and relock
+
+Geared acquisition starts four shifts above the tracking step after a calibration or a preset (one code a pair at
+shift 4) and six above after a relock or a rail step. It holds its first 12 sign pairs while the proportional path
+pulls the phase in, then steps on each pair of equal signs. At a reversal of the pair sign it takes back the loop's
+lag, at most three pairs of the old step and no more than it has stepped since the last reversal, and cuts the
+step: a quarter from four shifts above tracking and up, a half below. After a small halving two pairs neither
+reverse nor set the direction. When the step returns to tracking the mode becomes TRACK and lock is judged. A fine
+code at a rail during acquisition steps the band and recentres the code.
+
+A one-step change of the ratio relocks. The pump code is rescaled for the new N, the band walks by the recorded
+band step and the fine code by the calibrated gain, then one 32-cycle count runs with the pump off and sets the fine
+code from its reading. If that landing lies outside the fine range, the band step is derived again from the count
+and the walk is repeated once, without another count, before the gear starts. Any larger change searches again.
+P and S follow the ratio from the clk_div8 domain.
+
+Yosys (``synth -top ctrl; check -assert``) maps the logic to its generic cells with no warning that fails the
+check; the flow with the kit's cells is not run yet.
 
 Corners
 -------

@@ -24,23 +24,30 @@ Each row names the test or run that covers it and says whether that test exists 
      - Frequency is counted in ring cycles: the div8 is a self-correcting Johnson counter whose state is captured
        with the Gray count at each window tick (15.6 MHz per 16-cycle window). The fine span is at least 1.8 band
        steps and the chosen band puts the target 0.3 step inside it.
-     - Model cold start and relock over 200 window phases and band offsets at every corner and ratio, and a
-       logic-bench case with the first band off by one. Not built yet (pending: model, logic).
+     - The logic bench's cold starts at every N from 10 to 16 with three gain sets (``cold_*``), and its cases
+       with the ring moved half a band step so that the search's first answer sits one band off
+       (``first_band_R1_*``), each of which must lock with the target at least 0.3 band step inside the fine range
+       (built). The model bench's cold starts at every N and corner (built). A sweep over 200 window phases is not
+       built.
    * - R2
      - The tracking step moves the ring about 12 kHz a sign, so a 27 MHz hand-over error takes about 14 us to remove.
      - serious
      - Calibration sets the fine code directly, and the integral step is geared: large at hand-over, halved at
        each reversal of the summed sign, back to the tracking step before lock is judged.
-     - Model cold lock and relock from both extremes of the hand-over error at N = 10 fast and N = 16 slow. Not built
-       yet (pending: model).
+     - The logic bench's gear case in ``tests/logic`` (the step halved at each reversal, the hold and the rail
+       step), and its cold starts and relocks under cocotb against the plant with low and high gain sets (built).
+       The model bench times cold lock and relock at every corner (built). Runs from the two extremes of the
+       hand-over error alone are not built.
    * - R3
      - With alpha = 0.2 a sign repeats with probability 0.8, so a rule on runs of equal signs drops lock in normal
        operation and sets the sticky loss of lock.
      - serious
      - Lock needs four 16-cycle counts within 1 of 2N and the sum of the last 256 signs within 128. Loss of lock
        needs a count off by 2 twice, the sum past 224 twice, or the fine code within 16 codes of a rail.
-     - Model, 1 ms of lock with and without noise at each corner and ratio, and a pinned fine DAC that must set loss
-       of lock within 2 us. Not built yet (pending: model, logic).
+     - The logic bench holds 100 us of lock with the budget's noise at the low gains and N = 16 and at the high
+       gains and N = 10 with no loss of lock (``hold_100us_*_R3``), runs 1 ms in the model alone with the RTL's
+       lock rules at three gain sets (``model_1ms_R3_*``), and pins the fine DAC, which must set loss of lock
+       within 2 us (``pinned_dac_R3``) (built). Runs without noise are not built.
    * - R4
      - The two-sign sum crossing into clk_div8 as a data word is held only 8 ns, so at some phases a pair is lost or
        used twice.
@@ -54,8 +61,9 @@ Each row names the test or run that covers it and says whether that test exists 
      - serious
      - Kp*Icp*R tracks the fine gain by construction (constant-gm bias with a scaled copy of R, pump and DAC
        currents mirrored from one reference); calibration counts ring cycles; the model carries the delay.
-     - The tracking bench reports the tracking error at each corner (built); the model sweeps it with the window
-       phase (not built yet, pending: model).
+     - The tracking bench reports the tracking error at each corner (built). The model bench's bandwidth and
+       peaking rows take icp from the logic's own calibration against the gains it measures at each corner (built).
+       A sweep with the window phase is not built.
    * - R6
      - The whole transistor loop needs 42 to 140 minutes a corner, beyond 30, and the oscillator bench at 64
        separate points costs up to 27 minutes.
@@ -76,8 +84,10 @@ Each row names the test or run that covers it and says whether that test exists 
      - moderate
      - The ratio is taken once stable for four logic cycles and inside 10 to 16. The counter copies P and S from a
        shadow register at reload, and no code stops it.
-     - Divider bench sweeping the P, S update across the reload (built); a logic-bench case with skewed ratio
-       bits (not built yet, pending: logic).
+     - Divider bench sweeping the P, S update across the reload (built); the logic bench moves the ratio bits one
+       at a time across a clock edge (``ratio_skew_R8``) and offers ratios outside 10 to 16 (``ratio_bad``)
+       (built). P and S are still updated from clk_div8 and not from the fb domain (pending:
+       ``ridal:spec:divider_periods``).
    * - R9
      - N = 16 with fb 3 ns late: a long UP pulse raises the ring by about 680 MHz to about 4.7 GHz, beyond the
        4.4 GHz the divider needs to reach. If it drops edges, UP stays on and the loop latches up.
@@ -102,8 +112,8 @@ Each row names the test or run that covers it and says whether that test exists 
      - serious
      - A second copy of the Gray count is kept on the falling edge of clk_div8, and the captured Johnson state
        selects the settled copy.
-     - Not built yet: the count capture is part of the monitor and band-search logic (pending: logic). A logic
-       simulation with clock-tree delay and a swept ref phase must cover it.
+     - The logic bench counts the model's ring with clock-tree delays and the reference phase swept
+       (``count_capture_R10``), and ``tests/logic`` runs ``ring_count`` alone over the Johnson states (built).
    * - R11
      - In real lock the integral path moves the phase to the detector's zero, so the PFD sees the whole static skew
        every cycle. A transistor run started from presets with aligned edges measures the spur with almost no skew.
@@ -123,7 +133,8 @@ Each row names the test or run that covers it and says whether that test exists 
      - moderate
      - After acquisition the history is cleared and lock needs 64 new signs within 32 alongside the four count
        windows. Relock and cold-lock times end when lock is high and the phase has settled.
-     - Not built yet: the lock detector and the model (pending: logic, model).
+     - The logic bench relocks and checks that lock falls and rises again only on 64 new signs
+       (``relock_signs_R12``), and every relock and cold-lock time ends at a settled lock (built).
 
 Review of the first closed loop
 -------------------------------
@@ -184,9 +195,9 @@ Each row names the test or run that covers it and says whether that test exists 
        during the run places the reference 100 ps ahead of the predicted fb edge. It prints the mean error of the
        last 16 cycles and how many detector signs of each polarity fell among them. Rows on the lock point, a mean
        within 15 ps of zero with signs of both polarities, come with the geared acquisition of the logic.
-     - The lock bench prints these figures (built). Its run at tt ends at a mean of +3.8 ps with all 16 signs late,
-       a static error that the tracking step alone removes only slowly. The rows on the lock point are not built
-       yet, since they wait for the geared acquisition (pending: logic).
+     - The lock bench prints these figures, and releases the loop in geared acquisition through the logic
+       co-simulated in Icarus. The rows of the project's own ``lock_point`` (mean error of the last 16 cycles
+       within 15 ps) and ``lock_signs`` (signs of both polarities among them) judge it at tt (built).
    * - F4
      - CI did not fit its time limit. The first CI run took 81 minutes on 8 cores, and a run of the same commit on a
        clean clone during this review took 103. The lock bench alone used 103 minutes of CPU under a time-out of
@@ -205,8 +216,8 @@ Each row names the test or run that covers it and says whether that test exists 
      - serious
      - The circuits must track. The transconductor needs headroom at slow, and the unit current of the fine DAC
        must follow the reference of the pump at fast.
-     - The tracking row at every corner, and the bandwidth rows of the model with the gains of each corner. Not built
-       yet, and the tracking row still misses at slow and fast (pending: ``ridal:spec:tracking``).
+     - The tracking row at every corner, and the bandwidth rows of the model bench with the gains it measures at
+       each corner (built). The tracking row still misses at slow and fast (pending: ``ridal:spec:tracking``).
    * - F6
      - Lock detection judges 256 signs while both time budgets allow for 64. If the 256-sign sum holds only signs
        taken after acquisition, lock comes 1.02 us after it and relock takes 1.62 us. If the sum runs on, 64 new
@@ -215,8 +226,9 @@ Each row names the test or run that covers it and says whether that test exists 
      - serious
      - The sum is cleared when the gear returns to the tracking step, and lock needs the next 64 signs to sum within
        32 alongside four count windows. The 256-sign sum then serves loss of lock alone.
-     - A relock from 15 to 16 under cocotb, timed from ctrl against the model, and a case with the integral path
-       frozen 2 MHz off, where lock must stay low. Not built yet (pending: logic, ``case_lock_after_relock``).
+     - Relocks from 15 to 16 and back under cocotb, timed from ctrl against the plant (``relock_*``), and cases
+       with the integral path frozen 2 MHz off at the low and high gains, where lock must stay low
+       (``frozen_2mhz_*_F6``) (built).
    * - F7
      - Below 3 GHz the captured count word is overwritten before the logic loads it. With a tick every two
        reference cycles each word is held 8 ns, and the synchroniser with its edge detect loads it two to three
@@ -226,8 +238,8 @@ Each row names the test or run that covers it and says whether that test exists 
      - serious
      - Window ticks are at least four reference cycles apart, and each captured word is held until the logic has
        loaded it.
-     - The logic bench with the ring of the model running free at 2.35 and 2.45 GHz, where every count must be
-       within one of 16*f/f_ref. Not built yet (pending: logic).
+     - The logic bench with the plant's ring running free at 2.35 and 2.45 GHz, where every count must be within
+       one of 16*f/f_ref (``count_low_ring_F7``) (built).
    * - F8
      - A relock that takes its band step from 16-cycle counts can land up to 70 MHz off. At an 80 MHz band step
        adjacent 16-cycle counts differ by 5.12 ring cycles and read 4, 5 or 6. On a reading of 4 the logic moves
@@ -236,5 +248,72 @@ Each row names the test or run that covers it and says whether that test exists 
      - serious
      - After the new codes are set, one 32-cycle count runs with the pump off, and the fine code is set from its
        reading before the gear starts, which leaves less than 10 MHz.
-     - A model relock from 15 to 16 with the recorded band step forced to 62.5 MHz, which must end within 1 us. Not
-       built yet (pending: model, logic).
+     - Logic-bench relocks from 15 to 16 with the recorded band step forced to 62.5 and 93.8 MHz, which must end
+       within 1 us (``relock_step_62m5_F8``, ``relock_step_93m8_F8``) (built).
+
+Review of the loop-control refinements
+--------------------------------------
+
+Building the logic changed five points of the plan's Logic section: the tracking step is chosen at calibration
+(shift 3 instead of 4 when the fine span dc exceeds 7 N), the gear starts four shifts above tracking after a
+calibration or preset and six after a relock or rail step, holds its first pairs, takes back the loop's lag at a
+reversal and quarters its step at large shifts, and a relock whose landing falls outside the fine range derives
+the band step again from its count and repeats its walk once. A change note with these points went with the
+specification and the plan to one reviewer who had no part in them. It read the specification and the plan in
+full and nothing else, ran nothing, and reported five faults with worked cases and six points it could not judge.
+The note it read described the reversal as a halving, before the quartering was added, and a hold of 10 pairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - F9
+     - One step of the tracking shift cannot hold beta across corners if the fine gain at fast is four times that
+       at tt (dc near 312), and beta jumps 1.8 times between adjacent ratios where the rule switches (N = 11 and
+       12 at tt), so peaking could pass 1.5 dB at fast and at ratios the model does not judge.
+     - serious (as reported)
+     - The measured gains do not bear out the first part: the model bench measures a fine gain of 155 kHz a code
+       at fast and N = 16 (dc about 81) against 143 kHz at tt, since tracking now misses by +19% at fast and not
+       by a factor of four. The switch between adjacent ratios stands: the model bench judges N = 10 and 16 only.
+     - The jitter-transfer rows of the model bench at every corner and wire = 2 (built). Ratios 11 to 15 are not
+       judged by any run.
+   * - F10
+     - A hold of pairs at a preset start keeps the integral still for the first 20 of the lock bench's 42
+       cycles, so the run may end at a static skew held by the proportional path with equal signs.
+     - serious
+     - Open: the hold applies at a preset start as at a calibration.
+     - The lock bench's ``lock_point`` and ``lock_signs`` rows at tt (built).
+   * - F11
+     - At slow and N = 11 to 10 the tracking shift is 3, so the wide gear slews half as fast, and a re-walk after
+       a misread band step can land 20 MHz off or near a rail, which would take relock past 1 us.
+     - serious (by estimate)
+     - Not changed. The model bench relocks 10 to 11 and 11 to 10 at every corner with its own measured gains,
+       and the logic bench relocks with the band step forced to 62.5 and 93.8 MHz at typical gains.
+     - Model bench relock row at every corner (built). A forced band step at the slow gains is not built.
+   * - F12
+     - The take-back at a reversal could remove more pairs than were stepped since the last reversal, throwing a
+       landing that was already close about 3 MHz off.
+     - minor
+     - The take-back is now at most the pairs stepped since the last reversal.
+     - The gear case of ``tests/logic`` checks the take-back after five pairs (built). No case reverses after
+       fewer than three pairs yet.
+   * - F13
+     - A preset start takes dc as 78, which would choose the wrong tracking shift where the real span is far
+       larger (dc near 312 at fast).
+     - minor
+     - The measured spans do not bear it out: dc is about 81 at fast and N = 16 and about 110 at N = 10, so the
+       default picks the same shift as a calibration there. No shift preset was added.
+     - The model bench prints the span behind each figure (``kfine_n10_khz``, ``kfine_n16_khz``) (built).
+
+Of the points the reviewer could not judge, three are answered by the logic and its runs. A one-step ratio change
+moves the count by exactly the loss-of-lock margin, and every relock case of the logic bench checks that ``lol``
+stays low. A failed 64-sign judgement is followed by a judgement of the next 64 signs, since ``lock_detect``
+judges each group of 64 in tracking; no case forces a failed first judgement. The band set's
+lowest clk_div8, about 244 MHz at fast, gives three logic periods of 12.3 ns against the 16 ns between ticks, and
+the F7 case runs the counts at 2.35 GHz. Still open: a fine code that ends acquisition within 16 codes of a rail
+without reaching it sets loss of lock, since tracking has no band step.

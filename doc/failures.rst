@@ -205,3 +205,36 @@ Phase spacing read through the time step
    At a 4 ps step the spacing figure read 0.04 to 0.32 ps on circuits that are symmetric by construction, which is
    the error of interpolating edges between samples over three cycles. The spacing is measured in a run of its own
    at a 2 ps step with 1.8 ns windows.
+
+Logic and model
+---------------
+
+Pump code from the wrong proportional gain
+   Gain calibration sets icp = ICP_NUM * N / dc, and ICP_NUM was first 54, from Kp taken as Kring times the
+   transconductor's gm (4.47 GHz/V at tt). The model bench measures Kp with vp steps of 20 mV around its
+   quiescent point on the oscillator level: 4.91 GHz/V at N = 10 and 3.34 GHz/V at N = 16 at tt, about 23,500 fine
+   codes a volt against the fine gain. With 54, alpha sat near 0.13 and the model bench's first runs (on work not
+   committed) gave jitter-transfer bandwidths down to 4.10 MHz at slow. ICP_NUM is 74, for alpha near 0.18 at
+   tt. A copy of 54 left in the logic bench is gone: the benches read ICP_NUM from the RTL.
+
+Peaking at slow and N = 10
+   With icp holding alpha, beta grows as the fine span dc over N, and at slow and N = 10 the model put the
+   peaking at 1.91 dB with the tracking step at shift 4. Gain calibration now chooses shift 3 when dc exceeds 7 N,
+   and the model bench at slow gives 1.01 dB.
+
+Relock over 1 us
+   The first closed-loop relocks took up to 1.31 us at slow (model bench, on work not committed). The gear stepped on signs that told the phase while
+   the proportional path was still pulling in the hand-over error of up to 1.9 ns, and the lag of 9 to 13 cycles
+   before a reversal showed overshot each step. A hold of pairs at each gear start, a take-back of the lag at a
+   reversal and a dwell after small halvings brought most relocks under 1 us, but the relock 16 to 15 of the model
+   bench at slow with doubled wires still took 1.14 us. Trials then relocked 15 to 16, 16 to 15, 10 to 11 and 11 to
+   10 with each change in a copy of the logic, against the model bench's gains at slow with wire = 1 and 2 and the
+   logic bench's three sets (with Kp per fine gain then at 32,700 codes a volt). The worst relocks were:
+   take-back bounded by the pairs stepped, 1.14 us; a hold of 6 pairs, 1.035 us; a relock gear one shift lower,
+   1.13 us; a take-back of 2 pairs, 1.11 us; the bounded take-back with the step quartered at reversals four
+   shifts above tracking and up, 0.977 us; that with a hold of 8 pairs, 1.11 us; a relock gear one shift higher,
+   1.05 us. Against the model bench's gains at tt and fast with wire = 1 and 2 as well, the quartering gave
+   1.038 us (tt, 16 to 15), a dwell of 1 pair 1.12 us, and a hold of 12 pairs 0.987 us. The logic keeps the
+   bounded take-back, the quartering and a hold of 12 pairs. A relock's time spreads by about 0.15 us with the pattern of detector signs, and 0.18 to 0.23 us of it passes before acquisition (ratio
+   qualification, the band walk and the 32-cycle count with its dropped settling intervals) against the plan's
+   0.15 us, so the row has little margin.

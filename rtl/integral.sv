@@ -10,14 +10,14 @@ module integral #(
     // at STEP_SHIFT - 1, and every gear shift below moves down with it.
     parameter int STEP_SHIFT = 4,
     // Acquisition starts 2^NARROW_STEPS above the tracking step, one code a
-    // sign, from a calibration or a preset, whose error is the 2 MHz of a
+    // sign at a tracking shift of 4, from a calibration or a preset, whose error is the 2 MHz of a
     // 128-cycle count, and 2^WIDE_STEPS above, four codes a sign, from a
     // relock or a rail step, whose 32-cycle count or band step leaves up to
     // 10 MHz. Each removes its largest error within 20 cycles down to 0.13 MHz a code.
     parameter int NARROW_STEPS = 4,
     parameter int WIDE_STEPS = 6,
     // Pairs held at a gear start while the proportional path pulls the phase in
-    parameter int HOLD_PAIRS = 10,
+    parameter int HOLD_PAIRS = 12,
     // Pairs of the old step a reversal takes back, at shifts of the tracking shift + 3 and up
     parameter int TAKE_BACK = 3,
     // Pairs after a halving to a small step before a reversal counts again
@@ -75,34 +75,44 @@ module integral #(
     logic        step_event, reversal;
     logic [4:0]  hold;
     logic [1:0]  dwell;
-    logic [3:0]  shift_now;
+    logic [1:0]  stepped, taken;
+    logic [3:0]  shift_now, shift_drop;
     logic [19:0] full_step, half_step, back_step;
     logic [17:0] raised_full, raised_back, lowered_full, lowered_back;
     logic [17:0] acc_next;
     logic [8:0]  dither_sum;
 
     // Hold the first pairs after a gear start
-    // The pump comes on at any phase, and while the proportional path pulls
-    // it in, about 20 cycles at the lowest alpha, the signs tell the phase and
-    // not the frequency. Stepping on them would walk the integral 40 codes away.
+    // The pump comes on at any phase, up to 1.9 ns off after a relock, and
+    // the proportional path pulls it in over 20 to 35 cycles at alpha of 0.18
+    // down to 0.12, while the signs tell the phase and not the frequency.
+    // Twelve pairs gave the shortest worst relock of the hold lengths tried
+    // (6, 8, 10 and 12) in the closed-loop relock trials.
     assign step_event = enable && up != down && hold == 5'd0;
 
-    // Halve the step at a reversal of the summed sign
-    // At the small steps the phase sits within the detector's noise right
-    // after a halving, so the pairs of the dwell neither reverse nor set the
-    // direction, which stays that of the halving pair.
+    // Cut the step at a reversal of the summed sign
+    // At four shifts above tracking and up a reversal quarters the step, since
+    // the take-back below leaves less than a quarter of the old step; below
+    // that it halves it. The quartering saved 50 to 150 ns of relock at slow
+    // in the closed-loop relock trials. At the small steps the phase sits within the detector's
+    // noise right after a halving, so the pairs of the dwell neither reverse
+    // nor set the direction, which stays that of the halving pair.
     assign reversal   = step_event && have_last && up != last_up && dwell == 2'd0;
-    assign shift_now  = reversal && gear_shift > track_shift ? gear_shift - 4'd1 : gear_shift;
+    assign shift_drop = gear_shift >= track_shift + 4'd4 ? 4'd2 : 4'd1;
+    assign shift_now  = reversal && gear_shift > track_shift ? gear_shift - shift_drop : gear_shift;
     assign gear_done  = reversal && gear_shift == track_shift + 4'd1;
 
     // Take back the overshoot of the loop's lag at a reversal
     // A reversal shows 9 to 13 cycles after the frequency crossed, the phase
     // lag of the proportional path and the integral path's delay, so at the
     // large steps the integral has overshot by about TAKE_BACK pairs. The
-    // reversing pair moves back by those pairs of the old step and the halved step.
+    // reversing pair moves back by those pairs of the old step, but never by
+    // more pairs than it has stepped since the last reversal, and then by one
+    // pair of the new step.
     assign full_step = 20'd2 << gear_shift;
-    assign half_step = gear_shift > track_shift ? 20'd1 << gear_shift : full_step;
-    assign back_step = gear_shift >= back_shift ? half_step + 20'(TAKE_BACK) * full_step : half_step;
+    assign half_step = gear_shift > track_shift ? 20'd2 << (gear_shift - shift_drop) : full_step;
+    assign taken     = stepped < 2'(TAKE_BACK) ? stepped : 2'(TAKE_BACK);
+    assign back_step = gear_shift >= back_shift ? half_step + 20'(taken) * full_step : half_step;
 
     // Step and saturate, both steps ready before the sign arrives
     // The sign comes through its synchroniser late in the cycle, so it only
@@ -129,6 +139,7 @@ module integral #(
             dwell      <= 2'd0;
             have_last  <= 1'b0;
             last_up    <= 1'b0;
+            stepped    <= 2'd0;
         end else begin
             residue <= dither_sum[7:0];
             fine    <= acc[17:8] + {9'd0, dither_sum[8]};
@@ -145,14 +156,18 @@ module integral #(
                 hold       <= HOLD_START;
                 dwell      <= 2'd0;
                 have_last  <= 1'b0;
+                stepped    <= 2'd0;
             end else if (hold != 5'd0) begin
                 if (enable && (up || down || level))
                     hold <= hold - 5'd1;
             end else if (reversal) begin
                 gear_shift <= shift_now;
+                stepped    <= 2'd1;
                 dwell      <= shift_now > track_shift && shift_now <= dwell_shift ? 2'(DWELL_PAIRS) : 2'd0;
                 last_up    <= up;
             end else if (step_event) begin
+                if (stepped != 2'd3)
+                    stepped <= stepped + 2'd1;
                 if (dwell != 2'd0)
                     dwell <= dwell - 2'd1;
                 else

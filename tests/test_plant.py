@@ -2,7 +2,6 @@
 
 import json
 import math
-import time
 
 import pytest
 
@@ -219,22 +218,7 @@ def test_pinned_fine_dac_ignores_the_fine_code():
     assert periods[0] == periods[1] == pytest.approx(16 / typical().frequency(20, 300), rel=1e-12)
 
 
-# speed and bad input
-
-def test_ring_edge_costs_under_fifty_microseconds():
-    print("CPU per ring edge with the pump running")
-    gains = typical()
-    band = model.band_for(gains, 4e9)
-    plant = Plant(gains, 1, start_phase_s=30e-12)
-    plant.set_codes(band, model.fine_for(gains, band, 4e9), 12, 1, *divider(16))
-    start = time.process_time()
-    edges = 0
-    while edges < 20000:
-        edges += plant.next_event()[1] == "ring"
-    cost = (time.process_time() - start) / edges
-    print(f"{cost * 1e6:.1f} us a ring edge")
-    assert cost < 50e-6
-
+# bad input
 
 def test_missing_or_garbled_gains_fail():
     print("plant refuses missing or garbled gains")

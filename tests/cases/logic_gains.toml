@@ -1,6 +1,6 @@
 # Logic bench gain sets
-# Typed in from the datasheet's block figures (doc/datasheet.rst, "Block figures", commit 9d91a67) and shared
-# with no bench run. low takes the slow column, typical the tt column and high the fast column. The common
+# Typed in from the datasheet's block figures ("Block figures", commit 9d91a67, and for Kp per fine-DAC gain
+# the model bench's figures at tt) and shared with no bench run. low takes the slow column, typical the tt column and high the fast column. The common
 # values are the plan's and spice/prop.sp's. ridal/closed.py builds each band set from these
 # figures (logic_gains).
 
@@ -9,7 +9,7 @@ f_ref = 250e6
 icp_unit_a = 2.66e-6         # pump unit current Iu at typical
 r_ohm = 5.0e3                # R from vp to vpref at nominal passives
 cp_f = 212e-15               # Cp across R at nominal passives
-kp_codes_per_v = 32700       # Kp per fine-DAC gain at typical, alpha = 0.18 at icp 11.5 and 4 GHz
+kp_codes_per_v = 23500       # Kp per fine-DAC gain at typical: the model bench's 4.91 GHz/V over 208 kHz a code at N = 10 and 3.34 GHz/V over 143 kHz at N = 16
 sigma_s = 3.8e-12            # rms time error at the detector, noise budget
 clock_tree_s = 150e-12
 delay_cycles = 3.5

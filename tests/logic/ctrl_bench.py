@@ -7,7 +7,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 STEP_SHIFT = 4
-HOLD_PAIRS = 10
+HOLD_PAIRS = 12
 # gear starts above the tracking step: from a calibration or preset, and from a relock or rail step
 NARROW_STEPS = 4
 WIDE_STEPS = 6
@@ -312,15 +312,23 @@ async def resume_pairs(tb):
     tb.fb_enable.value = 1
 
 
-def reversal_step(shift):
-    # the reversing pair: the halved step, and at large steps the lag taken back
-    half = 1 << shift if shift > STEP_SHIFT else 2 << shift
-    return half + (TAKE_BACK * (2 << shift) if shift >= STEP_SHIFT + 3 else 0)
+def shift_after(shift):
+    # a reversal quarters the step from four shifts above tracking, else halves it
+    if shift <= STEP_SHIFT:
+        return shift
+    return shift - 2 if shift >= STEP_SHIFT + 4 else shift - 1
+
+
+def reversal_step(shift, stepped):
+    # the reversing pair: one pair of the new step, and at large steps the lag
+    # taken back, at most TAKE_BACK pairs and no more than were stepped
+    new = 2 << shift_after(shift)
+    return new + (min(TAKE_BACK, stepped) * (2 << shift) if shift >= STEP_SHIFT + 3 else 0)
 
 
 @cocotb.test()
 async def gear_steps(tb):
-    """Geared acquisition holds its first pairs, halves its step at each reversal and returns to tracking."""
+    """Geared acquisition holds its first pairs, cuts its step at each reversal and returns to tracking."""
     problems = []
     await apply_reset(tb, ratio=16, preset=(MID["band"], MID["fine"], 12), divide=16, phase=3, track=False)
     await release(tb)
@@ -356,9 +364,8 @@ async def gear_steps(tb):
         end = value(tb.dut.accumulator.acc)
         first = 2 << expected_shift
         if reversal > 0:
-            first = reversal_step(expected_shift)
-            if expected_shift > STEP_SHIFT:
-                expected_shift -= 1
+            first = reversal_step(expected_shift, block)
+            expected_shift = shift_after(expected_shift)
         want = direction * (first + (block - 1) * (2 << expected_shift))
         mode, shift = value(tb.dut.mode), value(tb.dut.gear_shift)
         want_mode = "TRACK" if expected_shift == STEP_SHIFT else "ACQUIRE"
