@@ -87,7 +87,9 @@ module integral #(
     // the proportional path pulls it in over 20 to 35 cycles at alpha of 0.18
     // down to 0.12, while the signs tell the phase and not the frequency.
     // Twelve pairs gave the shortest worst relock of the hold lengths tried
-    // (6, 8, 10 and 12) in the closed-loop relock trials.
+    // (6, 8, 10 and 12) in the closed-loop relock trials. A preset start holds
+    // none: its bench has placed the phase within about 100 ps, and a hold
+    // would spend 24 of the transistor lock run's 42 cycles.
     assign step_event = enable && up != down && hold == 5'd0;
 
     // Cut the step at a reversal of the summed sign
@@ -135,7 +137,7 @@ module integral #(
             residue    <= 8'h00;
             fine       <= start_code;
             gear_shift <= start_tracking ? track_shift : narrow_shift;
-            hold       <= start_tracking ? 5'd0 : HOLD_START;
+            hold       <= 5'd0;
             dwell      <= 2'd0;
             have_last  <= 1'b0;
             last_up    <= 1'b0;

@@ -341,16 +341,11 @@ async def gear_steps(tb):
     await start_pairs(tb)
     await settle_events(tb)
 
-    # equal pairs while the hold lasts leave the accumulator alone
+    # a preset start holds no pairs; the hold follows a calibration, a relock or a rail step
     held = value(tb.dut.accumulator.hold)
-    start = value(tb.dut.accumulator.acc)
-    await resume_pairs(tb)
-    await send_signs(tb, [1] * (2 * held))
-    await settle_events(tb)
-    moved, left = value(tb.dut.accumulator.acc) - start, value(tb.dut.accumulator.hold)
-    tb._log.info(f"hold: {held} of {HOLD_PAIRS} pairs left after the first zero pairs, moved {moved}, {left} left")
-    if not 0 < held <= HOLD_PAIRS or moved != 0 or left != 0:
-        problems.append(f"hold: {held} pairs held, moved {moved}, {left} left")
+    tb._log.info(f"hold: {held} pairs held after a preset start")
+    if held != 0:
+        problems.append(f"hold: {held} pairs held after a preset start")
 
     # alternate blocks of equal pairs, each block one reversal
     block = 5
