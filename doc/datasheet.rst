@@ -331,8 +331,11 @@ is still off, releases reset, and places the first regular reference edge 100 ps
 it predicts from the chain's frequency. The pump comes on at the second clk_div8 edge after the release, so it may
 act on part of the first pulse only. The run then lasts 42 reference cycles.
 
-Figures from ``signoff sim signoff/ridal.toml lock --corner tt`` on commit 599d779. The clean-clone CI run of
-commit 9d91a67 ran the same bench code and gave the same figures to the last digit, with 2,357 s of CPU.
+The logic runs whole in Icarus (``ctrl`` with its count path fed the reference, fb, the detector's output,
+clk_div8 and the div8's Johnson state) and starts from the presets in geared acquisition, four shifts above the
+tracking step, with no hold.
+
+Figures from the clean-clone CI run of commit 82c8187 (``.ci/run``, the whole ``signoff run``).
 
 .. list-table::
    :header-rows: 1
@@ -342,16 +345,16 @@ commit 9d91a67 ran the same bench code and gave the same figures to the last dig
      - tt
    * - Peak-to-peak time error at the PFD over the last 32 cycles
      - at most 10 ps
-     - 3.61 ps
+     - 10.99 ps (missed)
    * - Error at the first regular reference edge (fb minus ref)
      - none set
      - +88.3 ps
-   * - Mean time error over the last 16 cycles
-     - none set
-     - +3.77 ps
-   * - Detector signs over the last 16 cycles, fb late and fb early
-     - none set yet
-     - 16 and 0
+   * - Mean time error over the last 16 cycles (``lock_point``)
+     - -15 to 15 ps
+     - -1.50 ps
+   * - Detector signs over the last 16 cycles, fb late and fb early (``lock_signs``, the fewer)
+     - at least 1
+     - 14 and 2
    * - Supply power of the analog blocks over the last 32 cycles
      - at most 13 mW
      - 0.601 mW
@@ -360,14 +363,19 @@ commit 9d91a67 ran the same bench code and gave the same figures to the last dig
      - 23, 402, 12 at 4.00000 GHz
    * - CPU time and accepted steps, presets included
      - 45 min (plan)
-     - 2,269 s (37.8 min), 103,169
+     - 3,680 s (61.3 min), 103,134
 
 The error falls to 0.70 to 0.72 of itself each cycle (the lock transient plot), so the loop's alpha is near 0.29
-against the 0.18 that the pump code aims at (design failures, "Proportional gain above its aim"). The loop ends at
-a static +3.8 ps with every detector sign late. That error is the proportional path holding the presets' small
-frequency error (the loop runs about 1.3 MHz below the chain, as the next section shows) plus the 2 ps between
-the PFD's zero and the detector's. The tracking step moves it only slowly, so the lock point at the detector's
-zero waits for the geared acquisition of the logic, and no row judges it yet.
+against the 0.18 that the pump code aims at (design failures, "Proportional gain above its aim"). Released in
+geared acquisition, the integral path moves the loop from the static skew at which the proportional path holds
+the presets' small frequency error (about +3.8 ps when the loop was released in tracking, commit 9d91a67) to the
+detector's zero: the last 16 cycles average -1.50 ps with signs of both polarities, which meets the two rows of the
+project's own on the lock point. The last 32 cycles start at 6.50 ps, still on the decay from the 88 ps start, and
+the integral takes the error down to -4.49 ps at cycle 23 on its way to the detector's zero, where the run ends at
+-1.3 ps. Their peak-to-peak error of 10.99 ps misses the lock_typical row by 1 ps (pending:
+``ridal:spec:lock_typical``); released in tracking, the same loop held 3.61 ps but never reached the detector's
+zero. The bench took 61.3 minutes of CPU on this machine
+against 39.3 on the earlier one, beyond the plan's 45, so its signoff time-out is 100 minutes.
 
 The lock_late case bench (``make cases``) starts the same way with fb 3 ns late, so the pump may act on part of
 the first 3 ns UP pulse only. One run at tt on commit 857ef56, N = 16, 64 cycles: the error started at 2,945 ps,
@@ -405,12 +413,141 @@ trapezoidal rule slows the ring by about (2 pi f h)^2/12, 0.08% at 4 GHz, so the
 about 0.07% low. That is far inside the margins of the range rows, and the preset search reads its final code at
 2 ps. The run took 590 s of CPU and 31,488 accepted steps.
 
+Loop model and logic bench
+--------------------------
+
+The z-domain model (``ridal/model.py``) reads like its equations. Each reference cycle the PFD's pulse of width
+equal to the time error drives icp units of Iu through R with Cp across it, and the transconductor turns the
+pulse's area into phase: alpha = Kp Icp R / f_out, with the pole of R and Cp. The bang-bang detector is linearised
+as sqrt(2/pi)/sigma about its offset, and the integral path steps the fine code by 2^(s-8) codes a sign after the
+logic's delay of 3.5 cycles, so beta = sqrt(2/pi)/sigma Kfine 2^(s-8) / (f_out f_ref). The fine DAC's
+quantization adds L(df) = (f_res/df)^2 / (12 F_ref). The jitter-transfer bandwidth and peaking come from the
+closed loop H(z) with alpha, beta and the delay. Known-answer tests hold the continuous type-II peaking at zeta
+of 0.707, 1 and 2 to its closed form, the quantization term at one offset to the formula, and a proportional loop's
+bandwidth to alpha alone. ``ridal/plant.py`` is the same loop event by event, ring edge by ring edge, with the
+dividers, the Johnson state, the clock tree and the detector's noise and offset, for the logic to drive.
+
+The model bench (``model``, every corner and wire = 2) takes every gain from block runs of its own through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``: R and Cp from the netlist, the pump's up and down currents at
+codes 1 to 31 with the pump's leakage and vp's quiescent point, the oscillator level at every fourth band and band
+31 at both fine ends, and Kp from vp steps of 20 mV about the quiescent point at the mid fine code of the bands
+nearest N = 10 and 16. ``ctrl`` then runs in Icarus under cocotb against the plant at those gains: a cold start at
+every N from 10 to 16 and relocks 15 to 16, 16 to 15, 10 to 11 and 11 to 10, each ending when lock is high and
+the phase has settled. The jitter transfer is taken at N = 10 and 16 with the pump code and tracking shift that
+the logic itself chose at calibration. The detector's sigma is the budget's 3.8 ps and its offset is taken as 0
+(listed in ``signoff/pending``); random jitter is not estimated yet.
+
+Figures from the clean-clone CI run of commit 82c8187 (``.ci/run``, the whole ``signoff run``). Cold lock is the
+worst of the seven ratios and relock the worst of the four steps; the jitter-transfer figures are the worse of
+N = 10 and 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Cold lock, reset to lock with the phase settled
+     - at most 5 us
+     - 2.69 us
+     - 2.77 us
+     - 2.61 us
+   * - Relock after a one-step ratio change
+     - at most 1 us
+     - 0.891 us
+     - 0.939 us
+     - 0.843 us
+   * - Lowest jitter-transfer bandwidth
+     - at least 5 MHz
+     - 8.16 MHz
+     - 5.39 MHz
+     - 10.15 MHz
+   * - Highest jitter-transfer bandwidth
+     - at most 12 MHz
+     - 8.33 MHz
+     - 5.59 MHz
+     - 10.31 MHz
+   * - Largest peaking
+     - at most 1.5 dB
+     - 0.45 dB
+     - 1.01 dB
+     - 0.32 dB
+   * - The three jitter-transfer figures with every wire load doubled
+     - as above
+     - 7.99, 8.04 MHz, 0.47 dB
+     - 5.27, 5.47 MHz, 1.04 dB
+     - 9.80, 10.24 MHz, 0.33 dB
+   * - Cold lock and relock with every wire load doubled (no row)
+     - 
+     - 2.66, 0.874 us
+     - 2.75, 1.036 us
+     - 2.61, 0.820 us
+   * - Pump code and tracking shift the logic chose, N = 10 and 16
+     - 
+     - 7, 3 and 16, 4
+     - 6, 3 and 17, 4
+     - 7, 3 and 15, 4
+   * - alpha at N = 10 and 16
+     - 
+     - 0.185, 0.182
+     - 0.119, 0.117
+     - 0.224, 0.227
+   * - Kp at N = 10 and 16 (vp steps of 20 mV)
+     - 
+     - 4.91, 3.34 GHz/V
+     - 2.84, 1.56 GHz/V
+     - 7.29, 5.50 GHz/V
+   * - Fine gain at N = 10 and 16
+     - 
+     - 208, 143 kHz a code
+     - 219, 134 kHz a code
+     - 211, 155 kHz a code
+   * - Pump unit current Iu, leakage, vp's quiescent point
+     - 
+     - 2.71 uA, 14 nA, 0.283 V
+     - 2.92 uA, 80 nA, 0.219 V
+     - 2.75 uA, 11 nA, 0.330 V
+   * - CPU time (ngspice's share) and accepted steps
+     - 15 min a corner (plan)
+     - 304 s (289 s), 11,406
+     - 302 s (279 s), 11,406
+     - 483 s (444 s), 22,653
+
+alpha at slow sits at 0.12 against 0.18 at tt because Kp per fine gain falls by half there, the tracking miss
+(pending: ``ridal:spec:tracking``), so the slow bandwidth keeps only 8% above its row. The relock at slow with
+doubled wires took 1.036 us (16 to 15), beyond the 1 us of the relock row, which the specification sets at the
+corners and not with doubled wires; relock times spread by about 0.15 us with the detector's sign pattern (design
+failures, "Relock over 1 us").
+
+The logic bench (``logic``, no corners) closes ``ctrl`` around the plant in Icarus under cocotb, and runs the
+Icarus reset test (``reset_tb``, every output known after reset, with and without presets). It shares no result
+with other benches: its three gain sets are typed in (``tests/cases/logic_gains.toml``) from the block figures of
+this datasheet at slow, tt and fast and from the model bench's Kp per fine gain at tt, with each set's tracking
+error, so that the calibrated alpha spans 0.115 to 0.219 in its cases. Its 56 closed-loop cases and three runs of the model alone are:
+cold starts at every N from 10 to 16 with each gain set; relocks one step up and down with each set, a jump of four
+steps, two steps in quick succession, and steps during search and calibration; preset starts in tracking and in
+acquisition; a ratio outside 10 to 16, which must be refused with ``ratio_bad``; ratio bits skewed across a clock edge (R8); a first band
+off by one at every N (R1); counts with clock-tree delay and the reference phase swept (R10); 100 us of lock with
+the budget's noise at two gain sets and 1 ms in the model alone with the RTL's lock rules at three (R3); a pinned
+fine DAC that must set loss of lock within 2 us (R3); lock after a relock on 64 new signs (R12); the integral
+frozen 2 MHz off at two gain sets, where lock must stay low (F6); the plant's ring free-running at 2.35 and 2.45
+GHz, every count within one of 16 f/f_ref (F7); relocks 15 to 16 with the recorded band step forced to 62.5 and
+93.8 MHz, within 1 us (F8); a ring jumped 300 MHz in lock, which must set loss of lock; and a dead fine DAC, which must end in ``cal_fail``
+with the pump off. In the same CI run all 59 passed (``failures = 0``, no unknown output after reset) in 193 s of
+CPU, with the slowest one-step relock at 0.931 us and the slowest cold start at 2.89 us (3.46 us for a ratio
+changed during calibration).
+
 Bench cost
 ----------
 
 Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The table gives them from the
-clean-clone CI run of commit 9d91a67 on 8 cores (``.ci/run`` with an empty HOME), where up to eight simulations
-ran at once. A run is one corner. The osc bench runs six times, because the doubled-wire rows rerun it.
+clean-clone CI run of commit 82c8187 on 8 cores (``.ci/run`` with an empty HOME), where up to eight simulations
+ran at once. A run is one corner. The osc and model benches run six times, because the doubled-wire rows rerun
+them, and the planted faults rerun the logic bench once and the model bench at each corner. This machine is slower
+than the one of the earlier CI run of commit 9d91a67: the bbpd bench took 212 to 219 s here against 145 to 151 s
+there for the same 128,600 steps, and the whole loop about 44 ms a step against 23.
 
 .. list-table::
    :header-rows: 1
@@ -422,47 +559,58 @@ ran at once. A run is one corner. The osc bench runs six times, because the doub
      - CPU in CI
    * - lock (tt)
      - 1
-     - 2,357 s
-     - 103,169
-     - 39.3 min
+     - 3,680 s
+     - 103,134
+     - 61.3 min
    * - osc
      - 6
-     - 485 to 836 s (836 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
+     - 781 to 1,343 s (1,343 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
      - 40,134, and 70,858 at fast
-     - 58.3 min
+     - 90.3 min
    * - divider
      - 3
-     - 522 to 679 s
+     - 931 to 948 s
      - about 150,100
-     - 29.3 min
+     - 46.9 min
+   * - model
+     - 6, and 3 for the planted pump fault
+     - 281 to 483 s (483 s at fast, whose grid runs at 2 ps), ngspice 240 to 444 s, ctrl under cocotb the rest
+     - 11,406, and 22,653 at fast
+     - 49.8 min (32.9 for its rows, 16.9 for the fault)
    * - tracking
      - 3
-     - 152 to 292 s (slow and fast rerun typical as their reference)
+     - 244 to 464 s (slow and fast rerun typical as their reference)
      - 25,870 to 51,750
-     - 11.9 min
+     - 19.3 min
    * - pfd_pump
      - 3
-     - 108 to 272 s
+     - 181 to 422 s
      - 67,664 to 165,446
-     - 8.2 min
+     - 13.3 min
    * - bbpd
      - 3
-     - 145 to 151 s
+     - 212 to 219 s
      - about 128,600
-     - 7.4 min
-   * - monitor_ref, logic
-     - 1 each
-     - 0.2 s each (Python and Icarus, no time steps)
+     - 10.7 min
+   * - logic
+     - 1, and 1 for the planted sign fault
+     - 193 s (Icarus under cocotb, no time steps)
+     - none
+     - 6.6 min
+   * - monitor_ref
+     - 1
+     - 0.3 s (Python, no time steps)
      - none
      - 0.0 min
    * - Sum
      - 
      - 
      - 
-     - 154.3 min
+     - 298.2 min
 
-The CI run took 39 min 24 s of wall time, with the Python tests beside ``signoff run``, and the lock bench was
-its longest job. On a 2-core machine the sum above sets CI's time, about 80 minutes. The whole transistor loop
-costs about 12 s of CPU a nanosecond of loop time at a largest step of 2 ps when it runs alone (2,111 s for
-178 ns and 89,649 steps in the lock run of commit 599d779), and about 14 s with seven other simulations beside it
-(2,653 s for 186 ns in the 44-cycle run of the design failure "Reference placed from the start-up glitch"). Whole-loop runs are sized at 15.5 s a nanosecond.
+The CI run took 82 min 21 s of wall time, with the Python and cocotb tests (6.5 min) beside ``signoff run``. The
+lock bench was its longest job, and the planted faults ran after it for 450 s. That is beyond the 60 minutes that
+the project aims at on 8 cores, and the sum of 298 minutes of CPU is beyond the 240 minutes that would keep CI
+within 120 minutes on a 2-core machine: on this machine the benches take about 1.5 times the CPU of the earlier
+run, and the model and logic benches with their faults add about 56 minutes. The whole transistor loop costs about
+21 s of CPU a nanosecond of loop time here, presets included, against about 12 s on the earlier machine.

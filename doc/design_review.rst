@@ -286,8 +286,10 @@ The note it read described the reversal as a halving, before the quartering was 
      - A hold of pairs at a preset start keeps the integral still for the first 20 of the lock bench's 42
        cycles, so the run may end at a static skew held by the proportional path with equal signs.
      - serious
-     - Open: the hold applies at a preset start as at a calibration.
-     - The lock bench's ``lock_point`` and ``lock_signs`` rows at tt (built).
+     - A preset start now holds no pairs; the hold follows a calibration, a relock or a rail step, where the
+       pump comes on at any phase.
+     - The lock bench's ``lock_point`` and ``lock_signs`` rows at tt (built), and the gear case of
+       ``tests/logic``, which checks that a preset start holds no pairs and a rail step does (built).
    * - F11
      - At slow and N = 11 to 10 the tracking shift is 3, so the wide gear slews half as fast, and a re-walk after
        a misread band step can land 20 MHz off or near a rail, which would take relock past 1 us.

@@ -212,15 +212,15 @@ Logic and model
 Pump code from the wrong proportional gain
    Gain calibration sets icp = ICP_NUM * N / dc, and ICP_NUM was first 54, from Kp taken as Kring times the
    transconductor's gm (4.47 GHz/V at tt). The model bench measures Kp with vp steps of 20 mV around its
-   quiescent point on the oscillator level: 4.91 GHz/V at N = 10 and 3.34 GHz/V at N = 16 at tt, about 23,500 fine
-   codes a volt against the fine gain. With 54, alpha sat near 0.13 and the model bench's first runs (on work not
+   quiescent point on the oscillator level: 4.91 GHz/V at N = 10 and 3.34 GHz/V at N = 16 at tt (CI run of commit
+   82c8187), about 23,500 fine codes a volt against the fine gain. With 54, alpha sat near 0.13 and the model bench's first runs (on work not
    committed) gave jitter-transfer bandwidths down to 4.10 MHz at slow. ICP_NUM is 74, for alpha near 0.18 at
    tt. A copy of 54 left in the logic bench is gone: the benches read ICP_NUM from the RTL.
 
 Peaking at slow and N = 10
    With icp holding alpha, beta grows as the fine span dc over N, and at slow and N = 10 the model put the
    peaking at 1.91 dB with the tracking step at shift 4. Gain calibration now chooses shift 3 when dc exceeds 7 N,
-   and the model bench at slow gives 1.01 dB.
+   and the model bench at slow gives 1.01 dB (CI run of commit 82c8187).
 
 Relock over 1 us
    The first closed-loop relocks took up to 1.31 us at slow (model bench, on work not committed). The gear stepped on signs that told the phase while
@@ -237,4 +237,9 @@ Relock over 1 us
    1.038 us (tt, 16 to 15), a dwell of 1 pair 1.12 us, and a hold of 12 pairs 0.987 us. The logic keeps the
    bounded take-back, the quartering and a hold of 12 pairs. A relock's time spreads by about 0.15 us with the pattern of detector signs, and 0.18 to 0.23 us of it passes before acquisition (ratio
    qualification, the band walk and the 32-cycle count with its dropped settling intervals) against the plan's
-   0.15 us, so the row has little margin.
+   0.15 us, so the row has little margin. In the CI run of commit 82c8187 the relocks of the model bench took
+   at most 0.891, 0.939 and 0.843 us at tt, slow and fast, but 1.036 us at slow with every wire load doubled
+   (16 to 15). The trials had given 0.837 us for the same gains and logic, because they ran the relocks one after
+   another in one simulation; run alone, as the bench runs it, the same case takes 1.036 us. The cause of the
+   difference was not traced. The trials' figures are therefore samples of the spread, not the bench's figures.
+   No row judges relock with doubled wires.

@@ -75,7 +75,9 @@ def run_batch(label, gains, folder, cases):
     """Run cases one after another in one simulator run and return their results by name.
 
     Each case is a dict of settings with its name, kind and seed. Every case
-    resets ctrl and starts its own plant, so the results match separate runs.
+    resets ctrl and starts its own plant, but within one simulation, so its
+    figures can differ from the same case run alone: a relock 16 to 15 at
+    slow with doubled wires took 0.837 us second in a batch and 1.036 us alone.
     """
     folder = Path(folder).resolve()
     batch_dir = folder / "cases" / label

@@ -39,23 +39,39 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Least band overlap over 2.5 to 4.0 GHz | at least 10% | 52.3 tt, 55.9 slow, 52.3 fast % | osc bench |
 | The same three, every wire load doubled | as above | 1.93 to 2.19 GHz, 4.44 to 4.62 GHz, at least 52.0% | osc bench, wire = 2 |
 | Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.09 tt, 0.11 slow, 0.06 fast ps, at most 0.12 with wire doubled | osc bench |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 of 42 cycles | at most 10 ps | 3.61 ps from an 88 ps start | lock bench, tt |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 of 42 cycles | at most 10 ps | 10.99 ps from an 88 ps start (missed) | lock bench, tt |
+| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -1.50 ps | lock bench, tt |
+| Detector signs of both polarities over those 16 cycles, the fewer (the project's own row) | at least 1 | 2 (14 late, 2 early) | lock bench, tt |
 | Power of the analog blocks | at most 13 mW | 0.601 mW, last 32 cycles of the same run | lock bench, tt |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
+| Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 2.69 tt, 2.77 slow, 2.61 fast us | model bench |
+| Relock after a one-step ratio change, worst step | at most 1 us | 0.891 tt, 0.939 slow, 0.843 fast us | model bench |
+| Lowest and highest jitter-transfer bandwidth after calibration | 5 to 12 MHz | 8.16 to 8.33 tt, 5.39 to 5.59 slow, 10.15 to 10.31 fast MHz | model bench |
+| Largest jitter-transfer peaking | at most 1.5 dB | 0.45 tt, 1.01 slow, 0.32 fast dB | model bench |
+| The three jitter-transfer rows, every wire load doubled | as above | 5.27 to 10.24 MHz, at most 1.04 dB | model bench, wire = 2 |
+| Failed checks of the logic bench closed around the model | 0 | 0 of 59 cases | logic bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-Every figure is from the clean-clone CI run of commit 9d91a67 (`.ci/run`, the whole `signoff run`, 39 min 24 s
-of wall time on 8 cores), the oscillator rows at every corner and the lock rows at tt. Every bench that gives the
-loop a code or a gain runs the loop's own oscillator level, prop included, so the range rows describe the band set
-that the loop has. With reset held, the loop runs within 0.05% of that chain at the same codes (freerun case bench,
-tt). The lock bench finds its presets with the chain alone, within 2 MHz of the target, and places its reference
-100 ps ahead of fb during the run. Over the last 16 of its 42 cycles the error averages +3.77 ps with every detector
-sign late. The proportional path holds that small static error, and the lock point at the detector's zero waits for
-the geared acquisition of the logic.
+Every figure is from the clean-clone CI run of commit 82c8187 (`.ci/run`, the whole `signoff run`, on 8 cores),
+the oscillator and model rows at every corner and the lock rows at tt; the block benches gave the same figures as
+in the earlier run of commit 9d91a67. Every bench that gives the loop a code or a gain runs the loop's own
+oscillator level, prop included, so the range rows describe the band set that the loop has. The lock bench finds
+its presets with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb, and releases
+the loop in geared acquisition with the whole logic co-simulated. Over the last 16 of its 42 cycles the loop sits
+at the detector's zero. The last 32 cycles start on the tail of the 88 ps decay and include the integral's
+undershoot to -4.49 ps on its way there, so their peak-to-peak error of 10.99 ps misses its row by 1 ps
+(`signoff/pending`).
 
-The z-domain model, the loop bench, the mismatch bench, the flow and the rest of the logic are not built yet.
+The logic calibrates the loop by itself: it searches the band on ring-cycle counts, measures the fine DAC's gain
+and sets the pump code and tracking step from it, acquires phase with a geared integral step, judges lock at the
+detector's zero and relocks after a one-step ratio change. The z-domain model bench measures every gain it needs
+at each corner and runs the logic in Icarus under cocotb against an event-level plant at those gains. The slow
+corner keeps the least margin: its alpha is 0.12 against 0.18 at tt, because Kp does not track the fine gain there
+(`ridal:spec:tracking`). The model bench does not estimate random jitter yet. The loop bench, the mismatch bench,
+the flow and the frequency monitor are not built yet; `signoff/pending` lists them.
 
-The datasheet has the blocks, ports, corners, block figures and the cost of the benches.
+The datasheet has the blocks, ports, logic, corners, block figures, the model and logic benches and the cost of
+the benches.
 
 ## Using the project
 
@@ -89,7 +105,7 @@ While designing, run one bench at one corner, for example
 | `spice/` | one subcircuit a block, the oscillator level `oscillator.sp` and the top level `pll.sp` |
 | `rtl/` | the logic (`ctrl` and its modules) |
 | `benches/` | the signoff command benches |
-| `ridal/` | the ngspice runner, measurements, oscillator helpers, the monitor reference and the co-simulation glue |
+| `ridal/` | the ngspice runner, measurements, oscillator helpers, the monitor reference, the co-simulation glue, the z-domain model (`model.py`), the event-level plant (`plant.py`) and the closed loop of the logic around it (`closed.py`) |
 | `tests/` | pytest and cocotb tests; `tests/cases/` holds inputs written here, `tests/fixtures/` files from elsewhere |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
