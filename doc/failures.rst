@@ -39,6 +39,15 @@ Reference placed from the start-up glitch
    instead of 100 ps late. The bench now holds reset until the first real fb edge, clears the PFD right after that
    edge while the pump is still off, and releases reset only then.
 
+Lock window holds the move to the detector's zero (open)
+   Released in geared acquisition with the whole logic co-simulated (CI run of commit 82c8187), the lock bench's
+   loop reached the detector's zero: the last 16 of 42 cycles average -1.50 ps with 14 late and 2 early signs. Its
+   last 32 cycles, though, start at 6.50 ps on the tail of the decay from the 88 ps start, and the integral takes
+   the error down to -4.49 ps at cycle 23 on the way, so their peak-to-peak error is 10.99 ps against the 10 ps of
+   lock_typical. Released in tracking (commit 9d91a67) the loop held 3.61 ps but stayed at a static +3.8 ps with
+   every sign late. Not yet tried: a gear start nearer the tracking step for a preset start within 2 MHz, which
+   would shrink the undershoot, and a start error nearer zero. Each try costs a 61-minute lock run here.
+
 Proportional gain above its aim (open)
    The lock bench sets the pump code for alpha = 0.18 from Kring read with a current kick into vring and the
    transconductor's 974 uS at typical, which gives code 12. In the 42-cycle run at tt (commit 599d779) the error
