@@ -197,7 +197,9 @@ Each row names the test or run that covers it and says whether that test exists 
        within 15 ps of zero with signs of both polarities, come with the geared acquisition of the logic.
      - The lock bench prints these figures, and releases the loop in geared acquisition through the logic
        co-simulated in Icarus. The rows of the project's own ``lock_point`` (mean error of the last 16 cycles
-       within 15 ps) and ``lock_signs`` (signs of both polarities among them) judge it at tt (built).
+       within 15 ps) and ``lock_signs`` (signs of both polarities among them) judge it at tt (built). In the CI
+       run of commit 82c8187 both are met (-1.50 ps, 14 late and 2 early signs), while the peak-to-peak row
+       lock_typical misses at 10.99 ps (pending: ``ridal:spec:lock_typical``).
    * - F4
      - CI did not fit its time limit. The first CI run took 81 minutes on 8 cores, and a run of the same commit on a
        clean clone during this review took 103. The lock bench alone used 103 minutes of CPU under a time-out of
