@@ -388,8 +388,25 @@ async def gear_steps(tb):
     tb._log.info(f"upper rail in acquisition: band {band}, fine code {code}, recentre {recentre}, shift {shift}, "
                  f"{held} pairs held")
     near = abs(code - (FINE_MAX - recentre)) <= 8 and 300 <= recentre <= 800
-    if band != MID["band"] + 1 or not near or shift != STEP_SHIFT + WIDE_STEPS or held == 0:
+    if band != MID["band"] + 1 or not near or shift != STEP_SHIFT + WIDE_STEPS or not 0 < held <= HOLD_PAIRS:
         problems.append(f"rail: band {band}, fine {code} for recentre {recentre}, shift {shift}, {held} held")
+
+    # the pairs of the hold leave the accumulator where the rail step put it,
+    # and the first pair after them steps it
+    start = value(tb.dut.accumulator.acc)
+    await resume_pairs(tb)
+    await send_signs(tb, [1] * (2 * held))
+    await settle_events(tb)
+    during, left = value(tb.dut.accumulator.acc), value(tb.dut.accumulator.hold)
+    await resume_pairs(tb)
+    await send_signs(tb, [1, 1])
+    await settle_events(tb)
+    after = value(tb.dut.accumulator.acc)
+    tb._log.info(f"hold after the rail step: moved {during - start} over {held} held pairs, {left} left, "
+                 f"then {after - during} for one pair")
+    if during != start or left != 0 or after - during != 2 << (STEP_SHIFT + WIDE_STEPS):
+        problems.append(f"hold: moved {during - start} over {held} held pairs with {left} left, "
+                        f"then {after - during} for one pair (want {2 << (STEP_SHIFT + WIDE_STEPS)})")
     await Timer(1, unit="ps")
 
     for problem in problems:
