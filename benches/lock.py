@@ -13,7 +13,11 @@ import numpy as np
 from ridal import cosim, measure, osc, spice
 
 REF_PERIOD = 4e-9
-CYCLES = 42
+# From the 100 ps start the proportional path brings the error under 3.5 ps by
+# cycle 12, and the geared integral then moves the loop to the detector's zero.
+# The 32 cycles judged start there; at 42 cycles they began at cycle 10, still
+# on the decay at 6.5 ps.
+CYCLES = 44
 SETTLED = 32
 TAIL = 16
 START_ERROR = 100e-12

@@ -85,7 +85,11 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), s
     circuit = [line for line in body.splitlines() if not line.strip().lower().startswith(".meas")]
     after = [line.strip()[1:] for line in body.splitlines() if line.strip().lower().startswith(".meas")]
     lines.append("\n".join(circuit))
-    lines.append(".options acct")
+    # KLU: the same time points and Newton iterations as ngspice's default
+    # sparse solver on a 24 ns run of the whole loop, with edges within
+    # 1e-4 ps, and 23% less CPU (310 s against 401 s). A .noise analysis
+    # would need it off.
+    lines.append(".options acct klu")
     lines.append(".control")
     lines += list(steer)
     lines.append("rusage everything")
