@@ -200,7 +200,7 @@ def main():
     stop = LEAD_IN + CYCLES * REF_PERIOD + REF_PERIOD / 2
     run = spice.run("lock", deck(corner, lines, start, stop), corner,
                     waves=["v(refb)", "v(fb)", "v(bb)", "i(vdd)", "v(xpll.vp)", "v(xpll.vring)"],
-                    includes=INCLUDES, steer=steer(corner, fb_period, START_ERROR))
+                    includes=INCLUDES, steer=steer(corner, fb_period, START_ERROR), klu=True)
     cpu += run.cpu_s
     steps += run.steps
     first, ref_edges, fb_edges = released(run, corner, "lock")
