@@ -58,8 +58,11 @@ class Result:
 
 
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
+# ngspice lower-cases the deck, a d_cosim path among it, so a folder with
+# capitals leaves the logic unloaded with only warnings
 _FAILURES = ("^error", "fatal", "aborted", "timestep too small", "no such vector", "simulation interrupted",
-             "unknown subckt", "unknown model", "could not find")
+             "unknown subckt", "unknown model", "could not find", "unable to open input file",
+             "mismatched xspice/co-simulator")
 _FATAL = re.compile("(" + "|".join(_FAILURES) + ")", re.I)
 # a steered run stops on purpose, and says so at each stop
 _FATAL_STEERED = re.compile("(" + "|".join(item for item in _FAILURES if item != "simulation interrupted") + ")", re.I)
