@@ -14,9 +14,8 @@ from ridal import cosim, measure, osc, spice
 
 REF_PERIOD = 4e-9
 # From the 100 ps start the proportional path brings the error under 3.5 ps by
-# cycle 12, and the geared integral then moves the loop to the detector's zero.
-# The 32 cycles judged start there; at 42 cycles they began at cycle 10, still
-# on the decay at 6.5 ps.
+# cycle 12, where the 32 cycles judged start; at 42 cycles they began at
+# cycle 10, still on the decay at 6.5 ps.
 CYCLES = 44
 SETTLED = 32
 TAIL = 16
@@ -200,7 +199,7 @@ def main():
     stop = LEAD_IN + CYCLES * REF_PERIOD + REF_PERIOD / 2
     run = spice.run("lock", deck(corner, lines, start, stop), corner,
                     waves=["v(refb)", "v(fb)", "v(bb)", "i(vdd)", "v(xpll.vp)", "v(xpll.vring)"],
-                    includes=INCLUDES, steer=steer(corner, fb_period, START_ERROR), klu=True)
+                    includes=INCLUDES, steer=steer(corner, fb_period, START_ERROR))
     cpu += run.cpu_s
     steps += run.steps
     first, ref_edges, fb_edges = released(run, corner, "lock")

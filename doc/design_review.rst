@@ -291,7 +291,8 @@ The note it read described the reversal as a halving, before the quartering was 
      - A preset start now holds no pairs; the hold follows a calibration, a relock or a rail step, where the
        pump comes on at any phase.
      - The lock bench's ``lock_point`` and ``lock_signs`` rows at tt (built), and the gear case of
-       ``tests/logic``, which checks that a preset start holds no pairs and a rail step does (built).
+       ``tests/logic``, which checks that a preset start holds no pairs, and that a rail step holds up to 12
+       pairs that leave the accumulator unchanged before the next pair steps it (built).
    * - F11
      - At slow and N = 11 to 10 the tracking shift is 3, so the wide gear slews half as fast, and a re-walk after
        a misread band step can land 20 MHz off or near a rail, which would take relock past 1 us.

@@ -25,6 +25,20 @@ Decoupling capacitors started at the wrong voltage
 Time step collapse above 2 ps
    With a largest step of 3 ps or 5 ps the whole loop stopped with a time step too small after 2.6 to 7.2 ns, with
    and without the co-simulated logic, and with either integration method. A largest step of 2 ps runs through.
+   Later trials of the lock bench's deck at tt, each a short run in a scratch copy: 3, 4 and 6 ps with
+   trapezoidal and with second-order Gear integration, with ngspice's transient tolerance for XSPICE
+   (``xtrtol``) raised from 1 to 7, with a 1 GOhm shunt and with a 1 aF shunt capacitor on every node, and with the
+   reference and reset placed from the start instead of by the stop-and-alter steering. Every one stopped between
+   1.3 and 12.3 ns, and the preset search's own chain stopped at 6 ps; some of these ran with the logic left out
+   (the next entry). Looser Newton tolerances (relative 2e-3, voltage 10 uV, current 100 pA) at 2 ps, tried on
+   24 ns with the logic left out, saved at most 8% of the CPU and moved fb edges by up to 1 ps, so the bench
+   keeps ngspice's defaults.
+
+Co-simulated logic left out by a folder name with capitals
+   Lock runs in scratch copies whose folder names held capitals ran without the logic: ngspice lower-cases the
+   deck, the d_cosim image's path with it, so Icarus could not open the image, and ngspice went on after two
+   warnings (mismatched input and output counts) with every code undriven. The bench failed only at its end, on
+   a feedback period of 7.7 ns. A run now fails at either message.
 
 Presets aimed at the bench's step
    With the preset search at the oscillator bench's 4 ps step, the whole loop at the chosen codes ran 0.084%

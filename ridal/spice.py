@@ -69,19 +69,13 @@ _FATAL_STEERED = re.compile("(" + "|".join(item for item in _FAILURES if item !=
 _TRAN = re.compile(r"^\s*\.tran\s+\S+\s+([-+0-9.eE]+)(\s|$)", re.I | re.M)
 
 
-def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), steer=("run",), klu=False):
+def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), steer=("run",)):
     """Write NAME.sp in the corner's folder, run it, return its measures.
 
     body holds the circuit and analysis lines; waves is a list of vector
     expressions written by wrdata to NAME.dat after the run. steer holds the
     control lines that run the analysis, for a run that stops, alters a
     source and resumes.
-    klu picks ngspice's KLU solver in place of its default sparse one. Only
-    the whole loop's transient from .ic values is known to run with it: there
-    it gave the same time points and Newton iterations over 24 ns, edges
-    within 1e-4 ps, and 23% less CPU (310 s against 401 s). With it, at
-    fast, the model bench's pump run found a singular matrix at its
-    operating point, and runs of the pfd_pump and tracking benches stopped.
     """
     folder = corner_.folder
     deck = folder / f"{name}.sp"
@@ -94,7 +88,7 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), s
     circuit = [line for line in body.splitlines() if not line.strip().lower().startswith(".meas")]
     after = [line.strip()[1:] for line in body.splitlines() if line.strip().lower().startswith(".meas")]
     lines.append("\n".join(circuit))
-    lines.append(".options acct" + " klu" * klu)
+    lines.append(".options acct")
     lines.append(".control")
     lines += list(steer)
     lines.append("rusage everything")
