@@ -197,9 +197,11 @@ Each row names the test or run that covers it and says whether that test exists 
        within 15 ps of zero with signs of both polarities, come with the geared acquisition of the logic.
      - The lock bench prints these figures, and releases the loop in geared acquisition through the logic
        co-simulated in Icarus. The rows of the project's own ``lock_point`` (mean error of the last 16 cycles
-       within 15 ps) and ``lock_signs`` (signs of both polarities among them) judge it at tt (built). In the CI
-       run of commit 82c8187 both are met (-1.50 ps, 14 late and 2 early signs), while the peak-to-peak row
-       lock_typical misses at 10.99 ps (pending: ``ridal:spec:lock_typical``).
+       within 15 ps) and ``lock_signs`` (signs of both polarities among them) judge it at tt (built). Over 44
+       cycles (CI run of commit 24b6d8a) lock_typical is met at 7.89 ps and lock_point at -1.33 ps, but every one
+       of the last 16 signs is late: the loop is still walking at the tracking step towards the detector's zero
+       near -2.3 ps (pending: ``ridal:spec:lock_signs``). The 42-cycle run had met lock_signs with 2 early signs
+       that were the end of the early run on the rise from the integral's undershoot.
    * - F4
      - CI did not fit its time limit. The first CI run took 81 minutes on 8 cores, and a run of the same commit on a
        clean clone during this review took 103. The lock bench alone used 103 minutes of CPU under a time-out of
@@ -211,7 +213,10 @@ Each row names the test or run that covers it and says whether that test exists 
        and shorter windows.
        ``.ci/run`` prints its wall time, and the bench cost table of the datasheet gives the CPU time and steps of
        each bench.
-     - The wall time printed by ``.ci/run`` and the bench cost table of the datasheet (built).
+     - The wall time printed by ``.ci/run`` and the bench cost table of the datasheet (built). The clean-clone
+       CI run of commit 24b6d8a took 97 minutes, with the lock bench at 72.7 minutes of CPU for 44 cycles and
+       361 minutes of CPU in all, on a machine that ran the same code 1.1 to 1.4 times slower than for the CI
+       run of commit 5fa1540; the finding stays open.
    * - F5
      - Tracking misses by -36% at slow and -70% at fast. Calibration measures only the fine gain, so at -70% the
        calibrated alpha is about 0.05 and the bandwidth near 2 MHz, below the 5 MHz of its row.

@@ -53,14 +53,23 @@ Reference placed from the start-up glitch
    instead of 100 ps late. The bench now holds reset until the first real fb edge, clears the PFD right after that
    edge while the pump is still off, and releases reset only then.
 
-Lock window holds the move to the detector's zero (open)
+Lock window holds the move to the detector's zero
    Released in geared acquisition with the whole logic co-simulated (CI run of commit 82c8187), the lock bench's
-   loop reached the detector's zero: the last 16 of 42 cycles average -1.50 ps with 14 late and 2 early signs. Its
-   last 32 cycles, though, start at 6.50 ps on the tail of the decay from the 88 ps start, and the integral takes
-   the error down to -4.49 ps at cycle 23 on the way, so their peak-to-peak error is 10.99 ps against the 10 ps of
-   lock_typical. Released in tracking (commit 9d91a67) the loop held 3.61 ps but stayed at a static +3.8 ps with
-   every sign late. Not yet tried: a gear start nearer the tracking step for a preset start within 2 MHz, which
-   would shrink the undershoot, and a start error nearer zero. Each try costs a 61-minute lock run here.
+   last 32 of 42 cycles started at 6.50 ps on the tail of the decay from the 88 ps start, and the integral took
+   the error down to -4.49 ps at cycle 23 on its way, so their peak-to-peak error was 10.99 ps against the 10 ps
+   of lock_typical. The run now lasts 44 cycles, so that the 32 judged start at cycle 12 (3.40 ps), and gives
+   7.89 ps (CI run of commit 24b6d8a). A larger largest step, looser tolerances and the KLU solver were tried
+   first to pay for the two cycles (the time step entry above; KLU saved 1% over the 44 cycles).
+
+Slow walk to the detector's zero (open)
+   The 44-cycle run shows that the loop has not reached the detector's zero at its end. The detector's zero lies
+   near -2.3 ps: the signs turned early at about cycle 19 on the way down to the undershoot and late again at
+   about cycle 27 on the way back, the loop overshot to -0.96 ps at cycle 34, and at the tracking step it walks
+   back, -1.51 ps at cycle 43, with all 16 of the last signs late (lock_signs 0, pending). The 2 early signs that
+   met lock_signs in the 42-cycle run were the end of the early run, not a dither about the zero. The run does
+   not record when the gear returned to the tracking step. Not yet tried: a gear that damps the swing about the
+   zero before it hands over, and a longer run that shows how long the walk takes. Each try costs a 75-minute
+   lock run on this machine.
 
 Proportional gain above its aim (open)
    The lock bench sets the pump code for alpha = 0.18 from Kring read with a current kick into vring and the

@@ -47,17 +47,28 @@ def tuning(corner="tt"):
     print(f"plots: {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
 
 
-def lock(corner="tt"):
+def lock(corner="tt", judged=32, tail=16):
     source = newest("lock", corner, "lock_error.csv")
     table = rows(source)
     cycles = [int(row["cycle"]) for row in table]
     error = [float(row["error_ps"]) for row in table]
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
-    axes.plot(cycles, error, marker=".", lw=0.8)
-    axes.axhline(0, color="grey", lw=0.5)
-    axes.set_xlabel("reference cycle")
-    axes.set_ylabel("fb - ref at the PFD (ps)")
-    axes.set_title(f"Time error from presets, whole loop on transistors, {corner} (lock bench)", fontsize=9)
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=110)
+    for axes in (whole, zoom):
+        axes.plot(cycles, error, marker=".", lw=0.8)
+        axes.axhline(0, color="grey", lw=0.5)
+        # the cycles that lock_typical judges, and the last ones of the lock-point rows
+        axes.axvspan(cycles[-judged] - 0.5, cycles[-1] + 0.5, color="tab:green", alpha=0.10,
+                     label=f"last {judged} cycles")
+        axes.axvspan(cycles[-tail] - 0.5, cycles[-1] + 0.5, color="tab:green", alpha=0.15,
+                     label=f"last {tail} cycles")
+        axes.set_xlabel("reference cycle")
+    whole.set_ylabel("fb - ref at the PFD (ps)")
+    whole.legend(fontsize=7, loc="upper right")
+    window = error[-judged:]
+    zoom.set_xlim(cycles[-judged] - 1, cycles[-1] + 1)
+    zoom.set_ylim(min(window) - 1, max(window) + 1)
+    zoom.set_title(f"last {judged} cycles", fontsize=8)
+    figure.suptitle(f"Time error from presets, whole loop on transistors, {corner} (lock bench)", fontsize=9)
     figure.tight_layout()
     target = OUT / f"lock_{corner}.png"
     figure.savefig(target)

@@ -39,9 +39,9 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Least band overlap over 2.5 to 4.0 GHz | at least 10% | 52.3 tt, 55.9 slow, 52.3 fast % | osc bench |
 | The same three, every wire load doubled | as above | 1.93 to 2.19 GHz, 4.44 to 4.62 GHz, at least 52.0% | osc bench, wire = 2 |
 | Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.09 tt, 0.11 slow, 0.06 fast ps, at most 0.12 with wire doubled | osc bench |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 of 42 cycles | at most 10 ps | 10.99 ps from an 88 ps start (missed) | lock bench, tt |
-| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -1.50 ps | lock bench, tt |
-| Detector signs of both polarities over those 16 cycles, the fewer (the project's own row) | at least 1 | 2 (14 late, 2 early) | lock bench, tt |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 of 44 cycles | at most 10 ps | 7.89 ps from an 88 ps start | lock bench, tt |
+| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -1.33 ps | lock bench, tt |
+| Detector signs of both polarities over those 16 cycles, the fewer (the project's own row) | at least 1 | 0 (16 late, 0 early; missed) | lock bench, tt |
 | Power of the analog blocks | at most 13 mW | 0.601 mW, last 32 cycles of the same run | lock bench, tt |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
 | Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 2.69 tt, 2.77 slow, 2.61 fast us | model bench |
@@ -52,15 +52,15 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Failed checks of the logic bench closed around the model | 0 | 0 of 59 cases | logic bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-Every figure is from the clean-clone CI run of commit 82c8187 (`.ci/run`, the whole `signoff run`, on 8 cores),
+Every figure is from the clean-clone CI run of commit 24b6d8a (`.ci/run`, the whole `signoff run`, on 8 cores),
 the oscillator and model rows at every corner and the lock rows at tt; the block benches gave the same figures as
-in the earlier run of commit 9d91a67. Every bench that gives the loop a code or a gain runs the loop's own
+in the earlier runs of commits 9d91a67 and 82c8187. Every bench that gives the loop a code or a gain runs the loop's own
 oscillator level, prop included, so the range rows describe the band set that the loop has. The lock bench finds
 its presets with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb, and releases
-the loop in geared acquisition with the whole logic co-simulated. Over the last 16 of its 42 cycles the loop sits
-at the detector's zero. The last 32 cycles start on the tail of the 88 ps decay and include the integral's
-undershoot to -4.49 ps on its way there, so their peak-to-peak error of 10.99 ps misses its row by 1 ps
-(`signoff/pending`).
+the loop in geared acquisition with the whole logic co-simulated. Its last 32 of 44 cycles meet the peak-to-peak
+row, and its last 16 average -1.33 ps, but every one of their detector signs is late: at the tracking step the
+loop is still walking back to the detector's zero near -2.3 ps after overshooting it, so it is not locked at the
+end of the run (`signoff/pending`).
 
 The logic calibrates the loop by itself: it searches the band on ring-cycle counts, measures the fine DAC's gain
 and sets the pump code and tracking step from it, acquires phase with a geared integral step, judges lock at the
