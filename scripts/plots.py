@@ -12,6 +12,10 @@ import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "plots"
+sys.path.insert(0, str(ROOT / "benches"))
+
+# the windows that the lock bench judges
+from lock import SETTLED, TAIL  # noqa: E402
 
 
 def newest(bench, corner, name):
@@ -47,7 +51,7 @@ def tuning(corner="tt"):
     print(f"plots: {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
 
 
-def lock(corner="tt", judged=32, tail=16):
+def lock(corner="tt", judged=SETTLED, tail=TAIL):
     source = newest("lock", corner, "lock_error.csv")
     table = rows(source)
     cycles = [int(row["cycle"]) for row in table]
