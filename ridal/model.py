@@ -77,6 +77,7 @@ class Gains:
     r_ohm: float
     cp_f: float
     bbpd_offset_s: float = 0.0
+    bbpd_decision_s: float = 0.0
     sigma_s: float = 3.8e-12
     clock_tree_s: float = 150e-12
     delay_cycles: float = 3.5
@@ -90,6 +91,7 @@ class Gains:
             "r_ohm": _number("r_ohm", self.r_ohm, above=0),
             "cp_f": _number("cp_f", self.cp_f, above=0),
             "bbpd_offset_s": _number("bbpd_offset_s", self.bbpd_offset_s),
+            "bbpd_decision_s": _number("bbpd_decision_s", self.bbpd_decision_s, low=0),
             "sigma_s": _number("sigma_s", self.sigma_s, above=0),
             "clock_tree_s": _number("clock_tree_s", self.clock_tree_s, low=0),
             "delay_cycles": _number("delay_cycles", self.delay_cycles, low=0),
