@@ -3,21 +3,28 @@
 
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ridal import blocks, closed, model, osc, spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bbpd  # noqa: E402
+from ridal import blocks, closed, measure, model, osc, rtl, spice  # noqa: E402
 
 F_REF = 250e6
 TARGET_RATIOS = (10, 16)
 COLD_RATIOS = tuple(range(10, 17))
 RELOCK_STEPS = ((15, 16), (16, 15), (10, 11), (11, 10))
+WALKS = (tuple(range(10, 17)), tuple(range(16, 9, -1)))
 SEED = 1
+ICP_NUM = rtl.parameter("ICP_NUM")
+ALPHA_TARGET = 0.18
+ZETA_LEAST = 1.2
 
 # Simulated time limits of the closed runs, the relock one being the relock
-# case's own. A run that never locks reports its limit.
+# case's own. A run that never locks, or misses anything, reports its limit.
 COLD_TIMEOUT_US = 8.0
 RELOCK_TIMEOUT_US = 4.0
 
@@ -38,6 +45,12 @@ START = 2e-9
 # vp offsets of the gain runs, below, above and below again the quiescent point,
 # so that a drift of the ring from the start cancels to first order
 OFFSETS = (-blocks.KP_OFFSET, blocks.KP_OFFSET, -blocks.KP_OFFSET)
+
+# Detector skews in ps, alternating in sign so that bb changes every cycle
+# and each change gives a decision time, then a fine ladder over the flip
+DETECTOR_COARSE_PS = (40, -40, 20, -20, 10, -10, 6, -6, 3, -3, 0)
+DETECTOR_FINE_PS = 0.5
+DETECTOR_RESOLVED_PS = 10
 
 
 class ClosedCrash(RuntimeError):
@@ -114,6 +127,77 @@ def measure_pump(corner):
     return blocks.unit_current(codes, up, down), leakage, quiescent, result
 
 
+def measure_pulses(corner, gains, bands, largest_step):
+    """alpha per pump code and carry from up and dn pulses at the calibrated pump code of each target.
+
+    The codes are those that gain calibration would set at the grid's fine
+    span, so the pulses see the pump and prop at the loop's own current.
+    """
+    slots, stop = blocks.pulse_schedule()
+    steps = tuple(step for step in blocks.PULSE_STEPS if step <= largest_step)
+    rows, figures, runs = [], {}, []
+    for ratio in TARGET_RATIOS:
+        band = bands[ratio]
+        fine = model.fine_for(gains, band, ratio * F_REF)
+        span = model.fine_span(gains, band)
+        icp = model.pump_code(ratio, span, ICP_NUM)
+        print(f"model: pump pulses of {', '.join(f'{width * 1e12:g}' for _, width in slots)} ps at N = {ratio}, "
+              f"band {band}, fine {fine}, icp {icp} (span {span})", flush=True)
+        result = blocks.pulse_run(f"model_pulse_{ratio}", corner, band, fine, icp, slots, stop, max_steps=steps)
+        print(f"model: pulse run took {result.steps} steps at a largest step of {result.tmax * 1e12:g} ps, "
+              f"{result.cpu_s:.1f} s CPU", flush=True)
+        runs.append(result)
+
+        # lead of the up-pulsed oscillator over the dn-pulsed one
+        time = result.vectors["time"]
+        edges, leads = blocks.edge_lead(time, result.vectors["v(ck0d)"], result.vectors["v(ck0u)"], corner.vdd / 2,
+                                        slots[0][0])
+        hz = measure.frequency(edges[edges < slots[0][0]])
+        moves = blocks.pulse_moves(edges, leads, slots, 1 / F_REF)
+        for move in moves:
+            print(f"model: {move['width'] * 1e12:g} ps pair: lead {move['early'] * 1e12:.3f} ps after one period, "
+                  f"{move['final'] * 1e12:.3f} ps in all (tail {move['tau'] * 1e9:.2f} ns)", flush=True)
+        alpha, carry = blocks.pulse_gain(moves)
+        rows.append((float(hz), alpha / icp, carry))
+
+        figures[f"pulse_f_n{ratio}_ghz"] = hz / 1e9
+        figures[f"pulse_icp_n{ratio}"] = icp
+        figures[f"alpha_pulse_n{ratio}"] = alpha
+        figures[f"alpha_static_n{ratio}"] = model.static_alpha(gains, hz, icp)
+        figures[f"carry_n{ratio}"] = carry
+        figures[f"icp_num_for_alpha_n{ratio}"] = ALPHA_TARGET / (alpha / icp) * span / ratio
+    figures["carry_rc"] = model.carry_of(gains)
+    return tuple(rows), figures, runs
+
+
+def measure_detector(corner):
+    """Skew of the detector's zero and its decision time after fb, from two short bbpd runs."""
+    print(f"model: detector at skews {', '.join(f'{skew:g}' for skew in DETECTOR_COARSE_PS)} ps", flush=True)
+    skews = np.array(DETECTOR_COARSE_PS, dtype=float) * 1e-12
+    rows, _, coarse = bbpd.decisions(corner, skews, "model_bbpd_coarse")
+    low, high = bbpd.flip_bracket(rows)
+
+    # decision times where bb changed at a resolved skew
+    time = coarse.vectors["time"]
+    _, delays = blocks.decision_times(time, coarse.vectors["v(fb)"], coarse.vectors["v(bb)"], corner.vdd / 2,
+                                      bbpd.DEADLINE)
+    cycle_skews = np.concatenate([np.zeros(bbpd.WARMUP), skews])
+    if delays.size != cycle_skews.size:
+        raise blocks.BlockError(f"detector run shows {delays.size} fb edges for {cycle_skews.size} cycles")
+    resolved = delays[(np.abs(cycle_skews) >= DETECTOR_RESOLVED_PS * 1e-12) & np.isfinite(delays)]
+    if resolved.size < 4:
+        raise blocks.BlockError(f"bb changed after only {resolved.size} resolved detector cycles")
+
+    # ladder over the flip both ways, so a decision that depends on the last one shows
+    ladder = np.arange(low, high + 1e-16, DETECTOR_FINE_PS * 1e-12)
+    print(f"model: detector ladder from {low * 1e12:g} to {high * 1e12:g} ps both ways", flush=True)
+    rows_fine, _, fine = bbpd.decisions(corner, np.concatenate([ladder, ladder[::-1]]), "model_bbpd_fine")
+    rising = bbpd.flip_bracket(rows_fine[:ladder.size])
+    falling = bbpd.flip_bracket(rows_fine[ladder.size:])
+    offset = (sum(rising) + sum(falling)) / 4
+    return offset, float(np.median(resolved)), float(np.nanmax(delays)), [coarse, fine]
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -130,52 +214,38 @@ def crashed(result):
     return "error" in result or "simulated_us" not in result
 
 
-def main():
-    corner = spice.corner()
-    print(f"model: corner {corner.name}, wire {corner.wire:g}", flush=True)
-    folder = corner.folder
+def case_time(result, key, timeout_us):
+    """A case's time in us, or its time-out when it missed anything or never got there."""
+    if result.get("misses") or not result.get("passed") or result.get(key) is None:
+        return timeout_us
+    return float(result[key])
 
-    # block runs at the corner
-    resistance, capacitance = blocks.loop_filter(corner)
-    unit, leakage, quiescent, pump_run = measure_pump(corner)
-    ring, kp, bands, ring_runs = measure_ring(corner, quiescent)
-    steps = pump_run.steps + sum(run.steps for run in ring_runs)
-    print("model: detector offset not run, so bbpd_offset_s is 0 (listed in signoff/pending as model_detector_offset)",
-          flush=True)
 
-    # gains as measured
-    gains = model.Gains(corner=corner.name, f_ref=F_REF, ring=ring, kp=kp, icp_unit_a=unit, r_ohm=resistance,
-                        cp_f=capacitance)
-    figures = {}
-    for (hz, gain), ratio in zip(kp, TARGET_RATIOS):
-        figures[f"band_n{ratio}"] = bands[ratio]
-        figures[f"f_mid_n{ratio}_ghz"] = hz / 1e9
-        figures[f"kfine_n{ratio}_khz"] = gains.kfine(bands[ratio]) / 1e3
-        figures[f"kp_n{ratio}_ghz_per_v"] = gain / 1e9
-    figures["iu_ua"] = unit * 1e6
-    figures["pump_leakage_na"] = leakage * 1e9
-    figures["vp_quiescent_v"] = quiescent
-    figures["r_kohm"] = resistance / 1e3
-    figures["cp_ff"] = capacitance * 1e15
-    figures["spice_cpu_s"] = pump_run.cpu_s + sum(run.cpu_s for run in ring_runs)
-    show(figures)
+def closed_runs(gains, folder):
+    """Cold starts, relocks and ratio walks of the logic against the plant.
 
-    # cold start of the logic against the plant
-    figures = {}
-    cold = {}
-    crashes = []
+    Returns the figures, the codes (label, N, icp, tracking shift) the logic
+    ended each run with, the crashes and what could not run.
+    """
+    figures, codes, crashes, unrun = {}, [], [], []
+
+    # cold start at every ratio
     print(f"model: cold start at N = {COLD_RATIOS[0]} to {COLD_RATIOS[-1]}", flush=True)
+    cold = []
     for ratio in COLD_RATIOS:
         result = closed.cold_lock(gains, ratio, folder / "closed", SEED, name=f"cold_{ratio}",
                                   timeout_us=COLD_TIMEOUT_US)
-        cold[ratio] = result
         if crashed(result):
             crashes.append(f"cold start at N = {ratio}: {'; '.join(result.get('misses', []))}")
             continue
-        print(f"model: N = {ratio}: lock at {result['lock_us']} us, band {result['band']}, fine {result['fine']}, "
-              f"icp {result['icp']}, misses {result['misses']}", flush=True)
-    times = [COLD_TIMEOUT_US if result.get("lock_us") is None else result["lock_us"] for result in cold.values()]
-    figures["cold_lock_us"] = max(times)
+        time = case_time(result, "lock_us", COLD_TIMEOUT_US)
+        cold.append(time)
+        codes.append((f"cold {ratio}", ratio, result["icp"], result["gear_shift"]))
+        print(f"model: N = {ratio}: lock at {result.get('lock_us')} us, band {result['band']}, fine {result['fine']}, "
+              f"icp {result['icp']}, shift {result['gear_shift']}, misses {result['misses']}"
+              + ("" if time != COLD_TIMEOUT_US else f", taken as its time-out of {COLD_TIMEOUT_US:g} us"),
+              flush=True)
+    figures["cold_lock_us"] = max(cold, default=COLD_TIMEOUT_US)
 
     # relock after one step each way
     relocks = []
@@ -185,32 +255,158 @@ def main():
         if crashed(result):
             crashes.append(f"relock {ratio_from} -> {ratio_to}: {'; '.join(result.get('misses', []))}")
             continue
+        time = case_time(result, "relock_us", RELOCK_TIMEOUT_US)
+        relocks.append(time)
         print(f"model: N = {ratio_from} -> {ratio_to}: relock at {result.get('relock_us')} us, "
-              f"misses {result['misses']}", flush=True)
-        relocks.append(RELOCK_TIMEOUT_US if result.get("relock_us") is None else result["relock_us"])
-    figures["relock_us"] = max(relocks, default=RELOCK_TIMEOUT_US)
+              f"misses {result['misses']}"
+              + ("" if time != RELOCK_TIMEOUT_US else f", taken as its time-out of {RELOCK_TIMEOUT_US:g} us"),
+              flush=True)
+    figures["relock_pairs_us"] = max(relocks, default=RELOCK_TIMEOUT_US)
+
+    # walk the ratio one step at a time both ways
+    walk = getattr(closed, "walk", None)
+    walked = []
+    if walk is None:
+        unrun.append("ridal.closed has no walk(), so the ratio walks did not run")
+    for ratios in WALKS if walk else ():
+        label = f"walk_{ratios[0]}_{ratios[-1]}"
+        print(f"model: walk {' -> '.join(str(ratio) for ratio in ratios)}", flush=True)
+        steps = walk(gains, ratios, folder / "closed", SEED, name=label)
+        if len(steps) != len(ratios) - 1:
+            crashes.append(f"{label}: {len(steps)} results for {len(ratios) - 1} steps")
+            continue
+        for ratio_from, ratio_to, result in zip(ratios, ratios[1:], steps):
+            if crashed(result):
+                crashes.append(f"{label} {ratio_from} -> {ratio_to}: {'; '.join(result.get('misses', []))}")
+                continue
+            time = case_time(result, "relock_us", RELOCK_TIMEOUT_US)
+            walked.append(time)
+            codes.append((f"walk {ratio_from}->{ratio_to}", ratio_to, result["icp"], result["gear_shift"]))
+            print(f"model: {ratio_from} -> {ratio_to}: relock at {result.get('relock_us')} us, icp {result['icp']}, "
+                  f"shift {result['gear_shift']}, misses {result['misses']}"
+                  + ("" if time != RELOCK_TIMEOUT_US else f", taken as its time-out of {RELOCK_TIMEOUT_US:g} us"),
+                  flush=True)
+    if walked:
+        figures["relock_walk_us"] = max(walked)
+    figures["relock_us"] = max([figures["relock_pairs_us"], *walked])
+    return figures, codes, crashes, unrun
+
+
+def transfer(gains, ratio, icp, shift):
+    """alpha, beta, bandwidth, peaking and phase margin at one set of codes."""
+    f_out = ratio * gains.f_ref
+    alpha = model.alpha_of(gains, f_out, icp)
+    beta = model.beta_of(gains, f_out, gains.kfine(model.band_for(gains, f_out)), step_shift=shift)
+    found = model.loop_figures(alpha, beta, model.carry_of(gains, f_out), model.delay_at(gains, ratio), gains.f_ref)
+    return {"alpha": alpha, "beta": beta, **found}
+
+
+def jitter_rows(gains, codes):
+    """Jitter-transfer figures at sigma and sigma/2 over every set of codes, the rows taking the worse.
+
+    Returns the figures and the lines that explain them.
+    """
+    if not codes:
+        raise ValueError("no closed run ended with codes to judge the jitter transfer at")
+    figures, notes = {}, []
+    quiet = replace(gains, sigma_s=gains.sigma_s / 2)
+    for tag, scaled in (("sigma", gains), ("half_sigma", quiet)):
+        found = [(label, transfer(scaled, ratio, icp, shift)) for label, ratio, icp, shift in codes]
+        low = min(found, key=lambda item: item[1]["bandwidth_hz"])
+        high = max(found, key=lambda item: item[1]["bandwidth_hz"])
+        peak = max(found, key=lambda item: item[1]["peaking_db"])
+        margin = min(found, key=lambda item: item[1]["phase_margin_deg"])
+        figures[f"jtf_bw_low_{tag}_mhz"] = low[1]["bandwidth_hz"] / 1e6
+        figures[f"jtf_bw_high_{tag}_mhz"] = high[1]["bandwidth_hz"] / 1e6
+        figures[f"jtf_peaking_{tag}_db"] = peak[1]["peaking_db"]
+        figures[f"phase_margin_{tag}_deg"] = margin[1]["phase_margin_deg"]
+        notes.append(f"at sigma {scaled.sigma_s * 1e12:.2f} ps: bandwidth {low[1]['bandwidth_hz'] / 1e6:.3f} MHz "
+                     f"({low[0]}) to {high[1]['bandwidth_hz'] / 1e6:.3f} MHz ({high[0]}), peaking "
+                     f"{peak[1]['peaking_db']:.3f} dB ({peak[0]}), phase margin "
+                     f"{margin[1]['phase_margin_deg']:.1f} degrees ({margin[0]})")
+    for name in ("jtf_bw_low", "jtf_bw_high", "jtf_peaking"):
+        unit = "db" if name == "jtf_peaking" else "mhz"
+        pick = min if name == "jtf_bw_low" else max
+        figures[f"{name}_{unit}"] = pick(figures[f"{name}_sigma_{unit}"], figures[f"{name}_half_sigma_{unit}"])
+
+    # damping at the lowest alpha and sigma/2
+    label, ratio, icp, shift = min(codes, key=lambda item: model.alpha_of(gains, item[1] * gains.f_ref, item[2]))
+    zeta = model.damping(quiet, ratio, icp, shift)
+    figures["zeta_low_alpha_half_sigma"] = zeta
+    figures["zeta_shift"] = shift
+    note = f"zeta {zeta:.3f} at the lowest alpha ({label}, icp {icp}, shift {shift}) and sigma/2"
+    if zeta < ZETA_LEAST:
+        meeting = [step for step in range(shift - 1, -1, -1) if model.damping(quiet, ratio, icp, step) >= ZETA_LEAST]
+        if meeting:
+            figures["zeta_shift_needed"] = meeting[0]
+            note += f", below {ZETA_LEAST}; a tracking shift of {meeting[0]} would meet it"
+        else:
+            note += f", below {ZETA_LEAST} at every tracking shift"
+    notes.append(note)
+    return figures, notes
+
+
+def main():
+    corner = spice.corner()
+    print(f"model: corner {corner.name}, wire {corner.wire:g}", flush=True)
+    folder = corner.folder
+
+    # block runs at the corner
+    resistance, capacitance = blocks.loop_filter(corner)
+    unit, leakage, quiescent, pump_run = measure_pump(corner)
+    ring, kp, bands, ring_runs = measure_ring(corner, quiescent)
+    offset, decision, slowest, detector_runs = measure_detector(corner)
+    static = model.Gains(corner=corner.name, f_ref=F_REF, ring=ring, kp=kp, icp_unit_a=unit, r_ohm=resistance,
+                         cp_f=capacitance)
+    pulse, pulse_figures, pulse_runs = measure_pulses(corner, static, bands, ring_runs[0].tmax)
+    runs = [pump_run, *ring_runs, *detector_runs, *pulse_runs]
+
+    # gains as measured, the delay following from the front end at each ratio
+    gains = replace(static, pulse=pulse, bbpd_offset_s=offset, bbpd_decision_s=decision)
+    figures = {}
+    for (hz, gain), ratio in zip(kp, TARGET_RATIOS):
+        figures[f"band_n{ratio}"] = bands[ratio]
+        figures[f"f_mid_n{ratio}_ghz"] = hz / 1e9
+        figures[f"kfine_n{ratio}_khz"] = gains.kfine(bands[ratio]) / 1e3
+        figures[f"kp_n{ratio}_ghz_per_v"] = gain / 1e9
+    figures.update(pulse_figures)
+    figures["iu_ua"] = unit * 1e6
+    figures["pump_leakage_na"] = leakage * 1e9
+    figures["vp_quiescent_v"] = quiescent
+    figures["r_kohm"] = resistance / 1e3
+    figures["cp_ff"] = capacitance * 1e15
+    figures["bbpd_offset_ps"] = offset * 1e12
+    figures["bbpd_decision_ps"] = decision * 1e12
+    figures["bbpd_decision_max_ps"] = slowest * 1e12
+    capture = model.capture_edge()
+    for ratio in COLD_RATIOS:
+        figures[f"delay_n{ratio}_cycles"] = model.delay_at(gains, ratio, capture)
+    figures["spice_cpu_s"] = sum(run.cpu_s for run in runs)
+    figures["spice_steps"] = sum(run.steps for run in runs)
+    show(figures)
+    print(f"model: the front end takes the sign on fb's {capture}ing edge", flush=True)
+
+    # logic against the plant
+    figures, codes, crashes, unrun = closed_runs(gains, folder)
     if crashes:
         raise ClosedCrash("; ".join(crashes))
+    for label, ratio, icp, shift in codes:
+        if label.startswith("cold") and ratio in TARGET_RATIOS:
+            figures[f"icp_n{ratio}"] = icp
+            figures[f"step_shift_n{ratio}"] = shift
+            figures[f"alpha_n{ratio}"] = model.alpha_of(gains, ratio * F_REF, icp)
 
-    # jitter transfer after calibration, at the logic's own pump code and tracking step
-    bandwidths, peaking = [], []
-    for ratio in TARGET_RATIOS:
-        icp, shift = cold[ratio]["icp"], cold[ratio]["gear_shift"]
-        bandwidth, peak, alpha, beta = model.jitter_transfer(gains, ratio, icp, step_shift=shift)
-        bandwidths.append(bandwidth)
-        peaking.append(peak)
-        figures[f"icp_n{ratio}"] = icp
-        figures[f"step_shift_n{ratio}"] = shift
-        figures[f"alpha_n{ratio}"] = alpha
-        figures[f"beta_n{ratio}"] = beta
-    figures["jtf_bw_low_mhz"] = min(bandwidths) / 1e6
-    figures["jtf_bw_high_mhz"] = max(bandwidths) / 1e6
-    figures["jtf_peaking_db"] = max(peaking)
-
+    # jitter transfer at the logic's own codes
+    rows, notes = jitter_rows(gains, codes)
+    figures.update(rows)
+    for note in notes:
+        print(f"model: {note}", flush=True)
     figures["cpu_s"] = cpu_seconds()
-    figures["steps"] = steps
+    figures["steps"] = sum(run.steps for run in runs)
     show(figures)
-    return 0
+    for reason in unrun:
+        print(f"model: FAILED: {reason}", file=sys.stderr, flush=True)
+    return 1 if unrun else 0
 
 
 if __name__ == "__main__":

@@ -253,3 +253,205 @@ def proportional_gain(freq_low, freq_high, vp_low, vp_high):
         raise BlockError(f"ring does not speed up as vp falls: {freq_low:.6e} Hz at {vp_low:.5f} V, "
                          f"{freq_high:.6e} Hz at {vp_high:.5f} V")
     return kp
+
+
+# pump pulses through the oscillator level
+
+# Widths of the pump pulses, and their spacing, which lets the slow tail of
+# vpref die to a few % before the fit below takes the rest
+PULSE_WIDTHS = (50e-12, 150e-12)
+PULSE_SPACING = 8e-9
+PULSE_START = 2e-9
+PULSE_STEPS = (4e-12, 2e-12)
+
+# slow tails of the pulse response fitted beyond the next reference edge, in seconds
+TAIL_TAUS = tuple(np.geomspace(0.3e-9, 30e-9, 61))
+TAIL_FROM = 3e-9
+
+
+def pulse_schedule(widths=PULSE_WIDTHS, spacing=PULSE_SPACING, start=PULSE_START):
+    """Pulse slots (time, width), one a width, and the stop time after the last slot."""
+    slots = [(start + index * spacing, float(width)) for index, width in enumerate(widths)]
+    return slots, start + len(slots) * spacing
+
+
+def pulse_drivers(name, pulses, vdd):
+    """A pump input driven through a kit inverter, with a pulse of each (time, width)."""
+    points = [f"0 {vdd:.4g}"]
+    for when, width in pulses:
+        points.append(f"{when:.6e} {vdd:.4g} {when + osc.EDGE:.6e} 0 "
+                      f"{when + width:.6e} 0 {when + width + osc.EDGE:.6e} {vdd:.4g}")
+    return [f"V{name}n {name}n 0 pwl({' '.join(points)})", f"X{name} 0 vddl {name}n {name} {osc.DRIVER}",
+            f"C{name} {name} 0 {{0.15f*wire}}"]
+
+
+def pulse_instance(tag, up, down, vdd):
+    """One oscillator level on the shared codes, with its own up and dn pulses and nodes ending in tag."""
+    phases = [f"ck{index}{tag}" for index in range(8)]
+    lines = [
+        f"* oscillator {tag}",
+        f"Xosc{tag} up{tag} dn{tag} {' '.join(f'icp{i}' for i in range(5))} cp_en0 "
+        f"{' '.join(f'band{i}' for i in range(5))} {' '.join(f'fine{i}' for i in range(10))} "
+        f"vp{tag} vpref{tag} vring{tag} {' '.join(phases)} tap0{tag} tap4{tag} vdd vddb 0 oscillator",
+        f"Ctap0{tag} tap0{tag} 0 {{0.15f*wire}}",
+        f"Ctap4{tag} tap4{tag} 0 {{0.15f*wire}}",
+    ]
+    for index, phase in enumerate(phases):
+        lines.append(f"Nnext{index}n{tag} 0 {phase} 0 0 nmos_lvt l=20n nfin=2")
+        lines.append(f"Nnext{index}p{tag} vddl {phase} vddl vddl pmos_lvt l=20n nfin=2")
+
+    # centre each pulse on its driver's edges
+    lines += pulse_drivers(f"up{tag}", [(when - osc.EDGE / 2, width) for when, width in up], vdd)
+    lines += pulse_drivers(f"dn{tag}", [(when - osc.EDGE / 2, width) for when, width in down], vdd)
+    lines.append(f".ic v(xosc{tag}.r0)=0 v(xosc{tag}.r4)={vdd}")
+    return lines
+
+
+def pulse_deck(corner, band, fine, icp, slots, stop, tmax):
+    """Two oscillator levels on the same codes with the pump on at icp, one pulsed on up (u), one on dn (d).
+
+    Both run in one transient, so that they share every time step and the
+    drift of the start cancels between them, while each slot's pair of
+    pulses moves them apart by the sum of the up and dn moves. A pulse's
+    width runs between the 50% points of its driver's input, as a PFD pulse
+    of that width would.
+    """
+    vdd = corner.vdd
+    lines = [
+        "Vcore vdd 0 {vdd}",
+        "Vbuf vddb 0 {vdd}",
+        "Vlog vddl 0 {vdd}",
+    ]
+    lines += pulse_instance("u", slots, [], vdd)
+    lines += pulse_instance("d", [], slots, vdd)
+
+    # hold the codes through kit inverters, shared by both
+    lines += osc.code_drivers("band", 5, [(0.0, band)], vdd)
+    lines += osc.code_drivers("fine", 10, [(0.0, fine)], vdd)
+    lines += osc.code_drivers("icp", 5, [(0.0, icp)], vdd)
+    lines += osc.code_drivers("cp_en", 1, [(0.0, 1)], vdd)
+    for name, width in (("band", 5), ("fine", 10), ("icp", 5), ("cp_en", 1)):
+        for index in range(width):
+            lines.append(f"C{name}{index} {name}{index} 0 {{0.15f*wire}}")
+
+    lines.append(".options method=trap rshunt=1e9")
+    lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
+    return "\n".join(lines)
+
+
+def pulse_run(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS):
+    """Both pulsed oscillators in one transient, at the largest step of max_steps that gets through."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for tmax in max_steps:
+        body = pulse_deck(corner, band, fine, icp, slots, stop, tmax)
+        try:
+            result = spice.run(name, body, corner, waves=["v(ck0u)", "v(ck0d)", "v(vpu)", "v(vpd)"],
+                               includes=[osc.LEVEL])
+            break
+        except spice.SimulationError as error:
+            if "too small" not in str(error).lower() or tmax == max_steps[-1]:
+                raise
+            log = corner.folder / f"{name}.log"
+            log.replace(log.with_name(f"{name}.step{tmax * 1e12:g}ps.log"))
+            print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, again smaller", flush=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.tmax = tmax
+    if result.steps == 0:
+        result.steps = int(result.vectors["time"].size)
+    result.cpu_s = max(result.cpu_s, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+    return result
+
+
+def edge_lead(time, behind, ahead, level, start):
+    """Edge times of one oscillator and how far the other's same-numbered edges come earlier.
+
+    Edges are paired by their count, so both must hold the same number of
+    edges before start.
+    """
+    late = osc.edges(time, behind, level)
+    early = osc.edges(time, ahead, level)
+    before_late = int(np.searchsorted(late, start))
+    before_early = int(np.searchsorted(early, start))
+    if before_late != before_early or before_late < 2:
+        raise BlockError(f"the oscillators hold {before_late} and {before_early} edges before the first pulse")
+    count = min(late.size, early.size)
+    if count - before_late < 8:
+        raise BlockError(f"only {count - before_late} edges after the first pulse")
+    return late[:count], late[:count] - early[:count]
+
+
+def tail_fit(times, leads):
+    """Final lead and its slow tail, lead = final + amplitude exp(-t / tau), by least squares over a tau grid."""
+    times = np.asarray(times, dtype=float)
+    leads = np.asarray(leads, dtype=float)
+    if times.size < 4:
+        raise BlockError(f"a tail fit needs four or more edges, has {times.size}")
+    best = None
+    for tau in TAIL_TAUS:
+        basis = np.column_stack([np.ones_like(times), np.exp(-times / tau)])
+        solution, _, _, _ = np.linalg.lstsq(basis, leads, rcond=None)
+        residual = float(np.sum((basis @ solution - leads) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(solution[0]), float(solution[1]), float(tau))
+    _, final, amplitude, tau = best
+    return final, amplitude, tau
+
+
+def pulse_moves(edges, leads, slots, period, spacing=PULSE_SPACING):
+    """Final lead and the lead one reference period after each slot's start.
+
+    The lead from TAIL_FROM on is fitted with a final value and one slow
+    exponential, and what a slot still moves later is taken off the slots
+    after it, so that a tail longer than the spacing does not bias them.
+    """
+    edges = np.asarray(edges, dtype=float)
+    leads = np.array(leads, dtype=float)
+    moves = []
+    for when, width in slots:
+        window = (edges > when + TAIL_FROM) & (edges < when + spacing)
+        if window.sum() < 4:
+            raise BlockError(f"only {int(window.sum())} edges between {when + TAIL_FROM:.3e} and "
+                             f"{when + spacing:.3e} s")
+        before = edges < when
+        if before.sum() < 2:
+            raise BlockError(f"no edges before the pulse at {when:.3e} s")
+        base = float(leads[before][-1])
+        final, amplitude, tau = tail_fit(edges[window] - when, leads[window] - base)
+        early = float(np.interp(when + period, edges, leads)) - base
+        moves.append({"time": when, "width": width, "final": final, "early": early, "tau": tau})
+
+        # take the rest of this slot's tail off the later edges
+        later = edges > when + spacing
+        leads[later] -= amplitude * np.exp(-(edges[later] - when) / tau)
+    return moves
+
+
+def pulse_gain(moves):
+    """alpha and carry from the slots' moves.
+
+    Each slot holds an up pulse on one oscillator and a dn pulse on the
+    other, so the slope of the final lead over the width is twice the mean
+    alpha, and a constant offset of either pulse's width cancels in it. carry
+    is the share of the final lead that comes after one reference period.
+    """
+    widths = np.array([move["width"] for move in moves], dtype=float)
+    finals = np.array([move["final"] for move in moves], dtype=float)
+    if np.unique(widths).size < 2:
+        raise BlockError("pulse gain needs two or more widths")
+    slope = float(np.polyfit(widths, finals, 1)[0])
+    if slope <= 0:
+        raise BlockError(f"up pulses do not lead dn pulses (slope {slope:.4g})")
+    carries = [1 - move["early"] / move["final"] for move in moves]
+    return slope / 2, float(np.mean(carries))
+
+
+def decision_times(time, fb, bb, level, deadline):
+    """Delay from each fb rise to the first change of bb within deadline after it, NaN where bb holds."""
+    rises = osc.edges(time, fb, level)
+    changes = np.sort(np.concatenate([osc.edges(time, bb, level, "rise"), osc.edges(time, bb, level, "fall")]))
+    delays = np.full(rises.size, np.nan)
+    for index, rise in enumerate(rises):
+        after = changes[(changes > rise) & (changes < rise + deadline)]
+        if after.size:
+            delays[index] = after[0] - rise
+    return rises, delays

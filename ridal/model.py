@@ -3,9 +3,13 @@
 import bisect
 import json
 import math
+import re
+import warnings
 from collections import deque
 from dataclasses import dataclass, fields
+from pathlib import Path
 
+import control
 import numpy as np
 from scipy import optimize
 
@@ -80,7 +84,8 @@ class Gains:
     bbpd_decision_s: float = 0.0
     sigma_s: float = 3.8e-12
     clock_tree_s: float = 150e-12
-    delay_cycles: float = 3.5
+    delay_cycles: float | None = None
+    pulse: tuple = ()
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner.strip():
@@ -94,7 +99,7 @@ class Gains:
             "bbpd_decision_s": _number("bbpd_decision_s", self.bbpd_decision_s, low=0),
             "sigma_s": _number("sigma_s", self.sigma_s, above=0),
             "clock_tree_s": _number("clock_tree_s", self.clock_tree_s, low=0),
-            "delay_cycles": _number("delay_cycles", self.delay_cycles, low=0),
+            "delay_cycles": None if self.delay_cycles is None else _number("delay_cycles", self.delay_cycles, low=0),
         }
 
         # check the ring points, band by band
@@ -120,10 +125,24 @@ class Gains:
         if any(a[0] == b[0] for a, b in zip(kp, kp[1:])):
             raise ValueError("kp lists one frequency twice")
 
+        # check the pulse rows, which may be absent
+        pulse = []
+        if self.pulse:
+            for hz, alpha, carry in _rows("pulse", self.pulse, 3):
+                carry = _number("pulse carry", carry, above=0)
+                if carry >= 1:
+                    raise ValueError(f"pulse carry must be below 1, not {carry:g}")
+                pulse.append((_number("pulse frequency", hz, above=0), _number("pulse alpha", alpha, above=0),
+                              carry))
+            pulse.sort()
+            if any(a[0] == b[0] for a, b in zip(pulse, pulse[1:])):
+                raise ValueError("pulse lists one frequency twice")
+
         for name, value in scalars.items():
             object.__setattr__(self, name, value)
         object.__setattr__(self, "ring", tuple(ring))
         object.__setattr__(self, "kp", tuple(kp))
+        object.__setattr__(self, "pulse", tuple(pulse))
         object.__setattr__(self, "_table", table)
         object.__setattr__(self, "_bands", sorted(table))
 
@@ -166,10 +185,34 @@ class Gains:
         (f0, k0), (f1, k1) = points[index - 1], points[index]
         return k0 + (k1 - k0) * (hz - f0) / (f1 - f0)
 
+    def pulse_at(self, hz):
+        """alpha per pump code and carry from the pulse rows at hz, held at the end rows; None without rows."""
+        if not self.pulse:
+            return None
+        frequencies = [row[0] for row in self.pulse]
+        alpha = float(np.interp(hz, frequencies, [row[1] for row in self.pulse]))
+        carry = float(np.interp(hz, frequencies, [row[2] for row in self.pulse]))
+        return alpha, carry
+
+    def loop_kp(self, hz):
+        """Kp as the loop applies it: from the pulse rows where present, else from the static vp steps."""
+        found = self.pulse_at(hz)
+        if found is None:
+            return self.kp_at(hz)
+        return found[0] * hz / (self.icp_unit_a * self.r_ohm)
+
+    def prop_tau(self):
+        """Time constant of the prop node, from the mean pulse carry where present, else R Cp."""
+        if not self.pulse:
+            return self.r_ohm * self.cp_f
+        carry = float(np.mean([row[2] for row in self.pulse]))
+        return -1 / (self.f_ref * math.log(carry))
+
     def to_json(self):
         data = {field.name: getattr(self, field.name) for field in fields(self)}
         data["ring"] = [list(row) for row in self.ring]
         data["kp"] = [list(row) for row in self.kp]
+        data["pulse"] = [list(row) for row in self.pulse]
         return json.dumps(data, indent=1)
 
     @classmethod
@@ -210,7 +253,15 @@ def detector_gain(sigma_s, skew_s=0.0):
 
 
 def alpha_of(gains, f_out, icp):
-    """Proportional correction per reference cycle, Kp * Icp * R / f_out."""
+    """Proportional correction per reference cycle, from the pump pulses where measured."""
+    found = gains.pulse_at(f_out)
+    if found is None:
+        return static_alpha(gains, f_out, icp)
+    return found[0] * icp
+
+
+def static_alpha(gains, f_out, icp):
+    """Kp * Icp * R / f_out with Kp from static vp steps and R from the netlist."""
     return gains.kp_at(f_out) * icp * gains.icp_unit_a * gains.r_ohm / f_out
 
 
@@ -224,9 +275,30 @@ def pole_hz(gains):
     return 1 / (2 * math.pi * gains.r_ohm * gains.cp_f)
 
 
-def carry_of(gains):
-    """Share of a pump pulse's area that R and Cp carry past the next reference edge."""
+def carry_of(gains, f_out=None):
+    """Share of a pump pulse's phase move that comes after the next reference edge.
+
+    The pulse rows give it at f_out (their mean without one); without rows it
+    is the share that R and Cp alone carry.
+    """
+    if gains.pulse:
+        if f_out is None:
+            return float(np.mean([row[2] for row in gains.pulse]))
+        return gains.pulse_at(f_out)[1]
     return math.exp(-1 / (gains.f_ref * gains.r_ohm * gains.cp_f))
+
+
+def pump_code(ratio, span, numerator):
+    """Pump code of gain calibration, icp = numerator N / span rounded half up and held to 1..31."""
+    if span < 1:
+        raise ValueError(f"fine span must be a positive count, not {span}")
+    code = (2 * numerator * ratio + span) // (2 * span)
+    return min(max(code, 1), 31)
+
+
+def fine_span(gains, band):
+    """Ring cycles per 128 reference cycles between fine 0 and 1023, as gain calibration counts them."""
+    return round(gains.kfine(band) * FINE_TOP * 128 / gains.f_ref)
 
 
 # z-domain loop
@@ -309,7 +381,7 @@ def response_figures(magnitude, f_low, f_high, points=4000):
 
 
 def transfer_figures(alpha, beta, carry, delay, f_ref):
-    """-3 dB bandwidth in Hz and peaking in dB of H(z), checked to be stable."""
+    """-3 dB bandwidth in Hz and peaking in dB of H(z), checked to be stable, from the closed form."""
     poles = loop_poles(alpha, beta, carry, delay)
     if np.any(np.abs(poles) >= 1):
         raise ValueError(f"loop is unstable at alpha {alpha:.4g}, beta {beta:.4g}, delay {delay:g} "
@@ -322,13 +394,135 @@ def transfer_figures(alpha, beta, carry, delay, f_ref):
     return response_figures(magnitude, f_ref * 1e-6, f_ref / 2)
 
 
+# python-control loop
+
+def loop_transfer(alpha, beta, carry, delay, f_ref):
+    """L(z) of loop_gain as a discrete transfer function with dt = 1/f_ref.
+
+    With the delay W + s split as in delayed(), the z^(W + 1) of the delay and
+    one z of the integrator cancel, which leaves
+        L = (alpha (1 - c) (z - 1) z^(W + 1) + beta ((1 - s) z + s) (z - c)) / ((z - c) (z - 1)^2 z^W).
+    Without an integral path the pole at z = 1 cancels as well.
+    """
+    whole = math.floor(delay)
+    share = delay - whole
+    z = np.polynomial.Polynomial([0, 1])
+    if beta == 0:
+        numerator = alpha * (1 - carry) * z
+        denominator = (z - carry) * (z - 1)
+    else:
+        numerator = alpha * (1 - carry) * (z - 1) * z ** (whole + 1) + beta * ((1 - share) * z + share) * (z - carry)
+        denominator = (z - carry) * (z - 1) ** 2 * z ** whole
+
+    # python-control takes coefficients highest power first
+    return control.tf(numerator.coef[::-1], denominator.coef[::-1], 1 / f_ref)
+
+
+def closed_transfer(alpha, beta, carry, delay, f_ref):
+    """H(z) = L / (1 + L), checked to be stable."""
+    closed = control.feedback(loop_transfer(alpha, beta, carry, delay, f_ref), 1)
+    poles = control.poles(closed)
+    if np.any(np.abs(poles) >= 1):
+        raise ValueError(f"loop is unstable at alpha {alpha:.4g}, beta {beta:.4g}, delay {delay:g} "
+                         f"(largest pole {np.abs(poles).max():.4f})")
+    return closed
+
+
+def loop_figures(alpha, beta, carry, delay, f_ref, step_cycles=200):
+    """Bandwidth, peaking, phase margin and the phase-step response of the loop, from python-control.
+
+    The step response is the fb time per unit step of the reference phase,
+    one sample a reference cycle.
+    """
+    open_loop = loop_transfer(alpha, beta, carry, delay, f_ref)
+    closed = closed_transfer(alpha, beta, carry, delay, f_ref)
+
+    # read the magnitude on the unit circle
+    def magnitude(f):
+        return float(np.abs(closed(np.exp(2j * np.pi * f / f_ref))))
+
+    bandwidth, peaking = response_figures(magnitude, f_ref * 1e-6, f_ref / 2)
+
+    # L has its integrator's pole at z = 1, which margin evaluates on its way
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        _, phase_margin, _, crossover = control.margin(open_loop)
+    times = np.arange(step_cycles) / f_ref
+    response = control.step_response(closed, times)
+    return {"bandwidth_hz": bandwidth, "peaking_db": peaking, "phase_margin_deg": float(phase_margin),
+            "crossover_hz": float(crossover) / (2 * math.pi), "step_s": times,
+            "step": np.asarray(response.outputs, dtype=float).ravel()}
+
+
+# loop delay
+
+def capture_edge(text=None):
+    """fb edge on which the front end takes the detector's sign, 'rise' or 'fall', read from front_fb."""
+    if text is None:
+        text = (Path(__file__).resolve().parents[1] / "rtl" / "front_fb.sv").read_text()
+    for head, body in re.findall(r"always_ff\s*@\s*\(([^)]*)\)(.*?)(?=always_ff|endmodule)", text, re.S):
+        if re.search(r"\bfirst_sign\s*<=\s*bb\b", body):
+            edge = re.search(r"\b(posedge|negedge)\s+fb\b", head)
+            if edge:
+                return "rise" if edge.group(1) == "posedge" else "fall"
+    raise ValueError("no fb edge found that takes bb into first_sign")
+
+
+def loop_delay(ratio, decision_s, f_ref, tree_s, capture="rise"):
+    """Integral path delay in reference cycles from a pair's mean sign time to the fine code's change.
+
+    The detector decides decision_s after fb, and the front end takes that
+    sign on the first fb edge of its kind after it (fb falls N // 2 ring
+    cycles after it rises), so a pair is complete one capture after its
+    second sign. The toggle then waits for the next clk_div8 edge, 3.5 ring
+    cycles on average over the phases of div8 against fb, plus the clock
+    tree, and passes the two flops of toggle_sync, the accumulator and the
+    fine register, three clk_div8 periods more.
+    """
+    if int(ratio) != ratio or not 2 <= ratio <= 31:
+        raise ValueError(f"ratio must be a whole number in 2..31, not {ratio}")
+    if not decision_s >= 0 or decision_s >= 1 / f_ref:
+        raise ValueError(f"decision time {decision_s:.4g} s must lie in one reference period")
+    period = 1 / f_ref
+    ring = period / ratio
+    if capture == "rise":
+        first = 0.0
+    elif capture == "fall":
+        first = (ratio // 2) * ring
+    else:
+        raise ValueError(f"capture must be 'rise' or 'fall', not {capture!r}")
+
+    # take the first capture edge after the decision
+    taken = first if first > decision_s else first + period
+
+    front = taken + period / 2
+    clocked = tree_s + (3.5 + 3 * 8) * ring
+    return (front + clocked) / period
+
+
+def delay_at(gains, ratio, capture=None):
+    """The model's delay at a ratio: the gains' own where given, else derived from the front end."""
+    if gains.delay_cycles is not None:
+        return gains.delay_cycles
+    return loop_delay(ratio, gains.bbpd_decision_s, gains.f_ref, gains.clock_tree_s,
+                      capture_edge() if capture is None else capture)
+
+
 def jitter_transfer(gains, ratio, icp, step_shift=STEP_SHIFT):
     """Bandwidth in Hz, peaking in dB, alpha and beta at a ratio, pump code and tracking step shift."""
     f_out = ratio * gains.f_ref
     alpha = alpha_of(gains, f_out, icp)
     beta = beta_of(gains, f_out, gains.kfine(band_for(gains, f_out)), step_shift=step_shift)
-    bandwidth, peaking = transfer_figures(alpha, beta, carry_of(gains), gains.delay_cycles, gains.f_ref)
-    return bandwidth, peaking, alpha, beta
+    figures = loop_figures(alpha, beta, carry_of(gains, f_out), delay_at(gains, ratio), gains.f_ref)
+    return figures["bandwidth_hz"], figures["peaking_db"], alpha, beta
+
+
+def damping(gains, ratio, icp, step_shift=STEP_SHIFT):
+    """zeta of the continuous loop with the same alpha and beta."""
+    f_out = ratio * gains.f_ref
+    alpha = alpha_of(gains, f_out, icp)
+    beta = beta_of(gains, f_out, gains.kfine(band_for(gains, f_out)), step_shift=step_shift)
+    return type2_equivalent(alpha, beta, gains.f_ref)[0]
 
 
 # noise
@@ -350,7 +544,8 @@ def quantization_jitter(gains, ratio, icp, f_low=100e3, f_high=125e6, points=200
     offsets = np.geomspace(f_low, f_high, points)
     z = np.exp(2j * np.pi * offsets / gains.f_ref)
     shaped = quantization_noise(gains.kfine(band), offsets, gains.f_ref)
-    shaped = shaped * np.abs(1 - closed_loop(z, alpha, beta, carry_of(gains), gains.delay_cycles)) ** 2
+    loop = closed_loop(z, alpha, beta, carry_of(gains, f_out), delay_at(gains, ratio))
+    shaped = shaped * np.abs(1 - loop) ** 2
     power = np.sum((shaped[1:] + shaped[:-1]) / 2 * np.diff(offsets))
     return math.sqrt(2 * power) / (2 * math.pi * f_out)
 
@@ -407,7 +602,7 @@ def run_lock(gains, ratio, icp, fine, cycles, seed, noise=True, *, band=None, st
     Each reference cycle the time error drives a pump pulse at the cycle's start
     and a detector sign. Signs are paired as the fb front end pairs them, and a
     pair of equal signs steps the 18-bit accumulator by two tracking steps,
-    delay_cycles after the pair's mean sign time. The fine DAC follows the
+    the loop delay after the pair's mean sign time. The fine DAC follows the
     accumulator's value, the mean of its dithered code. The run starts in
     tracking with the sign sum cleared, and the loss-of-lock rules apply from
     the start. pin_fine holds the DAC at a code while the accumulator runs on.
@@ -420,16 +615,17 @@ def run_lock(gains, ratio, icp, fine, cycles, seed, noise=True, *, band=None, st
         band = band_for(gains, f_out)
     if int(cycles) != cycles or cycles < LOCK_SIGNS:
         raise ValueError(f"cycles must be a whole number of at least {LOCK_SIGNS}, not {cycles}")
-    if gains.delay_cycles < 0.5:
-        raise ValueError(f"paired signs need a delay of at least half a cycle, not {gains.delay_cycles}")
+    delay = delay_at(gains, ratio)
+    if delay < 0.5:
+        raise ValueError(f"paired signs need a delay of at least half a cycle, not {delay}")
     cycles = int(cycles)
     fine = _code("fine", fine, FINE_TOP)
 
-    tau = gains.r_ohm * gains.cp_f
+    tau = gains.prop_tau()
     current_r = icp * gains.icp_unit_a * gains.r_ohm
-    kp = gains.kp_at(f_out)
+    kp = gains.loop_kp(f_out)
     step = 1 << (step_shift + 1)
-    pair_delay = gains.delay_cycles - 0.5
+    pair_delay = delay - 0.5
     offset = gains.bbpd_offset_s
     rng = np.random.default_rng(seed)
     jitter = rng.normal(0.0, gains.sigma_s, cycles) if noise else np.zeros(cycles)

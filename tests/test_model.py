@@ -144,12 +144,12 @@ def test_alpha_and_beta_from_typical_gains():
 
 def test_jitter_transfer_of_typical_gains_and_a_halved_pump():
     print("jitter transfer at N = 16, icp 12, then with half the pump unit current")
-    bandwidth, peaking, alpha, beta = model.jitter_transfer(typical(), 16, 12)
+    bandwidth, peaking, alpha, beta = model.jitter_transfer(typical(delay_cycles=3.5), 16, 12)
     assert alpha == pytest.approx(0.18633, rel=1e-4)
     assert beta == pytest.approx(0.0018766, rel=1e-3)
     assert bandwidth == pytest.approx(8.38e6, rel=0.01)
     assert peaking == pytest.approx(0.38, abs=0.02)
-    halved, _, alpha, _ = model.jitter_transfer(typical(icp_unit_a=1.33e-6), 16, 12)
+    halved, _, alpha, _ = model.jitter_transfer(typical(icp_unit_a=1.33e-6, delay_cycles=3.5), 16, 12)
     assert alpha == pytest.approx(0.09317, rel=1e-3)
     assert halved < 5e6
 
@@ -357,3 +357,156 @@ def test_tracking_shift_follows_the_logic_rule():
     assert model.tracking_shift(71, 10) == model.STEP_SHIFT - 1
     assert model.tracking_shift(70, 10) == model.STEP_SHIFT
     assert model.tracking_shift(78, 16) == model.STEP_SHIFT
+
+
+# python-control loop
+
+def test_control_matches_the_closed_form():
+    print("python-control against the closed form at alpha 0.18, beta 0.0025")
+    for carry, delay in ((0.023, 3.5), (0.23, 3.26), (0.0, 4.29)):
+        figures = model.loop_figures(0.18, 0.0025, carry, delay, F_REF)
+        bandwidth, peaking = model.transfer_figures(0.18, 0.0025, carry, delay, F_REF)
+        assert figures["bandwidth_hz"] == pytest.approx(bandwidth, rel=1e-4)
+        assert figures["peaking_db"] == pytest.approx(peaking, rel=1e-4, abs=1e-6)
+
+        # the transfer itself, at a few points on the unit circle
+        closed = model.closed_transfer(0.18, 0.0025, carry, delay, F_REF)
+        for f in (1e6, 8e6, 40e6):
+            z = np.exp(2j * np.pi * f / F_REF)
+            assert complex(closed(z)) == pytest.approx(model.closed_loop(z, 0.18, 0.0025, carry, delay), rel=1e-9)
+
+
+def test_phase_margin_of_the_proportional_loop():
+    print("phase margin of alpha / (z - 1), 90 degrees less half the crossover angle")
+    for alpha in (0.12, 0.18, 0.3):
+        crossover = 2 * math.asin(alpha / 2)
+        figures = model.loop_figures(alpha, 0.0, 0.0, 3.5, F_REF)
+        assert figures["phase_margin_deg"] == pytest.approx(90 - math.degrees(crossover) / 2, abs=1e-3)
+        assert figures["crossover_hz"] == pytest.approx(crossover * F_REF / (2 * math.pi), rel=1e-4)
+
+
+def test_phase_step_follows_the_difference_equations():
+    print("phase step of control's H(z) against the recursion, 200 cycles")
+    alpha, beta, carry, delay = 0.18, 0.0025, 0.2, 3
+    figures = model.loop_figures(alpha, beta, carry, delay, F_REF, step_cycles=200)
+    output = np.zeros(201)
+    errors = np.zeros(201)
+    filtered = 0.0
+    for k in range(200):
+        errors[k] = output[k] - 1.0
+        filtered = (1 - carry) * errors[k] + carry * filtered
+        integral = beta * errors[:max(k - delay + 1, 0)].sum()
+        output[k + 1] = output[k] - alpha * filtered - integral
+    assert figures["step"] == pytest.approx(output[:200], abs=1e-9)
+    assert figures["step"][-1] == pytest.approx(1.0, abs=0.01)
+
+
+def test_unstable_loop_fails_in_control():
+    with pytest.raises(ValueError, match="unstable"):
+        model.loop_figures(2.1, 0.001, 0.0, 3, F_REF)
+
+
+# pulse rows
+
+def pulsed(**changes):
+    # alpha of 0.023 a code at 2.5 GHz and 0.0225 at 4 GHz, carry 0.25 and 0.21
+    return typical(pulse=((4e9, 0.0225, 0.21), (2.5e9, 0.023, 0.25)), **changes)
+
+
+def test_pulse_rows_set_alpha_carry_kp_and_tau():
+    print("alpha, carry, Kp and tau from the pulse rows")
+    gains = pulsed()
+    assert gains.pulse[0][0] == 2.5e9
+    assert model.alpha_of(gains, 4e9, 16) == pytest.approx(0.36, rel=1e-12)
+    assert model.alpha_of(gains, 3.25e9, 10) == pytest.approx(0.22750, rel=1e-12)
+    assert model.alpha_of(gains, 5e9, 10) == pytest.approx(0.225, rel=1e-12)
+    assert model.static_alpha(gains, 4e9, 12) == pytest.approx(0.18633, rel=1e-4)
+    assert model.carry_of(gains, 4e9) == pytest.approx(0.21)
+    assert model.carry_of(gains) == pytest.approx(0.23)
+    assert model.carry_of(typical()) == pytest.approx(math.exp(-150e6 * 2 * math.pi / F_REF), rel=1e-9)
+
+    # Kp that gives the pulses' alpha, and the time constant whose share past 4 ns is the mean carry
+    assert model.alpha_of(typical(kp=((4e9, gains.loop_kp(4e9)),)), 4e9, 16) == pytest.approx(0.36, rel=1e-12)
+    assert gains.loop_kp(4e9) == pytest.approx(2 * 0.0225 / 0.18633 * 12 * 4.67e9 / 2, rel=1e-4)
+    assert math.exp(-1 / (F_REF * gains.prop_tau())) == pytest.approx(0.23, rel=1e-12)
+    assert typical().prop_tau() == pytest.approx(5e3 / (2 * math.pi * 5e3 * 150e6), rel=1e-12)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (((4e9, 0.02, 1.0),), "below 1"),
+    (((4e9, 0.02, 0.0),), "above 0"),
+    (((4e9, -0.02, 0.2),), "above 0"),
+    (((4e9, 0.02),), "3 entries"),
+    (((4e9, 0.02, 0.2), (4e9, 0.03, 0.2)), "twice"),
+])
+def test_bad_pulse_rows_fail(rows, message):
+    with pytest.raises(ValueError, match=message):
+        typical(pulse=rows)
+
+
+def test_json_round_trip_with_pulse_rows_and_a_derived_delay():
+    gains = pulsed(bbpd_offset_s=-2.1e-12, bbpd_decision_s=30e-12)
+    again = model.Gains.from_json(gains.to_json())
+    assert again == gains
+    assert again.delay_cycles is None
+    assert model.alpha_of(again, 4e9, 16) == model.alpha_of(gains, 4e9, 16)
+
+
+# loop delay
+
+def test_pump_code_mirrors_gain_calibration():
+    print("icp = ICP_NUM N / span, rounded half up, held to 1..31")
+    assert model.pump_code(16, 78, 74) == 15
+    assert model.pump_code(10, 143, 74) == 5
+    assert model.pump_code(16, 74, 74) == 16
+    assert model.pump_code(10, 148, 74) == 5
+    assert model.pump_code(16, 5000, 74) == 1
+    assert model.pump_code(16, 2, 74) == 31
+    with pytest.raises(ValueError):
+        model.pump_code(16, 0, 74)
+
+
+def test_fine_span_counts_ring_cycles_of_128_reference_cycles():
+    gains = typical()
+    assert model.fine_span(gains, 25) == round(143e3 * 1023 * 128 / F_REF)
+
+
+@pytest.mark.parametrize("ratio, decision, capture, known", [
+    (16, 30e-12, "rise", 1 + 0.5 + 0.0375 + 27.5 / 16),
+    (10, 30e-12, "rise", 1 + 0.5 + 0.0375 + 27.5 / 10),
+    (10, 30e-12, "fall", 0.5 + 0.5 + 0.0375 + 27.5 / 10),
+    (11, 30e-12, "fall", 5 / 11 + 0.5 + 0.0375 + 27.5 / 11),
+    (16, 2.1e-9, "fall", 1.5 + 0.5 + 0.0375 + 27.5 / 16),
+    (16, 0.0, "rise", 1.5 + 0.0375 + 27.5 / 16),
+])
+def test_loop_delay_by_hand(ratio, decision, capture, known):
+    print(f"delay at N = {ratio}, decision {decision * 1e12:g} ps, sign taken on fb's {capture}")
+    assert model.loop_delay(ratio, decision, F_REF, 150e-12, capture) == pytest.approx(known, rel=1e-12)
+
+
+def test_loop_delay_bad_input():
+    with pytest.raises(ValueError, match="capture"):
+        model.loop_delay(16, 30e-12, F_REF, 150e-12, "both")
+    with pytest.raises(ValueError, match="one reference period"):
+        model.loop_delay(16, 4e-9, F_REF, 150e-12)
+    with pytest.raises(ValueError, match="ratio"):
+        model.loop_delay(16.5, 30e-12, F_REF, 150e-12)
+
+
+def test_capture_edge_reads_the_front_end():
+    print("fb edge of the sign pairing, from the RTL and from two hand-written front ends")
+    assert model.capture_edge() in ("rise", "fall")
+    rising = "always_ff @(posedge fb or negedge rst_n)\n if (!second) first_sign <= bb;\nendmodule"
+    falling = ("always_ff @(posedge fb or negedge rst_n) armed <= 1;\n"
+               "always_ff @(negedge fb or negedge rst_n)\n if (!second) first_sign <= bb;\nendmodule")
+    assert model.capture_edge(rising) == "rise"
+    assert model.capture_edge(falling) == "fall"
+    with pytest.raises(ValueError, match="first_sign"):
+        model.capture_edge("always_ff @(posedge fb) armed <= 1;\nendmodule")
+
+
+def test_delay_at_takes_the_gains_own_or_derives_it():
+    assert model.delay_at(typical(delay_cycles=3.5), 10) == 3.5
+    gains = typical(bbpd_decision_s=30e-12)
+    assert model.delay_at(gains, 16, "rise") == pytest.approx(1.5 + 0.0375 + 27.5 / 16)
+    assert model.delay_at(gains, 10, "rise") > model.delay_at(gains, 16, "rise")
