@@ -127,6 +127,12 @@ def measure_pump(corner):
     return blocks.unit_current(codes, up, down), leakage, quiescent, result
 
 
+def run_frequency(result, level, start):
+    """Mean ck0 frequency of a run from start on."""
+    rises = osc.edges(result.vectors["time"], result.vectors["v(ck0)"], level)
+    return measure.frequency(rises[rises > start])
+
+
 def measure_pulses(corner, gains, bands, largest_step):
     """alpha per pump code and carry from up and dn pulses at the calibrated pump code of each target.
 
@@ -143,16 +149,16 @@ def measure_pulses(corner, gains, bands, largest_step):
         icp = model.pump_code(ratio, span, ICP_NUM)
         print(f"model: pump pulses of {', '.join(f'{width * 1e12:g}' for _, width in slots)} ps at N = {ratio}, "
               f"band {band}, fine {fine}, icp {icp} (span {span})", flush=True)
-        result = blocks.pulse_run(f"model_pulse_{ratio}", corner, band, fine, icp, slots, stop, max_steps=steps)
-        print(f"model: pulse run took {result.steps} steps at a largest step of {result.tmax * 1e12:g} ps, "
-              f"{result.cpu_s:.1f} s CPU", flush=True)
-        runs.append(result)
+        up, down = blocks.pulse_runs(f"model_pulse_{ratio}", corner, band, fine, icp, slots, stop, max_steps=steps)
+        print(f"model: pulse runs took {up.steps} and {down.steps} steps at a largest step of "
+              f"{up.tmax * 1e12:g} ps, {up.cpu_s + down.cpu_s:.1f} s CPU", flush=True)
+        runs += [up, down]
 
-        # lead of the up-pulsed oscillator over the dn-pulsed one
-        time = result.vectors["time"]
-        edges, leads = blocks.edge_lead(time, result.vectors["v(ck0d)"], result.vectors["v(ck0u)"], corner.vdd / 2,
-                                        slots[0][0])
-        hz = measure.frequency(edges[edges < slots[0][0]])
+        # lead of the up-pulsed run over the dn-pulsed one
+        edges, leads = blocks.edge_lead((down.vectors["time"], down.vectors["v(ck0)"]),
+                                        (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2, slots[0][0])
+        # tag the row with both runs' mean frequency after the ring's start, where up and dn cancel
+        hz = float(np.mean([run_frequency(run, corner.vdd / 2, slots[0][0] / 2) for run in (up, down)]))
         moves = blocks.pulse_moves(edges, leads, slots, 1 / F_REF)
         for move in moves:
             print(f"model: {move['width'] * 1e12:g} ps pair: lead {move['early'] * 1e12:.3f} ps after one period, "

@@ -266,7 +266,7 @@ PULSE_STEPS = (4e-12, 2e-12)
 
 # slow tails of the pulse response fitted beyond the next reference edge, in seconds
 TAIL_TAUS = tuple(np.geomspace(0.3e-9, 30e-9, 61))
-TAIL_FROM = 3e-9
+TAIL_FROM = 4e-9
 
 
 def pulse_schedule(widths=PULSE_WIDTHS, spacing=PULSE_SPACING, start=PULSE_START):
@@ -285,47 +285,33 @@ def pulse_drivers(name, pulses, vdd):
             f"C{name} {name} 0 {{0.15f*wire}}"]
 
 
-def pulse_instance(tag, up, down, vdd):
-    """One oscillator level on the shared codes, with its own up and dn pulses and nodes ending in tag."""
-    phases = [f"ck{index}{tag}" for index in range(8)]
-    lines = [
-        f"* oscillator {tag}",
-        f"Xosc{tag} up{tag} dn{tag} {' '.join(f'icp{i}' for i in range(5))} cp_en0 "
-        f"{' '.join(f'band{i}' for i in range(5))} {' '.join(f'fine{i}' for i in range(10))} "
-        f"vp{tag} vpref{tag} vring{tag} {' '.join(phases)} tap0{tag} tap4{tag} vdd vddb 0 oscillator",
-        f"Ctap0{tag} tap0{tag} 0 {{0.15f*wire}}",
-        f"Ctap4{tag} tap4{tag} 0 {{0.15f*wire}}",
-    ]
-    for index, phase in enumerate(phases):
-        lines.append(f"Nnext{index}n{tag} 0 {phase} 0 0 nmos_lvt l=20n nfin=2")
-        lines.append(f"Nnext{index}p{tag} vddl {phase} vddl vddl pmos_lvt l=20n nfin=2")
+def pulse_deck(corner, band, fine, icp, up, down, stop, tmax):
+    """The oscillator level with the pump on at icp, pulses (time, width) on up and dn, codes held from the start.
 
-    # centre each pulse on its driver's edges
-    lines += pulse_drivers(f"up{tag}", [(when - osc.EDGE / 2, width) for when, width in up], vdd)
-    lines += pulse_drivers(f"dn{tag}", [(when - osc.EDGE / 2, width) for when, width in down], vdd)
-    lines.append(f".ic v(xosc{tag}.r0)=0 v(xosc{tag}.r4)={vdd}")
-    return lines
-
-
-def pulse_deck(corner, band, fine, icp, slots, stop, tmax):
-    """Two oscillator levels on the same codes with the pump on at icp, one pulsed on up (u), one on dn (d).
-
-    Both run in one transient, so that they share every time step and the
-    drift of the start cancels between them, while each slot's pair of
-    pulses moves them apart by the sum of the up and dn moves. A pulse's
-    width runs between the 50% points of its driver's input, as a PFD pulse
-    of that width would.
+    A pulse's width runs between the 50% points of its driver's input, as a
+    PFD pulse of that width would.
     """
     vdd = corner.vdd
+    codes = " ".join([*(f"icp{i}" for i in range(5)), "cp_en0", *(f"band{i}" for i in range(5)),
+                      *(f"fine{i}" for i in range(10))])
+    phases = " ".join(f"ck{index}" for index in range(8))
     lines = [
         "Vcore vdd 0 {vdd}",
         "Vbuf vddb 0 {vdd}",
         "Vlog vddl 0 {vdd}",
+        "",
+        "* oscillator level, pump enabled",
+        f"Xosc up dn {codes} vp vpref vring {phases} tap0 tap4 vdd vddb 0 oscillator",
+        "Ctap0 tap0 0 {0.15f*wire}",
+        "Ctap4 tap4 0 {0.15f*wire}",
     ]
-    lines += pulse_instance("u", slots, [], vdd)
-    lines += pulse_instance("d", [], slots, vdd)
+    lines += osc.next_stage("vddl", "0")
 
-    # hold the codes through kit inverters, shared by both
+    # centre each pulse on its driver's edges
+    lines += pulse_drivers("up", [(when - osc.EDGE / 2, width) for when, width in up], vdd)
+    lines += pulse_drivers("dn", [(when - osc.EDGE / 2, width) for when, width in down], vdd)
+
+    # hold the codes through kit inverters
     lines += osc.code_drivers("band", 5, [(0.0, band)], vdd)
     lines += osc.code_drivers("fine", 10, [(0.0, fine)], vdd)
     lines += osc.code_drivers("icp", 5, [(0.0, icp)], vdd)
@@ -334,46 +320,55 @@ def pulse_deck(corner, band, fine, icp, slots, stop, tmax):
         for index in range(width):
             lines.append(f"C{name}{index} {name}{index} 0 {{0.15f*wire}}")
 
+    lines.append(f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}")
     lines.append(".options method=trap rshunt=1e9")
     lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
     return "\n".join(lines)
 
 
-def pulse_run(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS):
-    """Both pulsed oscillators in one transient, at the largest step of max_steps that gets through."""
+def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS):
+    """The same deck twice, pulsed on up in every slot and on dn in every slot, at one largest step.
+
+    Both runs start alike and share the step limit, so the drift of the start
+    cancels between them, while each slot moves them apart by the sum of its
+    up and dn moves. Both move to the next smaller step when either stalls.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for tmax in max_steps:
-        body = pulse_deck(corner, band, fine, icp, slots, stop, tmax)
+        results = []
         try:
-            result = spice.run(name, body, corner, waves=["v(ck0u)", "v(ck0d)", "v(vpu)", "v(vpd)"],
-                               includes=[osc.LEVEL])
+            for label, up, down in (("up", slots, []), ("dn", [], slots)):
+                body = pulse_deck(corner, band, fine, icp, up, down, stop, tmax)
+                results.append(spice.run(f"{name}_{label}", body, corner, waves=["v(ck0)", "v(vp)", "v(vpref)"],
+                                         includes=[osc.LEVEL]))
             break
         except spice.SimulationError as error:
             if "too small" not in str(error).lower() or tmax == max_steps[-1]:
                 raise
-            log = corner.folder / f"{name}.log"
-            log.replace(log.with_name(f"{name}.step{tmax * 1e12:g}ps.log"))
-            print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, again smaller", flush=True)
+            print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, both again smaller",
+                  flush=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result.tmax = tmax
-    if result.steps == 0:
-        result.steps = int(result.vectors["time"].size)
-    result.cpu_s = max(result.cpu_s, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
-    return result
+    for result in results:
+        result.tmax = tmax
+        if result.steps == 0:
+            result.steps = int(result.vectors["time"].size)
+    spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    results[1].cpu_s = max(results[1].cpu_s, spent - results[0].cpu_s)
+    return results
 
 
-def edge_lead(time, behind, ahead, level, start):
-    """Edge times of one oscillator and how far the other's same-numbered edges come earlier.
+def edge_lead(behind, ahead, level, start):
+    """Edge times of one run and how far the other run's same-numbered edges come earlier.
 
-    Edges are paired by their count, so both must hold the same number of
-    edges before start.
+    behind and ahead are (time, wave) pairs. Edges are paired by their count,
+    so both runs must hold the same number of edges before start.
     """
-    late = osc.edges(time, behind, level)
-    early = osc.edges(time, ahead, level)
+    late = osc.edges(*behind, level)
+    early = osc.edges(*ahead, level)
     before_late = int(np.searchsorted(late, start))
     before_early = int(np.searchsorted(early, start))
     if before_late != before_early or before_late < 2:
-        raise BlockError(f"the oscillators hold {before_late} and {before_early} edges before the first pulse")
+        raise BlockError(f"the runs hold {before_late} and {before_early} edges before the first pulse")
     count = min(late.size, early.size)
     if count - before_late < 8:
         raise BlockError(f"only {count - before_late} edges after the first pulse")
@@ -420,8 +415,8 @@ def pulse_moves(edges, leads, slots, period, spacing=PULSE_SPACING):
         early = float(np.interp(when + period, edges, leads)) - base
         moves.append({"time": when, "width": width, "final": final, "early": early, "tau": tau})
 
-        # take the rest of this slot's tail off the later edges
-        later = edges > when + spacing
+        # take the rest of this slot's tail off every edge it was fitted on and after
+        later = edges > when + TAIL_FROM
         leads[later] -= amplitude * np.exp(-(edges[later] - when) / tau)
     return moves
 
@@ -429,8 +424,7 @@ def pulse_moves(edges, leads, slots, period, spacing=PULSE_SPACING):
 def pulse_gain(moves):
     """alpha and carry from the slots' moves.
 
-    Each slot holds an up pulse on one oscillator and a dn pulse on the
-    other, so the slope of the final lead over the width is twice the mean
+    Each slot holds an up pulse in one run and a dn pulse in the other, so the slope of the final lead over the width is twice the mean
     alpha, and a constant offset of either pulse's width cancels in it. carry
     is the share of the final lead that comes after one reference period.
     """

@@ -1,0 +1,127 @@
+"""Pulse and detector measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+from ridal import blocks
+
+PERIOD = 4e-9
+F_RING = 4e9
+
+
+def triangle(edges, stop, step=2e-12, vdd=0.7):
+    # a ring output rising through vdd/2 at the given times, linear in its phase
+    time = np.arange(0.0, stop, step)
+    phase = np.interp(time, edges, np.arange(len(edges)), left=-0.5, right=len(edges) - 0.5)
+    return time, vdd * (1 - np.abs(2 * np.mod(phase + 0.25, 1.0) - 1))
+
+
+def response(t, alpha, carry, tau):
+    # lead per unit width: (1 - carry) of it linear over the first period, then a tail of tau
+    t = np.asarray(t, dtype=float)
+    early = np.clip(t / PERIOD, 0.0, 1.0) * alpha * (1 - carry)
+    late = alpha * carry * (1 - np.exp(-np.maximum(t - PERIOD, 0.0) / tau))
+    return early + late
+
+
+def slot_leads(edges, slots, alpha, carry, tau, offset=3e-12):
+    # up and dn moves of each slot add, each width short of offset
+    leads = np.zeros_like(edges)
+    for when, width in slots:
+        leads += 2 * (width - offset) * response(edges - when, alpha, carry, tau)
+    return leads
+
+
+@pytest.mark.parametrize("alpha, carry, tau", [(0.37, 0.22, 3.5e-9), (0.18, 0.023, 1.06e-9), (0.09, 0.3, 5e-9)])
+def test_pulse_gain_returns_the_planted_alpha_and_carry(alpha, carry, tau):
+    print(f"planted alpha {alpha}, carry {carry}, tail {tau * 1e9:g} ns")
+    slots, stop = blocks.pulse_schedule()
+    edges = np.arange(0.0, stop, 1 / F_RING)
+    moves = blocks.pulse_moves(edges, slot_leads(edges, slots, alpha, carry, tau), slots, PERIOD)
+    found_alpha, found_carry = blocks.pulse_gain(moves)
+    assert found_alpha == pytest.approx(alpha, rel=0.01)
+    assert found_carry == pytest.approx(carry, abs=0.01)
+
+
+def test_pulse_gain_catches_a_factor_of_two():
+    slots, stop = blocks.pulse_schedule()
+    edges = np.arange(0.0, stop, 1 / F_RING)
+    moves = blocks.pulse_moves(edges, slot_leads(edges, slots, 0.36, 0.2, 3e-9), slots, PERIOD)
+    doubled = blocks.pulse_moves(edges, 2 * slot_leads(edges, slots, 0.36, 0.2, 3e-9), slots, PERIOD)
+    assert blocks.pulse_gain(doubled)[0] == pytest.approx(2 * blocks.pulse_gain(moves)[0], rel=1e-6)
+
+
+def test_pulse_widths_in_either_order():
+    slots, stop = blocks.pulse_schedule(widths=(150e-12, 50e-12))
+    edges = np.arange(0.0, stop, 1 / F_RING)
+    moves = blocks.pulse_moves(edges, slot_leads(edges, slots, 0.3, 0.2, 3e-9), slots, PERIOD)
+    assert blocks.pulse_gain(moves)[0] == pytest.approx(0.3, rel=0.01)
+
+
+def test_swapped_pulses_fail():
+    print("dn leading up reads as a wrong sign")
+    slots, stop = blocks.pulse_schedule()
+    edges = np.arange(0.0, stop, 1 / F_RING)
+    moves = blocks.pulse_moves(edges, -slot_leads(edges, slots, 0.3, 0.2, 3e-9), slots, PERIOD)
+    with pytest.raises(blocks.BlockError, match="do not lead"):
+        blocks.pulse_gain(moves)
+
+
+def test_one_width_fails():
+    moves = [{"width": 50e-12, "final": 20e-12, "early": 15e-12}] * 2
+    with pytest.raises(blocks.BlockError, match="two or more widths"):
+        blocks.pulse_gain(moves)
+
+
+def test_too_few_edges_fail():
+    slots, stop = blocks.pulse_schedule()
+    edges = np.arange(0.0, stop, 2e-9)
+    with pytest.raises(blocks.BlockError, match="edges"):
+        blocks.pulse_moves(edges, np.zeros_like(edges), slots, PERIOD)
+
+
+def test_tail_fit_by_hand():
+    times = np.linspace(3e-9, 8e-9, 40)
+    final, amplitude, tau = blocks.tail_fit(times, 20e-12 - 6e-12 * np.exp(-times / 3.5e-9))
+    assert final == pytest.approx(20e-12, rel=0.01)
+    assert amplitude == pytest.approx(-6e-12, rel=0.05)
+    assert tau == pytest.approx(3.5e-9, rel=0.05)
+    with pytest.raises(blocks.BlockError, match="four"):
+        blocks.tail_fit(times[:3], times[:3])
+
+
+def test_edge_lead_of_two_square_waves():
+    print("a run 7 ps ahead after 3 ns against one without")
+    edges = np.arange(-0.9e-9, 10e-9, 1 / F_RING)
+    moved = edges - np.where(edges > 3e-9, 7e-12, 0.0)
+    found, lead = blocks.edge_lead(triangle(edges, 10e-9), triangle(moved, 10e-9), 0.35, 2e-9)
+    assert found[:10] == pytest.approx(edges[edges > 0][:10], abs=1e-13)
+    assert lead[found < 3e-9] == pytest.approx(0.0, abs=1e-13)
+    assert lead[(found > 3.5e-9) & (found < 9e-9)] == pytest.approx(7e-12, abs=1e-13)
+
+    # swapped, the lead turns negative
+    _, back = blocks.edge_lead(triangle(moved, 10e-9), triangle(edges, 10e-9), 0.35, 2e-9)
+    assert back[-5] == pytest.approx(-7e-12, abs=1e-13)
+
+
+def test_edge_lead_refuses_runs_that_differ_before_the_pulse():
+    edges = np.arange(-0.9e-9, 10e-9, 1 / F_RING)
+    with pytest.raises(blocks.BlockError, match="before the first pulse"):
+        blocks.edge_lead(triangle(edges, 10e-9), triangle(np.delete(edges, 8), 10e-9), 0.35, 2e-9)
+
+
+def test_decision_times_of_a_toggling_detector():
+    print("bb changes 30 ps after each fb rise, then holds for two cycles")
+    fb_edges = 1e-9 + PERIOD * np.arange(6)
+    time = np.arange(0.0, 25e-9, 1e-12)
+    fb = np.where(np.mod(time - 1e-9, PERIOD) < PERIOD / 2, 0.7, 0.0) * (time >= 1e-9)
+    levels = [1, 0, 1, 0, 0, 0]
+    bb = np.zeros_like(time)
+    for edge, level in zip(fb_edges, levels):
+        bb[time >= edge + 30e-12] = 0.7 * level
+    rises, delays = blocks.decision_times(time, fb, bb, 0.35, PERIOD / 2)
+    assert rises == pytest.approx(fb_edges, abs=1e-12)
+    assert delays[:4] == pytest.approx(30e-12, abs=1.5e-12)
+    assert all(math.isnan(delay) for delay in delays[4:])
