@@ -1,8 +1,10 @@
 """Known-answer tests of the loop model."""
 
+import importlib.util
 import json
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -510,3 +512,121 @@ def test_delay_at_takes_the_gains_own_or_derives_it():
     gains = typical(bbpd_decision_s=30e-12)
     assert model.delay_at(gains, 16, "rise") == pytest.approx(1.5 + 0.0375 + 27.5 / 16)
     assert model.delay_at(gains, 10, "rise") > model.delay_at(gains, 16, "rise")
+
+
+# model bench
+
+def bench():
+    # the bench script as a module, under a name apart from ridal.model
+    path = Path(__file__).resolve().parents[1] / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def case(**figures):
+    return {"passed": True, "misses": [], "simulated_us": 5.0, "band": 20, "fine": 500, "icp": 14,
+            "gear_shift": 4, **figures}
+
+
+def test_a_forced_miss_reads_the_time_out():
+    print("a lock at 2.7 us followed by loss of lock reads as the 8 us time-out")
+    module = bench()
+    assert module.case_time(case(lock_us=2.7), "lock_us", 8.0) == 2.7
+    missed = case(lock_us=2.7, passed=False, misses=["loss of lock set"])
+    assert module.case_time(missed, "lock_us", 8.0) == 8.0
+    assert module.case_time(case(lock_us=2.7, misses=["lock fell after it rose"]), "lock_us", 8.0) == 8.0
+    assert module.case_time(case(lock_us=None, passed=False, misses=["no lock"]), "lock_us", 8.0) == 8.0
+    assert module.case_time(case(lock_us=2.7, passed=False), "lock_us", 8.0) == 8.0
+
+
+def stub_closed(monkeypatch, module, walk=True, miss_cold=None, miss_walk=None):
+    # cold starts lock at 2 + N / 10 us, relocks at 0.8 us, walk steps at 0.5 + N / 100 us
+    def cold_lock(gains, ratio, folder, seed, name, timeout_us):
+        result = case(lock_us=2.0 + ratio / 10, icp=ratio - 2, gear_shift=3 if ratio < 12 else 4)
+        if ratio == miss_cold:
+            result.update(passed=False, misses=["loss of lock set"])
+        return result
+
+    def relock(gains, ratio_from, ratio_to, folder, seed, name):
+        return case(relock_us=0.8)
+
+    def walk_stub(gains, ratios, folder, seed, name):
+        steps = []
+        for ratio in ratios[1:]:
+            result = case(relock_us=0.5 + ratio / 100, icp=ratio - 4, gear_shift=4)
+            if ratio == miss_walk and ratios[0] < ratios[-1]:
+                result.update(passed=False, misses=["loss of lock set"])
+            steps.append(result)
+        return steps
+
+    monkeypatch.setattr(module.closed, "cold_lock", cold_lock)
+    monkeypatch.setattr(module.closed, "relock", relock)
+    if walk:
+        monkeypatch.setattr(module.closed, "walk", walk_stub, raising=False)
+    else:
+        monkeypatch.delattr(module.closed, "walk", raising=False)
+
+
+def test_closed_runs_with_stubs_take_the_walks(monkeypatch, tmp_path):
+    print("walks 10 -> 16 and 16 -> 10 add their steps' codes and relock times")
+    module = bench()
+    stub_closed(monkeypatch, module)
+    figures, codes, crashes, unrun = module.closed_runs(typical(), tmp_path)
+    assert not crashes and not unrun
+    assert figures["cold_lock_us"] == pytest.approx(3.6)
+    assert figures["relock_pairs_us"] == pytest.approx(0.8)
+    assert figures["relock_walk_us"] == pytest.approx(0.66)
+    assert figures["relock_us"] == pytest.approx(0.8)
+    assert len(codes) == 7 + 12
+    assert ("walk 15->16", 16, 12, 4) in codes and ("walk 11->10", 10, 6, 4) in codes
+
+
+def test_closed_runs_report_time_outs_of_missed_cases(monkeypatch, tmp_path):
+    module = bench()
+    stub_closed(monkeypatch, module, miss_cold=13, miss_walk=14)
+    figures, _, _, _ = module.closed_runs(typical(), tmp_path)
+    assert figures["cold_lock_us"] == module.COLD_TIMEOUT_US
+    assert figures["relock_us"] == module.RELOCK_TIMEOUT_US
+
+
+def test_closed_runs_without_a_walk_say_so(monkeypatch, tmp_path):
+    module = bench()
+    stub_closed(monkeypatch, module, walk=False)
+    figures, codes, crashes, unrun = module.closed_runs(typical(), tmp_path)
+    assert unrun and "walk" in unrun[0]
+    assert len(codes) == 7
+    assert "relock_walk_us" not in figures
+
+
+def test_jitter_rows_take_the_worse_sigma_and_codes():
+    print("jitter rows over two code sets at sigma and sigma/2, in both orders")
+    module = bench()
+    gains = typical(delay_cycles=3.5)
+    codes = [("a", 16, 12, 4), ("b", 10, 5, 3)]
+    figures, notes = module.jitter_rows(gains, codes)
+    again, _ = module.jitter_rows(gains, codes[::-1])
+    assert again == figures
+    every = {}
+    for tag, sigma in (("sigma", 3.8e-12), ("half_sigma", 1.9e-12)):
+        scaled = replace(gains, sigma_s=sigma)
+        every[tag] = [model.jitter_transfer(scaled, ratio, icp, shift) for _, ratio, icp, shift in codes]
+    bandwidths = [item[0] for found in every.values() for item in found]
+    peaks = [item[1] for found in every.values() for item in found]
+    assert figures["jtf_bw_low_mhz"] == pytest.approx(min(bandwidths) / 1e6, rel=1e-9)
+    assert figures["jtf_bw_high_mhz"] == pytest.approx(max(bandwidths) / 1e6, rel=1e-9)
+    assert figures["jtf_peaking_db"] == pytest.approx(max(peaks), rel=1e-9)
+    assert figures["jtf_peaking_half_sigma_db"] > figures["jtf_peaking_sigma_db"]
+
+    # zeta at the lowest alpha (b) and sigma/2, and the shift that would meet 1.2
+    zeta = model.damping(replace(gains, sigma_s=1.9e-12), 10, 5, 3)
+    assert figures["zeta_low_alpha_half_sigma"] == pytest.approx(zeta)
+    assert zeta < 1.2
+    assert model.damping(replace(gains, sigma_s=1.9e-12), 10, 5, figures["zeta_shift_needed"]) >= 1.2
+    assert "would meet it" in notes[-1]
+
+
+def test_jitter_rows_need_codes():
+    with pytest.raises(ValueError, match="no closed run"):
+        bench().jitter_rows(typical(), [])
