@@ -2,6 +2,7 @@
 
 import importlib.util
 import json
+import subprocess
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -630,3 +631,68 @@ def test_jitter_rows_take_the_worse_sigma_and_codes():
 def test_jitter_rows_need_codes():
     with pytest.raises(ValueError, match="no closed run"):
         bench().jitter_rows(typical(), [])
+
+
+# loop delay against the logic
+
+@pytest.fixture(scope="module")
+def delay_bench(tmp_path_factory):
+    # ctrl with the testbench that times one pair of late signs
+    root = Path(__file__).resolve().parents[1]
+    built = tmp_path_factory.mktemp("delay") / "delay_tb.vvp"
+    sources = [str(root / "tests" / "cases" / "delay_tb.sv"), *sorted(str(path) for path in (root / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-o", str(built), "-s", "delay_tb", *sources], check=True,
+                   capture_output=True, text=True)
+    return built
+
+
+def pair_timing(built, ratio, phase, first):
+    # times of the late pair's signs, of the up toggle and of the accumulator's rise, in ps
+    run = subprocess.run(["vvp", "-n", str(built), f"+n={ratio}", f"+phase={phase}", f"+first={first}"],
+                         check=True, capture_output=True, text=True)
+    signs, ups, rises = {}, [], []
+    last = None
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words[0] == "sign":
+            signs[int(words[1])] = int(words[2])
+        elif words[0] == "up" and int(words[1]) > 1:
+            ups.append(int(words[1]))
+        elif words[0] == "acc":
+            value = int(words[2])
+            if last is not None and value > last:
+                rises.append(int(words[1]))
+            last = value
+        elif words[0] == "mode":
+            raise AssertionError(f"ctrl left tracking: {line}")
+    return signs, ups, rises
+
+
+@pytest.mark.parametrize("ratio", [16, 11])
+def test_loop_delay_matches_the_logic(delay_bench, ratio):
+    print(f"late pair through ctrl at N = {ratio}, every div8 phase")
+    period = 4000
+    ring = period / ratio
+    capture = model.capture_edge()
+    delays = []
+    for phase in range(8):
+        found = []
+        for first in (20, 21):
+            signs, ups, rises = pair_timing(delay_bench, ratio, phase, first)
+            if ups:
+                found.append((first, signs, ups, rises))
+
+        # one of the two starts is paired as the logic pairs it
+        assert len(found) == 1, f"phase {phase}: {len(found)} starts made an up pair"
+        first, signs, ups, rises = found[0]
+        assert len(ups) == 1 and len(rises) == 1
+        taken = signs[first + 2] if capture == "rise" else signs[first + 1] + (ratio // 2) * ring
+        assert ups[0] == pytest.approx(taken, abs=1)
+
+        # the fine register follows the accumulator one clk_div8 period later
+        applied = rises[0] + 8 * ring
+        delays.append((applied - (signs[first] + signs[first + 1]) / 2) / period)
+    derived = model.loop_delay(ratio, 30e-12, 250e6, 150e-12, capture)
+    print(f"mean over the phases {np.mean(delays):.4f} cycles, derived {derived:.4f}")
+    assert np.mean(delays) == pytest.approx(derived, abs=0.002)
+    assert max(delays) - min(delays) == pytest.approx(7 * ring / period, abs=0.002)
