@@ -43,7 +43,7 @@ class Plant:
             raise ValueError(f"clock tree delay must be zero or more, not {tree_s}")
         self.noise = noise
         self.rng = np.random.default_rng(seed)
-        self.tau = gains.r_ohm * gains.cp_f
+        self.tau = gains.prop_tau()
 
         self.time = 0.0
         self.codes = None
@@ -107,7 +107,7 @@ class Plant:
         if self.pinned_fine is not None:
             fine = self.pinned_fine
         self.base_hz = self.gains.frequency(band, fine)
-        self.kp = self.gains.kp_at(self.base_hz)
+        self.kp = self.gains.loop_kp(self.base_hz)
         self.current_r = icp * self.gains.icp_unit_a * self.gains.r_ohm if cp_en else 0.0
         if self.frozen_hz is not None:
             self.base_hz, self.kp = self.frozen_hz, 0.0

@@ -696,3 +696,16 @@ def test_loop_delay_matches_the_logic(delay_bench, ratio):
     print(f"mean over the phases {np.mean(delays):.4f} cycles, derived {derived:.4f}")
     assert np.mean(delays) == pytest.approx(derived, abs=0.002)
     assert max(delays) - min(delays) == pytest.approx(7 * ring / period, abs=0.002)
+
+
+def test_plant_takes_the_pulse_gain_and_its_tau():
+    print("plant Kp and tau from the pulse rows, and from the static gains without them")
+    from ridal.plant import Plant
+
+    for gains in (typical(), pulsed()):
+        plant = Plant(gains, seed=1, noise=False)
+        plant.set_codes(25, 512, 12, 1, 7, 2)
+        assert plant.kp == pytest.approx(gains.loop_kp(plant.base_hz), rel=1e-12)
+        assert plant.tau == pytest.approx(gains.prop_tau(), rel=1e-12)
+        alpha = plant.kp * 12 * gains.icp_unit_a * gains.r_ohm / plant.base_hz
+        assert alpha == pytest.approx(model.alpha_of(gains, plant.base_hz, 12), rel=1e-12)
