@@ -443,7 +443,7 @@ def loop_figures(alpha, beta, carry, delay, f_ref, step_cycles=200):
 
     bandwidth, peaking = response_figures(magnitude, f_ref * 1e-6, f_ref / 2)
 
-    # L has its integrator's pole at z = 1, which margin evaluates on its way
+    # silence margin's division at z = 1, where L has its integrator's pole on the unit circle
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", RuntimeWarning)
         _, phase_margin, _, crossover = control.margin(open_loop)
