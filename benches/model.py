@@ -281,13 +281,12 @@ def closed_runs(gains, folder):
         if len(steps) != len(ratios) - 1:
             crashes.append(f"{label}: {len(steps)} results for {len(ratios) - 1} steps")
             continue
+        # A step that never ran comes back failed without codes, and counts as its time-out
         for ratio_from, ratio_to, result in zip(ratios, ratios[1:], steps):
-            if crashed(result):
-                crashes.append(f"{label} {ratio_from} -> {ratio_to}: {'; '.join(result.get('misses', []))}")
-                continue
             time = case_time(result, "relock_us", RELOCK_TIMEOUT_US)
             walked.append(time)
-            codes.append((f"walk {ratio_from}->{ratio_to}", ratio_to, result["icp"], result["gear_shift"]))
+            if result.get("icp") is not None and result.get("gear_shift") is not None:
+                codes.append((f"walk {ratio_from}->{ratio_to}", ratio_to, result["icp"], result["gear_shift"]))
             print(f"model: {ratio_from} -> {ratio_to}: relock at {result.get('relock_us')} us, icp {result['icp']}, "
                   f"shift {result['gear_shift']}, misses {result['misses']}"
                   + ("" if time != RELOCK_TIMEOUT_US else f", taken as its time-out of {RELOCK_TIMEOUT_US:g} us"),

@@ -542,7 +542,7 @@ def test_a_forced_miss_reads_the_time_out():
     assert module.case_time(case(lock_us=2.7, passed=False), "lock_us", 8.0) == 8.0
 
 
-def stub_closed(monkeypatch, module, walk=True, miss_cold=None, miss_walk=None):
+def stub_closed(monkeypatch, module, walk=True, miss_cold=None, miss_walk=99):
     # cold starts lock at 2 + N / 10 us, relocks at 0.8 us, walk steps at 0.5 + N / 100 us
     def cold_lock(gains, ratio, folder, seed, name, timeout_us):
         result = case(lock_us=2.0 + ratio / 10, icp=ratio - 2, gear_shift=3 if ratio < 12 else 4)
@@ -554,11 +554,17 @@ def stub_closed(monkeypatch, module, walk=True, miss_cold=None, miss_walk=None):
         return case(relock_us=0.8)
 
     def walk_stub(gains, ratios, folder, seed, name):
+        # steps as closed.walk returns them, without the case's own simulated time
         steps = []
-        for ratio in ratios[1:]:
-            result = case(relock_us=0.5 + ratio / 100, icp=ratio - 4, gear_shift=4)
-            if ratio == miss_walk and ratios[0] < ratios[-1]:
+        for ratio_from, ratio_to in zip(ratios, ratios[1:]):
+            result = {"ratio_from": ratio_from, "ratio_to": ratio_to, "relock_us": 0.5 + ratio_to / 100,
+                      "icp": ratio_to - 4, "icp_fresh": ratio_to - 4, "gear_shift": 4, "band": 20, "fine": 500,
+                      "misses": [], "passed": True}
+            if ratio_to == miss_walk and ratios[0] < ratios[-1]:
                 result.update(passed=False, misses=["loss of lock set"])
+            if ratio_to == miss_walk + 1 and ratios[0] < ratios[-1]:
+                result.update(passed=False, misses=["not run: loss of lock set"], icp=None, gear_shift=None,
+                              relock_us=4.0)
             steps.append(result)
         return steps
 
@@ -587,9 +593,14 @@ def test_closed_runs_with_stubs_take_the_walks(monkeypatch, tmp_path):
 def test_closed_runs_report_time_outs_of_missed_cases(monkeypatch, tmp_path):
     module = bench()
     stub_closed(monkeypatch, module, miss_cold=13, miss_walk=14)
-    figures, _, _, _ = module.closed_runs(typical(), tmp_path)
+    figures, codes, crashes, _ = module.closed_runs(typical(), tmp_path)
+    assert not crashes
     assert figures["cold_lock_us"] == module.COLD_TIMEOUT_US
     assert figures["relock_us"] == module.RELOCK_TIMEOUT_US
+
+    # the step that never ran leaves no codes, the one that missed keeps its own
+    assert not [item for item in codes if item[0] == "walk 14->15"]
+    assert [item for item in codes if item[0] == "walk 13->14"]
 
 
 def test_closed_runs_without_a_walk_say_so(monkeypatch, tmp_path):
