@@ -389,7 +389,7 @@ def main():
     figures["spice_cpu_s"] = sum(run.cpu_s for run in runs)
     figures["spice_steps"] = sum(run.steps for run in runs)
     show(figures)
-    print(f"model: the front end takes the sign on fb's {capture}ing edge", flush=True)
+    print(f"model: the front end takes the sign on fb's {'rising' if capture == 'rise' else 'falling'} edge", flush=True)
 
     # logic against the plant
     figures, codes, crashes, unrun = closed_runs(gains, folder)
