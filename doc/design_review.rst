@@ -267,7 +267,8 @@ calibration or preset and six after a relock or rail step, holds its first pairs
 reversal and quarters its step at large shifts, and a relock whose landing falls outside the fine range derives
 the band step again from its count and repeats its walk once. A change note with these points went with the
 specification and the plan to one reviewer who had no part in them. It read the specification and the plan in
-full and nothing else, ran nothing, and reported five faults with worked cases and six points it could not judge.
+full and nothing else, ran nothing, and reported five faults with worked cases (C1 to C5 below) and six points
+it could not judge.
 The note it read described the reversal as a halving, before the quartering was added, and a hold of 10 pairs.
 
 .. list-table::
@@ -279,7 +280,7 @@ The note it read described the reversal as a halving, before the quartering was 
      - Severity
      - Fix or answer
      - Test or run
-   * - F9
+   * - C1
      - One step of the tracking shift cannot hold beta across corners if the fine gain at fast is four times that
        at tt (dc near 312), and beta jumps 1.8 times between adjacent ratios where the rule switches (N = 11 and
        12 at tt), so peaking could pass 1.5 dB at fast and at ratios the model does not judge.
@@ -289,7 +290,7 @@ The note it read described the reversal as a halving, before the quartering was 
        by a factor of four. The switch between adjacent ratios stands: the model bench judges N = 10 and 16 only.
      - The jitter-transfer rows of the model bench at every corner and wire = 2 (built). Ratios 11 to 15 are not
        judged by any run.
-   * - F10
+   * - C2
      - A hold of pairs at a preset start keeps the integral still for the first 20 of the lock bench's 42
        cycles, so the run may end at a static skew held by the proportional path with equal signs.
      - serious
@@ -298,21 +299,21 @@ The note it read described the reversal as a halving, before the quartering was 
      - The lock bench's ``lock_point`` and ``lock_signs`` rows at tt (built), and the gear case of
        ``tests/logic``, which checks that a preset start holds no pairs, and that a rail step holds up to 12
        pairs that leave the accumulator unchanged before the next pair steps it (built).
-   * - F11
+   * - C3
      - At slow and N = 11 to 10 the tracking shift is 3, so the wide gear slews half as fast, and a re-walk after
        a misread band step can land 20 MHz off or near a rail, which would take relock past 1 us.
      - serious (by estimate)
      - Not changed. The model bench relocks 10 to 11 and 11 to 10 at every corner with its own measured gains,
        and the logic bench relocks with the band step forced to 62.5 and 93.8 MHz at typical gains.
      - Model bench relock row at every corner (built). A forced band step at the slow gains is not built.
-   * - F12
+   * - C4
      - The take-back at a reversal could remove more pairs than were stepped since the last reversal, throwing a
        landing that was already close about 3 MHz off.
      - minor
      - The take-back is now at most the pairs stepped since the last reversal.
      - The gear case of ``tests/logic`` checks the take-back after five pairs (built). No case reverses after
        fewer than three pairs yet.
-   * - F13
+   * - C5
      - A preset start takes dc as 78, which would choose the wrong tracking shift where the real span is far
        larger (dc near 312 at fast).
      - minor
