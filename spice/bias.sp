@@ -23,12 +23,19 @@ Nst pg st ng vss nmos_lvt l=40n nfin=2          $ injects start-up current, off 
 * ibias out, 10 uA
 Npib ibias pg vdd vdd pmos_lvt l=40n nfin=8     $ 1:1 copy of the core current
 
-* vbg and vpref, 20 uA each
+* vbg, 20 uA
 Nnbg vbg ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current
 Npbg vbg vbg vdd vdd pmos_lvt l=40n nfin=4      $ reference PMOS that prop mirrors
-Nnpr vpref ng vss vss nmos_lvt l=40n nfin=8     $ 2x the core current
-Nppr vpref vpref vdd vdd pmos_lvt l=40n nfin=4  $ separate diode for the vp node
-Cpr vpref vdd {1p*cscale}                       $ holds vpref against the pump pulses
+
+* vpref, the far end of R
+* The transconductor mirrors Npsn, whose gate is vpref. Nfol closes a loop
+* that holds vpref where Npsn carries the current of Nnpr, so the current
+* through R lands in Nfol and vpref moves by about 100 ohm times it.
+Nnpr sense ng vss vss nmos_lvt l=40n nfin=7     $ 7 fins trim Ngm to 80 uA, because Npsn and Nnpr run above diode Vds
+Npsn sense vpref vdd vdd pmos_lvt l=40n nfin=4  $ 1/4 of Ngm, the gain stage of the loop
+Nfol vdd sense vpref vss nmos_slvt l=20n nfin=64 $ wide and low threshold, so Npsn keeps about 0.25 V of Vds
+Nnfs vpref ng vss vss nmos_lvt l=40n nfin=24    $ 60 uA, more than R ever draws back from vpref
+Cpr vpref vdd {1p*cscale}                       $ holds vpref above the loop's bandwidth
 
 * vbp for the DACs
 Nnbp vbp ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current, about 21 uA
@@ -44,4 +51,5 @@ Cw5 ibias vss {0.15f*wire}
 Cw6 vbg vss {0.15f*wire}
 Cw7 vpref vss {0.15f*wire}
 Cw8 vbp vss {0.15f*wire}
+Cw9 sense vss {0.15f*wire}
 .ends bias
