@@ -28,10 +28,13 @@ MAX_STEP = 2e-12
 SIGN_DELAY = 1e-9
 INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
 
-# proportional path at typical, from the pfd_pump and prop benches
-PUMP_UNIT = 2.66e-6
-PROP_GM = 974e-6
-PROP_R = 5e3
+# proportional path at typical
+# PUMP_UNIT is the pfd_pump bench's unit current and PROP_GM the tracking
+# bench's gm, both read against the stiff vpref. PROP_R is vp's impedance at
+# 1 MHz in the vpref bench, R plus what is left of vpref's own.
+PUMP_UNIT = 2.662e-6
+PROP_GM = 743.5e-6
+PROP_R = 5054
 ALPHA = 0.18
 
 # deck nets into the logic, in the order of cosim.INPUTS
@@ -45,6 +48,41 @@ def pump_code(kring, target):
     # alpha = Kring * gm * Icp * R / f_out
     current = ALPHA * target / (kring * PROP_GM * PROP_R)
     return int(min(max(round(current / PUMP_UNIT), 1), 31))
+
+
+def alpha_at(code, kring, target):
+    """alpha that the proportional path's figures give at a pump code."""
+    return kring * PROP_GM * code * PUMP_UNIT * PROP_R / target
+
+
+def decay_per_cycle(error, skip=1):
+    """Ratio of successive time errors, fitted before the first zero crossing.
+
+    The first skip cycles are left out, because the pump comes on during the
+    first pulse and may miss part of it. The fit is the least-squares d of
+    e[k+1] = d * e[k] over the cycles left.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.size < skip + 3:
+        raise ValueError(f"decay_per_cycle: {error.size} cycles, {skip + 3} needed")
+    signs = np.sign(error)
+    crossing = np.flatnonzero(signs[skip:] != signs[skip])
+    end = skip + (int(crossing[0]) if crossing.size else error.size - skip)
+    before = error[skip:end]
+    if before.size < 3:
+        raise ValueError(f"decay_per_cycle: {before.size} cycles before the first zero crossing, 3 needed")
+    return float(np.dot(before[:-1], before[1:]) / np.dot(before[:-1], before[:-1]))
+
+
+def cycle_means(edges, time, wave):
+    """Mean of wave over each cycle from one edge to the next."""
+    means = []
+    for opens, closes in zip(edges[:-1], edges[1:]):
+        inside = (time >= opens) & (time <= closes)
+        if inside.sum() < 2:
+            raise ValueError(f"no samples between {opens:.4e} and {closes:.4e} s")
+        means.append(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
 
 
 def bias_point(corner, codes):
@@ -159,7 +197,8 @@ def start_conditions(corner, target):
     .ic lines, and the CPU seconds and steps spent.
     """
     found = osc.find_code(corner, target, name="lock_find")
-    codes = {"band": found["band"], "fine": found["fine"], "icp": pump_code(found["kring_hz_per_a"], target)}
+    codes = {"band": found["band"], "fine": found["fine"], "icp": pump_code(found["kring_hz_per_a"], target),
+             "kring": found["kring_hz_per_a"]}
     print(f"lock_find: band {codes['band']} fine {codes['fine']} icp {codes['icp']}, "
           f"{found['f_hz'] / 1e9:.5f} GHz predicted in the oscillator chain for {target / 1e9:.5f} GHz "
           f"({found['f_read_hz'] / 1e9:.5f} GHz read at fine {found['fine_read']}), "
@@ -198,7 +237,7 @@ def main():
     # the locking run
     stop = LEAD_IN + CYCLES * REF_PERIOD + REF_PERIOD / 2
     run = spice.run("lock", deck(corner, lines, start, stop), corner,
-                    waves=["v(refb)", "v(fb)", "v(bb)", "i(vdd)", "v(xpll.vp)", "v(xpll.vring)"],
+                    waves=["v(refb)", "v(fb)", "v(bb)", "i(vdd)", "v(xpll.vp)", "v(xpll.vpref)", "v(xpll.vring)"],
                     includes=INCLUDES, steer=steer(corner, fb_period, START_ERROR))
     cpu += run.cpu_s
     steps += run.steps
@@ -210,14 +249,27 @@ def main():
     error = measure.time_error(ref_edges, fb_edges)
     if len(error) < SETTLED + 4:
         raise spice.SimulationError(f"only {len(error)} cycles paired, {SETTLED + 4} needed")
+    # Leave out the decay figure alone, not the whole run, when its fit fails.
+    try:
+        decay = decay_per_cycle(error)
+    except ValueError as failure:
+        print(f"lock: no decay_per_cycle: {failure}", flush=True)
+        decay = None
+
+    # average vp and vpref over each cycle from its reference edge
+    time = run.vectors["time"]
+    starts = np.append(fb_edges[:len(error)] - error, fb_edges[len(error) - 1] - error[-1] + REF_PERIOD)
+    starts = starts[starts <= time[-1]]
+    vp = cycle_means(starts, time, run.vectors["v(xpll.vp)"])
+    vpref = cycle_means(starts, time, run.vectors["v(xpll.vpref)"])
     with open(corner.folder / "lock_error.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "ref_ns", "error_ps"])
+        writer.writerow(["cycle", "ref_ns", "error_ps", "vp_mv", "vpref_mv"])
         for index, (edge, value) in enumerate(zip(fb_edges, error)):
-            writer.writerow([index, f"{(edge - value) * 1e9:.4f}", f"{value * 1e12:.3f}"])
+            levels = [f"{vp[index] * 1e3:.3f}", f"{vpref[index] * 1e3:.3f}"] if index < len(vp) else ["", ""]
+            writer.writerow([index, f"{(edge - value) * 1e9:.4f}", f"{value * 1e12:.3f}", *levels])
 
     # detector signs a nanosecond after each of the last fb edges
-    time = run.vectors["time"]
     late, early = measure.sign_counts(fb_edges[len(error) - TAIL:len(error)] + SIGN_DELAY, time,
                                       run.vectors["v(bb)"], corner.vdd / 2)
 
@@ -229,6 +281,10 @@ def main():
 
     print(f"cycles = {len(error)}")
     print(f"initial_error_ps = {error[0] * 1e12:.2f}")
+    if decay is not None:
+        print(f"decay_per_cycle = {decay:.4f}")
+    print(f"alpha_set = {alpha_at(codes['icp'], codes['kring'], target):.4f}")
+    print(f"vpref_swing_mv = {(np.max(vpref) - np.min(vpref)) * 1e3:.3f}")
     print(f"mean_error_ps = {np.mean(error[-TAIL:]) * 1e12:.3f}")
     print(f"signs_late = {late}")
     print(f"signs_early = {early}")

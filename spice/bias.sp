@@ -31,11 +31,11 @@ Npbg vbg vbg vdd vdd pmos_lvt l=40n nfin=4      $ reference PMOS that prop mirro
 * The transconductor mirrors Npsn, whose gate is vpref. Nfol closes a loop
 * that holds vpref where Npsn carries the current of Nnpr, so the current
 * through R lands in Nfol and vpref moves by about 100 ohm times it.
-Nnpr sense ng vss vss nmos_lvt l=40n nfin=7     $ 7 fins trim Ngm to 80 uA, because Npsn and Nnpr run above diode Vds
+Nnpr sense ng vss vss nmos_lvt l=40n nfin=7     $ 7 fins trim Ngm to 80 uA, since neither Nnpr nor Npsn runs at a diode Vds
 Npsn sense vpref vdd vdd pmos_lvt l=40n nfin=4  $ 1/4 of Ngm, the gain stage of the loop
-Nfol vdd sense vpref vss nmos_slvt l=20n nfin=64 $ wide and low threshold, so Npsn keeps about 0.25 V of Vds
-Nnfs vpref ng vss vss nmos_lvt l=40n nfin=24    $ 60 uA, more than R ever draws back from vpref
-Cpr vpref vdd {1p*cscale}                       $ holds vpref above the loop's bandwidth
+Nfol vdd sense vpref vss nmos_slvt l=20n nfin=128 $ wide and low threshold, so sense sits near 0.45 V and Npsn keeps 0.25 V of Vds
+Nnfs vpref ng vss vss nmos_lvt l=40n nfin=24    $ 60 uA, well above the current of R in lock, so Nfol never turns off
+Cpr vpref vdd {2p*cscale}                       $ holds vpref above the loop's bandwidth, no peak over 120 ohm up to 10 GHz
 
 * vbp for the DACs
 Nnbp vbp ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current, about 21 uA

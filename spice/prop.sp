@@ -7,12 +7,14 @@ Cp vp vpref {212f*cscale}
 
 * transconductor
 * The fin count follows from alpha = Kring*gm*Icp*R/f_out = 0.18 at 4 GHz:
-*   gm = 0.18*f_out/(Kring*Icp*R) = 720 MHz/(3.4 MHz/uA * 43 uA * 5k) = 985 uS
-*   nfin = gm/gm1, with gm1 = 61 uS per fin of this device at the vpref bias
-*   and the vring of 4 GHz (0.433 V at typical), so nfin = 16.
-* Kring is the tracking bench figure at typical near 4 GHz. Reset nfin when
-* it moves, and keep Nmon at one fin per sixteen of Ngm.
-Ngm vring vp vdd vdd pmos_lvt l=40n nfin=16 $ 4 x the vpref diode, gm about 980 uS
+*   gm = 0.18*f_out/(Kring*Icp*R) = 719 MHz/(4.57 MHz/uA * 42.9 uA * 5k) = 733 uS
+*   nfin = gm/gm1, with gm1 = 46.5 uS per fin of this device at the vpref bias
+*   and the vring of 3.99 GHz (0.431 V at typical), so nfin = 16.
+* Kring is Kp/gm of the tracking bench at typical near 4 GHz, with vp moved
+* against the stiff vpref. Note that nfin also sets the quiescent current at
+* 5 uA a fin. Reset nfin when Kring moves, and keep Nmon at one fin per
+* sixteen of Ngm.
+Ngm vring vp vdd vdd pmos_lvt l=40n nfin=16 $ 4 x Npsn in bias, gm about 740 uS
 
 * current clamp
 * A 1/16 replica of the transconductor is compared with 7.5 uA set from vbg.

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Stiffness of the far end of R"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from ridal import blocks, osc, spice  # noqa: E402
+
+BAND = 16
+FINE = 512
+ICP_CODE = 16
+SWEEP = "ac dec 20 1k 1g"
+SHARE_AT = (1e6, 100e6)
+STIFFNESS = 20
+LEVELS = ("vp", "vpref", "vring")
+
+
+def levels(vdd, band, fine, icp):
+    """DC sources on the code inputs and on cp_en, the pump idle with cp_en high."""
+    lines = []
+    for name, width, value in (("band", 5, band), ("fine", 10, fine), ("icp", 5, icp)):
+        for bit, level in enumerate(osc.bits(value, width)):
+            lines.append(f"V{name}{bit} {name}{bit} 0 {vdd if level else 0}")
+    lines.append(f"Ven en 0 {vdd}")
+    return lines
+
+
+def deck(corner, node, vring):
+    """The oscillator level with vring held at its running level, an AC current of 1 A into node.
+
+    A ring at its DC operating point sits at mid-rail and draws far less than
+    a running one, which leaves vring near 0.59 V. The source holds vring where
+    the running ring puts it, so the transconductor sees its own Vds.
+    """
+    lines = [
+        f"Vdd vdd 0 {corner.vdd}",
+        *osc.instance("0", "en", "vdd"),
+        *osc.next_stage("vdd", "0"),
+        *levels(corner.vdd, BAND, FINE, ICP_CODE),
+        f"Vhold vring 0 {vring:.5f}",
+        f"Iinject 0 {node} dc 0 ac 1",
+        # a path at every node for the operating point, 1 Gohm as in the oscillator benches
+        ".options rshunt=1e9",
+    ]
+    return "\n".join(lines)
+
+
+def steer():
+    """Operating point printed, then the AC sweep."""
+    lines = ["op"]
+    for name in LEVELS:
+        lines += [f"let {name}_dc = v({name})", f"print {name}_dc"]
+    lines.append(SWEEP)
+    return lines
+
+
+def at(frequency, values, where):
+    """Value at one frequency of the sweep, which must hold that point."""
+    index = int(np.argmin(np.abs(np.log(frequency / where))))
+    if not np.isclose(frequency[index], where, rtol=1e-6):
+        raise ValueError(f"the sweep has no point at {where:.3e} Hz")
+    return float(values[index])
+
+
+def share(frequency, vp, vpref, points=SHARE_AT):
+    """vpref's move as a share of vp's at each of points, for a current into vp."""
+    if np.any(vp <= 0):
+        raise ValueError("vp does not move under the current")
+    return [at(frequency, vpref, where) / at(frequency, vp, where) for where in points]
+
+
+def worst_impedance(frequency, magnitude, stop=1e9):
+    """Largest impedance from the sweep's start to stop, and its frequency."""
+    inside = frequency <= stop * (1 + 1e-9)
+    if not np.any(inside) or frequency[inside][-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the sweep does not reach {stop:.3e} Hz")
+    if not np.all(np.isfinite(magnitude[inside])):
+        raise ValueError("the impedance is not finite")
+    index = int(np.argmax(magnitude[inside]))
+    return float(magnitude[inside][index]), float(frequency[inside][index])
+
+
+def running_level(corner):
+    """Mean vring and ck0 frequency of the running oscillator level at BAND and FINE."""
+    hertz, result = osc.ck0_frequency(corner, BAND, FINE, name="vpref_ring")
+    opens = result.vectors["time"][-1] - osc.WINDOW
+    return osc.window_mean(result, "v(vring)", opens, result.vectors["time"][-1]), hertz, result
+
+
+def sweep(corner, node, vring, waves):
+    """One AC run with 1 A into node; the waves and the run's operating point."""
+    result = spice.run(f"vpref_{node}", deck(corner, node, vring), corner,
+                       measures=[f"{name}_dc" for name in LEVELS], waves=waves, includes=[osc.LEVEL],
+                       steer=steer())
+    frequency = result.vectors.get("frequency")
+    if frequency is None:
+        raise spice.SimulationError(f"vpref_{node}: no frequency scale (see {result.log})")
+    return frequency, result
+
+
+def main():
+    corner = spice.corner()
+    resistance, _ = blocks.loop_filter(corner)
+    limit = resistance / STIFFNESS
+    print(f"vpref: corner {corner.name}, band {BAND} fine {FINE} pump code {ICP_CODE} idle, "
+          f"R {resistance:.0f} ohm", flush=True)
+
+    # read vring of the running ring
+    print("vpref: vring of the running ring", flush=True)
+    vring, hertz, ring = running_level(corner)
+
+    # drive a current into vp, as the pump does
+    print("vpref: AC current into vp", flush=True)
+    frequency, into_vp = sweep(corner, "vp", vring, ["vm(vp)", "vm(vpref)"])
+    shares = share(frequency, into_vp.vectors["vm(vp)"], into_vp.vectors["vm(vpref)"])
+
+    # drive a current into vpref for its own impedance
+    print("vpref: AC current into vpref", flush=True)
+    frequency_z, into_vpref = sweep(corner, "vpref", vring, ["vm(vpref)"])
+    impedance = into_vpref.vectors["vm(vpref)"]
+    worst, where = worst_impedance(frequency_z, impedance)
+
+    table = corner.folder / "vpref.csv"
+    with table.open("w") as out:
+        out.write("# generated by benches/vpref.py\nfrequency_hz,vp_ohm,vpref_ohm,share_pct,impedance_ohm\n")
+        for row in zip(frequency, into_vp.vectors["vm(vp)"], into_vp.vectors["vm(vpref)"], impedance):
+            out.write(f"{row[0]:.6e},{row[1]:.3f},{row[2]:.3f},{row[2] / row[1] * 100:.4f},{row[3]:.3f}\n")
+
+    point = into_vp.measures
+    print(f"share_pct = {max(shares) * 100:.3f}")
+    print(f"share_1mhz_pct = {shares[0] * 100:.3f}")
+    print(f"share_100mhz_pct = {shares[1] * 100:.3f}")
+    print(f"impedance_ohm = {worst:.2f}")
+    print(f"impedance_limit_ohm = {limit:.2f}")
+    print(f"impedance_margin_pct = {(1 - worst / limit) * 100:.2f}")
+    print(f"impedance_at_mhz = {where / 1e6:.3f}")
+    for name, where in (("1mhz", 1e6), ("100mhz", 100e6), ("1ghz", 1e9)):
+        print(f"impedance_{name}_ohm = {at(frequency_z, impedance, where):.2f}")
+    print(f"vp_at_1mhz_ohm = {at(frequency, into_vp.vectors['vm(vp)'], 1e6):.1f}")
+    print(f"vp_v = {point['vp_dc']:.4f}")
+    print(f"vpref_v = {point['vpref_dc']:.4f}")
+    print(f"vring_v = {point['vring_dc']:.4f}")
+    print(f"f_ghz = {hertz / 1e9:.4f}")
+    print(f"cpu_s = {ring.cpu_s + into_vp.cpu_s + into_vpref.cpu_s:.2f}")
+    # an AC run counts one step a frequency point
+    print(f"steps = {ring.steps + frequency.size + frequency_z.size}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, blocks.BlockError, osc.MeasureError, ValueError, KeyError) as error:
+        print(f"vpref: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)
