@@ -33,7 +33,7 @@ INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
 # bench's gm, both read against the stiff vpref. PROP_R is vp's impedance at
 # 1 MHz in the vpref bench, R plus what is left of vpref's own.
 PUMP_UNIT = 2.662e-6
-PROP_GM = 743.5e-6
+PROP_GM = 733.4e-6
 PROP_R = 5054
 ALPHA = 0.18
 

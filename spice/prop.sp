@@ -7,14 +7,14 @@ Cp vp vpref {212f*cscale}
 
 * transconductor
 * The fin count follows from alpha = Kring*gm*Icp*R/f_out = 0.18 at 4 GHz:
-*   gm = 0.18*f_out/(Kring*Icp*R) = 719 MHz/(4.57 MHz/uA * 42.9 uA * 5k) = 733 uS
-*   nfin = gm/gm1, with gm1 = 46.5 uS per fin of this device at the vpref bias
-*   and the vring of 3.99 GHz (0.431 V at typical), so nfin = 16.
+*   gm = 0.18*f_out/(Kring*Icp*R) = 717 MHz/(4.60 MHz/uA * 42.9 uA * 5k) = 727 uS
+*   nfin = gm/gm1, with gm1 = 45.8 uS per fin of this device at the vpref bias
+*   and the vring of 3.98 GHz (0.431 V at typical), so nfin = 16.
 * Kring is Kp/gm of the tracking bench at typical near 4 GHz, with vp moved
 * against the stiff vpref. Note that nfin also sets the quiescent current at
 * 5 uA a fin. Reset nfin when Kring moves, and keep Nmon at one fin per
 * sixteen of Ngm.
-Ngm vring vp vdd vdd pmos_lvt l=40n nfin=16 $ 4 x Npsn in bias, gm about 740 uS
+Ngm vring vp vdd vdd pmos_lvt l=40n nfin=16 $ 4 x Npsn in bias, gm about 730 uS
 
 * current clamp
 * A 1/16 replica of the transconductor is compared with 7.5 uA set from vbg.
