@@ -13,10 +13,11 @@ import numpy as np
 from ridal import cosim, measure, osc, spice
 
 REF_PERIOD = 4e-9
-# From the 100 ps start the proportional path brings the error under 3.5 ps by
-# cycle 12, where the 32 cycles judged start; at 42 cycles they began at
-# cycle 10, still on the decay at 6.5 ps.
-CYCLES = 44
+# The 32 cycles judged must start after the decay from 100 ps, below about
+# 3.5 ps. With the stiff vpref, alpha = 0.18 decays by about 0.82 a cycle and
+# gets there by cycle 17, so the run takes 49 cycles. The soft vpref decayed
+# by 0.70 to 0.72 and needed 44. Check decay_per_cycle after a run.
+CYCLES = 49
 SETTLED = 32
 TAIL = 16
 START_ERROR = 100e-12
