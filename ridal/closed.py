@@ -208,6 +208,7 @@ def logic_gains(path=GAINS_FILE):
         sets[name] = Gains(corner=f"logic-{name}", f_ref=common["f_ref"], ring=ring, kp=tuple(kp),
                            icp_unit_a=common["icp_unit_a"], r_ohm=r_ohm,
                            cp_f=common["cp_f"] * figures["cscale"],
-                           bbpd_offset_s=figures["bbpd_offset_s"], sigma_s=common["sigma_s"],
+                           bbpd_offset_s=figures["bbpd_offset_s"], bbpd_decision_s=figures["bbpd_decision_s"],
+                           sigma_s=common["sigma_s"],
                            clock_tree_s=common["clock_tree_s"], delay_cycles=common["delay_cycles"])
     return sets

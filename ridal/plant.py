@@ -12,9 +12,9 @@ JOHNSON = (0b0001, 0b0011, 0b0111, 0b1111, 0b1110, 0b1100, 0b1000, 0b0000)
 CLOCK_RISE = 0
 CLOCK_FALL = 4
 
-# The detector decision is shown this far ahead of the fb edge, so that a
+# A decision time under this is shown this far after the fb edge, so that a
 # flip-flop clocked by fb never samples bb in the same time step as it moves.
-BB_LEAD_S = 1e-12
+BB_SETTLE_S = 1e-12
 
 ORDER = {"bb": 0, "ref": 1, "ring": 2, "clk": 3}
 
@@ -26,7 +26,9 @@ class Plant:
     ring so that, at those codes with the pump idle, the first fb rising edge
     comes start_phase_s after the first reference rising edge, which is at one
     reference period. next_event then returns (time_s, kind, value) in time
-    order, starting with the levels at time 0. A pin_fine or freeze made
+    order, starting with the levels at time 0. The detector samples the
+    reference at each fb rising edge and shows its sign gains.bbpd_decision_s
+    later, as the StrongARM and its latch do. A pin_fine or freeze made
     before that first set_codes holds from the start.
     """
 
@@ -56,7 +58,7 @@ class Plant:
         self.ratio = None
         self.count_left = 0
         self.fall_left = -1
-        self.bb_due = False
+        self.decisions = deque()
         self.ref_origin = 0.0
         self.ref_half = 2
         self.clock = deque()
@@ -120,7 +122,6 @@ class Plant:
         self.phase = self.count_left - edges if edges >= 1 else 0.0
         self.ready.extend([(0.0, "ring", JOHNSON[self.johnson]), (0.0, "clk", 0), (0.0, "ref", 0),
                            (0.0, "fb", 0), (0.0, "bb", 0)])
-        self.bb_due = self.count_left == 1
 
     # state between events
 
@@ -187,13 +188,13 @@ class Plant:
         choices = [(self._reference_time(), ORDER["ref"], "ref"), (self.ring_time, ORDER["ring"], "ring")]
         if self.clock:
             choices.append((self.clock[0][0], ORDER["clk"], "clk"))
-        if self.bb_due:
-            choices.append((max(self.ring_time - BB_LEAD_S, self.time), ORDER["bb"], "bb"))
+        if self.decisions:
+            choices.append((self.decisions[0][0], ORDER["bb"], "bb"))
         time, _, kind = min(choices)
         self._advance(time)
 
         if kind == "bb":
-            return self._decide(time)
+            return self.decisions.popleft()
         if kind == "clk":
             return self.clock.popleft()
         if kind == "ref":
@@ -201,13 +202,13 @@ class Plant:
         return self._ring_edge(time)
 
     def _decide(self, time):
-        # sample the reference at fb
-        self.bb_due = False
-        seen = self.ring_time - self.gains.bbpd_offset_s - self.ref_origin
+        # sample the reference at fb, show the sign a decision time later
+        seen = time - self.gains.bbpd_offset_s - self.ref_origin
         if self.noise:
             seen += self.rng.normal(0.0, self.gains.sigma_s)
         late = seen >= self.period and (seen % self.period) < self.period / 2
-        return time, "bb", int(late)
+        shown = time + max(self.gains.bbpd_decision_s, BB_SETTLE_S)
+        self.decisions.append((shown, "bb", int(late)))
 
     def _reference(self, time):
         level = 1 - self.ref_half % 2
@@ -246,7 +247,7 @@ class Plant:
             else:
                 self.down = True
             self.ready.append((time, "fb", 1))
+            self._decide(time)
         elif self.fall_left == 0:
             self.ready.append((time, "fb", 0))
-        self.bb_due = self.count_left == 1
         return time, "ring", JOHNSON[self.johnson]

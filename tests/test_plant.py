@@ -123,16 +123,36 @@ def test_first_fb_edge_at_the_start_phase():
 
 @pytest.mark.parametrize("late", [True, False])
 def test_bb_is_one_when_fb_is_late(late):
-    print(f"bb with fb {'late' if late else 'early'} and drifting")
+    print(f"bb with fb {'late' if late else 'early'} and drifting, decided 35 ps after fb")
     hz = 4e9 * (1 - 2e-4) if late else 4e9 * (1 + 2e-4)
-    plant = free_plant(hz, start_phase_s=20e-12 if late else -20e-12)
+    plant = free_plant(hz, start_phase_s=20e-12 if late else -20e-12, bbpd_decision_s=35e-12)
     found = events(plant, 100e-9)
     fb = rising(found, "fb")
     decisions = [event for event in found if event[1] == "bb" and event[0] > 0]
-    assert len(decisions) == len(fb)
+    assert len(decisions) in (len(fb), len(fb) - 1)
     for (when, _, value), edge in zip(decisions, fb):
-        assert 0 < edge - when <= 1.01e-12
+        assert when - edge == pytest.approx(35e-12, abs=1e-18)
         assert value == (1 if late else 0)
+
+
+def test_bb_decided_after_its_own_fb_edge():
+    print("fb steps from 30 ps early to 30 ps late; each sign follows its own edge, 60 ps later")
+    plant = free_plant(4e9, start_phase_s=-30e-12, bbpd_decision_s=60e-12)
+    found = events(plant, 20e-9)
+    plant.shift_reference(-60e-12)
+    found += events(plant, 60e-9)
+    fb = rising(found, "fb")
+    shown = [(when, value) for when, kind, value in found if kind == "bb" and when > 0]
+    for edge, (when, value) in zip(fb, shown):
+        assert when - edge == pytest.approx(60e-12, abs=1e-18)
+        assert value == (1 if edge > 20e-9 else 0)
+
+    # a zero decision time still shows bb after the edge
+    plant = free_plant(4e9, start_phase_s=20e-12)
+    found = events(plant, 20e-9)
+    fb = rising(found, "fb")
+    shown = [when for when, kind, value in found if kind == "bb" and when > 0]
+    assert [round((when - edge) * 1e12, 6) for edge, when in zip(fb, shown)] == [1.0] * len(shown)
 
 
 def test_bb_follows_the_detector_offset():

@@ -1,8 +1,9 @@
 # Logic bench gain sets
 # Typed in from the datasheet's block figures ("Block figures", commit 9d91a67, and for Kp per fine-DAC gain
-# the model bench's figures at tt) and shared with no bench run. low takes the slow column, typical the tt column and high the fast column. The common
-# values are the plan's and spice/prop.sp's. ridal/closed.py builds each band set from these
-# figures (logic_gains).
+# the model bench's figures at tt) and shared with no bench run. low takes the slow column, typical the tt
+# column and high the fast column. The detector's decision time after fb is the bbpd bench's typical
+# figure (decision_ps) at each corner, run on commit 9ab2d8d. The common values are the plan's and
+# spice/prop.sp's. ridal/closed.py builds each band set from these figures (logic_gains).
 
 [common]
 f_ref = 250e6
@@ -22,6 +23,7 @@ least_fine_span_steps = 2.27
 fine_step_4ghz_hz = 131e3    # fine step in the band nearest 4 GHz
 tracking = -0.337            # Kp*Icp*R against the fine DAC gain
 bbpd_offset_s = -4.13e-12
+bbpd_decision_s = 37.7e-12  # slow
 rscale = 1.2
 cscale = 1.2
 
@@ -33,6 +35,7 @@ least_fine_span_steps = 2.08
 fine_step_4ghz_hz = 143e3
 tracking = 0.0
 bbpd_offset_s = -2.13e-12
+bbpd_decision_s = 27.2e-12  # tt
 rscale = 1.0
 cscale = 1.0
 
@@ -44,5 +47,6 @@ least_fine_span_steps = 2.10
 fine_step_4ghz_hz = 159e3
 tracking = 0.191
 bbpd_offset_s = -1.13e-12
+bbpd_decision_s = 20.4e-12  # fast
 rscale = 0.8
 cscale = 0.8
