@@ -82,7 +82,7 @@ module ctrl #(
     logic [7:0] step_value;
     logic [9:0] fine_value, fine_q, code;
     logic       rail_hi_q, rail_lo_q;
-    logic       lock_q, lol_q, cal_fail_q;
+    logic       lock_q, lol_q, lost_lock, cal_fail_q;
     logic [6:0] divider_q;
 
     // Synchronise the reset release to the logic clock
@@ -174,6 +174,7 @@ module ctrl #(
         .ratio_jump  (ratio_jump),
         .code        (code),
         .gear_done   (gear_done),
+        .lost_lock   (lost_lock),
         .rail_hi     (rail_hi_q),
         .rail_lo     (rail_lo_q),
         .band_step   (band_step),
@@ -227,19 +228,20 @@ module ctrl #(
 
     // Judge lock while tracking
     lock_detect judge (
-        .clk     (clk_div8),
-        .reset   (reset),
-        .closed  (closed),
-        .tracking(tracking),
-        .up      (up_event),
-        .down    (down_event),
-        .level   (level_event),
-        .tick    (tick),
-        .cycles  (cycles),
-        .ratio_n (ratio_n),
-        .fine    (code),
-        .lock    (lock_q),
-        .lol     (lol_q)
+        .clk      (clk_div8),
+        .reset    (reset),
+        .closed   (closed),
+        .tracking (tracking),
+        .up       (up_event),
+        .down     (down_event),
+        .level    (level_event),
+        .tick     (tick),
+        .cycles   (cycles),
+        .ratio_n  (ratio_n),
+        .fine     (code),
+        .lock     (lock_q),
+        .lol      (lol_q),
+        .lost_lock(lost_lock)
     );
 
     // Divider code from the qualified ratio

@@ -13,7 +13,11 @@ module front_fb (
     logic second, first_sign;
 
     // Release the reset on fb edges
-    always_ff @(posedge fb or negedge rst_n)
+    // Every flop here takes the falling edge of fb. The detector decides
+    // 20 to 40 ps after fb rises (230 ps near metastability at fast), and fb
+    // stays high for a whole prescaler cycle, so the falling edge takes the
+    // sign of its own cycle where the rising edge would take the last one.
+    always_ff @(negedge fb or negedge rst_n)
         if (!rst_n) begin
             armed_meta <= 1'b0;
             armed      <= 1'b0;
@@ -28,7 +32,7 @@ module front_fb (
     // can count signs exactly. A toggle holds for at least two fb periods
     // (2.5 clk_div8 periods at N = 10), so the synchroniser takes every
     // change exactly once.
-    always_ff @(posedge fb or negedge rst_n)
+    always_ff @(negedge fb or negedge rst_n)
         if (!rst_n) begin
             second       <= 1'b0;
             first_sign   <= 1'b0;

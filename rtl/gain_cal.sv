@@ -13,18 +13,25 @@ module gain_cal #(
     input  logic        clk,
     input  logic        reset,
     input  logic        start,
-    input  logic        rescale,
     input  logic        abort,
+    input  logic        follow,
     input  logic [4:0]  ratio_n,
+    input  logic [4:0]  home,
+    input  logic [4:0]  band,
+    input  logic [7:0]  step,
     input  logic        count_done,
     input  logic [11:0] count_total,
     output logic        count_start,
+    output logic        count_short,
+    output logic        band_load,
+    output logic [4:0]  band_value,
     output logic        fine_load,
     output logic [9:0]  fine_value,
     output logic        icp_load,
     output logic [4:0]  icp_value,
     output logic        done,
     output logic        fail,
+    output logic        busy,
     output logic [13:0] gain,
     output logic        fine_steep
 );
@@ -34,48 +41,102 @@ module gain_cal #(
     localparam logic [11:0] SPAN_DEFAULT = 12'(DC_DEFAULT);
     localparam logic [13:0] GAIN_DEFAULT = 14'((GAIN_NUM + DC_DEFAULT / 2) / DC_DEFAULT);
 
-    localparam logic [2:0] IDLE     = 3'd0;
-    localparam logic [2:0] LOW      = 3'd1;
-    localparam logic [2:0] HIGH     = 3'd2;
-    localparam logic [2:0] DIV_FINE = 3'd3;
-    localparam logic [2:0] DIV_ICP  = 3'd4;
-    localparam logic [2:0] DIV_GAIN = 3'd5;
-    localparam logic [2:0] PREPARE  = 3'd6;
+    localparam logic [3:0] IDLE     = 4'd0;
+    localparam logic [3:0] FAR_LOW  = 4'd1;
+    localparam logic [3:0] FAR_HIGH = 4'd2;
+    localparam logic [3:0] LOW      = 4'd3;
+    localparam logic [3:0] HIGH     = 4'd4;
+    localparam logic [3:0] PREPARE  = 4'd5;
+    localparam logic [3:0] DIV_FINE = 4'd6;
+    localparam logic [3:0] DIV_ICP  = 4'd7;
+    localparam logic [3:0] DIV_GAIN = 4'd8;
+    localparam logic [3:0] SCALE    = 4'd9;
+    localparam logic [3:0] FIND     = 4'd10;
+    localparam logic [3:0] SLOPE    = 4'd11;
+    localparam logic [3:0] DIV_SLOPE = 4'd12;
 
-    logic [2:0]  phase;
-    logic        calibrating;
-    logic [11:0] span;
-    logic [11:0] low_count, target, offset;
-    logic [12:0] span_signed;
-    logic [11:0] span_new;
+    logic [3:0]  phase;
+    logic        calibrating, icp_go;
+    logic [11:0] span, home_span;
+    logic [4:0]  home_band, far_band, far_distance, scaled_band;
+    logic [4:0]  scaled_ratio;
+    logic        far_above, far_below, slope_down;
+    logic [6:0]  far_goal;
+    logic [8:0]  far_sum, far_next;
+    logic [4:0]  far_offset;
+    logic [5:0]  far_reach;
+    logic        far_found;
+    logic [8:0]  span_change;
+    logic [3:0]  far_half;
+    logic [11:0] low_count, far_low, target, offset;
+    logic [12:0] span_signed, far_signed;
+    logic [11:0] span_new, far_span, far_result;
+    logic signed [15:0] slope;
+    logic signed [5:0]  bands_away;
+    logic signed [21:0] slope_product;
+    logic signed [14:0] span_wide;
+    logic [11:0] span_band;
     logic [4:0]  icp_clamped;
-    logic        refused;
+    logic        refused, far_refused, rescale_due;
     logic [9:0]  fine_result;
-    logic        rescale_now;
 
     logic        divide_start, divide_done;
     logic [23:0] numerator, quotient;
     logic [13:0] denominator;
     logic [3:0]  quotient_bits;
 
-    assign target      = {ratio_n, 7'd0};
+    assign target = {ratio_n, 7'd0};
 
     // Track one step shift lower on a steep fine DAC
     // beta grows as Kfine / f_out, that is as dc / N, while icp holds
     // above dc = 7 N (slow and low ratios) the tracking step is halved so that
     // the peaking of the jitter transfer stays under 1.5 dB with beta below
-    // alpha^2 / 4 at the lowest sigma of the budget.
-    assign fine_steep  = span > 12'(ratio_n) * 12'd7;
+    // alpha^2 / 4 at the lowest sigma of the budget. dc is the span of the
+    // band in use, so the choice follows a relock.
+    assign fine_steep = span > 12'(ratio_n) * 12'd7;
 
-    // Rescale icp for a new ratio, restarting one already running
-    assign rescale_now = rescale && !abort && (phase == IDLE || (phase == DIV_ICP && !calibrating));
+    // Find the band of the far end of the ratio range
+    // The fine gain falls by about a third from N = 10 to 16, so the span is
+    // measured again at the other end and every relock rescales icp from the
+    // span of its own band, on a line through the two. The band is counted
+    // off in recorded band steps, one band a cycle.
+    assign far_below = ratio_n > 5'd13;
+    assign far_goal  = far_below ? {ratio_n - 5'd10, 4'd0} : {5'd16 - ratio_n, 4'd0};
+    assign far_next  = far_sum + {2'd0, step[7:1]};
+    assign far_found = far_next >= {2'd0, far_goal} || far_offset == 5'd31;
+    assign far_reach = far_above ? {1'b0, home_band} + {1'b0, far_offset}
+                                 : {1'b0, home_band} - {1'b0, far_offset};
+    assign far_band  = far_reach[5] ? (far_above ? 5'd31 : 5'd0) : far_reach[4:0];
+
+    // Spans of the two counts, the far one over 64 cycles and doubled
     assign span_signed = {1'b0, count_total} - {1'b0, low_count};
     assign span_new    = span_signed[11:0];
-    assign icp_clamped = quotient[23:5] != '0 ? 5'd31 : quotient[4:0] == 5'd0 ? 5'd1 : quotient[4:0];
+    assign far_signed  = {1'b0, count_total} - {1'b0, far_low};
+    assign far_span    = {far_signed[10:0], 1'b0};
 
     // Refuse a dead fine DAC or a target outside the fine span
-    assign refused = span_signed[12] || span_new < 12'(DC_MIN)
-                  || target < low_count || target > count_total;
+    assign far_refused = far_signed[12] || far_signed[11] || far_span < 12'(DC_MIN);
+    assign refused     = span_signed[12] || span_new < 12'(DC_MIN)
+                      || target < low_count || target > count_total;
+
+    // Span of the band in use, clamped to the accepted range
+    assign bands_away    = $signed({1'b0, scaled_band}) - $signed({1'b0, home_band});
+    assign slope_product = bands_away * slope;
+    assign span_wide     = $signed({3'd0, home_span}) + 15'((slope_product + 22'sd32) >>> 6);
+
+    assign far_half = far_distance[4:1];
+
+    // Change of span from home to the far band, in 6 fraction bits a band after the division
+    assign span_change = far_result > span ? (far_result - span > 12'd511 ? 9'd511 : 9'(far_result - span))
+                                           : (span - far_result > 12'd511 ? 9'd511 : 9'(span - far_result));
+    assign span_band     = span_wide < $signed(15'(DC_MIN)) ? 12'(DC_MIN)
+                         : span_wide > 15'sd4095 ? 12'd4095 : span_wide[11:0];
+
+    // Rescale once the ratio or the band differs from the last scaling
+    assign rescale_due = follow && !start && !abort && phase == IDLE
+                      && (ratio_n != scaled_ratio || band != scaled_band);
+    assign busy        = phase != IDLE || rescale_due;
+    assign icp_clamped = quotient[23:5] != '0 ? 5'd31 : quotient[4:0] == 5'd0 ? 5'd1 : quotient[4:0];
 
     // Launch the divisions, each rounded by adding half the divisor
     // fine = 1023 (128N - c0) / dc, icp = ICP_NUM N / dc, gain = GAIN_NUM / dc
@@ -83,20 +144,24 @@ module gain_cal #(
         divide_start  = 1'b0;
         numerator     = '0;
         quotient_bits = 4'd0;
-        if (phase == PREPARE) begin
+        if (phase == SLOPE) begin
+            divide_start  = 1'b1;
+            numerator     = 24'({span_change, 6'd0}) + 24'(far_half);
+            quotient_bits = 4'd15;
+        end else if (phase == PREPARE) begin
             divide_start  = 1'b1;
             numerator     = {12'd0, offset} * 24'd2046 + {12'd0, span};
             quotient_bits = 4'd11;
-        end else if ((phase == DIV_FINE && divide_done) || rescale_now) begin
+        end else if ((phase == DIV_FINE && divide_done) || icp_go) begin
             divide_start  = 1'b1;
             numerator     = 24'(ratio_n * 2 * ICP_NUM) + 24'(span);
             quotient_bits = 4'd6;
-        end else if (phase == DIV_ICP && divide_done && calibrating) begin
+        end else if (phase == DIV_ICP && divide_done) begin
             divide_start  = 1'b1;
             numerator     = 24'(2 * GAIN_NUM) + 24'(span);
             quotient_bits = 4'd14;
         end
-        denominator = {1'b0, span, 1'b0};
+        denominator = phase == SLOPE ? 14'(far_distance) : {1'b0, span, 1'b0};
     end
 
     shift_divide #(.NUM_WIDTH(24), .DEN_WIDTH(14)) divider (
@@ -113,15 +178,32 @@ module gain_cal #(
     // Codes and results
     always_comb begin
         count_start = 1'b0;
+        count_short = 1'b0;
+        band_load   = 1'b0;
+        band_value  = home_band;
         fine_load   = 1'b0;
         fine_value  = fine_result;
         icp_load    = 1'b0;
         icp_value   = icp_clamped;
         done        = 1'b0;
         fail        = 1'b0;
-        if (start && !abort) begin
+        if (phase == FIND && far_found && !start) begin
             count_start = 1'b1;
+            count_short = 1'b1;
+            band_load   = 1'b1;
+            band_value  = far_band;
             fine_load   = 1'b1;
+            fine_value  = 10'd0;
+        end else if (phase == FAR_LOW && count_done) begin
+            count_start = 1'b1;
+            count_short = 1'b1;
+            fine_load   = 1'b1;
+            fine_value  = 10'd1023;
+        end else if (phase == FAR_HIGH && count_done) begin
+            band_load   = 1'b1;
+            fail        = far_refused;
+            count_start = !far_refused;
+            fine_load   = !far_refused;
             fine_value  = 10'd0;
         end else if (phase == LOW && count_done) begin
             count_start = 1'b1;
@@ -129,10 +211,9 @@ module gain_cal #(
             fine_value  = 10'd1023;
         end else if (phase == HIGH && count_done) begin
             fail = refused;
-        end else if (phase == DIV_ICP && divide_done && !rescale_now) begin
+        end else if (phase == DIV_ICP && divide_done) begin
             icp_load = 1'b1;
-            done     = !calibrating;
-        end else if (phase == DIV_GAIN && divide_done) begin
+        end else if (phase == DIV_GAIN && divide_done && calibrating) begin
             fine_load = 1'b1;
             done      = 1'b1;
         end
@@ -142,53 +223,116 @@ module gain_cal #(
         if (reset || abort) begin
             phase       <= IDLE;
             calibrating <= 1'b0;
+            icp_go      <= 1'b0;
             low_count   <= 12'd0;
+            far_low     <= 12'd0;
+            far_result  <= 12'd0;
             offset      <= 12'd0;
             fine_result <= 10'd512;
             if (reset) begin
-                span <= SPAN_DEFAULT;
-                gain <= GAIN_DEFAULT;
+                span         <= SPAN_DEFAULT;
+                home_span    <= SPAN_DEFAULT;
+                slope        <= 16'sd0;
+                home_band    <= 5'd0;
+                far_above    <= 1'b0;
+                far_sum      <= 9'd0;
+                far_offset   <= 5'd0;
+                far_distance <= 5'd0;
+                slope_down   <= 1'b0;
+                scaled_band  <= band;
+                scaled_ratio <= ratio_n;
+                gain         <= GAIN_DEFAULT;
             end
-        end else if (start) begin
-            phase       <= LOW;
-            calibrating <= 1'b1;
         end else begin
-            case (phase)
-                IDLE, DIV_ICP:
-                    if (rescale_now) begin
-                        phase       <= DIV_ICP;
-                        calibrating <= 1'b0;
-                    end else if (phase == DIV_ICP && divide_done) begin
-                        phase <= calibrating ? DIV_GAIN : IDLE;
-                    end
-                LOW:
-                    if (count_done) begin
-                        phase     <= HIGH;
-                        low_count <= count_total;
-                    end
-                HIGH:
-                    if (count_done) begin
-                        phase <= refused ? IDLE : PREPARE;
-                        if (!refused) begin
-                            span   <= span_new;
-                            offset <= target - low_count;
+            icp_go <= 1'b0;
+
+            // follow the codes while nothing is scaled
+            if (!follow) begin
+                scaled_ratio <= ratio_n;
+                scaled_band  <= band;
+            end
+
+            if (start) begin
+                phase       <= FIND;
+                calibrating <= 1'b1;
+                home_band   <= home;
+                far_above   <= !far_below;
+                far_sum     <= 9'd0;
+                far_offset  <= 5'd0;
+            end else begin
+                case (phase)
+                    IDLE:
+                        if (rescale_due) begin
+                            phase        <= SCALE;
+                            calibrating  <= 1'b0;
+                            scaled_ratio <= ratio_n;
+                            scaled_band  <= band;
                         end
+                    FIND:
+                        if (far_found) begin
+                            phase        <= FAR_LOW;
+                            far_distance <= far_above ? far_band - home_band : home_band - far_band;
+                        end else begin
+                            far_sum    <= far_sum + {1'b0, step};
+                            far_offset <= far_offset + 5'd1;
+                        end
+                    FAR_LOW:
+                        if (count_done) begin
+                            phase   <= FAR_HIGH;
+                            far_low <= count_total;
+                        end
+                    FAR_HIGH:
+                        if (count_done) begin
+                            phase      <= far_refused ? IDLE : LOW;
+                            far_result <= far_span;
+                        end
+                    LOW:
+                        if (count_done) begin
+                            phase     <= HIGH;
+                            low_count <= count_total;
+                        end
+                    HIGH:
+                        if (count_done) begin
+                            phase <= refused ? IDLE : far_distance == 5'd0 ? PREPARE : SLOPE;
+                            if (!refused) begin
+                                span       <= span_new;
+                                home_span  <= span_new;
+                                offset     <= target - low_count;
+                                slope      <= 16'sd0;
+                                slope_down <= (far_result < span_new) == far_above;
+                            end
+                        end
+                    SLOPE:
+                        phase <= DIV_SLOPE;
+                    DIV_SLOPE:
+                        if (divide_done) begin
+                            phase <= PREPARE;
+                            slope <= slope_down ? -$signed({1'b0, quotient[14:0]}) : $signed({1'b0, quotient[14:0]});
+                        end
+                    PREPARE:
+                        phase <= DIV_FINE;
+                    DIV_FINE:
+                        if (divide_done) begin
+                            phase       <= DIV_ICP;
+                            fine_result <= quotient[23:10] != '0 ? 10'd1023 : quotient[9:0];
+                        end
+                    DIV_ICP:
+                        if (divide_done)
+                            phase <= DIV_GAIN;
+                    DIV_GAIN:
+                        if (divide_done) begin
+                            phase <= IDLE;
+                            gain  <= quotient[13:0];
+                        end
+                    SCALE: begin
+                        phase  <= DIV_ICP;
+                        span   <= span_band;
+                        icp_go <= 1'b1;
                     end
-                PREPARE:
-                    phase <= DIV_FINE;
-                DIV_FINE:
-                    if (divide_done) begin
-                        phase       <= DIV_ICP;
-                        fine_result <= quotient[23:10] != '0 ? 10'd1023 : quotient[9:0];
-                    end
-                DIV_GAIN:
-                    if (divide_done) begin
+                    default:
                         phase <= IDLE;
-                        gain  <= quotient[13:0];
-                    end
-                default:
-                    phase <= IDLE;
-            endcase
+                endcase
+            end
         end
 
 endmodule

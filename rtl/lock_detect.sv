@@ -13,7 +13,8 @@ module lock_detect (
     input  logic [4:0]  ratio_n,
     input  logic [9:0]  fine,
     output logic        lock,
-    output logic        lol
+    output logic        lol,
+    output logic        lost_lock
 );
 
     // Each event is a pair of detector signs, so 32 pairs within 16 are 64
@@ -115,13 +116,15 @@ module lock_detect (
     always_ff @(posedge clk)
         lost <= !reset && losing;
 
+    assign lost_lock = tracking && lock && lost;
+
     always_ff @(posedge clk)
         if (reset) begin
             lock <= 1'b0;
             lol  <= 1'b0;
         end else if (!tracking) begin
             lock <= 1'b0;
-        end else if (lock && lost) begin
+        end else if (lost_lock) begin
             lock <= 1'b0;
             lol  <= 1'b1;
         end else if (!lock && signs_ok && good_windows == 3'd4 && !near_rail) begin

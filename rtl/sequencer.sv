@@ -21,6 +21,7 @@ module sequencer #(
     input  logic        ratio_jump,
     input  logic [9:0]  code,
     input  logic        gear_done,
+    input  logic        lost_lock,
     input  logic        rail_hi,
     input  logic        rail_lo,
     input  logic [7:0]  band_step,
@@ -48,6 +49,7 @@ module sequencer #(
 
     localparam logic [5:0] SEARCH_TICKS    = 6'd4;
     localparam logic [5:0] CALIBRATE_TICKS = 6'd32;
+    localparam logic [5:0] FAR_TICKS       = 6'd16;
     localparam logic [5:0] RELOCK_TICKS    = 6'd8;
     localparam logic [4:0] LAST_BAND       = 5'd31;
     localparam logic signed [13:0] MID_FINE = 14'sd512;
@@ -79,7 +81,7 @@ module sequencer #(
     logic signed [12:0] count_error, correction;
     logic        error_negative;
     logic [11:0] error_size;
-    logic        correct_done;
+    logic        correct_done, counted, correct_start;
     logic [25:0] correct_product;
     logic [19:0] correct_rounded;
     logic [10:0] correct_size;
@@ -97,16 +99,19 @@ module sequencer #(
 
     logic        search_band_load, search_count_start, search_done;
     logic [4:0]  search_band;
-    logic        cal_count_start, cal_fine_load, cal_icp_load, cal_done, cal_refused;
+    logic        cal_count_start, cal_count_short, cal_fine_load, cal_icp_load, cal_done, cal_refused;
+    logic        cal_band_load, cal_busy;
     logic [9:0]  cal_fine;
-    logic [4:0]  cal_icp;
+    logic [4:0]  cal_icp, cal_band;
     logic [13:0] gain;
 
     // Mode changes asked for in this cycle
+    // A loss of lock searches again from the start, and lol stays set.
     assign search_start = !reset && (
         (mode == RESET && !preset_en && tick && settle == 5'(SETTLE_TICKS - 1))
         || (ratio_jump && mode != RESET && mode != FAIL)
-        || (ratio_step && (mode == SEARCH || mode == CALIBRATE)));
+        || (ratio_step && (mode == SEARCH || mode == CALIBRATE))
+        || (lost_lock && mode == TRACK));
     assign relock_start    = ratio_step && !search_start && (mode == ACQUIRE || mode == TRACK || mode == RELOCK);
     assign calibrate_start = mode == SEARCH && search_done && !search_start;
     assign relock_apply    = mode == RELOCK && relock_phase == WALK && !relock_start && recentre_ready
@@ -119,7 +124,8 @@ module sequencer #(
 
     // Count ring cycles for whichever step asks
     assign count_start  = search_count_start || cal_count_start || relock_count;
-    assign count_length = cal_count_start ? CALIBRATE_TICKS : relock_count ? RELOCK_TICKS : SEARCH_TICKS;
+    assign count_length = cal_count_start ? (cal_count_short ? FAR_TICKS : CALIBRATE_TICKS)
+                        : relock_count ? RELOCK_TICKS : SEARCH_TICKS;
 
     window_count window (
         .clk   (clk),
@@ -150,18 +156,25 @@ module sequencer #(
         .clk        (clk),
         .reset      (reset),
         .start      (calibrate_start),
-        .rescale    (relock_start),
         .abort      (search_start),
+        .follow     (mode == ACQUIRE || mode == TRACK || mode == RELOCK),
         .ratio_n    (ratio_n),
+        .home       (search_band),
+        .band       (band),
+        .step       (band_step),
         .count_done (count_done && mode == CALIBRATE),
         .count_total(count_total),
         .count_start(cal_count_start),
+        .count_short(cal_count_short),
+        .band_load  (cal_band_load),
+        .band_value (cal_band),
         .fine_load  (cal_fine_load),
         .fine_value (cal_fine),
         .icp_load   (cal_icp_load),
         .icp_value  (cal_icp),
         .done       (cal_done),
         .fail       (cal_refused),
+        .busy       (cal_busy),
         .gain       (gain),
         .fine_steep (fine_steep)
     );
@@ -209,13 +222,15 @@ module sequencer #(
 
     // Correct the fine code from the 32-cycle count
     // One ring cycle of that count is gain / 64 fine codes, rounded away from zero.
+    // The product waits for the rescale to the landing band, whose gain it takes.
+    assign correct_start = mode == RELOCK && relock_phase == COUNT && (count_done || counted) && !cal_busy;
     assign count_error = $signed({3'd0, ratio_n, 5'd0}) - $signed({1'b0, count_total});
     assign error_size  = count_error[12] ? 12'(-count_error) : 12'(count_error);
 
     shift_multiply #(.A_WIDTH(14), .B_WIDTH(12)) correct_multiply (
         .clk         (clk),
         .reset       (reset),
-        .start       (mode == RELOCK && relock_phase == COUNT && count_done),
+        .start       (correct_start),
         .multiplicand(gain),
         .multiplier  (error_size),
         .busy        (),
@@ -296,6 +311,7 @@ module sequencer #(
             cal_fail         <= 1'b0;
             relock_phase     <= WALK;
             relock_again     <= 1'b0;
+            counted          <= 1'b0;
             relock_band      <= start_band;
             relock_fine      <= MID_FINE;
             walked           <= 6'sd0;
@@ -325,6 +341,7 @@ module sequencer #(
                 mode         <= RELOCK;
                 relock_phase <= WALK;
                 relock_again <= 1'b0;
+                counted      <= 1'b0;
                 if (mode == RELOCK && relock_phase == WALK) begin
                     relock_fine <= ratio_up ? relock_fine + half_gain : relock_fine - half_gain;
                 end else begin
@@ -345,13 +362,16 @@ module sequencer #(
                             if (search_done)
                                 mode <= CALIBRATE;
                         end
-                    CALIBRATE:
+                    CALIBRATE: begin
+                        if (cal_band_load)
+                            band <= cal_band;
                         if (cal_refused) begin
                             mode     <= FAIL;
                             cal_fail <= 1'b1;
                         end else if (cal_done) begin
                             mode <= ACQUIRE;
                         end
+                    end
                     ACQUIRE:
                         if (gear_done) begin
                             mode <= TRACK;
@@ -383,9 +403,12 @@ module sequencer #(
                                     end
                                 end
                             COUNT:
-                                if (count_done) begin
+                                if (correct_start) begin
                                     relock_phase   <= CORRECT;
                                     error_negative <= count_error[12];
+                                    counted        <= 1'b0;
+                                end else if (count_done) begin
+                                    counted <= 1'b1;
                                 end
                             CORRECT:
                                 if (correct_done) begin
