@@ -138,6 +138,15 @@ def sim_cases(sets):
 
     # Dead fine DAC ends in cal_fail with the loop safe
     add(typical, "dead_fine_dac", "dead", ratio=16)
+
+    # Loss of lock searches again and locks once the fine DAC is free
+    add(typical, "recover_typical_16", "recover", ratio=16, offset_hz=-8e6)
+    add(low, "recover_low_13", "recover", ratio=13, offset_hz=8e6)
+
+    # Walks over the ratio range one step at a time keep the pump code of a fresh calibration (F10)
+    for label, gains in (("low", low), ("typical", typical), ("high", high)):
+        add(gains, f"walk_{label}_10_16_F10", "walk", ratios=list(range(10, 17)))
+        add(gains, f"walk_{label}_16_10_F10", "walk", ratios=list(range(16, 9, -1)))
     return listed
 
 

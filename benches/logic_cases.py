@@ -317,6 +317,20 @@ class Loop:
         return None, (rises[0] if rises else None)
 
 
+def timed_out(figures, key, timeout_s, misses):
+    # a case with any miss reports its time-out, never the lock time it saw
+    if misses:
+        figures[key] = us(timeout_s)
+        figures["timed_out"] = True
+    return figures
+
+
+def fresh_icp(gains, band, ratio):
+    # the pump code a calibration in this band would give
+    span = gains.kfine(band) * FINE_TOP * 128 / gains.f_ref
+    return min(max(round(ICP_NUM * ratio / span), 1), 31)
+
+
 def target_hz(gains, ratio):
     return ratio * gains.f_ref
 
@@ -416,7 +430,7 @@ async def case_cold(loop, case, misses):
     if figures["fine_margin_steps"] < case.get("margin_steps", MARGIN_STEPS):
         misses.append(f"target {figures['fine_margin_steps']:.2f} band steps inside the fine range, "
                       f"needs {MARGIN_STEPS}")
-    return figures
+    return timed_out(figures, "lock_us", case.get("timeout_us", 8.0) * 1e-6, misses)
 
 
 async def case_preset(loop, case, misses):
@@ -439,7 +453,7 @@ async def case_preset(loop, case, misses):
         misses.append(f"modes after release {figures['modes']}, expected {expected} first")
     if {"SEARCH", "CALIBRATE"} & set(figures["modes"]):
         misses.append("presets ran a band search or calibration")
-    return figures
+    return timed_out(figures, "lock_us", case.get("timeout_us", 4.0) * 1e-6, misses)
 
 
 async def locked_at(loop, ratio, misses, hold_s=0.3e-6):
@@ -514,7 +528,9 @@ async def relock_steps(loop, ratio_to, misses, limit_s, timeout_s=4e-6, hold_s=0
         misses.append("loss of lock set")
     if (values["p"], values["s"]) != divider_code(ratio_to):
         misses.append(f"divider code {values['p']}, {values['s']} is not N = {ratio_to}")
-    return figures
+    figures["gear_shift"] = values["gear"]
+    figures["icp_fresh"] = fresh_icp(loop.gains, values["band"], ratio_to)
+    return timed_out(figures, "relock_us", timeout_s, misses)
 
 
 async def case_relock(loop, case, misses):
@@ -540,6 +556,84 @@ async def case_relock(loop, case, misses):
         if signs is None or signs < LOCK_SIGNS - IN_FLIGHT_SIGNS:
             misses.append(f"lock judged {signs} detector signs after the gear returned, needs {LOCK_SIGNS}")
     return figures
+
+
+async def case_walk(loop, case, misses):
+    """Cold start at the first ratio, then one step at a time through the rest, each step relocked."""
+    ratios = case["ratios"]
+    limit = case.get("limit_us", 1.0) * 1e-6
+    timeout = case.get("timeout_us", 4.0) * 1e-6
+    release, cold = await locked_at(loop, ratios[0], misses)
+    steps = []
+    figures = {"cold_lock_us": cold.get("lock_us"), "cold_icp": cold.get("icp"), "steps": steps}
+    if release is None:
+        return figures
+    for ratio_from, ratio_to in zip(ratios, ratios[1:]):
+        loop.tb._log.info(f"walk step {ratio_from} -> {ratio_to}")
+        step_misses = []
+        step = await relock_steps(loop, ratio_to, step_misses, limit, timeout_s=timeout)
+        step.update({"ratio_from": ratio_from, "ratio_to": ratio_to, "misses": step_misses,
+                     "passed": not step_misses})
+        steps.append(step)
+        misses.extend(f"{ratio_from} -> {ratio_to}: {miss}" for miss in step_misses)
+        if step.get("timed_out") and not loop.watch["lock"]:
+            break
+
+    # the pump code at the end against a fresh calibration at that N
+    last = steps[-1]
+    figures.update({"icp": last["icp"], "icp_fresh": last["icp_fresh"], "band": last["band"],
+                    "worst_relock_us": max(step["relock_us"] or math.inf for step in steps),
+                    "icp_path": [step["icp"] for step in steps],
+                    "icp_fresh_path": [step["icp_fresh"] for step in steps]})
+    if len(steps) < len(ratios) - 1:
+        misses.append(f"walk stopped after {len(steps)} of {len(ratios) - 1} steps")
+    elif abs(last["icp"] - last["icp_fresh"]) > 1:
+        misses.append(f"pump code {last['icp']} at N = {ratios[-1]}, a fresh calibration gives {last['icp_fresh']}")
+    return figures
+
+
+async def case_recover(loop, case, misses):
+    """Pin the fine DAC until loss of lock, release it, and time the lock that follows."""
+    ratio = case["ratio"]
+    release, cold = await locked_at(loop, ratio, misses)
+    if release is None:
+        return {"cold": cold}
+    band, fine = loop.watch["band"], loop.watch["fine"]
+    code = min(max(fine + round(case["offset_hz"] / loop.gains.kfine(band)), 0), FINE_TOP)
+    await loop.wait_until(loop.now())
+    start = loop.now()
+    loop.pin_fine(code)
+    await loop.run(start + 3e-6, stop=lambda run_loop: run_loop.watch["lol"] == 1)
+    rises = [time for time, value in loop.changes("lol", start) if value == 1]
+    figures = {"cold_lock_us": cold["lock_us"], "fine_pinned": code,
+               "lol_us": us(rises[0] - start) if rises else None}
+    if not rises:
+        misses.append("no loss of lock with the fine DAC pinned")
+        return figures
+
+    # release the DAC and wait for lock again
+    await loop.wait_until(loop.now())
+    freed = loop.now()
+    loop.fine_force = None
+    loop.plant.pin_fine(None)
+    limit = case.get("limit_us", COLD_LIMIT_S * 1e6) * 1e-6
+    timeout = case.get("timeout_us", 8.0) * 1e-6
+    await loop.run(freed + timeout, stop=lock_holds(case.get("hold_us", 0.5) * 1e-6))
+    locked, rise = loop.lock_settled_after(freed)
+    modes = [value for time, value in loop.changes("mode", rises[0])]
+    lol_seen = loop.values_between("lol", freed, loop.now())
+    figures.update({"lock_us": us(None if locked is None else locked - freed), "modes": modes,
+                    "lol_seen": sorted(lol_seen), "band": loop.watch["band"], "icp": loop.watch["icp"],
+                    "lock": loop.watch["lock"]})
+    if locked is None:
+        misses.append(f"no settled lock within {timeout * 1e6:.1f} us of the release")
+    elif locked - freed > limit:
+        misses.append(f"lock {(locked - freed) * 1e6:.2f} us after the release, limit {limit * 1e6:.1f} us")
+    if "SEARCH" not in modes:
+        misses.append("no band search after the loss of lock")
+    if lol_seen != {1}:
+        misses.append(f"lol read {sorted(lol_seen)} after the loss of lock, must stay 1")
+    return timed_out(figures, "lock_us", timeout, misses)
 
 
 async def case_ratio_bad(loop, case, misses):
@@ -816,7 +910,7 @@ async def case_count(loop, case, misses):
 
 CASES = {"cold": case_cold, "preset": case_preset, "relock": case_relock, "ratio_bad": case_ratio_bad,
          "skew": case_skew, "hold": case_hold, "pin": case_pin, "jump": case_jump, "frozen": case_frozen,
-         "dead": case_dead, "count": case_count}
+         "dead": case_dead, "count": case_count, "walk": case_walk, "recover": case_recover}
 
 
 async def run_one(tb, gains_text, case):

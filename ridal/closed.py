@@ -155,6 +155,37 @@ def relock(gains, ratio_from, ratio_to, folder, seed, band_step=None, **settings
                     ratio_to=int(ratio_to), **settings)
 
 
+def walk(gains, ratios, folder, seed, name=None, **settings):
+    """Cold start at ratios[0], then step through the rest one at a time, each step waiting for lock.
+
+    Returns one dict per step, in order, with these keys:
+
+    ratio_from, ratio_to  the step
+    relock_us             ratio change to lock high with the phase settled; the time-out (4 us
+                          unless timeout_us is given) when the step has any miss
+    icp, gear_shift       pump code and gear shift at the end of the step
+    icp_fresh             pump code a fresh calibration in the final band would give
+    band, fine            codes at the end of the step
+    misses, passed        what the step missed, and whether it passed
+
+    A step that never ran (the cold start failed, or an earlier step never
+    locked) is returned failed with the reason in misses.
+    """
+    ratios = [int(ratio) for ratio in ratios]
+    if len(ratios) < 2:
+        raise ValueError(f"a walk needs at least two ratios, not {ratios}")
+    name = name or f"walk_{gains.corner}_{ratios[0]}_{ratios[-1]}"
+    result = run_case(name, gains, folder, seed, kind="walk", ratios=ratios, **settings)
+    steps = list(result.get("steps", []))
+    timeout = settings.get("timeout_us", 4.0)
+    reason = "; ".join(result.get("misses", [])) or "step not run"
+    for ratio_from, ratio_to in list(zip(ratios, ratios[1:]))[len(steps):]:
+        steps.append({"ratio_from": ratio_from, "ratio_to": ratio_to, "relock_us": timeout, "icp": None,
+                      "icp_fresh": None, "gear_shift": None, "band": None, "fine": None,
+                      "misses": [f"not run: {reason}"], "passed": False})
+    return steps
+
+
 def _band_set(figures):
     """Band set from the datasheet's figures, ((band, fine, hz), ...).
 

@@ -18,7 +18,6 @@ module gain_cal #(
     input  logic [4:0]  ratio_n,
     input  logic [4:0]  home,
     input  logic [4:0]  band,
-    input  logic [7:0]  step,
     input  logic        count_done,
     input  logic [11:0] count_total,
     output logic        count_start,
@@ -61,11 +60,6 @@ module gain_cal #(
     logic [4:0]  home_band, far_band, far_distance, scaled_band;
     logic [4:0]  scaled_ratio;
     logic        far_above, far_below, slope_down;
-    logic [6:0]  far_goal;
-    logic [8:0]  far_sum, far_next;
-    logic [4:0]  far_offset;
-    logic [5:0]  far_reach;
-    logic        far_found;
     logic [8:0]  span_change;
     logic [3:0]  far_half;
     logic [11:0] low_count, far_low, target, offset;
@@ -95,18 +89,15 @@ module gain_cal #(
     // band in use, so the choice follows a relock.
     assign fine_steep = span > 12'(ratio_n) * 12'd7;
 
-    // Find the band of the far end of the ratio range
-    // The fine gain falls by about a third from N = 10 to 16, so the span is
-    // measured again at the other end and every relock rescales icp from the
-    // span of its own band, on a line through the two. The band is counted
-    // off in recorded band steps, one band a cycle.
-    assign far_below = ratio_n > 5'd13;
-    assign far_goal  = far_below ? {ratio_n - 5'd10, 4'd0} : {5'd16 - ratio_n, 4'd0};
-    assign far_next  = far_sum + {2'd0, step[7:1]};
-    assign far_found = far_next >= {2'd0, far_goal} || far_offset == 5'd31;
-    assign far_reach = far_above ? {1'b0, home_band} + {1'b0, far_offset}
-                                 : {1'b0, home_band} - {1'b0, far_offset};
-    assign far_band  = far_reach[5] ? (far_above ? 5'd31 : 5'd0) : far_reach[4:0];
+    // Measure the span again at the far end of the band set
+    // The fine gain falls by about a third from N = 10 to 16, so every
+    // relock rescales icp from the span of its own band, on a line through
+    // the home span and this one. The end band lies past the ratio range, so
+    // the bands of N = 10 and 16 are interpolated, never extrapolated. A band
+    // counted off in recorded band steps fell 6 bands short at slow, because
+    // the step read near N = 10 is larger than the steps above.
+    assign far_below = home >= 5'd16;
+    assign far_band  = far_above ? 5'd31 : 5'd0;
 
     // Spans of the two counts, the far one over 64 cycles and doubled
     assign span_signed = {1'b0, count_total} - {1'b0, low_count};
@@ -187,7 +178,7 @@ module gain_cal #(
         icp_value   = icp_clamped;
         done        = 1'b0;
         fail        = 1'b0;
-        if (phase == FIND && far_found && !start) begin
+        if (phase == FIND && !start) begin
             count_start = 1'b1;
             count_short = 1'b1;
             band_load   = 1'b1;
@@ -235,8 +226,6 @@ module gain_cal #(
                 slope        <= 16'sd0;
                 home_band    <= 5'd0;
                 far_above    <= 1'b0;
-                far_sum      <= 9'd0;
-                far_offset   <= 5'd0;
                 far_distance <= 5'd0;
                 slope_down   <= 1'b0;
                 scaled_band  <= band;
@@ -257,8 +246,6 @@ module gain_cal #(
                 calibrating <= 1'b1;
                 home_band   <= home;
                 far_above   <= !far_below;
-                far_sum     <= 9'd0;
-                far_offset  <= 5'd0;
             end else begin
                 case (phase)
                     IDLE:
@@ -268,14 +255,10 @@ module gain_cal #(
                             scaled_ratio <= ratio_n;
                             scaled_band  <= band;
                         end
-                    FIND:
-                        if (far_found) begin
-                            phase        <= FAR_LOW;
-                            far_distance <= far_above ? far_band - home_band : home_band - far_band;
-                        end else begin
-                            far_sum    <= far_sum + {1'b0, step};
-                            far_offset <= far_offset + 5'd1;
-                        end
+                    FIND: begin
+                        phase        <= FAR_LOW;
+                        far_distance <= far_above ? far_band - home_band : home_band - far_band;
+                    end
                     FAR_LOW:
                         if (count_done) begin
                             phase   <= FAR_HIGH;

@@ -161,7 +161,6 @@ module sequencer #(
         .ratio_n    (ratio_n),
         .home       (search_band),
         .band       (band),
-        .step       (band_step),
         .count_done (count_done && mode == CALIBRATE),
         .count_total(count_total),
         .count_start(cal_count_start),
