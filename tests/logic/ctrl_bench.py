@@ -83,7 +83,7 @@ async def start_pairs(tb):
     while True:
         level ^= 1
         tb.bb.value = level
-        await RisingEdge(tb.fb)
+        await FallingEdge(tb.fb)
         await Timer(30, unit="ps")
         if value(front.armed) == 1 and value(front.second) == 0:
             return
@@ -97,10 +97,10 @@ def pending_levels(tb):
 
 
 async def send_signs(tb, signs):
-    # present one sign before each fb rising edge, as the detector holds it
+    # present one sign before each fb falling edge, where front_fb takes it
     for sign in signs:
         tb.bb.value = 1 if sign > 0 else 0
-        await RisingEdge(tb.fb)
+        await FallingEdge(tb.fb)
         await Timer(30, unit="ps")
 
 
@@ -128,7 +128,6 @@ async def sign_transfer(tb):
             signs = [rng.choice((-1, 1)) for _ in range(2 * PAIRS)]
             await send_signs(tb, signs)
             tb.fb_enable.value = 0
-            await FallingEdge(tb.fb)
             for _ in range(8):
                 await RisingEdge(tb.clk_div8)
             await ReadOnly()
@@ -300,7 +299,6 @@ async def reset_codes(tb):
 async def settle_events(tb, cycles=8):
     # stop fb between pairs and let the last pair reach the accumulator
     tb.fb_enable.value = 0
-    await FallingEdge(tb.fb)
     for _ in range(cycles):
         await RisingEdge(tb.clk_div8)
     await ReadOnly()
@@ -606,7 +604,7 @@ async def signs_until(tb, signs, signal, level):
     # send signs one by one and return how many went before signal reached level
     for index, sign in enumerate(signs):
         tb.bb.value = 1 if sign > 0 else 0
-        await RisingEdge(tb.fb)
+        await FallingEdge(tb.fb)
         await Timer(30, unit="ps")
         if value(signal) == level:
             return index + 1

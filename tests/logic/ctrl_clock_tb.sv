@@ -42,9 +42,14 @@ module ctrl_clock_tb #(
     assign clk_div8 = !restart && ((tick + phase + 32 - tree) % 32) < 16;
     assign refclk   = !restart && (tick % ref_quarters) < ref_quarters / 2;
 
-    // Gate fb only while it is low
-    always @(negedge fb_raw or posedge restart)
-        fb_gate <= restart ? 1'b0 : fb_enable;
+    // Gate fb only while it is low, a quarter before it would rise
+    // The front end takes each sign on fb's falling edge, so a gate taken
+    // there would let one more pulse through after the bench stops fb.
+    always @(tick or posedge restart)
+        if (restart)
+            fb_gate <= 1'b0;
+        else if (tick % (4 * divide) == 4 * divide - 1)
+            fb_gate <= fb_enable;
     assign fb = fb_raw && fb_gate;
 
     ctrl dut (
