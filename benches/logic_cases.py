@@ -572,6 +572,11 @@ async def case_walk(loop, case, misses):
         loop.tb._log.info(f"walk step {ratio_from} -> {ratio_to}")
         step_misses = []
         step = await relock_steps(loop, ratio_to, step_misses, limit, timeout_s=timeout)
+
+        # every step keeps the pump code of a fresh calibration at its N
+        if step["icp"] is not None and abs(step["icp"] - step["icp_fresh"]) > 1:
+            step_misses.append(f"pump code {step['icp']}, a fresh calibration gives {step['icp_fresh']}")
+            timed_out(step, "relock_us", timeout, step_misses)
         step.update({"ratio_from": ratio_from, "ratio_to": ratio_to, "misses": step_misses,
                      "passed": not step_misses})
         steps.append(step)
@@ -579,7 +584,6 @@ async def case_walk(loop, case, misses):
         if step.get("timed_out") and not loop.watch["lock"]:
             break
 
-    # the pump code at the end against a fresh calibration at that N
     last = steps[-1]
     figures.update({"icp": last["icp"], "icp_fresh": last["icp_fresh"], "band": last["band"],
                     "worst_relock_us": max(step["relock_us"] or math.inf for step in steps),
@@ -587,8 +591,6 @@ async def case_walk(loop, case, misses):
                     "icp_fresh_path": [step["icp_fresh"] for step in steps]})
     if len(steps) < len(ratios) - 1:
         misses.append(f"walk stopped after {len(steps)} of {len(ratios) - 1} steps")
-    elif abs(last["icp"] - last["icp_fresh"]) > 1:
-        misses.append(f"pump code {last['icp']} at N = {ratios[-1]}, a fresh calibration gives {last['icp_fresh']}")
     return figures
 
 

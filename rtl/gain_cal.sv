@@ -54,18 +54,25 @@ module gain_cal #(
     localparam logic [3:0] SLOPE    = 4'd11;
     localparam logic [3:0] DIV_SLOPE = 4'd12;
 
+    // Bands of the span points, splitting the bands that N = 10 to 16 use at every corner
+    localparam logic [4:0] POINT_LOW  = 5'd2;
+    localparam logic [4:0] POINT_MID  = 5'd12;
+    localparam logic [4:0] POINT_HIGH = 5'd22;
+
     logic [3:0]  phase;
     logic        calibrating, icp_go;
-    logic [11:0] span, home_span;
-    logic [4:0]  home_band, far_band, far_distance, scaled_band;
+    logic [11:0] span, pivot_span, below_span, above_span;
+    logic [4:0]  home_band, far_band, far_band_next, pivot_band, below_band, above_band, scaled_band;
     logic [4:0]  scaled_ratio;
-    logic        far_above, far_below, slope_down;
+    logic        far_second, slope_above, slope_down;
+    logic [4:0]  slope_distance;
+    logic [3:0]  slope_half;
+    logic [11:0] outer_span;
     logic [8:0]  span_change;
-    logic [3:0]  far_half;
     logic [11:0] low_count, far_low, target, offset;
     logic [12:0] span_signed, far_signed;
-    logic [11:0] span_new, far_span, far_result;
-    logic signed [15:0] slope;
+    logic [11:0] span_new, far_span, first_span, second_span;
+    logic signed [15:0] slope, slope_lower, slope_upper;
     logic signed [5:0]  bands_away;
     logic signed [21:0] slope_product;
     logic signed [14:0] span_wide;
@@ -89,17 +96,16 @@ module gain_cal #(
     // band in use, so the choice follows a relock.
     assign fine_steep = span > 12'(ratio_n) * 12'd7;
 
-    // Measure the span again at the far end of the band set
-    // The fine gain falls by about a third from N = 10 to 16, so every
-    // relock rescales icp from the span of its own band, on a line through
-    // the home span and this one. The end band lies past the ratio range, so
-    // the bands of N = 10 and 16 are interpolated, never extrapolated. A band
-    // counted off in recorded band steps fell 6 bands short at slow, because
-    // the step read near N = 10 is larger than the steps above.
-    assign far_below = home >= 5'd16;
-    assign far_band  = far_above ? 5'd31 : 5'd0;
+    // Measure the span at the two points farthest from home
+    // The fine gain falls by about a third from N = 10 to 16 and flattens
+    // somewhere above band 10, so one line through two spans missed the pump
+    // code by two to three at the middle and upper ratios. Every relock
+    // rescales icp from a piecewise line through these spans and the home
+    // span, with the middle one of the three as its pivot.
+    assign far_band_next = home_band > 5'd17 ? POINT_MID : POINT_HIGH;
+    assign far_band      = far_second ? far_band_next : home_band < 5'd7 ? POINT_MID : POINT_LOW;
 
-    // Spans of the two counts, the far one over 64 cycles and doubled
+    // Spans of the two counts, a far one over 64 cycles and doubled
     assign span_signed = {1'b0, count_total} - {1'b0, low_count};
     assign span_new    = span_signed[11:0];
     assign far_signed  = {1'b0, count_total} - {1'b0, far_low};
@@ -110,16 +116,21 @@ module gain_cal #(
     assign refused     = span_signed[12] || span_new < 12'(DC_MIN)
                       || target < low_count || target > count_total;
 
-    // Span of the band in use, clamped to the accepted range
-    assign bands_away    = $signed({1'b0, scaled_band}) - $signed({1'b0, home_band});
-    assign slope_product = bands_away * slope;
-    assign span_wide     = $signed({3'd0, home_span}) + 15'((slope_product + 22'sd32) >>> 6);
+    assign slope = slope_down ? -$signed({1'b0, quotient[14:0]}) : $signed({1'b0, quotient[14:0]});
 
-    assign far_half = far_distance[4:1];
+    // Span of the band in use, on the segment below or above the pivot, clamped to the accepted range
+    assign bands_away    = $signed({1'b0, scaled_band}) - $signed({1'b0, pivot_band});
+    assign slope_product = bands_away * (bands_away < 0 ? slope_lower : slope_upper);
+    assign span_wide     = $signed({3'd0, pivot_span}) + 15'((slope_product + 22'sd32) >>> 6);
 
-    // Change of span from home to the far band, in 6 fraction bits a band after the division
-    assign span_change = far_result > span ? (far_result - span > 12'd511 ? 9'd511 : 9'(far_result - span))
-                                           : (span - far_result > 12'd511 ? 9'd511 : 9'(span - far_result));
+    // Span change over one segment, in 6 fraction bits a band after the division
+    assign slope_distance = slope_above ? above_band - pivot_band : pivot_band - below_band;
+    assign slope_half     = slope_distance[4:1];
+    assign outer_span     = slope_above ? above_span : below_span;
+    assign slope_down     = slope_above ? outer_span < pivot_span : outer_span > pivot_span;
+    assign span_change    = outer_span > pivot_span
+                          ? (outer_span - pivot_span > 12'd511 ? 9'd511 : 9'(outer_span - pivot_span))
+                          : (pivot_span - outer_span > 12'd511 ? 9'd511 : 9'(pivot_span - outer_span));
     assign span_band     = span_wide < $signed(15'(DC_MIN)) ? 12'(DC_MIN)
                          : span_wide > 15'sd4095 ? 12'd4095 : span_wide[11:0];
 
@@ -137,7 +148,7 @@ module gain_cal #(
         quotient_bits = 4'd0;
         if (phase == SLOPE) begin
             divide_start  = 1'b1;
-            numerator     = 24'({span_change, 6'd0}) + 24'(far_half);
+            numerator     = 24'({span_change, 6'd0}) + 24'(slope_half);
             quotient_bits = 4'd15;
         end else if (phase == PREPARE) begin
             divide_start  = 1'b1;
@@ -152,7 +163,7 @@ module gain_cal #(
             numerator     = 24'(2 * GAIN_NUM) + 24'(span);
             quotient_bits = 4'd14;
         end
-        denominator = phase == SLOPE ? 14'(far_distance) : {1'b0, span, 1'b0};
+        denominator = phase == SLOPE ? 14'(slope_distance) : {1'b0, span, 1'b0};
     end
 
     shift_divide #(.NUM_WIDTH(24), .DEN_WIDTH(14)) divider (
@@ -192,8 +203,10 @@ module gain_cal #(
             fine_value  = 10'd1023;
         end else if (phase == FAR_HIGH && count_done) begin
             band_load   = 1'b1;
+            band_value  = far_second ? home_band : far_band_next;
             fail        = far_refused;
             count_start = !far_refused;
+            count_short = !far_second;
             fine_load   = !far_refused;
             fine_value  = 10'd0;
         end else if (phase == LOW && count_done) begin
@@ -217,17 +230,23 @@ module gain_cal #(
             icp_go      <= 1'b0;
             low_count   <= 12'd0;
             far_low     <= 12'd0;
-            far_result  <= 12'd0;
+            far_second  <= 1'b0;
+            slope_above <= 1'b0;
             offset      <= 12'd0;
             fine_result <= 10'd512;
             if (reset) begin
                 span         <= SPAN_DEFAULT;
-                home_span    <= SPAN_DEFAULT;
-                slope        <= 16'sd0;
+                pivot_span   <= SPAN_DEFAULT;
+                below_span   <= SPAN_DEFAULT;
+                above_span   <= SPAN_DEFAULT;
+                first_span   <= SPAN_DEFAULT;
+                second_span  <= SPAN_DEFAULT;
+                slope_lower  <= 16'sd0;
+                slope_upper  <= 16'sd0;
                 home_band    <= 5'd0;
-                far_above    <= 1'b0;
-                far_distance <= 5'd0;
-                slope_down   <= 1'b0;
+                pivot_band   <= 5'd0;
+                below_band   <= 5'd0;
+                above_band   <= 5'd0;
                 scaled_band  <= band;
                 scaled_ratio <= ratio_n;
                 gain         <= GAIN_DEFAULT;
@@ -245,7 +264,7 @@ module gain_cal #(
                 phase       <= FIND;
                 calibrating <= 1'b1;
                 home_band   <= home;
-                far_above   <= !far_below;
+                far_second  <= 1'b0;
             end else begin
                 case (phase)
                     IDLE:
@@ -255,10 +274,8 @@ module gain_cal #(
                             scaled_ratio <= ratio_n;
                             scaled_band  <= band;
                         end
-                    FIND: begin
-                        phase        <= FAR_LOW;
-                        far_distance <= far_above ? far_band - home_band : home_band - far_band;
-                    end
+                    FIND:
+                        phase <= FAR_LOW;
                     FAR_LOW:
                         if (count_done) begin
                             phase   <= FAR_HIGH;
@@ -266,8 +283,12 @@ module gain_cal #(
                         end
                     FAR_HIGH:
                         if (count_done) begin
-                            phase      <= far_refused ? IDLE : LOW;
-                            far_result <= far_span;
+                            phase      <= far_refused ? IDLE : far_second ? LOW : FAR_LOW;
+                            far_second <= 1'b1;
+                            if (far_second)
+                                second_span <= far_span;
+                            else
+                                first_span <= far_span;
                         end
                     LOW:
                         if (count_done) begin
@@ -276,21 +297,38 @@ module gain_cal #(
                         end
                     HIGH:
                         if (count_done) begin
-                            phase <= refused ? IDLE : far_distance == 5'd0 ? PREPARE : SLOPE;
+                            phase       <= refused ? IDLE : SLOPE;
+                            slope_above <= 1'b0;
                             if (!refused) begin
-                                span       <= span_new;
-                                home_span  <= span_new;
-                                offset     <= target - low_count;
-                                slope      <= 16'sd0;
-                                slope_down <= (far_result < span_new) == far_above;
+                                span   <= span_new;
+                                offset <= target - low_count;
+
+                                // order the three points by band
+                                if (home_band < 5'd7) begin
+                                    below_band <= home_band;   below_span <= span_new;
+                                    pivot_band <= POINT_MID;   pivot_span <= first_span;
+                                    above_band <= POINT_HIGH;  above_span <= second_span;
+                                end else if (home_band > 5'd17) begin
+                                    below_band <= POINT_LOW;   below_span <= first_span;
+                                    pivot_band <= POINT_MID;   pivot_span <= second_span;
+                                    above_band <= home_band;   above_span <= span_new;
+                                end else begin
+                                    below_band <= POINT_LOW;   below_span <= first_span;
+                                    pivot_band <= home_band;   pivot_span <= span_new;
+                                    above_band <= POINT_HIGH;  above_span <= second_span;
+                                end
                             end
                         end
                     SLOPE:
                         phase <= DIV_SLOPE;
                     DIV_SLOPE:
                         if (divide_done) begin
-                            phase <= PREPARE;
-                            slope <= slope_down ? -$signed({1'b0, quotient[14:0]}) : $signed({1'b0, quotient[14:0]});
+                            phase       <= slope_above ? PREPARE : SLOPE;
+                            slope_above <= 1'b1;
+                            if (slope_above)
+                                slope_upper <= slope;
+                            else
+                                slope_lower <= slope;
                         end
                     PREPARE:
                         phase <= DIV_FINE;
