@@ -257,16 +257,22 @@ def proportional_gain(freq_low, freq_high, vp_low, vp_high):
 
 # pump pulses through the oscillator level
 
-# Widths of the pump pulses, and their spacing, which lets the slow tail of
-# vpref die to a few % before the fit below takes the rest
+# Widths and spacing of the pump pulses. Against the stiff vpref the lead
+# settles with a tail of about 1.5 ns and is within 2% of its end 6 ns after a
+# pulse, and the fit below takes the rest. Against a 10 ns spacing, 6 ns moved
+# alpha by 0.1% at tt and 2% at slow, and carry by 0.005.
 PULSE_WIDTHS = (50e-12, 150e-12)
-PULSE_SPACING = 8e-9
+PULSE_SPACING = 6e-9
 PULSE_START = 2e-9
 PULSE_STEPS = (4e-12, 2e-12)
 
-# slow tails of the pulse response fitted beyond the next reference edge, in seconds
+# Slow tails of the pulse response, fitted from 3 ns after each pulse. From
+# 4 ns the fit had too few edges at a 6 ns spacing and read alpha 5% high at
+# slow. A tail fitted longer than TAIL_LONGEST fails the measurement, because
+# the window up to the next pulse no longer pins its end.
 TAIL_TAUS = tuple(np.geomspace(0.3e-9, 30e-9, 61))
-TAIL_FROM = 4e-9
+TAIL_FROM = 3e-9
+TAIL_LONGEST = 3e-9
 
 
 def pulse_schedule(widths=PULSE_WIDTHS, spacing=PULSE_SPACING, start=PULSE_START):
@@ -412,6 +418,9 @@ def pulse_moves(edges, leads, slots, period, spacing=PULSE_SPACING):
             raise BlockError(f"no edges before the pulse at {when:.3e} s")
         base = float(leads[before][-1])
         final, amplitude, tau = tail_fit(edges[window] - when, leads[window] - base)
+        if tau > TAIL_LONGEST:
+            raise BlockError(f"the pulse at {when:.3e} s leaves a tail of {tau * 1e9:.2f} ns, longer than "
+                             f"{TAIL_LONGEST * 1e9:g} ns, which a spacing of {spacing * 1e9:g} ns cannot resolve")
         early = float(np.interp(when + period, edges, leads)) - base
         moves.append({"time": when, "width": width, "final": final, "early": early, "tau": tau})
 
@@ -424,9 +433,10 @@ def pulse_moves(edges, leads, slots, period, spacing=PULSE_SPACING):
 def pulse_gain(moves):
     """alpha and carry from the slots' moves.
 
-    Each slot holds an up pulse in one run and a dn pulse in the other, so the slope of the final lead over the width is twice the mean
-    alpha, and a constant offset of either pulse's width cancels in it. carry
-    is the share of the final lead that comes after one reference period.
+    Each slot holds an up pulse in one run and a dn pulse in the other, so
+    the slope of the final lead over the width is twice the mean alpha, and a
+    constant offset of either pulse's width cancels in it. carry is the share
+    of the final lead that comes after one reference period.
     """
     widths = np.array([move["width"] for move in moves], dtype=float)
     finals = np.array([move["final"] for move in moves], dtype=float)
