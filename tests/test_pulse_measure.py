@@ -18,12 +18,14 @@ def triangle(edges, stop, step=2e-12, vdd=0.7):
     return time, vdd * (1 - np.abs(2 * np.mod(phase + 0.25, 1.0) - 1))
 
 
-def response(t, alpha, carry, tau):
-    # lead per unit width: (1 - carry) of it linear over the first period, then a tail of tau
-    t = np.asarray(t, dtype=float)
-    early = np.clip(t / PERIOD, 0.0, 1.0) * alpha * (1 - carry)
-    late = alpha * carry * (1 - np.exp(-np.maximum(t - PERIOD, 0.0) / tau))
-    return early + late
+def response(t, alpha, carry, tau, fast=0.5e-9):
+    # lead per unit width, as the oscillator level shows it: a fast settling
+    # and a slow tail of tau, weighted so that carry of it is left after a period
+    t = np.maximum(np.asarray(t, dtype=float), 0.0)
+    fast_left, tail_left = math.exp(-PERIOD / fast), math.exp(-PERIOD / tau)
+    share = (carry - fast_left) / (tail_left - fast_left)
+    assert 0 <= share <= 1, f"carry {carry} is out of reach with a tail of {tau}"
+    return alpha * ((1 - share) * (1 - np.exp(-t / fast)) + share * (1 - np.exp(-t / tau)))
 
 
 def slot_leads(edges, slots, alpha, carry, tau, offset=3e-12):
@@ -34,7 +36,7 @@ def slot_leads(edges, slots, alpha, carry, tau, offset=3e-12):
     return leads
 
 
-@pytest.mark.parametrize("alpha, carry, tau", [(0.37, 0.22, 3.5e-9), (0.18, 0.023, 1.06e-9), (0.09, 0.3, 5e-9)])
+@pytest.mark.parametrize("alpha, carry, tau", [(0.37, 0.15, 2.5e-9), (0.18, 0.023, 1.2e-9), (0.09, 0.09, 1.7e-9)])
 def test_pulse_gain_returns_the_planted_alpha_and_carry(alpha, carry, tau):
     print(f"planted alpha {alpha}, carry {carry}, tail {tau * 1e9:g} ns")
     slots, stop = blocks.pulse_schedule()
@@ -45,18 +47,26 @@ def test_pulse_gain_returns_the_planted_alpha_and_carry(alpha, carry, tau):
     assert found_carry == pytest.approx(carry, abs=0.01)
 
 
+def test_a_tail_too_long_for_the_spacing_fails():
+    print("a 5 ns tail against pulses 6 ns apart")
+    slots, stop = blocks.pulse_schedule()
+    edges = np.arange(0.0, stop, 1 / F_RING)
+    with pytest.raises(blocks.BlockError, match="tail of"):
+        blocks.pulse_moves(edges, slot_leads(edges, slots, 0.09, 0.3, 5e-9), slots, PERIOD)
+
+
 def test_pulse_gain_catches_a_factor_of_two():
     slots, stop = blocks.pulse_schedule()
     edges = np.arange(0.0, stop, 1 / F_RING)
-    moves = blocks.pulse_moves(edges, slot_leads(edges, slots, 0.36, 0.2, 3e-9), slots, PERIOD)
-    doubled = blocks.pulse_moves(edges, 2 * slot_leads(edges, slots, 0.36, 0.2, 3e-9), slots, PERIOD)
+    moves = blocks.pulse_moves(edges, slot_leads(edges, slots, 0.36, 0.1, 2e-9), slots, PERIOD)
+    doubled = blocks.pulse_moves(edges, 2 * slot_leads(edges, slots, 0.36, 0.1, 2e-9), slots, PERIOD)
     assert blocks.pulse_gain(doubled)[0] == pytest.approx(2 * blocks.pulse_gain(moves)[0], rel=1e-6)
 
 
 def test_pulse_widths_in_either_order():
     slots, stop = blocks.pulse_schedule(widths=(150e-12, 50e-12))
     edges = np.arange(0.0, stop, 1 / F_RING)
-    moves = blocks.pulse_moves(edges, slot_leads(edges, slots, 0.3, 0.2, 3e-9), slots, PERIOD)
+    moves = blocks.pulse_moves(edges, slot_leads(edges, slots, 0.3, 0.1, 2e-9), slots, PERIOD)
     assert blocks.pulse_gain(moves)[0] == pytest.approx(0.3, rel=0.01)
 
 
@@ -64,7 +74,7 @@ def test_swapped_pulses_fail():
     print("dn leading up reads as a wrong sign")
     slots, stop = blocks.pulse_schedule()
     edges = np.arange(0.0, stop, 1 / F_RING)
-    moves = blocks.pulse_moves(edges, -slot_leads(edges, slots, 0.3, 0.2, 3e-9), slots, PERIOD)
+    moves = blocks.pulse_moves(edges, -slot_leads(edges, slots, 0.3, 0.1, 2e-9), slots, PERIOD)
     with pytest.raises(blocks.BlockError, match="do not lead"):
         blocks.pulse_gain(moves)
 
