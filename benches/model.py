@@ -133,14 +133,17 @@ def run_frequency(result, level, start):
     return measure.frequency(rises[rises > start])
 
 
-def measure_pulses(corner, gains, bands, largest_step):
+def measure_pulses(corner, gains, bands):
     """alpha per pump code and carry from up and dn pulses at the calibrated pump code of each target.
 
     The codes are those that gain calibration would set at the grid's fine
     span, so the pulses see the pump and prop at the loop's own current.
     """
     slots, stop = blocks.pulse_schedule()
-    steps = tuple(step for step in blocks.PULSE_STEPS if step <= largest_step)
+
+    # Start at 4 ps even where the grid needed 2 ps. The pulse decks hold
+    # their codes from the start, and a stall falls back to 2 ps by itself.
+    steps = blocks.PULSE_STEPS
     rows, figures, runs = [], {}, []
     for ratio in TARGET_RATIOS:
         band = bands[ratio]
@@ -363,7 +366,7 @@ def main():
     offset, decision, slowest, detector_runs = measure_detector(corner)
     static = model.Gains(corner=corner.name, f_ref=F_REF, ring=ring, kp=kp, icp_unit_a=unit, r_ohm=resistance,
                          cp_f=capacitance)
-    pulse, pulse_figures, pulse_runs = measure_pulses(corner, static, bands, ring_runs[0].tmax)
+    pulse, pulse_figures, pulse_runs = measure_pulses(corner, static, bands)
     runs = [pump_run, *ring_runs, *detector_runs, *pulse_runs]
 
     # gains as measured, the delay following from the front end at each ratio
