@@ -258,21 +258,20 @@ def proportional_gain(freq_low, freq_high, vp_low, vp_high):
 # pump pulses through the oscillator level
 
 # Widths and spacing of the pump pulses. Against the stiff vpref the lead
-# settles with a tail of about 1.5 ns and is within 2% of its end 6 ns after a
-# pulse, and the fit below takes the rest. Against a 10 ns spacing, 6 ns moved
-# alpha by 0.1% at tt and 2% at slow, and carry by 0.005.
+# settles with a tail of 1.1 to 2.2 ns. The spacing stays at 8 ns, because at
+# 6 ns the fit below had 3 ns of edges, and their 0.3 ps of edge noise threw
+# its time constant anywhere from 1.1 to 30 ns (alpha 0.093 to 0.173 at tt).
 PULSE_WIDTHS = (50e-12, 150e-12)
-PULSE_SPACING = 6e-9
+PULSE_SPACING = 8e-9
 PULSE_START = 2e-9
 PULSE_STEPS = (4e-12, 2e-12)
 
-# Slow tails of the pulse response, fitted from 3 ns after each pulse. From
-# 4 ns the fit had too few edges at a 6 ns spacing and read alpha 5% high at
-# slow. A tail fitted longer than TAIL_LONGEST fails the measurement, because
-# the window up to the next pulse no longer pins its end.
+# Slow tails of the pulse response, fitted from one reference period after
+# each pulse. A tail fitted longer than TAIL_LONGEST fails the measurement,
+# because the window up to the next pulse no longer pins its end.
 TAIL_TAUS = tuple(np.geomspace(0.3e-9, 30e-9, 61))
-TAIL_FROM = 3e-9
-TAIL_LONGEST = 3e-9
+TAIL_FROM = 4e-9
+TAIL_LONGEST = 4e-9
 
 
 def pulse_schedule(widths=PULSE_WIDTHS, spacing=PULSE_SPACING, start=PULSE_START):

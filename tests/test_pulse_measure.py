@@ -48,11 +48,11 @@ def test_pulse_gain_returns_the_planted_alpha_and_carry(alpha, carry, tau):
 
 
 def test_a_tail_too_long_for_the_spacing_fails():
-    print("a 5 ns tail against pulses 6 ns apart")
+    print("a 6 ns tail against pulses 8 ns apart")
     slots, stop = blocks.pulse_schedule()
     edges = np.arange(0.0, stop, 1 / F_RING)
     with pytest.raises(blocks.BlockError, match="tail of"):
-        blocks.pulse_moves(edges, slot_leads(edges, slots, 0.09, 0.3, 5e-9), slots, PERIOD)
+        blocks.pulse_moves(edges, slot_leads(edges, slots, 0.09, 0.3, 6e-9), slots, PERIOD)
 
 
 def test_pulse_gain_catches_a_factor_of_two():
