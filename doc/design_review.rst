@@ -328,3 +328,73 @@ judges each group of 64 in tracking; no case forces a failed first judgement. Th
 lowest clk_div8, about 244 MHz at fast, gives three logic periods of 12.3 ns against the 16 ns between ticks, and
 the F7 case runs the counts at 2.35 GHz. Still open: a fine code that ends acquisition within 16 codes of a rail
 without reaching it sets loss of lock, since tracking has no band step.
+
+Review of the self-calibrating loop
+-----------------------------------
+
+The logic, the z-domain model, the event-level plant and the logic bench were read beside the clean-clone CI run
+of their commit by one reviewer who had no part in them, hunting places where a model row reads as met while the
+transistor loop would miss it. F9 was confirmed by an AC run of bias and prop at tt, F11 with the model's own
+functions and the others by reading the lines named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F9
+     - vpref, the far end of R, was a 4-fin PMOS diode at 20 uA with 1 pF. An AC current into vp at tt saw
+       9.57 kOhm at 1 MHz, 4.58 kOhm of it in vpref, against R = 5 kOhm, so each pump pulse moved the ring about
+       twice as far as the model's alpha. The lock run decayed by 0.70 to 0.72 a cycle where the model read
+       alpha = 0.136.
+     - serious
+     - vpref is held by a local loop: a 1/4 copy of the transconductor senses vpref and a 128-fin follower
+       absorbs the current through R. The transconductor keeps its size, because against the stiff vpref its gm
+       reads 733 uS at tt and still gives alpha = 0.18 at 4 GHz. The model takes alpha and its carry from pump
+       pulses through pump, prop and the oscillator level at its corner, and gain calibration's constant is
+       derived from them.
+     - The vpref bench's ``vpref_share`` row at every corner (built). The model bench's pulse runs at every
+       corner, printed beside the static alpha (built). The lock bench's ``decay_per_cycle`` beside the model
+       bench's alpha at the same code (built). ``model_agreement`` on the loop bench is not built.
+   * - F10
+     - A relock rescaled the pump code with the fine span of the band calibrated at cold start. Walked from 10 to
+       16 one step at a time at slow, the loop ended at pump code 10 instead of 17 (alpha = 0.069, 3.25 MHz).
+     - serious
+     - Cold start measures the fine span at the home band and at two of bands 2, 12 and 22, and every band or
+       ratio change takes the span from a piecewise line through the three. The pump code, the fine gain and the
+       tracking step follow it.
+     - The logic bench's walks 10 to 16 and 16 to 10 at three gain sets, which check the pump code after every
+       step against a fresh calibration (built). The model bench's walks at every corner and wire load, whose
+       final codes the jitter-transfer rows take (built).
+   * - F11
+     - sigma = 3.8 ps was typed in, and beta grows as 1/sigma. At slow and N = 10 the peaking was 1.01 dB at
+       3.8 ps and 1.91 dB at 1.9 ps.
+     - serious
+     - The jitter-transfer rows take the worse of sigma and sigma/2, with sigma at the budget's 3.8 ps until a
+       corner's noise estimate exists. The bench prints zeta at the lowest alpha and sigma/2.
+     - The model bench at every corner and wire load (built).
+   * - F12
+     - The plant gave the detector's decision 1 ps before fb, so the fb front end paired the current sign, while
+       on transistors the StrongARM decides tens of ps after fb and the same front end took the previous sign.
+     - serious
+     - The plant shows the sign the corner's measured decision time after fb, with its offset. The front end
+       takes the sign on fb's falling edge, so the transistor loop pairs the current sign too. The model's delay
+       is derived from the capture edge, the pairing and the synchronisers at each N.
+     - The model bench's detector runs at every corner; the delay testbench through ctrl in Icarus at N = 16
+       and 11 over all eight div8 phases (built). Cold lock and relock re-timed at every corner and wire load
+       (model bench, built).
+   * - F13
+     - A case was rejected only when it crashed, so a cold start that locked and then set loss of lock read as
+       met.
+     - serious
+     - A case with any miss reports its time-out, in the model bench and the logic bench.
+     - A model test with a forced miss reads the time-out (built).
+
+The reviewer also left two points to the designers. Loss of lock had no way back short of a reset; the sequencer
+now starts again from band search and holds ``lol`` until reset, and the logic bench pins the fine DAC until loss
+of lock, releases it and requires lock again within the cold-lock limit. The model's grid of every fourth band
+hides the band-step error of walks over several bands; the walks run on that grid and do not show it.
