@@ -71,14 +71,14 @@ Slow walk to the detector's zero (open)
    zero before it hands over, and a longer run that shows how long the walk takes. Each try costs a 75-minute
    lock run on this machine.
 
-Proportional gain above its aim (open)
-   The lock bench sets the pump code for alpha = 0.18 from Kring read with a current kick into vring and the
-   transconductor's 974 uS at typical, which gives code 12. In the 42-cycle run at tt (commit 599d779) the error
-   fell to 0.70 to 0.72 of itself each cycle, so the loop's alpha is near 0.29, about 1.6 times the aim. The first
-   loop, on the old oscillator bench, fell by 0.74 a cycle at code 11. The tracking bench, from the vp steps of
-   the same level, puts alpha at 0.18 at code 16, which would be 0.135 at code 12. The three readings have not been
-   brought together yet. Until they are, the loop's bandwidth sits near the top of its row, and the model's block
-   runs must take the gain from a run that sees it as the loop does.
+Proportional gain above its aim
+   The lock bench set the pump code for alpha = 0.18 from Kring and the transconductor's 974 uS at typical, which
+   gave code 12, and in the 42-cycle run at tt (commit 599d779) the error fell to 0.70 to 0.72 of itself each
+   cycle, so the loop's alpha was near 0.29. The cause was vpref, a 4-fin diode at 20 uA with 1 pF: an AC current
+   into vp at tt saw 9.57 kOhm at 1 MHz, 4.58 kOhm of it in vpref, and the transconductor turns the absolute
+   level of vp into current. The same soft vpref moved with the tracking bench's vp offset, so its gm of 974 uS
+   read too high. vpref is now held by a local loop (vpref bench, 1.3% of vp's move at tt), gm reads 733 uS
+   against it, and the code for alpha = 0.18 is 15 to 16 (tracking bench at tt, commit f179e4b).
 
 Late start read as an early one
    The first whole-loop run with fb 3 ns late at N = 16 settled at +3.755 ns, which is -245 ps against the next
@@ -91,6 +91,22 @@ Late start read as an early one
 
 Phase detector, pump and proportional path
 ------------------------------------------
+
+Follower of vpref near triode
+   The first stiff vpref used an 8-fin follower, which left its sense node at 0.526 V, so the 1/4 copy of the
+   transconductor had 0.17 V across it and sat near triode. vpref fell 32 mV and the transconductor drew 105 uA.
+   A 64-fin follower still left vpref 9 mV low at slow, where the pump mismatch rose to 8.49%, and 256 fins loaded
+   the loop so that vpref's impedance rose to about 200 Ohm near 1 GHz. 128 fins and 7 fins on the current sink
+   keep vpref within 3 mV of the old level and the transconductor at 80 uA (vpref and pfd_pump benches, commit
+   f179e4b).
+
+Impedance peak of the vpref loop
+   With 1 pF on vpref the local loop's impedance peaked at 169 to 199 Ohm between 1.6 and 2.2 GHz at tt and fast,
+   and near 300 Ohm with 0.5 pF. With 2 pF it stays under 120 Ohm up to 10 GHz at every corner.
+
+No operating point for the vpref bench at fast
+   At -40 C the AC bench's operating point failed, because devices that only load a gate left nodes with no DC
+   path. A 1 GOhm shunt on every node, as the oscillator benches use, fixed it.
 
 Kit NAND gate stalls the simulator
    The kit's NAND2xp5 alone ended in a time step too small at a 10 ps step limit. The phase-path blocks use gates
@@ -240,6 +256,60 @@ Phase spacing read through the time step
 
 Logic and model
 ---------------
+
+Relock over 1 us once the detector decided after fb
+   With the plant showing the detector's sign its measured decision time after fb (27 ps at tt in the bbpd
+   bench), the front end that took signs on fb's rising edge paired the previous cycle's sign, and relock at the
+   low gains grew to 1.043 and 1.091 us (logic bench, commit 8235d22). The front end now takes the sign on fb's
+   falling edge, at least half a prescaler cycle after the decision, which restores the old lag.
+
+Pump code off after a walk
+   One line through the home band's fine span and a span at an end band missed the pump code by two to three codes
+   at the middle and upper ratios, because the fine span falls linearly over the low bands and is flat above
+   about band 11 (logic bench, commit c4784bc's parent). Estimating the far band from the recorded band step
+   first landed at band 18 instead of 24 at slow. Cold start now measures the span at the home band and at two of
+   bands 2, 12 and 22, and a relock takes it from a piecewise line through the three, which holds the pump code
+   within one code of a fresh calibration on every walk step. The three points stay sensitive to where the span
+   curve flattens: an offline study of the span estimate with the flattening moved to bands 17 to 22 missed by
+   two codes in some cases.
+
+Gear started on the proportional pull-in
+   After a relock the proportional path pulls the phase in with a time constant of about 30 ns at the low gains.
+   A hold of 12 pairs ended on that tail, so the gear stepped on signs that showed the phase, wound a correct
+   landing up by as much as 24 codes and took 130 to 300 ns to unwind it. A hold of 20 pairs was the best of 4 to
+   28 tried, and holding until the signs crossed was worse, because an accurate landing approaches the zero from
+   one side and never crosses.
+
+Gear waiting for a reversal at the zero
+   At the two smallest gear steps the phase sits at the detector's zero and most pairs are level, so a reversal
+   of two summed pairs waited up to 270 ns with the code already right. A level pair now counts as the reversal
+   there. It can end the gear a few codes short, and the walk 15 to 16 at the high gains then needs a second
+   64-sign judgement (1.107 us, logic bench at commit 8cdeccd).
+
+Clock testbench let an extra sign through
+   The clock testbench sampled its fb gate on fb's falling edge, where signs are now taken, so one more sign got
+   through after it stopped fb. The gate now closes a quarter period before fb rises.
+
+Pulse alpha twice the static one
+   On the soft vpref, pump pulses through the oscillator level moved the ring 1.8 to 2.0 times as far as
+   Kp*Icp*R/f_out at every corner, with a carry past the next reference edge of 0.13 to 0.29 instead of 0.003 to
+   0.07 (model bench on the soft vpref, commits ac3d917 to 206fed3). At the old gain-calibration constant the
+   jitter-transfer bandwidth would have been 11 to 26 MHz. The stiff vpref and a constant derived from the pulse
+   runs repair it.
+
+Two oscillators in one deck
+   Running the pulsed and the quiet oscillator side by side in one deck cost three times the CPU a time step of
+   one. The pulse runs are two runs of the same deck at the same largest step, one with up pulses and one with dn
+   pulses in the same slots, so the drift common to both cancels.
+
+Python-control's bandwidth on a peaking loop
+   ``control.bandwidth`` fails on a discrete loop whose gain rises above 0 dB. The bandwidth and peaking are read
+   from control's H(z) on the unit circle instead.
+
+Pulse tail fitted from the first period
+   With the tail of each pulse fitted from 3 ns, the ramp of the first reference period biased it. Each slot's
+   fitted tail is now also taken off the next slot's base, and the fit starts at 4 ns, which recovers planted
+   responses within 1%.
 
 Pump code from the wrong proportional gain
    Gain calibration sets icp = ICP_NUM * N / dc, and ICP_NUM was first 54, from Kp taken as Kring times the
