@@ -266,7 +266,7 @@ Relock over 1 us once the detector decided after fb
 Pump code off after a walk
    One line through the home band's fine span and a span at an end band missed the pump code by two to three codes
    at the middle and upper ratios, because the fine span falls linearly over the low bands and is flat above
-   about band 11 (logic bench, commit c4784bc's parent). Estimating the far band from the recorded band step
+   about band 11 (logic bench, commit b33bb5f). Estimating the far band from the recorded band step
    first landed at band 18 instead of 24 at slow. Cold start now measures the span at the home band and at two of
    bands 2, 12 and 22, and a relock takes it from a piecewise line through the three, which holds the pump code
    within one code of a fresh calibration on every walk step. The three points stay sensitive to where the span
