@@ -398,3 +398,84 @@ The reviewer also left two points to the designers. Loss of lock had no way back
 now starts again from band search and holds ``lol`` until reset, and the logic bench pins the fine DAC until loss
 of lock, releases it and requires lock again within the cold-lock limit. The model's grid of every fourth band
 hides the band-step error of walks over several bands; the walks run on that grid and do not show it.
+
+Review of the repairs
+---------------------
+
+The repairs above changed the plan in seven points: the local loop that holds vpref, alpha and its carry from
+pump pulses, the detector's sign taken on fb's falling edge, the fine span measured at three bands, the gear's
+20-pair hold and its level-pair rule, the new band search after loss of lock, and the plant's decision time with
+the model bench's walks. A change note with these points and their measured figures went with the specification
+and the plan to one reviewer who had no part in them. It read those three documents and nothing else, ran only
+arithmetic, and reported eight faults with worked cases. It found that the falling-edge capture pairs every sign
+correctly, since fb stays high for at least 455 ps and the detector decides within 80 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - P1
+     - gm times R is 2.57 at slow, 3.67 at tt and 4.35 at fast, so Kp*Icp*R misses the fine gain's tracking by
+       -30% and +19%. One gain-calibration constant then gives alpha = 0.126 at slow, and the peaking at sigma/2
+       reaches 1.53 to 2.05 dB at N = 14 and 16.
+     - serious
+     - Open. The tracking row stays pending until the transconductor's headroom at slow is mended. Calibrating the
+       proportional path itself with a held pump pulse and a 64-cycle count is a candidate.
+     - The tracking bench at every corner, and the model bench's jitter-transfer rows at slow with the logic's one
+       constant (built). N = 14 is judged only inside the walks.
+   * - P2
+     - A relock that reads an 80 MHz band step as 62.5 MHz lands 70 MHz high, within 16 codes of a fine rail at
+       the least span.
+     - serious
+     - Answered in part. A landing outside the fine range derives the band step again from the check count and
+       walks once more, and loss of lock is judged only in tracking after lock. The band step is not yet taken
+       from the span counts at bands 12 and 22.
+     - The logic bench's relocks with the band step forced to 62.5 and 93.8 MHz at typical gains (built). The
+       same at slow gains is not built.
+   * - P3
+     - The plan does not say where the loss-of-lock rules act. Calibration sets fine codes 0 and 1023, which would
+       trip the rail rule at once and loop through band search for good.
+     - serious (as reported)
+     - The rules act only in tracking and only after lock (``lost_lock`` in ``lock_detect``), so calibration and
+       acquisition cannot set ``lol``.
+     - Every cold start and walk of the logic bench checks that ``lol`` stays low (built). A rail forced during a
+       relock is not built.
+   * - P4
+     - Four 64-cycle counts with their settling take about 1.09 us, not the 0.5 us of the note.
+     - minor
+     - The cold-lock figures come from the closed runs, not from the note's sum.
+     - Cold starts of the logic bench and the model bench, with a ratio change during calibration in the logic
+       bench (built).
+   * - P5
+     - At N = 10 the relock's first phase takes about 183 ns against the plan's 150 ns, and with the 20-pair hold a
+       relock needs 0.91 us, so one failed 64-sign judgement takes it past 1 us.
+     - minor
+     - The check count is now 16 cycles. A failed judgement still costs 256 ns.
+     - The walks of the logic and model benches, timed at every step (built).
+   * - P6
+     - The tracking step moves beta in 2:1 jumps between neighbouring ratios (0.0014 at N = 13 and 0.0025 at N = 14
+       at tt), so zeta at N = 14 and sigma/2 falls below 1.2 once alpha is 6% low.
+     - minor
+     - Not changed.
+     - The model bench prints zeta at the lowest alpha and sigma/2 (built). N = 13 and 14 are judged only inside
+       the walks.
+   * - P7
+     - Code 16 at N = 16 implies code 7 at N = 10, where one code step is 14%.
+     - minor
+     - The pump-code-step row holds from code 8 up. A smaller unit current was not tried.
+     - The pfd_pump bench's code-step row (built).
+   * - P8
+     - A 64-cycle count reads the span to 7.8 MHz, so N = 16 near band 25, extrapolated from bands 12 and 22, is
+       known to about 8%, and band 31 to about 15%.
+     - minor
+     - Not changed. The walks hold the pump code within one code of a fresh calibration at the bench's gain sets.
+     - The logic bench's walks at three gain sets (built). The worst count phases are not forced.
+
+Left unjudged by the reviewer: how a level pair is seen through the synchronisers, the follower's 60 uA sink
+against pump codes of 23 and more, the headroom at the crossings, the noise of the vpref loop, the clipping of
+the transconductor for errors above about 0.75 ns, and the extra 57.5 uA, which it put at 40 uW.
