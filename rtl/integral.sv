@@ -17,7 +17,7 @@ module integral #(
     parameter int NARROW_STEPS = 4,
     parameter int WIDE_STEPS = 6,
     // Pairs held at a gear start while the proportional path pulls the phase in
-    parameter int HOLD_PAIRS = 12,
+    parameter int HOLD_PAIRS = 20,
     // Pairs of the old step a reversal takes back, at shifts of the tracking shift + 3 and up
     parameter int TAKE_BACK = 3,
     // Pairs after a halving to a small step before a reversal counts again
@@ -72,7 +72,7 @@ module integral #(
     logic [17:0] acc;
     logic [7:0]  residue;
     logic        last_up, have_last;
-    logic        step_event, reversal;
+    logic        step_event, reversal, level_cross, turning;
     logic [4:0]  hold;
     logic [1:0]  dwell;
     logic [1:0]  stepped, taken;
@@ -86,10 +86,12 @@ module integral #(
     // The pump comes on at any phase, up to 1.9 ns off after a relock, and
     // the proportional path pulls it in over 20 to 35 cycles at alpha of 0.18
     // down to 0.12, while the signs tell the phase and not the frequency.
-    // Twelve pairs gave the shortest worst relock of the hold lengths tried
-    // (6, 8, 10 and 12) in the closed-loop relock trials. A preset start holds
-    // none: its bench has placed the phase within about 100 ps, and a hold
-    // would spend 24 of the transistor lock run's 42 cycles.
+    // The pull-in is exponential, about 30 ns a time constant at the low
+    // gains, and signs taken on its tail wind the integral up. Twenty pairs
+    // gave the shortest worst relock of the holds tried (4 to 28) with the
+    // level-pair rule below. A preset start holds none: its bench has placed
+    // the phase within about 100 ps, and a hold would spend 40 of the
+    // transistor lock run's 42 cycles.
     assign step_event = enable && up != down && hold == 5'd0;
 
     // Cut the step at a reversal of the summed sign
@@ -101,8 +103,17 @@ module integral #(
     // nor set the direction, which stays that of the halving pair.
     assign reversal   = step_event && have_last && up != last_up && dwell == 2'd0;
     assign shift_drop = gear_shift >= track_shift + 4'd4 ? 4'd2 : 4'd1;
-    assign shift_now  = reversal && gear_shift > track_shift ? gear_shift - shift_drop : gear_shift;
-    assign gear_done  = reversal && gear_shift == track_shift + 4'd1;
+    assign shift_now  = turning && gear_shift > track_shift ? gear_shift - shift_drop : gear_shift;
+    assign gear_done  = turning && gear_shift == track_shift + 4'd1;
+
+    // Count a level pair as a reversal at the two smallest steps
+    // Once the phase sits at the detector's zero most pairs are level, so a
+    // reversal of two summed pairs waits for noise. A level pair after the
+    // dwell is taken as the crossing instead. It can end the gear with a few
+    // codes left, which the tracking step removes within the lock judgement.
+    assign level_cross = enable && level && up == down && hold == 5'd0 && have_last && dwell == 2'd0
+                      && gear_shift > track_shift && gear_shift <= dwell_shift;
+    assign turning     = reversal || level_cross;
 
     // Take back the overshoot of the loop's lag at a reversal
     // A reversal shows 9 to 13 cycles after the frequency crossed, the phase
@@ -162,11 +173,11 @@ module integral #(
             end else if (hold != 5'd0) begin
                 if (enable && (up || down || level))
                     hold <= hold - 5'd1;
-            end else if (reversal) begin
+            end else if (turning) begin
                 gear_shift <= shift_now;
-                stepped    <= 2'd1;
+                stepped    <= reversal ? 2'd1 : 2'd0;
                 dwell      <= shift_now > track_shift && shift_now <= dwell_shift ? 2'(DWELL_PAIRS) : 2'd0;
-                last_up    <= up;
+                last_up    <= reversal ? up : last_up;
             end else if (step_event) begin
                 if (stepped != 2'd3)
                     stepped <= stepped + 2'd1;

@@ -7,7 +7,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 STEP_SHIFT = 4
-HOLD_PAIRS = 12
+HOLD_PAIRS = 20
 # gear starts above the tracking step: from a calibration or preset, and from a relock or rail step
 NARROW_STEPS = 4
 WIDE_STEPS = 6
