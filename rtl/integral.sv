@@ -12,8 +12,8 @@ module integral #(
     // Acquisition starts 2^NARROW_STEPS above the tracking step, one code a
     // sign at a tracking shift of 4, from a calibration or a preset, whose error is the 2 MHz of a
     // 128-cycle count, and 2^WIDE_STEPS above, four codes a sign, from a
-    // relock or a rail step, whose 32-cycle count or band step leaves up to
-    // 10 MHz. Each removes its largest error within 20 cycles down to 0.13 MHz a code.
+    // relock or a rail step, whose 16-cycle count leaves up to 20 MHz and whose
+    // band step up to 10 MHz. Each comes down to 0.13 MHz a code at the tracking step.
     parameter int NARROW_STEPS = 4,
     parameter int WIDE_STEPS = 6,
     // Pairs held at a gear start while the proportional path pulls the phase in
@@ -21,7 +21,9 @@ module integral #(
     // Pairs of the old step a reversal takes back, at shifts of the tracking shift + 3 and up
     parameter int TAKE_BACK = 3,
     // Pairs after a halving to a small step before a reversal counts again
-    parameter int DWELL_PAIRS = 2
+    parameter int DWELL_PAIRS = 2,
+    // Largest lean of the last four pairs at which a level pair ends the gear
+    parameter int LEVEL_LEAN = 2
 ) (
     input  logic       clk,
     input  logic       reset,
@@ -81,6 +83,8 @@ module integral #(
     logic [17:0] raised_full, raised_back, lowered_full, lowered_back;
     logic [17:0] acc_next;
     logic [8:0]  dither_sum;
+    logic [3:0]  recent_up, recent_down;
+    logic [2:0]  recent_ups, recent_downs;
 
     // Hold the first pairs after a gear start
     // The pump comes on at any phase, up to 1.9 ns off after a relock, and
@@ -109,10 +113,16 @@ module integral #(
     // Count a level pair as a reversal at the two smallest steps
     // Once the phase sits at the detector's zero most pairs are level, so a
     // reversal of two summed pairs waits for noise. A level pair after the
-    // dwell is taken as the crossing instead. It can end the gear with a few
-    // codes left, which the tracking step removes within the lock judgement.
+    // dwell is taken as the crossing instead. At the last gear step it counts
+    // only while the last four pairs lean by at most LEVEL_LEAN, because a
+    // level pair inside a run of steps one way ended the gear with 2 to 4
+    // codes left, and the first lock judgement then failed.
+    assign recent_ups   = 3'(recent_up[0]) + 3'(recent_up[1]) + 3'(recent_up[2]) + 3'(recent_up[3]);
+    assign recent_downs = 3'(recent_down[0]) + 3'(recent_down[1]) + 3'(recent_down[2]) + 3'(recent_down[3]);
     assign level_cross = enable && level && up == down && hold == 5'd0 && have_last && dwell == 2'd0
-                      && gear_shift > track_shift && gear_shift <= dwell_shift;
+                      && gear_shift > track_shift && gear_shift <= dwell_shift
+                      && (gear_shift != track_shift + 4'd1
+                          || (recent_ups <= recent_downs + 3'(LEVEL_LEAN) && recent_downs <= recent_ups + 3'(LEVEL_LEAN)));
     assign turning     = reversal || level_cross;
 
     // Take back the overshoot of the loop's lag at a reversal
@@ -153,7 +163,19 @@ module integral #(
             have_last  <= 1'b0;
             last_up    <= 1'b0;
             stepped    <= 2'd0;
+            recent_up   <= 4'd0;
+            recent_down <= 4'd0;
         end else begin
+
+            // keep the last four pairs
+            if (gear_start) begin
+                recent_up   <= 4'd0;
+                recent_down <= 4'd0;
+            end else if (enable && (up || down || level)) begin
+                recent_up   <= {recent_up[2:0], up && !down};
+                recent_down <= {recent_down[2:0], down && !up};
+            end
+
             residue <= dither_sum[7:0];
             fine    <= acc[17:8] + {9'd0, dither_sum[8]};
 

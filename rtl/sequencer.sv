@@ -50,13 +50,13 @@ module sequencer #(
     localparam logic [5:0] SEARCH_TICKS    = 6'd4;
     localparam logic [5:0] CALIBRATE_TICKS = 6'd32;
     localparam logic [5:0] FAR_TICKS       = 6'd16;
-    localparam logic [5:0] RELOCK_TICKS    = 6'd8;
+    localparam logic [5:0] RELOCK_TICKS    = 6'd4;
     localparam logic [4:0] LAST_BAND       = 5'd31;
     localparam logic signed [13:0] MID_FINE = 14'sd512;
 
-    // A 32-cycle count resolves one ring cycle, 39 to 60 fine codes, so a
+    // A 16-cycle count resolves one ring cycle, 78 to 120 fine codes, so a
     // landing this close to a rail may lie past it.
-    localparam logic signed [13:0] LANDING_MARGIN = 14'sd64;
+    localparam logic signed [13:0] LANDING_MARGIN = 14'sd128;
 
     localparam logic [2:0] WALK    = 3'd0;
     localparam logic [2:0] COUNT   = 3'd1;
@@ -83,7 +83,7 @@ module sequencer #(
     logic [11:0] error_size;
     logic        correct_done, counted, correct_start;
     logic [25:0] correct_product;
-    logic [19:0] correct_rounded;
+    logic [20:0] correct_rounded;
     logic [10:0] correct_size;
     logic        learn_start, learn_done;
     logic [12:0] learn_quotient;
@@ -219,11 +219,13 @@ module sequencer #(
     assign lower_fine      = MID_FINE - {5'd0, recentre[9:1]};
     assign relock_clamped  = relock_fine < 0 ? 10'd0 : relock_fine > 14'sd1023 ? 10'd1023 : relock_fine[9:0];
 
-    // Correct the fine code from the 32-cycle count
-    // One ring cycle of that count is gain / 64 fine codes, rounded away from zero.
+    // Correct the fine code from the 16-cycle count
+    // One ring cycle of that count is gain / 32 fine codes, rounded away from zero.
+    // The count is 16 cycles and not 32 to start the gear 64 ns sooner. Its
+    // coarser landing, up to 20 MHz off, is within the wide gear's reach.
     // The product waits for the rescale to the landing band, whose gain it takes.
     assign correct_start = mode == RELOCK && relock_phase == COUNT && (count_done || counted) && !cal_busy;
-    assign count_error = $signed({3'd0, ratio_n, 5'd0}) - $signed({1'b0, count_total});
+    assign count_error = $signed({4'd0, ratio_n, 4'd0}) - $signed({1'b0, count_total});
     assign error_size  = count_error[12] ? 12'(-count_error) : 12'(count_error);
 
     shift_multiply #(.A_WIDTH(14), .B_WIDTH(12)) correct_multiply (
@@ -237,8 +239,8 @@ module sequencer #(
         .product     (correct_product)
     );
 
-    assign correct_rounded = (correct_product[25:6] + {19'd0, correct_product[5]});
-    assign correct_size    = correct_rounded[19:11] != '0 ? 11'd2047 : correct_rounded[10:0];
+    assign correct_rounded = (correct_product[25:5] + {20'd0, correct_product[4]});
+    assign correct_size    = correct_rounded[20:11] != '0 ? 11'd2047 : correct_rounded[10:0];
     assign corrected       = landing < 0 ? 10'd0 : landing > 14'sd1023 ? 10'd1023 : landing[9:0];
     assign relock_landed   = landing >= LANDING_MARGIN && landing <= 14'sd1023 - LANDING_MARGIN;
     assign relock_done     = mode == RELOCK && relock_phase == DECIDE && relock_landed;

@@ -17,7 +17,7 @@ module shift_multiply #(
     logic [A_WIDTH+B_WIDTH-1:0] addend;
     logic [B_WIDTH-1:0]         remaining;
 
-    // Add the multiplicand for each multiplier bit, low bit first
+    // Add the multiplicand for two multiplier bits a cycle, low bits first
     always_ff @(posedge clk)
         if (reset) begin
             busy      <= 1'b0;
@@ -33,11 +33,10 @@ module shift_multiply #(
                 addend    <= {{B_WIDTH{1'b0}}, multiplicand};
                 remaining <= multiplier;
             end else if (busy) begin
-                if (remaining[0])
-                    product <= product + addend;
-                addend    <= addend << 1;
-                remaining <= remaining >> 1;
-                if (remaining[B_WIDTH-1:1] == '0) begin
+                product   <= product + (remaining[0] ? addend : '0) + (remaining[1] ? addend << 1 : '0);
+                addend    <= addend << 2;
+                remaining <= remaining >> 2;
+                if (remaining[B_WIDTH-1:2] == '0) begin
                     busy <= 1'b0;
                     done <= 1'b1;
                 end

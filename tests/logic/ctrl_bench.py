@@ -12,7 +12,7 @@ HOLD_PAIRS = 20
 NARROW_STEPS = 4
 WIDE_STEPS = 6
 TAKE_BACK = 3
-LANDING_MARGIN = 64
+LANDING_MARGIN = 128
 FINE_MAX = 1023
 PAIRS = 40
 SEED = 20261220
@@ -463,8 +463,8 @@ def relock_codes(band, code, up, gain, band_step, ratio, count):
                 return band, min(1023, max(0, fine)), walked
 
     def landing(fine, count):
-        error = 32 * ratio - count
-        size = min(2047, (abs(error) * gain + 32) >> 6)
+        error = 16 * ratio - count
+        size = min(2047, (abs(error) * gain + 16) >> 5)
         correction = -size if error < 0 else size
         return fine + correction, correction
 
@@ -505,7 +505,7 @@ async def ratio_changes(tb):
     await ReadOnly()
     band, code, shift = value(tb.band), value(tb.dut.accumulator.code), value(tb.dut.gear_shift)
     walked = value(tb.dut.modes.relock_fine)
-    want = relock_codes(MID["band"], MID["fine"], True, gain, band_step, 16, 32 * 16)
+    want = relock_codes(MID["band"], MID["fine"], True, gain, band_step, 16, 16 * 16)
     tb._log.info(f"15 -> 16: modes {path}, RELOCK at {times.get('RELOCK', -1):.1f} ns, "
                  f"ACQUIRE at {times.get('ACQUIRE', -1):.1f} ns; band {band}, fine {code}, shift {shift}, "
                  f"p, s {value(tb.p)}, {value(tb.s)}, ratio_bad {value(tb.ratio_bad)}; expected band {want[0]} "
@@ -533,7 +533,7 @@ async def ratio_changes(tb):
     await ReadOnly()
     band, code = value(tb.band), value(tb.dut.accumulator.code)
     recentre = value(tb.dut.modes.recentre)
-    want = relock_codes(before_band, before_code, False, gain, band_step, 15, 496)
+    want = relock_codes(before_band, before_code, False, gain, band_step, 15, 248)
     tb._log.info(f"16 -> 15: modes {path}, ACQUIRE at {seen[-1][1] - start_ns:.1f} ns; band {band}, fine {code}, "
                  f"band step {recentre} codes; expected band {want[0]} fine {want[2]}, band step {want[3]} codes")
     if path != ["ACQUIRE", "RELOCK", "ACQUIRE"] or (band, code, recentre) != (want[0], want[2], want[3]):
