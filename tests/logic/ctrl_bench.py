@@ -7,12 +7,12 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 STEP_SHIFT = 4
-HOLD_PAIRS = 12
+HOLD_PAIRS = 20
 # gear starts above the tracking step: from a calibration or preset, and from a relock or rail step
 NARROW_STEPS = 4
 WIDE_STEPS = 6
 TAKE_BACK = 3
-LANDING_MARGIN = 64
+LANDING_MARGIN = 128
 FINE_MAX = 1023
 PAIRS = 40
 SEED = 20261220
@@ -83,7 +83,7 @@ async def start_pairs(tb):
     while True:
         level ^= 1
         tb.bb.value = level
-        await RisingEdge(tb.fb)
+        await FallingEdge(tb.fb)
         await Timer(30, unit="ps")
         if value(front.armed) == 1 and value(front.second) == 0:
             return
@@ -97,10 +97,10 @@ def pending_levels(tb):
 
 
 async def send_signs(tb, signs):
-    # present one sign before each fb rising edge, as the detector holds it
+    # present one sign before each fb falling edge, where front_fb takes it
     for sign in signs:
         tb.bb.value = 1 if sign > 0 else 0
-        await RisingEdge(tb.fb)
+        await FallingEdge(tb.fb)
         await Timer(30, unit="ps")
 
 
@@ -128,7 +128,6 @@ async def sign_transfer(tb):
             signs = [rng.choice((-1, 1)) for _ in range(2 * PAIRS)]
             await send_signs(tb, signs)
             tb.fb_enable.value = 0
-            await FallingEdge(tb.fb)
             for _ in range(8):
                 await RisingEdge(tb.clk_div8)
             await ReadOnly()
@@ -300,7 +299,6 @@ async def reset_codes(tb):
 async def settle_events(tb, cycles=8):
     # stop fb between pairs and let the last pair reach the accumulator
     tb.fb_enable.value = 0
-    await FallingEdge(tb.fb)
     for _ in range(cycles):
         await RisingEdge(tb.clk_div8)
     await ReadOnly()
@@ -465,8 +463,8 @@ def relock_codes(band, code, up, gain, band_step, ratio, count):
                 return band, min(1023, max(0, fine)), walked
 
     def landing(fine, count):
-        error = 32 * ratio - count
-        size = min(2047, (abs(error) * gain + 32) >> 6)
+        error = 16 * ratio - count
+        size = min(2047, (abs(error) * gain + 16) >> 5)
         correction = -size if error < 0 else size
         return fine + correction, correction
 
@@ -507,7 +505,7 @@ async def ratio_changes(tb):
     await ReadOnly()
     band, code, shift = value(tb.band), value(tb.dut.accumulator.code), value(tb.dut.gear_shift)
     walked = value(tb.dut.modes.relock_fine)
-    want = relock_codes(MID["band"], MID["fine"], True, gain, band_step, 16, 32 * 16)
+    want = relock_codes(MID["band"], MID["fine"], True, gain, band_step, 16, 16 * 16)
     tb._log.info(f"15 -> 16: modes {path}, RELOCK at {times.get('RELOCK', -1):.1f} ns, "
                  f"ACQUIRE at {times.get('ACQUIRE', -1):.1f} ns; band {band}, fine {code}, shift {shift}, "
                  f"p, s {value(tb.p)}, {value(tb.s)}, ratio_bad {value(tb.ratio_bad)}; expected band {want[0]} "
@@ -535,7 +533,7 @@ async def ratio_changes(tb):
     await ReadOnly()
     band, code = value(tb.band), value(tb.dut.accumulator.code)
     recentre = value(tb.dut.modes.recentre)
-    want = relock_codes(before_band, before_code, False, gain, band_step, 15, 496)
+    want = relock_codes(before_band, before_code, False, gain, band_step, 15, 248)
     tb._log.info(f"16 -> 15: modes {path}, ACQUIRE at {seen[-1][1] - start_ns:.1f} ns; band {band}, fine {code}, "
                  f"band step {recentre} codes; expected band {want[0]} fine {want[2]}, band step {want[3]} codes")
     if path != ["ACQUIRE", "RELOCK", "ACQUIRE"] or (band, code, recentre) != (want[0], want[2], want[3]):
@@ -606,7 +604,7 @@ async def signs_until(tb, signs, signal, level):
     # send signs one by one and return how many went before signal reached level
     for index, sign in enumerate(signs):
         tb.bb.value = 1 if sign > 0 else 0
-        await RisingEdge(tb.fb)
+        await FallingEdge(tb.fb)
         await Timer(30, unit="ps")
         if value(signal) == level:
             return index + 1
