@@ -328,3 +328,154 @@ judges each group of 64 in tracking; no case forces a failed first judgement. Th
 lowest clk_div8, about 244 MHz at fast, gives three logic periods of 12.3 ns against the 16 ns between ticks, and
 the F7 case runs the counts at 2.35 GHz. Still open: a fine code that ends acquisition within 16 codes of a rail
 without reaching it sets loss of lock, since tracking has no band step.
+
+Review of the self-calibrating loop
+-----------------------------------
+
+The logic, the z-domain model, the event-level plant and the logic bench were read beside the clean-clone CI run
+of their commit by one reviewer who had no part in them, hunting places where a model row reads as met while the
+transistor loop would miss it. F9 was confirmed by an AC run of bias and prop at tt, F11 with the model's own
+functions and the others by reading the lines named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F9
+     - vpref, the far end of R, was a 4-fin PMOS diode at 20 uA with 1 pF. An AC current into vp at tt saw
+       9.57 kOhm at 1 MHz, 4.58 kOhm of it in vpref, against R = 5 kOhm, so each pump pulse moved the ring about
+       twice as far as the model's alpha. The lock run decayed by 0.70 to 0.72 a cycle where the model read
+       alpha = 0.136.
+     - serious
+     - vpref is held by a local loop: a 1/4 copy of the transconductor senses vpref and a 128-fin follower
+       absorbs the current through R. The transconductor keeps its size, because against the stiff vpref its gm
+       reads 733 uS at tt and still gives alpha = 0.18 at 4 GHz. The model takes alpha and its carry from pump
+       pulses through pump, prop and the oscillator level at its corner, and gain calibration's constant is
+       derived from them.
+     - The vpref bench's ``vpref_share`` row at every corner (built). The model bench's pulse runs at every
+       corner, printed beside the static alpha (built). The lock bench's ``decay_per_cycle`` beside the model
+       bench's alpha at the same code (built). ``model_agreement`` on the loop bench is not built.
+   * - F10
+     - A relock rescaled the pump code with the fine span of the band calibrated at cold start. Walked from 10 to
+       16 one step at a time at slow, the loop ended at pump code 10 instead of 17 (alpha = 0.069, 3.25 MHz).
+     - serious
+     - Cold start measures the fine span at the home band and at two of bands 2, 12 and 22, and every band or
+       ratio change takes the span from a piecewise line through the three. The pump code, the fine gain and the
+       tracking step follow it.
+     - The logic bench's walks 10 to 16 and 16 to 10 at three gain sets, which check the pump code after every
+       step against a fresh calibration (built). The model bench's walks at every corner and wire load, whose
+       final codes the jitter-transfer rows take (built).
+   * - F11
+     - sigma = 3.8 ps was typed in, and beta grows as 1/sigma. At slow and N = 10 the peaking was 1.01 dB at
+       3.8 ps and 1.91 dB at 1.9 ps.
+     - serious
+     - The jitter-transfer rows take the worse of sigma and sigma/2, with sigma at the budget's 3.8 ps until a
+       corner's noise estimate exists. The bench prints zeta at the lowest alpha and sigma/2.
+     - The model bench at every corner and wire load (built).
+   * - F12
+     - The plant gave the detector's decision 1 ps before fb, so the fb front end paired the current sign, while
+       on transistors the StrongARM decides tens of ps after fb and the same front end took the previous sign.
+     - serious
+     - The plant shows the sign the corner's measured decision time after fb, with its offset. The front end
+       takes the sign on fb's falling edge, so the transistor loop pairs the current sign too. The model's delay
+       is derived from the capture edge, the pairing and the synchronisers at each N.
+     - The model bench's detector runs at every corner; the delay testbench through ctrl in Icarus at N = 16
+       and 11 over all eight div8 phases (built). Cold lock and relock re-timed at every corner and wire load
+       (model bench, built).
+   * - F13
+     - A case was rejected only when it crashed, so a cold start that locked and then set loss of lock read as
+       met.
+     - serious
+     - A case with any miss reports its time-out, in the model bench and the logic bench.
+     - A model test with a forced miss reads the time-out (built).
+
+The reviewer also left two points to the designers. Loss of lock had no way back short of a reset; the sequencer
+now starts again from band search and holds ``lol`` until reset, and the logic bench pins the fine DAC until loss
+of lock, releases it and requires lock again within the cold-lock limit. The model's grid of every fourth band
+hides the band-step error of walks over several bands; the walks run on that grid and do not show it.
+
+Review of the repairs
+---------------------
+
+The repairs above changed the plan in seven points: the local loop that holds vpref, alpha and its carry from
+pump pulses, the detector's sign taken on fb's falling edge, the fine span measured at three bands, the gear's
+20-pair hold and its level-pair rule, the new band search after loss of lock, and the plant's decision time with
+the model bench's walks. A change note with these points and their measured figures went with the specification
+and the plan to one reviewer who had no part in them. It read those three documents and nothing else, ran only
+arithmetic, and reported eight faults with worked cases. It found that the falling-edge capture pairs every sign
+correctly, since fb stays high for at least 455 ps and the detector decides within 80 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - P1
+     - gm times R is 2.57 at slow, 3.67 at tt and 4.35 at fast, so Kp*Icp*R misses the fine gain's tracking by
+       -30% and +19%. One gain-calibration constant then gives alpha = 0.126 at slow, and the peaking at sigma/2
+       reaches 1.53 to 2.05 dB at N = 14 and 16.
+     - serious
+     - Open. The tracking row stays pending until the transconductor's headroom at slow is mended. Calibrating the
+       proportional path itself with a held pump pulse and a 64-cycle count is a candidate.
+     - The tracking bench at every corner, and the model bench's jitter-transfer rows at slow with the logic's one
+       constant (built). N = 14 is judged only inside the walks.
+   * - P2
+     - A relock that reads an 80 MHz band step as 62.5 MHz lands 70 MHz high, within 16 codes of a fine rail at
+       the least span.
+     - serious
+     - Answered in part. A landing outside the fine range derives the band step again from the check count and
+       walks once more, and loss of lock is judged only in tracking after lock. The band step is not yet taken
+       from the span counts at bands 12 and 22.
+     - The logic bench's relocks with the band step forced to 62.5 and 93.8 MHz at typical gains (built). The
+       same at slow gains is not built.
+   * - P3
+     - The plan does not say where the loss-of-lock rules act. Calibration sets fine codes 0 and 1023, which would
+       trip the rail rule at once and loop through band search for good.
+     - serious (as reported)
+     - The rules act only in tracking and only after lock (``lost_lock`` in ``lock_detect``), so calibration and
+       acquisition cannot set ``lol``.
+     - Every cold start and walk of the logic bench checks that ``lol`` stays low (built). A rail forced during a
+       relock is not built.
+   * - P4
+     - Four 64-cycle counts with their settling take about 1.09 us, not the 0.5 us of the note.
+     - minor
+     - The cold-lock figures come from the closed runs, not from the note's sum.
+     - Cold starts of the logic bench and the model bench, with a ratio change during calibration in the logic
+       bench (built).
+   * - P5
+     - At N = 10 the relock's first phase takes about 183 ns against the plan's 150 ns, and with the 20-pair hold a
+       relock needs 0.91 us, so one failed 64-sign judgement takes it past 1 us.
+     - minor
+     - The check count is now 16 cycles. A failed judgement still costs 256 ns.
+     - The walks of the logic and model benches, timed at every step (built).
+   * - P6
+     - The tracking step moves beta in 2:1 jumps between neighbouring ratios (0.0014 at N = 13 and 0.0025 at N = 14
+       at tt), so zeta at N = 14 and sigma/2 falls below 1.2 once alpha is 6% low.
+     - minor
+     - Not changed.
+     - The model bench prints zeta at the lowest alpha and sigma/2 (built). N = 13 and 14 are judged only inside
+       the walks.
+   * - P7
+     - Code 16 at N = 16 implies code 7 at N = 10, where one code step is 14%.
+     - minor
+     - The pump-code-step row holds from code 8 up. A smaller unit current was not tried.
+     - The pfd_pump bench's code-step row (built).
+   * - P8
+     - A 64-cycle count reads the span to 7.8 MHz, so N = 16 near band 25, extrapolated from bands 12 and 22, is
+       known to about 8%, and band 31 to about 15%.
+     - minor
+     - Not changed. The walks hold the pump code within one code of a fresh calibration at the bench's gain sets.
+     - The logic bench's walks at three gain sets (built). The worst count phases are not forced.
+
+Left unjudged by the reviewer: how a level pair is seen through the synchronisers, the follower's 60 uA sink
+against pump codes of 23 and more, the headroom at the crossings, the noise of the vpref loop, the clipping of
+the transconductor for errors above about 0.75 ns, and the extra 57.5 uA, which it put at 40 uW.
