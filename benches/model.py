@@ -162,10 +162,15 @@ def measure_pulses(corner, gains, bands):
                                         (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2, slots[0][0])
         # tag the row with both runs' mean frequency after the ring's start, where up and dn cancel
         hz = float(np.mean([run_frequency(run, corner.vdd / 2, slots[0][0] / 2) for run in (up, down)]))
-        moves = blocks.pulse_moves(edges, leads, slots, 1 / F_REF)
+
+        # vp of the up-pulsed run less the dn-pulsed one, on the dn run's time points
+        vp_time = down.vectors["time"]
+        vp_split = np.interp(vp_time, up.vectors["time"], up.vectors["v(vp)"]) - down.vectors["v(vp)"]
+        moves = blocks.pulse_moves(edges, leads, slots, 1 / F_REF, vp_time, vp_split)
         for move in moves:
             print(f"model: {move['width'] * 1e12:g} ps pair: lead {move['early'] * 1e12:.3f} ps after one period, "
-                  f"{move['final'] * 1e12:.3f} ps in all (tail {move['tau'] * 1e9:.2f} ns)", flush=True)
+                  f"{move['final'] * 1e12:.3f} ps in all, {move['tail'] * 1e12:.3f} ps of it in a tail of "
+                  f"{move['tau'] * 1e9:.2f} ns", flush=True)
         alpha, carry = blocks.pulse_gain(moves)
         rows.append((float(hz), alpha / icp, carry))
 

@@ -1,6 +1,7 @@
 """Block measurements for the loop model."""
 
 import ast
+import math
 import operator
 import re
 import resource
@@ -267,9 +268,12 @@ PULSE_START = 2e-9
 PULSE_STEPS = (4e-12, 2e-12)
 
 # Slow tails of the pulse response, fitted from one reference period after
-# each pulse. A tail fitted longer than TAIL_LONGEST fails the measurement,
-# because the window up to the next pulse no longer pins its end.
-TAIL_TAUS = tuple(np.geomspace(0.3e-9, 30e-9, 61))
+# each pulse. The time constant comes from the difference of vp between the
+# two runs, which is smooth, because a free fit on the lead's edges let their
+# 0.3 ps of noise throw a 1 ps tail anywhere from 1.1 to 30 ns. A tail longer
+# than TAIL_LONGEST fails the measurement, because the window up to the next
+# pulse no longer pins its end.
+TAIL_TAUS = tuple(np.geomspace(0.1e-9, 30e-9, 481))
 TAIL_FROM = 4e-9
 TAIL_LONGEST = 4e-9
 
@@ -380,32 +384,48 @@ def edge_lead(behind, ahead, level, start):
     return late[:count], late[:count] - early[:count]
 
 
-def tail_fit(times, leads):
-    """Final lead and its slow tail, lead = final + amplitude exp(-t / tau), by least squares over a tau grid."""
+def decay_time(times, values):
+    """Time constant of values = amplitude exp(-t / tau), by least squares over the TAIL_TAUS grid."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 4:
+        raise BlockError(f"a decay fit needs four or more points, has {times.size}")
+    if not np.any(values):
+        raise BlockError("a decay fit needs a wave that is not zero")
+    best = None
+    for tau in TAIL_TAUS:
+        shape = np.exp(-(times - times[0]) / tau)
+        amplitude = float(shape @ values / (shape @ shape))
+        residual = float(np.sum((amplitude * shape - values) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(tau))
+    return best[1]
+
+
+def tail_fit(times, leads, tau):
+    """Final lead and the amplitude of its tail of tau, lead = final + amplitude exp(-t / tau)."""
     times = np.asarray(times, dtype=float)
     leads = np.asarray(leads, dtype=float)
     if times.size < 4:
         raise BlockError(f"a tail fit needs four or more edges, has {times.size}")
-    best = None
-    for tau in TAIL_TAUS:
-        basis = np.column_stack([np.ones_like(times), np.exp(-times / tau)])
-        solution, _, _, _ = np.linalg.lstsq(basis, leads, rcond=None)
-        residual = float(np.sum((basis @ solution - leads) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, float(solution[0]), float(solution[1]), float(tau))
-    _, final, amplitude, tau = best
-    return final, amplitude, tau
+    basis = np.column_stack([np.ones_like(times), np.exp(-times / tau)])
+    solution, _, _, _ = np.linalg.lstsq(basis, leads, rcond=None)
+    return float(solution[0]), float(solution[1])
 
 
-def pulse_moves(edges, leads, slots, period, spacing=PULSE_SPACING):
+def pulse_moves(edges, leads, slots, period, vp_time, vp_split, spacing=PULSE_SPACING):
     """Final lead and the lead one reference period after each slot's start.
 
-    The lead from TAIL_FROM on is fitted with a final value and one slow
-    exponential, and what a slot still moves later is taken off the slots
-    after it, so that a tail longer than the spacing does not bias them.
+    vp_split is vp of the up-pulsed run less that of the dn-pulsed run at
+    vp_time. Its decay from TAIL_FROM on gives the slow tail's time constant,
+    and the lead from TAIL_FROM on is fitted with a final value and that
+    tail. What a slot still moves later is taken off the slots after it, so
+    that a tail longer than the spacing does not bias them.
     """
     edges = np.asarray(edges, dtype=float)
     leads = np.array(leads, dtype=float)
+    vp_time = np.asarray(vp_time, dtype=float)
+    vp_split = np.asarray(vp_split, dtype=float)
     moves = []
     for when, width in slots:
         window = (edges > when + TAIL_FROM) & (edges < when + spacing)
@@ -416,12 +436,17 @@ def pulse_moves(edges, leads, slots, period, spacing=PULSE_SPACING):
         if before.sum() < 2:
             raise BlockError(f"no edges before the pulse at {when:.3e} s")
         base = float(leads[before][-1])
-        final, amplitude, tau = tail_fit(edges[window] - when, leads[window] - base)
+
+        # time constant from the vp split, then the lead's final value and tail
+        settling = (vp_time > when + TAIL_FROM) & (vp_time < when + spacing)
+        tau = decay_time(vp_time[settling], vp_split[settling])
         if tau > TAIL_LONGEST:
             raise BlockError(f"the pulse at {when:.3e} s leaves a tail of {tau * 1e9:.2f} ns, longer than "
                              f"{TAIL_LONGEST * 1e9:g} ns, which a spacing of {spacing * 1e9:g} ns cannot resolve")
+        final, amplitude = tail_fit(edges[window] - when, leads[window] - base, tau)
         early = float(np.interp(when + period, edges, leads)) - base
-        moves.append({"time": when, "width": width, "final": final, "early": early, "tau": tau})
+        moves.append({"time": when, "width": width, "final": final, "early": early, "tau": tau,
+                      "tail": -amplitude * math.exp(-period / tau)})
 
         # take the rest of this slot's tail off every edge it was fitted on and after
         later = edges > when + TAIL_FROM
