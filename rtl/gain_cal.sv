@@ -1,9 +1,10 @@
 // Fine gain calibration
 
 module gain_cal #(
-    // With Kp tracking the fine gain, icp = ICP_NUM * N / dc puts alpha at 0.18
-    // for ICP_NUM = 0.18 * 128 * 1023 / (23,500 codes/V * 2.71 uA * 5 kOhm) = 74, with Kp/Kfine
-    // and Iu from the model bench at tt
+    // icp = ICP_NUM * N / dc puts alpha at 0.18. The model bench's pump pulses at
+    // tt against the stiff vpref (wire = 2, commit b8b4b8b) ask for 72.5 at N = 10
+    // and 75.6 at N = 16. Slow asks for 102 to 111, because Kp does not track the
+    // fine gain there.
     parameter int ICP_NUM = 74,
     // Smallest fine span accepted, ring cycles per 128 reference cycles
     parameter int DC_MIN = 32,
