@@ -100,7 +100,8 @@ clock buffer on every phase as the next stage.
      - 10-bit current DAC, thermometer upper bits
      - fine[9:0], vbp, vring, vdd, vss
    * - bias
-     - constant-gm reference and the bias voltages
+     - constant-gm reference, the bias voltages, and vpref held by a local loop (a 1/4 copy of the transconductor
+       senses it and a 128-fin follower absorbs the current through R)
      - ibias, vbp, vbg, vpref, vdd, vss
    * - ring
      - four-stage pseudo-differential ring, current-fed through vring
@@ -141,40 +142,44 @@ the synchronous reset is released.
    * - window_count
      - sums ring counts over 16, 32 or 128 reference cycles, dropping the intervals that a code change can reach
    * - front_fb
-     - pairs the detector's signs on fb and sends a pair of +2 or -2 as a toggle of its own, and a pair of 0 as a
-       third, so that no word crosses into clk_div8
+     - takes the detector's sign on fb's falling edge, half a feedback period after the detector decides, pairs
+       the signs and sends a pair of +2 or -2 as a toggle of its own, and a pair of 0 as a third, so that no word
+       crosses into clk_div8
    * - sequencer
      - the modes RESET, SEARCH, CALIBRATE, ACQUIRE, TRACK, RELOCK and FAIL (``ctrl.mode`` 0 to 6)
    * - band_search
      - five successive-approximation steps and a neighbour check on 16-cycle counts; records the band step
    * - gain_cal
-     - 128-cycle counts at fine 0 and 1023 give the fine span dc; fine = 1023 (128 N - c0) / dc, icp =
-       74 N / dc, and the tracking shift is 3 when dc > 7 N, else 4; a dc under 32 or a target outside the span
-       is refused (``cal_fail``, pump off)
+     - 128-cycle counts at fine 0 and 1023 give the fine span dc of the home band, and 64-cycle counts the span at
+       the two of bands 2, 12 and 22 farthest from it. fine = 1023 (128 N - c0) / dc, icp = 74 N / dc, and the
+       tracking shift is 3 when dc > 7 N, else 4. A band or ratio change takes dc from a piecewise line through
+       the three spans. A dc under 32 or a target outside the span is refused (``cal_fail``, pump off)
    * - integral
      - 18-bit saturating accumulator, fine code in its top ten bits with first-order dither; the geared step
    * - lock_detect
      - lock when the 64 signs after the gear returns sum within 32, four 16-cycle windows in a row lie within 8
        ring cycles (one clk_div8 edge) of 16 N, and the fine code is more than 16 codes from a rail; sticky loss of
        lock on two windows in a row 16 ring cycles off, the sum of the last 256 signs past 224 twice in a row, or
-       the fine code within 16 codes of a rail. A loss of lock starts the judgement again, so lock can rise
-       again while ``lol`` stays set
+       the fine code within 16 codes of a rail. These rules act only in tracking after lock. A loss of lock starts
+       band search again, and ``lol`` stays set until reset
    * - ratio_qual
      - takes the ratio after four equal samples and refuses one outside 10 to 16 (``ratio_bad``)
    * - shift_divide, shift_multiply
      - the shift-and-add division and multiplication of calibration and relock
 
 Geared acquisition starts four shifts above the tracking step after a calibration or a preset (one code a pair at
-shift 4) and six above after a relock or a rail step. It holds its first 12 sign pairs while the proportional path
-pulls the phase in, then steps on each pair of equal signs. At a reversal of the pair sign it takes back the loop's
+shift 4) and six above after a relock or a rail step. After a calibration, relock or rail step it holds its first
+20 sign pairs while the proportional path pulls the phase in, then steps on each pair of equal signs. At a reversal of the pair sign it takes back the loop's
 lag, at most three pairs of the old step and no more than it has stepped since the last reversal, and cuts the
 step: a quarter from four shifts above tracking and up, a half below. After a small halving two pairs neither
-reverse nor set the direction. When the step returns to tracking the mode becomes TRACK and lock is judged. A fine
+reverse nor set the direction. At two shifts above tracking a level pair counts as a reversal, and at one shift
+above only when the last four pairs lean by at most two. When the step returns to tracking the mode becomes TRACK
+and lock is judged. A fine
 code at a rail during acquisition steps the band and recentres the code.
 
-A one-step change of the ratio relocks. The pump code is rescaled for the new N, the band walks by the recorded
-band step and the fine code by the calibrated gain, then one 32-cycle count runs with the pump off and sets the fine
-code from its reading. If that landing lies outside the fine range, the band step is derived again from the count
+A one-step change of the ratio relocks. The pump code, the fine gain and the tracking step are rescaled for the
+new N from the span of the new band, the band walks by the recorded band step and the fine code by the calibrated
+gain, then one 16-cycle count runs with the pump off and sets the fine code from its reading. If that landing lies outside the fine range, the band step is derived again from the count
 and the walk is repeated once, without another count, before the gear starts. Any larger change searches again.
 P and S follow the ratio from the clk_div8 domain.
 
