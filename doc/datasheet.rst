@@ -220,7 +220,9 @@ Corners
 Block figures
 -------------
 
-Figures from the clean-clone CI run of commit 9d91a67 (``.ci/run``, the whole ``signoff run``) at every corner.
+Figures from the clean-clone CI run of commit 9d91a67 (``.ci/run``, the whole ``signoff run``) at every corner,
+except the vpref, tracking and pump-mismatch rows, which were read again against the stiff vpref with
+``signoff sim`` at commit f179e4b (tracking at fast at commit 690dd7f, with the same circuit).
 The osc bench steps every band at fine 0 and 1023 inside one transient of the
 oscillator level (bias, pump idle, prop, both DACs, the ring, the eight cml2cmos and the eight tap buffers) at a
 largest step of 4 ps, with 2 ps only where 4 ps stalls (fast at wire = 1). It then reads the phase spacing at the
@@ -307,8 +309,8 @@ codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settl
    * - Up and down mismatch, worst code (pfd_pump)
      - at most 5%
      - 1.69%
-     - 7.84%
-     - 0.90%
+     - 8.02%
+     - not rerun (0.90% on the old vpref)
    * - Largest step between pump codes from 8 up (pfd_pump)
      - at most 12%
      - 11.68%
@@ -317,8 +319,23 @@ codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settl
    * - Tracking of Kp*Icp*R against the fine DAC gain (tracking)
      - within 8%
      - 0 (reference)
-     - -33.7%
-     - +19.1%
+     - -33.15%
+     - +18.17%
+   * - Transconductor gm and Kring (tracking)
+     - none set
+     - 733 uS, 4.60 MHz/uA
+     - 428 uS, 3.74 MHz/uA
+     - 1088 uS, 5.00 MHz/uA
+   * - vpref's move as a share of vp's, worse of 1 and 100 MHz (vpref)
+     - at most 5% (own row)
+     - 1.32%
+     - 2.39%
+     - 0.78%
+   * - vpref's largest impedance up to 1 GHz (vpref)
+     - at most R/20
+     - 102.5 Ohm (250)
+     - 108.5 Ohm (300)
+     - 64.8 Ohm (200)
    * - Detector zero from zero skew (bbpd)
      - within 15 ps
      - -2.13 ps
