@@ -67,6 +67,14 @@ _FATAL = re.compile("(" + "|".join(_FAILURES) + ")", re.I)
 # a steered run stops on purpose, and says so at each stop
 _FATAL_STEERED = re.compile("(" + "|".join(item for item in _FAILURES if item != "simulation interrupted") + ")", re.I)
 _TRAN = re.compile(r"^\s*\.tran\s+\S+\s+([-+0-9.eE]+)(\s|$)", re.I | re.M)
+_OP_FAILED = re.compile(r"transient op failed", re.I)
+
+
+def _ngspice(deck, log, folder):
+    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    return proc, text + proc.stdout
 
 
 def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), steer=("run",)):
@@ -106,10 +114,20 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), s
 
     # run it, one thread
     started = time.process_time()
-    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    text += proc.stdout
+    proc, text = _ngspice(deck, log, folder)
+
+    # Retry a failed transient operating point once without the direct Newton
+    # iteration. At fast, band 0, fine 0, the held ring nodes leave that
+    # iteration in a state from which gmin and source stepping both fail,
+    # while gmin stepping from the start finds the same, single solution.
+    if _OP_FAILED.search(text) and "noopiter" not in body.lower():
+        log.replace(log.with_name(f"{name}.opfail.log"))
+        lines.insert(lines.index(".options acct") + 1, ".options noopiter")
+        deck.write_text("\n".join(lines) + "\n")
+        if data.exists():
+            data.unlink()
+        print(f"{name}: transient operating point failed, again with noopiter", flush=True)
+        proc, text = _ngspice(deck, log, folder)
     fatal = _FATAL_STEERED if "resume" in steer else _FATAL
     for line in text.splitlines():
         if fatal.search(line.strip()):
