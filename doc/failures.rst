@@ -61,15 +61,14 @@ Lock window holds the move to the detector's zero
    7.89 ps (CI run of commit 24b6d8a). A larger largest step, looser tolerances and the KLU solver were tried
    first to pay for the two cycles (the time step entry above; KLU saved 1% over the 44 cycles).
 
-Slow walk to the detector's zero (open)
-   The 44-cycle run shows that the loop has not reached the detector's zero at its end. The detector's zero lies
-   near -2.3 ps: the signs turned early at about cycle 19 on the way down to the undershoot and late again at
-   about cycle 27 on the way back, the loop overshot to -0.96 ps at cycle 34, and at the tracking step it walks
-   back, -1.51 ps at cycle 43, with all 16 of the last signs late (lock_signs 0, pending). The 2 early signs that
-   met lock_signs in the 42-cycle run were the end of the early run, not a dither about the zero. The run does
-   not record when the gear returned to the tracking step. Not yet tried: a gear that damps the swing about the
-   zero before it hands over, and a longer run that shows how long the walk takes. Each try costs a 75-minute
-   lock run on this machine.
+Slow walk to the detector's zero
+   The 44-cycle run on the soft vpref (commit 24b6d8a) had not reached the detector's zero at its end. The zero lay
+   near -2.3 ps, the loop overshot to -0.96 ps at cycle 34, and at the tracking step it walked back, -1.51 ps at
+   cycle 43, with all 16 of the last signs late (lock_signs 0). That was the first recorded attempt at the row.
+   The proportional path then ran at an alpha near 0.29 (next entry), so the swing about the zero was wide. With
+   the stiff vpref the second attempt, 49 cycles at commit d304a77 (the logic of commit c4784bc), decayed by
+   0.824 a cycle against an alpha of 0.181 set from the block figures, and its last 16 cycles held 7 late and 9
+   early signs about a mean of -2.61 ps, 6.01 ps peak-to-peak over the last 32 (lock bench at tt, 2,926 s of CPU).
 
 Proportional gain above its aim
    The lock bench set the pump code for alpha = 0.18 from Kring and the transconductor's 974 uS at typical, which
