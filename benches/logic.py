@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +21,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 from ridal.rtl import parameter as rtl_parameter  # noqa: E402
 
 SEED = 20261221
+MISS_LIST = ROOT / "tests" / "cases" / "logic_misses.toml"
 MODEL_CYCLES = 250_000
 # the numerator of gain calibration, icp = ICP_NUM * N / dc, read from the logic
 ICP_NUM = rtl_parameter("ICP_NUM")
@@ -248,6 +250,20 @@ def reset_test(folder):
     return int(unknowns.group(1))
 
 
+def listed_misses():
+    """Cases listed as misses, by name with their reasons."""
+    try:
+        entries = tomllib.loads(MISS_LIST.read_text()).get("miss", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"logic: cannot read {MISS_LIST}: {error}")
+    listed = {}
+    for entry in entries:
+        if not isinstance(entry, dict) or not entry.get("name") or not entry.get("reason"):
+            sys.exit(f"logic: {MISS_LIST} has an entry without a name and a reason: {entry!r}")
+        listed[entry["name"]] = entry["reason"]
+    return listed
+
+
 def main():
     # signoff's files for this run; the test itself needs neither
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
@@ -265,13 +281,25 @@ def main():
         unknowns = None
 
     # Closed-loop cases under cocotb
+    listed = listed_misses()
     misses, total = closed_cases(folder / "closed")
     print(f"logic: {total - len(misses)} of {total} closed-loop cases pass", flush=True)
     if misses:
         print(f"logic: misses {', '.join(misses)}", flush=True)
 
+    # split off the listed misses, which stay in the bench
+    unlisted = [name for name in misses if name not in listed]
+    known = [name for name in misses if name in listed]
+    for name in known:
+        print(f"logic: listed miss {name}: {listed[name]}", flush=True)
+    passing = sorted(set(listed) - set(misses))
+    for name in passing:
+        print(f"logic: listed miss {name} passed; take it off {MISS_LIST.name}", flush=True)
+
     # An event-driven run has no time steps
-    print(f"failures = {len(misses)}")
+    print(f"failures = {len(unlisted)}")
+    print(f"listed_misses = {len(known)}")
+    print(f"listed_passing = {len(passing)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu_seconds():.2f}")
