@@ -448,29 +448,37 @@ Loop model and logic bench
 --------------------------
 
 The z-domain model (``ridal/model.py``) reads like its equations. Each reference cycle the PFD's pulse of width
-equal to the time error drives icp units of Iu through R with Cp across it, and the transconductor turns the
-pulse's area into phase: alpha = Kp Icp R / f_out, with the pole of R and Cp. The bang-bang detector is linearised
-as sqrt(2/pi)/sigma about its offset, and the integral path steps the fine code by 2^(s-8) codes a sign after the
-logic's delay of 3.5 cycles, so beta = sqrt(2/pi)/sigma Kfine 2^(s-8) / (f_out f_ref). The fine DAC's
-quantization adds L(df) = (f_res/df)^2 / (12 F_ref). The jitter-transfer bandwidth and peaking come from the
-closed loop H(z) with alpha, beta and the delay. Known-answer tests hold the continuous type-II peaking at zeta
-of 0.707, 1 and 2 to its closed form, the quantization term at one offset to the formula, and a proportional loop's
-bandwidth to alpha alone. ``ridal/plant.py`` is the same loop event by event, ring edge by ring edge, with the
-dividers, the Johnson state, the clock tree and the detector's noise and offset, for the logic to drive.
+equal to the time error moves the output phase by alpha times the error, a share (1 - carry) within the cycle
+and the rest through the proportional node's tail. The bang-bang detector is linearised as sqrt(2/pi)/sigma about
+its offset, and the integral path steps the fine code by 2^(s-8) codes a sign after the logic's delay, so
+beta = sqrt(2/pi)/sigma Kfine 2^(s-8) / (f_out f_ref). The delay follows from the logic itself: the sign taken on
+fb's falling edge, the pairing of two signs and the two-flop synchroniser into clk_div8, 3.79 reference cycles at
+N = 10 and 2.76 at N = 16, which a testbench of the whole of ``ctrl`` in Icarus matches at N = 16 and 11 over all
+eight div8 phases. The fine DAC's quantization adds L(df) = (f_res/df)^2 / (12 F_ref). The open and closed loops
+L(z) and H(z) are python-control discrete transfer functions, which give the bandwidth, peaking, phase margin and
+phase-step response. Known-answer tests hold the continuous type-II peaking at zeta of 0.707, 1 and 2 to its
+closed form, control's answer at alpha = 0.18 and beta = 0.0025 to the model's own closed form within 1e-4, the
+quantization term to its formula, and a proportional loop's bandwidth to alpha alone. ``ridal/plant.py`` is the
+same loop event by event, ring edge by ring edge, with the dividers, the Johnson state, the clock tree and the
+detector's noise and offset, and it shows each sign the detector's measured decision time after fb.
 
 The model bench (``model``, every corner and wire = 2) takes every gain from block runs of its own through
-``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``: R and Cp from the netlist, the pump's up and down currents at
-codes 1 to 31 with the pump's leakage and vp's quiescent point, the oscillator level at every fourth band and band
-31 at both fine ends, and Kp from vp steps of 20 mV about the quiescent point at the mid fine code of the bands
-nearest N = 10 and 16. ``ctrl`` then runs in Icarus under cocotb against the plant at those gains: a cold start at
-every N from 10 to 16 and relocks 15 to 16, 16 to 15, 10 to 11 and 11 to 10, each ending when lock is high and
-the phase has settled. The jitter transfer is taken at N = 10 and 16 with the pump code and tracking shift that
-the logic itself chose at calibration. The detector's sigma is the budget's 3.8 ps and its offset is taken as 0
-(listed in ``signoff/pending``); random jitter is not estimated yet.
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. R and Cp come from the netlist, the pump's currents at codes 1 to 31
+and vp's quiescent point from an operating point, the ring from the oscillator level at every fourth band and
+band 31 at both fine ends, and Kp from vp steps of 20 mV. alpha and its carry come from pump pulses of 50 and
+150 ps through pump, prop and the oscillator level at the pump code that the logic calibrates to, at N = 10 and
+16. The up pulses run in one transient and the dn pulses in the same slots of a second run of the same deck, so the
+drift common to both cancels and the up and down currents are averaged. The tail's time constant is taken from
+the difference of vp between the two runs and the final lead from a linear fit with it. Two runs of the bbpd
+deck give the detector's offset and its decision time from fb to bb. ``ctrl`` then runs in Icarus under cocotb
+against the plant at those gains: a cold start at every N from 10 to 16, walks of the ratio from 10 to 16 and
+from 16 to 10 one step at a time, and the four one-step relocks at the ends. A case with any miss counts as its
+time-out. The jitter-transfer rows take the worst of the cold-start codes and every walk step's final codes,
+each at sigma = 3.8 ps (the budget's figure) and at sigma/2. Random jitter is not estimated yet.
 
-Figures from the clean-clone CI run of commit 82c8187 (``.ci/run``, the whole ``signoff run``). Cold lock is the
-worst of the seven ratios and relock the worst of the four steps; the jitter-transfer figures are the worse of
-N = 10 and 16.
+Figures from ``signoff sim`` of the model bench at commit 140b51d at tt and slow. The run at fast follows in the
+clean-clone CI run. Cold lock is the worst of the seven ratios and relock the worst of the one-step pairs and walk
+steps.
 
 .. list-table::
    :header-rows: 1
@@ -479,96 +487,82 @@ N = 10 and 16.
      - Limit
      - tt
      - slow
-     - fast
    * - Cold lock, reset to lock with the phase settled
      - at most 5 us
-     - 2.69 us
-     - 2.77 us
-     - 2.61 us
-   * - Relock after a one-step ratio change
+     - 3.85 us
+     - 3.99 us
+   * - Relock after a one-step ratio change, pairs and walks
      - at most 1 us
-     - 0.891 us
-     - 0.939 us
-     - 0.843 us
-   * - Lowest jitter-transfer bandwidth
-     - at least 5 MHz
-     - 8.16 MHz
-     - 5.39 MHz
-     - 10.15 MHz
-   * - Highest jitter-transfer bandwidth
-     - at most 12 MHz
-     - 8.33 MHz
-     - 5.59 MHz
-     - 10.31 MHz
-   * - Largest peaking
+     - 0.875 us
+     - 1.115 us (16 to 15, missed)
+   * - Jitter-transfer bandwidth at sigma, lowest and highest
+     - 5 to 12 MHz
+     - 8.27 to 9.57 MHz
+     - 5.23 to 6.99 MHz
+   * - The same at sigma/2
+     - 5 to 12 MHz
+     - 8.48 to 9.74 MHz
+     - 5.69 to 7.41 MHz
+   * - Largest peaking at sigma and sigma/2
      - at most 1.5 dB
-     - 0.45 dB
-     - 1.01 dB
-     - 0.32 dB
-   * - The three jitter-transfer figures with every wire load doubled
+     - 0.45, 0.87 dB
+     - 0.99, 1.89 dB (missed)
+   * - zeta at the lowest alpha and sigma/2
+     - 1.2 (plan)
+     - 1.49
+     - 0.94
+   * - The jitter-transfer figures with every wire load doubled (worst, sigma/2 peaking)
      - as above
-     - 7.99, 8.04 MHz, 0.47 dB
-     - 5.27, 5.47 MHz, 1.04 dB
-     - 9.80, 10.24 MHz, 0.33 dB
-   * - Cold lock and relock with every wire load doubled (no row)
+     - 7.92 to 9.71 MHz, 0.88 dB
+     - 5.35 to 7.25 MHz, 1.96 dB (missed)
+   * - alpha from pump pulses at N = 10 and 16, beside Kp Icp R / f_out
      - 
-     - 2.66, 0.874 us
-     - 2.75, 1.036 us
-     - 2.61, 0.820 us
-   * - Pump code and tracking shift the logic chose, N = 10 and 16
+     - 0.186, 0.181 (0.185, 0.184)
+     - 0.122, 0.118 (0.118, 0.117)
+   * - Carry past the next reference edge at N = 10 and 16, beside R Cp alone
      - 
-     - 7, 3 and 16, 4
-     - 6, 3 and 17, 4
-     - 7, 3 and 15, 4
-   * - alpha at N = 10 and 16
+     - 0.051, 0.046 (0.023)
+     - 0.095, 0.084 (0.073)
+   * - Pump code the logic chose at N = 10 and 16
      - 
-     - 0.185, 0.182
-     - 0.119, 0.117
-     - 0.224, 0.227
-   * - Kp at N = 10 and 16 (vp steps of 20 mV)
+     - 7, 16
+     - 6, 17
+   * - Gain-calibration constant that would put alpha at 0.18 (the logic uses 74)
      - 
-     - 4.91, 3.34 GHz/V
-     - 2.84, 1.56 GHz/V
-     - 7.29, 5.50 GHz/V
-   * - Fine gain at N = 10 and 16
+     - 73.9, 73.6
+     - 102, 112
+   * - Detector offset and decision time from fb (largest)
      - 
-     - 208, 143 kHz a code
-     - 219, 134 kHz a code
-     - 211, 155 kHz a code
-   * - Pump unit current Iu, leakage, vp's quiescent point
-     - 
-     - 2.71 uA, 14 nA, 0.283 V
-     - 2.92 uA, 80 nA, 0.219 V
-     - 2.75 uA, 11 nA, 0.330 V
+     - -2.25 ps, 56 ps (79 ps)
+     - -4.25 ps, 77 ps (121 ps)
    * - CPU time (ngspice's share) and accepted steps
-     - 15 min a corner (plan)
-     - 304 s (289 s), 11,406
-     - 302 s (279 s), 11,406
-     - 483 s (444 s), 22,653
+     - 12 min a corner (plan)
+     - 615 s (458 s), 89,209
+     - 544 s (383 s), 89,227
 
-alpha at slow sits at 0.12 against 0.18 at tt because Kp per fine gain falls by half there, the tracking miss
-(pending: ``ridal:spec:tracking``), so the slow bandwidth keeps only 8% above its row. The relock at slow with
-doubled wires took 1.036 us (16 to 15), beyond the 1 us of the relock row, which the specification sets at the
-corners and not with doubled wires; relock times spread by about 0.15 us with the detector's sign pattern (design
-failures, "Relock over 1 us").
+Pulse-measured alpha agrees with Kp Icp R / f_out within 4% at every run against the stiff vpref, where on the
+old vpref it was 1.8 to 2.0 times as large (design failures, "Pulse alpha twice the static one"). The gain
+calibration's constant of 74 puts alpha at 0.18 at tt, and the single constant leaves alpha at 0.12 at slow
+because Kp does not track the fine gain there (pending: ``ridal:spec:tracking``). At slow that low alpha makes
+the relock 16 to 15 take 1.115 us and the peaking at sigma/2 1.89 dB, both pending.
 
 The logic bench (``logic``, no corners) closes ``ctrl`` around the plant in Icarus under cocotb, and runs the
 Icarus reset test (``reset_tb``, every output known after reset, with and without presets). It shares no result
-with other benches: its three gain sets are typed in (``tests/cases/logic_gains.toml``) from the block figures of
-this datasheet at slow, tt and fast and from the model bench's Kp per fine gain at tt, with each set's tracking
-error, so that the calibrated alpha spans 0.115 to 0.219 in its cases. Its 56 closed-loop cases and three runs of the model alone are:
-cold starts at every N from 10 to 16 with each gain set; relocks one step up and down with each set, a jump of four
-steps, two steps in quick succession, and steps during search and calibration; preset starts in tracking and in
-acquisition; a ratio outside 10 to 16, which must be refused with ``ratio_bad``; ratio bits skewed across a clock edge (R8); a first band
-off by one at every N (R1); counts with clock-tree delay and the reference phase swept (R10); 100 us of lock with
-the budget's noise at two gain sets and 1 ms in the model alone with the RTL's lock rules at three (R3); a pinned
-fine DAC that must set loss of lock within 2 us (R3); lock after a relock on 64 new signs (R12); the integral
-frozen 2 MHz off at two gain sets, where lock must stay low (F6); the plant's ring free-running at 2.35 and 2.45
-GHz, every count within one of 16 f/f_ref (F7); relocks 15 to 16 with the recorded band step forced to 62.5 and
-93.8 MHz, within 1 us (F8); a ring jumped 300 MHz in lock, which must set loss of lock; and a dead fine DAC, which must end in ``cal_fail``
-with the pump off. In the same CI run all 59 passed (``failures = 0``, no unknown output after reset) in 193 s of
-CPU, with the slowest one-step relock at 0.931 us and the slowest cold start at 2.89 us (3.46 us for a ratio
-changed during calibration).
+with other benches: its three gain sets are typed in (``tests/cases/logic_gains.toml``) from the block figures at
+slow, tt and fast, with the detector's decision times of the bbpd bench (37.7, 27.2 and 20.4 ps) and each set's
+tracking error, so that the calibrated alpha spans 0.115 to 0.219 in its cases. Its 67 closed-loop cases and
+three runs of the model alone cover cold starts at every N with each gain set, relocks one step up and down, walks
+from 10 to 16 and 16 to 10 with each set that check the pump code after every step against a fresh calibration,
+a jump of four steps, two steps in quick succession, steps during search and calibration, preset starts, a refused
+ratio, skewed ratio bits (R8), a first band off by one (R1), counts with clock-tree delay (R10), 100 us of lock
+with noise (R3), a pinned fine DAC that must set loss of lock (R3) and, released, lock again within 5 us, lock on
+64 new signs after a relock (R12), a frozen integral (F6), free-running counts (F7), forced band steps (F8),
+a ring jump in lock and a dead fine DAC that must end in ``cal_fail``. A case listed in
+``tests/cases/logic_misses.toml`` still runs and prints MISS, and counts under ``listed_misses`` instead of
+``failures``. One case is listed: the relock 15 to 16 at the low gains takes 1.043 us, because the gear ends about
+2.5 codes short and a second 64-sign judgement is needed. In ``signoff sim`` at commit 28cfb50, 66 of 67 cases
+passed (``failures = 0``, ``listed_misses = 1``) with no unknown output after reset, in 322 s of CPU. The worst
+cold start took 3.85 us (4.71 us with the ratio changed during calibration) and the worst passing relock 0.979 us.
 
 Bench cost
 ----------
