@@ -476,9 +476,9 @@ from 16 to 10 one step at a time, and the four one-step relocks at the ends. A c
 time-out. The jitter-transfer rows take the worst of the cold-start codes and every walk step's final codes,
 each at sigma = 3.8 ps (the budget's figure) and at sigma/2. Random jitter is not estimated yet.
 
-Figures from ``signoff sim`` of the model bench at commit 140b51d at tt and slow. The run at fast follows in the
-clean-clone CI run. Cold lock is the worst of the seven ratios and relock the worst of the one-step pairs and walk
-steps.
+Figures from ``signoff sim`` of the model bench at commit 140b51d at tt and slow, and at commit 28cfb50 at fast
+(the same bench with the retry of a failed operating point). Cold lock is the worst of the seven ratios and relock
+the worst of the one-step pairs and walk steps.
 
 .. list-table::
    :header-rows: 1
@@ -487,58 +487,72 @@ steps.
      - Limit
      - tt
      - slow
+     - fast
    * - Cold lock, reset to lock with the phase settled
      - at most 5 us
      - 3.85 us
      - 3.99 us
+     - 3.82 us
    * - Relock after a one-step ratio change, pairs and walks
      - at most 1 us
      - 0.875 us
      - 1.115 us (16 to 15, missed)
+     - 1.004 us (walk 13 to 12, missed)
    * - Jitter-transfer bandwidth at sigma, lowest and highest
      - 5 to 12 MHz
      - 8.27 to 9.57 MHz
      - 5.23 to 6.99 MHz
+     - 8.66 to 11.44 MHz
    * - The same at sigma/2
      - 5 to 12 MHz
      - 8.48 to 9.74 MHz
      - 5.69 to 7.41 MHz
+     - 8.74 to 11.50 MHz
    * - Largest peaking at sigma and sigma/2
      - at most 1.5 dB
      - 0.45, 0.87 dB
      - 0.99, 1.89 dB (missed)
+     - 0.42, 0.82 dB
    * - zeta at the lowest alpha and sigma/2
      - 1.2 (plan)
      - 1.49
      - 0.94
+     - 1.45
    * - The jitter-transfer figures with every wire load doubled (worst, sigma/2 peaking)
      - as above
      - 7.92 to 9.71 MHz, 0.88 dB
      - 5.35 to 7.25 MHz, 1.96 dB (missed)
+     - 8.58 to 11.88 MHz, 0.81 dB
    * - alpha from pump pulses at N = 10 and 16, beside Kp Icp R / f_out
      - 
      - 0.186, 0.181 (0.185, 0.184)
      - 0.122, 0.118 (0.118, 0.117)
+     - 0.225, 0.222 (0.223, 0.227)
    * - Carry past the next reference edge at N = 10 and 16, beside R Cp alone
      - 
      - 0.051, 0.046 (0.023)
      - 0.095, 0.084 (0.073)
+     - 0.018, 0.015 (0.003)
    * - Pump code the logic chose at N = 10 and 16
      - 
      - 7, 16
      - 6, 17
+     - 7, 15
    * - Gain-calibration constant that would put alpha at 0.18 (the logic uses 74)
      - 
      - 73.9, 73.6
      - 102, 112
+     - 62.1, 61.7
    * - Detector offset and decision time from fb (largest)
      - 
      - -2.25 ps, 56 ps (79 ps)
      - -4.25 ps, 77 ps (121 ps)
+     - -1.25 ps, 42 ps (47 ps)
    * - CPU time (ngspice's share) and accepted steps
      - 12 min a corner (plan)
      - 615 s (458 s), 89,209
      - 544 s (383 s), 89,227
+     - 985 s (809 s), 118,468
 
 Pulse-measured alpha agrees with Kp Icp R / f_out within 4% at every run against the stiff vpref, where on the
 old vpref it was 1.8 to 2.0 times as large (design failures, "Pulse alpha twice the static one"). The gain
