@@ -39,35 +39,36 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Least band overlap over 2.5 to 4.0 GHz | at least 10% | 52.3 tt, 55.9 slow, 52.3 fast % | osc bench |
 | The same three, every wire load doubled | as above | 1.93 to 2.19 GHz, 4.44 to 4.62 GHz, at least 52.0% | osc bench, wire = 2 |
 | Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.09 tt, 0.11 slow, 0.06 fast ps, at most 0.12 with wire doubled | osc bench |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 of 44 cycles | at most 10 ps | 7.89 ps from an 88 ps start | lock bench, tt |
-| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -1.33 ps | lock bench, tt |
-| Detector signs of both polarities over those 16 cycles, the fewer (the project's own row) | at least 1 | 0 (16 late, 0 early; missed) | lock bench, tt |
-| Power of the analog blocks | at most 13 mW | 0.601 mW, last 32 cycles of the same run | lock bench, tt |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 of 49 cycles | at most 10 ps | 6.01 ps from an 86 ps start | lock bench, tt |
+| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -2.61 ps | lock bench, tt |
+| Detector signs of both polarities over those 16 cycles, the fewer (the project's own row) | at least 1 | 7 (7 late, 9 early) | lock bench, tt |
+| vpref's move as a share of vp's, worse of 1 and 100 MHz (the project's own row) | at most 5% | 1.32 tt, 2.39 slow, 0.78 fast % | vpref bench |
+| Power of the analog blocks | at most 13 mW | 0.645 mW, last 32 cycles of the same run | lock bench, tt |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
-| Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 2.69 tt, 2.77 slow, 2.61 fast us | model bench |
-| Relock after a one-step ratio change, worst step | at most 1 us | 0.891 tt, 0.939 slow, 0.843 fast us | model bench |
-| Lowest and highest jitter-transfer bandwidth after calibration | 5 to 12 MHz | 8.16 to 8.33 tt, 5.39 to 5.59 slow, 10.15 to 10.31 fast MHz | model bench |
-| Largest jitter-transfer peaking | at most 1.5 dB | 0.45 tt, 1.01 slow, 0.32 fast dB | model bench |
-| The three jitter-transfer rows, every wire load doubled | as above | 5.27 to 10.24 MHz, at most 1.04 dB | model bench, wire = 2 |
-| Failed checks of the logic bench closed around the model | 0 | 0 of 59 cases | logic bench |
+| Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 3.85 tt, 3.99 slow, 3.82 fast us | model bench |
+| Relock after a one-step ratio change, worst of the pairs and the walks 10 to 16 and 16 to 10 | at most 1 us | 0.875 tt, 1.115 slow, 1.004 fast us (missed at slow and fast) | model bench |
+| Lowest and highest jitter-transfer bandwidth after calibration, worse of sigma and sigma/2 | 5 to 12 MHz | 8.27 to 9.74 tt, 5.23 to 7.41 slow, 8.66 to 11.50 fast MHz | model bench |
+| Largest jitter-transfer peaking, worse of sigma and sigma/2 | at most 1.5 dB | 0.87 tt, 1.89 slow (missed), 0.82 fast dB | model bench |
+| The three jitter-transfer rows, every wire load doubled | as above | 5.35 to 11.88 MHz, at most 1.96 dB (missed at slow) | model bench, wire = 2 |
+| Failed checks of the logic bench closed around the model | 0 | 0 in 67 cases, and 1 listed miss (a relock of 1.043 us) | logic bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-Every figure is from the clean-clone CI run of commit 24b6d8a (`.ci/run`, the whole `signoff run`, on 8 cores),
-the oscillator and model rows at every corner and the lock rows at tt; the block benches gave the same figures as
-in the earlier runs of commits 9d91a67 and 82c8187. Every bench that gives the loop a code or a gain runs the loop's own
-oscillator level, prop included, so the range rows describe the band set that the loop has. The lock bench finds
-its presets with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb, and releases
-the loop in geared acquisition with the whole logic co-simulated. Its last 32 of 44 cycles meet the peak-to-peak
-row, and its last 16 average -1.33 ps, but every one of their detector signs is late: at the tracking step the
-loop is still walking back to the detector's zero near -2.3 ps after overshooting it, so it is not locked at the
-end of the run (`signoff/pending`).
+The oscillator range rows are from the clean-clone CI run of commit 24b6d8a, with the osc bench run again at tt
+(commit e50ff53) and fast (commit b89e684) against the stiff vpref, which moved no range figure by more than
+0.02 GHz. The lock rows are from the lock bench at tt at commit 631cdbe, the model rows from the model bench at
+commit 140b51d (tt and slow) and 28cfb50 (fast), the logic rows from the logic bench at commit 28cfb50 and the
+vpref row from the vpref bench at commit f179e4b, each run with `signoff sim`. The lock bench finds its presets
+with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb, and releases the loop in
+geared acquisition with the whole logic co-simulated. Its error decays by 0.824 a cycle, an alpha of 0.176 against
+0.181 from the model bench's pump pulses, and its last 16 cycles sit at the detector's zero with signs of both
+polarities.
 
 The logic calibrates the loop by itself: it searches the band on ring-cycle counts, measures the fine DAC's gain
 and sets the pump code and tracking step from it, acquires phase with a geared integral step, judges lock at the
 detector's zero and relocks after a one-step ratio change. The z-domain model bench measures every gain it needs
 at each corner and runs the logic in Icarus under cocotb against an event-level plant at those gains. The slow
 corner keeps the least margin: its alpha is 0.12 against 0.18 at tt, because Kp does not track the fine gain there
-(`ridal:spec:tracking`). The model bench does not estimate random jitter yet. The loop bench, the mismatch bench,
+(`ridal:spec:tracking`), so the relock 16 to 15 takes 1.115 us and the peaking at sigma/2 reaches 1.89 dB there. The model bench does not estimate random jitter yet. The loop bench, the mismatch bench,
 the flow and the frequency monitor are not built yet; `signoff/pending` lists them.
 
 The datasheet has the blocks, ports, logic, corners, block figures, the model and logic benches and the cost of
