@@ -560,7 +560,8 @@ Pulse-measured alpha agrees with Kp Icp R / f_out within 4% at every run against
 old vpref it was 1.8 to 2.0 times as large (design failures, "Pulse alpha twice the static one"). The gain
 calibration's constant of 74 puts alpha at 0.18 at tt, and the single constant leaves alpha at 0.12 at slow
 because Kp does not track the fine gain there (pending: ``ridal:spec:tracking``). At slow that low alpha makes
-the relock 16 to 15 take 1.115 us and the peaking at sigma/2 1.89 dB, both pending.
+the relock 16 to 15 take 1.115 us and the peaking at sigma/2 1.89 dB, both pending. At fast one walk step, 13 to
+12, takes 1.004 us, because the gear ends a few codes short and a second 64-sign judgement follows.
 
 The logic bench (``logic``, no corners) closes ``ctrl`` around the plant in Icarus under cocotb, and runs the
 Icarus reset test (``reset_tb``, every output known after reset, with and without presets). It shares no result
