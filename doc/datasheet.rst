@@ -585,13 +585,12 @@ Bench cost
 ----------
 
 Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The table gives them from the
-clean-clone CI run of commit 24b6d8a on 8 cores (``.ci/run`` with an empty HOME), where up to eight simulations
+clean-clone CI run of commit c6a7ae0 on 8 cores (``.ci/run`` with an empty HOME), where up to eight simulations
 ran at once. A run is one corner. The osc and model benches run six times, because the doubled-wire rows rerun
 them, and the planted faults rerun the logic bench once and the model bench at each corner. Every figure of the
-block, model and logic benches was the same as in the clean-clone CI run of commit 5fa1540, with 1.1 to 1.4 times
-its CPU: the bbpd bench took 229 to 271 s for the same 128,600 steps against 160 to 224 s there, and 145 to 151 s
-on the machine of the CI run of commit 9d91a67. The same code's CPU time moves with the machine and its load by up
-to 1.4 times.
+block, model, logic and lock benches was the same as in this session's ``signoff sim`` runs named above. This
+machine ran the same code about twice as fast as the one of the CI run of commit 24b6d8a (the bbpd bench took 90
+to 92 s for the same 128,600 steps against 229 to 271 s there).
 
 .. list-table::
    :header-rows: 1
@@ -603,62 +602,67 @@ to 1.4 times.
      - CPU in CI
    * - lock (tt)
      - 1
-     - 4,360 s (44 cycles)
-     - 107,167
-     - 72.7 min
+     - 1,823 s (49 cycles)
+     - 117,278
+     - 30.4 min
    * - osc
      - 6
-     - 963 to 1,608 s (1,608 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
-     - 40,134, and 70,858 at fast
-     - 111.5 min
+     - 275 to 473 s (473 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
+     - 40,134 to 40,138, and 70,858 at fast
+     - 31.8 min
    * - divider
      - 3
-     - 1,157 to 1,190 s
+     - 369 to 371 s
      - about 150,100
-     - 58.7 min
+     - 18.5 min
    * - model
      - 6, and 3 for the planted pump fault
-     - 324 to 569 s (569 s at fast, whose grid runs at 2 ps), ctrl under cocotb included
-     - 11,406, and 22,653 at fast
-     - 53.6 min (37.0 for its rows, 16.6 for the fault)
+     - 301 to 503 s (503 s at fast, whose grid runs at 2 ps), ctrl under cocotb included
+     - 89,207 to 89,227, and 118,468 at fast
+     - 34.8 min for its rows, 18.9 for the fault
    * - tracking
      - 3
-     - 338 to 705 s (slow and fast rerun typical as their reference)
-     - 25,870 to 51,750
-     - 28.9 min
+     - 106 to 233 s (slow and fast rerun typical as their reference)
+     - 25,870 to 51,752
+     - 9.3 min
    * - pfd_pump
      - 3
-     - 225 to 524 s
-     - 67,664 to 165,446
-     - 16.4 min
+     - 74 to 181 s
+     - 67,664 to 165,450
+     - 5.5 min
    * - bbpd
      - 3
-     - 229 to 271 s
+     - 90 to 92 s
      - about 128,600
-     - 12.2 min
+     - 4.6 min
+   * - vpref
+     - 3
+     - 11 to 25 s
+     - 1,452 to 2,651
+     - 0.8 min
    * - logic
      - 1, and 1 for the planted sign fault
-     - 193 s (Icarus under cocotb, no time steps), 222 s with the fault
+     - 128 s (Icarus under cocotb, no time steps), 113 s with the fault
      - none
-     - 6.9 min
+     - 4.0 min
    * - monitor_ref
      - 1
-     - 0.3 s (Python, no time steps)
+     - 0.1 s (Python, no time steps)
      - none
      - 0.0 min
    * - Sum
      - 
      - 
      - 
-     - 360.8 min
+     - 158.6 min
 
-The CI run took 96 min 59 s of wall time, with the Python and cocotb tests (7.8 min) beside ``signoff run``.
-signoff starts its runs in the order of the rows, eight at a time, so the lock bench, whose first row follows the
-oscillator and model rows, started 16.5 minutes in and ran 72.7 minutes, and the planted faults ran after it for
-442 s. That is beyond the 60 minutes that the project aims at on 8 cores, and the sum of 361 minutes of CPU is
-beyond the 240 minutes that would keep CI within 120 minutes on a 2-core machine. The whole transistor loop costs
-about 23 s of CPU a nanosecond of loop time here, presets included (4,360 s for the 186 ns of the run), against
-about 12 s on the machine of the CI run of commit 9d91a67. Its largest step of 2 ps is binding (an average step of
-1.99 ps) and cannot grow (design failures, "Time step collapse above 2 ps"); ngspice's KLU solver gave the same
-steps with 1% less CPU over the 44 cycles (a run of the lock bench alone at tt beside the same run without it), and
-looser Newton tolerances at most 8% on a short run, so the bench keeps ngspice's defaults.
+The CI run took 38 min 59 s of wall time, with the Python and cocotb tests (325 passed, 2.6 min) beside
+``signoff run``. signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the
+whole-loop rows first, so the lock bench started at once and ran 30.4 minutes, while the other benches had ended
+21 minutes in. The planted faults ran after it for 504 s, and both were caught: the sign fault gave 52 failures of
+the logic bench, and the halved pump unit put the lowest bandwidth at 4.64, 3.41 and 4.77 MHz at tt, slow and fast
+against the 5 MHz row. The whole transistor loop costs about 8.8 s of CPU a nanosecond of loop time on this
+machine, presets included (1,823 s for the 206 ns of the run), against 23 s in the CI run of commit 24b6d8a. Its
+largest step of 2 ps is binding and cannot grow (design failures, "Time step collapse above 2 ps"). At that
+machine's 23 s a nanosecond the lock bench would take about 80 minutes and CI about 100, over the 75 and 90 that
+the project plans for, because the planted faults rerun the model bench after the lock bench.
