@@ -7,7 +7,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: all lock cases plots rtl test pytest signoff pending clean
+.PHONY: all lock cases crossings plots rtl test pytest signoff pending clean
 
 # main job: the whole loop at typical, its plots and the results table
 all: lock plots
@@ -19,6 +19,16 @@ lock:
 cases:
 	$(SIGNOFF) sim signoff/cases.toml freerun --corner tt
 	$(SIGNOFF) sim signoff/cases.toml lock_late --corner tt
+
+# each block's shortest bench at the corner crossings (signoff/crossings.toml)
+CROSSING_CORNERS := slow_cold,fast_hot,slow_rlow,fast_rhigh
+CROSSING_BENCHES := pfd_pump bbpd vpref tracking divider osc
+CROSSING_CORES ?= 4
+
+crossings:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  -j $(CROSSING_CORES) --out build/crossings 2>&1 | tee build/crossings.log
 
 plots:
 	$(PYTHON) scripts/plots.py
