@@ -15,11 +15,21 @@ CODE_EDGE = 20e-12
 F_SWEEP = 4.4e9
 F_DELAY = 4.0e9
 F_MAX_STEPS = (4.7e9, 5.0e9, 5.3e9)
-SETTLE = 4.5e-9
+SETTLE = 8.5e-9
 CODE_ORDER = (16, 11, 14, 13, 10, 15, 12)
 WIDE = 14
 DENSE_PS = (-120, -105, -95, -85, -75, -65, -55, -40)
 LAST_PS = -70
+# The logic launches P and S on fb's falling edge. Its falling-edge flop (the kit's
+# DFFLQNx1) gives Q 33 to 180 ps after the clock over the kit's corners at moderate
+# slew and load, and the clock tree and the code driver add to that, so the
+# launch is swept over a window well beyond that range.
+LAUNCH_OFFSETS_PS = tuple(range(0, 1001, 50))
+# ends at 10, so that the latest launch comes in the shortest period
+LAUNCH_ORDER = (16, 11, 14, 13, 12, 15, 10)
+LAUNCH_GUARD = 2
+LAUNCH_TOLERANCE = 5e-12
+LAUNCH_CYCLES = 2 * 16
 DIV8_CASES = ((2.3e9, "0101"), (3.3e9, "0010"), (4.4e9, "1011"))
 DIV8_CYCLES = 72
 DIV8_RECOVERY = 16
@@ -127,6 +137,46 @@ def schedule(first, period, plan, start_code):
         changes.append((target, code))
         anchor = target
     return changes
+
+
+def launch_plan(offsets_ps=LAUNCH_OFFSETS_PS, order=LAUNCH_ORDER):
+    """(offset after fb falls, code) of every launch, the ratios taken in turn from order[1] on."""
+    if len(set(order)) < 2:
+        raise ValueError("the launch order needs at least two ratios")
+    return [(offset * 1e-12, logic_code(order[(index + 1) % len(order)])) for index, offset in enumerate(offsets_ps)]
+
+
+def launch_schedule(first, period, fall_after, plan, start_code, guard=LAUNCH_GUARD):
+    """Launch times, one each feedback period from the one after first, each offset from that period's fb fall.
+
+    Every launch must come guard clock periods or more before the next reload,
+    so that the reload after it takes the new code.
+    """
+    changes = []
+    code = start_code
+    reload = first + ratio(code) * period
+    for offset, new in plan:
+        if offset < 0:
+            raise ValueError(f"launch offset {offset:.4g} s is before fb falls")
+        time = reload + fall_after + offset
+        following = reload + ratio(code) * period
+        if time > following - guard * period:
+            raise ValueError(f"a launch {offset * 1e12:.0f} ps after fb falls at ratio {ratio(code)} "
+                             f"comes within {guard} clock periods of the next reload")
+        changes.append((time, new))
+        code = new
+        reload = following
+    return changes
+
+
+def launch_offsets(changes, fb_falls):
+    """Each change minus the last fb fall before it, NaN where none came before."""
+    fb_falls = measure.edge_train("fb falls", fb_falls, 1)
+    offsets = []
+    for time, _ in changes:
+        before = fb_falls[fb_falls < time]
+        offsets.append(time - before[-1] if before.size else np.nan)
+    return np.array(offsets)
 
 
 def cycles_per_period(clock_rises, fb_rises):
@@ -259,144 +309,250 @@ def rises(time, values, level, name):
         return np.array([])
 
 
-def main():
-    corner = spice.corner()
-    vdd = corner.vdd
-    cpu = 0.0
-    steps = 0
-    period_sweep = 1.0 / F_SWEEP
+def code_arrivals(time, waves, changes, start_code, vdd, span=300e-12):
+    """(first, last) crossing of vdd/2 at the counter's code pins after each change, over the bits it moves."""
+    names = ("p0", "p1", "p2", "p3", "s0", "s1", "s2")
+    arrivals = []
+    old = code_bits(start_code)
+    for when, code in changes:
+        new = code_bits(code)
+        inside = (time >= when) & (time <= when + span)
+        hits = []
+        for bit, name in enumerate(names):
+            if new[bit] == old[bit]:
+                continue
+            try:
+                crossing = measure.crossings(time[inside], waves[name][inside], vdd / 2,
+                                             "rise" if new[bit] else "fall")
+            except ValueError:
+                crossing = []
+            if len(crossing) != 1:
+                raise ValueError(f"{name} did not move exactly once within {span * 1e12:.0f} ps of the change "
+                                 f"at {when * 1e9:.3f} ns")
+            hits.append(crossing[0])
+        if not hits:
+            raise ValueError(f"the change at {when * 1e9:.3f} ns moves no code bit")
+        arrivals.append((min(hits), max(hits)))
+        old = new
+    return np.array(arrivals)
 
-    # find the reload phase with a fixed code
-    print(f"divider: corner {corner.name}, settling at {F_SWEEP / 1e9:.1f} GHz", flush=True)
-    settle_cycles = int(SETTLE * F_SWEEP)
-    points, _, stop = clock_pwl([(F_SWEEP, settle_cycles)], vdd)
-    result, used, taken = simulate("divider_settle", divider_deck(corner, points, [], stop), corner,
-                                   ["v(clk)", "v(fb)"])
-    cpu += used
-    steps += taken
-    time = finished(result, stop, "divider_settle")
+
+class Runs:
+    """Decks run so far, with their CPU and time steps."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = 0.0
+        self.steps = 0
+
+    def transient(self, name, body, stop, waves):
+        result, used, taken = simulate(name, body, self.corner, waves)
+        self.cpu += used
+        self.steps += taken
+        return result, finished(result, stop, name)
+
+
+def settle(runs):
+    """Last fb rise and the fb pulse width at a fixed ratio-16 code, or None where no whole period came."""
+    vdd = runs.corner.vdd
+    print(f"divider: corner {runs.corner.name}, settling at {F_SWEEP / 1e9:.1f} GHz", flush=True)
+    points, _, stop = clock_pwl([(F_SWEEP, int(SETTLE * F_SWEEP))], vdd)
+    result, time = runs.transient("divider_settle", divider_deck(runs.corner, points, [], stop), stop,
+                                  ["v(clk)", "v(fb)"])
     clock = rises(time, result.vectors["v(clk)"], vdd / 2, "clk")
     fb = rises(time, result.vectors["v(fb)"], vdd / 2, "fb")
-    settled = fb.size >= 2 and cycles_per_period(clock, fb)[-1] == CODE_ORDER[0]
-    if not settled:
-        print(f"divider: no whole ratio-{CODE_ORDER[0]} period while settling, no sweep", flush=True)
-        fb = np.array([])
-    else:
-        first = fb[-1]
+    fall = rises(time, -result.vectors["v(fb)"], -vdd / 2, "fb fall")
+    if fb.size < 3 or cycles_per_period(clock, fb)[-1] != CODE_ORDER[0] or not np.any(fall > fb[-2]):
+        print(f"divider: no two whole ratio-{CODE_ORDER[0]} periods while settling, no sweep", flush=True)
+        return None
+    width = fall[fall > fb[-2]][0] - fb[-2]
+    print(f"divider: fb high {width * 1e12:.1f} ps at ratio {CODE_ORDER[0]}", flush=True)
+    return fb[-1], width
 
-        # sweep the code change across the reload, then step the clock up
-        start_code = logic_code(CODE_ORDER[0])
-        changes = schedule(first, period_sweep, sweep_plan(CODE_ORDER[0] * period_sweep), start_code)
-        end_sweep = changes[-1][0] + 2 * 16 * period_sweep
-        segments = [(F_SWEEP, int(np.ceil(end_sweep * F_SWEEP)) - 1), (F_DELAY, 2 * 16 + 4)]
-        segments += [(frequency, 2 * 16 + 4) for frequency in F_MAX_STEPS]
-        points, ideal, stop = clock_pwl(segments, vdd)
-        bounds = np.cumsum([0] + [cycles for _, cycles in segments])
-        print(f"divider: {len(changes)} code changes, then {len(segments) - 1} clock steps, {stop * 1e9:.1f} ns",
-              flush=True)
-        result, used, taken = simulate("divider_sweep", divider_deck(corner, points, changes, stop), corner,
-                                       ["v(clk)", "v(fb)"])
-        cpu += used
-        steps += taken
-        time = finished(result, stop, "divider_sweep")
-        clock = rises(time, result.vectors["v(clk)"], vdd / 2, "clk")
-        fb_wave = result.vectors["v(fb)"]
-        fb = rises(time, fb_wave, vdd / 2, "fb")
 
-    # judge every period against the code sampled at its reload
-    stopped = 0
-    bad = 0
-    fmax = 0.0
+def reload_sweep(runs, first):
+    """Sweep the P, S change across the reload, then step the clock up; print where a code mixed."""
+    corner, vdd = runs.corner, runs.corner.vdd
+    period = 1.0 / F_SWEEP
+    start_code = logic_code(CODE_ORDER[0])
+    changes = schedule(first, period, sweep_plan(CODE_ORDER[0] * period), start_code)
+    end_sweep = changes[-1][0] + 2 * 16 * period
+    segments = [(F_SWEEP, int(np.ceil(end_sweep * F_SWEEP)) - 1), (F_DELAY, 2 * 16 + 4)]
+    segments += [(frequency, 2 * 16 + 4) for frequency in F_MAX_STEPS]
+    points, ideal, stop = clock_pwl(segments, vdd)
+    bounds = np.cumsum([0] + [cycles for _, cycles in segments])
+    print(f"reload: {len(changes)} code changes across the reload, then {len(segments) - 1} clock steps, "
+          f"{stop * 1e9:.1f} ns", flush=True)
+    result, time = runs.transient("divider_sweep", divider_deck(corner, points, changes, stop), stop,
+                                  ["v(clk)", "v(fb)"])
+    clock = rises(time, result.vectors["v(clk)"], vdd / 2, "clk")
+    fb_wave = result.vectors["v(fb)"]
+    fb = rises(time, fb_wave, vdd / 2, "fb")
+    figures = {"stopped": 1, "mixed": None, "fmax": 0.0}
     if fb.size < 3 or clock.size < 10:
-        stopped = 1
-        bad = 1
-    else:
-        counts = cycles_per_period(clock, fb)
-        gaps = np.diff(fb)
-        if np.any(counts > 64) or (stop - fb[-1]) > 64 / F_MAX_STEPS[-1] + 64 * period_sweep:
-            stopped = 1
-        window = 1.5 * period_sweep
-        sweep_end = ideal[bounds[1] - 1]
-        in_sweep = [k for k in range(len(counts)) if fb[k + 1] <= sweep_end]
-        bad_list = [k for k in judge_periods(fb, counts, start_code, changes, window) if k in in_sweep]
-        bad = len(bad_list)
-        for index in bad_list:
-            print(f"divider: period {index} at {fb[index] * 1e9:.3f} ns divides by {counts[index]}, "
-                  f"allowed {sorted(allowed_ratios(fb[index], start_code, changes, window))}", flush=True)
+        return figures
 
-        # report the ratios seen and where each change fell
-        seen = sorted({int(counts[k]) for k in in_sweep[1:]})
-        print(f"divider: ratios seen in the sweep {seen}", flush=True)
-        near = []
-        for time_change, _ in changes:
-            nearest = fb[np.argmin(np.abs(fb - time_change))]
-            near.append((time_change - nearest) * 1e12)
-        print("divider: change minus nearest fb edge (ps): " + " ".join(f"{value:.0f}" for value in near),
+    # judge every period against the codes present at its reload
+    counts = cycles_per_period(clock, fb)
+    figures["stopped"] = int(np.any(counts > 64) or (stop - fb[-1]) > 64 / F_MAX_STEPS[-1] + 64 * period)
+    window = 1.5 * period
+    sweep_end = ideal[bounds[1] - 1]
+    in_sweep = [k for k in range(len(counts)) if fb[k + 1] <= sweep_end]
+    mixed = [k for k in judge_periods(fb, counts, start_code, changes, window) if k in in_sweep]
+    figures["mixed"] = len(mixed)
+    for index in mixed:
+        near = [when - fb[index] for when, _ in changes if fb[index] - window < when <= fb[index]]
+        place = ", ".join(f"{offset * 1e12:.0f}" for offset in near) or "no"
+        print(f"reload: period {index} at {fb[index] * 1e9:.3f} ns divides by {counts[index]}, allowed "
+              f"{sorted(allowed_ratios(fb[index], start_code, changes, window))}, change {place} ps from fb",
               flush=True)
 
-        # every whole period inside each faster segment at ratio 16
-        fmax = F_SWEEP / 1e9
-        for index, frequency in enumerate(F_MAX_STEPS):
-            start = ideal[bounds[2 + index]]
-            end = ideal[bounds[3 + index] - 1]
-            inside = [k for k in range(len(counts)) if fb[k] >= start and fb[k + 1] <= end]
-            ok = len(inside) >= 1 and all(counts[k] == 16 for k in inside)
-            print(f"divider: {frequency / 1e9:.1f} GHz ratios {[int(counts[k]) for k in inside]}", flush=True)
-            if not ok:
-                break
-            fmax = frequency / 1e9
+    # report the ratios seen and where each change fell
+    print(f"reload: ratios seen {sorted({int(counts[k]) for k in in_sweep[1:]})}", flush=True)
+    near = [(when - fb[np.argmin(np.abs(fb - when))]) * 1e12 for when, _ in changes]
+    print("reload: change minus nearest fb edge (ps): " + " ".join(f"{value:.0f}" for value in near), flush=True)
 
-        # feedback pulse, edges and clock-to-fb delay at 4 GHz and at the sweep frequency
-        fall = rises(time, -fb_wave, -vdd / 2, "fb fall")
-        for label, lo, hi in (("4.0", ideal[bounds[1]], ideal[bounds[2] - 1]),
-                              ("4.4", fb[1], sweep_end)):
-            picks = [edge for edge in fb if lo + 2e-9 < edge < hi]
-            if not picks:
-                continue
-            widths = [fall[fall > edge][0] - edge for edge in picks if np.any(fall > edge)]
-            delays = [edge - clock[clock < edge][-1] for edge in picks]
-            print(f"fb_width_ps_{label.replace('.', 'p')} = {min(widths) * 1e12:.1f}")
-            print(f"clk_to_fb_ps_{label.replace('.', 'p')} = {np.mean(delays) * 1e12:.1f}")
-        low = rises(time, fb_wave, 0.2 * vdd, "fb 20%")
-        high = rises(time, fb_wave, 0.8 * vdd, "fb 80%")
-        rise_times = [high[high > edge][0] - edge for edge in low[2:] if np.any(high > edge)]
-        print(f"fb_rise_ps = {np.max(rise_times) * 1e12:.1f}")
+    # every whole period inside each faster segment at ratio 16
+    figures["fmax"] = F_SWEEP / 1e9
+    for index, frequency in enumerate(F_MAX_STEPS):
+        start = ideal[bounds[2 + index]]
+        end = ideal[bounds[3 + index] - 1]
+        inside = [k for k in range(len(counts)) if fb[k] >= start and fb[k + 1] <= end]
+        print(f"divider: {frequency / 1e9:.1f} GHz ratios {[int(counts[k]) for k in inside]}", flush=True)
+        if not inside or any(counts[k] != 16 for k in inside):
+            break
+        figures["fmax"] = frequency / 1e9
+
+    # feedback pulse, edges and clock-to-fb delay at 4 GHz and at the sweep frequency
+    fall = rises(time, -fb_wave, -vdd / 2, "fb fall")
+    for label, lo, hi in (("4.0", ideal[bounds[1]], ideal[bounds[2] - 1]), ("4.4", fb[1], sweep_end)):
+        picks = [edge for edge in fb if lo + 2e-9 < edge < hi]
+        if not picks:
+            continue
+        widths = [fall[fall > edge][0] - edge for edge in picks if np.any(fall > edge)]
+        delays = [edge - clock[clock < edge][-1] for edge in picks]
+        print(f"fb_width_ps_{label.replace('.', 'p')} = {min(widths) * 1e12:.1f}")
+        print(f"clk_to_fb_ps_{label.replace('.', 'p')} = {np.mean(delays) * 1e12:.1f}")
+    low = rises(time, fb_wave, 0.2 * vdd, "fb 20%")
+    high = rises(time, fb_wave, 0.8 * vdd, "fb 80%")
+    rise_times = [high[high > edge][0] - edge for edge in low[2:] if np.any(high > edge)]
+    print(f"fb_rise_ps = {np.max(rise_times) * 1e12:.1f}")
+    return figures
+
+
+def launch_sweep(runs, first, fall_after):
+    """Launch every new code from fb's falling edge, offsets swept, and judge each period against it."""
+    corner, vdd = runs.corner, runs.corner.vdd
+    period = 1.0 / F_SWEEP
+    start_code = logic_code(LAUNCH_ORDER[0])
+    changes = launch_schedule(first, period, fall_after, launch_plan(), start_code)
+    cycles = int(np.ceil((changes[-1][0] + LAUNCH_CYCLES * period) * F_SWEEP))
+    points, _, stop = clock_pwl([(F_SWEEP, cycles)], vdd)
+    names = ["p0", "p1", "p2", "p3", "s0", "s1", "s2"]
+    print(f"launch: {len(changes)} codes launched {LAUNCH_OFFSETS_PS[0]} to {LAUNCH_OFFSETS_PS[-1]} ps after fb "
+          f"falls, {stop * 1e9:.1f} ns", flush=True)
+    result, time = runs.transient("divider_launch", divider_deck(corner, points, changes, stop), stop,
+                                  ["v(clk)", "v(fb)"] + [f"v({name})" for name in names])
+    clock = rises(time, result.vectors["v(clk)"], vdd / 2, "clk")
+    fb = rises(time, result.vectors["v(fb)"], vdd / 2, "fb")
+    fall = rises(time, -result.vectors["v(fb)"], -vdd / 2, "fb fall")
+    figures = {"stopped": 1, "bad": 1, "lead_ps": None, "lag_ps": None}
+    if fb.size < 3 or clock.size < 10 or fall.size < 2:
+        return figures
+
+    # judge every period after the first launch against the code launched before it
+    counts = cycles_per_period(clock, fb)
+    figures["stopped"] = int(np.any(counts > 64) or (stop - fb[-1]) > 64 * period)
+    judged = [k for k in range(len(counts)) if fb[k] > changes[0][0]]
+    bad = [k for k in judge_periods(fb, counts, start_code, changes, 1.5 * period) if k in judged]
+    figures["bad"] = len(bad) if judged else 1
+    for index in bad:
+        print(f"launch: period {index} at {fb[index] * 1e9:.3f} ns divides by {counts[index]}, allowed "
+              f"{sorted(allowed_ratios(fb[index], start_code, changes, 1.5 * period))}", flush=True)
+    print(f"launch: ratios seen {sorted({int(counts[k]) for k in judged})}", flush=True)
+
+    # check that each launch came where it was meant to, once no period went wrong
+    offsets = launch_offsets(changes, fall)
+    print("launch: launch minus fb fall (ps): " + " ".join(f"{value * 1e12:.0f}" for value in offsets), flush=True)
+    if not bad:
+        meant = np.array([offset for offset, _ in launch_plan()])
+        off = np.abs(offsets - meant)
+        if not np.all(off <= LAUNCH_TOLERANCE):
+            worst = int(np.nanargmax(off)) if np.any(np.isfinite(off)) else 0
+            raise spice.SimulationError(f"launch {worst} came {offsets[worst] * 1e12:.1f} ps after fb fell, "
+                                        f"meant {meant[worst] * 1e12:.0f} ps")
+
+    # where the launched codes reach the counter against its reloads
+    arrivals = code_arrivals(time, {name: result.vectors[f"v({name})"] for name in names}, changes, start_code,
+                             vdd)
+    lead = [fb[fb > last][0] - last for _, last in arrivals if np.any(fb > last)]
+    lag = [first_bit - fb[fb < first_bit][-1] for first_bit, _ in arrivals]
+    driver = arrivals[:, 1] - np.array([when for when, _ in changes])
+    figures["lead_ps"] = min(lead) * 1e12
+    figures["lag_ps"] = min(lag) * 1e12
+    print(f"launch: code pins settle {np.min(driver) * 1e12:.1f} to {np.max(driver) * 1e12:.1f} ps after the "
+          f"driver starts", flush=True)
+    return figures
+
+
+def div8_check(runs, frequency, state):
+    """div8 errors from a bad start state: output periods other than 8 and invalid or out-of-turn states."""
+    corner, vdd = runs.corner, runs.corner.vdd
+    name = f"div8_{frequency / 1e9:.1f}".replace(".", "p")
+    body, stop = div8_deck(corner, frequency, state, DIV8_CYCLES)
+    print(f"div8: {frequency / 1e9:.1f} GHz from state {state}", flush=True)
+    result, time = runs.transient(name, body, stop, ["v(clk)", "v(out)", "v(st0)", "v(st1)", "v(st2)", "v(st3)"])
+    clock = rises(time, result.vectors["v(clk)"], vdd / 2, "div8 clk")
+    out = rises(time, result.vectors["v(out)"], vdd / 2, "div8 out")
+    errors = 0
+    settled = clock[DIV8_RECOVERY] if clock.size > DIV8_RECOVERY else np.inf
+    late = out[out > settled]
+    if late.size < 4:
+        errors += 1
+    else:
+        errors += int(np.sum(cycles_per_period(clock, late) != 8))
+    samples = []
+    for edge in clock[DIV8_RECOVERY:-1]:
+        index = np.searchsorted(time, edge + 0.6 / frequency)
+        samples.append("".join("1" if result.vectors[f"v(st{k})"][index] > vdd / 2 else "0" for k in range(4)))
+    errors += johnson_errors(samples)
+    print(f"div8: {frequency / 1e9:.1f} GHz errors {errors}", flush=True)
+    return errors
+
+
+def main():
+    runs = Runs(spice.corner())
+
+    # find the reload phase with a fixed code
+    settled = settle(runs)
+    reload = {"stopped": 1, "mixed": None, "fmax": 0.0}
+    launch = {"stopped": 1, "bad": 1, "lead_ps": None, "lag_ps": None}
+    if settled is not None:
+        first, fall_after = settled
+
+        # sweep the change across the reload, for the record
+        reload = reload_sweep(runs, first)
+
+        # launch from fb's falling edge as the logic does, judged
+        launch = launch_sweep(runs, first, fall_after)
+        if launch["lead_ps"] is not None:
+            print(f"divider: launched codes reach the counter {launch['lead_ps']:.0f} ps or more before fb rises "
+                  f"and {launch['lag_ps']:.0f} ps or more after", flush=True)
 
     # div8 from bad start states across its clock range
-    div8_errors = 0
-    for frequency, state in DIV8_CASES:
-        name = f"div8_{frequency / 1e9:.1f}".replace(".", "p")
-        body, stop = div8_deck(corner, frequency, state, DIV8_CYCLES)
-        print(f"div8: {frequency / 1e9:.1f} GHz from state {state}", flush=True)
-        result, used, taken = simulate(name, body, corner,
-                                       ["v(clk)", "v(out)", "v(st0)", "v(st1)", "v(st2)", "v(st3)"])
-        cpu += used
-        steps += taken
-        time = finished(result, stop, name)
-        clock = rises(time, result.vectors["v(clk)"], vdd / 2, "div8 clk")
-        out = rises(time, result.vectors["v(out)"], vdd / 2, "div8 out")
-        errors = 0
-        settled = clock[DIV8_RECOVERY] if clock.size > DIV8_RECOVERY else np.inf
-        late = out[out > settled]
-        if late.size < 4:
-            errors += 1
-        else:
-            counts = cycles_per_period(clock, late)
-            errors += int(np.sum(counts != 8))
-        samples = []
-        for edge in clock[DIV8_RECOVERY:-1]:
-            index = np.searchsorted(time, edge + 0.6 / frequency)
-            samples.append("".join("1" if result.vectors[f"v(st{k})"][index] > vdd / 2 else "0" for k in range(4)))
-        errors += johnson_errors(samples)
-        print(f"div8: {frequency / 1e9:.1f} GHz errors {errors}", flush=True)
-        div8_errors += errors
+    div8_errors = sum(div8_check(runs, frequency, state) for frequency, state in DIV8_CASES)
 
-    print(f"bad_periods = {bad}")
-    print(f"stopped = {stopped}")
+    print(f"bad_periods = {launch['bad']}")
+    print(f"stopped = {max(reload['stopped'], launch['stopped'])}")
     print(f"div8_errors = {div8_errors}")
-    print(f"fmax_ghz = {fmax:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
-    print(f"steps = {steps}")
+    print(f"fmax_ghz = {reload['fmax']:.1f}")
+    if reload["mixed"] is not None:
+        print(f"reload_mixed_periods = {reload['mixed']}")
+    if launch["lead_ps"] is not None:
+        print(f"launch_lead_ps = {launch['lead_ps']:.1f}")
+        print(f"launch_lag_ps = {launch['lag_ps']:.1f}")
+    print(f"cpu_s = {runs.cpu:.1f}")
+    print(f"steps = {runs.steps}")
     return 0
 
 

@@ -222,6 +222,10 @@ class Loop:
                 tb.fb.value = value
                 if value:
                     self.fb_edges.append(absolute)
+                else:
+                    # P and S are launched on fb's falling edge, so take them there
+                    values = await self.sample()
+                    self.plant.set_codes(**self.plant_codes(values))
             elif kind == "bb":
                 tb.bb.value = value
                 self.signs.append((absolute, 1 if value else -1))

@@ -74,7 +74,7 @@ module ctrl #(
     logic [2:0] mode;
     logic [3:0] gear_shift;
     logic [7:0] band_step;
-    logic [4:0] ratio_n, band_q, icp_q;
+    logic [4:0] ratio_n, ratio_next, band_q, icp_q;
     logic       ratio_step, ratio_up, ratio_jump, ratio_bad_q;
     logic       fine_load, gear_start, gear_wide, gear_done, closed, tracking;
     logic       fine_steep;
@@ -83,7 +83,7 @@ module ctrl #(
     logic [9:0] fine_value, fine_q, code;
     logic       rail_hi_q, rail_lo_q;
     logic       lock_q, lol_q, lost_lock, cal_fail_q;
-    logic [6:0] divider_q;
+    logic [6:0] divider_fb;
 
     // Synchronise the reset release to the logic clock
     reset_sync release_sync (
@@ -143,14 +143,15 @@ module ctrl #(
 
     // Qualify the ratio
     ratio_qual qualifier (
-        .clk      (clk_div8),
-        .reset    (reset),
-        .ratio    (ratio),
-        .ratio_n  (ratio_n),
-        .ratio_bad(ratio_bad_q),
-        .step     (ratio_step),
-        .up       (ratio_up),
-        .jump     (ratio_jump)
+        .clk       (clk_div8),
+        .reset     (reset),
+        .ratio     (ratio),
+        .ratio_n   (ratio_n),
+        .ratio_next(ratio_next),
+        .ratio_bad (ratio_bad_q),
+        .step      (ratio_step),
+        .up        (ratio_up),
+        .jump      (ratio_jump)
     );
 
     // Run the modes
@@ -244,20 +245,32 @@ module ctrl #(
         .lost_lock(lost_lock)
     );
 
-    // Divider code from the qualified ratio
-    always_ff @(posedge clk_div8)
-        divider_q <= reset ? start_divider : divider_code(ratio_n);
+    // Launch P and S from the fb domain
+    // The word is offered on the edge at which ratio_n takes the new ratio,
+    // because every fb period the counter spends at the old N while the ring
+    // runs at the new codes slips the phase by about T/N.
+    divider_launch launch (
+        .clk       (clk_div8),
+        .fb        (fb),
+        .rst_n     (rst_n),
+        .reset     (reset),
+        .start_code(start_divider),
+        .code      (divider_code(ratio_next)),
+        .divider   (divider_fb)
+    );
 
     // Show the reset codes while reset is asserted
     // The registers load the same codes on the clock edges before release,
     // so the outputs are defined from the moment rst_n falls, with or
     // without a running clock. The pump stays off in reset, presets or not,
     // so that the first reference edge can be placed before the loop closes.
+    // P and S keep the start code after release until the fb domain has
+    // launched its first word, two to three fb periods later.
     assign band         = reset ? start_band : band_q;
     assign fine         = reset ? start_fine : fine_q;
     assign icp          = reset ? start_icp  : icp_q;
     assign cp_en        = reset ? 1'b0       : closed;
-    assign {p, s}       = reset ? start_divider : divider_q;
+    assign {p, s}       = divider_fb;
     assign lock         = reset ? 1'b0 : lock_q;
     assign lol          = reset ? 1'b0 : lol_q;
     assign cal_fail     = reset ? 1'b0 : cal_fail_q;

@@ -5,6 +5,7 @@ module ratio_qual (
     input  logic       reset,
     input  logic [4:0] ratio,
     output logic [4:0] ratio_n,
+    output logic [4:0] ratio_next,
     output logic       ratio_bad,
     output logic       step,
     output logic       up,
@@ -25,6 +26,9 @@ module ratio_qual (
     assign stable   = same >= 2'd2 && sampled == previous;
     assign good     = ratio_ok(sampled);
     assign one_step = sampled == ratio_n + 5'd1 || sampled + 5'd1 == ratio_n;
+
+    // Show the ratio that the next edge takes, so the divider word can leave with it
+    assign ratio_next = stable && good ? sampled : ratio_n;
 
     always_ff @(posedge clk) begin
         meta     <= ratio;

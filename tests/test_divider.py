@@ -172,3 +172,73 @@ def test_johnson_errors_count_bad_and_reversed_states():
     assert divider.johnson_errors(["0000", "1000", "0101", "1110"]) == 1
     assert divider.johnson_errors(["0000", "0001", "0011", "0111"]) == 3
     assert divider.johnson_errors(["0000", "1000", "1000", "1100"]) == 1
+
+
+# launch from fb's falling edge
+
+def test_launch_plan_takes_every_ratio_in_turn():
+    plan = divider.launch_plan()
+    assert [offset for offset, _ in plan] == pytest.approx([k * 50e-12 for k in range(21)])
+    ratios = [divider.ratio(code) for _, code in plan]
+    assert set(ratios) == set(range(10, 17))
+    assert ratios[0] == divider.LAUNCH_ORDER[1]
+    assert ratios[-1] == divider.LAUNCH_ORDER[0]
+
+    # the latest launch comes in a ratio-10 period
+    assert ratios[-2] == 10
+    assert all(a != b for a, b in zip(ratios, ratios[1:]))
+    with pytest.raises(ValueError):
+        divider.launch_plan(order=(16, 16))
+
+
+def test_launch_schedule_places_each_launch_after_its_fb_fall():
+    fall = 682e-12
+    plan = [(0.0, (4, 3)), (300e-12, (4, 2)), (1e-9, (7, 2))]
+    changes = divider.launch_schedule(1e-9, PERIOD, fall, plan, (7, 2))
+    # reloads at 16, then 16 + 16, then + 11, each launch in the period before the code is taken
+    assert changes[0][0] == pytest.approx(1e-9 + 16 * PERIOD + fall)
+    assert changes[1][0] == pytest.approx(1e-9 + 32 * PERIOD + fall + 300e-12)
+    assert changes[2][0] == pytest.approx(1e-9 + 43 * PERIOD + fall + 1e-9)
+    reloads = divider.predict_reloads(1e-9, PERIOD, (7, 2), changes, changes[-1][0] + 40 * PERIOD)
+    steps = np.round(np.diff(reloads) / PERIOD).astype(int)
+    assert list(steps[:5]) == [16, 16, 11, 10, 16]
+
+
+def test_launch_schedule_refuses_a_launch_near_the_next_reload():
+    with pytest.raises(ValueError):
+        divider.launch_schedule(1e-9, PERIOD, 682e-12, [(0.0, (4, 2)), (1.3e-9, (7, 2))], (7, 2))
+    with pytest.raises(ValueError):
+        divider.launch_schedule(1e-9, PERIOD, 682e-12, [(-10e-12, (4, 2))], (7, 2))
+
+
+def test_launch_offsets_from_the_last_fall_before():
+    falls = np.array([1.0, 3.0, 5.0]) * 1e-9
+    changes = [(1.2e-9, (4, 2)), (3.05e-9, (7, 2)), (0.5e-9, (4, 3))]
+    offsets = divider.launch_offsets(changes, falls)
+    assert offsets[:2] == pytest.approx([0.2e-9, 0.05e-9])
+    assert np.isnan(offsets[2])
+    with pytest.raises(ValueError):
+        divider.launch_offsets(changes, [3e-9, 1e-9])
+
+
+def test_code_arrivals_take_the_bits_that_move():
+    vdd = 0.7
+    time = np.linspace(0, 2e-9, 2001)
+
+    def step(at, up):
+        level = np.clip((time - at) / 20e-12, 0, 1)
+        return vdd * (level if up else 1 - level)
+
+    # (7, 2) to (4, 3): p0 and p1 fall at 1.01 and 1.03 ns, s0 rises at 1.02 ns
+    waves = {name: np.full_like(time, vdd * bit) for name, bit in
+             zip(("p0", "p1", "p2", "p3", "s0", "s1", "s2"), divider.code_bits((7, 2)))}
+    waves["p0"] = step(1.0e-9, False)
+    waves["p1"] = step(1.02e-9, False)
+    waves["s0"] = step(1.01e-9, True)
+    arrivals = divider.code_arrivals(time, waves, [(1.0e-9, (4, 3))], (7, 2), vdd)
+    assert arrivals[0] == pytest.approx([1.01e-9, 1.03e-9], abs=1e-13)
+
+    # a bit that never moves is an error
+    waves["s0"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        divider.code_arrivals(time, waves, [(1.0e-9, (4, 3))], (7, 2), vdd)

@@ -3,7 +3,7 @@
 import random
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 STEP_SHIFT = 4
@@ -18,6 +18,8 @@ PAIRS = 40
 SEED = 20261220
 MID = {"band": 16, "fine": 512, "icp": 16}
 QUALIFY_CYCLES = 10
+# fb falling edges from the logic's new P, S word to its launch
+LAUNCH_EDGES = 4
 # fine span assumed before a calibration; above 7 N the logic tracks at STEP_SHIFT - 1
 DC_DEFAULT = 78
 MODES = {"RESET": 0, "SEARCH": 1, "CALIBRATE": 2, "ACQUIRE": 3, "TRACK": 4, "RELOCK": 5, "FAIL": 6}
@@ -285,13 +287,17 @@ async def reset_codes(tb):
         await check_codes(tb, {"fine": fine, "fine_rail_hi": hi, "fine_rail_lo": lo}, f"preset fine {fine} after release")
 
     # ratio outside 10..16 at reset falls back to 16, later ones are kept or ignored
+    # P and S leave the start code only on fb's falling edges, so fb runs here.
     await apply_reset(tb, ratio=20)
     await check_codes(tb, {**dict(zip(("p", "s"), divider_code(16))), "ratio_bad": 1}, "ratio 20 in reset")
     await release(tb)
+    tb.fb_enable.value = 1
     for ratio, kept in ((11, 11), (9, 11), (31, 11), (16, 16), (0, 16), (10, 10)):
         tb.ratio.value = ratio
         for _ in range(QUALIFY_CYCLES):
             await RisingEdge(tb.clk_div8)
+        for _ in range(LAUNCH_EDGES):
+            await FallingEdge(tb.fb)
         bad = 0 if 10 <= ratio <= 16 else 1
         await check_codes(tb, {**dict(zip(("p", "s"), divider_code(kept))), "ratio_bad": bad}, f"ratio {ratio}")
 
@@ -424,6 +430,25 @@ async def skew_ratio(tb, old, new, spread_ps):
             await Timer(spread_ps // max(1, len(changed) - 1), unit="ps")
 
 
+async def level_pairs(tb):
+    # run fb with alternating signs, so that every pair is level
+    tb.fb_enable.value = 1
+    while True:
+        await FallingEdge(tb.fb)
+        await Timer(30, unit="ps")
+        tb.bb.value = 1 - value(tb.bb)
+
+
+async def launched_code(tb):
+    # wait out the launch of a new P, S word on fb's falling edges
+    for _ in range(LAUNCH_EDGES):
+        await FallingEdge(tb.fb)
+    await ReadOnly()
+    code = (value(tb.p), value(tb.s))
+    await Timer(1, unit="ps")
+    return code
+
+
 async def watch_modes(tb, cycles, allowed_codes, stop_mode=None):
     # record the modes and check p, s and ratio_bad every logic cycle
     seen, problems = [], []
@@ -488,6 +513,9 @@ async def ratio_changes(tb):
     codes = {n: divider_code(n) for n in range(10, 17)}
     await apply_reset(tb, ratio=15, preset=(MID["band"], MID["fine"], 12), divide=16, phase=0, ring_ratio=16)
     await release(tb)
+
+    # P and S move only on fb's falling edges, so fb runs throughout with level pairs
+    signs = cocotb.start_soon(level_pairs(tb))
     await ReadOnly()
     gain, band_step = value(tb.dut.modes.gain), value(tb.dut.band_step)
     tb._log.info(f"released in {MODE_NAMES[value(tb.dut.mode)]}, gain {gain}, band_step {band_step}")
@@ -576,10 +604,11 @@ async def ratio_changes(tb):
     await ReadOnly()
     tb._log.info(f"15 -> 12: modes {[mode for mode, _ in seen]}, band {value(tb.band)}, fine {value(tb.fine)}, "
                  f"cp_en {value(tb.cp_en)}")
-    if MODE_NAMES[value(tb.dut.mode)] != "SEARCH" or value(tb.cp_en) or value(tb.fine) != 512 \
-            or (value(tb.p), value(tb.s)) != codes[12]:
+    if MODE_NAMES[value(tb.dut.mode)] != "SEARCH" or value(tb.cp_en) or value(tb.fine) != 512:
         problems.append(f"15 -> 12 ended in {MODE_NAMES[value(tb.dut.mode)]}, cp_en {value(tb.cp_en)}")
     await Timer(1, unit="ps")
+    if await launched_code(tb) != codes[12]:
+        problems.append(f"15 -> 12 launched p, s {value(tb.p)}, {value(tb.s)}")
 
     # a ring that ignores the codes fails calibration and parks the loop
     seen, found = await watch_modes(tb, 2500, {codes[12]}, stop_mode="FAIL")
@@ -594,10 +623,97 @@ async def ratio_changes(tb):
         problems.append(f"fixed ring ended in {MODE_NAMES[value(tb.dut.mode)]} with {state}")
     await Timer(1, unit="ps")
 
+    signs.cancel()
     for problem in problems[:20]:
         tb._log.error(problem)
     tb._log.info(f"ratio_problems = {len(problems)}")
     assert not problems, f"{len(problems)} ratio problems, first: {problems[0]}"
+
+
+async def record_codes(tb, signal, changes):
+    # time, P, S and fb at every change of signal
+    while True:
+        await signal.value_change
+        await ReadOnly()
+        changes.append((get_sim_time("ps"), value(tb.p), value(tb.s), value(tb.fb)))
+        await Timer(1, unit="ps")
+
+
+async def record_falls(tb, falls):
+    # fb falling edges
+    while True:
+        await FallingEdge(tb.fb)
+        falls.append(get_sim_time("ps"))
+
+
+async def record_words(tb, words):
+    # clk_div8 edges at which the logic's own code word changed
+    last = None
+    while True:
+        await RisingEdge(tb.clk_div8)
+        await ReadOnly()
+        word = value(tb.dut.launch.code)
+        if word != last:
+            words.append((get_sim_time("ps"), word))
+        last = word
+        await Timer(1, unit="ps")
+
+
+@cocotb.test()
+async def divider_launch(tb):
+    """P and S move only on fb's falling edges, as one word, within a clk_div8 and 2.5 fb periods."""
+    problems = []
+    codes = {divider_code(n) for n in range(10, 17)}
+    worst = {}
+    for divide in range(10, 17):
+        for phase in (0, 11, 22):
+            await apply_reset(tb, ratio=divide, preset=(MID["band"], MID["fine"], MID["icp"]), divide=divide,
+                              phase=phase)
+            changes, falls, words = [], [], []
+            watchers = [cocotb.start_soon(record_codes(tb, tb.p, changes)),
+                        cocotb.start_soon(record_codes(tb, tb.s, changes)),
+                        cocotb.start_soon(record_falls(tb, falls)), cocotb.start_soon(record_words(tb, words))]
+            await release(tb)
+            signs = cocotb.start_soon(level_pairs(tb))
+
+            # a step up, a step down and a jump, each left to settle
+            for ratio in (divide + 1 if divide < 16 else 15, divide, 10 if divide > 12 else 16):
+                for _ in range(40):
+                    await RisingEdge(tb.clk_div8)
+                tb.ratio.value = ratio
+            for _ in range(40):
+                await RisingEdge(tb.clk_div8)
+            signs.cancel()
+            for watcher in watchers:
+                watcher.cancel()
+
+            # every change on an fb falling edge, to a whole code, soon after the logic's word
+            fb_period = 4 * divide * 64
+            label = f"N {divide} phase {phase}"
+            changes = sorted(set(changes))
+            for time, p_code, s_code, fb in changes:
+                if time not in falls or fb:
+                    problems.append(f"{label}: p, s moved to {p_code}, {s_code} at {time} ps, not on an fb fall")
+                if (p_code, s_code) not in codes:
+                    problems.append(f"{label}: p, s = {p_code}, {s_code} is no divider code")
+            launched = [(time, (p_code << 3) | s_code) for time, p_code, s_code, _ in changes]
+            for time, word in words[1:]:
+                later = [when for when, code in launched if when > time and code == word]
+                if not later:
+                    problems.append(f"{label}: word {word:#x} from {time} ps never launched")
+                    continue
+                delay = later[0] - time
+                worst[divide] = max(worst.get(divide, 0), delay / fb_period)
+                if delay > 32 * 64 + 5 * fb_period // 2:
+                    problems.append(f"{label}: word {word:#x} launched {delay} ps after the logic's edge")
+            if len(changes) != len(words) - 1:
+                problems.append(f"{label}: {len(words) - 1} new words, {len(changes)} launches")
+    tb._log.info("latest launch after the logic's word, in fb periods: "
+                 + ", ".join(f"N {divide} {delay:.2f}" for divide, delay in sorted(worst.items())))
+    for problem in problems[:20]:
+        tb._log.error(problem)
+    tb._log.info(f"launch_problems = {len(problems)}")
+    assert not problems, f"{len(problems)} launch problems, first: {problems[0]}"
 
 
 async def signs_until(tb, signs, signal, level):

@@ -13,7 +13,8 @@ sys.path.insert(0, str(HERE))
 from cocotb_tools.runner import get_runner  # noqa: E402
 from cocotb_tools.check_results import get_results  # noqa: E402
 
-CASES = ["sign_transfer", "fine_rails", "reset_codes", "gear_steps", "ratio_changes", "lock_judgement"]
+CASES = ["sign_transfer", "fine_rails", "reset_codes", "gear_steps", "ratio_changes", "lock_judgement",
+         "divider_launch"]
 
 
 @pytest.fixture(scope="module")
