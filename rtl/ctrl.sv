@@ -265,7 +265,7 @@ module ctrl #(
     // without a running clock. The pump stays off in reset, presets or not,
     // so that the first reference edge can be placed before the loop closes.
     // P and S keep the start code after release until the fb domain has
-    // launched its first word, two to three fb periods later.
+    // launched its first word, one to two fb periods later.
     assign band         = reset ? start_band : band_q;
     assign fine         = reset ? start_fine : fine_q;
     assign icp          = reset ? start_icp  : icp_q;
