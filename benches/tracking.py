@@ -32,6 +32,9 @@ PLAN = [(FINE_LOW, 0.0, 0), (FINE_LOW, 0.0, 1), (FINE_LOW, -OFFSET, 0),
         (FINE_LOW, OFFSET, 0), (FINE_HIGH, 0.0, 0)]
 SETTLE = 1e-9
 
+# quiet time of the transconductor runs before the vp steps or the held UP
+REST = 20e-9
+
 # the ring deck stops with a too-small step at 2 ps and above
 STEP_LIMITS = (1e-12, 0.5e-12)
 
@@ -96,7 +99,8 @@ def ring_deck(corner):
 def prop_deck(corner, vring, held):
     """Bias, pump and prop with vring held; vp forced in steps, or free under a held UP.
 
-    Both start with 10 ns of rest, as the ring run does, for a start from the 25 C state.
+    Both start with REST of quiet. A start from the 25 C state slews vpref on its 2 pF for
+    about 10 ns, and the gm reference follows, so the rest is twice that.
     """
     vdd = corner.vdd
     lines = [
@@ -112,13 +116,15 @@ def prop_deck(corner, vring, held):
         lines.append(f"Vicp{k} icp{k} 0 {vdd if (code >> k) & 1 else 0}")
     if held:
         # quiet first, then UP held at the largest code with vp free
-        lines.append(f"Ven en 0 PWL(0 0 10n 0 10.02n {vdd})")
-        stop = 15e-9
+        lines.append(f"Ven en 0 PWL(0 0 {REST:.4e} 0 {REST + 20e-12:.4e} {vdd})")
+        stop = REST + 5e-9
     else:
         lines.append("Ven en 0 0")
         lines.append("Evp vpf 0 vpref 0 1")
-        lines.append(f"Voff vp vpf PWL(0 0 10n 0 10.02n {-OFFSET / 4} 12n {-OFFSET / 4} 12.02n {OFFSET / 4})")
-        stop = 14e-9
+        steps = [(0.0, 0.0), (REST, 0.0), (REST + 20e-12, -OFFSET / 4), (REST + 2e-9, -OFFSET / 4),
+                 (REST + 2.02e-9, OFFSET / 4)]
+        lines.append("Voff vp vpf PWL(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in steps) + ")")
+        stop = REST + 4e-9
     lines.append(".options method=trap")
     return "\n".join(lines), stop
 
@@ -178,7 +184,8 @@ def measure(corner):
     cpu, steps = cpu + small.cpu_s, steps + small.steps
     ts = small.vectors["time"]
     # the transconductor current flows into the vring source
-    iring = window_mean(ts, small.vectors["i(vring)"], [(9.5e-9, 10e-9), (11.5e-9, 12e-9), (13.5e-9, 14e-9)])
+    iring = window_mean(ts, small.vectors["i(vring)"],
+                        [(REST - 0.5e-9, REST), (REST + 1.5e-9, REST + 2e-9), (REST + 3.5e-9, REST + 4e-9)])
     gm = (iring[1] - iring[2]) / (OFFSET / 2)
 
     body, stop = prop_deck(corner, vring[0], held=True)
@@ -186,8 +193,8 @@ def measure(corner):
     cpu, steps = cpu + held.cpu_s, steps + held.steps
     th = held.vectors["time"]
     ih = held.vectors["i(vring)"]
-    quiet = window_mean(th, ih, [(9.5e-9, 10e-9)])[0]
-    extra = np.max(ih[th > 10e-9]) - quiet
+    quiet = window_mean(th, ih, [(REST - 0.5e-9, REST)])[0]
+    extra = np.max(ih[th > REST]) - quiet
 
     return {
         "f_hz": freqs[0], "kp_hz_per_v": kp, "icp_a": icp, "kpr_hz": kp * icp * resistance,

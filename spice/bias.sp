@@ -27,13 +27,33 @@ Npib ibias pg vdd vdd pmos_lvt l=40n nfin=8     $ 1:1 copy of the core current
 Nnbg vbg ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current
 Npbg vbg vbg vdd vdd pmos_lvt l=40n nfin=4      $ reference PMOS that prop mirrors
 
+* gm reference for the transconductor
+* A constant-gm core of pmos_sram devices at the current density of Ngm,
+* with Rq a copy of the prop R, so gm of Ngm is a fixed multiple of 1/R at
+* every corner. Npsn, at the same density, takes the core current and sets
+* vpref, so Ngm sits at that density as well.
+Nq1 qg qg vdd vdd pmos_sram l=40n nfin=20        $ unit device, 0.26 uA a fin at tt, weak inversion, where gm*R of the core varies least over corners
+Nq2 qd qg qs vdd pmos_sram l=40n nfin=40         $ K = 2, small so that gm*R stays near ln 2 from weak to moderate inversion
+Rq vdd qs {5k*rscale}                            $ copy of the prop R, 1:1
+Nqd qd qd vss vss nmos_lvt l=40n nfin=4          $ mirror diode
+Nqm qg qd vss vss nmos_lvt l=40n nfin=4          $ matches Nqd, Vds within 10 mV of it
+Cqg qg vdd {50f*cscale}                          $ quiets the core gates, small so the core settles within 2 ns of a start at 25 C
+Cqd qd vss {50f*cscale}                          $ same filter on the NMOS gates
+
+* start-up of the gm reference
+* Nqst pulls qg down and qd up while the core carries no current, and is
+* cut off once Nqsense pulls stq below qd.
+Rstq vdd stq {200k*rscale}                       $ weak pull-up, 3.5 uA at most
+Nqsense stq qd vss vss nmos_lvt l=40n nfin=8     $ twice the core current, sinks far more than Rstq gives
+Nqst qg stq qd vss nmos_lvt l=40n nfin=2         $ injects start-up current, off in operation
+
 * vpref, the far end of R
 * The transconductor mirrors Npsn, whose gate is vpref. Nfol closes a loop
-* that holds vpref where Npsn carries the current of Nnpr, so the current
-* through R lands in Nfol and vpref moves by about 100 ohm times it.
-Nnpr sense ng vss vss nmos_lvt l=40n nfin=7     $ 7 fins trim Ngm to 80 uA, since neither Nnpr nor Npsn runs at a diode Vds
-Npsn sense vpref vdd vdd pmos_lvt l=40n nfin=4  $ 1/4 of Ngm, the gain stage of the loop
-Nfol vdd sense vpref vss nmos_slvt l=20n nfin=128 $ wide and low threshold, so sense sits near 0.45 V and Npsn keeps 0.25 V of Vds
+* that holds vpref where Npsn carries the core current from Nnpr, so the
+* current through R lands in Nfol and vpref moves by about 100 ohm times it.
+Nnpr sense qd vss vss nmos_lvt l=40n nfin=4      $ 1:1 copy of the core current, about 5 uA
+Npsn sense vpref vdd vdd pmos_sram l=40n nfin=20 $ matches Nq1, 1/5 of Ngm, the gain stage of the loop
+Nfol vdd sense vpref vss nmos_slvt l=20n nfin=128 $ wide and low threshold, so Npsn keeps 0.15 V of Vds at slow
 Nnfs vpref ng vss vss nmos_lvt l=40n nfin=24    $ 60 uA, well above the current of R in lock, so Nfol never turns off
 Cpr vpref vdd {2p*cscale}                       $ holds vpref above the loop's bandwidth, no peak over 120 ohm up to 10 GHz
 
@@ -52,4 +72,8 @@ Cw6 vbg vss {0.15f*wire}
 Cw7 vpref vss {0.15f*wire}
 Cw8 vbp vss {0.15f*wire}
 Cw9 sense vss {0.15f*wire}
+Cw10 qg vss {0.15f*wire}
+Cw11 qd vss {0.15f*wire}
+Cw12 qs vss {0.15f*wire}
+Cw13 stq vss {0.15f*wire}
 .ends bias

@@ -1,10 +1,10 @@
 * dac_band
 * Sources are pmos_lvt l=80n fins at the vbp density, about 1 uA a fin.
-* The band unit is 14.5 fins (bit 0 rounded down to 14), the fixed base 130 fins.
+* The band unit is 14.5 fins (bit 0 rounded down to 14), the fixed base 182 fins.
 .subckt dac_band band0 band1 band2 band3 band4 vbp vring vdd vss
 
 * fixed base
-Nbase vring vbp vdd vdd pmos_lvt l=80n nfin=130   $ with the 80 uA of prop at rest, band 0 near 2.1 GHz at typical
+Nbase vring vbp vdd vdd pmos_lvt l=80n nfin=182   $ 130 fins and 52 more for the current prop gave up at rest, band 0 near 2.1 GHz at typical
 
 * bit 0
 Xinv0 vss vdd band0 off0 INVx1_ASAP7_75t_R        $ kit inverter, static code
