@@ -117,3 +117,28 @@ def test_typical_header(tmp_path):
     header.write_text("* nokit\n.temp 125\n")
     with pytest.raises(ValueError):
         tracking.typical_corner(corner)
+
+
+def devices(path):
+    """Model, length and fin count of every N device in a SPICE file, by name."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 7 and words[0].startswith("N"):
+            size = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            found[words[0]] = (words[5], size["l"], int(size["nfin"]))
+    return found
+
+
+def test_transconductor_sits_at_the_density_of_its_gm_reference():
+    print("tracking: Ngm, the gm reference and Npsn share flavour, length and current density")
+    bias = devices(ROOT / "spice" / "bias.sp")
+    prop = devices(ROOT / "spice" / "prop.sp")
+    unit = bias["Nq1"]
+    for name, device in (("Nq2", bias["Nq2"]), ("Npsn", bias["Npsn"]), ("Ngm", prop["Ngm"]), ("Nmon", prop["Nmon"])):
+        assert device[:2] == unit[:2], f"{name} is {device[:2]}, the gm reference {unit[:2]}"
+
+    # Npsn takes the core current through the Nqd to Nnpr mirror
+    assert bias["Nnpr"][:2] == bias["Nqd"][:2] == bias["Nqm"][:2]
+    assert bias["Nqm"][2] == bias["Nqd"][2]
+    assert bias["Npsn"][2] * bias["Nqd"][2] == unit[2] * bias["Nnpr"][2]
