@@ -49,13 +49,13 @@ Nqst qg stq qd vss nmos_lvt l=40n nfin=2         $ injects start-up current, off
 
 * vpref, the far end of R
 * The transconductor mirrors Npsn, whose gate is vpref. Nfol closes a loop
-* that holds vpref where Npsn carries the core current from Nnpr, so the
-* current through R lands in Nfol and vpref moves by about 100 ohm times it.
-Nnpr sense qd vss vss nmos_lvt l=40n nfin=4      $ 1:1 copy of the core current, about 5 uA
-Npsn sense vpref vdd vdd pmos_sram l=40n nfin=20 $ matches Nq1, 1/5 of Ngm, the gain stage of the loop
+* that holds vpref where Npsn carries 4x the core current from Nnpr, so the
+* current through R lands in Nfol and vpref moves by 7 to 41 ohm times it.
+Nnpr sense qd vss vss nmos_lvt l=40n nfin=16     $ 4x the core current, about 21 uA
+Npsn sense vpref vdd vdd pmos_sram l=40n nfin=80 $ density of Nq1 at 21 uA, since at 5 uA the loop peaked to 320 ohm at 1 GHz
 Nfol vdd sense vpref vss nmos_slvt l=20n nfin=128 $ wide and low threshold, so Npsn keeps 0.15 V of Vds at slow
 Nnfs vpref ng vss vss nmos_lvt l=40n nfin=24    $ 60 uA, well above the current of R in lock, so Nfol never turns off
-Cpr vpref vdd {2p*cscale}                       $ holds vpref above the loop's bandwidth, no peak over 120 ohm up to 10 GHz
+Cpr vpref vdd {2p*cscale}                       $ holds vpref above the loop's bandwidth, no peak over 160 ohm up to 10 GHz
 
 * vbp for the DACs
 Nnbp vbp ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current, about 21 uA

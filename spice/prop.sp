@@ -13,7 +13,7 @@ Cp vp vpref {212f*cscale}
 * keeps Ngm in saturation with 0.23 V of Vsd at slow, where a 16-fin lvt
 * device at 80 uA reached only 435 uS. Note that the quiescent current is
 * only 28 uA, so dac_band carries the rest of the old 80 uA in its base.
-Ngm vring vp vdd vdd pmos_sram l=40n nfin=100 $ 5 x Npsn in bias, gm about 735 uS
+Ngm vring vp vdd vdd pmos_sram l=40n nfin=100 $ 5 x Nq1 in bias, gm about 730 uS
 
 * current clamp
 * A 1/20 replica of the transconductor is compared with 2.5 uA set from vbg.
