@@ -30,14 +30,14 @@ Npbg vbg vbg vdd vdd pmos_lvt l=40n nfin=4      $ reference PMOS that prop mirro
 * gm reference for the transconductor
 * A constant-gm core of pmos_sram devices at the current density of Ngm,
 * with Rq a copy of the prop R, so gm of Ngm is a fixed multiple of 1/R at
-* every corner. Npsn, at the same density, takes the core current and sets
-* vpref, so Ngm sits at that density as well.
+* every corner. Npsn, at the same density, takes 4x the core current and
+* sets vpref, so Ngm sits at that density as well.
 Nq1 qg qg vdd vdd pmos_sram l=40n nfin=20        $ unit device, 0.26 uA a fin at tt, weak inversion, where gm*R of the core varies least over corners
 Nq2 qd qg qs vdd pmos_sram l=40n nfin=40         $ K = 2, small so that gm*R stays near ln 2 from weak to moderate inversion
 Rq vdd qs {5k*rscale}                            $ copy of the prop R, 1:1
 Nqd qd qd vss vss nmos_lvt l=40n nfin=4          $ mirror diode
-Nqm qg qd vss vss nmos_lvt l=40n nfin=4          $ matches Nqd, Vds within 10 mV of it
-Cqg qg vdd {50f*cscale}                          $ quiets the core gates, small so the core settles within 2 ns of a start at 25 C
+Nqm qg qd vss vss nmos_lvt l=40n nfin=4          $ matches Nqd
+Cqg qg vdd {50f*cscale}                          $ quiets the core gates, small for a quick start
 Cqd qd vss {50f*cscale}                          $ same filter on the NMOS gates
 
 * start-up of the gm reference

@@ -4,7 +4,7 @@
 .subckt dac_band band0 band1 band2 band3 band4 vbp vring vdd vss
 
 * fixed base
-Nbase vring vbp vdd vdd pmos_lvt l=80n nfin=182   $ 130 fins and 52 more for the current prop gave up at rest, band 0 near 2.1 GHz at typical
+Nbase vring vbp vdd vdd pmos_lvt l=80n nfin=182   $ with the 28 uA of prop at rest, band 0 near 2.05 GHz at typical
 
 * bit 0
 Xinv0 vss vdd band0 off0 INVx1_ASAP7_75t_R        $ kit inverter, static code

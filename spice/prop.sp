@@ -11,14 +11,14 @@ Cp vp vpref {212f*cscale}
 * Ngm sits at the current density of the gm reference in bias, where a fin
 * gives 7.4 uS, so gm follows 1/R and tracks the fine DAC gain. Low density
 * keeps Ngm in saturation with 0.23 V of Vsd at slow, where a 16-fin lvt
-* device at 80 uA reached only 435 uS. Note that the quiescent current is
-* only 28 uA, so dac_band carries the rest of the old 80 uA in its base.
+* device at 80 uA gives at most 435 uS. Note that the quiescent current is
+* only 28 uA, so dac_band carries the rest of the ring current in its base.
 Ngm vring vp vdd vdd pmos_sram l=40n nfin=100 $ 5 x Nq1 in bias, gm about 730 uS
 
 * current clamp
 * A 1/20 replica of the transconductor is compared with 2.5 uA set from vbg.
-* Past that threshold (about 65 uA in the transconductor, 35 uA above its
-* rest) the comparison node turns on a follower that holds vp up, so a held
+* Past that threshold (about 65 uA in the transconductor, 37 uA above its
+* rest at tt) the comparison node turns on a follower that holds vp up, so a held
 * UP cannot push the ring past 4.4 GHz. Below the threshold the follower is
 * off and the small signal gain does not see it.
 Nmon mon vp vdd vdd pmos_sram l=40n nfin=5 $ 1/20 replica of the transconductor
