@@ -33,9 +33,9 @@ INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
 # PUMP_UNIT is the pfd_pump bench's unit current and PROP_GM the tracking
 # bench's gm, both read against the stiff vpref. PROP_R is vp's impedance at
 # 1 MHz in the vpref bench, R plus what is left of vpref's own.
-PUMP_UNIT = 2.662e-6
-PROP_GM = 733.4e-6
-PROP_R = 5054
+PUMP_UNIT = 2.675e-6
+PROP_GM = 742.3e-6
+PROP_R = 5012
 ALPHA = 0.18
 
 # deck nets into the logic, in the order of cosim.INPUTS
