@@ -2,6 +2,7 @@
 """Loop model bench"""
 
 import resource
+import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -11,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bbpd  # noqa: E402
-from ridal import blocks, closed, measure, model, osc, rtl, spice  # noqa: E402
+import pfd_pump  # noqa: E402
+from ridal import blocks, closed, measure, model, noise, osc, rtl, spice  # noqa: E402
 
 F_REF = 250e6
 TARGET_RATIOS = (10, 16)
@@ -51,6 +53,14 @@ OFFSETS = (-blocks.KP_OFFSET, blocks.KP_OFFSET, -blocks.KP_OFFSET)
 DETECTOR_COARSE_PS = (40, -40, 20, -20, 10, -10, 6, -6, 3, -3, 0)
 DETECTOR_FINE_PS = 0.5
 DETECTOR_RESOLVED_PS = 10
+
+# Offsets of the noise estimate, and the detector's sigma of the plan's budget
+NOISE_OFFSETS = np.geomspace(noise.F_LOW, noise.F_HIGH, 400)
+BUDGET_SIGMA = 3.8e-12
+SIGMA_ROUNDS = 8
+REFPATH_CYCLES = 3
+OPEN_LOOP = ("ring", "dac", "bias", "transconductor", "resistor", "pump")
+REFERENCE_SIDE = ("refbuf", "pfd", "divider")
 
 
 class ClosedCrash(RuntimeError):
@@ -359,6 +369,150 @@ def jitter_rows(gains, codes):
     return figures, notes
 
 
+def measure_refpath(corner):
+    """Slew of refbuf's output and the pump's on-time from the PFD, with ref and fb edges together."""
+    vdd = corner.vdd
+    edges = [1e-9 + index * pfd_pump.PERIOD for index in range(REFPATH_CYCLES)]
+    lines = [
+        f"Vdd vdd 0 {vdd}",
+        f"Vref srcref 0 PWL({pfd_pump.clock_pwl(edges, vdd, pfd_pump.PERIOD / 2)})",
+        f"Vfb srcfb 0 PWL({pfd_pump.clock_pwl(edges, vdd, pfd_pump.PERIOD / 2)})",
+        "Rref srcref pinref 50",
+        "Rfb srcfb pinfb 50",
+        "Xrbr pinref ref vdd 0 refbuf",
+        "Xrbf pinfb fb vdd 0 refbuf",
+        "Xpfd ref fb up dn vdd 0 pfd",
+        pfd_pump.load_inverter("lr", "ref"), pfd_pump.load_inverter("lf", "fb"),
+        pfd_pump.load_inverter("lu", "up"), pfd_pump.load_inverter("ld", "dn"),
+        ".options method=trap",
+    ]
+    stop = edges[-1] + pfd_pump.PERIOD
+    result = pfd_pump.transient("model_refpath", "\n".join(lines), corner, stop, ["v(ref)", "v(up)", "v(dn)"],
+                                (2e-12, 1e-12))
+    time = result.vectors["time"]
+    level = vdd / 2
+    slew = noise.slew_at(time, result.vectors["v(ref)"], level)
+
+    # both pulses of every cycle after the first
+    windows = [(edge - pfd_pump.PERIOD / 4, edge + pfd_pump.PERIOD / 2) for edge in edges[1:]]
+    widths = [pfd_pump.pulse_widths(time, result.vectors[name], level, windows) for name in ("v(up)", "v(dn)")]
+    return slew, float(np.mean(widths)), result
+
+
+def loop_point(gains, ratio, icp, shift, sigma):
+    """alpha, beta, carry and delay of the model at a ratio, pump code, tracking shift and detector sigma."""
+    f_out = ratio * gains.f_ref
+    scaled = replace(gains, sigma_s=sigma)
+    beta = model.beta_of(scaled, f_out, gains.kfine(model.band_for(gains, f_out)), step_shift=shift)
+    return model.alpha_of(gains, f_out, icp), beta, model.carry_of(gains, f_out), model.delay_at(gains, ratio)
+
+
+def measure_noise(corner, gains, codes):
+    """Random jitter by source at each target ratio, and the detector's sigma that the estimate gives.
+
+    Returns the figures, the spectra for the CSV and the runs.
+    """
+    figures, spectra, runs = {}, {}, []
+    slew, width, refpath = measure_refpath(corner)
+    runs.append(refpath)
+    fraction = noise.on_fraction(width, F_REF)
+    loads = pfd_pump.load_inverter("lo", "out").splitlines()
+    frequency, density, level, stage_run = noise.stage_noise("model_noise_stage", corner, loads)
+    runs.append(stage_run)
+    stage = noise.edge_jitter(frequency, density, slew)
+    edge = {"refbuf": stage * np.sqrt(noise.REFBUF_STAGES), "pfd": stage * np.sqrt(noise.PFD_STAGES),
+            "divider": stage * np.sqrt(noise.DIVIDER_STAGES)}
+    figures["ref_slew_v_per_ns"] = slew * 1e-9
+    figures["pump_on_ps"] = width * 1e12
+    figures["pump_on_fraction"] = fraction
+    figures["stage_jitter_fs"] = stage * 1e15
+    figures["stage_level_v"] = level
+    print(f"model: noise: refbuf stage at {level:.3f} V, {stage * 1e15:.1f} fs an edge at "
+          f"{slew * 1e-9:.2f} V/ns; pump on {width * 1e12:.1f} ps a cycle", flush=True)
+
+    cold = {ratio: (icp, shift) for label, ratio, icp, shift in codes if label == f"cold {ratio}"}
+    sigmas = {}
+    for ratio in TARGET_RATIOS:
+        if ratio not in cold:
+            raise ValueError(f"no cold start at N = {ratio} ended with codes for the noise estimate")
+        icp, shift = cold[ratio]
+        f_out = ratio * F_REF
+        band = model.band_for(gains, f_out)
+        fine = model.fine_for(gains, band, f_out)
+        print(f"model: noise at N = {ratio}: band {band}, fine {fine}, icp {icp}, {noise.KICK_COUNT} kicks "
+              f"and {noise.KICK_DOUBLED} doubled", flush=True)
+        ring = noise.ring_noise(f"model_isf_{ratio}", corner, band, fine, gains.frequency(band, fine),
+                                NOISE_OFFSETS)
+        runs += ring["runs"]
+        block_frequency, groups, per_code, block_run = noise.block_noise(f"model_noise_blocks_{ratio}", corner,
+                                                                         band, fine, icp, ring["vring"])
+        runs.append(block_run)
+        kring = gains.kfine(band) / per_code
+        idle, on = groups["idle"], groups["on"]
+        currents = {"dac": idle.get("dac"), "bias": idle.get("bias"), "transconductor": idle.get("prop_gm"),
+                    "resistor": idle.get("prop_r"), "pump": fraction * on.get("pump") + (1 - fraction) * idle.get("pump")}
+        open_loop = {"ring": ring["s_phi"]}
+        for name, current in currents.items():
+            open_loop[name] = noise.current_phase_noise(NOISE_OFFSETS, block_frequency, current, kring)
+        f_ring = 1 / ring["period"]
+        reference = {name: noise.reference_phase_noise(NOISE_OFFSETS, value, F_REF, f_ring)
+                     for name, value in edge.items()}
+        quantization = model.quantization_noise(gains.kfine(band), NOISE_OFFSETS, F_REF)
+
+        # the detector's sigma sets beta, which shapes the noise it is taken from
+        sigma = BUDGET_SIGMA
+        for _ in range(SIGMA_ROUNDS):
+            response = noise.loop_response(NOISE_OFFSETS, *loop_point(gains, ratio, icp, shift, sigma), F_REF)
+            sources, jitter, total, detector = noise.estimate(NOISE_OFFSETS, open_loop, reference, quantization,
+                                                              response, f_ring)
+            if abs(detector - sigma) < 1e-3 * sigma:
+                break
+            sigma = detector
+        sigmas[ratio] = detector
+        spectra[ratio] = sources
+
+        tag = f"n{ratio}"
+        figures[f"rj_{tag}_ps"] = total * 1e12
+        for name, value in jitter.items():
+            figures[f"rj_{name}_{tag}_ps"] = value * 1e12
+        figures[f"sigma_detector_{tag}_ps"] = detector * 1e12
+        figures[f"gamma_rms_{tag}"] = ring["gamma_rms"]
+        figures[f"gamma_dc_{tag}"] = ring["gamma_dc"]
+        figures[f"q_max_{tag}_fc"] = ring["q_max"] * 1e15
+        figures[f"ring_node_{tag}_ff"] = ring["capacitance"] * 1e15
+        figures[f"kick_ratio_min_{tag}"] = min(ring["ratios"])
+        figures[f"kick_ratio_max_{tag}"] = max(ring["ratios"])
+        figures[f"kring_{tag}_mhz_per_ua"] = kring / 1e12
+        figures[f"f_ring_{tag}_ghz"] = f_ring / 1e9
+        print(f"model: N = {ratio}: {ring['kicks']} kicks, Gamma rms {ring['gamma_rms']:.3f}, dc "
+              f"{ring['gamma_dc']:.3f}, q_max {ring['q_max'] * 1e15:.2f} fC, doubled kicks read "
+              f"{', '.join(f'{value:.2f}' for value in ring['ratios'])} times a single one", flush=True)
+        shares = ", ".join(f"{name} {value * 1e12:.3f} ps ({100 * value ** 2 / total ** 2:.1f}%)"
+                           for name, value in sorted(jitter.items(), key=lambda item: -item[1]))
+        print(f"model: N = {ratio}: random jitter {total * 1e12:.3f} ps rms, 100 kHz to 125 MHz: {shares}; "
+              f"sigma at the detector {detector * 1e12:.3f} ps", flush=True)
+
+    figures["rj_ps"] = max(figures[f"rj_n{ratio}_ps"] for ratio in TARGET_RATIOS)
+    figures["sigma_detector_ps"] = min(sigmas.values()) * 1e12
+    figures["noise_spice_cpu_s"] = sum(run.cpu_s for run in runs)
+    return figures, spectra, min(sigmas.values()), runs
+
+
+def write_spectra(path, spectra, corner):
+    """L(f) in dBc/Hz of each source at each target ratio, for the phase noise plot."""
+    names = [*OPEN_LOOP, *REFERENCE_SIDE, "quantization"]
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    commit = found.stdout.strip() if found.returncode == 0 else "no git commit"
+    with open(path, "w") as handle:
+        handle.write(f"# model bench at {commit}, corner {corner.name}, wire {corner.wire:g}, estimate from .noise "
+                     "and the ISF with BSIM-CMG default noise\n")
+        handle.write(",".join(["ratio", "offset_hz", *names]) + "\n")
+        for ratio, sources in spectra.items():
+            for index, offset in enumerate(NOISE_OFFSETS):
+                values = [10 * np.log10(max(sources[name][index], 1e-30)) for name in names]
+                handle.write(",".join([str(ratio), f"{offset:.6e}", *(f"{value:.3f}" for value in values)]) + "\n")
+
+
 def main():
     corner = spice.corner()
     print(f"model: corner {corner.name}, wire {corner.wire:g}", flush=True)
@@ -409,11 +563,21 @@ def main():
             figures[f"step_shift_n{ratio}"] = shift
             figures[f"alpha_n{ratio}"] = model.alpha_of(gains, ratio * F_REF, icp)
 
-    # jitter transfer at the logic's own codes
-    rows, notes = jitter_rows(gains, codes)
+    # random jitter, and the detector's sigma it gives
+    noise_figures, spectra, sigma, noise_runs = measure_noise(corner, gains, codes)
+    figures.update(noise_figures)
+    runs += noise_runs
+    write_spectra(folder / "phase_noise.csv", spectra, corner)
+
+    # jitter transfer at the logic's own codes, at the estimated sigma and at the budget's
+    rows, notes = jitter_rows(replace(gains, sigma_s=sigma), codes)
     figures.update(rows)
     for note in notes:
         print(f"model: {note}", flush=True)
+    budget, notes = jitter_rows(replace(gains, sigma_s=BUDGET_SIGMA), codes)
+    figures.update({f"budget_{name}": value for name, value in budget.items()})
+    for note in notes:
+        print(f"model: budget sigma: {note}", flush=True)
     figures["cpu_s"] = cpu_seconds()
     figures["steps"] = sum(run.steps for run in runs)
     show(figures)
@@ -426,6 +590,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, osc.MeasureError, blocks.BlockError, closed.ClosedError, ClosedCrash,
-            ValueError) as error:
+            noise.NoiseError, ValueError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,7 @@
 """Datasheet plots."""
 
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -79,11 +80,55 @@ def lock(corner="tt", judged=SETTLED, tail=TAIL):
     print(f"plots: {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
 
 
+def phase_noise(corner="slow"):
+    source = newest("model", corner, "phase_noise.csv")
+    with open(source) as handle:
+        origin = handle.readline().lstrip("# ").strip()
+    table = rows(source)
+    if not table:
+        raise SystemExit(f"plots: {source} holds no rows")
+    names = [name for name in table[0] if name not in ("ratio", "offset_hz")]
+
+    # pick the ratio with the most integrated noise
+    ratios = sorted({int(row["ratio"]) for row in table})
+
+    def power(ratio):
+        picked = [row for row in table if int(row["ratio"]) == ratio]
+        offsets = [float(row["offset_hz"]) for row in picked]
+        total = [sum(10 ** (float(row[name]) / 10) for name in names) for row in picked]
+        return sum((a + b) / 2 * (f1 - f0) for a, b, f0, f1 in zip(total, total[1:], offsets, offsets[1:]))
+
+    ratio = max(ratios, key=power)
+    picked = [row for row in table if int(row["ratio"]) == ratio]
+    offsets = [float(row["offset_hz"]) / 1e6 for row in picked]
+    figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=100)
+    total = [0.0] * len(picked)
+    for name in names:
+        values = [float(row[name]) for row in picked]
+        total = [sum_ + 10 ** (value / 10) for sum_, value in zip(total, values)]
+        if max(values) > -200:
+            axes.semilogx(offsets, values, lw=0.9, label=name)
+    axes.semilogx(offsets, [10 * math.log10(value) for value in total], color="black", lw=1.4, label="sum")
+    axes.set_xlabel("offset (MHz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(bottom=max(min(10 * math.log10(value) for value in total) - 40, -200))
+    axes.grid(True, which="both", lw=0.3, alpha=0.5)
+    axes.legend(fontsize=7, ncol=2, loc="lower left")
+    axes.set_title(f"Closed-loop phase noise by source, N = {ratio}, {corner}, estimate (model bench)", fontsize=9)
+    figure.text(0.01, 0.005, f"{origin}; {source.relative_to(ROOT)}", fontsize=5, color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    target = OUT / f"phase_noise_{corner}.png"
+    figure.savefig(target)
+    print(f"plots: {target.relative_to(ROOT)} from {source.relative_to(ROOT)} ({origin})")
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     wanted = sys.argv[1:] or ["tuning", "lock"]
     for name in wanted:
-        {"tuning": tuning, "lock": lock}[name]()
+        kind, _, corner = name.partition(":")
+        action = {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}[kind]
+        action(corner) if corner else action()
 
 
 if __name__ == "__main__":
