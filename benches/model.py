@@ -480,13 +480,13 @@ def measure_noise(corner, gains, codes):
         figures[f"gamma_dc_{tag}"] = ring["gamma_dc"]
         figures[f"q_max_{tag}_fc"] = ring["q_max"] * 1e15
         figures[f"ring_node_{tag}_ff"] = ring["capacitance"] * 1e15
-        figures[f"kick_ratio_min_{tag}"] = min(ring["ratios"])
-        figures[f"kick_ratio_max_{tag}"] = max(ring["ratios"])
+        figures[f"kick_linearity_{tag}"] = ring["linearity"]
         figures[f"kring_{tag}_mhz_per_ua"] = kring / 1e12
         figures[f"f_ring_{tag}_ghz"] = f_ring / 1e9
         print(f"model: N = {ratio}: {ring['kicks']} kicks, Gamma rms {ring['gamma_rms']:.3f}, dc "
               f"{ring['gamma_dc']:.3f}, q_max {ring['q_max'] * 1e15:.2f} fC, doubled kicks read "
-              f"{', '.join(f'{value:.2f}' for value in ring['ratios'])} times a single one", flush=True)
+              f"{ring['linearity']:.2f} times a single one in all "
+              f"({', '.join(f'{value:.2f}' for value in ring['ratios'])})", flush=True)
         shares = ", ".join(f"{name} {value * 1e12:.3f} ps ({100 * value ** 2 / total ** 2:.1f}%)"
                            for name, value in sorted(jitter.items(), key=lambda item: -item[1]))
         print(f"model: N = {ratio}: random jitter {total * 1e12:.3f} ps rms, 100 kHz to 125 MHz: {shares}; "

@@ -89,16 +89,17 @@ def phase_noise(corner="slow"):
         raise SystemExit(f"plots: {source} holds no rows")
     names = [name for name in table[0] if name not in ("ratio", "offset_hz")]
 
-    # pick the ratio with the most integrated noise
+    # pick the ratio with the most time jitter, the phase noise's integral over the ratio squared
     ratios = sorted({int(row["ratio"]) for row in table})
 
-    def power(ratio):
+    def jitter(ratio):
         picked = [row for row in table if int(row["ratio"]) == ratio]
         offsets = [float(row["offset_hz"]) for row in picked]
         total = [sum(10 ** (float(row[name]) / 10) for name in names) for row in picked]
-        return sum((a + b) / 2 * (f1 - f0) for a, b, f0, f1 in zip(total, total[1:], offsets, offsets[1:]))
+        power = sum((a + b) / 2 * (f1 - f0) for a, b, f0, f1 in zip(total, total[1:], offsets, offsets[1:]))
+        return power / ratio ** 2
 
-    ratio = max(ratios, key=power)
+    ratio = max(ratios, key=jitter)
     picked = [row for row in table if int(row["ratio"]) == ratio]
     offsets = [float(row["offset_hz"]) / 1e6 for row in picked]
     figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=100)
@@ -108,7 +109,7 @@ def phase_noise(corner="slow"):
         total = [sum_ + 10 ** (value / 10) for sum_, value in zip(total, values)]
         if max(values) > -200:
             axes.semilogx(offsets, values, lw=0.9, label=name)
-    axes.semilogx(offsets, [10 * math.log10(value) for value in total], color="black", lw=1.4, label="sum")
+    axes.semilogx(offsets, [10 * math.log10(value) for value in total], color="black", lw=1.2, ls="--", label="sum")
     axes.set_xlabel("offset (MHz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(bottom=max(min(10 * math.log10(value) for value in total) - 40, -200))

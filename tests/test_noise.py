@@ -170,14 +170,20 @@ def test_kicks_spread_over_the_cycle_and_double_in_place():
 
 
 def test_a_kick_that_is_not_small_fails():
-    print("a doubled kick that moves the phase 1.5 times as far fails; 2.1 times passes")
-    phases = np.linspace(0, 6, 6)
-    sizes = np.array([1.0, 2.0, 1.0, 2.0, 1.0, 1.0])
-    good = np.array([1.0, 2.1, 0.8, 1.55, 0.5, 0.2])
-    assert noise.isf_check(phases, good, sizes) == pytest.approx([2.1, 1.9375])
-    bad = np.array([1.0, 1.5, 0.8, 1.6, 0.5, 0.2])
+    print("doubled kicks that move the phase 1.5 times as far fail; about 2 times passes, one twin off or not")
+    phases = np.linspace(0, 6, 8)
+    sizes = np.array([1.0, 2.0, 1.0, 2.0, 1.0, 2.0, 1.0, 1.0])
+    good = np.array([1.0, 2.1, 0.8, 1.55, 0.5, 1.4, 0.2, 0.1])
+    fitted, ratios = noise.isf_check(phases, good, sizes)
+    assert fitted == pytest.approx((2.1 + 0.8 * 1.55 + 0.5 * 1.4) / (1 + 0.64 + 0.25))
+    assert ratios == pytest.approx([2.1, 1.9375, 2.8])
+    bad = np.array([1.0, 1.5, 0.8, 1.2, 0.5, 0.75, 0.2, 0.1])
     with pytest.raises(noise.NoiseError, match="not small"):
         noise.isf_check(phases, bad, sizes)
+
+    # twins below the floor are left out, and none left fails
+    with pytest.raises(noise.NoiseError, match="large enough"):
+        noise.isf_check(phases, np.array([0.1, 0.2, 0.1, 0.2, 0.1, 0.2, 1.0, 0.1]), sizes)
 
 
 def test_a_kick_shift_of_twice_the_size_is_caught():
