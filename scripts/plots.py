@@ -3,6 +3,7 @@
 
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -80,10 +81,20 @@ def lock(corner="tt", judged=SETTLED, tail=TAIL):
     print(f"plots: {target.relative_to(ROOT)} from {source.relative_to(ROOT)}")
 
 
-def phase_noise(corner="slow"):
-    source = newest("model", corner, "phase_noise.csv")
+def phase_noise(corner="tt"):
+    # take a saved run's CSV where one is named, since every signoff sim empties its folder
+    if corner.endswith(".csv"):
+        source = Path(corner).resolve()
+        if not source.is_file():
+            raise SystemExit(f"plots: no {corner}")
+    else:
+        source = newest("model", corner, "phase_noise.csv")
     with open(source) as handle:
         origin = handle.readline().lstrip("# ").strip()
+    found = re.search(r"corner (\w+)", origin)
+    if not found:
+        raise SystemExit(f"plots: {source} does not say its corner on its first line")
+    corner = found.group(1)
     table = rows(source)
     if not table:
         raise SystemExit(f"plots: {source} holds no rows")
@@ -115,12 +126,14 @@ def phase_noise(corner="slow"):
     axes.set_ylim(bottom=max(min(10 * math.log10(value) for value in total) - 40, -200))
     axes.grid(True, which="both", lw=0.3, alpha=0.5)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
-    axes.set_title(f"Closed-loop phase noise by source, N = {ratio}, {corner}, estimate (model bench)", fontsize=9)
-    figure.text(0.01, 0.005, f"{origin}; {source.relative_to(ROOT)}", fontsize=5, color="grey")
+    rms = math.sqrt(jitter(ratio) * 2) / (2 * math.pi * 250e6) * 1e12
+    axes.set_title(f"Closed-loop phase noise by source, N = {ratio}, {corner}, {rms:.1f} ps rms, estimate (model bench)",
+                   fontsize=9)
+    figure.text(0.01, 0.005, origin, fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     target = OUT / f"phase_noise_{corner}.png"
     figure.savefig(target)
-    print(f"plots: {target.relative_to(ROOT)} from {source.relative_to(ROOT)} ({origin})")
+    print(f"plots: {target.relative_to(ROOT)} from {source} ({origin})")
 
 
 def main():
