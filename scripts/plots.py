@@ -113,7 +113,7 @@ def phase_noise(corner="tt"):
     ratio = max(ratios, key=jitter)
     picked = [row for row in table if int(row["ratio"]) == ratio]
     offsets = [float(row["offset_hz"]) / 1e6 for row in picked]
-    figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
     total = [0.0] * len(picked)
     for name in names:
         values = [float(row[name]) for row in picked]
@@ -127,7 +127,7 @@ def phase_noise(corner="tt"):
     axes.grid(True, which="both", lw=0.3, alpha=0.5)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
     rms = math.sqrt(jitter(ratio) * 2) / (2 * math.pi * 250e6) * 1e12
-    axes.set_title(f"Closed-loop phase noise by source, N = {ratio}, {corner}, {rms:.1f} ps rms, estimate (model bench)",
+    axes.set_title(f"Closed-loop phase noise by source, N = {ratio}, {corner}, {rms:.1f} ps rms (model bench estimate)",
                    fontsize=9)
     figure.text(0.01, 0.005, origin, fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
