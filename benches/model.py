@@ -407,10 +407,11 @@ def loop_point(gains, ratio, icp, shift, sigma):
     return model.alpha_of(gains, f_out, icp), beta, model.carry_of(gains, f_out), model.delay_at(gains, ratio)
 
 
-def measure_noise(corner, gains, codes):
+def measure_noise(corner, gains, codes, steps):
     """Random jitter by source at each target ratio, and the detector's sigma that the estimate gives.
 
-    Returns the figures, the spectra for the CSV and the runs.
+    The kicked runs start at the largest of steps, the ones the grid got
+    through. Returns the figures, the spectra for the CSV and the runs.
     """
     figures, spectra, runs = {}, {}, []
     slew, width, refpath = measure_refpath(corner)
@@ -442,7 +443,7 @@ def measure_noise(corner, gains, codes):
         print(f"model: noise at N = {ratio}: band {band}, fine {fine}, icp {icp}, {noise.KICK_COUNT} kicks "
               f"and {noise.KICK_DOUBLED} doubled", flush=True)
         ring = noise.ring_noise(f"model_isf_{ratio}", corner, band, fine, gains.frequency(band, fine),
-                                NOISE_OFFSETS)
+                                NOISE_OFFSETS, steps)
         runs += ring["runs"]
         block_frequency, groups, per_code, block_run = noise.block_noise(f"model_noise_blocks_{ratio}", corner,
                                                                          band, fine, icp, ring["vring"])
@@ -522,6 +523,7 @@ def main():
     resistance, capacitance = blocks.loop_filter(corner)
     unit, leakage, quiescent, pump_run = measure_pump(corner)
     ring, kp, bands, ring_runs = measure_ring(corner, quiescent)
+    ring_steps = tuple(step for step in osc.STEPS if step <= ring_runs[0].tmax)
     offset, decision, slowest, detector_runs = measure_detector(corner)
     static = model.Gains(corner=corner.name, f_ref=F_REF, ring=ring, kp=kp, icp_unit_a=unit, r_ohm=resistance,
                          cp_f=capacitance)
@@ -564,7 +566,7 @@ def main():
             figures[f"alpha_n{ratio}"] = model.alpha_of(gains, ratio * F_REF, icp)
 
     # random jitter, and the detector's sigma it gives
-    noise_figures, spectra, sigma, noise_runs = measure_noise(corner, gains, codes)
+    noise_figures, spectra, sigma, noise_runs = measure_noise(corner, gains, codes, ring_steps)
     figures.update(noise_figures)
     runs += noise_runs
     write_spectra(folder / "phase_noise.csv", spectra, corner)

@@ -78,25 +78,34 @@ def phase_jitter(offsets, single_sideband, f_out, f_low=F_LOW, f_high=F_HIGH):
 
 # impulse sensitivity
 
-def kick_schedule(frequency, count, doubled, spacing_cycles, start):
+def kick_schedule(frequency, count, doubled, gap_cycles, start):
     """Kick times and relative sizes for one transient.
 
-    Phases step by the golden ratio of a cycle, so an error of a few percent
-    in the expected frequency still spreads them over the cycle. Each of the
-    first doubled kicks is followed at once by a kick of twice its size at the
-    same phase, so that the check of linearity compares like with like.
+    Phases step by 0.382 of a cycle (one less the golden ratio), so that an
+    error of a few percent in the expected frequency still spreads them over
+    the cycle, and each kick goes in the first cycle that leaves at least
+    gap_cycles after the one before, 1.38 cycles apart for a gap of 1.25.
+    Each of the first doubled kicks is followed by a kick of twice its size
+    at the same phase, whole cycles later, so that the check of linearity
+    compares like with like.
     """
-    if count < 2 or doubled < 0 or doubled > count:
+    if count < 2 or doubled < 0 or doubled > count or gap_cycles <= 0:
         raise NoiseError(f"{count} kicks with {doubled} doubled cannot be scheduled")
     period = 1 / frequency
-    sizes = []
+    plan = []
     for index in range(count):
-        sizes.append((index * GOLDEN % 1.0, 1.0))
+        plan.append((index * (1 - GOLDEN) % 1.0, 1.0))
         if index < doubled:
-            sizes.append((index * GOLDEN % 1.0, 2.0))
-    kicks = [(start + slot * spacing_cycles * period + phase * period, size)
-             for slot, (phase, size) in enumerate(sizes)]
-    stop = start + (len(sizes) + 1) * spacing_cycles * period
+            plan.append((index * (1 - GOLDEN) % 1.0, 2.0))
+    kicks = []
+    cycle = 0
+    for phase, size in plan:
+        if kicks:
+            while cycle + phase - last < gap_cycles:
+                cycle += 1
+        last = cycle + phase
+        kicks.append((start + last * period, size))
+    stop = kicks[-1][0] + 2 * gap_cycles * period
     return kicks, stop
 
 
@@ -153,7 +162,7 @@ def phase_edges(vectors, level):
     return np.sort(np.concatenate(found))
 
 
-def kick_shifts(free_edges, kicked_edges, kicks, period, settle_cycles=0.75):
+def kick_shifts(free_edges, kicked_edges, kicks, period, settle_cycles=0.5):
     """Phase lead in radians that each kick leaves, from the edges of the kicked and free runs.
 
     Edges are paired by count. A kick's shift is the mean lead of the edges
@@ -600,15 +609,16 @@ def estimate(offsets, open_loop, reference, quantization, response, f_out):
 # ring measurement
 
 KICK_COUNT = 20
-KICK_DOUBLED = 6
-KICK_SPACING = 2
+KICK_DOUBLED = 4
+KICK_GAP = 1.25
+KICK_SETTLE = 0.5
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 4e-12
 KICK_START = 1.2e-9
 CYCLE_SAMPLES = 16
 
 
-def ring_noise(name, corner, band, fine, expected, offsets):
+def ring_noise(name, corner, band, fine, expected, offsets, max_steps=osc.STEPS):
     """ISF of the ring from kicks, its devices' noise along the cycle, and its open-loop S_phi at offsets.
 
     A kick of 0.5 fC moves the phase by about 1 ps at 4 GHz and tt, 20 to 40
@@ -616,8 +626,8 @@ def ring_noise(name, corner, band, fine, expected, offsets):
     of 0.5 mA, near the stage's own current) already read 1.65 times a single
     kick instead of 2.
     """
-    kicks, stop = kick_schedule(expected, KICK_COUNT, KICK_DOUBLED, KICK_SPACING, KICK_START)
-    free, kicked = isf_runs(name, corner, band, fine, kicks, KICK_CHARGE, KICK_WIDTH, stop)
+    kicks, stop = kick_schedule(expected, KICK_COUNT, KICK_DOUBLED, KICK_GAP, KICK_START)
+    free, kicked = isf_runs(name, corner, band, fine, kicks, KICK_CHARGE, KICK_WIDTH, stop, max_steps)
     time = free.vectors["time"]
     level = corner.vdd / 2
 
@@ -633,7 +643,8 @@ def ring_noise(name, corner, band, fine, expected, offsets):
     phases = kick_phases(node_rises, kicks, period)
 
     # phase shift of each kick, its linearity, and the sensitivity
-    shifts = kick_shifts(phase_edges(free.vectors, level), phase_edges(kicked.vectors, level), kicks, period)
+    shifts = kick_shifts(phase_edges(free.vectors, level), phase_edges(kicked.vectors, level), kicks, period,
+                         KICK_SETTLE)
     sizes = np.array([size for _, size in kicks])
     linearity, ratios = isf_check(phases, shifts, sizes)
     single = sizes == 1.0

@@ -140,12 +140,12 @@ def test_isf_of_a_known_shape_is_recovered():
     period = 250e-12
     charge = 0.5e-15
     q_max = 20e-15
-    kicks, stop = noise.kick_schedule(1 / period, 24, 0, 2, 1e-9)
+    kicks, stop = noise.kick_schedule(1 / period, 24, 0, 1.25, 1e-9)
     phases = np.array([2 * np.pi * ((when - 0.0) / period % 1.0) for when, _ in kicks])
     gamma = 0.2 + 0.6 * np.cos(phases - 1.0)
     shifts = gamma * charge / q_max
     free, kicked = synthetic_edges(kicks, shifts, period, stop)
-    found = noise.kick_shifts(free, kicked, kicks, period)
+    found = noise.kick_shifts(free, kicked, kicks, period, 0.5)
     assert found == pytest.approx(shifts, rel=1e-6, abs=1e-9)
 
     # the table on a grid, and its figures
@@ -159,13 +159,19 @@ def test_isf_of_a_known_shape_is_recovered():
 
 
 def test_kicks_spread_over_the_cycle_and_double_in_place():
-    print("golden-ratio phases, doubled kicks right after their twins")
-    kicks, stop = noise.kick_schedule(4e9, 20, 4, 2, 1e-9)
+    print("phases 0.382 of a cycle apart, doubled kicks whole cycles after their twins, gaps of 1.25 cycles")
+    period = 250e-12
+    kicks, stop = noise.kick_schedule(1 / period, 20, 4, 1.25, 1e-9)
     assert len(kicks) == 24
     sizes = [size for _, size in kicks]
     assert sizes[:8] == [1.0, 2.0] * 4 and set(sizes[8:]) == {1.0}
-    phases = sorted(((when - 1e-9) * 4e9) % 1.0 for when, size in kicks if size == 1.0)
+    offsets = [((when - 1e-9) / period) % 1.0 for when, _ in kicks]
+    for index in range(1, 8, 2):
+        assert offsets[index] == pytest.approx(offsets[index - 1], abs=1e-9)
+    phases = sorted(offset for offset, size in zip(offsets, sizes) if size == 1.0)
     assert max(np.diff(phases + [phases[0] + 1])) < 0.1
+    gaps = np.diff([when for when, _ in kicks]) / period
+    assert gaps.min() >= 1.25 - 1e-9 and gaps.max() <= 2.25
     assert stop > kicks[-1][0]
 
 
@@ -198,7 +204,7 @@ def test_a_kick_shift_of_twice_the_size_is_caught():
 def test_unpaired_runs_fail():
     print("kicked and free runs with different edge counts before the first kick fail")
     period = 250e-12
-    kicks, stop = noise.kick_schedule(1 / period, 10, 0, 2, 1e-9)
+    kicks, stop = noise.kick_schedule(1 / period, 10, 0, 1.25, 1e-9)
     free, kicked = synthetic_edges(kicks, np.zeros(10), period, stop)
     with pytest.raises(noise.NoiseError, match="different edge counts"):
         noise.kick_shifts(free, kicked[1:], kicks, period)
