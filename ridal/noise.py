@@ -12,7 +12,6 @@ F_LOW = 100e3
 F_HIGH = 125e6
 GOLDEN = (math.sqrt(5) - 1) / 2
 PHASES = tuple(f"v(ck{index})" for index in range(8))
-RING_NODES = tuple(f"v(xosc.r{index})" for index in range(8))
 
 # The ring is symmetric, so one node is kicked and its devices are read,
 # and the eight nodes are counted alike.
@@ -621,10 +620,10 @@ CYCLE_SAMPLES = 16
 def ring_noise(name, corner, band, fine, expected, offsets, max_steps=osc.STEPS):
     """ISF of the ring from kicks, its devices' noise along the cycle, and its open-loop S_phi at offsets.
 
-    A kick of 0.5 fC moves the phase by about 1 ps at 4 GHz and tt, 20 to 40
-    times the edge noise of the 4 ps integration, while one of 1 fC (a peak
-    of 0.5 mA, near the stage's own current) already read 1.65 times a single
-    kick instead of 2.
+    A kick of 0.5 fC over 4 ps moves the phase by up to about 1 ps at 4 GHz
+    and tt, 20 to 40 times the edge noise of the 4 ps integration, while one
+    of 1 fC over 2 ps (a peak of 1 mA, above the stage's own 0.55 mA) read
+    1.65 times a single kick instead of 2.
     """
     kicks, stop = kick_schedule(expected, KICK_COUNT, KICK_DOUBLED, KICK_GAP, KICK_START)
     free, kicked = isf_runs(name, corner, band, fine, kicks, KICK_CHARGE, KICK_WIDTH, stop, max_steps)
