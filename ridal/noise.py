@@ -608,12 +608,12 @@ def estimate(offsets, open_loop, reference, quantization, response, f_out):
 # ring measurement
 
 KICK_COUNT = 20
-KICK_DOUBLED = 4
+KICK_DOUBLED = 3
 KICK_GAP = 1.25
 KICK_SETTLE = 0.5
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 4e-12
-KICK_START = 1.2e-9
+KICK_START = 1.0e-9
 CYCLE_SAMPLES = 16
 
 
