@@ -572,14 +572,21 @@ def main():
     write_spectra(folder / "phase_noise.csv", spectra, corner)
 
     # jitter transfer at the logic's own codes, at the estimated sigma and at the budget's
-    rows, notes = jitter_rows(replace(gains, sigma_s=sigma), codes)
-    figures.update(rows)
+    # The rows take the worst of both sets. The estimate is far above the budget
+    # while the bias noise reaches the ring, and a quieter loop peaks more.
+    estimate, notes = jitter_rows(replace(gains, sigma_s=sigma), codes)
+    figures.update({f"estimate_{name}": value for name, value in estimate.items()})
     for note in notes:
-        print(f"model: {note}", flush=True)
+        print(f"model: estimated sigma: {note}", flush=True)
     budget, notes = jitter_rows(replace(gains, sigma_s=BUDGET_SIGMA), codes)
     figures.update({f"budget_{name}": value for name, value in budget.items()})
     for note in notes:
         print(f"model: budget sigma: {note}", flush=True)
+    figures["jtf_bw_low_mhz"] = min(estimate["jtf_bw_low_mhz"], budget["jtf_bw_low_mhz"])
+    figures["jtf_bw_high_mhz"] = max(estimate["jtf_bw_high_mhz"], budget["jtf_bw_high_mhz"])
+    figures["jtf_peaking_db"] = max(estimate["jtf_peaking_db"], budget["jtf_peaking_db"])
+    figures["zeta_low_alpha_half_sigma"] = min(estimate["zeta_low_alpha_half_sigma"],
+                                               budget["zeta_low_alpha_half_sigma"])
     figures["cpu_s"] = cpu_seconds()
     figures["steps"] = sum(run.steps for run in runs)
     show(figures)
