@@ -1,5 +1,6 @@
 """Settling run with a fitted behavioural oscillator."""
 
+import contextlib
 import math
 import re
 import sys
@@ -17,41 +18,54 @@ import lock  # noqa: E402
 
 PLL = ROOT / "spice" / "pll.sp"
 
-# ring fit: the preset code with ideal kicks into vring, one window each
-# vring settles within about 20 ps of a kick, so the windows follow closely.
+# ring fit at the preset code
+# vring settles within about 20 ps of a kick, so each window follows its kick closely.
 KICKS = (0.0, 12e-6, -12e-6, 24e-6, -24e-6)
 FIT_STEP = osc.LOOP_STEP
 KICK_SETTLE = 0.7e-9
 KICK_WINDOW = 1.2e-9
 
-# Kring from the kicks against find_code's
+# proportional step after the kicks, the pump on at the preset code
+# The phase is read one reference period after an UP pulse, when the loop's next edge would
+# come, so alpha here is the share of the step that the next cycle sees.
+PULSE_WIDTH = 100e-12
+PULSE_LEAD = 1.5e-9
+PULSE_READ = 0.5e-9
+
+# agreement with find_code
+# The first window comes before the bias has settled, so its frequency is held to 1% only.
 KRING_TOLERANCE = 0.1
-# f at the preset against the chain's reading, whose bias has settled longer
 FREQUENCY_TOLERANCE = 1e-2
 
-# divider fit: settle, then whole feedback periods
+# divider fit
 DIVIDER_SETTLE = 4e-9
 DIVIDER_PERIODS = 2
 DIVIDER_STEPS = (2e-12, 1e-12)
 PHASE_SPREAD = 0.02
 
-# behavioural edges before their kit driver, 10 to 90%
+# behavioural edges before their drivers
 SOURCE_EDGE = 20e-12
 CLOCK_EDGE = 15e-12
 
-# drivers of the behavioural outputs, as strong as the cells they replace
+# kit drivers of the behavioural outputs
 DRIVERS = {"fb": "INVx4_ASAP7_75t_R", "clk_div8": "INVx2_ASAP7_75t_R", "state0": "INVx1_ASAP7_75t_R",
            "state1": "INVx1_ASAP7_75t_R", "state2": "INVx1_ASAP7_75t_R", "state3": "INVx1_ASAP7_75t_R"}
 OUTPUTS = tuple(DRIVERS)
 
-# phase integrator, in cycles on a 1 nF node
+# phase integrator
+# The phase is held as its deviation in cycles on 1 nF, so its charge stays far above chgtol.
 INTEGRATOR_C = 1e-9
 
 # settling run
+# Largest steps of 3, 4, 5 and 10 ps stop with a time step too small within 14 ns at tt, at the
+# first edges of fb or the div8 lines, with or without the detector, the PFD and the bridges.
 MAX_STEP = 2e-12
 SETTLED_ERROR = 3.5e-12
+
+# The loop at tt decays by 0.825 a cycle, 0.86 of the pulse's alpha of 0.203.
+DECAY_SHARE = 0.86
 LEAST_SETTLING = 17
-FIRST_EDGE = 6e-9
+FIRST_EDGE = 10e-9
 P_S_GRACE = 20e-9
 
 
@@ -196,14 +210,47 @@ def ring_capacitance(time, vring, steps, levels, conductance, period):
     return tau * conductance, tau
 
 
-def fit_ring(corner, band, fine, kring_kick, f_chain, name="settle_ring"):
-    """Ring supply current and ck0 frequency against V(vring) at the preset codes, kicked."""
-    steps, windows, stop = osc.schedule([(band, fine)] * len(KICKS), KICK_SETTLE, KICK_WINDOW)
-    body = osc.chain(corner, steps, stop, kick_steps(), FIT_STEP)
+def pulse_alpha(edges, enabled, pulse, width, period):
+    """Phase step of ck0 one reference period after an UP pulse, as a share of the pulse width.
+
+    The edges from enabled to the pulse give the free-running line, and the edges
+    within PULSE_READ of pulse + period are compared with it.
+    """
+    edges = measure.edge_train("ck0 edges", edges, 3)
+    before = edges[(edges > enabled) & (edges < pulse)]
+    after = edges[np.abs(edges - pulse - period) < PULSE_READ]
+    if before.size < 3 or after.size < 1:
+        raise FitError(f"pulse: {before.size} edges before it and {after.size} after, 3 and 1 needed")
+    slope, offset = np.polyfit(np.arange(before.size), before, 1)
+    index = np.searchsorted(edges, after) - np.searchsorted(edges, before[0])
+    advance = float(np.mean(offset + slope * index - after))
+    return advance / width
+
+
+def pulse_lines(body, corner, enabled, pulse):
+    """Chain text with cp_en raised at enabled and an UP pulse of PULSE_WIDTH at pulse."""
+    vdd = corner.vdd
+    enable = f"Vcp_en0n cp_en0n 0 pwl(0 {vdd:.4g})"
+    if body.count(enable) != 1 or body.count("\nXosc 0 0 ") != 1:
+        raise FitError("the oscillator chain no longer holds cp_en and up as expected")
+    body = body.replace(enable, f"Vcp_en0n cp_en0n 0 pwl(0 {vdd:.4g} {enabled:.6e} {vdd:.4g} "
+                                f"{enabled + osc.EDGE:.6e} 0)")
+    body = body.replace("\nXosc 0 0 ", "\nXosc up 0 ")
+    return body + (f"\nVup up 0 pwl(0 0 {pulse:.6e} 0 {pulse + osc.EDGE:.6e} {vdd:.4g} "
+                   f"{pulse + PULSE_WIDTH:.6e} {vdd:.4g} {pulse + PULSE_WIDTH + osc.EDGE:.6e} 0)")
+
+
+def fit_ring(corner, band, fine, icp, kring_kick, f_chain, name="settle_ring"):
+    """Ring supply current and ck0 frequency against V(vring) at the preset codes, kicked, then alpha."""
+    steps, windows, enabled = osc.schedule([(band, fine)] * len(KICKS), KICK_SETTLE, KICK_WINDOW)
+    pulse = enabled + PULSE_LEAD
+    stop = pulse + lock.REF_PERIOD + 2 * PULSE_READ
+    body = osc.chain(corner, steps, stop, kick_steps() + [(enabled, 0.0)], FIT_STEP, icp=icp)
     instance = re.search(r"^(Xosc .* 0) oscillator$", body, re.M)
     if not instance:
         raise FitError("the oscillator chain no longer places Xosc as expected")
-    body = probe_level() + "\n" + body.replace(instance.group(0), f"{instance.group(1)} oscillator_probe")
+    body = body.replace(instance.group(0), f"{instance.group(1)} oscillator_probe")
+    body = probe_level() + "\n" + pulse_lines(body, corner, enabled, pulse)
     result = spice.run(name, body, corner, waves=["v(ck0)", "v(vring)", "i(v.xosc.vprobe)"])
     time = result.vectors["time"]
     if result.steps == 0:
@@ -222,6 +269,11 @@ def fit_ring(corner, band, fine, kring_kick, f_chain, name="settle_ring"):
     conductance = abs(np.polyfit(voltage, KICKS, 1)[0])
     fit["capacitance"], fit["tau"] = ring_capacitance(time, result.vectors["v(vring)"], kick_steps(), voltage,
                                                       conductance, 1 / fit["f0"])
+    try:
+        edges = measure.crossings(time, result.vectors["v(ck0)"], corner.vdd / 2, "rise")
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from error
+    fit["alpha"] = pulse_alpha(edges, enabled + PULSE_READ, pulse, PULSE_WIDTH, lock.REF_PERIOD)
     return fit, points, result
 
 
@@ -312,26 +364,27 @@ def fit_dividers(corner, frequency, name="settle_divider"):
         found = measure.crossings(time, result.vectors[vector], corner.vdd / 2, edge)
         return found[found > DIVIDER_SETTLE]
 
+    # place each copy where its transistor original switches
     try:
         tap0 = edges("v(tap0)", "rise")
         tap4 = edges("v(tap4)", "rise")
         fits = {"tmax": tmax, "tap0_phase": circular_phase(tap0 * frequency, 1, "tap0"),
                 "tap4_phase": circular_phase(tap4 * frequency, 1, "tap4")}
-        for name in OUTPUTS:
-            span = corner.ratio if name == "fb" else 8
-            width = 3.0 if name == "fb" else 4.0
-            real = [circular_phase(edges(f"v({name})", edge) * frequency, span, f"{name} {edge}")
+        for output in OUTPUTS:
+            span = corner.ratio if output == "fb" else 8
+            width = 3.0 if output == "fb" else 4.0
+            real = [circular_phase(edges(f"v({output})", edge) * frequency, span, f"{output} {edge}")
                     for edge in ("rise", "fall")]
-            test = [circular_phase(edges(f"v({name}_t)", edge) * frequency, span, f"{name} copy {edge}")
+            test = [circular_phase(edges(f"v({output}_t)", edge) * frequency, span, f"{output} copy {edge}")
                     for edge in ("rise", "fall")]
             rise_delay = wrapped(test[0], span)
             fall_delay = wrapped(test[1] - width, span)
             rise = (real[0] - rise_delay) % span
             high = (real[1] - fall_delay - rise) % span
-            clock = tap0 if name == "fb" else tap4
-            first = edges(f"v({name})", "rise")
+            clock = tap0 if output == "fb" else tap4
+            first = edges(f"v({output})", "rise")
             latency = np.mean([edge - clock[clock < edge][-1] for edge in first if np.any(clock < edge)])
-            fits[name] = {"rise": rise, "width": high, "period": span, "real_rise": real[0], "real_fall": real[1],
+            fits[output] = {"rise": rise, "width": high, "period": span, "real_rise": real[0], "real_fall": real[1],
                           "copy_delay": (rise_delay, fall_delay), "from_tap": float(latency)}
     except (ValueError, IndexError) as error:
         raise spice.SimulationError(f"{name}: {error} (see {result.log})") from error
@@ -346,8 +399,12 @@ def source_lines(path, names):
     return found
 
 
-def settle_level(corner, ring, dividers, nominal, offset):
-    """Behavioural oscillator and dividers on the transistor blocks, as subckts settle_osc and settle_pll."""
+def settle_level(corner, ring, dividers, nominal, offset, hold=0.0):
+    """Behavioural oscillator and dividers on the transistor blocks, as subckts settle_osc and settle_pll.
+
+    fb is held low until hold (s), so that the first edge the lock bench's steering
+    takes comes after the bias has settled.
+    """
     vdd = corner.vdd
     phases = " ".join(f"ck{index}" for index in range(8))
     bands = " ".join(f"band{index}" for index in range(5))
@@ -377,8 +434,13 @@ def settle_level(corner, ring, dividers, nominal, offset):
     ]
     for name in OUTPUTS:
         fit = dividers[name]
-        lines.append(edge_line(name, f"{name}_n", vdd, fit["period"], fit["rise"], fit["width"], SOURCE_EDGE,
-                               theta, nominal, vss="vss"))
+        line = edge_line(name, f"{name}_n", vdd, fit["period"], fit["rise"], fit["width"], SOURCE_EDGE, theta,
+                         nominal, vss="vss")
+        if name == "fb":
+            head, expression = line.split("V=", 1)
+            line = (f"{head}V={vdd:.6g}-({vdd:.6g}-{expression})*0.5*(1+tanh((time-{hold:.6e})/"
+                    f"{SOURCE_EDGE:.3e}))")
+        lines.append(line)
         lines.append(f"x{name} vss vdd {name}_n {name} {DRIVERS[name]}")
     lines += [
         ".ends settle_osc",
@@ -418,9 +480,9 @@ def settle_deck(corner, lines, start, stop, max_step):
 
 def settling_cycles(alpha):
     """Reference cycles for the decay from the start error to below SETTLED_ERROR, then the cycles judged."""
-    if not 0 < alpha < 1:
+    if not 0 < alpha * DECAY_SHARE < 1:
         raise FitError(f"alpha {alpha} gives no decay")
-    decay = math.ceil(math.log(SETTLED_ERROR / lock.START_ERROR) / math.log(1 - alpha))
+    decay = math.ceil(math.log(SETTLED_ERROR / lock.START_ERROR) / math.log(1 - alpha * DECAY_SHARE))
     return max(decay, LEAST_SETTLING) + lock.SETTLED
 
 
@@ -438,7 +500,7 @@ def judge(corner, result, name="settle"):
     time = result.vectors["time"]
     fb_edges = fb_edges[fb_edges < time[-1] - lock.SIGN_DELAY]
 
-    # the logic's divider code must be the corner's ratio
+    # check the logic's divider code
     held = time > first + P_S_GRACE
     p = sum((result.vectors[f"v(p{bit})"][held] > corner.vdd / 2).astype(int) << bit for bit in range(4))
     s = sum((result.vectors[f"v(s{bit})"][held] > corner.vdd / 2).astype(int) << bit for bit in range(3))
@@ -446,7 +508,7 @@ def judge(corner, result, name="settle"):
     if ratios != [corner.ratio]:
         raise spice.SimulationError(f"{name}: the logic's P and S give ratios {ratios}, not {corner.ratio}")
 
-    # time error, decay and signs as the lock bench takes them
+    # pair edges, then take the decay and the signs
     try:
         error = measure.time_error(ref_edges, fb_edges)
     except ValueError as failure:
@@ -481,8 +543,38 @@ def judge(corner, result, name="settle"):
     }
 
 
-def run(corner, max_step=MAX_STEP, cycles=None):
-    """Fit at the corner, run the settling loop and return its figures."""
+@contextlib.contextmanager
+def shunted_bias():
+    """Retry the lock bench's bias point with 1 Gohm on every node where it has no solution.
+
+    At fast (-40 C) the operating point of bias, pump, prop and the DACs fails in
+    gmin and source stepping, as the divider bench found for its own decks at that
+    temperature. The lock bench runs at typical alone and has no such retry.
+    """
+    original = spice.run
+
+    def retried(name, body, *args, **keywords):
+        try:
+            return original(name, body, *args, **keywords)
+        except spice.SimulationError as error:
+            if name != "lock_bias" or body.count("\n.op\n") != 1:
+                raise
+            print(f"{name}: {error}; again with {divider.OPTIONS}", flush=True)
+            return original(name, body.replace("\n.op\n", f"\n{divider.OPTIONS}\n.op\n"), *args, **keywords)
+
+    spice.run = retried
+    try:
+        yield
+    finally:
+        spice.run = original
+
+
+def run(corner, max_step=MAX_STEP, cycles=None, presets=None):
+    """Fit at the corner, run the settling loop and return its figures.
+
+    presets takes what lock.start_conditions returned to a caller that has already
+    found them, whose CPU time and steps then stay with that caller.
+    """
     target = corner.ratio / lock.REF_PERIOD
     cpu = 0.0
     steps = 0
@@ -493,15 +585,21 @@ def run(corner, max_step=MAX_STEP, cycles=None):
         steps += count
         print(f"{name}: cpu_s {seconds:.1f}, steps {count}", flush=True)
 
-    # presets and bias point as the lock bench finds them
-    codes, f_chain, lines, start, used, taken = lock.start_conditions(corner, target)
-    for name in ("lock_find_coarse", "lock_find_ends", "lock_find_kring", "lock_bias"):
-        print(f"{name}: ngspice's own cpu_s {log_figures(corner.folder / f'{name}.log')[0]:.1f}, "
-              f"steps {log_figures(corner.folder / f'{name}.log')[1]}", flush=True)
-    spent("presets", used, taken)
+    # find presets and bias point as the lock bench does
+    if presets is None:
+        with shunted_bias():
+            codes, f_chain, lines, start, used, taken = lock.start_conditions(corner, target)
+        for name in ("lock_find_coarse", "lock_find_ends", "lock_find_kring", "lock_bias"):
+            seconds, count = log_figures(corner.folder / f"{name}.log")
+            print(f"{name}: ngspice's own cpu_s {seconds:.1f}, steps {count}", flush=True)
+        spent("presets", used, taken)
+    else:
+        codes, f_chain, lines, start, _, _ = presets
+        print(f"settle: presets band {codes['band']} fine {codes['fine']} icp {codes['icp']} from the caller",
+              flush=True)
 
-    # ring load and frequency at the preset
-    ring, points, result = fit_ring(corner, codes["band"], codes["fine"], codes["kring"], f_chain)
+    # fit the ring at the preset
+    ring, points, result = fit_ring(corner, codes["band"], codes["fine"], codes["icp"], codes["kring"], f_chain)
     spent("settle_ring", result.cpu_s, result.steps)
     for (v, i, f), kick in zip(points, KICKS):
         print(f"settle_ring: kick {kick * 1e6:+.0f} uA, vring {v * 1e3:.3f} mV, ring {i * 1e6:.3f} uA, "
@@ -516,8 +614,10 @@ def run(corner, max_step=MAX_STEP, cycles=None):
           f"f at the preset {ring['f_share'] * 100:+.3f}% from the chain", flush=True)
     print(f"settle_ring: vring settles in {ring['tau'] * 1e12:.1f} ps after a kick, so "
           f"{ring['capacitance'] * 1e15:.0f} fF on it", flush=True)
+    print(f"settle_ring: a {PULSE_WIDTH * 1e12:.0f} ps UP pulse at pump code {codes['icp']} advances ck0 by "
+          f"alpha {ring['alpha']:.4f} one reference period later", flush=True)
 
-    # divider delays at the target
+    # fit the divider delays at the target
     dividers, result = fit_dividers(corner, target)
     spent("settle_divider", result.cpu_s, result.steps)
     for name in OUTPUTS:
@@ -527,17 +627,17 @@ def run(corner, max_step=MAX_STEP, cycles=None):
               f"{fit['rise']:.4f} for {fit['width']:.4f} (its driver adds {fit['copy_delay'][0]:.4f} and "
               f"{fit['copy_delay'][1]:.4f})", flush=True)
 
-    # run length from the fitted loop
+    # choose the run length from the corner's own alpha
     alpha = lock.alpha_at(codes["icp"], ring["kring_kick"], target)
-    count = cycles or settling_cycles(alpha)
-    stop = FIRST_EDGE + (count + 2) * lock.REF_PERIOD + lock.REF_PERIOD / 2
-    print(f"settle: alpha {alpha:.4f} from the fitted Kring and the typical pump and gm, so {count} cycles",
-          flush=True)
+    count = cycles or settling_cycles(ring["alpha"])
+    stop = FIRST_EDGE + (count + 1) * lock.REF_PERIOD + lock.SIGN_DELAY + lock.REF_PERIOD / 8
+    print(f"settle: alpha {ring['alpha']:.4f} from the UP pulse ({alpha:.4f} from the fitted Kring and the typical "
+          f"pump and gm), so {count} cycles", flush=True)
 
-    # start the phase so the first fb edge comes after FIRST_EDGE
+    # hold fb low until the bias has settled
     fb = dividers["fb"]
     offset = (fb["rise"] - target * FIRST_EDGE) % fb["period"]
-    level = settle_level(corner, ring, dividers, target, offset)
+    level = settle_level(corner, ring, dividers, target, offset, FIRST_EDGE - lock.REF_PERIOD / 4)
     start = replace_once(start, f".ic v(xpll.vring)={lock.RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
     body = level + "\n" + settle_deck(corner, lines, start, stop, max_step)
     waves = ["v(refb)", "v(fb)", "v(bb)", "v(xpll.vp)", "v(xpll.vpref)", "v(xpll.vring)",
@@ -549,6 +649,7 @@ def run(corner, max_step=MAX_STEP, cycles=None):
     return {
         **loop,
         "alpha_set": alpha,
+        "alpha_pulse": ring["alpha"],
         "band": codes["band"],
         "fine": codes["fine"],
         "icp": codes["icp"],

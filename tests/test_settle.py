@@ -146,6 +146,36 @@ def test_capacitance_fails_when_vring_never_settles():
         settle.ring_capacitance(time, vring, steps, VOLTAGE, 8e-3, 250e-12)
 
 
+def test_alpha_from_a_known_phase_step():
+    period = 250e-12
+    edges = np.arange(0, 12e-9, period) + 3e-12
+    pulse = 5e-9
+    advance = 18e-12
+    later = edges > pulse + 1e-9
+    edges[later] -= advance
+    alpha = settle.pulse_alpha(edges, 3e-9, pulse, 100e-12, 4e-9)
+    print("alpha from the phase step:", alpha)
+    assert alpha == pytest.approx(0.18, rel=1e-6)
+
+
+def test_alpha_needs_edges_either_side():
+    edges = np.arange(0, 6e-9, 250e-12)
+    with pytest.raises(settle.FitError, match="edges before"):
+        settle.pulse_alpha(edges, 3e-9, 5e-9, 100e-12, 4e-9)
+    with pytest.raises(ValueError):
+        settle.pulse_alpha(edges[::-1], 1e-9, 2e-9, 100e-12, 1e-9)
+
+
+def test_pulse_lines_enable_the_pump_and_pulse_up():
+    body = "Xosc 0 0 icp0 rest\nVcp_en0n cp_en0n 0 pwl(0 0.7)\n.tran 1p 2e-8 0 2e-12"
+    text = settle.pulse_lines("\n" + body, corner(), 1.0e-8, 1.2e-8)
+    assert "\nXosc up 0 icp0 rest" in text
+    assert "Vcp_en0n cp_en0n 0 pwl(0 0.7 1.000000e-08 0.7 1.002000e-08 0)" in text
+    assert text.endswith("Vup up 0 pwl(0 0 1.200000e-08 0 1.202000e-08 0.7 1.210000e-08 0.7 1.212000e-08 0)")
+    with pytest.raises(settle.FitError, match="cp_en and up"):
+        settle.pulse_lines(body.replace("pwl(0 0.7)", "pwl(0 0)"), corner(), 1.0e-8, 1.2e-8)
+
+
 # divider phases
 def test_phase_mean_across_the_wrap():
     phases = np.array([15.995, 16.005 + 16, 0.0 + 32, 15.998 + 48])
@@ -232,6 +262,20 @@ def test_level_holds_transistor_blocks_and_behavioural_ring():
         assert not re.search(rf"^x\S* .* {absent}$", text, re.M), absent
 
 
+def test_fb_held_low_until_released():
+    text = settle.settle_level(corner(), ring(), dividers(), 4e9, 0.1, hold=9e-9)
+    line = next(line for line in text.splitlines() if line.startswith("Bfb "))
+    expression = line.split("V=", 1)[1].replace("(4000000000*time+v(dev)+0.1)", "(4e9*time+0.1)")
+    expression = expression.replace("tanh", "np.tanh").replace("cos", "np.cos")
+    time = np.array([1e-9, 8.8e-9, 8.9e-9, 9.2e-9, 12.2e-9])
+    level = eval(expression, {"np": np, "time": time})
+    print("fb source around the hold (V):", np.round(level, 3))
+    assert level[:3] == pytest.approx([0.7, 0.7, 0.7], abs=1e-6)
+    assert level[3] == pytest.approx(0.7, abs=1e-6)
+    phase = (4e9 * time[4] + 0.1 - 0.26) % 16
+    assert (level[4] < 0.35) == (phase < 3.0)
+
+
 def test_deck_is_the_lock_bench_deck_adapted():
     lines = "* logic"
     start = ".ic v(xpll.vp)=0.3\n.ic v(xpll.vring)=0.43"
@@ -280,12 +324,34 @@ def test_source_lines_must_all_be_found(tmp_path):
         settle.source_lines(level, ["xbias", "xprop"])
 
 
+def test_bias_point_retried_with_shunts(monkeypatch):
+    bodies = []
+
+    def fake(name, body, *args, **keywords):
+        bodies.append((name, body))
+        if "rshunt" not in body:
+            raise spice.SimulationError(f"{name}: Transient op failed")
+        return "result"
+
+    monkeypatch.setattr(spice, "run", fake)
+    with settle.shunted_bias():
+        assert spice.run("lock_bias", "vdd vdd 0 0.7\n.op\n") == "result"
+        with pytest.raises(spice.SimulationError):
+            spice.run("lock_find_kring", "vdd vdd 0 0.7\n.tran 1p 1n\n")
+    assert spice.run is fake
+    assert [name for name, _ in bodies] == ["lock_bias", "lock_bias", "lock_find_kring"]
+    assert "\n.options rshunt=1e9\n.op\n" in bodies[1][1]
+    print("bias point retried once with shunts")
+
+
 # run length and logs
 def test_run_length_from_alpha():
-    assert settle.settling_cycles(0.18) == 17 + 32
-    assert settle.settling_cycles(0.5) == settle.LEAST_SETTLING + 32
-    assert settle.settling_cycles(0.1) == math.ceil(math.log(0.035) / math.log(0.9)) + 32
-    for alpha in (0.0, 1.0, -0.1):
+    share = settle.DECAY_SHARE
+    assert settle.settling_cycles(0.18 / share) == 17 + 32
+    assert settle.settling_cycles(0.5 / share) == settle.LEAST_SETTLING + 32
+    assert settle.settling_cycles(0.1 / share) == math.ceil(math.log(0.035) / math.log(0.9)) + 32
+    print("cycles at alpha 0.203 and 0.13:", settle.settling_cycles(0.203), settle.settling_cycles(0.13))
+    for alpha in (0.0, 1.0 / share, -0.1):
         with pytest.raises(settle.FitError):
             settle.settling_cycles(alpha)
 
