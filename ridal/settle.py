@@ -318,7 +318,7 @@ def divider_deck(corner, frequency, stop, tmax):
               "xdiv8 tap4 clk_div8 state0 state1 state2 state3 vdd 0 div8",
               "cmc mc 0 {0.15f*wire}",
               "cpre pre 0 {0.15f*wire}",
-              "", "* fb loads, reference low"]
+              "", "* fb loads"]
     lines += reference_loads("fb", "")
     lines += ["", "* behavioural copies, rising at phase 0"]
     for name in OUTPUTS:
@@ -330,15 +330,18 @@ def divider_deck(corner, frequency, stop, tmax):
     lines += ["", "* start one prescaler cycle before a reload, as the divider bench does",
               ".ic v(xcount.pq0)={0.9*vdd} v(xcount.pq1)=0 v(xcount.pq2)=0 v(xcount.pq3)=0",
               ".ic v(xcount.sq0)=0 v(xcount.sq1)=0 v(xcount.sq2)=0 v(xcount.fb_q)=0 v(xpre.a)=0 v(xpre.b)=0",
-              ".ic v(vdd)={vdd}",
               ".options method=trap", divider.OPTIONS,
-              f".tran 1p {stop:.6e} 0 {tmax:.3e} uic"]
+              f".tran 1p {stop:.6e} 0 {tmax:.3e}"]
     return "\n".join(lines)
 
 
 def reference_loads(fb, tag):
-    """The PFD and detector inputs on an fb net, with the reference held low."""
-    return [f"xpfd{tag} 0 {fb} up{tag} dn{tag} vdd 0 pfd", f"xbbpd{tag} {fb} 0 bb{tag} vdd 0 bbpd"]
+    """Three INVx4 inputs on an fb net, the divider bench's stand-in for the PFD and the detector.
+
+    The PFD and the detector themselves, with the reference held, leave the
+    operating point without a solution.
+    """
+    return [f"xload{index}{tag} 0 vdd {fb} {fb}_load{index} INVx4_ASAP7_75t_R" for index in range(3)]
 
 
 def fit_dividers(corner, frequency, name="settle_divider"):

@@ -312,8 +312,9 @@ def test_divider_deck_at_each_ratio():
         assert "xpre tap0 mc pre vdd 0 prescaler" in text
         assert "xcount pre p0 p1 p2 p3 s0 s1 s2 mc fb vdd 0 counter" in text
         assert "xdiv8 tap4 clk_div8 state0 state1 state2 state3 vdd 0 div8" in text
-        assert text.count("tapbuf") == 2 and text.count(" pfd") == 2 and text.count(" bbpd") == 2
-        assert re.search(r"^\.tran 1p 1\.800000e-08 0 2\.000e-12 uic$", text, re.M)
+        assert text.count("tapbuf") == 2 and text.count("INVx4_ASAP7_75t_R") == 7
+        assert " pfd" not in text and " bbpd" not in text and " uic" not in text
+        assert re.search(r"^\.tran 1p 1\.800000e-08 0 2\.000e-12$", text, re.M)
 
 
 def test_source_lines_must_all_be_found(tmp_path):
