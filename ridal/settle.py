@@ -59,11 +59,13 @@ INTEGRATOR_C = 1e-9
 # settling run
 # Largest steps of 3, 4, 5 and 10 ps stop with a time step too small within 14 ns at tt, at the
 # first edges of fb or the div8 lines, with or without the detector, the PFD and the bridges.
-MAX_STEP = 2e-12
+# At fast (-40 C) 2 ps stops at 151 ns as well, so the run is made again at 1 ps.
+MAX_STEPS = (2e-12, 1e-12)
 SETTLED_ERROR = 3.5e-12
 
-# The loop at tt decays by 0.825 a cycle, 0.86 of the pulse's alpha of 0.203.
-DECAY_SHARE = 0.86
+# The loop decays by 0.825 a cycle at tt and 0.9005 at slow, 0.86 and 0.69 of the pulse's alpha
+# (0.203 and 0.143), so the smaller share sizes the run.
+DECAY_SHARE = 0.69
 LEAST_SETTLING = 17
 FIRST_EDGE = 10e-9
 P_S_GRACE = 20e-9
@@ -348,6 +350,8 @@ def fit_dividers(corner, frequency, name="settle_divider"):
     """Phases of fb, clk_div8 and the div8 states, and the offsets that place the behavioural copies on them."""
     stop = DIVIDER_SETTLE + DIVIDER_PERIODS * corner.ratio / frequency
     waves = ["v(tap0)", "v(tap4)"] + [f"v({name})" for name in OUTPUTS] + [f"v({name}_t)" for name in OUTPUTS]
+    lost_cpu = 0.0
+    lost_steps = 0
     for tmax in DIVIDER_STEPS:
         try:
             result = spice.run(name, divider_deck(corner, frequency, stop, tmax), corner, waves=waves)
@@ -356,12 +360,18 @@ def fit_dividers(corner, frequency, name="settle_divider"):
             if "too small" not in str(error).lower() or tmax == DIVIDER_STEPS[-1]:
                 raise
             log = corner.folder / f"{name}.log"
-            log.replace(log.with_name(f"{name}.step{tmax * 1e12:g}ps.log"))
-            print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, again smaller",
-                  flush=True)
+            failed = log.with_name(f"{name}.step{tmax * 1e12:g}ps.log")
+            log.replace(failed)
+            seconds, count = log_figures(failed)
+            lost_cpu += 0.0 if math.isnan(seconds) else seconds
+            lost_steps += count
+            print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps after {seconds:.1f} s "
+                  f"and {count} steps, again smaller", flush=True)
     time = result.vectors["time"]
     if result.steps == 0:
         result.steps = int(time.size)
+    result.cpu_s += lost_cpu
+    result.steps += lost_steps
 
     def edges(vector, edge):
         found = measure.crossings(time, result.vectors[vector], corner.vdd / 2, edge)
@@ -572,7 +582,7 @@ def shunted_bias():
         spice.run = original
 
 
-def run(corner, max_step=MAX_STEP, cycles=None, presets=None):
+def run(corner, max_steps=MAX_STEPS, cycles=None, presets=None):
     """Fit at the corner, run the settling loop and return its figures.
 
     presets takes what lock.start_conditions returned to a caller that has already
@@ -642,11 +652,23 @@ def run(corner, max_step=MAX_STEP, cycles=None, presets=None):
     offset = (fb["rise"] - target * FIRST_EDGE) % fb["period"]
     level = settle_level(corner, ring, dividers, target, offset, FIRST_EDGE - lock.REF_PERIOD / 4)
     start = replace_once(start, f".ic v(xpll.vring)={lock.RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
-    body = level + "\n" + settle_deck(corner, lines, start, stop, max_step)
     waves = ["v(refb)", "v(fb)", "v(bb)", "v(xpll.vp)", "v(xpll.vpref)", "v(xpll.vring)",
              *[f"v({name}{bit})" for name, width in (("p", 4), ("s", 3)) for bit in range(width)]]
-    result = spice.run("settle", body, corner, waves=waves, includes=[],
-                       steer=lock.steer(corner, corner.ratio / f_chain, lock.START_ERROR))
+
+    # run the loop at the largest step that gets through
+    for max_step in max_steps:
+        body = level + "\n" + settle_deck(corner, lines, start, stop, max_step)
+        try:
+            result = spice.run("settle", body, corner, waves=waves, includes=[],
+                               steer=lock.steer(corner, corner.ratio / f_chain, lock.START_ERROR))
+            break
+        except spice.SimulationError as error:
+            if "too small" not in str(error).lower() or max_step == max_steps[-1]:
+                raise
+            failed = corner.folder / f"settle.step{max_step * 1e12:g}ps.log"
+            (corner.folder / "settle.log").replace(failed)
+            seconds, count = log_figures(failed)
+            spent(f"settle at {max_step * 1e12:g} ps, time step too small", seconds, count)
     spent("settle", result.cpu_s, result.steps)
     loop = judge(corner, result)
     return {
@@ -676,9 +698,9 @@ def run(corner, max_step=MAX_STEP, cycles=None, presets=None):
 
 def main():
     corner = spice.corner()
-    step = float(sys.argv[1]) * 1e-12 if len(sys.argv) > 1 else MAX_STEP
+    steps = (float(sys.argv[1]) * 1e-12,) if len(sys.argv) > 1 else MAX_STEPS
     cycles = int(sys.argv[2]) if len(sys.argv) > 2 else None
-    figures = run(corner, step, cycles)
+    figures = run(corner, steps, cycles)
     print("settle: error by cycle (ps) " + " ".join(f"{value * 1e12:.2f}" for value in figures.pop("error")))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
