@@ -254,3 +254,39 @@ def sign_counts(sample_times, time, wave, level):
                          f"of level {level:g}, so it is undecided")
     above = int(np.count_nonzero(read > level))
     return above, samples.size - above
+
+
+def counts_between(edges, marks):
+    """Edges in each interval [mark, next mark), one count fewer than there are marks.
+
+    The edges must cover the marks, so a record cut short fails rather than
+    counting its last interval low.
+    """
+    edges = edge_train("edges", edges)
+    marks = edge_train("marks", marks)
+    if marks[0] < edges[0] or marks[-1] > edges[-1]:
+        raise ValueError(f"marks span {marks[0]:.4g} to {marks[-1]:.4g} s, outside the edge record "
+                         f"{edges[0]:.4g} to {edges[-1]:.4g} s")
+    return np.diff(np.searchsorted(edges, marks, "left"))
+
+
+def count_error(counts, ratio):
+    """Largest distance of the counts from the ratio."""
+    counts = _values("counts", counts)
+    if not (np.isfinite(ratio) and ratio > 0):
+        raise ValueError(f"ratio must be positive, not {ratio}")
+    return float(np.max(np.abs(counts - ratio)))
+
+
+def step_error(measured, modelled, step):
+    """Largest difference of two step responses, as a share of the step.
+
+    Both responses hold one value a reference cycle from the step's cycle on.
+    """
+    measured = _values("measured response", measured, 2)
+    modelled = _values("modelled response", modelled, 2)
+    if measured.size != modelled.size:
+        raise ValueError(f"the measured response has {measured.size} cycles, the modelled one {modelled.size}")
+    if not (np.isfinite(step) and step != 0):
+        raise ValueError(f"step must be a finite, non-zero size, not {step}")
+    return float(np.max(np.abs(measured - modelled)) / abs(step))

@@ -445,3 +445,87 @@ def test_sign_counts_bad_input(case, message):
         samples = []
     with pytest.raises(ValueError, match=message):
         measure.sign_counts(samples, time, wave, 0.35)
+
+
+# ring cycles between feedback edges
+
+def test_counts_between_feedback_edges():
+    ring = np.arange(200) * 0.25e-9 + 0.01e-9
+    fb = np.arange(10) * 4e-9 + 1e-9
+    assert list(measure.counts_between(ring, fb)) == [16] * 9
+    assert measure.count_error(measure.counts_between(ring, fb), 16) == 0
+
+
+def test_counts_between_catch_a_missing_and_an_extra_ring_edge():
+    print("count error: one ring edge dropped, one added")
+    ring = np.arange(200) * 0.25e-9 + 0.01e-9
+    fb = np.arange(10) * 4e-9 + 1e-9
+    dropped = measure.counts_between(np.delete(ring, 40), fb)
+    added = measure.counts_between(np.sort(np.append(ring, 30.1e-9)), fb)
+    assert list(dropped) == [16, 16, 15, 16, 16, 16, 16, 16, 16]
+    assert list(added) == [16] * 7 + [17, 16]
+    assert measure.count_error(dropped, 16) == measure.count_error(added, 16) == 1
+
+
+def test_counts_between_edge_on_a_mark_counts_once():
+    edges = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert list(measure.counts_between(edges, [0.0, 2.0, 4.0])) == [2, 2]
+
+
+def test_count_error_of_a_divide_by_ten_against_sixteen():
+    assert measure.count_error([10, 10, 10], 16) == 6
+    assert measure.count_error([16, 15, 18], 16) == 2
+
+
+@pytest.mark.parametrize("edges, marks, message", [
+    ([], [0.0, 1.0], "at least 2"),
+    ([0.0, 1.0, 2.0], [], "at least 2"),
+    ([0.0, 1.0, 2.0], [0.5], "at least 2"),
+    ([0.0, 1.0, 2.0], [0.5, 2.5], "outside the edge record"),
+    ([0.0, 1.0, 2.0], [-0.5, 1.5], "outside the edge record"),
+    ([0.0, 2.0, 1.0, 3.0], [0.5, 1.5], "increase"),
+    ([0.0, 1.0, 2.0, 3.0], [2.5, 0.5], "increase"),
+    ([0.0, np.nan, 2.0], [0.5, 1.5], "NaN"),
+])
+def test_counts_between_bad_input(edges, marks, message):
+    with pytest.raises(ValueError, match=message):
+        measure.counts_between(edges, marks)
+
+
+@pytest.mark.parametrize("counts, ratio, message", [
+    ([], 16, "at least 1"),
+    ([16, np.nan], 16, "NaN"),
+    ([16, 16], 0, "positive"),
+])
+def test_count_error_bad_input(counts, ratio, message):
+    with pytest.raises(ValueError, match=message):
+        measure.count_error(counts, ratio)
+
+
+# step responses
+
+def test_step_error_of_equal_and_offset_responses():
+    response = 50e-12 * 0.8 ** np.arange(14)
+    assert measure.step_error(response, response, 50e-12) == 0
+    assert measure.step_error(response, response + 5e-12, 50e-12) == pytest.approx(0.1)
+    assert measure.step_error(response, response + 5e-12, -50e-12) == pytest.approx(0.1)
+
+
+def test_step_error_catches_a_factor_of_two_and_a_swapped_sign():
+    print("step error: a response halved, and one of the wrong sign")
+    response = 50e-12 * 0.8 ** np.arange(14)
+    assert measure.step_error(response, response / 2, 50e-12) == pytest.approx(0.5)
+    assert measure.step_error(response, -response, 50e-12) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("measured, modelled, step, message", [
+    ([], [], 50e-12, "at least 2"),
+    ([1e-12], [1e-12], 50e-12, "at least 2"),
+    ([1e-12, 2e-12, 3e-12], [1e-12, 2e-12], 50e-12, "cycles"),
+    ([1e-12, np.nan], [1e-12, 2e-12], 50e-12, "NaN"),
+    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0, "non-zero"),
+    ([1e-12, 2e-12], [1e-12, 2e-12], np.nan, "non-zero"),
+])
+def test_step_error_bad_input(measured, modelled, step, message):
+    with pytest.raises(ValueError, match=message):
+        measure.step_error(measured, modelled, step)

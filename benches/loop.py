@@ -1,0 +1,352 @@
+#!/usr/bin/env python3
+"""Loop bench: transistor run started in lock, and the model beside it."""
+
+import csv
+import importlib.util
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import numpy as np  # noqa: E402
+
+import bbpd  # noqa: E402
+import lock  # noqa: E402
+from ridal import blocks, cosim, loop, measure, model, osc, rtl, spice  # noqa: E402
+
+# the model bench, for its detector ladder and CPU count
+_spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
+
+F_REF = 1 / lock.REF_PERIOD
+
+# Cycles from the first regular reference edge: the spur record from SPUR_FROM
+# up to the step, the step at STEP_CYCLE, and its response to the end. The last
+# 16 cycles are the frequency monitor's window.
+CYCLES = 24
+SPUR_FROM = 2
+STEP_CYCLE = 10
+BASELINE = 4
+MONITOR_CYCLES = 16
+STEP = 50e-12
+
+# The steer waits for two real fb edges, one fb period more than the lock
+# bench, so that the reference is placed from the loop's own fb period.
+LEAD_IN = 16e-9
+
+# The whole loop runs 0.041% below the oscillator chain at the same codes at
+# the loop's step (freerun case bench at tt). The fine code is aimed at the
+# loop with it, and the lead-in reports what the loop itself ran at.
+LOOP_AGAINST_CHAIN = -0.041e-2
+
+# nets of the logic's codes, as cosim.decode reads them
+CODE_NETS = tuple(cosim.OUTPUTS)
+
+WAVES = ["v(refb)", "v(fb)", "v(bb)", "v(ck0)", "v(xpll.vp)", *(f"v({net})" for net in CODE_NETS)]
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def detector(corner):
+    """Detector's zero, the PFD's zero and the detector's decision time, from two short bbpd runs."""
+    skews = np.array(model_bench.DETECTOR_COARSE_PS, dtype=float) * 1e-12
+    print(f"loop: detector at skews {', '.join(f'{skew:g}' for skew in model_bench.DETECTOR_COARSE_PS)} ps",
+          flush=True)
+    rows, difference, coarse = bbpd.decisions(corner, skews, "loop_bbpd_coarse")
+    low, high = bbpd.flip_bracket(rows)
+    pfd_zero = bbpd.linear_zero(rows[:, 0], difference, 20e-12)
+
+    # decision times where bb changed at a resolved skew
+    _, delays = blocks.decision_times(coarse.vectors["time"], coarse.vectors["v(fb)"], coarse.vectors["v(bb)"],
+                                      corner.vdd / 2, bbpd.DEADLINE)
+    cycle_skews = np.concatenate([np.zeros(bbpd.WARMUP), skews])
+    if delays.size != cycle_skews.size:
+        raise blocks.BlockError(f"detector run shows {delays.size} fb edges for {cycle_skews.size} cycles")
+    resolved = delays[(np.abs(cycle_skews) >= model_bench.DETECTOR_RESOLVED_PS * 1e-12) & np.isfinite(delays)]
+    if resolved.size < 4:
+        raise blocks.BlockError(f"bb changed after only {resolved.size} resolved detector cycles")
+
+    # ladder over the flip both ways
+    ladder = np.arange(low, high + 1e-16, model_bench.DETECTOR_FINE_PS * 1e-12)
+    print(f"loop: detector ladder from {low * 1e12:g} to {high * 1e12:g} ps both ways", flush=True)
+    rows_fine, _, fine = bbpd.decisions(corner, np.concatenate([ladder, ladder[::-1]]), "loop_bbpd_fine")
+    rising = bbpd.flip_bracket(rows_fine[:ladder.size])
+    falling = bbpd.flip_bracket(rows_fine[ladder.size:])
+    zero = (sum(rising) + sum(falling)) / 4
+    return zero, pfd_zero, float(np.median(resolved)), [coarse, fine]
+
+
+def pulses(corner, band, fine, icp):
+    """alpha per pump code, carry and frequency from up and dn pulses at the run's codes."""
+    slots, stop = blocks.pulse_schedule()
+    print(f"loop: pump pulses of {', '.join(f'{width * 1e12:g}' for _, width in slots)} ps at band {band}, "
+          f"fine {fine}, icp {icp}", flush=True)
+    up, down = blocks.pulse_runs("loop_pulse", corner, band, fine, icp, slots, stop)
+    edges, leads = blocks.edge_lead((down.vectors["time"], down.vectors["v(ck0)"]),
+                                    (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2, slots[0][0])
+    hz = float(np.mean([model_bench.run_frequency(run, corner.vdd / 2, slots[0][0] / 2) for run in (up, down)]))
+    vp_time = down.vectors["time"]
+    vp_split = np.interp(vp_time, up.vectors["time"], up.vectors["v(vp)"]) - down.vectors["v(vp)"]
+    moves = blocks.pulse_moves(edges, leads, slots, lock.REF_PERIOD, vp_time, vp_split)
+    alpha, carry = blocks.pulse_gain(moves)
+    return alpha / icp, carry, hz, [up, down]
+
+
+def steer(corner, error):
+    """Control lines: place the reference error ahead of fb, release reset, and step the reference.
+
+    The loop runs free in reset over one whole fb period, which gives the
+    reference period to aim at. The clear pulse's own edge through the
+    reference buffer then gives the buffer's delay, so that the first regular
+    edge at refb comes error ahead of fb. A quarter period before the step's
+    edge, with the reference low, the pulse is moved STEP earlier.
+    """
+    vdd = corner.vdd
+    half = vdd / 2
+    ramp = lock.REF_EDGE
+    high = lock.REF_PERIOD / 2 - ramp
+
+    def crossing(net, name):
+        return [
+            "let last = length(time) - 1",
+            f"let {name} = time[last - 1] + ({half} - v({net})[last - 1]) * (time[last] - time[last - 1])"
+            f" / (v({net})[last] - v({net})[last - 1])",
+        ]
+
+    # the glitch at the start, its fall, then two real edges
+    lines = []
+    for index, sense in enumerate((">", "<", ">", "<", ">")):
+        lines += [f"stop when v(fb) {sense} {half}", "resume" if lines else "run", "delete all"]
+        if index == 2:
+            lines += crossing("fb", "opened")
+    lines += crossing("fb", "edge")
+    lines += [
+        "let period = edge - opened",
+        f"let aim = edge + period - ({error:.6e}) - {ramp / 2:.3e}",
+        f"let clear = time[last] + {ramp:.3e}",
+        "let clearwidth = (aim - clear) / 2",
+        f"let release = clear + {lock.RELEASE_DELAY:.3e}",
+        f"alter vclear pulse = [ 0 {vdd} $&clear {ramp} {ramp} $&clearwidth 1 ]",
+        f"alter vrst pulse = [ 0 {vdd} $&release 20p 20p 1 2 ]",
+        f"stop when v(refb) > {half}",
+        "resume",
+        "delete all",
+    ]
+    lines += crossing("refb", "cleared")
+    lines += [
+        f"let buffer = cleared - clear - {ramp / 2:.3e}",
+        "let first = aim - buffer",
+        f"let stepat = first + {STEP_CYCLE * lock.REF_PERIOD - lock.REF_PERIOD / 4:.6e}",
+        f"let moved = first - {STEP:.3e}",
+        "print opened edge period clear buffer first release stepat",
+        f"alter vref pulse = [ 0 {vdd} $&first {ramp} {ramp} {high:.6e} {lock.REF_PERIOD} ]",
+        "stop when time > $&stepat",
+        "resume",
+        "delete all",
+        f"alter vref pulse = [ 0 {vdd} $&moved {ramp} {ramp} {high:.6e} {lock.REF_PERIOD} ]",
+        "resume",
+    ]
+    return lines
+
+
+def logged(run, names):
+    """Values that the steer printed into the run's log."""
+    found = {}
+    for line in run.log.read_text(errors="replace").splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip().lower() in names:
+            try:
+                found[words[0].strip().lower()] = float(words[1])
+            except ValueError:
+                pass
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError(f"the run did not print {', '.join(missing)} (see {run.log})")
+    return found
+
+
+def settling(corner):
+    """Figures of the settling run, or None while ridal.settle is not in the tree."""
+    if importlib.util.find_spec("ridal.settle") is None:
+        print("loop: ridal.settle is not in the tree, so the settling run did not run and settle_pp_ps is not "
+              "printed", file=sys.stderr, flush=True)
+        return None
+    from ridal import settle
+    figures = settle.run(corner)
+    if "settle_pp_ps" not in figures:
+        raise LoopError("the settling run returned no settle_pp_ps")
+    return figures
+
+
+def main():
+    corner = spice.corner()
+    ratio = corner.ratio
+    target = ratio * F_REF
+    runs = []
+    print(f"loop: corner {corner.name}, N = {ratio}", flush=True)
+
+    # presets from the oscillator chain
+    found = osc.find_code(corner, target, name="loop_find")
+    band = found["band"]
+    icp = lock.pump_code(found["kring_hz_per_a"], target)
+    shift = model.tracking_shift(rtl.parameter("DC_DEFAULT"), ratio)
+    spent = {"presets": (found["cpu_s"], found["steps"])}
+    print(f"loop_find: band {band} fine {found['fine']} icp {icp}, {found['f_hz'] / 1e9:.5f} GHz predicted, "
+          f"fine gain {found['fine_step_hz'] / 1e3:.1f} kHz a code", flush=True)
+
+    # gains the way the loop applies them
+    alpha_per_code, carry, pulse_hz, pulse_runs = pulses(corner, band, found["fine"], icp)
+    runs += pulse_runs
+    spent["pulses"] = (sum(run.cpu_s for run in pulse_runs), sum(run.steps for run in pulse_runs))
+    alpha = alpha_per_code * icp
+    print(f"loop: alpha {alpha:.4f} at icp {icp}, carry {carry:.4f}, at {pulse_hz / 1e9:.5f} GHz", flush=True)
+
+    # detector's zero against the PFD's
+    zero, pfd_zero, decision, detector_runs = detector(corner)
+    runs += detector_runs
+    spent["detector"] = (sum(run.cpu_s for run in detector_runs), sum(run.steps for run in detector_runs))
+    skew = zero - pfd_zero
+    print(f"loop: detector's zero {zero * 1e12:.3f} ps, PFD's zero {pfd_zero * 1e12:.3f} ps, skew "
+          f"{skew * 1e12:.3f} ps, decision {decision * 1e12:.2f} ps", flush=True)
+
+    # fine code that holds the loop at the detector's zero
+    f_hold = loop.hold_frequency(target, alpha, skew, F_REF)
+    fine = loop.matching_fine(found["fine_read"], found["f_read_hz"], found["fine_step_hz"],
+                              f_hold / (1 + LOOP_AGAINST_CHAIN))
+    codes = {"band": band, "fine": fine, "icp": icp}
+    start, point, bias = lock.bias_point(corner, codes)
+    runs.append(bias)
+    lines = "\n".join(cosim.spice_lines(corner.folder, band, fine, icp, ratio, corner.vdd,
+                                        inputs=lock.LOGIC_INPUTS, supply=("vdd", "0"), track=True))
+    print(f"loop: fine {fine} for {f_hold / 1e9:.6f} GHz in the loop, vpref {point['vpref']:.4f} V", flush=True)
+
+    # the transistor run
+    stop = LEAD_IN + CYCLES * lock.REF_PERIOD + lock.REF_PERIOD / 2
+    run = spice.run("loop", lock.deck(corner, lines, start, stop), corner, waves=WAVES, includes=lock.INCLUDES,
+                    steer=steer(corner, zero))
+    runs.append(run)
+    spent["transistor run"] = (run.cpu_s, run.steps)
+    placed = logged(run, ("period", "buffer", "first", "stepat"))
+    first, ref_edges, fb_edges = lock.released(run, corner, "loop")
+    print(f"loop: first regular reference edge at {first * 1e9:.3f} ns, step at cycle {STEP_CYCLE}, "
+          f"{len(fb_edges)} fb edges, {run.cpu_s:.1f} s CPU, {run.steps} steps", flush=True)
+
+    # time error cycle by cycle
+    error = measure.time_error(ref_edges, fb_edges)
+    if error.size < CYCLES:
+        raise LoopError(f"only {error.size} cycles paired, {CYCLES} needed")
+    if fb_edges.size < CYCLES + 1:
+        raise LoopError(f"no fb edge closes cycle {CYCLES - 1}")
+    error = error[:CYCLES]
+    fb_edges = fb_edges[:CYCLES + 1]
+    refs = fb_edges[:CYCLES] - error
+    time = run.vectors["time"]
+    ring = measure.crossings(time, run.vectors["v(ck0)"], corner.vdd / 2, "rise")
+
+    # ring cycles in each feedback period, and over the monitor's window
+    counts, count_error = loop.ring_counts(ring, fb_edges, ratio)
+    window = int(np.sum(counts[-MONITOR_CYCLES:]))
+
+    # spur before the step, from the ring's own edges
+    record = ring[(ring >= fb_edges[SPUR_FROM]) & (ring < refs[STEP_CYCLE])]
+    spur = measure.spur_dbc(record, F_REF)
+
+    # response to the step against the model's
+    measured, baseline = loop.response(error, STEP_CYCLE, BASELINE)
+    gains = loop.step_gains(corner.name, band, fine, f_hold, found["fine_step_hz"], alpha_per_code, carry,
+                            lock.PUMP_UNIT, *blocks.loop_filter(corner), skew, decision)
+    modelled = loop.model_step(gains, ratio, icp, fine, band, shift, STEP, measured.size)
+    step_error = measure.step_error(measured, modelled, STEP)
+
+    # proportional path: vp in the step's cycle against the cycles before
+    vp = lock.cycle_means(np.append(refs, refs[-1] + lock.REF_PERIOD), time, run.vectors["v(xpll.vp)"])
+    vp_change, vp_right = loop.proportional_sign(vp[SPUR_FROM:STEP_CYCLE], vp[STEP_CYCLE], STEP)
+
+    # integral path: mean fine code before the step and over the last cycles
+    levels = {net: run.vectors[f"v({net})"] for net in CODE_NETS}
+    decoded = cosim.decode(levels, corner.vdd)
+    before = loop.time_average(time, decoded["fine"], refs[STEP_CYCLE - BASELINE], refs[STEP_CYCLE])
+    after = loop.time_average(time, decoded["fine"], refs[CYCLES - BASELINE], fb_edges[CYCLES])
+    least = 2 ** shift / 2 ** model.FRACTION_BITS
+    fine_change, fine_right = loop.integral_sign(before, after, STEP, least)
+
+    # detector signs a nanosecond after each fb edge before the step
+    late, early = measure.sign_counts(fb_edges[SPUR_FROM:STEP_CYCLE] + lock.SIGN_DELAY, time, run.vectors["v(bb)"],
+                                      corner.vdd / 2)
+    last = {name: int(np.asarray(value)[-1]) for name, value in decoded.items()}
+
+    with open(corner.folder / "loop_error.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "ref_ns", "error_ps", "ring_cycles", "vp_mv", "model_ps"])
+        for index in range(CYCLES):
+            model_ps = f"{(modelled[index - STEP_CYCLE] + baseline) * 1e12:.3f}" if index >= STEP_CYCLE else ""
+            writer.writerow([index, f"{refs[index] * 1e9:.4f}", f"{error[index] * 1e12:.3f}", int(counts[index]),
+                             f"{vp[index] * 1e3:.3f}", model_ps])
+
+    # the settling run, from its own module
+    settled = settling(corner)
+
+    figures = {}
+    if settled is not None:
+        figures.update(settled)
+    figures.update({
+        "count_error": count_error,
+        "correction_sign": int(vp_right and fine_right),
+        "spur_dbc": spur,
+        "step_error_pct": step_error * 100,
+        "start_error_ps": error[0] * 1e12,
+        "detector_zero_ps": zero * 1e12,
+        "pfd_zero_ps": pfd_zero * 1e12,
+        "pfd_skew_ps": skew * 1e12,
+        "decision_ps": decision * 1e12,
+        "buffer_delay_ps": placed["buffer"] * 1e12,
+        "leadin_error_mhz": (ratio / placed["period"] - f_hold) / 1e6,
+        "mean_error_before_ps": float(np.mean(error[SPUR_FROM:STEP_CYCLE])) * 1e12,
+        "drift_before_ps_per_cycle": float(np.polyfit(np.arange(SPUR_FROM, STEP_CYCLE),
+                                                      error[SPUR_FROM:STEP_CYCLE], 1)[0]) * 1e12,
+        "signs_late_before": late,
+        "signs_early_before": early,
+        "step_seen_ps": measured[0] * 1e12,
+        "response_next_ps": measured[1] * 1e12,
+        "response_last_ps": measured[-1] * 1e12,
+        "model_next_ps": modelled[1] * 1e12,
+        "model_last_ps": modelled[-1] * 1e12,
+        "vp_step_mv": vp_change * 1e3,
+        "vp_spread_before_mv": float(np.ptp(vp[SPUR_FROM:STEP_CYCLE])) * 1e3,
+        "fine_before": before,
+        "fine_after": after,
+        "fine_change": fine_change,
+        "proportional_sign": int(vp_right),
+        "integral_sign": int(fine_right),
+        "window_ring_cycles": window,
+        "alpha_pulse": alpha,
+        "carry": carry,
+        "model_delay_cycles": model.delay_at(gains, ratio),
+        "tracking_shift": shift,
+        "band": band,
+        "fine": fine,
+        "icp": icp,
+        "band_end": last["band"],
+        "icp_end": last["icp"],
+        "cp_en_end": last["cp_en"],
+    })
+    for name, (cpu, steps) in spent.items():
+        print(f"loop: {name}: {cpu:.1f} s CPU, {steps} steps", flush=True)
+    figures["spice_cpu_s"] = sum(run.cpu_s for run in runs)
+    figures["cpu_s"] = model_bench.cpu_seconds()
+    figures["steps"] = sum(run.steps for run in runs)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, osc.MeasureError, blocks.BlockError, cosim.CosimError, LoopError,
+            ValueError) as failure:
+        print(f"loop: FAILED: {failure}", file=sys.stderr)
+        sys.exit(1)

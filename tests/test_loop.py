@@ -1,0 +1,168 @@
+"""Known-answer tests of the in-lock run's figures."""
+
+import numpy as np
+import pytest
+
+from ridal import loop, model
+
+F_REF = 250e6
+STEP = 50e-12
+
+
+def gains(alpha_per_code=0.18 / 16, carry=0.3, skew=1.95e-12, f_hold=4e9):
+    return loop.step_gains("tt", 23, 400, f_hold, 150e3, alpha_per_code, carry, 2.662e-6, 5000.0, 1e-12, skew,
+                           27e-12)
+
+
+# lock point
+
+def test_hold_frequency_runs_the_ring_slow_for_a_late_fb():
+    assert loop.hold_frequency(4e9, 0.18, 0.0, F_REF) == 4e9
+    slow = loop.hold_frequency(4e9, 0.18, 2e-12, F_REF)
+    assert slow == pytest.approx(4e9 / (1 + 0.18 * 2e-12 * F_REF))
+    assert 4e9 - slow == pytest.approx(360e3, rel=1e-3)
+    assert loop.hold_frequency(4e9, 0.18, -2e-12, F_REF) > 4e9
+
+
+def test_hold_frequency_holds_the_phase():
+    print("hold frequency: one cycle of the ring and one pump pulse leave the phase where it was")
+    alpha, skew = 0.18, 2e-12
+    f_hold = loop.hold_frequency(4e9, alpha, skew, F_REF)
+    period = 1 / F_REF
+    moved = 16 / f_hold - period - alpha * skew
+    assert moved == pytest.approx(0.0, abs=1e-18)
+
+
+def test_matching_fine():
+    assert loop.matching_fine(400, 4.0e9, 150e3, 4.0e9) == 400
+    assert loop.matching_fine(400, 4.0e9, 150e3, 4.0e9 - 360e3) == 398
+    assert loop.matching_fine(400, 4.0e9, 150e3, 4.0e9 + 1.5e6) == 410
+
+
+@pytest.mark.parametrize("read, step, wanted, message", [
+    (400, 0.0, 4e9, "positive"),
+    (400, -150e3, 4e9, "positive"),
+    (10, 150e3, 4e9 - 3e6, "outside"),
+    (1020, 150e3, 4e9 + 3e6, "outside"),
+])
+def test_matching_fine_bad_input(read, step, wanted, message):
+    with pytest.raises(ValueError, match=message):
+        loop.matching_fine(read, 4e9, step, wanted)
+
+
+# waves and responses
+
+def test_time_average_of_a_square_wave():
+    time = np.linspace(0, 8e-9, 8001)
+    wave = np.where((time % 2e-9) < 1e-9, 401.0, 400.0)
+    assert loop.time_average(time, wave, 0.0, 8e-9) == pytest.approx(400.5, abs=2e-3)
+    assert loop.time_average(time, wave, 0.0, 0.5e-9) == pytest.approx(401.0)
+
+
+@pytest.mark.parametrize("opens, closes, message", [
+    (2e-9, 1e-9, "empty"),
+    (9e-9, 10e-9, "no samples"),
+])
+def test_time_average_bad_input(opens, closes, message):
+    time = np.linspace(0, 8e-9, 81)
+    with pytest.raises(ValueError, match=message):
+        loop.time_average(time, np.ones_like(time), opens, closes)
+
+
+def test_response_takes_off_the_baseline():
+    error = np.concatenate([np.full(10, -2e-12), -2e-12 + STEP * 0.8 ** np.arange(14)])
+    measured, baseline = loop.response(error, 10, 4)
+    assert baseline == pytest.approx(-2e-12)
+    assert measured == pytest.approx(STEP * 0.8 ** np.arange(14))
+
+
+@pytest.mark.parametrize("step_cycle, before", [(10, 0), (3, 4), (23, 4), (24, 4)])
+def test_response_bad_input(step_cycle, before):
+    with pytest.raises(ValueError, match="does not fit"):
+        loop.response(np.zeros(24), step_cycle, before)
+
+
+# correction signs
+
+def test_proportional_sign_right_and_wrong():
+    print("proportional sign: vp must fall for a late fb and rise for an early one")
+    before = [0.2800, 0.2802, 0.2799, 0.2801]
+    change, right = loop.proportional_sign(before, 0.2750, STEP)
+    assert change == pytest.approx(-0.00505) and right
+    assert not loop.proportional_sign(before, 0.2850, STEP)[1]
+    assert loop.proportional_sign(before, 0.2850, -STEP)[1]
+
+
+def test_proportional_sign_needs_a_move_out_of_the_spread():
+    before = [0.2800, 0.2810, 0.2790, 0.2805]
+    assert not loop.proportional_sign(before, 0.2795, STEP)[1]
+
+
+@pytest.mark.parametrize("before, step", [([0.28], STEP), ([0.28, 0.28], 0.0)])
+def test_proportional_sign_bad_input(before, step):
+    with pytest.raises(ValueError, match="proportional sign"):
+        loop.proportional_sign(before, 0.27, step)
+
+
+def test_integral_sign_right_and_wrong():
+    print("integral sign: the fine code must rise for a late fb and fall for an early one")
+    least = 2 ** 4 / 256
+    assert loop.integral_sign(400.2, 400.8, STEP, least) == (pytest.approx(0.6), True)
+    assert not loop.integral_sign(400.8, 400.2, STEP, least)[1]
+    assert loop.integral_sign(400.8, 400.2, -STEP, least)[1]
+    assert not loop.integral_sign(400.2, 400.23, STEP, least)[1]
+
+
+@pytest.mark.parametrize("step, least", [(0.0, 0.0625), (STEP, 0.0)])
+def test_integral_sign_bad_input(step, least):
+    with pytest.raises(ValueError, match="integral sign"):
+        loop.integral_sign(400.0, 401.0, step, least)
+
+
+# model step
+
+def test_step_gains_put_the_ring_at_the_hold_frequency():
+    found = gains()
+    assert found.frequency(23, 400) == pytest.approx(4e9)
+    assert found.kfine(23) == pytest.approx(150e3)
+    assert model.alpha_of(found, 4e9, 16) == pytest.approx(0.18)
+
+
+def test_model_step_starts_at_the_step_and_decays():
+    response = loop.model_step(gains(), 16, 16, 400, 23, 4, STEP, 14)
+    assert response.size == 14
+    assert response[0] == pytest.approx(STEP)
+    assert np.all(np.diff(response) < 0)
+    assert 0 < response[-1] < 0.2 * STEP
+
+
+def test_model_step_catches_a_factor_of_two_in_alpha():
+    print("model step: a halved alpha moves the response by more than 20% of the step")
+    full = loop.model_step(gains(), 16, 16, 400, 23, 4, STEP, 14)
+    half = loop.model_step(gains(alpha_per_code=0.09 / 16), 16, 16, 400, 23, 4, STEP, 14)
+    assert np.max(np.abs(full - half)) / STEP > 0.2
+
+
+def test_model_step_follows_the_sign_of_the_step():
+    late = loop.model_step(gains(), 16, 16, 400, 23, 4, STEP, 14)
+    early = loop.model_step(gains(), 16, 16, 400, 23, 4, -STEP, 14)
+    assert early[0] == pytest.approx(-STEP)
+    assert np.max(np.abs(late + early)) < 0.05 * STEP
+
+
+@pytest.mark.parametrize("cycles", [1, loop.MODEL_CYCLES + 1])
+def test_model_step_bad_cycles(cycles):
+    with pytest.raises(ValueError, match="cycles"):
+        loop.model_step(gains(), 16, 16, 400, 23, 4, STEP, cycles)
+
+
+# ring counts
+
+def test_ring_counts_catch_a_swallowed_cycle():
+    print("ring counts: a period of fifteen ring cycles is caught")
+    ring = np.arange(200) * 0.25e-9 + 0.01e-9
+    fb = np.arange(10) * 4e-9 + 1e-9
+    counts, error = loop.ring_counts(ring, fb, 16)
+    assert error == 0
+    counts, error = loop.ring_counts(np.delete(ring, 100), fb, 16)
+    assert error == 1 and 15 in counts
