@@ -32,13 +32,13 @@ BASELINE = 4
 MONITOR_CYCLES = 16
 STEP = 50e-12
 
-# The steer waits for two real fb edges, one fb period more than the lock
-# bench, so that the reference is placed from the loop's own fb period.
-LEAD_IN = 16e-9
+LEAD_IN = 12e-9
 
 # The whole loop runs 0.041% below the oscillator chain at the same codes at
 # the loop's step (freerun case bench at tt). The fine code is aimed at the
-# loop with it, and the lead-in reports what the loop itself ran at.
+# loop with it at every corner. The fb period read in the lead-in, one period
+# after the divider's first real edge, disagreed with the static error of the
+# locked run by about 0.8 MHz at tt and 5 MHz at slow, so it is not used.
 LOOP_AGAINST_CHAIN = -0.041e-2
 
 # nets of the logic's codes, as cosim.decode reads them
@@ -96,14 +96,15 @@ def pulses(corner, band, fine, icp):
     return alpha / icp, carry, hz, [up, down]
 
 
-def steer(corner, error):
+def steer(corner, fb_period, error):
     """Control lines: place the reference error ahead of fb, release reset, and step the reference.
 
-    The loop runs free in reset over one whole fb period, which gives the
-    reference period to aim at. The clear pulse's own edge through the
-    reference buffer then gives the buffer's delay, so that the first regular
-    edge at refb comes error ahead of fb. A quarter period before the step's
-    edge, with the reference low, the pulse is moved STEP earlier.
+    As in the lock bench, the run stops at the first real fb edge, aims the
+    first regular reference edge from the predicted fb period and clears the PFD.
+    The clear pulse's own edge through the reference buffer then gives the
+    buffer's delay, which the first regular edge is moved earlier by, so that
+    it reaches refb error ahead of fb. A quarter period before the step's edge,
+    with the reference low, the pulse is moved STEP earlier.
     """
     vdd = corner.vdd
     half = vdd / 2
@@ -117,16 +118,13 @@ def steer(corner, error):
             f" / (v({net})[last] - v({net})[last - 1])",
         ]
 
-    # the glitch at the start, its fall, then two real edges
+    # the glitch at the start, its fall, then the first real edge
     lines = []
-    for index, sense in enumerate((">", "<", ">", "<", ">")):
+    for sense in (">", "<", ">"):
         lines += [f"stop when v(fb) {sense} {half}", "resume" if lines else "run", "delete all"]
-        if index == 2:
-            lines += crossing("fb", "opened")
     lines += crossing("fb", "edge")
     lines += [
-        "let period = edge - opened",
-        f"let aim = edge + period - ({error:.6e}) - {ramp / 2:.3e}",
+        f"let aim = edge + {fb_period:.6e} - ({error:.6e}) - {ramp / 2:.3e}",
         f"let clear = time[last] + {ramp:.3e}",
         "let clearwidth = (aim - clear) / 2",
         f"let release = clear + {lock.RELEASE_DELAY:.3e}",
@@ -142,7 +140,7 @@ def steer(corner, error):
         "let first = aim - buffer",
         f"let stepat = first + {STEP_CYCLE * lock.REF_PERIOD - lock.REF_PERIOD / 4:.6e}",
         f"let moved = first - {STEP:.3e}",
-        "print opened edge period clear buffer first release stepat",
+        "print edge clear buffer first release stepat",
         f"alter vref pulse = [ 0 {vdd} $&first {ramp} {ramp} {high:.6e} {lock.REF_PERIOD} ]",
         "stop when time > $&stepat",
         "resume",
@@ -222,15 +220,17 @@ def main():
     runs.append(bias)
     lines = "\n".join(cosim.spice_lines(corner.folder, band, fine, icp, ratio, corner.vdd,
                                         inputs=lock.LOGIC_INPUTS, supply=("vdd", "0"), track=True))
-    print(f"loop: fine {fine} for {f_hold / 1e9:.6f} GHz in the loop, vpref {point['vpref']:.4f} V", flush=True)
+    f_loop = (found["f_read_hz"] + (fine - found["fine_read"]) * found["fine_step_hz"]) * (1 + LOOP_AGAINST_CHAIN)
+    print(f"loop: fine {fine} for {f_hold / 1e9:.6f} GHz in the loop, {f_loop / 1e9:.6f} GHz predicted there, "
+          f"vpref {point['vpref']:.4f} V", flush=True)
 
     # the transistor run
     stop = LEAD_IN + CYCLES * lock.REF_PERIOD + lock.REF_PERIOD / 2
     run = spice.run("loop", lock.deck(corner, lines, start, stop), corner, waves=WAVES, includes=lock.INCLUDES,
-                    steer=steer(corner, zero))
+                    steer=steer(corner, ratio / f_loop, zero))
     runs.append(run)
     spent["transistor run"] = (run.cpu_s, run.steps)
-    placed = logged(run, ("period", "buffer", "first", "stepat"))
+    placed = logged(run, ("buffer", "first", "stepat"))
     first, ref_edges, fb_edges = lock.released(run, corner, "loop")
     print(f"loop: first regular reference edge at {first * 1e9:.3f} ns, step at cycle {STEP_CYCLE}, "
           f"{len(fb_edges)} fb edges, {run.cpu_s:.1f} s CPU, {run.steps} steps", flush=True)
@@ -304,7 +304,7 @@ def main():
         "pfd_skew_ps": skew * 1e12,
         "decision_ps": decision * 1e12,
         "buffer_delay_ps": placed["buffer"] * 1e12,
-        "leadin_error_mhz": (ratio / placed["period"] - f_hold) / 1e6,
+        "predicted_error_mhz": (f_loop - f_hold) / 1e6,
         "mean_error_before_ps": float(np.mean(error[SPUR_FROM:STEP_CYCLE])) * 1e12,
         "drift_before_ps_per_cycle": float(np.polyfit(np.arange(SPUR_FROM, STEP_CYCLE),
                                                       error[SPUR_FROM:STEP_CYCLE], 1)[0]) * 1e12,
