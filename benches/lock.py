@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from ridal import cosim, measure, osc, spice
+from ridal.loop import bias_point
 
 REF_PERIOD = 4e-9
 # The 32 cycles judged must start after the decay from 100 ps, below about
@@ -24,7 +25,6 @@ START_ERROR = 100e-12
 LEAD_IN = 8e-9
 RELEASE_DELAY = 0.1e-9
 REF_EDGE = 30e-12
-RING_SUPPLY = 0.43
 MAX_STEP = 2e-12
 SIGN_DELAY = 1e-9
 INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
@@ -40,9 +40,6 @@ ALPHA = 0.18
 
 # deck nets into the logic, in the order of cosim.INPUTS
 LOGIC_INPUTS = ("refb", "fb", "bb", "clk_div8", "state0", "state1", "state2", "state3", "rst_n")
-
-# nets of the oscillator level that are ports of pll's own nets
-SHARED_NETS = ("vp", "vpref", "vring")
 
 
 def pump_code(kring, target):
@@ -84,46 +81,6 @@ def cycle_means(edges, time, wave):
             raise ValueError(f"no samples between {opens:.4e} and {closes:.4e} s")
         means.append(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
     return np.array(means)
-
-
-def bias_point(corner, codes):
-    """Operating point of bias, pump, prop and both DACs at the preset codes, as .ic lines of the loop."""
-    levels = []
-    for name, width in (("band", 5), ("fine", 10)):
-        for bit in range(width):
-            level = corner.vdd if codes[name] >> bit & 1 else 0.0
-            levels.append(f"v{name}{bit} {name}{bit} 0 {level}")
-    body = "\n".join(levels) + f"""
-vdd vdd 0 {{vdd}}
-vring vring 0 {RING_SUPPLY}
-xbias ibias vbp vbg vpref vdd 0 bias
-xpump 0 0 0 0 0 0 0 0 vp ibias vdd 0 pump
-xprop vp vpref vring vbg vdd 0 prop
-xband band0 band1 band2 band3 band4 vbp vring vdd 0 dac_band
-xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring vdd 0 dac_fine
-.op
-"""
-    result = spice.run("lock_bias", body, corner, control=["print all"])
-
-    # every net of these blocks but the codes and the supplies
-    point = {}
-    for line in result.log.read_text(errors="replace").splitlines():
-        hit = re.match(r"^\s*([a-z][\w.]*)\s*=\s*([-+0-9.e]+)\s*$", line, re.I)
-        if not hit or "#" in line:
-            continue
-        node = hit.group(1).lower()
-        if node in ("vdd", "vring") or re.fullmatch(r"(band|fine)\d", node):
-            continue
-        if node.split(".")[0] in ("xbias", "xpump", "xprop", "xband", "xfine") or "." not in node:
-            point[node] = float(hit.group(2))
-    if not {"vbp", "vbg", "vpref", "vp", "ibias"} <= set(point):
-        raise spice.SimulationError(f"lock_bias: bias voltages missing from {result.log}")
-
-    # these blocks sit in the oscillator level of the loop
-    names = {node: f"xpll.{node}" if node in SHARED_NETS else f"xpll.xosc.{node}" for node in point}
-    lines = [f".ic v({names[node]})={value:.5f}" for node, value in sorted(point.items())]
-    lines.append(f".ic v(xpll.vring)={RING_SUPPLY}")
-    return "\n".join(lines), point, result
 
 
 def deck(corner, lines, start, stop, held=False):

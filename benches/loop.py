@@ -151,6 +151,18 @@ def steer(corner, fb_period, error):
     return lines
 
 
+def bias_start(corner, codes):
+    """The loop's .ic lines from the bias deck's operating point, or from its settling where that fails."""
+    try:
+        return loop.bias_point(corner, codes, name="loop_bias")
+    except spice.SimulationError:
+        log = corner.folder / "loop_bias.log"
+        if "operating point could not be simulated" not in log.read_text(errors="replace").lower():
+            raise
+    print("loop_bias: no operating point at the corner, settled from the one at 25 C instead", flush=True)
+    return loop.settled_bias_point(corner, codes, name="loop_bias_settled")
+
+
 def logged(run, names):
     """Values that the steer printed into the run's log."""
     found = {}
@@ -216,7 +228,7 @@ def main():
     fine = loop.matching_fine(found["fine_read"], found["f_read_hz"], found["fine_step_hz"],
                               f_hold / (1 + LOOP_AGAINST_CHAIN))
     codes = {"band": band, "fine": fine, "icp": icp}
-    start, point, bias = lock.bias_point(corner, codes)
+    start, point, bias = bias_start(corner, codes)
     runs.append(bias)
     lines = "\n".join(cosim.spice_lines(corner.folder, band, fine, icp, ratio, corner.vdd,
                                         inputs=lock.LOGIC_INPUTS, supply=("vdd", "0"), track=True))

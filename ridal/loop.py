@@ -1,11 +1,107 @@
 """Transistor run started in lock."""
 
+import re
+from dataclasses import replace
+
 import numpy as np
 
-from ridal import measure, model
+from ridal import measure, model, spice
 
 # cycles of the sign-level model, the fewest run_lock takes
 MODEL_CYCLES = model.LOCK_SIGNS
+
+RING_SUPPLY = 0.43
+
+# nets of the oscillator level that are ports of pll's own nets
+SHARED_NETS = ("vp", "vpref", "vring")
+
+# blocks of the bias deck whose nets start the loop
+BIAS_BLOCKS = ("xbias", "xpump", "xprop", "xband", "xfine")
+
+# Settling of the bias deck from the 25 C point where the corner's own
+# operating point fails. At fast (-40 C) vbp, vpref and vp moved by under
+# 0.02 mV between 20 and 40 ns.
+SETTLE_STOP = 40e-9
+SETTLE_STEP = 20e-12
+
+
+def bias_deck(corner, codes):
+    """Bias, pump, prop and both DACs at the codes, the ring's supply held, with no analysis line."""
+    levels = []
+    for name, width in (("band", 5), ("fine", 10)):
+        for bit in range(width):
+            level = corner.vdd if codes[name] >> bit & 1 else 0.0
+            levels.append(f"v{name}{bit} {name}{bit} 0 {level}")
+    return "\n".join(levels) + f"""
+vdd vdd 0 {{vdd}}
+vring vring 0 {RING_SUPPLY}
+xbias ibias vbp vbg vpref vdd 0 bias
+xpump 0 0 0 0 0 0 0 0 vp ibias vdd 0 pump
+xprop vp vpref vring vbg vdd 0 prop
+xband band0 band1 band2 band3 band4 vbp vring vdd 0 dac_band
+xfine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring vdd 0 dac_fine
+"""
+
+
+def _kept(node):
+    # every net of the bias deck's blocks but the codes and the supplies
+    if not re.fullmatch(r"[a-z][\w.]*", node) or node in ("vdd", "vring") or re.fullmatch(r"(band|fine)\d", node):
+        return False
+    return node.split(".")[0] in BIAS_BLOCKS or "." not in node
+
+
+def loop_start(point, name):
+    """.ic lines of the loop from the bias deck's nets, which sit in the loop's oscillator level."""
+    if not {"vbp", "vbg", "vpref", "vp", "ibias"} <= set(point):
+        raise spice.SimulationError(f"{name}: bias voltages missing")
+    names = {node: f"xpll.{node}" if node in SHARED_NETS else f"xpll.xosc.{node}" for node in point}
+    lines = [f".ic v({names[node]})={value:.5f}" for node, value in sorted(point.items())]
+    lines.append(f".ic v(xpll.vring)={RING_SUPPLY}")
+    return "\n".join(lines)
+
+
+def bias_point(corner, codes, name="lock_bias"):
+    """Operating point of bias, pump, prop and both DACs at the preset codes, as .ic lines of the loop."""
+    result = spice.run(name, bias_deck(corner, codes) + ".op\n", corner, control=["print all"])
+    point = {}
+    for line in result.log.read_text(errors="replace").splitlines():
+        hit = re.match(r"^\s*([a-z][\w.]*)\s*=\s*([-+0-9.e]+)\s*$", line, re.I)
+        if hit and "#" not in line and _kept(hit.group(1).lower()):
+            point[hit.group(1).lower()] = float(hit.group(2))
+    if not {"vbp", "vbg", "vpref", "vp", "ibias"} <= set(point):
+        raise spice.SimulationError(f"{name}: bias voltages missing from {result.log}")
+    return loop_start(point, name), point, result
+
+
+def settled_bias_point(corner, codes, name="loop_bias"):
+    """The bias deck's point at the corner, settled by a transient from its operating point at 25 C.
+
+    This serves where the corner's own operating point fails. The nets' last
+    values of the transient become the loop's .ic lines.
+    """
+    text, count = re.subn(r"^\.temp .*$", ".temp 25", corner.header.read_text(), flags=re.M)
+    if count != 1:
+        raise spice.SimulationError(f"{name}: the corner header has {count} .temp lines")
+    folder = corner.folder / "warm"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {corner.name} at 25 C\n" + text)
+    _, warm, warm_result = bias_point(replace(corner, header=header, folder=folder), codes, name=f"{name}_warm")
+
+    # settle at the corner from the 25 C point
+    # The held nets need their own .ic as well, because uic starts every
+    # net without one at 0 V, and vdd at 0 V threw vbp to 1.13 V at the start.
+    held = {"vdd": corner.vdd, "vring": RING_SUPPLY}
+    for net, width in (("band", 5), ("fine", 10)):
+        held.update({f"{net}{bit}": corner.vdd if codes[net] >> bit & 1 else 0.0 for bit in range(width)})
+    start = "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted({**warm, **held}.items()))
+    body = bias_deck(corner, codes) + start + f"\n.tran 1p {SETTLE_STOP:.3e} 0 {SETTLE_STEP:.3e} uic\n"
+    result = spice.run(name, body, corner, waves=["all"])
+    point = {key.lower(): float(values[-1]) for key, values in result.vectors.items()
+             if key != "time" and _kept(key.lower())}
+    result.cpu_s += warm_result.cpu_s
+    result.steps += warm_result.steps
+    return loop_start(point, name), point, result
 
 
 def hold_frequency(target, alpha, skew, f_ref):
