@@ -166,3 +166,36 @@ def test_ring_counts_catch_a_swallowed_cycle():
     assert error == 0
     counts, error = loop.ring_counts(np.delete(ring, 100), fb, 16)
     assert error == 1 and 15 in counts
+
+
+# start of the loop
+
+def test_loop_start_places_the_nets_in_the_oscillator_level():
+    point = {"vbp": 0.4, "vbg": 0.34, "vpref": 0.2832, "vp": 0.2831, "ibias": 0.33, "xbias.ng": 0.32}
+    lines = loop.loop_start(point, "test").splitlines()
+    assert ".ic v(xpll.vp)=0.28310" in lines
+    assert ".ic v(xpll.vpref)=0.28320" in lines
+    assert ".ic v(xpll.xosc.vbp)=0.40000" in lines
+    assert ".ic v(xpll.xosc.xbias.ng)=0.32000" in lines
+    assert lines[-1] == f".ic v(xpll.vring)={loop.RING_SUPPLY}"
+
+
+def test_loop_start_fails_without_a_bias_net():
+    with pytest.raises(Exception, match="bias voltages missing"):
+        loop.loop_start({"vbp": 0.4, "vpref": 0.28, "vp": 0.28, "ibias": 0.33}, "test")
+
+
+def test_bias_nets_kept():
+    assert loop._kept("vbp") and loop._kept("xbias.ng") and loop._kept("xfine.vbpf")
+    for node in ("vdd", "vring", "band3", "fine9", "n.xband.nbase#di", "xband.xinv0.x_pm_invx1_asap7_75t_r%a.1",
+                 "xpll.other.node"):
+        assert not loop._kept(node)
+
+
+def test_bias_deck_sets_the_codes():
+    class Corner:
+        vdd = 0.7
+    deck = loop.bias_deck(Corner, {"band": 23, "fine": 415})
+    assert "vband0 band0 0 0.7" in deck and "vband3 band3 0 0.0" in deck and "vband4 band4 0 0.7" in deck
+    assert "vfine0 fine0 0 0.7" in deck and "vfine1 fine1 0 0.7" in deck and "vfine5 fine5 0 0.0" in deck
+    assert ".op" not in deck and ".tran" not in deck
