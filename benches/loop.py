@@ -3,6 +3,7 @@
 
 import csv
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -33,6 +34,11 @@ MONITOR_CYCLES = 16
 STEP = 50e-12
 
 LEAD_IN = 12e-9
+
+# Largest steps of the transistor run. At fast (-40 C) the whole loop stops
+# with a time step too small 3.5 ns into the ring's start at 2 ps, and runs
+# at 1 ps.
+STEPS = (lock.MAX_STEP, 1e-12)
 
 # The whole loop runs 0.041% below the oscillator chain at the same codes at
 # the loop's step (freerun case bench at tt). The fine code is aimed at the
@@ -163,6 +169,33 @@ def bias_start(corner, codes):
     return loop.settled_bias_point(corner, codes, name="loop_bias_settled")
 
 
+def transistor_run(corner, body, lines):
+    """The steered whole-loop run at the first largest step of STEPS that does not stall.
+
+    Returns the result, its largest step, and the CPU seconds and steps of
+    the runs that stalled.
+    """
+    tran = f" 0 {lock.MAX_STEP} uic"
+    if body.count(tran) != 1:
+        raise LoopError(f"the loop deck holds {body.count(tran)} .tran lines ending in{tran}")
+    lost_cpu, lost_steps = 0.0, 0
+    for step in STEPS:
+        try:
+            result = spice.run("loop", body.replace(tran, f" 0 {step:.3e} uic"), corner, waves=WAVES,
+                               includes=lock.INCLUDES, steer=lines)
+            return result, step, lost_cpu, lost_steps
+        except spice.SimulationError as failure:
+            if "too small" not in str(failure).lower() or step == STEPS[-1]:
+                raise
+            log = corner.folder / "loop.log"
+            text = log.read_text(errors="replace")
+            lost_cpu += sum(float(value) for value in re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)",
+                                                                 text))
+            lost_steps += sum(int(value) for value in re.findall(r"Accepted timepoints\s*=\s*(\d+)", text))
+            log.replace(log.with_name(f"loop.step{step * 1e12:g}ps.log"))
+            print(f"loop: time step too small at a largest step of {step * 1e12:g} ps, again smaller", flush=True)
+
+
 def logged(run, names):
     """Values that the steer printed into the run's log."""
     found = {}
@@ -238,8 +271,10 @@ def main():
 
     # the transistor run
     stop = LEAD_IN + CYCLES * lock.REF_PERIOD + lock.REF_PERIOD / 2
-    run = spice.run("loop", lock.deck(corner, lines, start, stop), corner, waves=WAVES, includes=lock.INCLUDES,
-                    steer=steer(corner, ratio / f_loop, zero))
+    run, max_step, lost_cpu, lost_steps = transistor_run(corner, lock.deck(corner, lines, start, stop),
+                                                         steer(corner, ratio / f_loop, zero))
+    run.cpu_s += lost_cpu
+    run.steps += lost_steps
     runs.append(run)
     spent["transistor run"] = (run.cpu_s, run.steps)
     placed = logged(run, ("buffer", "first", "stepat"))
@@ -339,6 +374,7 @@ def main():
         "carry": carry,
         "model_delay_cycles": model.delay_at(gains, ratio),
         "tracking_shift": shift,
+        "max_step_ps": max_step * 1e12,
         "band": band,
         "fine": fine,
         "icp": icp,
