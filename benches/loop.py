@@ -33,7 +33,9 @@ BASELINE = 4
 MONITOR_CYCLES = 16
 STEP = 50e-12
 
-LEAD_IN = 12e-9
+# The divider's first real edge came at 8.3 ns at tt and slow and at 13.4 ns
+# at fast, and the first regular reference edge one fb period after it.
+LEAD_IN = 18e-9
 
 # Largest steps of the transistor run. At fast (-40 C) the whole loop stops
 # with a time step too small 3.5 ns into the ring's start at 2 ps, and runs
