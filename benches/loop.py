@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 import bbpd  # noqa: E402
 import lock  # noqa: E402
-from ridal import blocks, cosim, loop, measure, model, osc, rtl, spice  # noqa: E402
+from ridal import blocks, cosim, loop, measure, model, osc, rtl, settle, spice  # noqa: E402
 
 # the model bench, for its detector ladder and CPU count
 _spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent / "model.py")
@@ -214,17 +214,24 @@ def logged(run, names):
     return found
 
 
-def settling(corner):
-    """Figures of the settling run, or None while ridal.settle is not in the tree."""
-    if importlib.util.find_spec("ridal.settle") is None:
-        print("loop: ridal.settle is not in the tree, so the settling run did not run and settle_pp_ps is not "
-              "printed", file=sys.stderr, flush=True)
-        return None
-    from ridal import settle
-    figures = settle.run(corner)
+def settling(corner, found):
+    """Figures of the settling run from the chain's own presets, named settle_*, with its CPU and steps.
+
+    The settling run starts in geared acquisition at the code the chain found,
+    not at the transistor run's code for the detector's zero.
+    """
+    target = corner.ratio * F_REF
+    codes = {"band": found["band"], "fine": found["fine"], "icp": lock.pump_code(found["kring_hz_per_a"], target),
+             "kring": found["kring_hz_per_a"]}
+    start, _, bias = bias_start(corner, codes)
+    lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"], corner.ratio,
+                                        corner.vdd, inputs=lock.LOGIC_INPUTS, supply=("vdd", "0")))
+    figures = settle.run(corner, presets=(codes, found["f_hz"], lines, start, 0.0, 0))
     if "settle_pp_ps" not in figures:
         raise LoopError("the settling run returned no settle_pp_ps")
-    return figures
+    named = {name if name.startswith("settle_") else f"settle_{name}": value for name, value in figures.items()
+             if name not in ("error", "cpu_s", "steps")}
+    return named, figures["cpu_s"] + bias.cpu_s, figures["steps"] + bias.steps
 
 
 def main():
@@ -336,12 +343,11 @@ def main():
             writer.writerow([index, f"{refs[index] * 1e9:.4f}", f"{error[index] * 1e12:.3f}", int(counts[index]),
                              f"{vp[index] * 1e3:.3f}", model_ps])
 
-    # the settling run, from its own module
-    settled = settling(corner)
+    # the settling run from the chain's presets
+    settled, settle_cpu, settle_steps = settling(corner, found)
+    spent["settling run"] = (settle_cpu, settle_steps)
 
-    figures = {}
-    if settled is not None:
-        figures.update(settled)
+    figures = dict(settled)
     figures.update({
         "count_error": count_error,
         "correction_sign": int(vp_right and fine_right),
@@ -386,9 +392,9 @@ def main():
     })
     for name, (cpu, steps) in spent.items():
         print(f"loop: {name}: {cpu:.1f} s CPU, {steps} steps", flush=True)
-    figures["spice_cpu_s"] = sum(run.cpu_s for run in runs)
+    figures["spice_cpu_s"] = sum(run.cpu_s for run in runs) + settle_cpu
     figures["cpu_s"] = model_bench.cpu_seconds()
-    figures["steps"] = sum(run.steps for run in runs)
+    figures["steps"] = sum(run.steps for run in runs) + settle_steps
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
