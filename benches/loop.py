@@ -250,6 +250,10 @@ def main():
     print(f"loop_find: band {band} fine {found['fine']} icp {icp}, {found['f_hz'] / 1e9:.5f} GHz predicted, "
           f"fine gain {found['fine_step_hz'] / 1e3:.1f} kHz a code", flush=True)
 
+    # the settling run from the chain's presets
+    settled, settle_cpu, settle_steps = settling(corner, found)
+    spent["settling run"] = (settle_cpu, settle_steps)
+
     # gains the way the loop applies them
     alpha_per_code, carry, pulse_hz, pulse_runs = pulses(corner, band, found["fine"], icp)
     runs += pulse_runs
@@ -342,10 +346,6 @@ def main():
             model_ps = f"{(modelled[index - STEP_CYCLE] + baseline) * 1e12:.3f}" if index >= STEP_CYCLE else ""
             writer.writerow([index, f"{refs[index] * 1e9:.4f}", f"{error[index] * 1e12:.3f}", int(counts[index]),
                              f"{vp[index] * 1e3:.3f}", model_ps])
-
-    # the settling run from the chain's presets
-    settled, settle_cpu, settle_steps = settling(corner, found)
-    spent["settling run"] = (settle_cpu, settle_steps)
 
     figures = dict(settled)
     figures.update({

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from ridal import measure, osc, spice
+from ridal.loop import RING_SUPPLY
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -651,7 +652,7 @@ def run(corner, max_steps=MAX_STEPS, cycles=None, presets=None):
     fb = dividers["fb"]
     offset = (fb["rise"] - target * FIRST_EDGE) % fb["period"]
     level = settle_level(corner, ring, dividers, target, offset, FIRST_EDGE - lock.REF_PERIOD / 4)
-    start = replace_once(start, f".ic v(xpll.vring)={lock.RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
+    start = replace_once(start, f".ic v(xpll.vring)={RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
     waves = ["v(refb)", "v(fb)", "v(bb)", "v(xpll.vp)", "v(xpll.vpref)", "v(xpll.vring)",
              *[f"v({name}{bit})" for name, width in (("p", 4), ("s", 3)) for bit in range(width)]]
 
