@@ -88,7 +88,8 @@ clock buffer on every phase as the next stage.
      - charge pump, 5-bit current in units of Iu, off when cp_en is low
      - up, dn, icp[4:0], cp_en, vp, ibias, vdd, vss
    * - prop
-     - R from vp to vpref with Cp across it, and a PMOS transconductor from vp into the ring supply
+     - R from vp to vpref with Cp across it, and a low-density PMOS transconductor (100 fins, 28 uA at rest)
+       from vp into the ring supply, with a current clamp
      - vp, vpref, vring, vbg, vdd, vss
    * - bbpd
      - StrongARM sense amplifier clocked by fb that samples ref, and a set-reset latch
@@ -100,8 +101,10 @@ clock buffer on every phase as the next stage.
      - 10-bit current DAC, thermometer upper bits
      - fine[9:0], vbp, vring, vdd, vss
    * - bias
-     - constant-gm reference, the bias voltages, and vpref held by a local loop (a 1/4 copy of the transconductor
-       senses it and a 128-fin follower absorbs the current through R)
+     - NMOS constant-gm core for the currents, a PMOS constant-gm reference at the transconductor's density
+       whose resistor copies R, so gm of the transconductor times R holds over corners, and vpref held by a local
+       loop (an 80-fin copy of the transconductor's density senses it and a 128-fin follower absorbs the current
+       through R)
      - ibias, vbp, vbg, vpref, vdd, vss
    * - ring
      - four-stage pseudo-differential ring, current-fed through vring
@@ -116,7 +119,8 @@ clock buffer on every phase as the next stage.
      - TSPC divide-by-2 or 3, behind the tap of ck0
      - clk, mc, out, vdd, vss
    * - counter
-     - TSPC pulse-swallow program counter, N = 2P + S, P and S from a shadow register
+     - TSPC pulse-swallow program counter, N = 2P + S, P and S from a shadow register at reload; fb falls
+       three ring cycles after the reload
      - clk, p[3:0], s[2:0], mc, fb, vdd, vss
    * - div8
      - self-correcting TSPC Johnson divide-by-8, behind the tap of ck4
@@ -164,6 +168,10 @@ the synchronous reset is released.
        band search again, and ``lol`` stays set until reset
    * - ratio_qual
      - takes the ratio after four equal samples and refuses one outside 10 to 16 (``ratio_bad``)
+   * - divider_launch
+     - hands the P, S word from clk_div8 to fb by a request toggle, launches it on fb's falling edge, and returns
+       an acknowledge toggle; a changed word is offered again once the last is acknowledged, and the start code
+       shows from reset until the first launch
    * - shift_divide, shift_multiply
      - the shift-and-add division and multiplication of calibration and relock
 
@@ -181,7 +189,11 @@ A one-step change of the ratio relocks. The pump code, the fine gain and the tra
 new N from the span of the new band, the band walks by the recorded band step and the fine code by the calibrated
 gain, then one 16-cycle count runs with the pump off and sets the fine code from its reading. If that landing lies outside the fine range, the band step is derived again from the count
 and the walk is repeated once, without another count, before the gear starts. Any larger change searches again.
-P and S follow the ratio from the clk_div8 domain.
+P and S leave clk_div8 on the edge at which the ratio is taken and reach the counter on fb's falling edge, one to
+two fb periods later. The launched code arrives at least 573 ps before the next reload at 4.4 GHz (divider bench at
+tt, slow and fast, commit ba2fc4a), so no feedback period loads a mixed code. Note that the path from the
+synchroniser on fb's rising edge to the launch register on its falling edge is a half-cycle path, at least 680 ps
+at 4.4 GHz.
 
 Yosys (``synth -top ctrl; check -assert``) maps the logic to its generic cells with no warning that fails the
 check; the flow with the kit's cells is not run yet.
@@ -220,9 +232,9 @@ Corners
 Block figures
 -------------
 
-Figures from the clean-clone CI run of commit 9d91a67 (``.ci/run``, the whole ``signoff run``) at every corner,
-except the vpref, tracking and pump-mismatch rows, which were read again against the stiff vpref with
-``signoff sim`` at commit f179e4b (tracking at fast at commit 690dd7f, with the same circuit).
+Figures from ``signoff sim`` runs of the circuits of this release, one bench and corner at a time: osc, tracking
+and vpref at commit 96f3f12, pfd_pump at e340cf2 (which changed only comments), the divider at ba2fc4a, and the
+bbpd bench from the clean-clone CI run of commit 9d91a67, whose blocks have not changed since.
 The osc bench steps every band at fine 0 and 1023 inside one transient of the
 oscillator level (bias, pump idle, prop, both DACs, the ring, the eight cml2cmos and the eight tap buffers) at a
 largest step of 4 ps, with 2 ps only where 4 ps stalls (fast at wire = 1). It then reads the phase spacing at the
@@ -238,44 +250,44 @@ codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settl
      - fast
    * - Lowest frequency, band 0 fine 0 (osc)
      - at most 2.5 GHz
-     - 2.06 GHz
-     - 2.21 GHz
-     - 1.95 GHz
+     - 2.05 GHz
+     - 2.26 GHz
+     - 1.91 GHz
    * - Highest frequency, band 31 fine 1023 (osc)
      - at least 4.0 GHz
      - 4.58 GHz
-     - 4.49 GHz
-     - 4.67 GHz
+     - 4.54 GHz
+     - 4.65 GHz
    * - Least band overlap over 2.5 to 4.0 GHz (osc)
      - at least 10%
-     - 52.3%
-     - 55.9%
-     - 52.3%
+     - 51.8%
+     - 55.7%
+     - 52.7%
    * - The same, every wire load doubled (osc, wire = 2)
      - as above
-     - 2.04, 4.53 GHz, 52.9%
-     - 2.19, 4.44 GHz, 56.0%
-     - 1.93, 4.62 GHz, 52.0%
+     - 2.02, 4.53 GHz, 52.0%
+     - 2.23, 4.48 GHz, 56.0%
+     - 1.89, 4.60 GHz, 51.9%
    * - Largest deviation of the eight phases from equal spacing (osc)
      - at most 0.5 ps (own row)
-     - 0.087 ps
-     - 0.107 ps
-     - 0.063 ps
+     - 0.086 ps
+     - 0.101 ps
+     - 0.067 ps
    * - The same, every wire load doubled (osc, wire = 2)
      - at most 0.5 ps
-     - 0.110 ps
-     - 0.124 ps
-     - 0.053 ps
+     - 0.108 ps
+     - 0.119 ps
+     - 0.087 ps
    * - Largest band step, least fine span in band steps (osc)
      - 110 MHz, 1.8 (plan)
-     - 103.2 MHz, 2.08
-     - 100.2 MHz, 2.27
-     - 107.8 MHz, 2.10
+     - 101.5 MHz, 2.07
+     - 99.2 MHz, 2.26
+     - 108.4 MHz, 2.08
    * - Fine step and Kring in the band nearest 4 GHz (osc)
      - none set
-     - 143 kHz, 4.80 MHz/uA
-     - 131 kHz, 4.17 MHz/uA
-     - 159 kHz, 5.13 MHz/uA
+     - 144 kHz, 4.82 MHz/uA
+     - 136 kHz, 4.27 MHz/uA
+     - 157 kHz, 5.08 MHz/uA
    * - Headroom across the DACs at 4.4 GHz (osc)
      - 120 mV (plan)
      - 257 mV
@@ -283,14 +295,24 @@ codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settl
      - 301 mV
    * - Core and phase buffer power near 4 GHz (osc)
      - none set
-     - 0.49, 0.09 mW
-     - 0.49, 0.08 mW
-     - 0.52, 0.11 mW
-   * - Feedback periods with a wrong N (divider)
+     - 0.54, 0.09 mW
+     - 0.55, 0.08 mW
+     - 0.58, 0.11 mW
+   * - Feedback periods with a wrong N, P and S launched 0 to 1 ns after fb falls (divider)
      - 0
      - 0
-     - 1
      - 0
+     - 0
+   * - The same, P and S changed at any time across the reload, a record and no row (divider)
+     - none set
+     - 0
+     - 1 (17 loaded where 13 was sent, 95 ps before fb)
+     - 0
+   * - Launched code's arrival before the next reload (divider)
+     - none set
+     - 574 ps
+     - 573 ps
+     - 575 ps
    * - Highest clock tried at which N = 16 divides right (divider)
      - at least 4.4 GHz
      - 5.3 GHz
@@ -308,34 +330,39 @@ codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settl
      - 0
    * - Up and down mismatch, worst code (pfd_pump)
      - at most 5%
-     - 1.69%
-     - 8.02%
-     - not rerun (0.90% on the old vpref)
+     - 1.32%
+     - 2.25%
+     - 0.88%
    * - Largest step between pump codes from 8 up (pfd_pump)
      - at most 12%
      - 11.68%
-     - 11.65%
-     - 11.71%
-   * - Tracking of Kp*Icp*R against the fine DAC gain (tracking)
-     - within 8%
-     - 0 (reference)
-     - -33.15%
-     - +18.17%
-   * - Transconductor gm and Kring (tracking)
+     - 11.50%
+     - 11.70%
+   * - Pump unit current (pfd_pump)
      - none set
-     - 733 uS, 4.60 MHz/uA
-     - 428 uS, 3.74 MHz/uA
-     - 1088 uS, 5.00 MHz/uA
+     - 2.675 uA
+     - 2.929 uA
+     - 2.721 uA
+   * - Tracking of Kp*Icp*R against the fine DAC gain (tracking)
+     - within 8% (own row)
+     - 0 (reference)
+     - -3.36%
+     - +1.57%
+   * - Transconductor gm, rest current and Kring (tracking)
+     - none set
+     - 742 uS, 28.2 uA, 4.71 MHz/uA
+     - 612 uS, 33.2 uA, 3.80 MHz/uA
+     - 961 uS, 27.9 uA, 5.10 MHz/uA
    * - vpref's move as a share of vp's, worse of 1 and 100 MHz (vpref)
      - at most 5% (own row)
-     - 1.32%
-     - 2.39%
-     - 0.78%
+     - 0.36%
+     - 0.96%
+     - 0.22%
    * - vpref's largest impedance up to 1 GHz (vpref)
      - at most R/20
-     - 102.5 Ohm (250)
-     - 108.5 Ohm (300)
-     - 64.8 Ohm (200)
+     - 41.0 Ohm (250)
+     - 65.9 Ohm (300)
+     - 22.2 Ohm (200)
    * - Detector zero from zero skew (bbpd)
      - within 15 ps
      - -2.13 ps
@@ -358,9 +385,7 @@ The logic runs whole in Icarus (``ctrl`` with its count path fed the reference, 
 clk_div8 and the div8's Johnson state) and starts from the presets in geared acquisition, four shifts above the
 tracking step, with no hold.
 
-Figures from ``signoff sim`` of the lock bench at tt at commit 631cdbe (the logic of commit 5177663). The run
-before it, on the logic of commit c4784bc (commit d304a77), gave the same figures to the last digit in 2,926 s of
-CPU.
+Figures from ``signoff sim`` of the lock bench at tt at commit 51e6d1d, the circuits of this release.
 
 .. list-table::
    :header-rows: 1
@@ -370,45 +395,44 @@ CPU.
      - tt
    * - Peak-to-peak time error at the PFD over the last 32 cycles (cycles 17 to 48)
      - at most 10 ps
-     - 6.01 ps
+     - 8.11 ps
    * - Error at the first regular reference edge (fb minus ref)
      - none set
-     - +86.1 ps
+     - +87.3 ps
    * - Decay of the error a cycle before its first zero crossing, and alpha set from the block figures
      - none set
-     - 0.824, 0.181
+     - 0.814, 0.183
    * - Mean time error over the last 16 cycles (``lock_point``)
      - -15 to 15 ps
-     - -2.61 ps
+     - -1.56 ps
    * - Detector signs over the last 16 cycles, fb late and fb early (``lock_signs``, the fewer)
      - at least 1
-     - 7 and 9
+     - 12 and 4
    * - vpref's largest swing between cycles
      - none set
-     - 0.057 mV
+     - 0.013 mV
    * - Supply power of the analog blocks over the last 32 cycles
      - at most 13 mW
-     - 0.645 mW
+     - 0.651 mW
    * - Presets (band, fine, icp) and the chain's frequency there
      - none set
-     - 23, 401, 16 at 4.00000 GHz
+     - 23, 419, 16 at 3.99994 GHz
    * - CPU time and accepted steps, presets included
      - 45 min (plan)
-     - 2,643 s (44.1 min), 117,278
+     - 1,999 s (33.3 min), 117,261
 
 The lock transient plot (``doc/plots/lock_tt.png``) is generated by ``scripts/plots.py`` (``make plots``) from the
-bench's ``lock_error.csv`` of the run at commit 631cdbe, and shades the 32 and the 16 cycles judged.
+bench's ``lock_error.csv`` of the run at commit 51e6d1d, and shades the 32 and the 16 cycles judged.
 
-The error falls to 0.824 of itself each cycle before its first zero crossing, so the loop's alpha is 0.176
-against the 0.181 that the pump code sets from the block figures and the 0.181 that the model bench's pump pulses
-give at tt and N = 16, within 3%. Released in geared acquisition, the error crosses zero at cycle 17, undershoots
-to -6.0 ps at cycle 22 while the integral removes the presets' small frequency error, and climbs back through the
-detector's zero (-2.25 ps in the model bench's detector runs) near cycle 40. The last 32 cycles give 6.01 ps
-peak-to-peak and the last 16 average -2.61 ps with 7 late and 9 early signs. The loop is therefore at the
-detector's zero at the end of the run, though still on the slow return from the undershoot rather than dithering
-about it. vpref moved by at most 0.057 mV from cycle to cycle.
-The bench took 44.1 minutes of CPU beside three other simulations, against 72.7 minutes for the 44 cycles of
-commit 24b6d8a in a full CI run on a slower machine; its signoff time-out is 100 minutes.
+The error falls to 0.814 of itself each cycle before its first zero crossing, so the loop's alpha is 0.186
+against the 0.183 that the pump code sets from the block figures. Released in geared acquisition, the error
+crosses zero after cycle 19, undershoots to -5.7 ps at cycle 26 while the integral removes the presets' small
+frequency error, and comes back towards the detector's zero (-2.25 ps in the detector runs at tt). The last 32
+cycles give 8.11 ps peak-to-peak, most of it the decay through cycles 17 to 26, and the last 16 average -1.56 ps
+with 12 late and 4 early signs, so the loop is at the detector's zero at the end of the run. On the circuits of
+the previous release (commit 631cdbe, transconductor of 16 lvt fins) the same bench gave 6.01 ps, -2.61 ps and 7
+and 9 signs. vpref moved by at most 0.013 mV from cycle to cycle. The bench took 33.3 minutes of CPU beside seven
+other simulations; its signoff time-out is 100 minutes.
 
 The lock_late case bench (``make cases``) starts the same way with fb 3 ns late, so the pump may act on part of
 the first 3 ns UP pulse only. One run at tt on commit 857ef56, N = 16, 64 cycles: the error started at 2,945 ps,
