@@ -369,6 +369,80 @@ codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settl
      - -4.13 ps
      - -1.13 ps
 
+Corner crossings
+----------------
+
+Each block's shortest bench ran once at four crossings of the specification's ranges, outside CI, with
+``make crossings`` (``signoff/crossings.toml``, ``signoff sim`` of the pfd_pump, bbpd, vpref, tracking, divider
+and osc benches at commit 51e6d1d, whose circuits are those of this release). The results, failures included,
+are below. The osc bench also ran with every wire load doubled, which moved no figure by more than 0.06 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - slow_cold: ss, 0.665 V, -40 °C, R and C +20%
+     - fast_hot: ff, 0.665 V, 125 °C, R and C -20%
+     - slow_rlow: ss, 0.665 V, 125 °C, R and C -20%
+     - fast_rhigh: ff, 0.735 V, -40 °C, R and C +20%
+   * - Lowest and highest frequency of the band set (osc)
+     - 2.5 GHz or less, 4.0 GHz or more
+     - 1.42, 3.48 GHz (missed)
+     - 2.94 (missed), 5.74 GHz
+     - 3.00 (missed), 5.45 GHz
+     - no figure: the ring gave one edge in its second window and the bench stopped
+   * - Least band overlap, largest phase spacing error (osc)
+     - 10%, 0.5 ps
+     - 50.1%, 0.105 ps
+     - 56.2%, 0.045 ps
+     - 55.5%, 0.038 ps
+     - no figure
+   * - Headroom across the DACs at 4.4 GHz (osc)
+     - 120 mV (plan)
+     - 221 mV
+     - 261 mV
+     - 209 mV
+     - no figure
+   * - Pump unit current, up and down mismatch (pfd_pump)
+     - none set, at most 5%
+     - 1.68 uA, 1.29%
+     - 4.47 uA, 3.15%
+     - 4.60 uA, 5.65% (missed)
+     - 1.60 uA, 3.42%
+   * - Dead zone, largest code step from 8 up (pfd_pump)
+     - 1 ps, 12%
+     - 0, 11.78%
+     - 0, 11.55%
+     - 0, 11.69%
+     - 0, 11.78%
+   * - Tracking of Kp*Icp*R, transconductor gm (tracking)
+     - within 8%
+     - +4.46%, 575 uS
+     - -6.17%, 941 uS
+     - -6.87%, 818 uS
+     - +24.16% (missed), 681 uS
+   * - Detector zero (bbpd), vpref's share (vpref)
+     - 15 ps, 5%
+     - -1.63 ps, 0.31%
+     - -3.38 ps, 0.61%
+     - -4.13 ps, 0.94%
+     - -1.13 ps, 0.29%
+   * - Wrong feedback periods, stops, div8 errors, highest clock (divider)
+     - 0, 0, 0, 4.4 GHz
+     - 0, 0, 0, 5.3 GHz
+     - 0, 0, 0, 5.3 GHz
+     - 0, 0, 0, 5.3 GHz
+     - 0, 0, 0, 5.3 GHz
+
+The band set misses the range at three crossings and stops at the fourth, because every current of the ring comes
+from the constant-gm core, whose current follows 1/R and the devices' temperature. The pump's unit current spans
+1.60 to 4.60 uA over the crossings against 2.68 uA at tt, and the band set moves with it, from 1.42 to 3.48 GHz at
+slow and cold to 2.94 to 5.74 GHz at fast and hot. At fast_rhigh the lowest bands leave the ring too little current
+to oscillate. The fix is a reference for the DAC currents that does not follow R, or a band set wide enough to
+cover the shift, and it is not built. These cases are listed in ``signoff/pending`` (``crossing_range``,
+``crossing_pump_mismatch``, ``crossing_tracking``). The divider, the detector and vpref work at every crossing.
+
 Whole loop at typical
 ---------------------
 

@@ -86,8 +86,8 @@ Each row names the test or run that covers it and says whether that test exists 
        shadow register at reload, and no code stops it.
      - Divider bench sweeping the P, S update across the reload (built); the logic bench moves the ratio bits one
        at a time across a clock edge (``ratio_skew_R8``) and offers ratios outside 10 to 16 (``ratio_bad``)
-       (built). P and S are still updated from clk_div8 and not from the fb domain (pending:
-       ``ridal:spec:divider_periods``).
+       (built). P and S now launch on fb's falling edge through a toggle handshake, and the divider bench launches
+       them there (built).
    * - R9
      - N = 16 with fb 3 ns late: a long UP pulse raises the ring by about 680 MHz to about 4.7 GHz, beyond the
        4.4 GHz the divider needs to reach. If it drops edges, UP stays on and the loop latches up.
@@ -124,8 +124,10 @@ Each row names the test or run that covers it and says whether that test exists 
      - The bbpd bench measures the offset of the detector's zero (built): the PFD's zero lies 1.95, 3.88 and
        0.97 ps from the detector's at tt, slow and fast (``signoff sim`` of the bbpd bench, commit 91f9845). The
        lock bench shows the other side of the case: 64 cycles from presets 55.6 MHz off end at a static -245 ps
-       that the integral path has barely begun to remove. The transistor run started in lock is not built yet
-       (pending: loop).
+       that the integral path has barely begun to remove. The loop bench's transistor run starts from the fine
+       code meant to hold the detector's zero, but it settles 4.4 ps (tt) and 6.5 ps (fast) early of that zero with
+       every sign the same, so its spur is read at a skew of about 7 ps (pending:
+       ``case_spur_at_detector_zero``).
    * - R12
      - After a ratio step lock is either later than 1 us, when the sign history is cleared, or can be set before
        phase lock, when it is kept, because a wrong fine code leaves about 83 ps of phase error with the right mean
@@ -424,8 +426,9 @@ correctly, since fb stays high for at least 455 ps and the detector decides with
        -30% and +19%. One gain-calibration constant then gives alpha = 0.126 at slow, and the peaking at sigma/2
        reaches 1.53 to 2.05 dB at N = 14 and 16.
      - serious
-     - Open. The tracking row stays pending until the transconductor's headroom at slow is mended. Calibrating the
-       proportional path itself with a held pump pulse and a 64-cycle count is a candidate.
+     - The transconductor now runs at low density from a PMOS constant-gm reference whose resistor copies R, so gm
+       times R holds within -3.4% and +1.6% (tracking bench, commit 96f3f12), and alpha from pump pulses at slow is
+       0.160 at N = 10 and 0.177 at N = 16.
      - The tracking bench at every corner, and the model bench's jitter-transfer rows at slow with the logic's one
        constant (built). N = 14 is judged only inside the walks.
    * - P2
@@ -479,3 +482,118 @@ correctly, since fb stays high for at least 455 ps and the detector decides with
 Left unjudged by the reviewer: how a level pair is seen through the synchronisers, the follower's 60 uA sink
 against pump codes of 23 and more, the headroom at the crossings, the noise of the vpref loop, the clipping of
 the transconductor for errors above about 0.75 ns, and the extra 57.5 uA, which it put at 40 uW.
+
+Review of the corner repairs
+----------------------------
+
+The repairs for every corner changed the plan in five points: the transconductor's PMOS constant-gm reference,
+the P, S launch from fb's falling edge, the loop bench with its settling and transistor runs, the random-jitter
+estimate, and the crossings with the planted ring fault. A change note with these points and their measured
+figures went with the specification and the plan to one reviewer who had no part in them. It read those three
+documents and nothing else, ran only arithmetic, and reported thirteen faults. The answers below were checked
+against the logic and the benches' runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - Q1
+     - The transistor run of at least 24 cycles takes 25 to 37 minutes at the plan's CPU a nanosecond, and a
+       settling run of 100 cycles at 2 ps another 34 to 69, so the loop bench cannot fit 45 minutes a corner.
+     - serious
+     - Confirmed in part. The settling run takes 51 to 64 cycles, sized from the corner's own alpha. The bench took
+       32 minutes of CPU at tt and about 53 at fast on this machine, where both runs fall back to 1 ps. Open: the
+       fast corner is over the plan's budget.
+     - Every run of the loop bench prints its CPU and steps (built).
+   * - Q2
+     - A preset fine code read with the pump idle leaves out the proportional path's share at the PFD's static
+       skew, so the run started in lock relaxes to a skew held by the proportional path, every sign the same,
+       and the integral sign after the step may be the sign of that drift.
+     - serious
+     - Confirmed. The transistor run's fine code includes the proportional share, but the chain's reading misses
+       the loop by 0.02 to 0.04%, and the run sits 4 to 7 ps off the detector's zero before the step. An in-loop
+       frequency reading at the presets, with reset held, is the planned fix. Open.
+     - The loop bench prints the mean error and the detector signs before the step (built; pending:
+       ``case_spur_at_detector_zero``).
+   * - Q3
+     - P and S are undefined from reset until the first handshake completes.
+     - serious
+     - Not a fault of the logic as built: the launch shows the start code, decoded from the ratio pins (16 when
+       they are out of range), from reset until the first word launches.
+     - The Icarus reset test fails on any unknown output, and the logic bench's ``divider_launch`` case checks
+       every P, S change (built).
+   * - Q4
+     - The PMOS reference carries only 28 mV across its resistor at tt, so a threshold mismatch of 3.9 mV between
+       its two devices moves gm times R by about 14% at one sigma, which calibration does not see.
+     - serious
+     - Open. No mismatch run covers the bias and prop. Calibrating the proportional path itself with a held pump
+       pulse and a count would remove the term.
+     - None yet (pending: ``review_gm_mismatch``).
+   * - Q5
+     - The worst relock of the logic bench leaves 12 ns to the 1 us row, and the low-density transconductor
+       compresses corrections for errors of a fraction of a nanosecond, which the linear model misses.
+     - serious
+     - Open. The model takes alpha from 50 and 150 ps pulses of both signs, not from large errors.
+     - The relock rows of the model bench at every corner (built); a large-signal map of the proportional path is
+       not built.
+   * - Q6
+     - The 50 ps step comparison stays within 20% for any alpha from 0.108 to 0.291, so it can pass for a wrong
+       reason.
+     - moderate
+     - Partly answered. The comparison runs the sign-level model at the corner's pulse gains, and the bench prints
+       the proportional and integral signs apart. A decay fit of the first cycles against the model's alpha is
+       not built.
+     - The loop bench's ``step_error_pct`` and ``correction_sign`` (built).
+   * - Q7
+     - A ratio taken while a word is in flight is dropped, so a fast walk ends at the wrong N.
+     - moderate
+     - Not a fault of the logic as built: a word that differs from the last one sent is offered again as soon as
+       the last is acknowledged.
+     - The logic bench's walks and its ``divider_launch`` case (built).
+   * - Q8
+     - At N = 10 the pump code is 4 to 8, where one step is 12.5 to 25%.
+     - moderate
+     - Not changed. The bandwidth and peaking rows judge the rounded codes at every ratio the model bench runs.
+     - The model bench's jitter-transfer rows (built).
+   * - Q9
+     - The random jitter is estimated at one ratio a corner, so slow at N = 10 is never estimated.
+     - moderate
+     - Not a fault as built: the estimate runs at N = 10 and 16 at every corner and the row takes the worse. N = 11
+       to 15 are not estimated.
+     - The model bench's ``rj_ps`` (built).
+   * - Q10
+     - A noise charge into the ring supply moves the phase through Kring as well as through the ISF at an output
+       node, and the two are comparable. .noise at points along the cycle needs each device held at its transient
+       voltages.
+     - moderate
+     - Partly answered. Each ring device is held by DC sources at the node voltages of the free run, and the
+       block noise reaches vring through Kring. The supply side of the ring devices' own noise is not counted, and
+       flicker is not reported apart.
+     - Known-answer tests of the ISF and the integral (built).
+   * - Q11
+     - The kicked runs may add 3 to 10 minutes to a model bench budgeted at 12.
+     - minor
+     - The noise runs add 110 to 172 s a run (model bench at tt, slow and fast, commit b4527bf).
+     - The model bench prints its CPU (built).
+   * - Q12
+     - A held UP during acquisition rails the fine code, and a rail steps the band, so the band can walk past
+       4.4 GHz.
+     - minor
+     - Open. No case drops fb edges during acquisition.
+     - None yet.
+   * - Q13
+     - The cold-start budget table leaves out the spans at two more bands.
+     - minor
+     - The model bench's cold lock covers the whole sequence, at most 3.82 us at slow (model bench, commit
+       e340cf2). The plan's table is not updated.
+     - The model bench's cold-lock row (built).
+
+Left unjudged by the reviewer: the vpref loop's stability, the start-up and headroom of the reference at slow and
+cold, the clamp at fast and at the crossings, spur sources other than the static skew, the timing of the
+behavioural oscillator's edges, and the monitor's first window.
+

@@ -139,12 +139,32 @@ Oscillator gain below the first guess
    The transconductor was sized for 8 MHz per uA of ring current. The ring gives about 3.4 MHz per uA near 4 GHz,
    so the transconductor grew from 11 to 16 fins for alpha of 0.18 at the mid pump code.
 
-Tracking missed at slow and fast (open)
-   Kp*Icp*R tracks the fine DAC gain to -36.5% at slow and -68% at fast, against 8%. At slow the transconductor
-   runs near triode with 0.22 V across it at 125 C, so gm*R falls by a third. At fast the fine DAC gain is 4.1
-   times its typical value. Neither is fixed yet. Measured again on the oscillator level with prop (tracking
-   bench at every corner, commit c0b2e7a), the row reads -33.7% at slow, where the transconductor gives 548 uS
-   against 980 uS at tt, and +19.1% at fast.
+Tracking missed at slow and fast
+   Kp*Icp*R tracked the fine DAC gain to -36.5% at slow and -68% at fast, against 8%. At slow the transconductor
+   ran near triode with 0.22 V across it at 125 C, so gm*R fell by a third. Measured again on the oscillator level
+   with prop (tracking bench at every corner, commit c0b2e7a), the row read -33.7% at slow and +19.1% at fast, and
+   -33.15% and +18.17% against the stiff vpref. A 16-fin lvt transconductor at 80 uA tops out at 435 uS at slow,
+   with gm/I of 5.5 /V, against the 611 uS that R times 1.2 needs, and degeneration costs headroom it does not have.
+   Three attempts, each against a PMOS constant-gm reference with its resistor a copy of R: an rvt reference with
+   K = 4 and a 32-fin transconductor gave -11.6% and +6.1% (operating points only), an sram-flavour reference with
+   K = 2 and 48 fins -9.7% and +4.4%, and the same reference with a 20-fin unit and a 100-fin transconductor at its
+   density -3.36% and +1.57% (tracking bench, commit 96f3f12). The last is kept. The transconductor now rests at
+   28 uA, and the band DAC's base carries the difference.
+
+Impedance peak of the vpref loop with a small sense device
+   With the sense device of the vpref loop at 20 fins and 5 uA, the pole at its drain fell and vpref's impedance
+   peaked at 322 Ohm near 1 GHz at tt, above R/20. At 80 fins and 21 uA, the same density, it peaks at 41 Ohm
+   (vpref bench, commit 96f3f12).
+
+Transconductor read before it settled at fast
+   The tracking bench's prop-only decks at fast start from the 25 C operating point, and vpref slews on its 2 pF
+   for about 10 ns, so the new reference read 860 uS instead of 958 uS after a 10 ns rest. The rest is now 20 ns.
+
+Pump mismatch at slow
+   The pump's up and down currents differed by 8.02% at code 1 at slow. Off lvt PMOS code switches under an on
+   dn switch leaked 0.11 uA at 125 C, 3.6% of code 1, and the sink and source replicas matched at different vp
+   (0.36 V and 0.27 V). rvt code switches, PMOS sources at half density and 2-fin PMOS code switches bring it to
+   2.25% (pfd_pump bench at slow, commit e340cf2).
 
 Pump charge offset at slow (open)
    Switching charge of the pump moves the PFD's zero by 9.1 ps at slow, which puts the skew between the PFD and the
@@ -167,12 +187,19 @@ Output dip of a TSPC flip-flop holding a one
    The output fell to 0.47 V at each clock edge while the precharged node was still falling. Three-fin evaluate
    devices and a 40 nm output pull-down leave a dip of about 0.1 V.
 
-Mixed P, S capture at the reload (open)
+Mixed P, S capture at the reload
    A P, S change inside the counter's sampling window, about 95 ps before the fb edge at slow, can load a mixed
    code (17 while both codes were 13), because a TSPC stage takes a rising input a few ps later than a falling
-   one. Matched reload gates closed it at tt but not at slow. A mixed code never stops the counter. The fix is in
-   the logic: update P and S from the fb domain just after fb rises, so the change lands at least 2 ns from any
-   reload.
+   one. Matched reload gates closed it at tt but not at slow. A mixed code never stops the counter. P and S now
+   launch on fb's falling edge through a toggle handshake, and the launched codes reach the counter at least
+   573 ps before any reload, with no wrong period at tt, slow or fast (divider bench, commit 115b1fb).
+
+Relock slip from a late divider switch
+   The first launch from the fb domain put the new P and S on the counter two to three fb periods plus a logic
+   cycle after the ratio was taken, while the ring moved to its new codes at once. Each period at the old N slipped
+   the phase by about T/N, and walk steps took 1.003 to 1.115 us in the logic bench. The word now leaves on the
+   edge at which the ratio is taken, the synchroniser runs on fb's rising edge and the launch on its falling edge,
+   and every case passes again.
 
 P = 1 held fb high
    A code of P = 1 left fb high for good. A NAND at the fb flip-flop's input now gives an edge every second
@@ -344,3 +371,76 @@ Relock over 1 us
    another in one simulation; run alone, as the bench runs it, the same case takes 1.036 us. The cause of the
    difference was not traced. The trials' figures are therefore samples of the spread, not the bench's figures.
    No row judges relock with doubled wires.
+
+Loop bench
+----------
+
+Behavioural ring without capacitance on its supply
+   The settling run's time step collapsed to 0.3 ps, because the ring's fitted current load alone left vring with
+   femtofarads against 7 mS. The capacitance is now read from the step response after each current kick of the ring
+   fit (107 to 132 fF) and placed on vring.
+
+A larger step does not follow from removing the ring
+   The settling deck, with the ring and dividers behavioural, stopped with a time step too small at largest steps
+   of 3, 4, 5 and 10 ps within 14 ns at tt, at fb or div8 edges, with the PFD, the detector or the bridges removed,
+   with PULSE sources for the edges, and with KLU, gear or other options. It runs at 2 ps, and at 1 ps where 2 ps
+   stalls (fast, after 151 ns). The limit lies in the transistor blocks and their edges, not in the ring alone.
+
+First behavioural fb edge a period early
+   The settling run's phase offset put the first real fb edge at 2 ns instead of 6 ns, so the loop was released
+   before the bias had settled and started 150 to 240 ps off instead of 100 ps. fb is now held low until 9 ns.
+
+No operating point of the bias at fast
+   The operating point of bias, pump, prop and both DACs fails at fast (-40 C) at the constant-gm core, with gmin
+   and source stepping, noopiter and a nodeset from 25 C. The loop bench solves it at 25 C and lets it settle for
+   40 ns at the corner (vbp, vpref and vp move by less than 0.02 mV between 20 and 40 ns), with their own .ic for
+   the held nets. The settling run alone retries with a 1 Gohm shunt on every node.
+
+Divider fit loaded with the PFD and detector
+   The first divider fit of the settling run loaded fb with the PFD and the detector and had no operating point;
+   started with uic instead, the counter stalled at fast. The fit now uses the divider bench's load of three kit
+   inverters and starts from its operating point.
+
+Settling run sized from typical constants
+   Alpha from the typical gm, pump and R gives 0.188 at slow where the loop decayed at 0.90 a cycle. The settling
+   run now measures alpha at its corner with a 100 ps UP pulse and sizes its length from it.
+
+Whole loop stalls at fast at 2 ps
+   The transistor run at fast stopped with a time step too small 3.5 ns into the ring's start at 2 ps, and earlier
+   with a 1 Gohm shunt or gear. It falls back to 1 ps, at about 15 s of CPU a nanosecond against 9 at 2 ps.
+
+Lead-in fb period
+   The fb period read in the lead-in, one period after the divider's first real edge, differed from the settled
+   loop's by about 0.8 MHz at tt and 5 MHz at slow, so the transistor run places its reference from the predicted
+   period instead. The divider's first real edge comes at 13.4 ns at fast against 8.3 ns at tt and slow, so the
+   lead-in is 18 ns.
+
+Random jitter
+-------------
+
+Bias noise sets the jitter (open)
+   The noise estimate puts random jitter at 29.9 ps at fast, 29.1 ps at tt and 27.9 ps at slow, against 5 ps
+   (model bench, commit b4527bf). The constant-gm core is mirrored about 50 times into the ring current through the
+   band and fine DACs with no filter below the loop bandwidth, and its largest devices each give about 150 pA/rtHz
+   into vring at 10 MHz at tt, against 9 pA/rtHz from the DACs' own devices. The ring alone gives 2.1 to 4.4 ps.
+   Arithmetic on the tt spectra, with nothing simulated, gives 5.3 ps in all with an RC filter on vbp whose pole
+   sits at 100 kHz, and 4.5 ps at 30 kHz. Such a filter settles in microseconds, so it needs a bypass during the
+   bias settling of cold start. Not built yet.
+
+Charge kicks too large
+   Kicks of 1 fC over 2 ps peak at 1 mA, above the stage's 0.55 mA, and a doubled kick moved the phase 1.65 times
+   a single one. Kicks of 0.5 fC over 4 ps give 1.75 to 2.04, fitted over all the doubled kicks.
+
+Doubled kicks away from their twins
+   With the doubled kicks after all the single ones, a 0.2% frequency error moved their phase 0.6 rad from their
+   twins, and one twin on the steep flank of the ISF read 2.93 times. Each doubled kick now follows its twin by whole
+   cycles, and the linearity is a least-squares fit over all twins.
+
+Self-biased inverter off its threshold
+   A 1 Tohm feedback resistor left the self-biased reference stage at 37 mV, because gate leakage pulled it off.
+   100 Mohm with 1 nF on the gates holds the threshold.
+
+Spectrum in the wrong plot
+   ngspice numbers its plots across all analyses, so an .op run before .noise moved the spectrum out of plot
+   noise1. The noise analyses now run first.
+
