@@ -514,6 +514,113 @@ the ring peaked at 4.224 GHz, every feedback period held 16 ring cycles, and the
 final +3.9 ps from cycle 31 on, with 4.0 ps peak-to-peak over the last 32 cycles. It took 3,676 s of CPU and
 147,497 accepted steps, presets included.
 
+Loop bench at every corner
+--------------------------
+
+The whole transistor loop takes over 30 minutes a corner, so at every corner the loop bench (``loop``) runs two
+runs that stand in for it, and the model beside the second. It finds presets with the oscillator chain as the lock
+bench does.
+
+The settling run fits a behavioural ring and dividers at the corner and keeps every other block as transistors
+(bias, pump, prop, both DACs, refbuf, PFD and bbpd) with ``ctrl`` co-simulated. One run of the oscillator level at
+the preset code, with an ammeter in front of the ring and ideal current kicks of 0, +-12 and +-24 uA into vring,
+gives the ring's supply current I(V), its frequency f(V) and the capacitance on vring (from the step after each
+kick). A run of the prescaler, counter and div8 from ideal clocks places fb, clk_div8 and the Johnson state on the
+transistor edges. In the settling deck the ring is a B-source load with that capacitance, and its phase is the
+deviation from N f_ref integrated on a 1 nF node, so that hundreds of cycles keep their precision. Each output
+edge is formed through a kit inverter. The run starts in geared acquisition 100 ps off, as the lock bench does,
+and its length follows from alpha measured with a 100 ps UP pulse at the corner. The deck stalls above 2 ps
+(design failures, "A larger step does not follow from removing the ring").
+
+The transistor run is the lock bench's deck with ``ctrl`` started in tracking at the detector's zero, as design
+review case R11 asks. The bench measures the detector's zero and the PFD's zero from two bbpd decks, and alpha and
+carry from pump pulses at the run's codes, and sets the fine code so that the loop holds the PFD at the skew
+between the two zeros. It runs 24 reference cycles: the spur record over cycles 2 to 9, a 50 ps step of the
+reference at cycle 10, and the response to cycle 23. The last 16 cycles are the window that the frequency monitor
+will read. The sign-level model at the corner's pulse gains runs the same step.
+
+Figures from ``signoff sim`` of the loop bench at commit d1988f6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Settling run, peak-to-peak error over the last 32 cycles (``lock_every_corner``)
+     - at most 10 ps
+     - 4.53 ps
+     - 8.31 ps
+     - 9.60 ps
+   * - Settling run, mean error and detector signs late and early over the last 16 cycles (``settle_signs``, own
+       row, the fewer)
+     - at least 1
+     - -0.77 ps, 16 and 0 (missed)
+     - -2.42 ps, 14 and 2
+     - -2.63 ps, 4 and 12
+   * - Settling run, decay a cycle, alpha from the UP pulse and set from the block figures, cycles
+     - 
+     - 0.819, 0.227, 0.185, 53
+     - 0.836, 0.224, 0.182, 53
+     - 0.810, 0.252, 0.181, 50
+   * - Settling run, ring fit at the preset: current, conductance, Kv, capacitance on vring
+     - 
+     - 548 uA, 7.15 mS, 34.2 GHz/V, 124 fF
+     - 572 uA, 5.48 mS, 23.1 GHz/V, 109 fF
+     - 299 uA, 6.30 mS, 41.4 GHz/V, 128 fF
+   * - Transistor run, ring cycles per feedback period against N (``lock_count``)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Transistor run, both paths correct the 50 ps step the right way (``lock_sign``)
+     - 1
+     - 1 (vp -2.64 mV, fine +0.32 code)
+     - 1 (vp -3.62 mV, fine +0.75 code)
+     - 0 (vp -0.96 mV, fine +0.01 code, missed)
+   * - Transistor run, largest spur at a reference offset before the step (``reference_spur``)
+     - at most -32 dBc
+     - -53.8 dBc
+     - -58.5 dBc
+     - -51.2 dBc
+   * - Transistor run against the model on the step, largest difference as a share of 50 ps
+       (``model_agreement``)
+     - at most 20%
+     - 2.56%
+     - 5.62%
+     - 2.02%
+   * - Transistor run before the step: mean error, signs late and early, against the detector's zero
+     - 
+     - -4.74 ps, 0 and 8, zero at -2.25 ps
+     - -0.65 ps drifting -0.85 ps a cycle, 8 and 0, zero at -4.25 ps
+     - -5.98 ps, 0 and 8, zero at -1.25 ps
+   * - alpha and carry from pump pulses, model delay in cycles
+     - 
+     - 0.188, 0.040, 2.76
+     - 0.197, 0.099, 2.76
+     - 0.198, 0.019, 3.79
+   * - CPU: presets, settling run, pulses, detector, transistor run, whole bench
+     - 45 min (plan)
+     - 120, 652, 88, 49, 1,043 s; 1,953 s
+     - 130, 622, 75, 50, 1,035 s; 1,914 s
+     - 172, 621, 148, 46, 1,947 s (at 1 ps); 3,115 s
+
+At tt the transistor run follows the model within 1.3 ps over the whole step response (46.0 ps against 45.7 ps one
+cycle after the step, 4.09 against 3.10 ps nine cycles later). Neither run sits exactly at the detector's zero when
+it is judged. The settling run at tt ends 1.5 ps late of the zero with every sign late, still on the integral
+path's slow return after its undershoot, so its own row ``settle_signs`` misses there. The transistor run starts
+from a fine code read from the chain, which misses the loop by 0.02 to 0.04%, so before the step it sits 2.5 ps
+early of the zero at tt with every sign early, and at slow it is still moving. Its spur is therefore read at a PFD
+skew of about 5 ps at tt instead of 2 ps, and it meets the row by 21 dB or more. An in-loop frequency reading at the
+presets, with reset held, would start it at the zero; it is not built (pending: ``case_spur_at_detector_zero``).
+At fast the integral path's correction of the step is too small to read: the dithered fine code moved by 0.01
+code over the response, against the 0.1 to 0.25 code that about seven late signs at shift 3 and a delay of 3.8
+cycles should give, within the dither's noise and masked by the drift before the step, so ``lock_sign`` misses
+there while the proportional path corrects the right way. The frequency monitor is not in the logic yet, so
+``monitor_count`` has no figure.
+
 Oscillator chain against the loop
 ---------------------------------
 
@@ -574,11 +681,13 @@ deck give the detector's offset and its decision time from fb to bb. ``ctrl`` th
 against the plant at those gains: a cold start at every N from 10 to 16, walks of the ratio from 10 to 16 and
 from 16 to 10 one step at a time, and the four one-step relocks at the ends. A case with any miss counts as its
 time-out. The jitter-transfer rows take the worst of the cold-start codes and every walk step's final codes,
-each at sigma = 3.8 ps (the budget's figure) and at sigma/2. Random jitter is not estimated yet.
+each at the detector's sigma from the corner's random-jitter estimate, at sigma = 3.8 ps (the budget's figure),
+and at half of each. The estimate is far above the budget while the bias noise reaches the ring, and a quieter
+loop peaks more, so the budget's pair still sets the peaking rows.
 
-Figures from ``signoff sim`` of the model bench at commit 140b51d at tt and slow, and at commit 28cfb50 at fast
-(the same bench with the retry of a failed operating point). Cold lock is the worst of the seven ratios and relock
-the worst of the one-step pairs and walk steps.
+Figures from ``signoff sim`` of the model bench at commit ee09045 at tt, and at commit ef977f7 at slow and fast
+(the same bench and circuits). Cold lock is the worst of the seven ratios and relock the worst of the one-step
+pairs and walk steps.
 
 .. list-table::
    :header-rows: 1
@@ -590,49 +699,59 @@ the worst of the one-step pairs and walk steps.
      - fast
    * - Cold lock, reset to lock with the phase settled
      - at most 5 us
-     - 3.85 us
-     - 3.99 us
+     - 3.81 us
+     - 3.82 us
      - 3.82 us
    * - Relock after a one-step ratio change, pairs and walks
      - at most 1 us
-     - 0.875 us
-     - 1.115 us (16 to 15, missed)
-     - 1.004 us (walk 13 to 12, missed)
-   * - Jitter-transfer bandwidth at sigma, lowest and highest
+     - 0.940 us
+     - 0.909 us
+     - 0.949 us
+   * - Jitter-transfer bandwidth at the budget's sigma and its half, lowest and highest
      - 5 to 12 MHz
-     - 8.27 to 9.57 MHz
-     - 5.23 to 6.99 MHz
-     - 8.66 to 11.44 MHz
-   * - The same at sigma/2
+     - 7.97 to 9.78 MHz
+     - 7.29 to 9.05 MHz
+     - 8.92 to 10.26 MHz
+   * - The same at the estimated sigma and its half
      - 5 to 12 MHz
-     - 8.48 to 9.74 MHz
-     - 5.69 to 7.41 MHz
-     - 8.74 to 11.50 MHz
-   * - Largest peaking at sigma and sigma/2
+     - 7.77 to 9.52 MHz
+     - 7.12 to 8.73 MHz
+     - 8.88 to 10.04 MHz
+   * - Largest peaking at the budget's sigma and its half
      - at most 1.5 dB
-     - 0.45, 0.87 dB
-     - 0.99, 1.89 dB (missed)
-     - 0.42, 0.82 dB
-   * - zeta at the lowest alpha and sigma/2
+     - 0.46, 0.88 dB
+     - 0.63, 1.22 dB
+     - 0.40, 0.77 dB
+   * - Estimated sigma at the detector, and the largest peaking there
+     - 
+     - 23.2 ps, 0.16 dB
+     - 16.9 ps, 0.30 dB
+     - 25.6 ps, 0.13 dB
+   * - zeta at the lowest alpha and the budget's sigma/2
      - 1.2 (plan)
-     - 1.49
-     - 0.94
-     - 1.45
-   * - The jitter-transfer figures with every wire load doubled (worst, sigma/2 peaking)
+     - 1.43
+     - 1.16
+     - 1.50
+   * - The jitter-transfer figures with every wire load doubled (worst)
      - as above
-     - 7.92 to 9.71 MHz, 0.88 dB
-     - 5.35 to 7.25 MHz, 1.96 dB (missed)
-     - 8.58 to 11.88 MHz, 0.81 dB
+     - 8.21 to 10.08 MHz, 0.83 dB
+     - 7.00 to 9.55 MHz, 1.20 dB
+     - 8.75 to 10.48 MHz, 0.79 dB
+   * - Cold lock and relock with every wire load doubled (no row)
+     - 
+     - 3.99, 0.891 us
+     - 3.85 us, and one walk step 11 to 12 of 1.098 us
+     - 3.86, 0.867 us
    * - alpha from pump pulses at N = 10 and 16, beside Kp Icp R / f_out
      - 
-     - 0.186, 0.181 (0.185, 0.184)
-     - 0.122, 0.118 (0.118, 0.117)
-     - 0.225, 0.222 (0.223, 0.227)
+     - 0.185, 0.187 (0.187, 0.196)
+     - 0.160, 0.177 (0.162, 0.177)
+     - 0.199, 0.202 (0.199, 0.206)
    * - Carry past the next reference edge at N = 10 and 16, beside R Cp alone
      - 
-     - 0.051, 0.046 (0.023)
-     - 0.095, 0.084 (0.073)
-     - 0.018, 0.015 (0.003)
+     - 0.051, 0.042 (0.023)
+     - 0.100, 0.099 (0.073)
+     - 0.019, 0.018 (0.003)
    * - Pump code the logic chose at N = 10 and 16
      - 
      - 7, 16
@@ -640,26 +759,24 @@ the worst of the one-step pairs and walk steps.
      - 7, 15
    * - Gain-calibration constant that would put alpha at 0.18 (the logic uses 74)
      - 
-     - 73.9, 73.6
-     - 102, 112
-     - 62.1, 61.7
+     - 75.0, 71.4
+     - 79.8, 76.6
+     - 69.0, 65.9
    * - Detector offset and decision time from fb (largest)
      - 
      - -2.25 ps, 56 ps (79 ps)
      - -4.25 ps, 77 ps (121 ps)
      - -1.25 ps, 42 ps (47 ps)
-   * - CPU time (ngspice's share) and accepted steps
+   * - CPU time (ngspice's share, the noise runs' share) and accepted steps
      - 12 min a corner (plan)
-     - 615 s (458 s), 89,209
-     - 544 s (383 s), 89,227
-     - 985 s (809 s), 118,468
+     - 529 s (345 s, 119 s), 108,639
+     - 473 s (275 s, 132 s), 108,659
+     - 849 s (538 s, 232 s), 150,087
 
-Pulse-measured alpha agrees with Kp Icp R / f_out within 4% at every run against the stiff vpref, where on the
-old vpref it was 1.8 to 2.0 times as large (design failures, "Pulse alpha twice the static one"). The gain
-calibration's constant of 74 puts alpha at 0.18 at tt, and the single constant leaves alpha at 0.12 at slow
-because Kp does not track the fine gain there (pending: ``ridal:spec:tracking``). At slow that low alpha makes
-the relock 16 to 15 take 1.115 us and the peaking at sigma/2 1.89 dB, both pending. At fast one walk step, 13 to
-12, takes 1.004 us, because the gear ends a few codes short and a second 64-sign judgement follows.
+The gain calibration's constant of 74 now puts alpha within 0.16 to 0.20 at every corner, because the
+transconductor's gm times R tracks the fine gain (tracking bench, commit 96f3f12). On the previous transconductor
+alpha was 0.12 at slow, where the relock 16 to 15 took 1.115 us and the peaking at sigma/2 reached 1.89 dB. With
+every wire load doubled at slow one walk step, 11 to 12, took 1.098 us; no row judges relock with doubled wires.
 
 The logic bench (``logic``, no corners) closes ``ctrl`` around the plant in Icarus under cocotb, and runs the
 Icarus reset test (``reset_tb``, every output known after reset, with and without presets). It shares no result
@@ -675,20 +792,100 @@ with noise (R3), a pinned fine DAC that must set loss of lock (R3) and, released
 a ring jump in lock and a dead fine DAC that must end in ``cal_fail``. A case listed in
 ``tests/cases/logic_misses.toml`` still runs and prints MISS, and counts under ``listed_misses`` instead of
 ``failures``. One case is listed: the relock 15 to 16 at the low gains takes 1.043 us, because the gear ends about
-2.5 codes short and a second 64-sign judgement is needed. In ``signoff sim`` at commit 28cfb50, 66 of 67 cases
-passed (``failures = 0``, ``listed_misses = 1``) with no unknown output after reset, in 322 s of CPU. The worst
-cold start took 3.85 us (4.71 us with the ratio changed during calibration) and the worst passing relock 0.979 us.
+2.5 codes short and a second 64-sign judgement is needed. In ``signoff sim`` at commit ba2fc4a, with P and S
+launched from fb, 66 of 67 cases passed (``failures = 0``, ``listed_misses = 1``) with no unknown output after
+reset, in 128 s of CPU. Against the logic before the launch change, cold starts were the same, the mean of the 45
+passing relock steps rose from 0.822 to 0.835 us and the worst from 0.979 to 0.988 us (walk 16 to 10, step 11 to
+10).
+
+Random jitter
+-------------
+
+The random jitter is an estimate from simulated sensitivities and device noise, never from a noiseless
+transient. The model cards carry no noise parameters, so BSIM-CMG's default flicker and thermal noise apply to
+every figure here. The model bench estimates it at N = 10 and 16 at every corner:
+
+* The ring's impulse sensitivity comes from 20 charge kicks of 0.5 fC over 4 ps into one ring node in one
+  transient of the oscillator level at the lock codes, at phases 0.382 of a cycle apart and at least 1.25 cycles
+  apart, against the unkicked run. Three doubled kicks check that the phase shift is linear in the charge.
+* The ring's device noise comes from ``.noise`` (without KLU) at 16 points over the cycle, each device held by DC
+  sources at the node voltages of the free run. White noise is weighted by the rms of the ISF and flicker by its
+  mean, with the eight nodes counted alike.
+* Bias, pump, prop and both DACs give their noise current into vring from ``.noise`` at the loop's quiescent point,
+  the pump weighted by its on fraction, and Kring turns it into frequency noise.
+* The reference buffer, the PFD and the divider are edge jitter, the noise of a self-biased stage at its
+  threshold over the slew of a short transient, times a count of stages. This is an upper estimate.
+* Each source is shaped by its own transfer function from the model at the corner's gains (1 - H for sources in
+  the loop, H for the reference side), the fine DAC's quantization term is added, and the sum is integrated from
+  100 kHz to 125 MHz.
+
+Figures from the model bench runs above, at N = 10, the worse ratio at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, rms jitter
+     - Budget (plan)
+     - tt
+     - slow
+     - fast
+   * - All sources (``random_jitter``, at most 5 ps; stretch 4 ps)
+     - 2.8 ps
+     - 26.9 ps (missed)
+     - 22.3 ps (missed)
+     - 28.7 ps (missed)
+   * - Bias core, through the DAC mirrors
+     - 
+     - 26.5 ps
+     - 21.8 ps
+     - 28.4 ps
+   * - Ring, thermal and flicker
+     - 2.0 ps
+     - 3.75 ps
+     - 3.82 ps
+     - 3.73 ps
+   * - Band and fine DACs' own devices
+     - 1.5 ps
+     - 1.73 ps
+     - 1.66 ps
+     - 1.36 ps
+   * - R, transconductor and pump
+     - 1.0 ps
+     - 1.30, 0.49, 0.28 ps
+     - 1.38, 0.53, 0.31 ps
+     - 1.25, 0.46, 0.24 ps
+   * - Reference buffer, PFD and divider
+     - 0.8 ps
+     - 0.03, 0.06, 0.07 ps
+     - 0.05, 0.08, 0.09 ps
+     - 0.02, 0.04, 0.05 ps
+   * - Fine DAC quantization
+     - 0.3 ps
+     - 0.17 ps
+     - 0.19 ps
+     - 0.16 ps
+   * - ISF rms and dc, q_max
+     - 
+     - 0.42, 0.26, 12.6 fC
+     - 0.30, 0.18, 9.3 fC
+     - 0.54, 0.34, 15.5 fC
+
+The constant-gm core's noise sets the jitter: it is mirrored about 50 times into the ring current through the
+band and fine DACs with no filter, and it is about 25 times the budget's whole figure. The ring alone gives 3.7 to
+3.8 ps at N = 10 and 2.1 to 2.2 ps at N = 16, so without the bias term the sum would lie near the limit. A filter
+on vbp, with a bypass while the bias settles at cold start, is the planned fix and is not built (pending:
+``ridal:spec:random_jitter``). The plot ``doc/plots/phase_noise_fast.png`` shows the phase noise by source at
+fast, N = 10, from the model bench at commit b4527bf (the previous transconductor, 29.9 ps in all), and is
+generated by ``scripts/plots.py phase_noise:CORNER`` from the bench's ``phase_noise.csv``.
 
 Bench cost
 ----------
 
 Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The table gives them from the
-clean-clone CI run of commit c6a7ae0 on 8 cores (``.ci/run`` with an empty HOME), where up to eight simulations
-ran at once. A run is one corner. The osc and model benches run six times, because the doubled-wire rows rerun
-them, and the planted faults rerun the logic bench once and the model bench at each corner. Every figure of the
-block, model, logic and lock benches was the same as in this session's ``signoff sim`` runs named above. This
-machine ran the same code about twice as fast as the one of the CI run of commit 24b6d8a (the bbpd bench took 90
-to 92 s for the same 128,600 steps against 229 to 271 s there).
+``signoff sim`` runs named in the sections above, on 8 cores with up to eight simulations at once. A run is one
+corner. The osc and model benches run six times, because the doubled-wire rows rerun them, and the planted faults
+rerun the logic bench once, the model bench at each corner and the osc bench at each corner. The same code has
+taken up to twice the CPU on another machine.
 
 .. list-table::
    :header-rows: 1
@@ -698,49 +895,54 @@ to 92 s for the same 128,600 steps against 229 to 271 s there).
      - CPU a run
      - Accepted steps a run
      - CPU in CI
+   * - loop
+     - 3
+     - 1,953 s tt, 1,914 s slow, 3,115 s fast (the whole loop at 1 ps)
+     - 254,901 tt and slow, 330,487 fast (presets left out)
+     - 116.4 min
    * - lock (tt)
      - 1
-     - 1,823 s (49 cycles)
-     - 117,278
-     - 30.4 min
-   * - osc
-     - 6
-     - 275 to 473 s (473 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
-     - 40,134 to 40,138, and 70,858 at fast
-     - 31.8 min
-   * - divider
-     - 3
-     - 369 to 371 s
-     - about 150,100
-     - 18.5 min
+     - 1,999 s (49 cycles)
+     - 117,261
+     - 33.3 min
    * - model
      - 6, and 3 for the planted pump fault
-     - 301 to 503 s (503 s at fast, whose grid runs at 2 ps), ctrl under cocotb included
-     - 89,207 to 89,227, and 118,468 at fast
-     - 34.8 min for its rows, 18.9 for the fault
+     - 473 to 849 s (849 s at fast, whose grid runs at 2 ps), ctrl under cocotb and the noise runs included
+     - 108,639 to 108,659, and 150,087 at fast
+     - 57.1 min for its rows, about 31 for the fault
+   * - osc
+     - 6, and 3 for the planted ring fault
+     - 313 to 468 s (468 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
+     - 40,134 to 40,136, and 70,858 at fast
+     - 36.2 min for its rows, about 10 for the fault
+   * - divider
+     - 3
+     - 577 to 603 s
+     - about 199,000
+     - 29.5 min
    * - tracking
      - 3
-     - 106 to 233 s (slow and fast rerun typical as their reference)
-     - 25,870 to 51,752
-     - 9.3 min
+     - 126 to 269 s (slow and fast rerun typical as their reference)
+     - 29,870 to 59,754
+     - 10.4 min
    * - pfd_pump
      - 3
-     - 74 to 181 s
+     - 97 to 205 s
      - 67,664 to 165,450
-     - 5.5 min
+     - 6.8 min
    * - bbpd
      - 3
-     - 90 to 92 s
+     - 90 to 92 s (CI run of commit c6a7ae0, same blocks)
      - about 128,600
      - 4.6 min
    * - vpref
      - 3
-     - 11 to 25 s
+     - 15 to 29 s
      - 1,452 to 2,651
-     - 0.8 min
+     - 1.0 min
    * - logic
      - 1, and 1 for the planted sign fault
-     - 128 s (Icarus under cocotb, no time steps), 113 s with the fault
+     - 128 s (Icarus under cocotb, no time steps)
      - none
      - 4.0 min
    * - monitor_ref
@@ -752,15 +954,11 @@ to 92 s for the same 128,600 steps against 229 to 271 s there).
      - 
      - 
      - 
-     - 158.6 min
+     - about 340 min
 
-The CI run took 38 min 59 s of wall time, with the Python and cocotb tests (325 passed, 2.6 min) beside
-``signoff run``. signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the
-whole-loop rows first, so the lock bench started at once and ran 30.4 minutes, while the other benches had ended
-21 minutes in. The planted faults ran after it for 504 s, and both were caught: the sign fault gave 52 failures of
-the logic bench, and the halved pump unit put the lowest bandwidth at 4.64, 3.41 and 4.77 MHz at tt, slow and fast
-against the 5 MHz row. The whole transistor loop costs about 8.8 s of CPU a nanosecond of loop time on this
-machine, presets included (1,823 s for the 206 ns of the run), against 23 s in the CI run of commit 24b6d8a. Its
-largest step of 2 ps is binding and cannot grow (design failures, "Time step collapse above 2 ps"). At that
-machine's 23 s a nanosecond the lock bench would take about 80 minutes and CI about 100, over the 75 and 90 that
-the project plans for, because the planted faults rerun the model bench after the lock bench.
+signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the whole-loop rows
+first, so the lock bench and the three loop runs start at once and the rest fill the other cores. The loop bench
+at fast is the longest run, because both its settling and its transistor run stall at 2 ps there and run at 1 ps.
+The planted faults run after every bench has ended, so the wall time of CI is about that run plus the planted pump
+fault's model bench at fast. The whole transistor loop costs about 9 s of CPU a nanosecond of loop time at 2 ps
+(1,043 s for the 116 ns of the transistor run at tt) and about 15 s at 1 ps.

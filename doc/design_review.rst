@@ -507,8 +507,8 @@ against the logic and the benches' runs.
        settling run of 100 cycles at 2 ps another 34 to 69, so the loop bench cannot fit 45 minutes a corner.
      - serious
      - Confirmed in part. The settling run takes 51 to 64 cycles, sized from the corner's own alpha. The bench took
-       32 minutes of CPU at tt and about 53 at fast on this machine, where both runs fall back to 1 ps. Open: the
-       fast corner is over the plan's budget.
+       32.5, 31.9 and 51.9 minutes of CPU at tt, slow and fast (loop bench, commit d1988f6); at fast the transistor
+       run falls back to 1 ps. Open: the fast corner is over the plan's 45 minutes.
      - Every run of the loop bench prints its CPU and steps (built).
    * - Q2
      - A preset fine code read with the pump idle leaves out the proportional path's share at the PFD's static

@@ -34,42 +34,57 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest frequency of the band set | at most 2.5 GHz | 2.06 tt, 2.21 slow, 1.95 fast GHz | osc bench |
-| Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.49 slow, 4.67 fast GHz | osc bench |
-| Least band overlap over 2.5 to 4.0 GHz | at least 10% | 52.3 tt, 55.9 slow, 52.3 fast % | osc bench |
-| The same three, every wire load doubled | as above | 1.93 to 2.19 GHz, 4.44 to 4.62 GHz, at least 52.0% | osc bench, wire = 2 |
-| Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.09 tt, 0.11 slow, 0.06 fast ps, at most 0.12 with wire doubled | osc bench |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 of 49 cycles | at most 10 ps | 6.01 ps from an 86 ps start | lock bench, tt |
-| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -2.61 ps | lock bench, tt |
-| Detector signs of both polarities over those 16 cycles, the fewer (the project's own row) | at least 1 | 7 (7 late, 9 early) | lock bench, tt |
-| vpref's move as a share of vp's, worse of 1 and 100 MHz (the project's own row) | at most 5% | 1.32 tt, 2.39 slow, 0.78 fast % | vpref bench |
-| Power of the analog blocks | at most 13 mW | 0.645 mW, last 32 cycles of the same run | lock bench, tt |
+| Lowest frequency of the band set | at most 2.5 GHz | 2.05 tt, 2.26 slow, 1.91 fast GHz | osc bench |
+| Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.54 slow, 4.65 fast GHz | osc bench |
+| Least band overlap over 2.5 to 4.0 GHz | at least 10% | 51.8 tt, 55.7 slow, 52.7 fast % | osc bench |
+| The same three, every wire load doubled | as above | 1.89 to 2.23 GHz, 4.48 to 4.60 GHz, at least 51.9% | osc bench, wire = 2 |
+| Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.09 tt, 0.10 slow, 0.07 fast ps, at most 0.12 with wire doubled | osc bench |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 of 49 cycles | at most 10 ps | 8.11 ps from an 87 ps start | lock bench, tt |
+| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -1.56 ps | lock bench, tt |
+| Detector signs of both polarities over those 16 cycles, the fewer (the project's own row) | at least 1 | 4 (12 late, 4 early) | lock bench, tt |
+| Power of the analog blocks | at most 13 mW | 0.651 mW, last 32 cycles of the same run | lock bench, tt |
+| Settling run at every corner, behavioural ring and dividers fitted at the corner, peak-to-peak over the last 32 cycles | at most 10 ps | 4.53 tt, 8.31 slow, 9.60 fast ps | loop bench |
+| Detector signs of both polarities at the end of the settling run, the fewer (the project's own row) | at least 1 | 0 tt (missed), 2 slow, 4 fast | loop bench |
+| Ring cycles per feedback period against N, transistor run | 0 | 0 at every corner | loop bench |
+| Both paths correct a 50 ps step the right way, transistor run | 1 | 1 tt, 1 slow, 0 fast (missed) | loop bench |
+| Reference spur before the step, transistor run | at most -32 dBc | -53.8 tt, -58.5 slow, -51.2 fast dBc | loop bench |
+| Model against the transistor run on the 50 ps step | at most 20% | 2.56 tt, 5.62 slow, 2.02 fast % | loop bench |
+| Tracking of Kp*Icp*R against the fine DAC gain (the project's own row) | within 8% | 0 tt, -3.36 slow, +1.57 fast % | tracking bench |
+| Up and down mismatch of the pump, worst code (the project's own row) | at most 5% | 1.32 tt, 2.25 slow, 0.88 fast % | pfd_pump bench |
+| Feedback periods with a wrong N, P and S launched from fb (the project's own row) | 0 | 0 at every corner | divider bench |
+| vpref's move as a share of vp's, worse of 1 and 100 MHz (the project's own row) | at most 5% | 0.36 tt, 0.96 slow, 0.22 fast % | vpref bench |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
-| Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 3.85 tt, 3.99 slow, 3.82 fast us | model bench |
-| Relock after a one-step ratio change, worst of the pairs and the walks 10 to 16 and 16 to 10 | at most 1 us | 0.875 tt, 1.115 slow, 1.004 fast us (missed at slow and fast) | model bench |
-| Lowest and highest jitter-transfer bandwidth after calibration, worse of sigma and sigma/2 | 5 to 12 MHz | 8.27 to 9.74 tt, 5.23 to 7.41 slow, 8.66 to 11.50 fast MHz | model bench |
-| Largest jitter-transfer peaking, worse of sigma and sigma/2 | at most 1.5 dB | 0.87 tt, 1.89 slow (missed), 0.82 fast dB | model bench |
-| The three jitter-transfer rows, every wire load doubled | as above | 5.35 to 11.88 MHz, at most 1.96 dB (missed at slow) | model bench, wire = 2 |
+| Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 3.81 tt, 3.82 slow, 3.82 fast us | model bench |
+| Relock after a one-step ratio change, worst of the pairs and the walks 10 to 16 and 16 to 10 | at most 1 us | 0.940 tt, 0.909 slow, 0.949 fast us | model bench |
+| Lowest and highest jitter-transfer bandwidth after calibration, worst over both sigmas and their halves | 5 to 12 MHz | 7.77 to 9.78 tt, 7.12 to 9.05 slow, 8.88 to 10.26 fast MHz | model bench |
+| Largest jitter-transfer peaking, the same | at most 1.5 dB | 0.88 tt, 1.22 slow, 0.77 fast dB | model bench |
+| The three jitter-transfer rows, every wire load doubled | as above | 7.00 to 10.48 MHz, at most 1.20 dB | model bench, wire = 2 |
+| Random jitter, 100 kHz to 125 MHz, estimate, worst ratio | at most 5 ps (stretch 4 ps) | 26.9 tt, 22.3 slow, 28.7 fast ps (missed) | model bench |
 | Failed checks of the logic bench closed around the model | 0 | 0 in 67 cases, and 1 listed miss (a relock of 1.043 us) | logic bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-The oscillator range rows are from the clean-clone CI run of commit 24b6d8a, with the osc bench run again at tt
-(commit e50ff53) and fast (commit b89e684) against the stiff vpref, which moved no range figure by more than
-0.02 GHz. The lock rows are from the lock bench at tt at commit 631cdbe, the model rows from the model bench at
-commit 140b51d (tt and slow) and 28cfb50 (fast), the logic rows from the logic bench at commit 28cfb50 and the
-vpref row from the vpref bench at commit f179e4b, each run with `signoff sim`. The lock bench finds its presets
-with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb, and releases the loop in
-geared acquisition with the whole logic co-simulated. Its error decays by 0.824 a cycle, an alpha of 0.176 against
-0.181 from the model bench's pump pulses, and its last 16 cycles sit at the detector's zero with signs of both
-polarities.
+The range rows are from the osc bench at commit 96f3f12, the lock rows from the lock bench at tt at commit
+51e6d1d, the model rows from the model bench at commit ee09045 (tt) and ef977f7 (slow and fast), the loop rows
+from the loop bench at commit d1988f6, the tracking and vpref rows from commit 96f3f12, the pump row from commit e340cf2, the divider row from
+commit ba2fc4a and the logic rows from the logic bench at commit ba2fc4a, each run with `signoff sim`. The lock
+bench finds its presets with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb,
+and releases the loop in geared acquisition with the whole logic co-simulated. Its error decays by 0.814 a cycle,
+an alpha of 0.186 against 0.183 set from the block figures, and its last 16 cycles sit at the detector's zero with
+signs of both polarities.
 
 The logic calibrates the loop by itself: it searches the band on ring-cycle counts, measures the fine DAC's gain
 and sets the pump code and tracking step from it, acquires phase with a geared integral step, judges lock at the
-detector's zero and relocks after a one-step ratio change. The z-domain model bench measures every gain it needs
-at each corner and runs the logic in Icarus under cocotb against an event-level plant at those gains. The slow
-corner keeps the least margin: its alpha is 0.12 against 0.18 at tt, because Kp does not track the fine gain there
-(`ridal:spec:tracking`), so the relock 16 to 15 takes 1.115 us and the peaking at sigma/2 reaches 1.89 dB there. The model bench does not estimate random jitter yet. The loop bench, the mismatch bench,
-the flow and the frequency monitor are not built yet; `signoff/pending` lists them.
+detector's zero and relocks after a one-step ratio change. The transconductor's gm times R tracks the fine gain
+within 4% over the three corners, so one calibration constant puts alpha within 0.16 to 0.20 everywhere. The
+z-domain model bench measures every gain it needs at each corner and runs the logic in Icarus under cocotb
+against an event-level plant at those gains. The loop bench stands in for the whole transistor loop at every
+corner: a settling run with a behavioural ring and dividers fitted at the corner, and a transistor run started
+near lock that takes a 50 ps phase step, beside the model.
+
+Random jitter misses by far: the bias core's noise reaches the ring current through the DAC mirrors unfiltered.
+The crossings of the corners (`make crossings`) show the band set moving with R and temperature off the range at
+three crossings. The frequency monitor, the flow of the logic and the mismatch bench are not built yet;
+`signoff/pending` lists these and every other open item.
 
 The datasheet has the blocks, ports, logic, corners, block figures, the model and logic benches and the cost of
 the benches.
@@ -87,7 +102,8 @@ plots.
 | `make test` | the logic compiled and synthesised from source, then the Python and cocotb tests beside `signoff run` |
 | `make rtl` | the logic through Icarus and Yosys only |
 | `make cases` | recorded whole-loop runs too long for CI (`signoff/cases.toml`): the loop held in reset against the oscillator chain, and the loop at tt with fb 3 ns late |
-| `make plots` | the tuning curves and lock transient from the newest bench runs |
+| `make crossings` | each block's shortest bench at the corner crossings (`signoff/crossings.toml`), outside CI, about an hour on 2 cores |
+| `make plots` | the tuning curves and lock transient from the newest bench runs; `scripts/plots.py phase_noise:CORNER` draws the phase noise by source |
 | `.ci/run` | installs the packages, then `make test`, then prints `signoff/pending` and its own wall time |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It runs the
