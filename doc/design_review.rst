@@ -226,7 +226,7 @@ Each row names the test or run that covers it and says whether that test exists 
      - The circuits must track. The transconductor needs headroom at slow, and the unit current of the fine DAC
        must follow the reference of the pump at fast.
      - The tracking row at every corner, and the bandwidth rows of the model bench with the gains it measures at
-       each corner (built). The tracking row still misses at slow and fast (pending: ``ridal:spec:tracking``).
+       each corner (built). The tracking row is met at every corner with the PMOS gm reference (-3.36% and +1.57%).
    * - F6
      - Lock detection judges 256 signs while both time budgets allow for 64. If the 256-sign sum holds only signs
        taken after acquisition, lock comes 1.02 us after it and relock takes 1.62 us. If the sum runs on, 64 new
@@ -361,7 +361,7 @@ functions and the others by reading the lines named.
        derived from them.
      - The vpref bench's ``vpref_share`` row at every corner (built). The model bench's pulse runs at every
        corner, printed beside the static alpha (built). The lock bench's ``decay_per_cycle`` beside the model
-       bench's alpha at the same code (built). ``model_agreement`` on the loop bench is not built.
+       bench's alpha at the same code (built). ``model_agreement`` on the loop bench, 2.0 to 5.6% (built).
    * - F10
      - A relock rescaled the pump code with the fine span of the band calibrated at cold start. Walked from 10 to
        16 one step at a time at slow, the loop ended at pump code 10 instead of 17 (alpha = 0.069, 3.25 MHz).
