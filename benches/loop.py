@@ -37,10 +37,13 @@ STEP = 50e-12
 # at fast, and the first regular reference edge one fb period after it.
 LEAD_IN = 18e-9
 
-# Largest steps of the transistor run. At fast (-40 C) the whole loop stops
-# with a time step too small 3.5 ns into the ring's start at 2 ps, and runs
-# at 1 ps.
+# Largest steps of the transistor run. At -40 C the whole loop stops with a
+# time step too small 3.5 ns into the ring's start at 2 ps, and an aborted run
+# can leave ngspice waiting on its co-simulated logic for good, so a corner
+# below 0 C starts at 1 ps.
 STEPS = (lock.MAX_STEP, 1e-12)
+COLD_STEPS = (1e-12,)
+COLD = 0.0
 
 # The whole loop runs 0.041% below the oscillator chain at the same codes at
 # the loop's step (freerun case bench at tt). The fine code is aimed at the
@@ -181,13 +184,14 @@ def transistor_run(corner, body, lines):
     if body.count(tran) != 1:
         raise LoopError(f"the loop deck holds {body.count(tran)} .tran lines ending in{tran}")
     lost_cpu, lost_steps = 0.0, 0
-    for step in STEPS:
+    steps = COLD_STEPS if corner.temp < COLD else STEPS
+    for step in steps:
         try:
             result = spice.run("loop", body.replace(tran, f" 0 {step:.3e} uic"), corner, waves=WAVES,
                                includes=lock.INCLUDES, steer=lines)
             return result, step, lost_cpu, lost_steps
         except spice.SimulationError as failure:
-            if "too small" not in str(failure).lower() or step == STEPS[-1]:
+            if "too small" not in str(failure).lower() or step == steps[-1]:
                 raise
             log = corner.folder / "loop.log"
             text = log.read_text(errors="replace")

@@ -407,7 +407,10 @@ Settling run sized from typical constants
 
 Whole loop stalls at fast at 2 ps
    The transistor run at fast stopped with a time step too small 3.5 ns into the ring's start at 2 ps, and earlier
-   with a 1 Gohm shunt or gear. It falls back to 1 ps, at about 15 s of CPU a nanosecond against 9 at 2 ps.
+   with a 1 Gohm shunt or gear. It fell back to 1 ps, at about 15 s of CPU a nanosecond against 9 at 2 ps. In one
+   clean-clone CI run of commit 7f6343a the aborted 2 ps run did not exit: ngspice went on to the steer's next
+   command, the co-simulated logic could not be started again, and ngspice waited on it with no CPU until the run
+   was stopped. A corner below 0 C now starts the transistor run at 1 ps, with no 2 ps attempt.
 
 Lead-in fb period
    The fb period read in the lead-in, one period after the divider's first real edge, differed from the settled
