@@ -55,6 +55,26 @@ def frequency(time, wave, level, start, stop, least=3):
     return measure.frequency(rises)
 
 
+def point_frequency(time, wave, level, opens, closes, least, lenient=False):
+    """Frequency at one code point from the rising edges inside [opens, closes], at least least of them.
+
+    With lenient, a window with fewer edges gives 0 Hz where ck0 does not cross
+    level in it at all (a stopped ring) and NaN where it does (a ring too slow
+    for the window) instead of raising MeasureError.
+    """
+    try:
+        return frequency(time, wave, level, opens, closes, least)
+    except MeasureError:
+        if not lenient:
+            raise
+    rises = edges(time, wave, level)
+    falls = edges(time, wave, level, "fall")
+    crossings = np.concatenate([rises, falls])
+    if np.count_nonzero((crossings >= opens) & (crossings <= closes)) == 0:
+        return 0.0
+    return float("nan")
+
+
 def duty(time, wave, level, start, stop):
     """Share of each period spent above level, averaged over [start, stop]."""
     rises = edges(time, wave, level)
@@ -187,10 +207,13 @@ def schedule(points, settle=SETTLE, window=WINDOW, start=START):
 
 
 def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, start=START, waves=(), least=3,
-               max_steps=STEPS):
+               max_steps=STEPS, slow=False):
     """Run one stepped transient; return frequencies, windows and the result.
 
     The run takes the largest step of max_steps that gets through; result.tmax says which.
+    With slow, a point with too few edges in its window reads NaN, or 0 Hz where
+    the ring has stopped (point_frequency), and result.slow_points lists those
+    points.
     """
     steps, windows, stop = schedule(points, settle, window, start)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -217,7 +240,13 @@ def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, s
     child = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     result.cpu_s = max(result.cpu_s, child)
     ck0 = result.vectors["v(ck0)"]
-    freqs = [frequency(time, ck0, corner.vdd / 2, opens, closes, least) for opens, closes in windows]
+    freqs = []
+    result.slow_points = []
+    rises = edges(time, ck0, corner.vdd / 2)
+    for point, (opens, closes) in zip(points, windows):
+        if slow and np.count_nonzero((rises >= opens) & (rises <= closes)) < least:
+            result.slow_points.append(point)
+        freqs.append(point_frequency(time, ck0, corner.vdd / 2, opens, closes, least, slow))
     return np.array(freqs), windows, result
 
 

@@ -135,3 +135,26 @@ def test_band_figures_refuse_bad_tables():
     broken[5] = np.nan
     with pytest.raises(osc.MeasureError):
         osc.band_figures(broken, high)
+
+
+def test_point_frequency_known_answer_and_a_slow_ring():
+    print("a 3 GHz ring and a 1.1 GHz ring in a 1.2 ns window")
+    time, wave = sine(3e9, stop=6e-9)
+    assert osc.point_frequency(time, wave, 0.35, 2.0e-9, 3.2e-9, 3) == pytest.approx(3e9, rel=1e-6)
+    assert osc.point_frequency(time, wave, 0.35, 2.0e-9, 3.2e-9, 3, lenient=True) == pytest.approx(3e9, rel=1e-6)
+    time, wave = sine(1.1e9, stop=6e-9, phase=0.4)
+    with pytest.raises(osc.MeasureError):
+        osc.point_frequency(time, wave, 0.35, 2.0e-9, 3.2e-9, 3)
+    assert np.isnan(osc.point_frequency(time, wave, 0.35, 2.0e-9, 3.2e-9, 3, lenient=True))
+    assert osc.point_frequency(time, wave, 0.35, 0.5e-9, 5.5e-9, 3) == pytest.approx(1.1e9, rel=1e-4)
+
+
+def test_point_frequency_stopped_ring_is_zero_and_garbled_fails():
+    print("a ring that stops before the window, and a garbled wave")
+    time = np.arange(0.0, 6e-9, 1e-12)
+    stopped = np.where(time < 1.0e-9, 0.35 + 0.3 * np.sin(2 * np.pi * 3e9 * time), 0.7)
+    assert osc.point_frequency(time, stopped, 0.35, 2.0e-9, 3.2e-9, 3, lenient=True) == 0.0
+    with pytest.raises(osc.MeasureError):
+        osc.point_frequency(time, stopped, 0.35, 2.0e-9, 3.2e-9, 3)
+    with pytest.raises(osc.MeasureError):
+        osc.point_frequency(time, np.full_like(time, np.nan), 0.35, 2.0e-9, 3.2e-9, 3, lenient=True)
