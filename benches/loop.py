@@ -5,6 +5,8 @@ import csv
 import importlib.util
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -56,6 +58,11 @@ LOOP_AGAINST_CHAIN = -0.041e-2
 CODE_NETS = tuple(cosim.OUTPUTS)
 
 WAVES = ["v(refb)", "v(fb)", "v(bb)", "v(ck0)", "v(xpll.vp)", *(f"v({net})" for net in CODE_NETS)]
+
+
+# The settling run's own folder: it runs beside the transistor run, which
+# shares no file with it.
+SETTLING_FOLDER = "settling"
 
 
 class LoopError(RuntimeError):
@@ -162,16 +169,16 @@ def steer(corner, fb_period, error):
     return lines
 
 
-def bias_start(corner, codes):
+def bias_start(corner, codes, name="loop_bias"):
     """The loop's .ic lines from the bias deck's operating point, or from its settling where that fails."""
     try:
-        return loop.bias_point(corner, codes, name="loop_bias")
+        return loop.bias_point(corner, codes, name=name)
     except spice.SimulationError:
-        log = corner.folder / "loop_bias.log"
+        log = corner.folder / f"{name}.log"
         if "operating point could not be simulated" not in log.read_text(errors="replace").lower():
             raise
-    print("loop_bias: no operating point at the corner, settled from the one at 25 C instead", flush=True)
-    return loop.settled_bias_point(corner, codes, name="loop_bias_settled")
+    print(f"{name}: no operating point at the corner, settled from the one at 25 C instead", flush=True)
+    return loop.settled_bias_point(corner, codes, name=f"{name}_settled")
 
 
 def transistor_run(corner, body, lines):
@@ -222,8 +229,13 @@ def settling(corner, found):
     """Figures of the settling run from the chain's own presets, named settle_*, with its CPU and steps.
 
     The settling run starts in geared acquisition at the code the chain found,
-    not at the transistor run's code for the detector's zero.
+    not at the transistor run's code for the detector's zero. It runs in its
+    own folder, with its own bias point and compiled logic, beside the
+    transistor run.
     """
+    folder = corner.folder / SETTLING_FOLDER
+    folder.mkdir(exist_ok=True)
+    corner = replace(corner, folder=folder, header=corner.header.resolve(), netlist=corner.netlist.resolve())
     target = corner.ratio * F_REF
     codes = {"band": found["band"], "fine": found["fine"], "icp": lock.pump_code(found["kring_hz_per_a"], target),
              "kring": found["kring_hz_per_a"]}
@@ -240,23 +252,40 @@ def settling(corner, found):
 
 def main():
     corner = spice.corner()
-    ratio = corner.ratio
-    target = ratio * F_REF
-    runs = []
-    print(f"loop: corner {corner.name}, N = {ratio}", flush=True)
+    target = corner.ratio * F_REF
+    print(f"loop: corner {corner.name}, N = {corner.ratio}", flush=True)
 
     # presets from the oscillator chain
     found = osc.find_code(corner, target, name="loop_find")
+    spent = {"presets": (found["cpu_s"], found["steps"])}
+    icp = lock.pump_code(found["kring_hz_per_a"], target)
+    print(f"loop_find: band {found['band']} fine {found['fine']} icp {icp}, {found['f_hz'] / 1e9:.5f} GHz predicted, "
+          f"fine gain {found['fine_step_hz'] / 1e3:.1f} kHz a code", flush=True)
+
+    # the settling run from the chain's presets, beside everything that follows
+    with ThreadPoolExecutor(1) as beside:
+        settling_run = beside.submit(settling, corner, found)
+        figures, runs = transistor_figures(corner, found, spent)
+        settled, settle_cpu, settle_steps = settling_run.result()
+    spent["settling run"] = (settle_cpu, settle_steps)
+    figures = {**settled, **figures}
+    for name, (cpu, steps) in spent.items():
+        print(f"loop: {name}: {cpu:.1f} s CPU, {steps} steps", flush=True)
+    figures["spice_cpu_s"] = sum(run.cpu_s for run in runs) + settle_cpu
+    figures["cpu_s"] = model_bench.cpu_seconds()
+    figures["steps"] = sum(run.steps for run in runs) + settle_steps
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def transistor_figures(corner, found, spent):
+    """The transistor run from the chain's presets, and its figures beside the model's; its runs and CPU."""
+    ratio = corner.ratio
+    target = ratio * F_REF
     band = found["band"]
     icp = lock.pump_code(found["kring_hz_per_a"], target)
     shift = model.tracking_shift(rtl.parameter("DC_DEFAULT"), ratio)
-    spent = {"presets": (found["cpu_s"], found["steps"])}
-    print(f"loop_find: band {band} fine {found['fine']} icp {icp}, {found['f_hz'] / 1e9:.5f} GHz predicted, "
-          f"fine gain {found['fine_step_hz'] / 1e3:.1f} kHz a code", flush=True)
-
-    # the settling run from the chain's presets
-    settled, settle_cpu, settle_steps = settling(corner, found)
-    spent["settling run"] = (settle_cpu, settle_steps)
+    runs = []
 
     # gains the way the loop applies them
     alpha_per_code, carry, pulse_hz, pulse_runs = pulses(corner, band, found["fine"], icp)
@@ -351,8 +380,7 @@ def main():
             writer.writerow([index, f"{refs[index] * 1e9:.4f}", f"{error[index] * 1e12:.3f}", int(counts[index]),
                              f"{vp[index] * 1e3:.3f}", model_ps])
 
-    figures = dict(settled)
-    figures.update({
+    figures = {
         "count_error": count_error,
         "correction_sign": int(vp_right and fine_right),
         "spur_dbc": spur,
@@ -393,14 +421,8 @@ def main():
         "band_end": last["band"],
         "icp_end": last["icp"],
         "cp_en_end": last["cp_en"],
-    })
-    for name, (cpu, steps) in spent.items():
-        print(f"loop: {name}: {cpu:.1f} s CPU, {steps} steps", flush=True)
-    figures["spice_cpu_s"] = sum(run.cpu_s for run in runs) + settle_cpu
-    figures["cpu_s"] = model_bench.cpu_seconds()
-    figures["steps"] = sum(run.steps for run in runs) + settle_steps
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    }
+    return figures, runs
 
 
 if __name__ == "__main__":

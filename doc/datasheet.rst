@@ -238,7 +238,10 @@ bbpd bench from the clean-clone CI run of commit 9d91a67, whose blocks have not 
 The osc bench steps every band at fine 0 and 1023 inside one transient of the
 oscillator level (bias, pump idle, prop, both DACs, the ring, the eight cml2cmos and the eight tap buffers) at a
 largest step of 4 ps, with 2 ps only where 4 ps stalls (fast at wire = 1). It then reads the phase spacing at the
-codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settling.
+codes nearest 2.5, 4.0 and 4.4 GHz in a second run at 2 ps, after 10 ns of settling. A point whose 1.2 ns window
+holds too few edges, as on a ring running far too slowly, reads as unmeasured (0 Hz where ck0 stops); the bench
+then reads the two ends of the band set again over 10 ns windows, prints the range from them and leaves out the
+figures that need a working band set, whose rows then have no value. On the designed ring no point needs this.
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +540,9 @@ review case R11 asks. The bench measures the detector's zero and the PFD's zero 
 carry from pump pulses at the run's codes, and sets the fine code so that the loop holds the PFD at the skew
 between the two zeros. It runs 24 reference cycles: the spur record over cycles 2 to 9, a 50 ps step of the
 reference at cycle 10, and the response to cycle 23. The last 16 cycles are the window that the frequency monitor
-will read. The sign-level model at the corner's pulse gains runs the same step.
+will read. The sign-level model at the corner's pulse gains runs the same step. The settling run runs in a folder
+of its own beside the pump pulses, the detector decks and the transistor run, with which it shares no file, so
+the bench takes about as long as its transistor run and what comes before it.
 
 Figures from ``signoff sim`` of the loop bench at commit d1988f6.
 
@@ -958,7 +963,9 @@ taken up to twice the CPU on another machine.
 
 signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the whole-loop rows
 first, so the lock bench and the three loop runs start at once and the rest fill the other cores. The loop bench
-at fast is the longest run, because both its settling and its transistor run stall at 2 ps there and run at 1 ps.
-The planted faults run after every bench has ended, so the wall time of CI is about that run plus the planted pump
-fault's model bench at fast. The whole transistor loop costs about 9 s of CPU a nanosecond of loop time at 2 ps
+at fast is the longest run, because its transistor run stalls at 2 ps there and runs at 1 ps. The planted faults
+run after every bench has ended. In the clean-clone CI run of commit ae979dd the loop bench at fast took 2,994 s,
+its settling run then still before the transistor run, and the planted pump fault's model bench ran at tt and
+slow together and at fast once slow had ended, 1,449 s in all, for 74 min 34 s of CI. The settling run now runs
+beside the transistor run. The whole transistor loop costs about 9 s of CPU a nanosecond of loop time at 2 ps
 (1,043 s for the 116 ns of the transistor run at tt) and about 15 s at 1 ps.

@@ -447,3 +447,22 @@ Spectrum in the wrong plot
    ngspice numbers its plots across all analyses, so an .op run before .noise moved the spectrum out of plot
    noise1. The noise analyses now run first.
 
+
+Planted faults and CI
+---------------------
+
+Ring fault with no figure
+   In the clean-clone CI run of commit ae979dd the planted ring fault was not caught: the osc bench stopped with an
+   error at its first window, and a row with no value is an error, not the fail that the fault must cause. The
+   uncrossed ring had not latched, as the patch's header then said: ck0 ran at about 1.1 GHz at tt at every code
+   (a 910 ps period), in a slower mode through the latch pairs, too slow for the sweep's 1.2 ns windows. The osc
+   bench now reads a point with too few edges in its window as unmeasured (0 Hz where ck0 stops), reads the two
+   ends of the band set again over 10 ns windows, prints the range from them, and leaves out the figures that need
+   a working band set. On the patch, fmax reads 1.09, 0.78 and 1.68 GHz at tt, slow and fast; on the design the
+   figures at tt are unchanged.
+
+CI at 74.5 minutes
+   The same CI run took 74 min 34 s. Its critical path was the loop bench at fast (2,994 s, the settling run and
+   then the transistor run), followed by the planted pump fault's model bench, which started at tt and slow
+   together and at fast when slow had ended (1,449 s in all). The settling run now runs in its own folder, beside
+   the transistor run, with which it shares no file.
