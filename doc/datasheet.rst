@@ -919,7 +919,8 @@ taken up to twice the CPU on another machine.
      - 6, and 3 for the planted ring fault
      - 313 to 468 s (468 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
      - 40,134 to 40,136, and 70,858 at fast
-     - 36.2 min for its rows, about 10 for the fault
+     - 36.2 min for its rows, about 23 for the fault (431, 424 and 541 s at tt, slow and fast in
+       ``signoff sim`` on the patch, the band set's ends read again over 10 ns windows)
    * - divider
      - 3
      - 577 to 603 s
@@ -959,7 +960,7 @@ taken up to twice the CPU on another machine.
      - 
      - 
      - 
-     - about 340 min
+     - about 353 min
 
 signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the whole-loop rows
 first, so the lock bench and the three loop runs start at once and the rest fill the other cores. The loop bench
