@@ -242,11 +242,14 @@ def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, s
     ck0 = result.vectors["v(ck0)"]
     freqs = []
     result.slow_points = []
-    rises = edges(time, ck0, corner.vdd / 2)
     for point, (opens, closes) in zip(points, windows):
-        if slow and np.count_nonzero((rises >= opens) & (rises <= closes)) < least:
+        try:
+            freqs.append(frequency(time, ck0, corner.vdd / 2, opens, closes, least))
+        except MeasureError:
+            if not slow:
+                raise
             result.slow_points.append(point)
-        freqs.append(point_frequency(time, ck0, corner.vdd / 2, opens, closes, least, slow))
+            freqs.append(point_frequency(time, ck0, corner.vdd / 2, opens, closes, least, lenient=True))
     return np.array(freqs), windows, result
 
 
