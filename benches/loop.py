@@ -37,7 +37,7 @@ STEP = 50e-12
 
 # The divider's first real edge came at 8.3 ns at tt and slow and at 13.4 ns
 # at fast, and the first regular reference edge one fb period after it.
-LEAD_IN = 18e-9
+RUN_IN = 18e-9
 
 # Largest steps of the transistor run. At -40 C the whole loop stops with a
 # time step too small 3.5 ns into the ring's start at 2 ps, and an aborted run
@@ -49,7 +49,7 @@ COLD = 0.0
 
 # The whole loop runs 0.041% below the oscillator chain at the same codes at
 # the loop's step (freerun case bench at tt). The fine code is aimed at the
-# loop with it at every corner. The fb period read in the lead-in, one period
+# loop with it at every corner. The fb period read in the run-in, one period
 # after the divider's first real edge, disagreed with the static error of the
 # locked run by about 0.8 MHz at tt and 5 MHz at slow, so it is not used.
 LOOP_AGAINST_CHAIN = -0.041e-2
@@ -104,12 +104,13 @@ def pulses(corner, band, fine, icp):
     print(f"loop: pump pulses of {', '.join(f'{width * 1e12:g}' for _, width in slots)} ps at band {band}, "
           f"fine {fine}, icp {icp}", flush=True)
     up, down = blocks.pulse_runs("loop_pulse", corner, band, fine, icp, slots, stop)
-    edges, leads = blocks.edge_lead((down.vectors["time"], down.vectors["v(ck0)"]),
-                                    (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2, slots[0][0])
+    edges, advances = blocks.edge_advance((down.vectors["time"], down.vectors["v(ck0)"]),
+                                          (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2,
+                                          slots[0][0])
     hz = float(np.mean([model_bench.run_frequency(run, corner.vdd / 2, slots[0][0] / 2) for run in (up, down)]))
     vp_time = down.vectors["time"]
     vp_split = np.interp(vp_time, up.vectors["time"], up.vectors["v(vp)"]) - down.vectors["v(vp)"]
-    moves = blocks.pulse_moves(edges, leads, slots, lock.REF_PERIOD, vp_time, vp_split)
+    moves = blocks.pulse_moves(edges, advances, slots, lock.REF_PERIOD, vp_time, vp_split)
     alpha, carry = blocks.pulse_gain(moves)
     return alpha / icp, carry, hz, [up, down]
 
@@ -316,7 +317,7 @@ def transistor_figures(corner, found, spent):
           f"vpref {point['vpref']:.4f} V", flush=True)
 
     # the transistor run
-    stop = LEAD_IN + CYCLES * lock.REF_PERIOD + lock.REF_PERIOD / 2
+    stop = RUN_IN + CYCLES * lock.REF_PERIOD + lock.REF_PERIOD / 2
     run, max_step, lost_cpu, lost_steps = transistor_run(corner, lock.deck(corner, lines, start, stop),
                                                          steer(corner, ratio / f_loop, zero))
     run.cpu_s += lost_cpu

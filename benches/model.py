@@ -167,16 +167,17 @@ def measure_pulses(corner, gains, bands):
               f"{up.tmax * 1e12:g} ps, {up.cpu_s + down.cpu_s:.1f} s CPU", flush=True)
         runs += [up, down]
 
-        # lead of the up-pulsed run over the dn-pulsed one
-        edges, leads = blocks.edge_lead((down.vectors["time"], down.vectors["v(ck0)"]),
-                                        (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2, slots[0][0])
+        # advance of the up-pulsed run over the dn-pulsed one
+        edges, advances = blocks.edge_advance((down.vectors["time"], down.vectors["v(ck0)"]),
+                                              (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2,
+                                              slots[0][0])
         # tag the row with both runs' mean frequency after the ring's start, where up and dn cancel
         hz = float(np.mean([run_frequency(run, corner.vdd / 2, slots[0][0] / 2) for run in (up, down)]))
 
         # vp of the up-pulsed run less the dn-pulsed one, on the dn run's time points
         vp_time = down.vectors["time"]
         vp_split = np.interp(vp_time, up.vectors["time"], up.vectors["v(vp)"]) - down.vectors["v(vp)"]
-        moves = blocks.pulse_moves(edges, leads, slots, 1 / F_REF, vp_time, vp_split)
+        moves = blocks.pulse_moves(edges, advances, slots, 1 / F_REF, vp_time, vp_split)
         for move in moves:
             print(f"model: {move['width'] * 1e12:g} ps pair: lead {move['early'] * 1e12:.3f} ps after one period, "
                   f"{move['final'] * 1e12:.3f} ps in all, {move['tail'] * 1e12:.3f} ps of it in a tail of "

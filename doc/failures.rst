@@ -412,11 +412,11 @@ Whole loop stalls at fast at 2 ps
    command, the co-simulated logic could not be started again, and ngspice waited on it with no CPU until the run
    was stopped. A corner below 0 C now starts the transistor run at 1 ps, with no 2 ps attempt.
 
-Lead-in fb period
-   The fb period read in the lead-in, one period after the divider's first real edge, differed from the settled
+Run-in fb period
+   The fb period read in the run-in, one period after the divider's first real edge, differed from the settled
    loop's by about 0.8 MHz at tt and 5 MHz at slow, so the transistor run places its reference from the predicted
    period instead. The divider's first real edge comes at 13.4 ns at fast against 8.3 ns at tt and slow, so the
-   lead-in is 18 ns.
+   run-in is 18 ns.
 
 Random jitter
 -------------

@@ -258,7 +258,7 @@ def proportional_gain(freq_low, freq_high, vp_low, vp_high):
 
 # pump pulses through the oscillator level
 
-# Widths and spacing of the pump pulses. Against the stiff vpref the lead
+# Widths and spacing of the pump pulses. Against the stiff vpref the advance
 # settles with a tail of 1.1 to 2.2 ns. The spacing stays at 8 ns, because at
 # 6 ns the fit below had 3 ns of edges, and their 0.3 ps of edge noise threw
 # its time constant anywhere from 1.1 to 30 ns (alpha 0.093 to 0.173 at tt).
@@ -269,7 +269,7 @@ PULSE_STEPS = (4e-12, 2e-12)
 
 # Slow tails of the pulse response, fitted from one reference period after
 # each pulse. The time constant comes from the difference of vp between the
-# two runs, which is smooth, because a free fit on the lead's edges let their
+# two runs, which is smooth, because a free fit on the advance's edges let their
 # 0.3 ps of noise throw a 1 ps tail anywhere from 1.1 to 30 ns. A tail longer
 # than TAIL_LONGEST fails the measurement, because the window up to the next
 # pulse no longer pins its end.
@@ -366,7 +366,7 @@ def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS
     return results
 
 
-def edge_lead(behind, ahead, level, start):
+def edge_advance(behind, ahead, level, start):
     """Edge times of one run and how far the other run's same-numbered edges come earlier.
 
     behind and ahead are (time, wave) pairs. Edges are paired by their count,
@@ -402,28 +402,28 @@ def decay_time(times, values):
     return best[1]
 
 
-def tail_fit(times, leads, tau):
-    """Final lead and the amplitude of its tail of tau, lead = final + amplitude exp(-t / tau)."""
+def tail_fit(times, advances, tau):
+    """Final advance and the amplitude of its tail of tau, advance = final + amplitude exp(-t / tau)."""
     times = np.asarray(times, dtype=float)
-    leads = np.asarray(leads, dtype=float)
+    advances = np.asarray(advances, dtype=float)
     if times.size < 4:
         raise BlockError(f"a tail fit needs four or more edges, has {times.size}")
     basis = np.column_stack([np.ones_like(times), np.exp(-times / tau)])
-    solution, _, _, _ = np.linalg.lstsq(basis, leads, rcond=None)
+    solution, _, _, _ = np.linalg.lstsq(basis, advances, rcond=None)
     return float(solution[0]), float(solution[1])
 
 
-def pulse_moves(edges, leads, slots, period, vp_time, vp_split, spacing=PULSE_SPACING):
-    """Final lead and the lead one reference period after each slot's start.
+def pulse_moves(edges, advances, slots, period, vp_time, vp_split, spacing=PULSE_SPACING):
+    """Final advance and the advance one reference period after each slot's start.
 
     vp_split is vp of the up-pulsed run less that of the dn-pulsed run at
     vp_time. Its decay from TAIL_FROM on gives the slow tail's time constant,
-    and the lead from TAIL_FROM on is fitted with a final value and that
+    and the advance from TAIL_FROM on is fitted with a final value and that
     tail. What a slot still moves later is taken off the slots after it, so
     that a tail longer than the spacing does not bias them.
     """
     edges = np.asarray(edges, dtype=float)
-    leads = np.array(leads, dtype=float)
+    advances = np.array(advances, dtype=float)
     vp_time = np.asarray(vp_time, dtype=float)
     vp_split = np.asarray(vp_split, dtype=float)
     moves = []
@@ -435,22 +435,22 @@ def pulse_moves(edges, leads, slots, period, vp_time, vp_split, spacing=PULSE_SP
         before = edges < when
         if before.sum() < 2:
             raise BlockError(f"no edges before the pulse at {when:.3e} s")
-        base = float(leads[before][-1])
+        base = float(advances[before][-1])
 
-        # time constant from the vp split, then the lead's final value and tail
+        # time constant from the vp split, then the advance's final value and tail
         settling = (vp_time > when + TAIL_FROM) & (vp_time < when + spacing)
         tau = decay_time(vp_time[settling], vp_split[settling])
         if tau > TAIL_LONGEST:
             raise BlockError(f"the pulse at {when:.3e} s leaves a tail of {tau * 1e9:.2f} ns, longer than "
                              f"{TAIL_LONGEST * 1e9:g} ns, which a spacing of {spacing * 1e9:g} ns cannot resolve")
-        final, amplitude = tail_fit(edges[window] - when, leads[window] - base, tau)
-        early = float(np.interp(when + period, edges, leads)) - base
+        final, amplitude = tail_fit(edges[window] - when, advances[window] - base, tau)
+        early = float(np.interp(when + period, edges, advances)) - base
         moves.append({"time": when, "width": width, "final": final, "early": early, "tau": tau,
                       "tail": -amplitude * math.exp(-period / tau)})
 
         # take the rest of this slot's tail off every edge it was fitted on and after
         later = edges > when + TAIL_FROM
-        leads[later] -= amplitude * np.exp(-(edges[later] - when) / tau)
+        advances[later] -= amplitude * np.exp(-(edges[later] - when) / tau)
     return moves
 
 
@@ -458,9 +458,9 @@ def pulse_gain(moves):
     """alpha and carry from the slots' moves.
 
     Each slot holds an up pulse in one run and a dn pulse in the other, so
-    the slope of the final lead over the width is twice the mean alpha, and a
+    the slope of the final advance over the width is twice the mean alpha, and a
     constant offset of either pulse's width cancels in it. carry is the share
-    of the final lead that comes after one reference period.
+    of the final advance that comes after one reference period.
     """
     widths = np.array([move["width"] for move in moves], dtype=float)
     finals = np.array([move["final"] for move in moves], dtype=float)
@@ -468,7 +468,7 @@ def pulse_gain(moves):
         raise BlockError("pulse gain needs two or more widths")
     slope = float(np.polyfit(widths, finals, 1)[0])
     if slope <= 0:
-        raise BlockError(f"up pulses do not lead dn pulses (slope {slope:.4g})")
+        raise BlockError(f"up pulses do not run ahead of dn pulses (slope {slope:.4g})")
     carries = [1 - move["early"] / move["final"] for move in moves]
     return slope / 2, float(np.mean(carries))
 

@@ -21,7 +21,7 @@ def triangle(edges, stop, step=2e-12, vdd=0.7):
 
 
 def response(t, alpha, carry, tau, fast=0.5e-9, slope=False):
-    # lead per unit width, as the oscillator level shows it: a fast settling
+    # advance per unit width, as the oscillator level shows it: a fast settling
     # and a slow tail of tau, weighted so that carry of it is left after a
     # period; with slope, its rate of change, which the vp split follows
     t = np.asarray(t, dtype=float)
@@ -35,31 +35,31 @@ def response(t, alpha, carry, tau, fast=0.5e-9, slope=False):
     return alpha * ((1 - share) * (1 - np.exp(-t / fast)) + share * (1 - np.exp(-t / tau)))
 
 
-def slot_leads(edges, slots, alpha, carry, tau, offset=3e-12, slope=False):
+def slot_advances(edges, slots, alpha, carry, tau, offset=3e-12, slope=False):
     # up and dn moves of each slot add, each width short of offset
-    leads = np.zeros_like(edges)
+    advances = np.zeros_like(edges)
     for when, width in slots:
-        leads += 2 * (width - offset) * response(edges - when, alpha, carry, tau, slope=slope)
-    return leads
+        advances += 2 * (width - offset) * response(edges - when, alpha, carry, tau, slope=slope)
+    return advances
 
 
 def planted(alpha, carry, tau, widths=blocks.PULSE_WIDTHS, scale=1.0, noise=0.0, seed=1):
-    # edges, leads and the vp split of a planted response, the lead with
+    # edges, advances and the vp split of a planted response, the advance with
     # gaussian edge noise of noise rms; vp falls as the ring speeds up
     slots, stop = blocks.pulse_schedule(widths=widths)
     edges = np.arange(0.0, stop, 1 / F_RING)
-    leads = scale * slot_leads(edges, slots, alpha, carry, tau)
-    leads += np.random.default_rng(seed).normal(0.0, noise, edges.size)
+    advances = scale * slot_advances(edges, slots, alpha, carry, tau)
+    advances += np.random.default_rng(seed).normal(0.0, noise, edges.size)
     vp_time = np.arange(0.0, stop, VP_STEP)
-    vp_split = -VP_PER_SPEED * scale * slot_leads(vp_time, slots, alpha, carry, tau, slope=True)
-    return slots, edges, leads, vp_time, vp_split
+    vp_split = -VP_PER_SPEED * scale * slot_advances(vp_time, slots, alpha, carry, tau, slope=True)
+    return slots, edges, advances, vp_time, vp_split
 
 
 @pytest.mark.parametrize("alpha, carry, tau", [(0.37, 0.15, 2.5e-9), (0.18, 0.023, 1.2e-9), (0.09, 0.09, 1.7e-9)])
 def test_pulse_gain_returns_the_planted_alpha_and_carry(alpha, carry, tau):
     print(f"planted alpha {alpha}, carry {carry}, tail {tau * 1e9:g} ns")
-    slots, edges, leads, vp_time, vp_split = planted(alpha, carry, tau)
-    moves = blocks.pulse_moves(edges, leads, slots, PERIOD, vp_time, vp_split)
+    slots, edges, advances, vp_time, vp_split = planted(alpha, carry, tau)
+    moves = blocks.pulse_moves(edges, advances, slots, PERIOD, vp_time, vp_split)
     assert [move["tau"] for move in moves] == pytest.approx([tau, tau], rel=0.03)
     found_alpha, found_carry = blocks.pulse_gain(moves)
     assert found_alpha == pytest.approx(alpha, rel=0.01)
@@ -69,8 +69,8 @@ def test_pulse_gain_returns_the_planted_alpha_and_carry(alpha, carry, tau):
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_a_1_ps_tail_under_edge_noise(seed):
     print(f"a 1 ps tail of 1.8 ns under 0.3 ps of edge noise, seed {seed}")
-    slots, edges, leads, vp_time, vp_split = planted(0.28, 0.04, 1.8e-9, noise=0.3e-12, seed=seed)
-    moves = blocks.pulse_moves(edges, leads, slots, PERIOD, vp_time, vp_split)
+    slots, edges, advances, vp_time, vp_split = planted(0.28, 0.04, 1.8e-9, noise=0.3e-12, seed=seed)
+    moves = blocks.pulse_moves(edges, advances, slots, PERIOD, vp_time, vp_split)
     assert [move["tau"] for move in moves] == pytest.approx([1.8e-9, 1.8e-9], rel=0.03)
     alpha, carry = blocks.pulse_gain(moves)
     print(f"found alpha {alpha:.4f}, carry {carry:.4f}")
@@ -80,35 +80,35 @@ def test_a_1_ps_tail_under_edge_noise(seed):
 
 def test_a_tail_too_long_for_the_spacing_fails():
     print("a 6 ns tail against pulses 8 ns apart")
-    slots, edges, leads, vp_time, vp_split = planted(0.09, 0.3, 6e-9)
+    slots, edges, advances, vp_time, vp_split = planted(0.09, 0.3, 6e-9)
     with pytest.raises(blocks.BlockError, match="tail of"):
-        blocks.pulse_moves(edges, leads, slots, PERIOD, vp_time, vp_split)
+        blocks.pulse_moves(edges, advances, slots, PERIOD, vp_time, vp_split)
 
 
 def test_a_flat_vp_split_fails():
-    slots, edges, leads, vp_time, _ = planted(0.3, 0.1, 2e-9)
+    slots, edges, advances, vp_time, _ = planted(0.3, 0.1, 2e-9)
     with pytest.raises(blocks.BlockError, match="not zero"):
-        blocks.pulse_moves(edges, leads, slots, PERIOD, vp_time, np.zeros_like(vp_time))
+        blocks.pulse_moves(edges, advances, slots, PERIOD, vp_time, np.zeros_like(vp_time))
 
 
 def test_pulse_gain_catches_a_factor_of_two():
-    slots, edges, leads, vp_time, vp_split = planted(0.36, 0.1, 2e-9)
-    moves = blocks.pulse_moves(edges, leads, slots, PERIOD, vp_time, vp_split)
-    doubled = blocks.pulse_moves(edges, 2 * leads, slots, PERIOD, vp_time, 2 * vp_split)
+    slots, edges, advances, vp_time, vp_split = planted(0.36, 0.1, 2e-9)
+    moves = blocks.pulse_moves(edges, advances, slots, PERIOD, vp_time, vp_split)
+    doubled = blocks.pulse_moves(edges, 2 * advances, slots, PERIOD, vp_time, 2 * vp_split)
     assert blocks.pulse_gain(doubled)[0] == pytest.approx(2 * blocks.pulse_gain(moves)[0], rel=1e-6)
 
 
 def test_pulse_widths_in_either_order():
-    slots, edges, leads, vp_time, vp_split = planted(0.3, 0.1, 2e-9, widths=(150e-12, 50e-12))
-    moves = blocks.pulse_moves(edges, leads, slots, PERIOD, vp_time, vp_split)
+    slots, edges, advances, vp_time, vp_split = planted(0.3, 0.1, 2e-9, widths=(150e-12, 50e-12))
+    moves = blocks.pulse_moves(edges, advances, slots, PERIOD, vp_time, vp_split)
     assert blocks.pulse_gain(moves)[0] == pytest.approx(0.3, rel=0.01)
 
 
 def test_swapped_pulses_fail():
-    print("dn leading up reads as a wrong sign")
-    slots, edges, leads, vp_time, vp_split = planted(0.3, 0.1, 2e-9, scale=-1.0)
-    moves = blocks.pulse_moves(edges, leads, slots, PERIOD, vp_time, vp_split)
-    with pytest.raises(blocks.BlockError, match="do not lead"):
+    print("dn ahead of up reads as a wrong sign")
+    slots, edges, advances, vp_time, vp_split = planted(0.3, 0.1, 2e-9, scale=-1.0)
+    moves = blocks.pulse_moves(edges, advances, slots, PERIOD, vp_time, vp_split)
+    with pytest.raises(blocks.BlockError, match="do not run ahead"):
         blocks.pulse_gain(moves)
 
 
@@ -138,24 +138,24 @@ def test_decay_and_tail_fit_by_hand():
         blocks.decay_time(times[:3], times[:3])
 
 
-def test_edge_lead_of_two_square_waves():
+def test_edge_advance_of_two_square_waves():
     print("a run 7 ps ahead after 3 ns against one without")
     edges = np.arange(-0.9e-9, 10e-9, 1 / F_RING)
     moved = edges - np.where(edges > 3e-9, 7e-12, 0.0)
-    found, lead = blocks.edge_lead(triangle(edges, 10e-9), triangle(moved, 10e-9), 0.35, 2e-9)
+    found, advance = blocks.edge_advance(triangle(edges, 10e-9), triangle(moved, 10e-9), 0.35, 2e-9)
     assert found[:10] == pytest.approx(edges[edges > 0][:10], abs=1e-13)
-    assert lead[found < 3e-9] == pytest.approx(0.0, abs=1e-13)
-    assert lead[(found > 3.5e-9) & (found < 9e-9)] == pytest.approx(7e-12, abs=1e-13)
+    assert advance[found < 3e-9] == pytest.approx(0.0, abs=1e-13)
+    assert advance[(found > 3.5e-9) & (found < 9e-9)] == pytest.approx(7e-12, abs=1e-13)
 
-    # swapped, the lead turns negative
-    _, back = blocks.edge_lead(triangle(moved, 10e-9), triangle(edges, 10e-9), 0.35, 2e-9)
+    # swapped, the advance turns negative
+    _, back = blocks.edge_advance(triangle(moved, 10e-9), triangle(edges, 10e-9), 0.35, 2e-9)
     assert back[-5] == pytest.approx(-7e-12, abs=1e-13)
 
 
-def test_edge_lead_refuses_runs_that_differ_before_the_pulse():
+def test_edge_advance_refuses_runs_that_differ_before_the_pulse():
     edges = np.arange(-0.9e-9, 10e-9, 1 / F_RING)
     with pytest.raises(blocks.BlockError, match="before the first pulse"):
-        blocks.edge_lead(triangle(edges, 10e-9), triangle(np.delete(edges, 8), 10e-9), 0.35, 2e-9)
+        blocks.edge_advance(triangle(edges, 10e-9), triangle(np.delete(edges, 8), 10e-9), 0.35, 2e-9)
 
 
 def test_decision_times_of_a_toggling_detector():
