@@ -372,6 +372,140 @@ figures that need a working band set, whose rows then have no value. On the desi
      - -4.13 ps
      - -1.13 ps
 
+Doubled wire loads
+------------------
+
+Nothing analog is drawn on this kit, so the layout step is stood in for by a rerun with every wire load doubled
+(``wire = 2``, 0.30 fF a net). The ring and the proportional node are the blocks whose margins this moves. The
+osc and model benches ran at both wire loads and every corner in one ``signoff sim`` of commit 5bed86e, and the
+prop bench in one of commit f7bdaed, whose circuits are the same. Each cell gives the figure at wire = 1, then
+at wire = 2, and the margin to the limit in the same order. The prop bench holds vring at the level of the
+running ring at band 16, fine 512, drives an AC current into vp for the pole and gm, and sinks a DC current from
+vp, as a held UP does, for the clamp. The clamp threshold is the rise of the transconductor's current above its
+rest at which the follower carries 1 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench), row it feeds
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Lowest frequency (osc), range_low and range_low_wire2
+     - at most 2.5 GHz
+     - 2.048, 2.021 GHz; margin 0.452, 0.479
+     - 2.263, 2.233 GHz; margin 0.237, 0.267
+     - 1.910, 1.888 GHz; margin 0.590, 0.612
+   * - Highest frequency (osc), range_high and range_high_wire2
+     - at least 4.0 GHz
+     - 4.583, 4.530 GHz; margin 0.583, 0.530
+     - 4.535, 4.481 GHz; margin 0.535, 0.481
+     - 4.653, 4.596 GHz; margin 0.653, 0.596
+   * - Least band overlap (osc), band_overlap and band_overlap_wire2
+     - at least 10%
+     - 51.8, 52.0%
+     - 55.7, 56.0%
+     - 52.7, 51.9%
+   * - Ring gain in the band nearest 4 GHz (osc), alpha and the bandwidth rows through Kp
+     - none set
+     - 4.82, 4.77 MHz/uA (-0.9%)
+     - 4.27, 4.19 MHz/uA (-2.0%)
+     - 5.08, 5.03 MHz/uA (-1.1%)
+   * - Fine step in the same band (osc), gain calibration
+     - none set
+     - 143.7, 141.9 kHz
+     - 136.1, 132.8 kHz
+     - 157.1, 155.4 kHz
+   * - Largest phase spacing error (osc), phase_spacing
+     - at most 0.5 ps
+     - 0.086, 0.108 ps; margin 0.414, 0.392
+     - 0.101, 0.119 ps; margin 0.399, 0.381
+     - 0.067, 0.087 ps; margin 0.433, 0.413
+   * - Pole of the proportional node (prop), prop_pole and prop_pole_wire2
+     - at least 60 MHz
+     - 144.9, 144.6 MHz; margin 84.9, 84.6
+     - 99.5, 98.9 MHz; margin 39.5, 38.9
+     - 223.7, 223.1 MHz; margin 163.7, 163.1
+   * - Capacitance on vp beside Cp, from the pole (prop)
+     - none set
+     - 7.7, 8.2 fF
+     - 12.1, 13.7 fF
+     - 8.3, 8.8 fF
+   * - Transconductor gm and gm R (prop)
+     - none set
+     - 743 uS, 3.71 at both
+     - 611 uS, 3.66 at both
+     - 960 uS, 3.84 at both
+   * - Clamp threshold above the transconductor's rest (prop)
+     - none set
+     - 27.9 uA at both
+     - 23.6 uA at both
+     - 31.5 uA at both
+   * - alpha from pump pulses at N = 10 and 16 (model), the bandwidth rows
+     - 0.18 (plan)
+     - 0.185, 0.187; 0.188, 0.184
+     - 0.160, 0.177; 0.183, 0.172
+     - 0.199, 0.202; 0.196, 0.196
+   * - Carry past the next reference edge at N = 10 and 16 (model)
+     - none set
+     - 0.051, 0.042; 0.053, 0.045
+     - 0.100, 0.099; 0.110, 0.102
+     - 0.019, 0.018; 0.030, 0.022
+   * - Lowest jitter-transfer bandwidth (model), jtf_bandwidth_low and its wire2 row
+     - at least 5 MHz
+     - 7.77, 8.21 MHz; margin 2.77, 3.21
+     - 7.12, 7.00 MHz; margin 2.12, 2.00
+     - 8.88, 8.75 MHz; margin 3.88, 3.75
+   * - Highest jitter-transfer bandwidth (model), jtf_bandwidth_high and its wire2 row
+     - at most 12 MHz
+     - 9.78, 10.08 MHz; margin 2.22, 1.92
+     - 9.05, 9.55 MHz; margin 2.95, 2.45
+     - 10.26, 10.48 MHz; margin 1.74, 1.52
+   * - Largest peaking (model), jtf_peaking and its wire2 row
+     - at most 1.5 dB
+     - 0.88, 0.83 dB; margin 0.62, 0.67
+     - 1.22, 1.20 dB; margin 0.28, 0.30
+     - 0.77, 0.79 dB; margin 0.73, 0.71
+   * - zeta at the lowest alpha and the budget's sigma/2 (model)
+     - 1.2 (plan)
+     - 1.43, 1.51
+     - 1.16, 1.17
+     - 1.50, 1.48
+   * - Cold lock (model), cold_lock
+     - at most 5 us
+     - 3.81, 3.99 us
+     - 3.82, 3.85 us
+     - 3.82, 3.86 us
+   * - Relock (model), relock at wire = 1 only
+     - at most 1 us
+     - 0.940, 0.891 us
+     - 0.909 us; 4 us at wire = 2 (a time-out, see below)
+     - 0.949, 0.867 us
+
+Doubling the wire loads costs the ring about 1% of its frequency at every code, so both ends of the band set fall
+by 0.02 to 0.06 GHz. The high end keeps at least 0.48 GHz over 4.0 GHz, and the overlap does not move. The phase
+spacing error grows by 0.02 ps. The proportional node hardly sees the doubling, because 0.15 fF more on vp is
+under 0.1% of Cp, so its pole moves by 0.3 to 0.6 MHz and gm and the clamp not at all. The loop's figures move
+through the ring's gain and the chosen band and pump code, not through the node. The bandwidth's upper margin
+narrows most, by 0.30 MHz at tt and 0.50 MHz at slow, and still leaves 1.5 MHz at fast. No doubled-load row
+closes its margin, so nothing needs restoring for the rows.
+
+The relock that no doubled-load row judges does close. At slow with wire = 2 one walk step, 11 to 12, took
+1.098 us, so the case counts as its 4 us time-out, while every one-step pair and every other walk step relocked
+within 0.96 us. The same walk at wire = 1 stays within 0.909 us. The case record of that step shows why. Its
+hand-over error was -1.95 ns, the largest of the walk, and its tracking took 128 signs to lock, two 64-sign
+judgements, where every other step took 65. The second judgement costs 0.26 us. A relock that meets the limit
+there needs the first judgement to pass, so the geared step must end nearer the detector's zero after a large
+hand-over error, or the fine code set from the 32-cycle count must leave a smaller one. Neither is built.
+
+A wire load entered in pF where fF belongs is the slip that this rerun must catch. The planted fault
+(``tests/faults/wire_pf.patch``) puts 0.15 pF a unit on vp, so at wire = 2 vp carries 0.3 pF beside Cp. In
+``signoff sim`` of the prop bench on the patched copy at commit f7bdaed the doubled-load pole fell to 61.2 MHz at
+tt, 46.6 MHz at slow and 83.2 MHz at fast, so prop_pole_wire2 fails at slow. At wire = 1 the same slip gives
+86.1, 63.7 and 121.4 MHz, which prop_pole alone would let pass. The prop bench costs 11 to 23 s of CPU a run,
+so ``signoff run`` spends well under a minute of CPU on the fault.
+
 Corner crossings
 ----------------
 
@@ -946,6 +1080,11 @@ taken up to twice the CPU on another machine.
      - 15 to 29 s
      - 1,452 to 2,651
      - 1.0 min
+   * - prop
+     - 6, and 3 for the planted wire fault
+     - 11 to 23 s (``signoff sim`` at commit f7bdaed)
+     - 1,612 to 2,811
+     - 1.7 min
    * - logic
      - 1, and 1 for the planted sign fault
      - 128 s (Icarus under cocotb, no time steps)
@@ -960,7 +1099,7 @@ taken up to twice the CPU on another machine.
      - 
      - 
      - 
-     - about 353 min
+     - about 355 min
 
 signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the whole-loop rows
 first, so the lock bench and the three loop runs start at once and the rest fill the other cores. The loop bench

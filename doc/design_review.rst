@@ -597,3 +597,39 @@ Left unjudged by the reviewer: the vpref loop's stability, the start-up and head
 cold, the clamp at fast and at the crossings, spur sources other than the static skew, the timing of the
 behavioural oscillator's edges, and the monitor's first window.
 
+Rerun with doubled wire loads
+-----------------------------
+
+The rerun of the ring and the proportional node with every wire load doubled (osc and model benches at commit
+5bed86e, prop bench at commit f7bdaed, every corner) added three cases to the table. They come from the runs,
+not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - W1
+     - At slow with wire = 2 the walk step from 11 to 12 relocks in 1.098 us, over the 1 us limit, after a
+       -1.95 ns hand-over error and two 64-sign lock judgements.
+     - moderate
+     - Open. No row judges relock at wire = 2, and at wire = 1 the worst is 0.909 us.
+     - The model bench's walks at wire = 2 (recorded in the datasheet, no row).
+   * - W2
+     - A wire load on vp entered in pF leaves the proportional pole at 63.7 MHz at slow and wire = 1, above the
+       pole row's 60 MHz, so a limit judged at wire = 1 alone lets the slip pass.
+     - moderate
+     - The pole is judged at wire = 2 too, where the same slip gives 46.6 MHz.
+     - prop_pole_wire2 and the planted fault ``wire_pf.patch`` (built).
+   * - W3
+     - The upper jitter-transfer bandwidth narrows most under the doubled loads, 10.26 to 10.48 MHz at fast,
+       through the ring's gain and the pump code chosen, not through the node.
+     - minor
+     - None needed: 1.52 MHz of margin is left.
+     - jtf_bandwidth_high_wire2 (built).
+
+

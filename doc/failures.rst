@@ -466,3 +466,18 @@ CI at 74.5 minutes
    then the transistor run), followed by the planted pump fault's model bench, which started at tt and slow
    together and at fast when slow had ended (1,449 s in all). The settling run now runs in its own folder, beside
    the transistor run, with which it shares no file.
+
+
+Doubled wire loads
+------------------
+
+Relock at slow with doubled wires
+   With every wire load doubled at slow the walk step from 11 to 12 relocked in 1.098 us, over the 1 us limit,
+   so the model bench counts it as its 4 us time-out. Its hand-over error was -1.95 ns and its tracking needed two
+   64-sign lock judgements. No row judges relock at wire = 2, so the miss gates nothing, and it is kept in the
+   datasheet's doubled-load table. Open: the geared step or the relock's fine code must leave a smaller error.
+
+A wire load in pF hidden by the limits at wire = 1
+   0.15 pF on vp where 0.15 fF belongs still leaves the proportional pole at 63.7 MHz at slow with the wire loads
+   as drawn, above the 60 MHz that the pole row asks for. Only the doubled load takes it to 46.6 MHz. The pole is
+   therefore judged at wire = 2 as well, and the planted fault is aimed at that row.

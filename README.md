@@ -52,6 +52,7 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Tracking of Kp*Icp*R against the fine DAC gain (the project's own row) | within 8% | 0 tt, -3.36 slow, +1.57 fast % | tracking bench |
 | Up and down mismatch of the pump, worst code (the project's own row) | at most 5% | 1.32 tt, 2.25 slow, 0.88 fast % | pfd_pump bench |
 | Feedback periods with a wrong N, P and S launched from fb (the project's own row) | 0 | 0 at every corner | divider bench |
+| Pole of the proportional node, at wire = 1 and 2 (the project's own rows) | at least 60 MHz | 144.9 tt, 99.5 slow, 223.7 fast MHz, at least 98.9 with wire doubled | prop bench |
 | vpref's move as a share of vp's, worse of 1 and 100 MHz (the project's own row) | at most 5% | 0.36 tt, 0.96 slow, 0.22 fast % | vpref bench |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
 | Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 3.81 tt, 3.82 slow, 3.82 fast us | model bench |
@@ -65,7 +66,7 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 
 The range rows are from the osc bench at commit 96f3f12, the lock rows from the lock bench at tt at commit
 51e6d1d, the model rows from the model bench at commit ee09045 (tt) and ef977f7 (slow and fast), the loop rows
-from the loop bench at commit d1988f6, the tracking and vpref rows from commit 96f3f12, the pump row from commit e340cf2, the divider row from
+from the loop bench at commit d1988f6, the tracking and vpref rows from commit 96f3f12, the pole rows from commit f7bdaed, the pump row from commit e340cf2, the divider row from
 commit ba2fc4a and the logic rows from the logic bench at commit ba2fc4a, each run with `signoff sim`. The lock
 bench finds its presets with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb,
 and releases the loop in geared acquisition with the whole logic co-simulated. Its error decays by 0.814 a cycle,
