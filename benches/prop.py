@@ -14,23 +14,10 @@ import vpref  # noqa: E402
 SWEEP = "ac dec 40 1meg 10g"
 LOW = 1e6
 GM_AT = 1e6
-SINK = "dc Isink 0 120u 0.5u"
+SINK_STOP = 120e-6
+SINK_STEP = 0.5e-6
 # the follower counts as clamping once it carries this much of the sunk current
 CLAMP_ON = 1e-6
-
-
-def deck(corner, vring, ac):
-    """The oscillator level with vring held at its running level, and a current sunk from vp as UP sinks it."""
-    lines = [
-        f"Vdd vdd 0 {corner.vdd}",
-        *osc.instance("0", "en", "vdd"),
-        *osc.next_stage("vdd", "0"),
-        *vpref.levels(corner.vdd, vpref.BAND, vpref.FINE, vpref.ICP_CODE),
-        f"Vhold vring 0 {vring:.5f}",
-        f"Isink vp 0 dc 0 {'ac 1' if ac else ''}",
-        ".options rshunt=1e9",
-    ]
-    return "\n".join(lines)
 
 
 def pole(frequency, magnitude, low=LOW):
@@ -84,7 +71,7 @@ def main():
 
     # AC current into vp for the pole and gm
     print("prop: AC current into vp", flush=True)
-    small = spice.run("prop_ac", deck(corner, vring, True), corner, waves=["vm(vp)", "mag(vhold#branch)"],
+    small = spice.run("prop_ac", vpref.deck(corner, "vp", vring), corner, waves=["vm(vp)", "mag(vhold#branch)"],
                       includes=[osc.LEVEL], steer=["op", SWEEP])
     frequency = small.vectors.get("frequency")
     if frequency is None:
@@ -93,13 +80,13 @@ def main():
     found = pole(frequency, impedance)
     gm = vpref.at(frequency, small.vectors["mag(vhold#branch)"], GM_AT) / vpref.at(frequency, impedance, GM_AT)
 
-    # sink a DC current from vp, as a held UP does
-    print(f"prop: DC current sunk from vp, {SINK.split()[2]} to {SINK.split()[3]}", flush=True)
-    large = spice.run("prop_clamp", deck(corner, vring, False), corner,
-                      waves=["v(vp)", "v(vpref)", "vhold#branch"], includes=[osc.LEVEL], steer=[SINK])
+    # sink a DC current from vp, as a held UP does, through the same source driven negative
+    print(f"prop: DC current sunk from vp, 0 to {SINK_STOP * 1e6:g} uA", flush=True)
+    large = spice.run("prop_clamp", vpref.deck(corner, "vp", vring), corner,
+                      waves=["v(vp)", "v(vpref)", "vhold#branch"], includes=[osc.LEVEL],
+                      steer=[f"dc Iinject 0 {-SINK_STOP:g} {-SINK_STEP:g}"])
     vectors = large.vectors
-    print(f"prop: {', '.join(vectors)}")
-    sink = vectors[next(iter(vectors))]
+    sink = -vectors["i-sweep"]
     current = vectors["vhold#branch"]
     threshold, held, sunk = clamp(sink, vectors["v(vp)"], vectors["v(vpref)"], current, resistance)
 
