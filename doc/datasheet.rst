@@ -643,7 +643,7 @@ cycles give 8.11 ps peak-to-peak, most of it the decay through cycles 17 to 26, 
 with 12 late and 4 early signs, so the loop is at the detector's zero at the end of the run. On the circuits of
 the previous release (commit 631cdbe, transconductor of 16 lvt fins) the same bench gave 6.01 ps, -2.61 ps and 7
 and 9 signs. vpref moved by at most 0.013 mV from cycle to cycle. The bench took 33.3 minutes of CPU beside seven
-other simulations; its signoff time-out is 100 minutes.
+other simulations; its signoff time-out is 75 minutes, the longest that any bench is given.
 
 The lock_late case bench (``make cases``) starts the same way with fb 3 ns late, so the pump may act on part of
 the first 3 ns UP pulse only. One run at tt on commit 857ef56, N = 16, 64 cycles: the error started at 2,945 ps,
