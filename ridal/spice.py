@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -170,3 +170,31 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), s
             raise SimulationError(f"{name}: the transient ended at {result.vectors['time'][-1]:.4e} s, "
                                   f"before its stop at {float(stop.group(1)):.4e} s (see {log})")
     return result
+
+
+def variant(corner, label, process=None, temp=None, **params):
+    """The corner with another process, temperature or parameters, from a rewritten copy of its header.
+
+    The copy and the runs that use it go in the folder label under the
+    corner's folder. Each changed line must stand once in the header, or the
+    corner could not be what its name says.
+    """
+    text = corner.header.read_text()
+    changes = []
+    if process is not None:
+        changes.append((r"7nm_[A-Za-z]+\.pm", f"7nm_{process.upper()}.pm"))
+    if temp is not None:
+        changes.append((r"^\.temp .*$", f".temp {temp:g}"))
+    for key, value in params.items():
+        changes.append((rf"^\.param {key}\s*=.*$", f".param {key}={value:g}"))
+    for pattern, line in changes:
+        text, count = re.subn(pattern, line, text, flags=re.M)
+        if count != 1:
+            raise SimulationError(f"{corner.header}: {count} places for {line!r}, not one")
+    folder = corner.folder / label
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {corner.name}, {label}\n" + text)
+    fields = {key: value for key, value in params.items() if key in ("vdd", "rscale", "cscale", "wire")}
+    return replace(corner, name=f"{corner.name}_{label}", temp=corner.temp if temp is None else float(temp),
+                   header=header, folder=folder, **fields)
