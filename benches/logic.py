@@ -131,6 +131,10 @@ def sim_cases(sets):
                  for phase in (-0.4375, -0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125, 0.4375)]
     add(typical, "count_low_ring_F7", "count", points=f7_points, ticks=12)
 
+    # Bias wait with the ring at the plan's slowest logic clock (190 MHz) and at the band set's ends
+    wait_points = [{"hz": hz, "ref_phase": phase} for hz in (1.52e9, 1.89e9, 4.67e9) for phase in phases]
+    add(typical, "bias_wait_ends", "wait", points=wait_points)
+
     # Relock with the band step read as 62.5 or 93.8 MHz (F8)
     add(typical, "relock_step_62m5_F8", "relock", ratio=15, ratio_to=16, band_step=4)
     add(typical, "relock_step_93m8_F8", "relock", ratio=15, ratio_to=16, band_step=6)
@@ -227,7 +231,7 @@ def closed_cases(folder):
 
 
 def reset_test(folder):
-    """Compile and run the Icarus reset test in folder; return the count of unknown output bits."""
+    """Run the Icarus reset test in folder; return its unknown output bits and its wrong bias_fast readings."""
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         sys.exit("logic: no RTL in rtl/")
@@ -241,13 +245,14 @@ def reset_test(folder):
     print(run.stdout, flush=True)
     unknowns = re.search(r"^reset_unknowns = (\d+)$", run.stdout, re.M)
     checks = re.search(r"^reset_checks = (\d+)$", run.stdout, re.M)
-    if not unknowns or not checks or int(checks.group(1)) == 0:
+    bypass = re.search(r"^reset_bypass_errors = (\d+)$", run.stdout, re.M)
+    if not unknowns or not checks or not bypass or int(checks.group(1)) == 0:
         sys.exit("logic: reset_tb printed no result")
 
-    # vvp exits 1 on an unknown output; the count is the figure
-    if run.returncode != 0 and int(unknowns.group(1)) == 0:
-        sys.exit(f"logic: vvp exited {run.returncode} with no unknown output counted")
-    return int(unknowns.group(1))
+    # vvp exits 1 on an unknown output or a wrong bias_fast; the counts are the figures
+    if run.returncode != 0 and int(unknowns.group(1)) == 0 and int(bypass.group(1)) == 0:
+        sys.exit(f"logic: vvp exited {run.returncode} with no unknown output or wrong bias_fast counted")
+    return int(unknowns.group(1)), int(bypass.group(1))
 
 
 def listed_misses():
@@ -275,10 +280,10 @@ def main():
 
     # A reset test that cannot compile or run still lets the closed-loop cases run
     try:
-        unknowns = reset_test(folder)
+        unknowns, bypass_errors = reset_test(folder)
     except (subprocess.CalledProcessError, SystemExit) as error:
         print(f"logic: reset test could not run ({error})", flush=True)
-        unknowns = None
+        unknowns = bypass_errors = None
 
     # Closed-loop cases under cocotb
     listed = listed_misses()
@@ -286,6 +291,11 @@ def main():
     print(f"logic: {total - len(misses)} of {total} closed-loop cases pass", flush=True)
     if misses:
         print(f"logic: misses {', '.join(misses)}", flush=True)
+
+    # A wrong bias_fast in the reset test fails like a case
+    if bypass_errors:
+        print(f"logic: reset_tb: MISS bias_fast wrong at {bypass_errors} checks", flush=True)
+        misses.append("reset_tb_bias_fast")
 
     # split off the listed misses, which stay in the bench
     unlisted = [name for name in misses if name not in listed]
@@ -302,6 +312,7 @@ def main():
     print(f"listed_passing = {len(passing)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
+        print(f"reset_bypass_errors = {bypass_errors}")
     print(f"cpu_s = {cpu_seconds():.2f}")
     print("steps = 0")
     if unknowns is None:

@@ -26,7 +26,7 @@ PEEKS = ("gear", "mode", "band_step")
 
 # watch word of loop_tb, most significant field first
 WATCH = (("gear", 8), ("mode", 8), ("band_step", 8), ("band", 5), ("fine", 10), ("icp", 5), ("cp_en", 1),
-         ("p", 4), ("s", 3), ("lock", 1), ("lol", 1), ("cal_fail", 1), ("ratio_bad", 1),
+         ("bias_fast", 1), ("p", 4), ("s", 3), ("lock", 1), ("lol", 1), ("cal_fail", 1), ("ratio_bad", 1),
          ("fine_rail_hi", 1), ("fine_rail_lo", 1))
 
 RESET_HOLD_S = 40e-9
@@ -42,6 +42,10 @@ IN_FLIGHT_SIGNS = 4
 EVENT_LIMIT = 3_000_000
 COLD_LIMIT_S = 5e-6
 RELOCK_LIMIT_S = 1e-6
+# bias settling with the filter bypassed, the plan's cold-start budget
+BIAS_WAIT_S = 0.4e-6
+# modes with the loop closed, in which the bias filter is in
+CLOSED_MODES = ("ACQUIRE", "TRACK", "RELOCK")
 MARGIN_STEPS = 0.3
 # the numerator of gain calibration, icp = ICP_NUM * N / dc, read from the logic
 ICP_NUM = rtl_parameter("ICP_NUM")
@@ -105,6 +109,8 @@ class Loop:
         self.signs = []
         self.fine_force = None
         self.free_codes = None
+        self.frozen_hz = None
+        self.resets = []
         self.on_clock = []
         self.events = 0
 
@@ -178,6 +184,8 @@ class Loop:
         self.plant.set_codes(**self.plant_codes(values))
         if self.fine_force is not None:
             self.plant.pin_fine(self.fine_force)
+        if self.frozen_hz is not None:
+            self.plant.freeze(self.frozen_hz)
         self.base_s = math.ceil(self.now() * 1e12 + 1) * 1e-12
         self.pending = None
 
@@ -248,6 +256,7 @@ class Loop:
             tb.preset_track.value = preset.get("track", 1)
         await self.start_plant(start_phase_s, tree_s)
         release = self.base_s + RESET_HOLD_S + RELEASE_SKEW_S
+        self.resets.append((self.now(), release))
         await self.run(release)
         tb.rst_n.value = 1
         return release
@@ -269,6 +278,33 @@ class Loop:
         first = bisect.bisect_right(series, start, key=lambda item: item[0]) - 1
         last = bisect.bisect_right(series, end, key=lambda item: item[0])
         return {value for _, value in series[max(first, 0):last]}
+
+    def held(self, name, time):
+        # the value the field held at time, None before its first reading
+        series = self.series.get(name, [])
+        index = bisect.bisect_right(series, time, key=lambda item: item[0]) - 1
+        return series[index][1] if index >= 0 else None
+
+    def bypass_errors(self):
+        """Readings since the first reset at which bias_fast is not high in reset and while the loop is open.
+
+        Each is (time, mode, bias_fast). In reset, from the first reading after
+        rst_n fell to its release, bias_fast must be high whatever the mode
+        register still holds.
+        """
+        if not self.resets:
+            return []
+        first = self.resets[0][0]
+        times = {time for name in ("mode", "bias_fast") for time, _ in self.series.get(name, []) if time >= first}
+        times |= {time for pair in self.resets for time in pair}
+        wrong = []
+        for time in sorted(times):
+            mode, level = self.held("mode", time), self.held("bias_fast", time)
+            in_reset = any(start <= time <= release for start, release in self.resets)
+            wanted = 1 if in_reset or mode not in CLOSED_MODES else 0
+            if level != wanted:
+                wrong.append((time, mode, level))
+        return wrong
 
     def errors(self, start, end):
         # fb minus the nearest reference edge, for fb edges in [start, end]
@@ -371,6 +407,30 @@ def in_range(values):
     return 0 <= values["band"] <= 31 and 0 <= values["fine"] <= FINE_TOP and 0 <= values["icp"] <= 31
 
 
+def first_change(loop, name, values, start, end=math.inf):
+    # time of the first reading after start at which the field takes one of values
+    return next((time for time, value in loop.changes(name, start, end) if value in values and time > start), None)
+
+
+def bypass_cycle(loop, start, end, misses, label):
+    """bias_fast high from start through band search and calibration, falling as acquisition begins.
+
+    Returns the times after start of the band search, of acquisition and of
+    the fall of bias_fast, each None when it never came.
+    """
+    search = first_change(loop, "mode", {"SEARCH"}, start, end)
+    acquire = first_change(loop, "mode", {"ACQUIRE"}, search if search is not None else start, end)
+    fall = first_change(loop, "bias_fast", {0}, start, end)
+    if loop.held("bias_fast", search if search is not None else start) != 1:
+        misses.append(f"{label}: bias_fast low in band search")
+    if search is not None and "CALIBRATE" not in loop.values_between("mode", search, acquire or end):
+        misses.append(f"{label}: no calibration between band search and acquisition")
+    if acquire is not None and fall != acquire:
+        fell = "never" if fall is None else f"at {us(fall - start)} us"
+        misses.append(f"{label}: bias_fast fell {fell}, acquisition began at {us(acquire - start)} us")
+    return search, acquire, fall
+
+
 async def lock_from_cold(loop, ratio, hold_s, timeout_s, misses, changes=(), preset=None):
     """Cold start at ratio, returning the release time and the lock figures.
 
@@ -387,6 +447,21 @@ async def lock_from_cold(loop, ratio, hold_s, timeout_s, misses, changes=(), pre
     values = loop.watch
     end = loop.now()
     _, mean = loop.settled(end)
+
+    # bias_fast through the start, the bias wait before the band search
+    if preset is None:
+        search, acquire, fall = bypass_cycle(loop, release, end, misses, "cold start")
+        wait = None if search is None else search - release
+        if wait is not None and wait < BIAS_WAIT_S:
+            misses.append(f"band search {wait * 1e6:.3f} us after release, the bias wait is "
+                          f"{BIAS_WAIT_S * 1e6:.1f} us")
+    else:
+        search, wait = None, None
+        fall = first_change(loop, "bias_fast", {0}, release, end)
+        closing = first_change(loop, "mode", set(CLOSED_MODES), release, end)
+        if closing is None or fall != closing:
+            misses.append(f"bias_fast fell at {us(None if fall is None else fall - release)} us, the loop closed at "
+                          f"{us(None if closing is None else closing - release)} us")
     figures = {
         "lock_us": us(None if locked is None else locked - release),
         "lock_rise_us": us(None if rise is None else rise - release),
@@ -402,6 +477,8 @@ async def lock_from_cold(loop, ratio, hold_s, timeout_s, misses, changes=(), pre
         "nearest_band": band_for(loop.gains, target_hz(loop.gains, ratio)),
         "search_bands": [value for time, value in loop.series.get("band", []) if time > release][:8],
         "modes": [value for time, value in loop.series.get("mode", []) if time > release],
+        "bias_wait_us": us(wait),
+        "bypass_open_us": us(None if fall is None else fall - release),
     }
     if locked is None:
         misses.append(f"no settled lock within {timeout_s * 1e6:.1f} us of release")
@@ -532,6 +609,14 @@ async def relock_steps(loop, ratio_to, misses, limit_s, timeout_s=4e-6, hold_s=0
         misses.append("loss of lock set")
     if (values["p"], values["s"]) != divider_code(ratio_to):
         misses.append(f"divider code {values['p']}, {values['s']} is not N = {ratio_to}")
+
+    # the bias filter stays in through a relock, and a band search bypasses it again
+    bypass = loop.values_between("bias_fast", change, loop.now())
+    figures["bias_fast_seen"] = sorted(bypass)
+    if expect_search:
+        bypass_cycle(loop, change, loop.now(), misses, "search after the ratio change")
+    elif bypass != {0}:
+        misses.append(f"bias_fast read {sorted(bypass)} through the relock, must stay 0")
     figures["gear_shift"] = values["gear"]
     figures["icp_fresh"] = fresh_icp(loop.gains, values["band"], ratio_to)
     return timed_out(figures, "relock_us", timeout_s, misses)
@@ -637,6 +722,19 @@ async def case_recover(loop, case, misses):
         misses.append(f"lock {(locked - freed) * 1e6:.2f} us after the release, limit {limit * 1e6:.1f} us")
     if "SEARCH" not in modes:
         misses.append("no band search after the loss of lock")
+
+    # the band search after the loss of lock bypasses the filter again until acquisition
+    # The search starts at the clock edge that sets lol, so the watch opens a picosecond before it.
+    lost = rises[0] - 1e-12
+    search, _, fall = bypass_cycle(loop, lost, loop.now(), misses, "search after the loss of lock")
+    bypass_rise = first_change(loop, "bias_fast", {1}, lost)
+    figures.update({"bypass_rise_us": us(None if bypass_rise is None else bypass_rise - rises[0]),
+                    "bypass_high_us": us(None if bypass_rise is None or fall is None else fall - bypass_rise)})
+    if search is None:
+        misses.append("bias_fast: no band search after the loss of lock")
+    elif bypass_rise != search:
+        misses.append(f"bias_fast rose at {figures['bypass_rise_us']} us after the loss of lock, the band search "
+                      f"began at {us(search - rises[0])} us")
     if lol_seen != {1}:
         misses.append(f"lol read {sorted(lol_seen)} after the loss of lock, must stay 1")
     return timed_out(figures, "lock_us", timeout, misses)
@@ -748,8 +846,12 @@ async def case_hold(loop, case, misses):
                "mean_error_ps": ps(float(errors.mean())) if len(errors) else None,
                "rms_error_ps": ps(float(np.sqrt(np.mean((errors - errors.mean()) ** 2)))) if len(errors) else None,
                "fine_span": [min(fines), max(fines)], "band": loop.watch["band"]}
+    bypass = loop.values_between("bias_fast", start, end)
+    figures["bias_fast_seen"] = sorted(bypass)
     if falls or loop.watch["lock"] != 1:
         misses.append(f"lock fell {len(falls)} times in {case['hold_us']} us")
+    if bypass != {0}:
+        misses.append(f"bias_fast read {sorted(bypass)} while lock was held, must stay 0")
     if loop.watch["lol"]:
         misses.append("loss of lock set")
     return figures
@@ -914,9 +1016,35 @@ async def case_count(loop, case, misses):
     return {"points": points, "worst_window_error": max((point["window_error"] or 0) for point in points)}
 
 
+async def case_wait(loop, case, misses):
+    """Ring held at fixed frequencies from reset, the bias wait from release to the band search."""
+    points = []
+    for point in case["points"]:
+        loop.frozen_hz = point["hz"]
+        phase = point.get("ref_phase", 0.0) / loop.gains.f_ref
+        release = await loop.reset(case.get("ratio", 16), start_phase_s=phase)
+        await loop.run(release + 2 * BIAS_WAIT_S, stop=lambda run_loop: run_loop.watch["mode"] == "SEARCH")
+        search = first_change(loop, "mode", {"SEARCH"}, release)
+        wait = None if search is None else search - release
+        high = loop.values_between("bias_fast", loop.resets[-1][0], loop.now())
+        summary = {"hz": point["hz"], "ref_phase": point.get("ref_phase", 0.0), "wait_us": us(wait),
+                   "bias_fast_seen": sorted(high)}
+        points.append(summary)
+        if wait is None:
+            misses.append(f"{summary}: no band search within {2 * BIAS_WAIT_S * 1e6:.1f} us of release")
+        elif wait < BIAS_WAIT_S:
+            misses.append(f"{summary}: band search {wait * 1e6:.4f} us after release, the bias wait is "
+                          f"{BIAS_WAIT_S * 1e6:.1f} us")
+        if high != {1}:
+            misses.append(f"{summary}: bias_fast read {sorted(high)} from reset to the band search")
+    loop.frozen_hz = None
+    waits = [point["wait_us"] for point in points if point["wait_us"] is not None]
+    return {"points": points, "shortest_wait_us": min(waits, default=None), "longest_wait_us": max(waits, default=None)}
+
+
 CASES = {"cold": case_cold, "preset": case_preset, "relock": case_relock, "ratio_bad": case_ratio_bad,
          "skew": case_skew, "hold": case_hold, "pin": case_pin, "jump": case_jump, "frozen": case_frozen,
-         "dead": case_dead, "count": case_count, "walk": case_walk, "recover": case_recover}
+         "dead": case_dead, "count": case_count, "walk": case_walk, "recover": case_recover, "wait": case_wait}
 
 
 async def run_one(tb, gains_text, case):
@@ -931,6 +1059,13 @@ async def run_one(tb, gains_text, case):
         loop = Loop(tb, gains, case["seed"], noise=case.get("noise", True))
         started = loop.now()
         figures = await CASES[case["kind"]](loop, case, misses)
+
+        # bias_fast against the mode at every reading of the case
+        wrong = loop.bypass_errors()
+        figures["bypass_errors"] = len(wrong)
+        if wrong:
+            time, mode, level = wrong[0]
+            misses.append(f"bias_fast {level} in {mode} at {us(time - started)} us, {len(wrong)} readings wrong")
         result.update(figures)
         result["passed"] = not misses
     except Exception as error:

@@ -23,22 +23,22 @@ module loop_tb;
     logic [9:0] fine;
     logic [3:0] p;
     logic [2:0] s;
-    logic       cp_en, lock, lol, cal_fail, ratio_bad;
+    logic       cp_en, bias_fast, lock, lol, cal_fail, ratio_bad;
     logic       fine_rail_hi, fine_rail_lo;
 
     // Outputs and peeks packed for one read a logic cycle
-    logic [57:0] watch;
+    logic [58:0] watch;
 
     ctrl dut (
         .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
         .ratio(ratio), .preset_en(preset_en), .preset_band(preset_band),
         .preset_fine(preset_fine), .preset_icp(preset_icp), .preset_track(preset_track),
-        .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .p(p), .s(s),
+        .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .bias_fast(bias_fast), .p(p), .s(s),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
         .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
     );
 
-    assign watch = {8'(dut.gear_shift), 8'(dut.mode), 8'(dut.band_step), band, fine, icp, cp_en, p, s,
+    assign watch = {8'(dut.gear_shift), 8'(dut.mode), 8'(dut.band_step), band, fine, icp, cp_en, bias_fast, p, s,
                     lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo};
 
 endmodule

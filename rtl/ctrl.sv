@@ -7,7 +7,7 @@ module ctrl #(
     parameter int DC_DEFAULT = 78,
     // Band step assumed until a search, ring cycles a 16-cycle count
     parameter int BAND_STEP_DEFAULT = 5,
-    parameter int SETTLE_TICKS = 12
+    parameter int SETTLE_TICKS = 24
 ) (
     input  logic       refclk,
     input  logic       fb,
@@ -25,6 +25,7 @@ module ctrl #(
     output logic [9:0] fine,
     output logic [4:0] icp,
     output logic       cp_en,
+    output logic       bias_fast,
     output logic [3:0] p,
     output logic [2:0] s,
     output logic       lock,
@@ -82,7 +83,7 @@ module ctrl #(
     logic [7:0] step_value;
     logic [9:0] fine_value, fine_q, code;
     logic       rail_hi_q, rail_lo_q;
-    logic       lock_q, lol_q, lost_lock, cal_fail_q;
+    logic       lock_q, lol_q, lost_lock, cal_fail_q, bias_fast_q;
     logic [6:0] divider_fb;
 
     // Synchronise the reset release to the logic clock
@@ -189,7 +190,8 @@ module ctrl #(
         .gear_start  (gear_start),
         .gear_wide   (gear_wide),
         .cal_fail    (cal_fail_q),
-        .fine_steep  (fine_steep)
+        .fine_steep  (fine_steep),
+        .bias_fast   (bias_fast_q)
     );
 
     // Record the band step of the search
@@ -264,12 +266,15 @@ module ctrl #(
     // so the outputs are defined from the moment rst_n falls, with or
     // without a running clock. The pump stays off in reset, presets or not,
     // so that the first reference edge can be placed before the loop closes.
+    // The bias filter stays bypassed in reset, so the gate line settles from
+    // the moment rst_n falls.
     // P and S keep the start code after release until the fb domain has
     // launched its first word, one to two fb periods later.
     assign band         = reset ? start_band : band_q;
     assign fine         = reset ? start_fine : fine_q;
     assign icp          = reset ? start_icp  : icp_q;
     assign cp_en        = reset ? 1'b0       : closed;
+    assign bias_fast    = reset ? 1'b1       : bias_fast_q;
     assign {p, s}       = divider_fb;
     assign lock         = reset ? 1'b0 : lock_q;
     assign lol          = reset ? 1'b0 : lol_q;

@@ -4,8 +4,10 @@ module sequencer #(
     parameter int ICP_NUM = 74,
     parameter int DC_MIN = 32,
     parameter int DC_DEFAULT = 78,
-    // Bias settling after reset, 12 ticks of 4 reference cycles (0.19 us)
-    parameter int SETTLE_TICKS = 12
+    // Bias settling after reset, in ticks of 4 reference cycles
+    // The first tick comes about 40 ns after release, so 24 ticks start the
+    // band search 0.417 to 0.440 us after it, at clk_div8 of 584 to 190 MHz.
+    parameter int SETTLE_TICKS = 24
 ) (
     input  logic        clk,
     input  logic        reset,
@@ -35,7 +37,8 @@ module sequencer #(
     output logic        gear_start,
     output logic        gear_wide,
     output logic        cal_fail,
-    output logic        fine_steep
+    output logic        fine_steep,
+    output logic        bias_fast
 );
 
     // Mode codes, the same in ctrl
@@ -303,9 +306,14 @@ module sequencer #(
         end
     end
 
+    // Step the modes
+    // bias_fast is registered with each mode change, so the bias filter's
+    // bypass never sees a decoding glitch. It is high until the loop closes,
+    // in FAIL too, and again from every band search.
     always_ff @(posedge clk)
         if (reset) begin
             mode             <= RESET;
+            bias_fast        <= 1'b1;
             band             <= start_band;
             icp              <= start_icp;
             settle           <= 5'd0;
@@ -333,13 +341,15 @@ module sequencer #(
                 learned <= 1'b0;
 
             if (search_start) begin
-                mode    <= SEARCH;
-                band    <= search_band;
-                learned <= 1'b0;
+                mode      <= SEARCH;
+                bias_fast <= 1'b1;
+                band      <= search_band;
+                learned   <= 1'b0;
             end else if (relock_start) begin
 
                 // add one ratio step of f_ref, continuing a walk under way
                 mode         <= RELOCK;
+                bias_fast    <= 1'b0;
                 relock_phase <= WALK;
                 relock_again <= 1'b0;
                 counted      <= 1'b0;
@@ -353,9 +363,10 @@ module sequencer #(
             end else begin
                 case (mode)
                     RESET:
-                        if (preset_en)
-                            mode <= preset_track ? TRACK : ACQUIRE;
-                        else if (tick)
+                        if (preset_en) begin
+                            mode      <= preset_track ? TRACK : ACQUIRE;
+                            bias_fast <= 1'b0;
+                        end else if (tick)
                             settle <= settle + 5'd1;
                     SEARCH:
                         if (search_band_load) begin
@@ -370,7 +381,8 @@ module sequencer #(
                             mode     <= FAIL;
                             cal_fail <= 1'b1;
                         end else if (cal_done) begin
-                            mode <= ACQUIRE;
+                            mode      <= ACQUIRE;
+                            bias_fast <= 1'b0;
                         end
                     end
                     ACQUIRE:

@@ -24,6 +24,8 @@ LAUNCH_EDGES = 4
 DC_DEFAULT = 78
 MODES = {"RESET": 0, "SEARCH": 1, "CALIBRATE": 2, "ACQUIRE": 3, "TRACK": 4, "RELOCK": 5, "FAIL": 6}
 MODE_NAMES = {code: name for name, code in MODES.items()}
+# modes with the loop closed, in which the bias filter is in
+CLOSED_MODES = ("ACQUIRE", "TRACK", "RELOCK")
 
 
 def divider_code(n):
@@ -40,7 +42,7 @@ def value(handle):
 
 
 def outputs(tb):
-    names = ("band", "fine", "icp", "cp_en", "p", "s", "lock", "lol", "cal_fail", "ratio_bad",
+    names = ("band", "fine", "icp", "cp_en", "bias_fast", "p", "s", "lock", "lol", "cal_fail", "ratio_bad",
              "fine_rail_hi", "fine_rail_lo")
     return {name: value(getattr(tb, name)) for name in names}
 
@@ -253,7 +255,7 @@ async def check_codes(tb, expected, when):
 async def reset_codes(tb):
     """rst_n loads the mid codes, or the presets with preset_en."""
     p_code, s_code = divider_code(12)
-    mid = {"band": 16, "fine": 512, "icp": 16, "cp_en": 0, "p": p_code, "s": s_code,
+    mid = {"band": 16, "fine": 512, "icp": 16, "cp_en": 0, "bias_fast": 1, "p": p_code, "s": s_code,
            "lock": 0, "lol": 0, "cal_fail": 0, "ratio_bad": 0, "fine_rail_hi": 0, "fine_rail_lo": 0}
 
     # mid codes, before and after release, with signs arriving
@@ -266,10 +268,10 @@ async def reset_codes(tb):
 
     # presets, and tracking from the start
     preset = (3, 1000, 21)
-    want = {"band": 3, "fine": 1000, "icp": 21, "cp_en": 1, "p": p_code, "s": s_code,
+    want = {"band": 3, "fine": 1000, "icp": 21, "cp_en": 1, "bias_fast": 0, "p": p_code, "s": s_code,
             "lock": 0, "lol": 0, "cal_fail": 0, "ratio_bad": 0, "fine_rail_hi": 0, "fine_rail_lo": 0}
     await apply_reset(tb, ratio=12, preset=preset)
-    await check_codes(tb, {**want, "cp_en": 0}, "presets in reset without a clock")
+    await check_codes(tb, {**want, "cp_en": 0, "bias_fast": 1}, "presets in reset without a clock")
     await release(tb)
     await check_codes(tb, want, "presets after release")
     await start_pairs(tb)
@@ -463,6 +465,8 @@ async def watch_modes(tb, cycles, allowed_codes, stop_mode=None):
             problems.append(f"cycle {cycle}: p, s = {code}")
         if mode == "RELOCK" and value(tb.cp_en):
             problems.append(f"cycle {cycle}: pump on in RELOCK")
+        if value(tb.bias_fast) != (mode not in CLOSED_MODES):
+            problems.append(f"cycle {cycle}: bias_fast {value(tb.bias_fast)} in {mode}")
         if stop_mode and mode == stop_mode and len(seen) > 1:
             break
     await Timer(1, unit="ps")
@@ -604,8 +608,10 @@ async def ratio_changes(tb):
     await ReadOnly()
     tb._log.info(f"15 -> 12: modes {[mode for mode, _ in seen]}, band {value(tb.band)}, fine {value(tb.fine)}, "
                  f"cp_en {value(tb.cp_en)}")
-    if MODE_NAMES[value(tb.dut.mode)] != "SEARCH" or value(tb.cp_en) or value(tb.fine) != 512:
-        problems.append(f"15 -> 12 ended in {MODE_NAMES[value(tb.dut.mode)]}, cp_en {value(tb.cp_en)}")
+    if MODE_NAMES[value(tb.dut.mode)] != "SEARCH" or value(tb.cp_en) or value(tb.fine) != 512 \
+            or not value(tb.bias_fast):
+        problems.append(f"15 -> 12 ended in {MODE_NAMES[value(tb.dut.mode)]}, cp_en {value(tb.cp_en)}, "
+                        f"bias_fast {value(tb.bias_fast)}")
     await Timer(1, unit="ps")
     if await launched_code(tb) != codes[12]:
         problems.append(f"15 -> 12 launched p, s {value(tb.p)}, {value(tb.s)}")
@@ -619,7 +625,7 @@ async def ratio_changes(tb):
     state = outputs(tb)
     tb._log.info(f"fixed ring: modes {[mode for mode, _ in seen]}, outputs {state}")
     if MODE_NAMES[value(tb.dut.mode)] != "FAIL" or state["cal_fail"] != 1 or state["cp_en"] != 0 \
-            or state["fine"] != 512 or state["lock"] != 0:
+            or state["bias_fast"] != 1 or state["fine"] != 512 or state["lock"] != 0:
         problems.append(f"fixed ring ended in {MODE_NAMES[value(tb.dut.mode)]} with {state}")
     await Timer(1, unit="ps")
 

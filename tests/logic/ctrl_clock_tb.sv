@@ -22,7 +22,7 @@ module ctrl_clock_tb #(
     logic [9:0] fine;
     logic [3:0] p;
     logic [2:0] s;
-    logic       cp_en, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
+    logic       cp_en, bias_fast, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
 
     logic [31:0] tick = 0;
     logic        fb_raw, fb_gate = 1'b0, fb, clk_div8, refclk;
@@ -56,7 +56,7 @@ module ctrl_clock_tb #(
         .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
         .ratio(ratio), .preset_en(preset_en), .preset_band(preset_band),
         .preset_fine(preset_fine), .preset_icp(preset_icp), .preset_track(preset_track),
-        .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .p(p), .s(s),
+        .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .bias_fast(bias_fast), .p(p), .s(s),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
         .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
     );

@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 34;
+    localparam int OUTPUT_BITS = 35;
 
     logic       ring = 1'b0, refclk = 1'b0, fb = 1'b0, bb = 1'b0, rst_n = 1'b1;
     logic       clocks_on = 1'b0;
@@ -18,22 +18,22 @@ module reset_tb;
     logic [9:0] fine;
     logic [3:0] p;
     logic [2:0] s;
-    logic       cp_en, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
+    logic       cp_en, bias_fast, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
 
     logic [OUTPUT_BITS-1:0] outputs, unknown_bits;
-    integer      checks = 0;
+    integer      checks = 0, wrong_levels = 0;
     integer      unknowns, bit_index, round, cycle, fb_count = 0;
 
     ctrl dut (
         .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
         .ratio(ratio), .preset_en(preset_en), .preset_band(preset_band),
         .preset_fine(preset_fine), .preset_icp(preset_icp), .preset_track(preset_track),
-        .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .p(p), .s(s),
+        .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .bias_fast(bias_fast), .p(p), .s(s),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
         .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
     );
 
-    assign outputs = {band, fine, icp, cp_en, p, s, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo};
+    assign outputs = {band, fine, icp, cp_en, bias_fast, p, s, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo};
 
     // Run a 4 GHz ring, its Johnson divider and a 250 MHz reference
     // clk_div8 follows state[0] through 150 ps of clock tree, fb is ring/13.
@@ -59,6 +59,17 @@ module reset_tb;
             $display("unknown outputs %s: %b", when, outputs);
     endtask
 
+    // Count a bias_fast level other than the one wanted
+    // The filter is bypassed in reset and until the loop closes. With presets
+    // the loop closes on the third clock edge after release, once the
+    // synchroniser has let go of reset.
+    task automatic check_bypass(input string when, input logic wanted);
+        if (bias_fast !== wanted) begin
+            wrong_levels = wrong_levels + 1;
+            $display("bias_fast %b %s, wanted %b", bias_fast, when, wanted);
+        end
+    endtask
+
     initial begin
         unknown_bits = '0;
         for (round = 0; round < 3; round++) begin
@@ -69,17 +80,20 @@ module reset_tb;
             // assert reset with the clocks stopped
             #2000 rst_n = 1'b0;
             #1000 check("in reset, no clock");
+            check_bypass("in reset, no clock", 1'b1);
 
             // run the clocks in reset
             clocks_on = 1'b1;
             repeat (4) @(posedge clk_div8);
             #100 check("in reset, clocks running");
+            check_bypass("in reset, clocks running", 1'b1);
 
             // release and watch the outputs through the first modes
             #333 rst_n = 1'b1;
             for (cycle = 0; cycle < 400; cycle++) begin
                 @(posedge clk_div8);
                 #100 check("after release");
+                check_bypass("after release", cycle < 2 || !preset_en);
             end
             $display("round %0d ends in mode %0d", round, dut.mode);
             clocks_on = 1'b0;
@@ -90,8 +104,11 @@ module reset_tb;
             unknowns = unknowns + unknown_bits[bit_index];
         $display("reset_checks = %0d", checks);
         $display("reset_unknowns = %0d", unknowns);
+        $display("reset_bypass_errors = %0d", wrong_levels);
         if (unknowns != 0)
             $fatal(1, "ctrl drove %0d unknown output bits after reset", unknowns);
+        if (wrong_levels != 0)
+            $fatal(1, "bias_fast was wrong at %0d checks", wrong_levels);
         $finish;
     end
 

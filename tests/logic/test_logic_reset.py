@@ -1,4 +1,4 @@
-"""Icarus reset test of ctrl: no unknown output after reset."""
+"""Icarus reset test of ctrl: no unknown output after reset, and bias_fast high in reset."""
 
 import re
 import subprocess
@@ -26,7 +26,9 @@ def test_reset_has_no_unknown_outputs():
     print(run.stdout, flush=True)
     found = re.search(r"^reset_unknowns = (\d+)$", run.stdout, re.M)
     checks = re.search(r"^reset_checks = (\d+)$", run.stdout, re.M)
-    assert found and checks, "reset_tb printed no result"
+    bypass = re.search(r"^reset_bypass_errors = (\d+)$", run.stdout, re.M)
+    assert found and checks and bypass, "reset_tb printed no result"
     assert int(checks.group(1)) > 0, "reset_tb checked nothing"
     assert int(found.group(1)) == 0, f"{found.group(1)} output bits unknown after reset"
+    assert int(bypass.group(1)) == 0, f"bias_fast wrong at {bypass.group(1)} checks"
     assert run.returncode == 0, f"vvp exited {run.returncode}"
