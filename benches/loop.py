@@ -422,6 +422,7 @@ def transistor_figures(corner, found, spent):
         "band_end": last["band"],
         "icp_end": last["icp"],
         "cp_en_end": last["cp_en"],
+        "bias_fast_end": last["bias_fast"],
     }
     return figures, runs
 

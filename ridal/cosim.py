@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 
 INPUTS = ("refclk", "fb", "bb", "clk_div8", "state0", "state1", "state2", "state3", "rst_n")
-CODES = (("band", 5), ("fine", 10), ("icp", 5), ("cp_en", 1), ("p", 4), ("s", 3), ("lock", 1), ("lol", 1))
+CODES = (("band", 5), ("fine", 10), ("icp", 5), ("cp_en", 1), ("bias_fast", 1), ("p", 4), ("s", 3), ("lock", 1),
+         ("lol", 1))
 OUTPUTS = tuple(name if width == 1 else f"{name}{bit}" for name, width in CODES for bit in range(width))
 VVP_LIBRARY = "ivlng"
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -54,7 +55,7 @@ module {module} (
     wire [9:0] fine;
     wire [3:0] p;
     wire [2:0] s;
-    wire cp_en, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
+    wire cp_en, bias_fast, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
 
     assign {{refclk, fb, bb, clk_div8, state[0], state[1], state[2], state[3], rst_n}} = din;
 
@@ -63,7 +64,7 @@ module {module} (
         .ratio(5'd{ratio}),
         .preset_en(1'b1), .preset_band(5'd{band}), .preset_fine(10'd{fine}), .preset_icp(5'd{icp}),
         .preset_track(1'b{1 if track else 0}),
-        .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .p(p), .s(s),
+        .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .bias_fast(bias_fast), .p(p), .s(s),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
         .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
     );
@@ -102,7 +103,7 @@ def spice_lines(folder, band, fine, icp, ratio, vdd, prefix="", inputs=INPUTS,
 
     inputs names the analog nets of refclk, fb, bb, clk_div8, state0..3 and
     rst_n in that order; every output net (band0..4, fine0..9, icp0..4, cp_en,
-    p0..3, s0..2, lock, lol) carries prefix and is driven by one kit inverter
+    bias_fast, p0..3, s0..2, lock, lol) carries prefix and is driven by one kit inverter
     from supply = (vdd net, vss net). The loop starts in geared acquisition
     from the presets, or in tracking with track.
     """

@@ -431,7 +431,7 @@ def settle_level(corner, ring, dividers, nominal, offset, hold=0.0):
     reference = source_lines(PLL, ["xrefbuf", "xpfd", "xbbpd", "cup", "cdn"])
     lines = [
         "* oscillator level: bias, pump, prop and DACs on transistors, the ring behavioural",
-        f".subckt settle_osc up dn {pumps} cp_en {bands} {fines} vp vpref vring fb clk_div8 "
+        f".subckt settle_osc up dn {pumps} cp_en bias_fast {bands} {fines} vp vpref vring fb clk_div8 "
         "state0 state1 state2 state3 vdd vss",
         *blocks,
         "",
@@ -462,11 +462,11 @@ def settle_level(corner, ring, dividers, nominal, offset, hold=0.0):
         "* the IP with settle_osc in place of the oscillator level and the dividers",
         f".subckt settle_pll ref {bands}",
         f"+ {fines}",
-        f"+ {pumps} cp_en p0 p1 p2 p3 s0 s1 s2",
+        f"+ {pumps} cp_en bias_fast p0 p1 p2 p3 s0 s1 s2",
         f"+ {phases} clk_div8 state0 state1 state2 state3",
         "+ fb bb refb vdd vss",
         *reference,
-        f"xosc up dn {pumps} cp_en {bands} {fines} vp vpref vring fb clk_div8 state0 state1 state2 state3 "
+        f"xosc up dn {pumps} cp_en bias_fast {bands} {fines} vp vpref vring fb clk_div8 state0 state1 state2 state3 "
         "vdd vss settle_osc",
         "",
         "* no phases here, so the phase ports only hold a path to ground",

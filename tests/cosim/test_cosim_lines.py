@@ -23,9 +23,10 @@ def test_lines_use_one_vector_each_way():
     bridge = next(line for line in lines if line.startswith("atop_ctrl_in "))
     assert bridge.split("[")[1].split("]")[0].split() == ["refclk", "fb", "bb", "clk_div8", "state0", "state1",
                                                           "state2", "state3", "rst_n"]
-    assert len(vectors[1].split("]")[0].split()) == 30
+    assert len(vectors[1].split("]")[0].split()) == 31
     inverters = [line for line in lines if line.endswith(cosim.INVERTER)]
-    assert len(inverters) == 30
+    assert len(inverters) == 31
+    assert inverters[21].split()[4] == "top_bias_fast"
     assert inverters[-1].split()[4] == "top_lol"
     assert inverters[0].split()[1:5] == ["vss", "vdd", "top_ctrl_n_band0", "top_band0"]
     assert any("in_low=0.35 in_high=0.35" in line for line in lines)
@@ -39,6 +40,8 @@ def test_wrapper_complements_in_spice_order():
     body = text.split("assign dout = ~{")[1].split("}")[0].split(",")
     assert [item.strip() for item in body][:2] == ["band[0]", "band[1]"]
     assert [item.strip() for item in body][-3:] == ["s[2]", "lock", "lol"]
+    assert [item.strip() for item in body][20:22] == ["cp_en", "bias_fast"]
+    assert ".bias_fast(bias_fast)" in text
     assert "10'd700" in text and "5'd11" in text
     assert ".preset_track(1'b0)" in text
     assert ".preset_track(1'b1)" in cosim.wrapper_text(9, 700, 12, 11, track=True)
@@ -66,10 +69,12 @@ def test_decode_known_levels_and_missing_net():
         levels[net] = 0.7
     levels["fine0"] = np.array([0.0, 0.7])
     codes = cosim.decode(levels, 0.7)
-    assert codes["band"] == 5 and codes["icp"] == 16 and codes["cp_en"] == 1
+    assert codes["band"] == 5 and codes["icp"] == 16 and codes["cp_en"] == 1 and codes["bias_fast"] == 0
     assert codes["p"] == 8 and codes["s"] == 2
     assert codes["lock"] == 0 and codes["lol"] == 1
     assert list(codes["fine"]) == [514, 515]
+    levels["bias_fast"] = 0.7
+    assert cosim.decode(levels, 0.7)["bias_fast"] == 1
     del levels["s2"]
     with pytest.raises(cosim.CosimError, match="s2"):
         cosim.decode(levels, 0.7)

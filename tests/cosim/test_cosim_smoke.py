@@ -107,10 +107,13 @@ def window(time, code, start, stop):
 
 
 def check_static(time, codes):
+    held = (time > 0.5e-9) & (time < 3.9e-9)
+    assert np.all(codes["bias_fast"][held] == 1), "bias_fast is not high in reset"
     late = time > 20e-9
     assert np.all(codes["band"][late] == BAND), "band is not the preset"
     assert np.all(codes["icp"][late] == ICP), "icp is not the preset"
     assert np.all(codes["cp_en"][late] == 1), "cp_en is not asserted with the presets"
+    assert np.all(codes["bias_fast"][late] == 0), "bias_fast is not low with the presets"
     assert np.all(codes["p"][late] == P_CODE) and np.all(codes["s"][late] == S_CODE), "P, S do not match N = 13"
 
 
