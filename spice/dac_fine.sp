@@ -1,17 +1,17 @@
 * dac_fine
-* A local mirror takes the current of 120 vbp fins into 4350 fins, so vbpf sets
-* about 27.6 nA a fin and one LSB is three fins, 0.0828 vbp fin. The full span
-* (1023 LSB) equals 84.7 vbp fins, about two band units of 40 fins.
+* A local mirror takes the current of 120 vbp fins into 4500 fins, so vbpf sets
+* about 26.7 nA a fin and one LSB is three fins, 0.08 vbp fin. The full span
+* (1023 LSB) equals 81.8 vbp fins, about two band units of 40 fins.
 .subckt dac_fine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 vbp vring vdd vss
 
 * local bias
 * The mirror sits after the filter on vbp, so its own noise reaches the ring
-* unfiltered. It runs at 120 uA, 1.4 times the full span, which keeps its
-* share of the ring noise small, since that share falls as 1/sqrt(current).
+* unfiltered. It runs at 120 uA, about 1.5 times the full span, so that its
+* share of the ring noise stays small: that share falls as 1/sqrt(current).
 Nref mref vbp vdd vdd pmos_lvt l=80n nfin=120      $ 120 vbp fins, about 120 uA
 Nmd mref mref vss vss nmos_lvt l=40n nfin=80       $ diode, 1.5 uA a fin
 Nmm vbpf mref vss vss nmos_lvt l=40n nfin=80       $ 1:1 with Nmd
-Nfd vbpf vbpf vdd vdd pmos_lvt l=80n nfin=4350     $ 1450 LSB of 3 fins, 27.6 nA a fin
+Nfd vbpf vbpf vdd vdd pmos_lvt l=80n nfin=4500     $ 1500 LSB of 3 fins, 26.7 nA a fin
 
 * thermometer decode, outputs low when the segment is on
 Nt0a off_t0 fine8 vss vss nmos_lvt l=20n nfin=1    $ nor of fine8 and fine9, static
@@ -27,11 +27,11 @@ Nt2d off_t2 fine9 vdd vdd pmos_lvt l=20n nfin=1    $ static
 
 * thermometer segments, 256 LSB each
 Nts0 tleg0 vbpf vdd vdd pmos_lvt l=80n nfin=768    $ 256 LSB
-Ntw0 vring off_t0 tleg0 vdd pmos_lvt l=20n nfin=6  $ 21 uA, about 10 mV drop
+Ntw0 vring off_t0 tleg0 vdd pmos_lvt l=20n nfin=6  $ 20 uA, about 10 mV drop
 Nts1 tleg1 vbpf vdd vdd pmos_lvt l=80n nfin=768    $ 256 LSB
-Ntw1 vring off_t1 tleg1 vdd pmos_lvt l=20n nfin=6  $ 21 uA, about 10 mV drop
+Ntw1 vring off_t1 tleg1 vdd pmos_lvt l=20n nfin=6  $ 20 uA, about 10 mV drop
 Nts2 tleg2 vbpf vdd vdd pmos_lvt l=80n nfin=768    $ 256 LSB
-Ntw2 vring off_t2 tleg2 vdd pmos_lvt l=20n nfin=6  $ 21 uA, about 10 mV drop
+Ntw2 vring off_t2 tleg2 vdd pmos_lvt l=20n nfin=6  $ 20 uA, about 10 mV drop
 
 * binary bits
 Ninv0n off0 fine0 vss vss nmos_lvt l=20n nfin=1    $ static code
