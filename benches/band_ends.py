@@ -15,7 +15,7 @@ ENDS_WINDOW = 10e-9
 ENDS = ((0, 0), (BANDS - 1, FINE_MAX))
 
 # the bias block's ports up to its supplies, the one line to follow a change of its port list
-BIAS_PORTS = "ibias vbp vbg vpref"
+BIAS_PORTS = "0 ibias vbp vbg vpref"
 
 # DAC codes of the reference's operating point, mid-range as the vpref bench holds them
 BAND = 16

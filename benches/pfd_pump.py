@@ -171,7 +171,7 @@ def deck(corner, ref_edges, fb_edges, stop, codes, code_times, enables, enable_t
     vdd = corner.vdd
     lines = [
         f"Vdd vdd 0 {vdd}",
-        "Xbias ibias vbp vbg vpref vdd 0 bias",
+        "Xbias 0 ibias vbp vbg vpref vdd 0 bias",
         f"Vref srcref 0 PWL({clock_pwl(ref_edges, vdd, high)})",
         f"Vfb srcfb 0 PWL({clock_pwl(fb_edges, vdd, high)})",
         "Rref srcref pinref 50",

@@ -105,7 +105,7 @@ def prop_deck(corner, vring, held):
     vdd = corner.vdd
     lines = [
         f"Vdd vdd 0 {vdd}",
-        "Xbias ibias vbp vbg vpref vdd 0 bias",
+        "Xbias 0 ibias vbp vbg vpref vdd 0 bias",
         "Xprop vp vpref vring vbg vdd 0 prop",
         f"Vring vring 0 {vring:.5f}",
         "Xpump up 0 icp0 icp1 icp2 icp3 icp4 en vp ibias vdd 0 pump",

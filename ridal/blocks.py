@@ -135,7 +135,7 @@ def pump_deck(corner, codes=PUMP_CODES):
     vdd = corner.vdd
     lines = [
         f"Vdd vdd 0 {vdd}",
-        "Xbias ibias vbp vbg vpref vdd 0 bias",
+        "Xbias 0 ibias vbp vbg vpref vdd 0 bias",
         "Xpump up dn c0 c1 c2 c3 c4 en vp ibias vdd 0 pump",
         "Ehold hold 0 vpref 0 1",
         "Vmeas vpm hold 0",
@@ -301,7 +301,7 @@ def pulse_deck(corner, band, fine, icp, up, down, stop, tmax):
     PFD pulse of that width would.
     """
     vdd = corner.vdd
-    codes = " ".join([*(f"icp{i}" for i in range(5)), "cp_en0", *(f"band{i}" for i in range(5)),
+    codes = " ".join([*(f"icp{i}" for i in range(5)), "cp_en0", "0", *(f"band{i}" for i in range(5)),
                       *(f"fine{i}" for i in range(10))])
     phases = " ".join(f"ck{index}" for index in range(8))
     lines = [

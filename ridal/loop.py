@@ -35,7 +35,7 @@ def bias_deck(corner, codes):
     return "\n".join(levels) + f"""
 vdd vdd 0 {{vdd}}
 vring vring 0 {RING_SUPPLY}
-xbias ibias vbp vbg vpref vdd 0 bias
+xbias 0 ibias vbp vbg vpref vdd 0 bias
 xpump 0 0 0 0 0 0 0 0 vp ibias vdd 0 pump
 xprop vp vpref vring vbg vdd 0 prop
 xband band0 band1 band2 band3 band4 vbp vring vdd 0 dac_band

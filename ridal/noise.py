@@ -449,7 +449,8 @@ def block_noise(name, corner, band, fine, icp, vring, delta=64):
     vdd = corner.vdd
     other = fine - delta if fine >= delta else fine + delta
     lines = [f"Vdd vdd 0 {vdd}", *block_lines(osc.LEVEL.read_text()), f"Vhold vring 0 dc {vring:.6f}", "Hsense out 0 Vhold 1",
-             "Vdum dum 0 dc 0 ac 1", "Rdum dum 0 1k", "Vup up 0 dc 0", "Vdn dn 0 dc 0", f"Vcp_en0 cp_en 0 dc {vdd}"]
+             "Vdum dum 0 dc 0 ac 1", "Rdum dum 0 1k", "Vup up 0 dc 0", "Vdn dn 0 dc 0", f"Vcp_en0 cp_en 0 dc {vdd}",
+             "Vbias_fast bias_fast 0 dc 0"]
     lines += code_sources("band", 5, band, vdd) + code_sources("fine", 10, fine, vdd)
     lines += code_sources("icp", 5, icp, vdd)
     lines.append(".options sparse rshunt=1e9")

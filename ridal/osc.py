@@ -132,13 +132,13 @@ def next_stage(vdd_net, vss_net):
 
 
 def instance(up, cp_en, vddb):
-    """The oscillator level as Xosc, dn low, codes on band*, fine* and icp*, the divider taps loaded by wire alone."""
+    """The oscillator level as Xosc, dn low, bias_fast low, codes on band*, fine* and icp*, the divider taps loaded by wire alone."""
     ports_band = " ".join(f"band{index}" for index in range(5))
     ports_fine = " ".join(f"fine{index}" for index in range(10))
     ports_icp = " ".join(f"icp{index}" for index in range(5))
     phases = " ".join(f"ck{index}" for index in range(8))
     return [
-        f"Xosc {up} 0 {ports_icp} {cp_en} {ports_band} {ports_fine} vp vpref vring {phases} tap0 tap4 vdd {vddb} 0 "
+        f"Xosc {up} 0 {ports_icp} {cp_en} 0 {ports_band} {ports_fine} vp vpref vring {phases} tap0 tap4 vdd {vddb} 0 "
         "oscillator",
         "Ctap0 tap0 0 {0.15f*wire}",
         "Ctap4 tap4 0 {0.15f*wire}",

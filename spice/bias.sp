@@ -1,31 +1,100 @@
 * bias
-* The constant-gm resistor rref is a scaled copy of the proportional resistor
-* in prop (R = 5k*{rscale}), ratio 1:1, so the reference current, and every
-* current mirrored from it, tracks 1/R.
-.subckt bias ibias vbp vbg vpref vdd vss
+* Every resistor of a reference here is a scaled copy of the proportional
+* resistor in prop (R = 5k*{rscale}), so each reference current follows 1/R.
+.subckt bias bias_fast ibias vbp vbg vpref vdd vss
 
-* constant-gm core
-Nn1 ng ng vss vss nmos_lvt l=40n nfin=4         $ diode, about 11 uA near moderate inversion
-Nn2 pg ng src vss nmos_lvt l=40n nfin=12        $ 3x N1 sets delta-Vgs = I*rref
+* PTAT share
+* A constant-gm core in weak inversion, I = n*Vt*ln(3)/R, about +0.36%/K.
+Nn1 ng ng vss vss nmos_lvt l=40n nfin=16        $ diode, 0.45 uA a fin, deep enough in weak inversion that I follows T/R at every process
+Nn2 pg ng src vss nmos_lvt l=40n nfin=48        $ 3x N1 sets delta-Vgs = I*rref
 Rref src vss {5k*rscale}                        $ copy of the prop R, 1:1
 Np3 pg pg vdd vdd pmos_lvt l=40n nfin=8         $ mirror diode, low Vsg for 0.665 V headroom
 Np4 ng pg vdd vdd pmos_lvt l=40n nfin=8         $ matches Np3, Vsd close to Np3
 Cng ng vss {200f*cscale}                        $ quiets the core gates, filters mirror noise
 Cpg pg vdd {200f*cscale}                        $ same filter on the PMOS gates
 
-* start-up
+* PTAT start-up
 * Nst pulls pg down and ng up while the core carries no current, and is cut
 * off once Nsense pulls st below ng.
 Rst vdd st {200k*rscale}                        $ weak pull-up, 3.5 uA at most
-Nsense st ng vss vss nmos_lvt l=40n nfin=4      $ copies the core, sinks far more than Rst gives
+Nsense st ng vss vss nmos_lvt l=40n nfin=32     $ twice N1, sinks twice what Rst gives
 Nst pg st ng vss nmos_lvt l=40n nfin=2          $ injects start-up current, off in operation
 
-* ibias out, 10 uA
-Npib ibias pg vdd vdd pmos_lvt l=40n nfin=8     $ 1:1 copy of the core current
+* Vgs share
+* Nvf holds the gate voltage of Nvn across Rvgs, so this share is Vgs/R and
+* falls with temperature, about -0.2%/K.
+Nvn vdrive vgs vss vss nmos_lvt l=40n nfin=64   $ weak inversion, where Vgs falls fastest with temperature
+Rvgs vgs vss {20k*rscale}                       $ 4x the prop R, 11 uA at tt
+Nvf vmirror vdrive vgs vss nmos_slvt l=20n nfin=64 $ follower, low threshold so vdrive leaves 0.19 V to Nvm at ss, -40 C
+Nvd vmirror vmirror vdd vdd pmos_lvt l=40n nfin=8 $ mirror diode, the PTAT core's density
+Nvm vdrive vmirror vdd vdd pmos_lvt l=40n nfin=8 $ 1:1 load of Nvn
+Cvm vmirror vdd {200f*cscale}                   $ filters the mirror gates, keeps the loop's second pole low
 
-* vbg, 20 uA
-Nnbg vbg ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current
-Npbg vbg vbg vdd vdd pmos_lvt l=40n nfin=4      $ reference PMOS that prop mirrors
+* Vgs start-up
+Rvst vdd vstart {200k*rscale}                   $ weak pull-up, 3.5 uA at most
+Nvsense vstart vgs vss vss nmos_lvt l=40n nfin=128 $ twice Nvn, sinks far more than Rvst gives
+Nvst vmirror vstart vgs vss nmos_lvt l=40n nfin=2 $ pulls vmirror down and vgs up from zero current, off in operation
+
+* summed reference
+* The shares are weighted 9:10 in mirror fins, so the sum rises about
+* +0.04%/K, where the oscillator at fixed codes drifts least: the ring
+* slows as it warms at fixed current, its frequency rises faster than its
+* current, and the transconductor's current follows T/R.
+Nsp sum pg vdd vdd pmos_lvt l=40n nfin=9        $ PTAT share, 8.2 uA at tt
+Nsv sum vmirror vdd vdd pmos_lvt l=40n nfin=10  $ Vgs share, 13.8 uA at tt
+Nsd sum sum vss vss nmos_lvt l=40n nfin=16      $ diode of the sum, 22 uA
+Csum sum vss {200f*cscale}                      $ quiets the sum's mirror gates
+
+* DAC diode
+* The DAC unit, ibias and every slice are mirror ratios of the sum, so Icp
+* tracks the DAC unit.
+Nnbp diode sum vss vss nmos_lvt l=40n nfin=31   $ 31/16 of the sum, 43 uA, for 1 uA a DAC fin
+Npbp diode diode vdd vdd pmos_lvt l=80n nfin=44 $ DAC fins, about 1 uA a fin; twice the DAC density of current, so the DAC gates' leakage through Rf moves it half as much
+Npib ibias diode vdd vdd pmos_lvt l=80n nfin=10 $ ibias, 10 uA at the DAC density
+
+* gate-line filter
+* Rf and Cf low-pass the DAC gates at 6.4 kHz, 10 kHz with R and C -20%.
+* The gate leakage of the DAC fins, about 2 nA for 1,570 fins at 125 C, drops
+* across Rf, so vbp sits 0.1 mV (25 C) to 0.3 mV (125 C) above the diode in
+* tracking and moves by that over about 25 us when the bypass opens.
+Rf diode vbp {125k*rscale}                      $ leakage drop against corner; the drop falls only as Cf grows
+Cf vbp vdd {200p*cscale}                        $ to vdd, so the DAC gates follow the supply above the corner
+
+* bias_fast drive
+Nin bias_slow bias_fast vss vss nmos_lvt l=20n nfin=2 $ local inverse of bias_fast
+Nip bias_slow bias_fast vdd vdd pmos_lvt l=20n nfin=2 $ local inverse of bias_fast
+Non bias_on bias_slow vss vss nmos_lvt l=20n nfin=4 $ buffered bias_fast for the bypass NMOS
+Nop bias_on bias_slow vdd vdd pmos_lvt l=20n nfin=4 $ buffered bias_fast for the bypass NMOS
+
+* bypass
+* While bias_fast is high the transmission gate shorts Rf. Its PMOS half
+* is 250 of 400 fins so that the two halves' channel charges cancel when
+* it opens, within 2 fine codes at every corner.
+Nbyn diode bias_on vbp vss nmos_slvt l=20n nfin=400 $ with Nbyp about 20 ohm, well under the slices' 1/gm
+Nbyp diode bias_slow vbp vdd pmos_slvt l=20n nfin=250 $ sized to cancel the NMOS half's charge
+
+* slice timing
+* The slices turn off about 10 ns after the bypass opens, so their
+* switching charge lands on the diode node, not on Cf.
+Rsd bias_on slice_late {100k*rscale}            $ 10 ns delay with Csd
+Csd slice_late vdd {100f*cscale}                $ to vdd, so the slices are on while vdd ramps
+Nsan slice_off slice_late vss vss nmos_lvt l=20n nfin=2 $ squares the delayed edge
+Nsap slice_off slice_late vdd vdd pmos_lvt l=20n nfin=2 $ squares the delayed edge
+Nsbn slice_on slice_off vss vss nmos_lvt l=20n nfin=4 $ drives the slice switches
+Nsbp slice_on slice_off vdd vdd pmos_lvt l=20n nfin=4 $ drives the slice switches
+
+* slices
+* While bias_fast is high, twenty slices at the density of Npbp and Nnbp
+* drive the diode node, so Cf settles to 0.03% within 0.4 us of the cores
+* starting, and the DC of the line is the same in both states. Each off
+* switch keeps its gate below both channel ends, since an off device at
+* Vgs = 0 leaks up to 30 nA a fin at 125 C, and a nanoampere into the
+* diode node moves the DAC current by about one fine code.
+Nslp slice slice vdd vdd pmos_lvt l=80n nfin=880 $ 20x Npbp, its own diode so that no slice gate hangs on the diode node
+Nsld slice slice_on diode vss nmos_slvt l=20n nfin=200 $ NMOS alone, held off at -0.4 V against the diode node
+Nsln slice sgate vss vss nmos_lvt l=40n nfin=620 $ 20x Nnbp
+Nsgp sgate slice_off sum vdd pmos_slvt l=20n nfin=2 $ PMOS alone, held off at +0.4 V against the sum
+Nsgoff sgate slice_off vss vss nmos_sram l=40n nfin=2 $ low-leakage pull-down, 30 pA from the sum while on
 
 * gm reference for the transconductor
 * A constant-gm core of pmos_sram devices at the current density of Ngm,
@@ -54,13 +123,12 @@ Nqst qg stq qd vss nmos_lvt l=40n nfin=2         $ injects start-up current, off
 Nnpr sense qd vss vss nmos_lvt l=40n nfin=16     $ 4x the core current, about 21 uA
 Npsn sense vpref vdd vdd pmos_sram l=40n nfin=80 $ density of Nq1 at 21 uA, since at 5 uA the loop peaked to 320 ohm at 1 GHz
 Nfol vdd sense vpref vss nmos_slvt l=20n nfin=128 $ wide and low threshold, so Npsn keeps 0.15 V of Vds at slow
-Nnfs vpref ng vss vss nmos_lvt l=40n nfin=24    $ 60 uA, well above the current of R in lock, so Nfol never turns off
-Cpr vpref vdd {2p*cscale}                       $ holds vpref above the loop's bandwidth, no peak over 160 ohm up to 10 GHz
+Nnfs vpref ng vss vss nmos_lvt l=40n nfin=132   $ 60 uA, well above the current of R in lock, so Nfol never turns off
+Cpr vpref vdd {2p*cscale}                       $ holds vpref above the loop's bandwidth
 
-* vbp for the DACs
-Nnbp vbp ng vss vss nmos_lvt l=40n nfin=8       $ 2x the core current, about 21 uA
-Npbp vbp vbp vdd vdd pmos_lvt l=80n nfin=22     $ 22 DAC fins in parallel, about 1 uA a fin
-Cbp vbp vdd {0.5p*cscale}                       $ filters bias noise, short enough to settle in 1 ns
+* vbg, 20 uA
+Nnbg vbg ng vss vss nmos_lvt l=40n nfin=48      $ 3x N1, 22 uA
+Npbg vbg vbg vdd vdd pmos_lvt l=40n nfin=4      $ reference PMOS that prop mirrors
 
 * net loads
 Cw1 ng vss {0.15f*wire}
@@ -76,4 +144,18 @@ Cw10 qg vss {0.15f*wire}
 Cw11 qd vss {0.15f*wire}
 Cw12 qs vss {0.15f*wire}
 Cw13 stq vss {0.15f*wire}
+Cw14 vgs vss {0.15f*wire}
+Cw15 vdrive vss {0.15f*wire}
+Cw16 vmirror vss {0.15f*wire}
+Cw17 vstart vss {0.15f*wire}
+Cw18 sum vss {0.15f*wire}
+Cw19 diode vss {0.15f*wire}
+Cw20 bias_fast vss {0.15f*wire}
+Cw21 bias_slow vss {0.15f*wire}
+Cw22 bias_on vss {0.15f*wire}
+Cw23 slice_late vss {0.15f*wire}
+Cw24 slice_off vss {0.15f*wire}
+Cw25 slice_on vss {0.15f*wire}
+Cw26 slice vss {0.15f*wire}
+Cw27 sgate vss {0.15f*wire}
 .ends bias

@@ -4,12 +4,14 @@
 * and every bench that measures a code, a band edge or a gain use this level.
 * The phase buffers have a supply port of their own, vddb, so that a bench can
 * read the current of the ring's supply apart. The loop ties vddb to vdd.
-.subckt oscillator up dn icp0 icp1 icp2 icp3 icp4 cp_en
+* bias_fast high bypasses the filter of the DAC gate line in bias, from reset
+* through calibration. The benches tie it low, as the loop holds it in tracking.
+.subckt oscillator up dn icp0 icp1 icp2 icp3 icp4 cp_en bias_fast
 + band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + vp vpref vring ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd vddb vss
 
 * bias and proportional path
-xbias ibias vbp vbg vpref vdd vss bias
+xbias bias_fast ibias vbp vbg vpref vdd vss bias
 xpump up dn icp0 icp1 icp2 icp3 icp4 cp_en vp ibias vdd vss pump
 xprop vp vpref vring vbg vdd vss prop
 
