@@ -2,9 +2,9 @@
 
 module ctrl #(
     parameter int STEP_SHIFT = 4,
-    parameter int ICP_NUM = 74,
+    parameter int ICP_NUM = 99,
     parameter int DC_MIN = 32,
-    parameter int DC_DEFAULT = 78,
+    parameter int DC_DEFAULT = 104,
     // Band step assumed until a search, ring cycles a 16-cycle count
     parameter int BAND_STEP_DEFAULT = 5,
     parameter int SETTLE_TICKS = 24

@@ -1,15 +1,13 @@
 // Fine gain calibration
 
 module gain_cal #(
-    // icp = ICP_NUM * N / dc puts alpha at 0.18. The model bench's pump pulses at
-    // tt against the stiff vpref (wire = 2, commit b8b4b8b) ask for 72.5 at N = 10
-    // and 75.6 at N = 16. Slow asks for 102 to 111, because Kp does not track the
-    // fine gain there.
-    parameter int ICP_NUM = 74,
+    // icp = ICP_NUM * N / dc puts alpha at 0.18. The fine LSB is 4/3 of the
+    // former one against the same pump unit, so the former 74 becomes 99.
+    parameter int ICP_NUM = 99,
     // Smallest fine span accepted, ring cycles per 128 reference cycles
     parameter int DC_MIN = 32,
-    // Fine span assumed until a calibration, 1.9 steps of 80 MHz at tt
-    parameter int DC_DEFAULT = 78
+    // Fine span assumed until a calibration, two band steps of about 105 MHz at tt
+    parameter int DC_DEFAULT = 104
 ) (
     input  logic        clk,
     input  logic        reset,

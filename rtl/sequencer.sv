@@ -1,9 +1,9 @@
 // Loop sequencer
 
 module sequencer #(
-    parameter int ICP_NUM = 74,
+    parameter int ICP_NUM = 99,
     parameter int DC_MIN = 32,
-    parameter int DC_DEFAULT = 78,
+    parameter int DC_DEFAULT = 104,
     // Bias settling after reset, in ticks of 4 reference cycles
     // The first tick comes about 40 ns after release, so 24 ticks start the
     // band search 0.417 to 0.440 us after it, at clk_div8 of 584 to 190 MHz.
