@@ -21,7 +21,7 @@ QUALIFY_CYCLES = 10
 # fb falling edges from the logic's new P, S word to its launch
 LAUNCH_EDGES = 4
 # fine span assumed before a calibration; above 7 N the logic tracks at STEP_SHIFT - 1
-DC_DEFAULT = 78
+DC_DEFAULT = 104
 MODES = {"RESET": 0, "SEARCH": 1, "CALIBRATE": 2, "ACQUIRE": 3, "TRACK": 4, "RELOCK": 5, "FAIL": 6}
 MODE_NAMES = {code: name for name, code in MODES.items()}
 # modes with the loop closed, in which the bias filter is in
