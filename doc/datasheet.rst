@@ -11,9 +11,9 @@ Operation
 ---------
 
 An asynchronous reset loads the mid band and fine codes, so that the ring runs and clocks the logic, and keeps
-the pump off. After reset the logic calibrates the loop by itself: it waits 0.19 us for the bias, finds the band
-on ring-cycle counts, measures the fine DAC's gain and sets the pump code and the starting fine code from it,
-then closes the loop in geared acquisition. The PFD and pump correct each reference cycle through the resistor
+the pump off. After reset the logic calibrates the loop by itself: it waits about 0.42 us for the bias with the
+filter of the DAC gate line bypassed, finds the band on ring-cycle counts, measures the fine DAC's gain and sets the pump code and the starting fine code from it,
+then opens the filter's bypass and closes the loop in geared acquisition. The PFD and pump correct each reference cycle through the resistor
 and the transconductor, and the bang-bang detector steps the integral accumulator, whose top ten bits drive the
 fine DAC. ``lock`` rises once the loop sits at the detector's zero. A one-step change of ``ratio`` relocks
 without a search; a larger one searches again. With ``preset_en`` high at reset the logic skips the search and
@@ -52,6 +52,10 @@ Ports
    * - fine_rail_hi, fine_rail_lo
      - out
      - the integral accumulator at a rail
+   * - bias_fast
+     - out (to bias)
+     - high from reset through band search and calibration, when the DAC gate line's filter is bypassed, low
+       from acquisition on
    * - ck[7:0]
      - out
      - eight phases, ck0 at 0 degrees, ck2 at 90 degrees
@@ -88,7 +92,7 @@ clock buffer on every phase as the next stage.
      - charge pump, 5-bit current in units of Iu, off when cp_en is low
      - up, dn, icp[4:0], cp_en, vp, ibias, vdd, vss
    * - prop
-     - R from vp to vpref with Cp across it, and a low-density PMOS transconductor (100 fins, 28 uA at rest)
+     - R from vp to vpref with Cp across it, and a low-density PMOS transconductor (200 fins, 56 uA at rest)
        from vp into the ring supply, with a current clamp
      - vp, vpref, vring, vbg, vdd, vss
    * - bbpd
@@ -101,13 +105,17 @@ clock buffer on every phase as the next stage.
      - 10-bit current DAC, thermometer upper bits
      - fine[9:0], vbp, vring, vdd, vss
    * - bias
-     - NMOS constant-gm core for the currents, a PMOS constant-gm reference at the transconductor's density
-       whose resistor copies R, so gm of the transconductor times R holds over corners, and vpref held by a local
-       loop (an 80-fin copy of the transconductor's density senses it and a 128-fin follower absorbs the current
-       through R)
-     - ibias, vbp, vbg, vpref, vdd, vss
+     - DAC reference summed from a PTAT share (an NMOS constant-gm core, T/R) and a Vgs/R share over a copy of R
+       (falling with temperature), weighted 9:10 so that the oscillator at fixed codes drifts least; the DAC gate
+       line vbp low-passed by 125 kOhm and 200 pF (6.4 kHz), bypassed by a transmission gate with twenty extra
+       bias slices while bias_fast is high; ibias for the pump from the same sum; a PMOS constant-gm reference
+       at the transconductor's density whose resistor copies R, so gm of the transconductor times R holds over
+       corners; and vpref held by a local loop (an 80-fin copy of the transconductor's density senses it and a
+       128-fin follower absorbs the current through R)
+     - bias_fast, ibias, vbp, vbg, vpref, vdd, vss
    * - ring
-     - four-stage pseudo-differential ring, current-fed through vring
+     - four-stage pseudo-differential ring, current-fed through vring, 256-fin main and 192-fin latch devices,
+       about twice the current of the first ring for half its noise
      - vring, p[7:0], vss
    * - cml2cmos
      - reduced-swing differential input to full CMOS output

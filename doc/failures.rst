@@ -481,3 +481,35 @@ A wire load in pF hidden by the limits at wire = 1
    0.15 pF on vp where 0.15 fF belongs still leaves the proportional pole at 63.7 MHz at slow with the wire loads
    as drawn, above the 60 MHz that the pole row asks for. Only the doubled load takes it to 46.6 MHz. The pole is
    therefore judged at wire = 2 as well, and the planted fault is aimed at that row.
+
+
+A quiet, temperature-flat reference
+-----------------------------------
+
+DAC reference following T/R
+   Every ring current came from the NMOS constant-gm core, whose current goes as T/R. The three corners pair each
+   temperature against its passives and hid it: the DAC current per fin read 1.00, 1.08 and 1.02 of typical. At
+   the crossings of temperature and passives it read 0.61 to 1.86, so the band set spanned 1.27 to 3.28 GHz at
+   ff, -40 C, R +20% and 3.13 to 6.13 GHz at ff, 125 C, R -20%, and the ring drifted 7.5 to 10.4 MHz/K at the
+   codes nearest 4.0 GHz (band_ends and drift benches, commit 84a686d). The DAC reference is now the sum of a
+   PTAT share and a Vgs/R share over a copy of R, so only the 1/R spread is left, and the band set is wider.
+
+A gm reference sized for mismatch lost tracking at slow
+   A gm reference of K = 8 with Rq at half of R and larger devices brings the threshold-mismatch arithmetic for
+   gm times R to about 3.6%, but the tracking bench gave -9.93% at slow against 8% (``signoff sim`` of the
+   tracking bench at slow on that draft of the bias block, never committed). The K = 2 reference is back (-7.52%
+   at slow and +5.84% at fast in the same bench, commit 1ffbce2), and its mismatch of about 14% stays open.
+
+Relocks marginal against 1 us
+   The longer bias wait changed nothing in the relock itself, but it drew the detector noise anew before each
+   relock of the logic bench, and four ratio walks then took 1.05 to 1.21 us. The acquisition gear can stop two
+   to four fine codes short of the target, so the first 64-sign judgement fails and a second one is needed. Over
+   seeds 1 to 4 of the relock and walk cases, 6 of 172 relocks took 1.03 to 1.27 us, all in the low gain set.
+   The four walks are listed misses of the logic bench. Open: the gear must end nearer its target.
+
+Opening the bypass steps the DAC current
+   The cold-start bench of bias, filter and both DACs reads a move of 5.0 to 11.1 fine codes in the DAC current
+   from just before the bypass opens to 100 ns after, against one code (bias_start bench at tt, rscale and
+   cscale 0.8 and 1.2). The transmission gate's halves were sized to cancel their channel charge, and the slices
+   switch off 10 ns later so that their charge lands on the diode node, but the step is still several codes.
+   Open, listed in ``signoff/pending``; the integral path removes the step in acquisition.
