@@ -633,3 +633,129 @@ not from a reviewer.
      - jtf_bandwidth_high_wire2 (built).
 
 
+
+Review of the loop at every corner
+----------------------------------
+
+The loop bench, the random-jitter estimate, the tracking bias and the doubled wire loads were read beside a
+clean-clone CI run of their last commit, by one reviewer given the specification, the plan and the design. Its
+oscillator-level runs used the project's own cells at fixed codes. Each finding was checked against those runs'
+logs or the benches' own output, and the plan was changed. The rows below give what was built against each, and
+the run that shows it (``signoff run`` in the clean-clone CI of commit 1ffbce2 unless another run is named).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - G1
+     - Random jitter of 22 to 29 ps against 5 ps, nearly all of it the constant-gm core's white noise mirrored
+       about 24 times into the ring through the DAC mirrors, and a filter on the gate line alone leaves the ring,
+       the DACs and the proportional path at 4.2 to 4.4 ps.
+     - serious
+     - The ring, both DACs and the transconductor carry twice the current, the fine DAC's local mirror ten times
+       its current, and the DAC gate line is low-passed at 6.4 kHz (125 kOhm, 200 pF) with its bypass and slices
+       on bias_fast, which the logic holds high from reset through band search and calibration. The DAC
+       reference's noise is gone from the estimate. What is left of the bias term is the gm reference, whose core
+       reaches the ring through vpref and the transconductor: 5.31 ps of 6.33 at tt, N = 10. Open.
+     - random_jitter (6.33 ps at tt, 6.18 at slow), bias_start (settling, bypass step, leakage shift), the logic
+       bench's bias_fast checks.
+   * - G2
+     - The band set misses 2.5 to 4.0 GHz at the crossings of temperature and passives, which the three corners
+       cannot see, because the DAC current follows T/R.
+     - serious
+     - The DAC reference is the sum of a PTAT share and a Vgs/R share over a copy of R, and the band set is wider
+       (1.70 to 5.20 GHz at tt). The DAC current per fin stays within 0.80 to 1.33 of typical at every crossing.
+     - range_low_crossings (at most 2.24 GHz), range_high_crossings (at least 4.51 GHz), reference_unit and
+       reference_unit_crossings (band_ends bench), and the planted fault ``flat_share.patch``.
+   * - G3
+     - The die warming after lock runs the fine code into its guard, sets lol and starts a band search.
+     - serious
+     - The reference is set for the oscillator's least drift at fixed codes. The band step while tracking is
+       not built yet.
+     - oscillator_drift (drift bench).
+   * - G4
+     - Tracking misses by +24.2% at ff, -40 C, R +20%, where the DAC mirrors ran at 0.6 of their density.
+     - serious
+     - The new reference holds the DAC and pump density within 0.80 to 1.33 of typical at the crossings. The
+       crossings of ``make crossings`` were not rerun on these circuits.
+     - tracking at tt, slow and fast (-7.5% at slow, +5.8% at fast, ``signoff sim`` at commit 1ffbce2).
+   * - G5
+     - CI had little room left, and the lock bench's time-out was 100 minutes against the plan's 75.
+     - serious
+     - Every bench's time-out is at most 75 minutes. The clean-clone CI's wall time is given in the datasheet.
+     - .ci/run's printed wall time.
+
+Review of the quiet reference
+-----------------------------
+
+The change above (twice the ring current, the wider band set, the summed DAC reference, the filtered gate line
+and its bypass, and the gain calibration's numerator of 99) went as a change note with its measured figures,
+with the specification and the plan, to one reviewer who had no part in it. It read those three documents and
+nothing else, ran no simulation, and reported eight faults by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - H1
+     - The gm reference keeps about 14% sigma of gm times R, so at slow (-7.5% tracking) a die at -2.3 sigma
+       falls under 5 MHz of bandwidth and its zeta near 0.86.
+     - serious
+     - Open. A K = 8 core sized for 3.6% tracked -9.9% at slow and was not kept.
+     - The fixed-seed mismatch run of bias and prop (not built).
+   * - H2
+     - The new reference's own mismatch is not reported, and the band set's ends clear the plan's 2.3 to 4.4 GHz
+       by only about 2.5% at the worst crossings.
+     - moderate
+     - Open. The specification's rows (2.5 to 4.0 GHz) are met with 10% and 13% margin at the worst crossings.
+     - band_ends with mismatch (not built).
+   * - H3
+     - The leakage drop across the filter resistor is 0.41 mV at 125 C (0.50 mV at R +20%), 21 to 55 fine codes,
+       and the fine code walks that far after the bypass opens.
+     - minor
+     - The bias_start bench measures it: 15 to 33 fine codes at 125 C. Open: halving the resistor and doubling
+       the capacitor halves it.
+     - bias_start's leak_codes_125.
+   * - H4
+     - Opening the bypass at acquisition adds 5 to 11 fine codes to the hand-over error.
+     - minor
+     - Open; listed in ``signoff/pending``. Opening it at the start of calibration would let calibration count on
+       the filtered line.
+     - bias_bypass_step.
+   * - H5
+     - At the bottom of the band set at the crossings (1.29 GHz) the logic clock is 161 MHz, and a tick takes 12.4
+       to 18.6 ns to load against 16 ns between ticks.
+     - minor
+     - Open. Band search visits the lowest bands only at the high-R, cold crossing.
+     - None yet.
+   * - H6
+     - With the sum at +0.04%/K the note gives no measured drift, and the plan's -0.10%/K ring figure predicts
+       -2.5 MHz/K.
+     - moderate
+     - The drift bench measures it at every corner.
+     - oscillator_drift.
+   * - H7
+     - A band step while tracking, with a recorded step off by up to 15% plus a count's resolution, sets lol.
+     - serious
+     - The band step while tracking is not built; the rule must return to the geared step and clear the sum.
+     - None yet.
+   * - H8
+     - The fine LSB (0.35 MHz in the lowest bands) and the band step exceed the plan's budget table.
+     - minor
+     - The plan's 0.3 MHz holds in the bands used for 2.5 GHz (0.28 to 0.30 MHz, osc bench); the lowest bands
+       reach 0.35 MHz.
+     - osc bench's kvco_fine figures.
+
+Left unjudged by the reviewer: the start-up of the two reference shares at ss, -40 C, 0.665 V (the band_ends
+bench runs that crossing's operating point and its ring), the follower loop's stability, the transconductor's
+linearity, and the CPU of the new benches against the plan.
