@@ -141,11 +141,12 @@ def test_hot_corner_replaces_the_one_temperature(tmp_path):
 
 
 def test_wait_matches_the_sequencer():
-    print("bias_start: the wait is the logic's SETTLE_TICKS ticks of four 4 ns reference cycles")
+    print("bias_start: the wait is the logic's SETTLE_TICKS ticks of four 4 ns reference cycles, 24 ticks in 384 ns")
     for name in ("ctrl.sv", "sequencer.sv"):
         text = (ROOT / "rtl" / name).read_text()
         ticks = re.search(r"parameter\s+int\s+SETTLE_TICKS\s*=\s*(\d+)", text)
         assert ticks and int(ticks.group(1)) == bias_start.SETTLE_TICKS, name
     capture = (ROOT / "rtl" / "front_ref.sv").read_text()
     assert re.search(r"logic \[1:0\]\s+phase;", capture) and "phase == 2'd3" in capture
-    assert bias_start.BIAS_WAIT_NS == pytest.approx(192.0)
+    assert bias_start.SETTLE_TICKS == 24
+    assert bias_start.BIAS_WAIT_NS == pytest.approx(384.0)
