@@ -514,13 +514,108 @@ tt, 46.6 MHz at slow and 83.2 MHz at fast, so prop_pole_wire2 fails at slow. At 
 86.1, 63.7 and 121.4 MHz, which prop_pole alone would let pass. The prop bench costs 11 to 23 s of CPU a run,
 so ``signoff run`` spends well under a minute of CPU on the fault.
 
+DAC reference and band set at the crossings
+-------------------------------------------
+
+The DAC unit and the pump's ibias are mirror ratios of one sum: a PTAT share from an NMOS constant-gm core in
+weak inversion and a Vgs/R share, an NMOS gate voltage held across a 4R copy by a follower loop. The shares are
+weighted 9 to 10, so the sum rises about 0.04%/K, where the oscillator at fixed codes drifts least. Both shares
+follow 1/R, so at the corners and crossings only the passives' spread is left. The band_ends bench reads the band
+set's two ends over 10 ns windows and the DAC current per fin from an operating point of the bias with both DACs
+on vbp (``signoff run`` in the clean-clone CI of commit 1ffbce2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band 0, fine 0 (at most 2.5 GHz)
+     - Band 31, fine 1023 (at least 4.0 GHz)
+     - DAC current per fin against typical (0.75 to 1.45)
+   * - ss, -40 °C, R -20%
+     - 1.90 GHz
+     - 5.98 GHz
+     - 1.21
+   * - ss, 125 °C, R -20%
+     - 2.23 GHz
+     - 5.42 GHz
+     - 1.29
+   * - ss, -40 °C, R +20%
+     - 1.38 GHz
+     - 4.71 GHz
+     - 0.80
+   * - ss, 125 °C, R +20% (the slow corner)
+     - 1.66 GHz
+     - 4.51 GHz
+     - 0.85
+   * - ff, -40 °C, R -20% (the fast corner)
+     - 1.80 GHz
+     - 6.06 GHz
+     - 1.25
+   * - ff, 125 °C, R -20%
+     - 2.24 GHz
+     - 5.83 GHz
+     - 1.33
+   * - ff, -40 °C, R +20%
+     - 1.29 GHz
+     - 4.64 GHz
+     - 0.82
+   * - ff, 125 °C, R +20%
+     - 1.67 GHz
+     - 4.62 GHz
+     - 0.86
+
+The lowest margins are 10% at the top (4.51 GHz at ss, 125 °C, R +20%) and 10% at the bottom (2.24 GHz at ff,
+125 °C, R -20%). The first reference, whose current followed T/R, gave 0.61 to 1.86 of typical and band sets of
+1.27 to 3.28 GHz and 3.13 to 6.13 GHz at the same crossings (band_ends bench, commit 84a686d). The planted fault
+``flat_share.patch`` draws the Vgs share from the PTAT core with its current kept at tt; it gives 2.66 GHz at the
+bottom at ff, 125 °C, R -20% and 3.97 GHz at the top at ss, -40 °C, R +20%, so both crossing rows fail.
+
+The DAC gate line is low-passed by 125 kOhm (times the passives' spread) and 200 pF to vdd, a corner of 6.4 kHz
+at tt and 9.9 kHz at R and C -20%. While bias_fast is high a transmission gate (400 fins NMOS, 250 fins PMOS,
+slvt) shorts the resistor and twenty extra slices at the same density drive the diode node. The bias_start bench
+ramps vdd in 10 ns with bias_fast high for the logic's 24 ticks (384 ns counted from the ramp, the shortest wait
+the sequencer can give) and then lowers it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bias_start bench, tt)
+     - Limit (own rows)
+     - R and C -20%
+     - R -20%, C +20%
+     - R +20%, C -20%
+     - R and C +20%
+   * - Distance from the settled DAC current at the end of the wait
+     - at most 0.03%
+     - 0.000%
+     - 0.003%
+     - 0.000%
+     - 0.067% (missed)
+   * - Move of the DAC current when the bypass opens
+     - at most 1 fine code
+     - 11.1 (missed)
+     - 10.9 (missed)
+     - 5.0 (missed)
+     - 5.1 (missed)
+   * - Leakage shift between bypassed and filtered at 125 °C
+     - none set
+     - 15.2 codes
+     - 15.2 codes
+     - 32.8 codes
+     - 32.8 codes
+
+These four runs took 15 to 16 s of CPU each (``signoff sim`` at commit 1ffbce2). A two-stage bypass, a wide
+gate opened by a local timer and a narrow gate held until bias_fast falls, brought the step under half a code in
+scratch runs of the bias block alone; it is not in this release.
+
 Corner crossings
 ----------------
 
 Each block's shortest bench ran once at four crossings of the specification's ranges, outside CI, with
 ``make crossings`` (``signoff/crossings.toml``, ``signoff sim`` of the pfd_pump, bbpd, vpref, tracking, divider
-and osc benches at commit 51e6d1d, whose circuits are those of this release). The results, failures included,
-are below. The osc bench also ran with every wire load doubled, which moved no figure by more than 0.06 GHz.
+and osc benches at commit 51e6d1d, on the circuits before the summed DAC reference and the doubled ring). They
+have not been rerun on this release's circuits, whose band set at the crossings the band_ends bench gives in CI
+(see the section on the DAC reference). The results, failures included, are below. The osc bench also ran with every wire load doubled, which moved no figure by more than 0.06 GHz.
 
 .. list-table::
    :header-rows: 1
