@@ -33,8 +33,8 @@ INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
 # PUMP_UNIT is the pfd_pump bench's unit current and PROP_GM the tracking
 # bench's gm, both read against the stiff vpref. PROP_R is vp's impedance at
 # 1 MHz in the vpref bench, R plus what is left of vpref's own.
-PUMP_UNIT = 2.675e-6
-PROP_GM = 742.3e-6
+PUMP_UNIT = 2.522e-6
+PROP_GM = 1480e-6
 PROP_R = 5012
 ALPHA = 0.18
 
