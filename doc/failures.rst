@@ -513,3 +513,51 @@ Opening the bypass steps the DAC current
    cscale 0.8 and 1.2). The transmission gate's halves were sized to cancel their channel charge, and the slices
    switch off 10 ns later so that their charge lands on the diode node, but the step is still several codes.
    Open, listed in ``signoff/pending``; the integral path removes the step in acquisition.
+
+Slice switch leaking into the diode node
+   The slices' drain switch was a transmission gate whose PMOS sat at Vgs = 0 with the filter in. At 125 C it
+   leaked about 1.3 uA into the diode node (about 33 nA a fin of pmos_slvt) and moved the DAC current by 5%
+   between the two states. The switch is now an NMOS alone, held 0.4 V beyond its threshold, with the slices on a
+   diode of their own.
+
+Start-up sense too small
+   With the PTAT core's diode at 16 fins, the 4-fin start-up sense carried less than the 3.5 uA of its pull-up,
+   so the start-up devices stayed on and injected current into both shares. The sense devices are now twice the
+   core's fins.
+
+A temperature coefficient of +0.12%/K left the oscillator drifting
+   At fixed codes a sum rising +0.114%/K still drifted +2.1 MHz/K on the cold side, because the frequency rises
+   faster than the ring current and the transconductor's current follows T/R. The drift is smallest near
+   +0.04%/K, where the shares are now weighted (scratch runs of the oscillator level at band 23, fine 419).
+
+Fine LSB over 0.3 MHz at slow
+   The first wide band set (unit 40 fins, fine span 2.12 units) put the LSB at 0.305 MHz in the band that slow
+   uses for 2.5 GHz, because Kring at 2.5 GHz is about 1.4 times that at 4 GHz. The fine span is now 2.05 band
+   units, which gives 0.296 MHz.
+
+Lowest band too fast at the high-current crossing
+   With the band base at 262 fins the lowest band gave 2.506 GHz at ff, 125 C with 1.40 times the DAC current,
+   most of the rise from the hot reference and the transconductor's rest current. The base is now 250 fins.
+
+Presets with the former transconductor's gm
+   The lock and loop benches choose their preset pump code from typed-in typical figures of the pump unit and
+   the transconductor's gm. With the transconductor at twice its fins they still read 742 uS, so the loop bench
+   at tt preset pump code 30, measured alpha 0.43 from its UP pulse, and slipped a cycle after the 50 ps step
+   (clean-clone CI of commit 1ffbce2). The figures are now those of this release at typical, 2.522 uA and
+   1480 uS.
+
+Jitter-transfer peaking with the wider band set
+   The wider band set raised the fine LSB by 4/3 against the pump unit. The gain calibration's numerator went
+   from 74 to 99 with it, but the model bench still asks for 108 at tt and 117 to 119 at slow, so alpha sits at
+   0.15 to 0.17, and the tracking-step rule (half the step above a span of 7 N) was not derived again. At
+   N = 10 (pump code 6, shift 3) zeta is 0.87 at half the estimated sigma and the peaking 2.14 dB at tt and
+   2.21 dB at slow, against 1.5 (model bench, clean-clone CI of commit 1ffbce2). Open: the model bench reads
+   that a tracking shift of 2 would meet it.
+
+The gm reference's noise through vpref
+   With the DAC gate line filtered, the bias term of the random-jitter estimate is the transconductor's gm
+   reference: its core (Nqd, Rq, Nq1, Nqm, Nq2, 97% of the bias term) sets vpref through Nnpr and Npsn, and vpref
+   is the transconductor's gate reference, with no filter. It gives 5.3 of 6.3 ps at tt, N = 10. A low-pass of
+   8 kHz (1 MOhm, 20 pF) on Nnpr's gate took the estimate to 3.52 ps at slow and 3.68 ps at tt with doubled
+   wire loads, but raised the peaking to 3.0 to 3.2 dB through the smaller sigma (``signoff sim`` of the model
+   bench on that change, not in this release).
