@@ -510,9 +510,11 @@ Relocks marginal against 1 us
 Opening the bypass steps the DAC current
    The cold-start bench of bias, filter and both DACs reads a move of 5.0 to 11.1 fine codes in the DAC current
    from just before the bypass opens to 100 ns after, against one code (bias_start bench at tt, rscale and
-   cscale 0.8 and 1.2). The transmission gate's halves were sized to cancel their channel charge, and the slices
-   switch off 10 ns later so that their charge lands on the diode node, but the step is still several codes.
-   Open, listed in ``signoff/pending``; the integral path removes the step in acquisition.
+   cscale 0.8 and 1.2). The gate line itself moves by under 4 uV. The twenty slices draw 0.7 to 1.2 mA and stop
+   when the bypass opens, which steps vdd by about a millivolt through the bench's 1 Ohm supply, and the DACs'
+   output conductance turns that into codes: a later version of the bench with a 1 mOhm supply read 0.09 to
+   0.72 codes at tt (scratch run, not in this release). Open: the slices' current must fade out or move to a
+   dummy as the bypass opens, and the bench's supply impedance needs a reason beside it.
 
 Slice switch leaking into the diode node
    The slices' drain switch was a transmission gate whose PMOS sat at Vgs = 0 with the filter in. At 125 C it
