@@ -240,7 +240,11 @@ Corners
 Block figures
 -------------
 
-Figures from ``signoff sim`` runs of the circuits of this release, one bench and corner at a time: osc, tracking
+This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
+the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
+README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+
+Figures from ``signoff sim`` runs of the previous release's circuits, one bench and corner at a time: osc, tracking
 and vpref at commit 96f3f12, pfd_pump at e340cf2 (which changed only comments), the divider at ba2fc4a, and the
 bbpd bench from the clean-clone CI run of commit 9d91a67, whose blocks have not changed since.
 The osc bench steps every band at fine 0 and 1023 inside one transient of the
@@ -382,6 +386,10 @@ figures that need a working band set, whose rows then have no value. On the desi
 
 Doubled wire loads
 ------------------
+
+This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
+the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
+README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
 
 Nothing analog is drawn on this kit, so the layout step is stood in for by a rerun with every wire load doubled
 (``wire = 2``, 0.30 fF a net). The ring and the proportional node are the blocks whose margins this moves. The
@@ -686,6 +694,10 @@ cover the shift, and it is not built. These cases are listed in ``signoff/pendin
 Whole loop at typical
 ---------------------
 
+This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
+the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
+README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+
 Every analog block runs as transistors and the logic is co-simulated in Icarus with its accumulator acting, at
 N = 16. The bench finds its presets with the oscillator chain alone: a sweep of every fourth band and both fine
 ends of the chosen band at 4 ps, then one code read at the loop's 2 ps step with a current kick for Kring, and the
@@ -699,7 +711,7 @@ The logic runs whole in Icarus (``ctrl`` with its count path fed the reference, 
 clk_div8 and the div8's Johnson state) and starts from the presets in geared acquisition, four shifts above the
 tracking step, with no hold.
 
-Figures from ``signoff sim`` of the lock bench at tt at commit 51e6d1d, the circuits of this release.
+Figures from ``signoff sim`` of the lock bench at tt at commit 51e6d1d, the previous release's circuits.
 
 .. list-table::
    :header-rows: 1
@@ -756,6 +768,10 @@ final +3.9 ps from cycle 31 on, with 4.0 ps peak-to-peak over the last 32 cycles
 
 Loop bench at every corner
 --------------------------
+
+This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
+the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
+README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
 
 The whole transistor loop takes over 30 minutes a corner, so at every corner the loop bench (``loop``) runs two
 runs that stand in for it, and the model beside the second. It finds presets with the oscillator chain as the lock
@@ -866,6 +882,10 @@ there while the proportional path corrects the right way. The frequency monitor 
 Oscillator chain against the loop
 ---------------------------------
 
+This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
+the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
+README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+
 The freerun case bench (``make cases``, outside CI) finds the presets as the lock bench does, reads the oscillator
 chain at those codes at both largest steps, and runs the whole loop at the same codes with reset held and the
 reference parked. One run at tt on commit 599d779, N = 16, band 23, fine 402:
@@ -895,6 +915,10 @@ about 0.07% low. That is far inside the margins of the range rows, and the prese
 
 Loop model and logic bench
 --------------------------
+
+This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
+the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
+README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
 
 The z-domain model (``ridal/model.py``) reads like its equations. Each reference cycle the PFD's pulse of width
 equal to the time error moves the output phase by alpha times the error, a share (1 - carry) within the cycle
@@ -1042,6 +1066,10 @@ passing relock steps rose from 0.822 to 0.835 us and the worst from 0.979 to 0.9
 
 Random jitter
 -------------
+
+This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
+the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
+README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
 
 The random jitter is an estimate from simulated sensitivities and device noise, never from a noiseless
 transient. The model cards carry no noise parameters, so BSIM-CMG's default flicker and thermal noise apply to
