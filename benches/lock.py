@@ -99,10 +99,17 @@ cref ref 0 20f
 * the IP
 xpll ref band0 band1 band2 band3 band4
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
-+ icp0 icp1 icp2 icp3 icp4 cp_en bias_fast p0 p1 p2 p3 s0 s1 s2
++ icp0 icp1 icp2 icp3 icp4 cp_en bias_hold p0 p1 p2 p3 s0 s1 s2
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk_div8 state0 state1 state2 state3
 + fb bb refb vdd 0 pll
 {chr(10).join(osc.next_stage("vdd", "0"))}
+
+* bias line in tracking
+* The run starts in tracking from the filtered bias point, so the bias
+* block's bias_fast is held low. ctrl's bias_fast, high while reset is
+* held, would close the bypass for the lead-in and leave its transient on
+* the 25 us filter; its level is read on its own net instead.
+vhold bias_hold 0 0
 
 * logic, co-simulated, in reset until steer() releases it
 vrst rst_n 0 {reset}
