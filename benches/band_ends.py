@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ridal import spice  # noqa: E402
-from ridal.osc import BANDS, FINE_MAX, MeasureError, bits, run_points  # noqa: E402
+from ridal.osc import BANDS, FINE_MAX, MeasureError, bench_main, bits, print_figures, run_points  # noqa: E402
 
 # a ring too slow for the sweep's 1.2 ns windows: over 10 ns even 0.3 GHz gives three rising edges
 ENDS_WINDOW = 10e-9
@@ -123,18 +123,9 @@ def main():
     found["vbp_v"] = vbp
     found["vbp_typical_v"] = vbp_typical
 
-    runs = (ends_run, here, there)
-    found["max_step_ps"] = ends_run.tmax * 1e12
-    found["cpu_s"] = sum(run.cpu_s for run in runs)
-    found["steps"] = sum(run.steps for run in runs)
-    for label, value in found.items():
-        print(f"{label} = {value:.6g}")
+    print_figures(found, (ends_run, here, there), ends_run.tmax)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasureError) as error:
-        print(f"band_ends: FAILED: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("band_ends", main)

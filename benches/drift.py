@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ridal import spice  # noqa: E402
-from ridal.osc import LOOP_STEP, MeasureError, find_code, run_points  # noqa: E402
+from ridal.osc import LOOP_STEP, MeasureError, bench_main, find_code, print_figures, run_points  # noqa: E402
 
 TARGET = 4.0e9
 TEMPERATURES = (-40.0, 25.0, 125.0)
@@ -80,13 +80,9 @@ def main():
     for label, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{label} is not finite")
-        print(f"{label} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, MeasureError) as error:
-        print(f"drift: FAILED: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("drift", main)

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ridal import measure, spice  # noqa: E402
 from ridal.osc import (BANDS, FINE_MAX, SWEEP_EDGES, SWEEP_SETTLE, SWEEP_WINDOW, MeasureError,  # noqa: E402
-                       band_figures, duty, edges, run_points, window_mean)
+                       band_figures, duty, edges, print_figures, run_points, window_mean)
 
 PHASES = [f"v(ck{index})" for index in range(8)]
 SPACING_STEP = 2e-12
@@ -142,11 +142,7 @@ def main():
         # the rows of the figures left out then have no value
         print(f"osc: the figures after the range are left out: {error}", flush=True)
 
-    found["max_step_ps"] = result.tmax * 1e12
-    found["cpu_s"] = sum(run.cpu_s for run in spent)
-    found["steps"] = sum(run.steps for run in spent)
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(found, spent, result.tmax)
     return 0
 
 

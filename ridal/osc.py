@@ -38,6 +38,26 @@ class MeasureError(RuntimeError):
     pass
 
 
+def print_figures(figures, runs=(), tmax=None):
+    """Print each figure as 'name = value', the form the sign-off reads, then the runs' step and cost."""
+    if tmax is not None:
+        figures["max_step_ps"] = tmax * 1e12
+    if runs:
+        figures["cpu_s"] = sum(run.cpu_s for run in runs)
+        figures["steps"] = sum(run.steps for run in runs)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench_main(name, main):
+    """Run a bench's main and exit with its code, or with 1 and the error on a failed run or reading."""
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"{name}: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def edges(time, wave, level, edge="rise"):
     """Interpolated crossings of level (ridal.measure), with its errors as MeasureError."""
     try:
