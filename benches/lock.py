@@ -27,6 +27,15 @@ RELEASE_DELAY = 0.1e-9
 REF_EDGE = 30e-12
 MAX_STEP = 2e-12
 SIGN_DELAY = 1e-9
+
+# The loop held in reset at the presets, its reference parked, runs its ring
+# free. With the ring at twice its current it ran 0.11 to 0.14% below the
+# chain's prediction at tt and slow, more than the proportional path pulls in
+# within the run, while the held reading agreed with the locked run's own
+# frequency within 0.02% at slow. The fine code is aimed again from the
+# reading over HELD_FROM to HELD_STOP.
+HELD_FROM = 8e-9
+HELD_STOP = 24e-9
 INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
 
 # proportional path at typical
@@ -163,7 +172,7 @@ def start_conditions(corner, target):
     """
     found = osc.find_code(corner, target, name="lock_find")
     codes = {"band": found["band"], "fine": found["fine"], "icp": pump_code(found["kring_hz_per_a"], target),
-             "kring": found["kring_hz_per_a"]}
+             "kring": found["kring_hz_per_a"], "fine_step": found["fine_step_hz"]}
     print(f"lock_find: band {codes['band']} fine {codes['fine']} icp {codes['icp']}, "
           f"{found['f_hz'] / 1e9:.5f} GHz predicted in the oscillator chain for {target / 1e9:.5f} GHz "
           f"({found['f_read_hz'] / 1e9:.5f} GHz read at fine {found['fine_read']}), "
@@ -174,6 +183,36 @@ def start_conditions(corner, target):
     lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"],
                                         corner.ratio, corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0")))
     return codes, found["f_hz"], lines, start, found["cpu_s"] + result.cpu_s, found["steps"] + result.steps
+
+
+def held_frequency(corner, lines, start, name="lock_held", max_step=MAX_STEP):
+    """ck0's frequency of the loop held in reset at the presets, its reference parked, and the run."""
+    body = deck(corner, lines, start, HELD_STOP, held=True).replace(f" 0 {MAX_STEP} uic", f" 0 {max_step:.3e} uic")
+    run = spice.run(name, body, corner, waves=["v(ck0)"], includes=INCLUDES)
+    try:
+        return osc.frequency(run.vectors["time"], run.vectors["v(ck0)"], corner.vdd / 2, HELD_FROM, HELD_STOP), run
+    except osc.MeasureError as error:
+        raise spice.SimulationError(f"{name}: the held run gave no frequency: {error}") from error
+
+
+def aimed_start(corner, codes, lines, start, wanted):
+    """Codes, co-simulation lines and .ic lines aimed at a frequency from the loop held at the presets.
+
+    Returns them with the frequency expected there and the runs spent.
+    """
+    f_held, held = held_frequency(corner, lines, start)
+    read = codes["fine"]
+    fine = min(max(read + round((wanted - f_held) / codes["fine_step"]), 0), 1023)
+    print(f"lock_held: at fine {read} the held loop runs {f_held / 1e9:.6f} GHz; fine {fine} aims at "
+          f"{wanted / 1e9:.6f} GHz", flush=True)
+    expected = f_held + (fine - read) * codes["fine_step"]
+    if fine == read:
+        return codes, lines, start, expected, [held]
+    codes = {**codes, "fine": fine}
+    start, _, bias = bias_point(corner, codes)
+    lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], fine, codes["icp"],
+                                        corner.ratio, corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0")))
+    return codes, lines, start, expected, [held, bias]
 
 
 def released(run, corner, name):
@@ -196,8 +235,13 @@ def main():
     corner = spice.corner()
     target = corner.ratio / REF_PERIOD
     codes, f_chain, lines, start, cpu, steps = start_conditions(corner, target)
-    fb_period = corner.ratio / f_chain
     print(f"preset_error_mhz = {(f_chain - target) / 1e6:.3f}", flush=True)
+
+    # aim the fine code from the loop held at the presets
+    codes, lines, start, f_loop, held = aimed_start(corner, codes, lines, start, target)
+    cpu += sum(run.cpu_s for run in held)
+    steps += sum(run.steps for run in held)
+    fb_period = corner.ratio / f_loop
 
     # the locking run
     stop = LEAD_IN + CYCLES * REF_PERIOD + REF_PERIOD / 2

@@ -48,19 +48,14 @@ COLD_STEPS = (1e-12,)
 COLD = 0.0
 
 # The whole loop runs 0.041% below the oscillator chain at the same codes at
-# the loop's step (freerun case bench at tt). The fine code is aimed at the
-# loop with it at every corner. The fb period read in the run-in, one period
-# after the divider's first real edge, disagreed with the static error of the
-# locked run by about 0.8 MHz at tt and 5 MHz at slow, so it is not used.
+# the loop's step (freerun case bench at tt, before the ring's doubled
+# current). The fine code is aimed with it first, then again from the loop
+# held in reset at that code (lock.held_frequency). The fb period read in the
+# run-in, one period after the divider's first real edge, disagreed with the
+# static error of the locked run by about 0.8 MHz at tt and 5 MHz at slow, so
+# it is not used.
 LOOP_AGAINST_CHAIN = -0.041e-2
 
-# The loop held in reset at the presets, its reference parked, runs its ring
-# free. At slow the ring ran 0.11% below the chain's prediction there, which
-# the proportional path cannot hold within the run, while the held reading
-# agreed with the locked run's own frequency within 0.02%. The fine code is
-# aimed again from the reading over HELD_FROM to HELD_STOP.
-HELD_FROM = 8e-9
-HELD_STOP = 24e-9
 
 # nets of the logic's codes, as cosim.decode reads them
 CODE_NETS = tuple(cosim.OUTPUTS)
@@ -190,7 +185,7 @@ def bias_start(corner, codes, name="loop_bias"):
     return loop.settled_bias_point(corner, codes, name=f"{name}_settled")
 
 
-def transistor_run(corner, body, lines, name="loop", waves=WAVES):
+def transistor_run(corner, body, lines):
     """The steered whole-loop run at the first largest step of STEPS that does not stall.
 
     Returns the result, its largest step, and the CPU seconds and steps of
@@ -203,19 +198,19 @@ def transistor_run(corner, body, lines, name="loop", waves=WAVES):
     steps = COLD_STEPS if corner.temp < COLD else STEPS
     for step in steps:
         try:
-            result = spice.run(name, body.replace(tran, f" 0 {step:.3e} uic"), corner, waves=waves,
+            result = spice.run("loop", body.replace(tran, f" 0 {step:.3e} uic"), corner, waves=WAVES,
                                includes=lock.INCLUDES, steer=lines)
             return result, step, lost_cpu, lost_steps
         except spice.SimulationError as failure:
             if "too small" not in str(failure).lower() or step == steps[-1]:
                 raise
-            log = corner.folder / f"{name}.log"
+            log = corner.folder / "loop.log"
             text = log.read_text(errors="replace")
             lost_cpu += sum(float(value) for value in re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)",
                                                                  text))
             lost_steps += sum(int(value) for value in re.findall(r"Accepted timepoints\s*=\s*(\d+)", text))
-            log.replace(log.with_name(f"{name}.step{step * 1e12:g}ps.log"))
-            print(f"{name}: time step too small at a largest step of {step * 1e12:g} ps, again smaller", flush=True)
+            log.replace(log.with_name(f"loop.step{step * 1e12:g}ps.log"))
+            print(f"loop: time step too small at a largest step of {step * 1e12:g} ps, again smaller", flush=True)
 
 
 def logged(run, names):
@@ -295,19 +290,6 @@ def loop_start(corner, band, fine, icp):
     return start, point, lines, bias
 
 
-def held_frequency(corner, lines, start):
-    """ck0's frequency of the loop held in reset at the presets, its reference parked; and its runs."""
-    body = lock.deck(corner, lines, start, HELD_STOP, held=True)
-    run, _, lost_cpu, lost_steps = transistor_run(corner, body, ("run",), name="loop_held", waves=["v(ck0)"])
-    run.cpu_s += lost_cpu
-    run.steps += lost_steps
-    try:
-        f_held = osc.frequency(run.vectors["time"], run.vectors["v(ck0)"], corner.vdd / 2, HELD_FROM, HELD_STOP)
-    except osc.MeasureError as error:
-        raise LoopError(f"the held run gave no frequency: {error}") from error
-    return f_held, [run]
-
-
 def transistor_figures(corner, found, spent):
     """The transistor run from the chain's presets, and its figures beside the model's; its runs and CPU."""
     ratio = corner.ratio
@@ -341,9 +323,10 @@ def transistor_figures(corner, found, spent):
     f_loop = (found["f_read_hz"] + (fine - found["fine_read"]) * found["fine_step_hz"]) * (1 + LOOP_AGAINST_CHAIN)
 
     # aim the fine code again from the loop held at the presets
-    f_held, held_runs = held_frequency(corner, lines, start)
-    runs += held_runs
-    spent["held run"] = (sum(run.cpu_s for run in held_runs), sum(run.steps for run in held_runs))
+    f_held, held = lock.held_frequency(corner, lines, start, name="loop_held",
+                                       max_step=(COLD_STEPS if corner.temp < COLD else STEPS)[0])
+    runs.append(held)
+    spent["held run"] = (held.cpu_s, held.steps)
     aimed = loop.matching_fine(fine, f_held, found["fine_step_hz"], f_hold)
     print(f"loop: held at fine {fine} the ring runs {f_held / 1e9:.6f} GHz, "
           f"{(f_held / f_loop - 1) * 100:+.3f}% from the chain's {f_loop / 1e9:.6f} GHz; fine {aimed} aims at "
