@@ -63,18 +63,44 @@ Cf vbp vdd {200p*cscale}                        $ to vdd, so the DAC gates follo
 * bias_fast drive
 Nin bias_slow bias_fast vss vss nmos_lvt l=20n nfin=2 $ local inverse of bias_fast
 Nip bias_slow bias_fast vdd vdd pmos_lvt l=20n nfin=2 $ local inverse of bias_fast
-Non bias_on bias_slow vss vss nmos_lvt l=20n nfin=4 $ buffered bias_fast for the bypass NMOS
-Nop bias_on bias_slow vdd vdd pmos_lvt l=20n nfin=4 $ buffered bias_fast for the bypass NMOS
+Non bias_on bias_slow vss vss nmos_lvt l=20n nfin=4 $ buffered bias_fast
+Nop bias_on bias_slow vdd vdd pmos_lvt l=20n nfin=4 $ buffered bias_fast
+
+* settling timer
+* Ct rises with vdd and is then discharged by one fin of the sum's mirror,
+* so the timer runs only once the references are up and its time follows
+* C/I as the line's slew does: the wide bypass opens 117 to 296 ns after
+* the release over the corners and R, C +-20%. The timer is not reset when
+* bias_fast falls, since the filter then stays in.
+Rtr vdd timer {20meg*rscale}                    $ holds the timer high while bias_fast is low, 35 nA against the sink's 1.4 uA
+Nten timer bias_on tsink vss nmos_lvt l=20n nfin=2 $ runs the timer while bias_fast is high
+Nts tsink sum vss vss nmos_lvt l=40n nfin=1     $ 1/16 of the sum's diode, 1.4 uA at tt
+Ct timer vdd {0.6p*cscale}                      $ to vdd, so the timer starts high as vdd ramps
+Nt1n timer_n timer vss vss nmos_lvt l=20n nfin=2 $ squares the timer
+Nt1p timer_n timer vdd vdd pmos_lvt l=20n nfin=2 $ squares the timer
+Nt2n running timer_n vss vss nmos_lvt l=20n nfin=2 $ high while the timer runs
+Nt2p running timer_n vdd vdd pmos_lvt l=20n nfin=2 $ high while the timer runs
+Nwn1 wide_off running wide_mid vss nmos_lvt l=20n nfin=4 $ nand of running and bias_on; running on top, since the other order left a floating node that stopped the transient
+Nwn2 wide_mid bias_on vss vss nmos_lvt l=20n nfin=4 $ series pair of the nand
+Nwp1 wide_off bias_on vdd vdd pmos_lvt l=20n nfin=2 $ pull-up of the nand
+Nwp2 wide_off running vdd vdd pmos_lvt l=20n nfin=2 $ pull-up of the nand
+Nwin wide_on wide_off vss vss nmos_lvt l=20n nfin=4 $ drives the wide bypass NMOS
+Nwip wide_on wide_off vdd vdd pmos_lvt l=20n nfin=4 $ drives the wide bypass NMOS
 
 * bypass
-* While bias_fast is high the transmission gate shorts Rf. Its PMOS half
-* is 250 of 400 fins so that the two halves' channel charges cancel when
-* it opens, within 2 fine codes at every corner.
-Nbyn diode bias_on vbp vss nmos_slvt l=20n nfin=400 $ with Nbyp about 20 ohm, well under the slices' 1/gm
-Nbyp diode bias_slow vbp vdd pmos_slvt l=20n nfin=250 $ sized to cancel the NMOS half's charge
+* The wide gate carries the slew of Cf from a cold start and opens on the
+* timer, while the slices still hold the line through the narrow gate and
+* remove its charge long before the wait ends. The narrow gate, a fifth of
+* the wide one, opens when bias_fast falls and steps the line by under one
+* fine code. In both the PMOS half is 5/8 of the NMOS half, so that their
+* charges cancel at tt.
+Nbyn diode wide_on vbp vss nmos_slvt l=20n nfin=400 $ with Nbyp about 20 ohm, well under the slices' 1/gm
+Nbyp diode wide_off vbp vdd pmos_slvt l=20n nfin=250 $ 5/8 of Nbyn
+Nbsn diode bias_on vbp vss nmos_slvt l=20n nfin=80 $ about 100 ohm with Nbsp, a few times the slices' 1/gm
+Nbsp diode bias_slow vbp vdd pmos_slvt l=20n nfin=50 $ 5/8 of Nbsn
 
 * slice timing
-* The slices turn off about 10 ns after the bypass opens, so their
+* The slices turn off about 10 ns after the narrow bypass opens, so their
 * switching charge lands on the diode node, not on Cf.
 Rsd bias_on slice_late {100k*rscale}            $ 10 ns delay with Csd
 Csd slice_late vdd {100f*cscale}                $ to vdd, so the slices are on while vdd ramps
@@ -84,17 +110,25 @@ Nsbn slice_on slice_off vss vss nmos_lvt l=20n nfin=4 $ drives the slice switche
 Nsbp slice_on slice_off vdd vdd pmos_lvt l=20n nfin=4 $ drives the slice switches
 
 * slices
-* While bias_fast is high, twenty slices at the density of Npbp and Nnbp
-* drive the diode node, so Cf settles to 0.03% within 0.4 us of the cores
-* starting, and the DC of the line is the same in both states. Each off
-* switch keeps its gate below both channel ends, since an off device at
-* Vgs = 0 leaks up to 30 nA a fin at 125 C, and a nanoampere into the
-* diode node moves the DAC current by about one fine code.
-Nslp slice slice vdd vdd pmos_lvt l=80n nfin=880 $ 20x Npbp, its own diode so that no slice gate hangs on the diode node
-Nsld slice slice_on diode vss nmos_slvt l=20n nfin=200 $ NMOS alone, held off at -0.4 V against the diode node
-Nsln slice sgate vss vss nmos_lvt l=40n nfin=620 $ 20x Nnbp
-Nsgp sgate slice_off sum vdd pmos_slvt l=20n nfin=2 $ PMOS alone, held off at +0.4 V against the sum
-Nsgoff sgate slice_off vss vss nmos_sram l=40n nfin=2 $ low-leakage pull-down, 30 pA from the sum while on
+* While bias_fast is high, sixty slices at the density of Npbp and Nnbp
+* drive the diode node, so Cf settles to 0.003% within the 384 ns wait, and
+* the DC of the line is the same in both states. Each off switch keeps its
+* gate below both channel ends, since an off device at Vgs = 0 leaks up to
+* 30 nA a fin at 125 C, and a nanoampere into the diode node moves the DAC
+* current by about one fine code.
+* The slices draw 2.3 to 3.5 mA, so stopping them at once would step vdd
+* by millivolts through the supply's resistance, and the DACs' output
+* conductance would turn that into 10 to 80 fine codes. Once they are cut
+* from the diode node, their gates fade through Rfade and Cfade over about
+* 200 us instead, so the DAC current drifts by that amount while the loop
+* tracks it, and moves by about 0.2 code in the first 100 ns.
+Nslp slice slice vdd vdd pmos_lvt l=80n nfin=2640 $ 60x Npbp, its own diode so that no slice gate hangs on the diode node
+Nsld slice slice_on diode vss nmos_slvt l=20n nfin=600 $ NMOS alone, held off at -0.4 V against the diode node
+Nsln slice sgate vss vss nmos_lvt l=40n nfin=1860 $ 60x Nnbp
+Nsgp sgate slice_off sum vdd pmos_slvt l=20n nfin=20 $ PMOS alone, held off at +0.4 V against the sum; wide, so that Cfade follows the sum within the wait
+Nsgoff sgate slice_off fade vss nmos_sram l=40n nfin=2 $ low-leakage switch into the fade, 30 pA from the sum while on
+Rfade fade vss {100meg*rscale}                  $ fade time constant with Cfade, 200 us
+Cfade sgate vss {2p*cscale}                     $ holds the slices' gates as they fade
 
 * gm reference for the transconductor
 * A constant-gm core of pmos_sram devices at the current density of Ngm,
@@ -158,4 +192,12 @@ Cw24 slice_off vss {0.15f*wire}
 Cw25 slice_on vss {0.15f*wire}
 Cw26 slice vss {0.15f*wire}
 Cw27 sgate vss {0.15f*wire}
+Cw28 timer vss {0.15f*wire}
+Cw29 timer_n vss {0.15f*wire}
+Cw30 running vss {0.15f*wire}
+Cw31 wide_on vss {0.15f*wire}
+Cw32 wide_off vss {0.15f*wire}
+Cw33 wide_mid vss {0.15f*wire}
+Cw34 tsink vss {0.15f*wire}
+Cw35 fade vss {0.15f*wire}
 .ends bias
