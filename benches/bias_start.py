@@ -35,6 +35,11 @@ RAMP_NS = 10.0
 AFTER_NS = 200.0
 STEP_AFTER_NS = 100.0
 BEFORE_NS = 0.1
+# The held ring supply's current rings from one time step to the next under
+# the trapezoidal rule, by up to a fine code after bias_fast falls, so each
+# reading is the mean over a window of at least MEAN_STEPS steps.
+MEAN_NS = 1.0
+MEAN_STEPS = 8
 # output resistance of the supply and its package
 SOURCE_OHM = 1.0
 EDGE = 20e-12
@@ -200,6 +205,22 @@ def value_at(time, wave, when):
     return float(np.interp(when, time, wave))
 
 
+def mean_before(time, wave, when, span=MEAN_NS * 1e-9, least=MEAN_STEPS):
+    """Mean of wave over the span ending at when, from its trapezoidal integral."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    start = when - span
+    value_at(time, wave, start)
+    value_at(time, wave, when)
+    inside = (time > start) & (time < when)
+    if np.count_nonzero(inside) < least:
+        raise ValueError(f"{np.count_nonzero(inside)} time steps in the {span:.2e} s before {when:.4e} s, "
+                         f"fewer than {least}")
+    grid = np.concatenate(([start], time[inside], [when]))
+    values = np.interp(grid, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / span)
+
+
 def bypass_fall(time, fast, level, after):
     """Time of the one fall of bias_fast through level later than after."""
     falls = measure.crossings(time, fast, level, "fall")
@@ -210,8 +231,8 @@ def bypass_fall(time, fast, level, after):
 
 
 def bypass_step(time, current, fall, before=BEFORE_NS * 1e-9, after=STEP_AFTER_NS * 1e-9):
-    """Change of the current from before ahead of the fall of bias_fast to after past it."""
-    return value_at(time, current, fall + after) - value_at(time, current, fall - before)
+    """Change of the current from before ahead of the fall of bias_fast to after past it, each a window's mean."""
+    return mean_before(time, current, fall + after) - mean_before(time, current, fall - before)
 
 
 def operating_points(name, corner):
@@ -242,7 +263,7 @@ def main():
     time = start.vectors["time"]
     current = start.vectors["i(vring)"]
     fall = bypass_fall(time, start.vectors["v(bias_fast)"], corner.vdd / 2, RAMP_NS * 1e-9)
-    at_wait = value_at(time, current, fall - BEFORE_NS * 1e-9)
+    at_wait = mean_before(time, current, fall - BEFORE_NS * 1e-9)
     step = bypass_step(time, current, fall)
 
     # fall of the DAC gates' source-gate voltage and of vdd as the bypass opens

@@ -75,6 +75,35 @@ def test_bypass_step_of_a_known_jump():
     assert bias_start.bypass_step(time, current, fall) == pytest.approx(-90 * NA, rel=1e-6)
 
 
+def test_mean_removes_step_to_step_ringing():
+    print("bias_start: a current that alternates by 1 uA from one step to the next reads as its mean")
+    time = np.arange(0, 20e-9, 0.1e-9)
+    ringing = 600 * UA + np.where(np.arange(time.size) % 2, 0.5 * UA, -0.5 * UA)
+    assert bias_start.mean_before(time, ringing, 15e-9) == pytest.approx(600 * UA, abs=0.06 * UA)
+    assert abs(bias_start.value_at(time, ringing, 15e-9) - 600 * UA) > 0.4 * UA
+
+
+def test_mean_of_a_ramp_is_its_midpoint():
+    print("bias_start: the mean over the last 1 ns of a ramp is its value 0.5 ns earlier")
+    time = np.linspace(0, 20e-9, 401)
+    ramp = 600 * UA + time * 1e3
+    assert bias_start.mean_before(time, ramp, 15e-9) == pytest.approx(600 * UA + 14.5e-9 * 1e3, rel=1e-9)
+
+
+def test_mean_wants_enough_steps_inside_the_record():
+    print("bias_start: a window with too few steps, or past the record, fails")
+    time = np.linspace(0, 20e-9, 41)
+    flat = np.full_like(time, 600 * UA)
+    with pytest.raises(ValueError):
+        bias_start.mean_before(time, flat, 15e-9)
+    time = np.linspace(0, 20e-9, 401)
+    flat = np.full_like(time, 600 * UA)
+    with pytest.raises(ValueError):
+        bias_start.mean_before(time, flat, 25e-9)
+    with pytest.raises(ValueError):
+        bias_start.mean_before(time, flat, 0.5e-9)
+
+
 def test_bypass_fall_skips_the_ramp_and_wants_one_fall():
     print("bias_start: the ramp is not a fall, and a second fall fails")
     time, fast, _ = record(0.0)
