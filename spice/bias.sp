@@ -92,12 +92,13 @@ Nwip wide_on wide_off vdd vdd pmos_lvt l=20n nfin=4 $ drives the wide bypass NMO
 * timer, while the slices still hold the line through the narrow gate and
 * remove its charge long before the wait ends. The narrow gate, a fifth of
 * the wide one, opens when bias_fast falls and steps the line by under one
-* fine code. In both the PMOS half is 5/8 of the NMOS half, so that their
-* charges cancel at tt.
+* fine code. The PMOS half of each gate is sized so that the two halves'
+* charges cancel: 5/8 of the NMOS half in the wide one, and 3/4 in the
+* narrow one, which left the step within 0.25 code at tt, slow and fast.
 Nbyn diode wide_on vbp vss nmos_slvt l=20n nfin=400 $ with Nbyp about 20 ohm, well under the slices' 1/gm
 Nbyp diode wide_off vbp vdd pmos_slvt l=20n nfin=250 $ 5/8 of Nbyn
 Nbsn diode bias_on vbp vss nmos_slvt l=20n nfin=80 $ about 100 ohm with Nbsp, a few times the slices' 1/gm
-Nbsp diode bias_slow vbp vdd pmos_slvt l=20n nfin=50 $ 5/8 of Nbsn
+Nbsp diode bias_slow vbp vdd pmos_slvt l=20n nfin=60 $ 3/4 of Nbsn
 
 * slice timing
 * The slices turn off about 10 ns after the narrow bypass opens, so their
@@ -111,14 +112,14 @@ Nsbp slice_on slice_off vdd vdd pmos_lvt l=20n nfin=4 $ drives the slice switche
 
 * slices
 * While bias_fast is high, sixty slices at the density of Npbp and Nnbp
-* drive the diode node, so Cf settles to 0.003% within the 384 ns wait, and
-* the DC of the line is the same in both states. Each off switch keeps its
+* drive the diode node, so Cf settles to 0.004% within the 384 ns wait, and
+* they add no offset of their own to the line. Each off switch keeps its
 * gate below both channel ends, since an off device at Vgs = 0 leaks up to
 * 30 nA a fin at 125 C, and a nanoampere into the diode node moves the DAC
 * current by about one fine code.
 * The slices draw 2.3 to 3.5 mA, so stopping them at once would step vdd
 * by millivolts through the supply's resistance, and the DACs' output
-* conductance would turn that into 10 to 80 fine codes. Once they are cut
+* conductance would turn that into up to 80 fine codes. Once they are cut
 * from the diode node, their gates fade through Rfade and Cfade over about
 * 200 us instead, so the DAC current drifts by that amount while the loop
 * tracks it, and moves by about 0.2 code in the first 100 ns.
