@@ -591,8 +591,8 @@ def _pulse_area(v_start, current_r, width, period, tau):
 
 
 def tracking_shift(span, ratio):
-    """Tracking step shift of the logic: one lower when the fine span dc exceeds 7 N."""
-    return STEP_SHIFT - 1 if span > 7 * ratio else STEP_SHIFT
+    """Tracking step shift of the logic: one lower when the fine span dc exceeds 5 N, two above 10 N."""
+    return STEP_SHIFT - (span > 5 * ratio) - (span > 10 * ratio)
 
 
 def run_lock(gains, ratio, icp, fine, cycles, seed, noise=True, *, band=None, start_error_s=0.0,

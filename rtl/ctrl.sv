@@ -2,7 +2,7 @@
 
 module ctrl #(
     parameter int STEP_SHIFT = 4,
-    parameter int ICP_NUM = 99,
+    parameter int ICP_NUM = 108,
     parameter int DC_MIN = 32,
     parameter int DC_DEFAULT = 104,
     // Band step assumed until a search, ring cycles a 16-cycle count
@@ -79,6 +79,7 @@ module ctrl #(
     logic       ratio_step, ratio_up, ratio_jump, ratio_bad_q;
     logic       fine_load, gear_start, gear_wide, gear_done, closed, tracking;
     logic       fine_steep;
+    logic [1:0] step_drop;
     logic       step_load;
     logic [7:0] step_value;
     logic [9:0] fine_value, fine_q, code;
@@ -191,6 +192,7 @@ module ctrl #(
         .gear_wide   (gear_wide),
         .cal_fail    (cal_fail_q),
         .fine_steep  (fine_steep),
+        .step_drop   (step_drop),
         .bias_fast   (bias_fast_q)
     );
 
@@ -217,6 +219,7 @@ module ctrl #(
         .gear_start    (gear_start),
         .gear_wide     (gear_wide),
         .fine_steep    (fine_steep),
+        .step_drop     (step_drop),
         .enable        (closed),
         .up            (up_event),
         .down          (down_event),

@@ -1,9 +1,10 @@
 // Fine gain calibration
 
 module gain_cal #(
-    // icp = ICP_NUM * N / dc puts alpha at 0.18. The fine LSB is 4/3 of the
-    // former one against the same pump unit, so the former 74 becomes 99.
-    parameter int ICP_NUM = 99,
+    // icp = ICP_NUM * N / dc puts alpha at 0.18 at tt, where the pump pulses
+    // ask 107.7 at N = 10 and 108.6 at N = 16. Fast asks 101 to 104 and slow
+    // 117 to 119, so alpha runs from 0.17 at slow to 0.19 at fast.
+    parameter int ICP_NUM = 108,
     // Smallest fine span accepted, ring cycles per 128 reference cycles
     parameter int DC_MIN = 32,
     // Fine span assumed until a calibration, two band steps of about 105 MHz at tt
@@ -31,7 +32,8 @@ module gain_cal #(
     output logic        fail,
     output logic        busy,
     output logic [13:0] gain,
-    output logic        fine_steep
+    output logic        fine_steep,
+    output logic [1:0]  step_drop
 );
 
     // Fine codes per ring cycle of a 32-cycle count in 6 fraction bits, 4092 * 64 / dc
@@ -87,12 +89,18 @@ module gain_cal #(
 
     assign target = {ratio_n, 7'd0};
 
-    // Track one step shift lower on a steep fine DAC
-    // beta grows as Kfine / f_out, that is as dc / N, while icp holds
-    // above dc = 7 N (slow and low ratios) the tracking step is halved so that
-    // the peaking of the jitter transfer stays under 1.5 dB with beta below
-    // alpha^2 / 4 at the lowest sigma of the budget. dc is the span of the
-    // band in use, so the choice follows a relock.
+    // Lower the tracking step as the fine DAC steepens
+    // beta grows as dc / N while calibration holds alpha, and zeta goes as
+    // alpha / sqrt(beta). The step drops one shift above dc = 5 N and two
+    // above 10 N, so that dc / N times the step varies by at most two over
+    // the 5.2 to 19 N that the corners span, and zeta stays at 1.1 or more
+    // from the budget's sigma down to 1.4 ps. A zeta of 1.03 peaks 1.5 dB.
+    // dc is the span of the band in use, so the choice follows a relock.
+    assign step_drop = {1'b0, span > 12'(ratio_n) * 12'd5} + {1'b0, span > 12'(ratio_n) * 12'd10};
+
+    // Start acquisition one shift lower above dc = 7 N
+    // The gear's steps keep their size in Hz a sign from the former rule,
+    // so that cold lock and relock keep their pace.
     assign fine_steep = span > 12'(ratio_n) * 12'd7;
 
     // Measure the span at the two points farthest from home

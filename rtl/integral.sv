@@ -6,24 +6,28 @@ module integral #(
     // Kfine * 2^(STEP_SHIFT - 8) and beta = sqrt(2/pi)/sigma * Kfine * 2^(STEP_SHIFT - 8) / (f_out * f_ref),
     // with Kfine in Hz per fine code and sigma the rms time error at the detector.
     // STEP_SHIFT = 4 at Kfine = 0.19 MHz gives 12 kHz per sign and beta = 0.0025 at 4 GHz and sigma = 3.8 ps.
-    // On a steep fine DAC (fine_steep from gain calibration) the loop tracks
-    // at STEP_SHIFT - 1, and every gear shift below moves down with it.
+    // Gain calibration lowers the tracking shift by step_drop as the fine DAC
+    // steepens. The gear runs from a base of STEP_SHIFT, one lower on a
+    // steep fine DAC (fine_steep), and hands over to the tracking shift
+    // from one shift above that base.
     parameter int STEP_SHIFT = 4,
-    // Acquisition starts 2^NARROW_STEPS above the tracking step, one code a
-    // sign at a tracking shift of 4, from a calibration or a preset, whose error is the 2 MHz of a
+    // Acquisition starts 2^NARROW_STEPS above the gear's base, one code a
+    // sign at a base of 4, from a calibration or a preset, whose error is the 2 MHz of a
     // 128-cycle count, and 2^WIDE_STEPS above, four codes a sign, from a
     // relock or a rail step, whose 16-cycle count leaves up to 20 MHz and whose
-    // band step up to 10 MHz. Each comes down to 0.13 MHz a code at the tracking step.
+    // band step up to 10 MHz.
     parameter int NARROW_STEPS = 4,
     parameter int WIDE_STEPS = 6,
     // Pairs held at a gear start while the proportional path pulls the phase in
     parameter int HOLD_PAIRS = 20,
-    // Pairs of the old step a reversal takes back, at shifts of the tracking shift + 3 and up
+    // Pairs of the old step a reversal takes back, at shifts of the base + 3 and up
     parameter int TAKE_BACK = 3,
     // Pairs after a halving to a small step before a reversal counts again
     parameter int DWELL_PAIRS = 2,
     // Largest lean of the last four pairs at which a level pair ends the gear
-    parameter int LEVEL_LEAN = 2
+    parameter int LEVEL_LEAN = 2,
+    // Pairs after the gear at two and then one shift above the gear's base
+    parameter int SETTLE_PAIRS = 16
 ) (
     input  logic       clk,
     input  logic       reset,
@@ -34,6 +38,7 @@ module integral #(
     input  logic       gear_start,
     input  logic       gear_wide,
     input  logic       fine_steep,
+    input  logic [1:0] step_drop,
     input  logic       enable,
     input  logic       up,
     input  logic       down,
@@ -51,13 +56,14 @@ module integral #(
     localparam logic [17:0] ACC_MAX     = {10'h3ff, 8'h00};
     localparam logic [4:0]  HOLD_START   = 5'(HOLD_PAIRS);
 
-    // The ladder of shifts, from the tracking step up
-    logic [3:0] track_shift, narrow_shift, wide_shift, back_shift, dwell_shift;
-    assign track_shift  = 4'(STEP_SHIFT) - {3'd0, fine_steep};
-    assign narrow_shift = track_shift + 4'(NARROW_STEPS);
-    assign wide_shift   = track_shift + 4'(WIDE_STEPS);
-    assign back_shift   = track_shift + 4'd3;
-    assign dwell_shift  = track_shift + 4'd2;
+    // The ladder of shifts, from the gear's base up, and the tracking shift
+    logic [3:0] base_shift, track_shift, narrow_shift, wide_shift, back_shift, dwell_shift;
+    assign base_shift   = 4'(STEP_SHIFT) - {3'd0, fine_steep};
+    assign track_shift  = 4'(STEP_SHIFT) - {2'd0, step_drop};
+    assign narrow_shift = base_shift + 4'(NARROW_STEPS);
+    assign wide_shift   = base_shift + 4'(WIDE_STEPS);
+    assign back_shift   = base_shift + 4'd3;
+    assign dwell_shift  = base_shift + 4'd2;
 
     function automatic logic [17:0] saturated_raise(input logic [17:0] value, input logic [19:0] step);
         logic [19:0] sum;
@@ -74,17 +80,18 @@ module integral #(
     logic [17:0] acc;
     logic [7:0]  residue;
     logic        last_up, have_last;
-    logic        step_event, reversal, level_cross, turning;
+    logic        step_event, pair_event, reversal, level_cross, turning;
     logic [4:0]  hold;
     logic [1:0]  dwell;
     logic [1:0]  stepped, taken;
-    logic [3:0]  shift_now, shift_drop;
+    logic [3:0]  shift_now, shift_next, shift_drop;
     logic [19:0] full_step, half_step, back_step;
     logic [17:0] raised_full, raised_back, lowered_full, lowered_back;
     logic [17:0] acc_next;
     logic [8:0]  dither_sum;
     logic [3:0]  recent_up, recent_down;
     logic [2:0]  recent_ups, recent_downs;
+    logic [5:0]  settle;
 
     // Hold the first pairs after a gear start
     // The pump comes on at any phase, up to 1.9 ns off after a relock, and
@@ -97,6 +104,7 @@ module integral #(
     // the phase within about 100 ps, and a hold would spend 40 of the
     // transistor lock run's 42 cycles.
     assign step_event = enable && up != down && hold == 5'd0;
+    assign pair_event = enable && (up || down || level);
 
     // Cut the step at a reversal of the summed sign
     // At four shifts above tracking and up a reversal quarters the step, since
@@ -105,10 +113,11 @@ module integral #(
     // in the closed-loop relock trials. At the small steps the phase sits within the detector's
     // noise right after a halving, so the pairs of the dwell neither reverse
     // nor set the direction, which stays that of the halving pair.
-    assign reversal   = step_event && have_last && up != last_up && dwell == 2'd0;
-    assign shift_drop = gear_shift >= track_shift + 4'd4 ? 4'd2 : 4'd1;
-    assign shift_now  = turning && gear_shift > track_shift ? gear_shift - shift_drop : gear_shift;
-    assign gear_done  = turning && gear_shift == track_shift + 4'd1;
+    assign reversal   = step_event && have_last && up != last_up && dwell == 2'd0 && settle == 6'd0;
+    assign shift_drop = gear_shift >= base_shift + 4'd4 ? 4'd2 : 4'd1;
+    assign shift_next = gear_shift == base_shift + 4'd1 ? dwell_shift : gear_shift - shift_drop;
+    assign shift_now  = turning && gear_shift > base_shift ? shift_next : gear_shift;
+    assign gear_done  = turning && gear_shift == base_shift + 4'd1;
 
     // Count a level pair as a reversal at the two smallest steps
     // Once the phase sits at the detector's zero most pairs are level, so a
@@ -119,9 +128,9 @@ module integral #(
     // codes left, and the first lock judgement then failed.
     assign recent_ups   = 3'(recent_up[0]) + 3'(recent_up[1]) + 3'(recent_up[2]) + 3'(recent_up[3]);
     assign recent_downs = 3'(recent_down[0]) + 3'(recent_down[1]) + 3'(recent_down[2]) + 3'(recent_down[3]);
-    assign level_cross = enable && level && up == down && hold == 5'd0 && have_last && dwell == 2'd0
-                      && gear_shift > track_shift && gear_shift <= dwell_shift
-                      && (gear_shift != track_shift + 4'd1
+    assign level_cross = enable && level && up == down && hold == 5'd0 && have_last && dwell == 2'd0 && settle == 6'd0
+                      && gear_shift > base_shift && gear_shift <= dwell_shift
+                      && (gear_shift != base_shift + 4'd1
                           || (recent_ups <= recent_downs + 3'(LEVEL_LEAN) && recent_downs <= recent_ups + 3'(LEVEL_LEAN)));
     assign turning     = reversal || level_cross;
 
@@ -133,7 +142,7 @@ module integral #(
     // more pairs than it has stepped since the last reversal, and then by one
     // pair of the new step.
     assign full_step = 20'd2 << gear_shift;
-    assign half_step = gear_shift > track_shift ? 20'd2 << (gear_shift - shift_drop) : full_step;
+    assign half_step = gear_shift > base_shift ? 20'd2 << (gear_shift - shift_drop) : full_step;
     assign taken     = stepped < 2'(TAKE_BACK) ? stepped : 2'(TAKE_BACK);
     assign back_step = gear_shift >= back_shift ? half_step + 20'(taken) * full_step : half_step;
 
@@ -165,13 +174,14 @@ module integral #(
             stepped    <= 2'd0;
             recent_up   <= 4'd0;
             recent_down <= 4'd0;
+            settle      <= 6'd0;
         end else begin
 
             // keep the last four pairs
             if (gear_start) begin
                 recent_up   <= 4'd0;
                 recent_down <= 4'd0;
-            end else if (enable && (up || down || level)) begin
+            end else if (pair_event) begin
                 recent_up   <= {recent_up[2:0], up && !down};
                 recent_down <= {recent_down[2:0], down && !up};
             end
@@ -192,13 +202,23 @@ module integral #(
                 dwell      <= 2'd0;
                 have_last  <= 1'b0;
                 stepped    <= 2'd0;
+                settle     <= 6'd0;
             end else if (hold != 5'd0) begin
-                if (enable && (up || down || level))
+                if (pair_event)
                     hold <= hold - 5'd1;
+            end else if (settle != 6'd0) begin
+                if (pair_event) begin
+                    settle <= settle - 6'd1;
+                    if (settle == 6'(SETTLE_PAIRS + 1))
+                        gear_shift <= base_shift + 4'd1;
+                    if (settle == 6'd1)
+                        gear_shift <= track_shift;
+                end
             end else if (turning) begin
                 gear_shift <= shift_now;
+                settle     <= gear_done ? 6'(2 * SETTLE_PAIRS) : 6'd0;
                 stepped    <= reversal ? 2'd1 : 2'd0;
-                dwell      <= shift_now > track_shift && shift_now <= dwell_shift ? 2'(DWELL_PAIRS) : 2'd0;
+                dwell      <= shift_now > base_shift && shift_now <= dwell_shift ? 2'(DWELL_PAIRS) : 2'd0;
                 last_up    <= reversal ? up : last_up;
             end else if (step_event) begin
                 if (stepped != 2'd3)

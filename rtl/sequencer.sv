@@ -1,7 +1,7 @@
 // Loop sequencer
 
 module sequencer #(
-    parameter int ICP_NUM = 99,
+    parameter int ICP_NUM = 108,
     parameter int DC_MIN = 32,
     parameter int DC_DEFAULT = 104,
     // Bias settling after reset, in ticks of 4 reference cycles
@@ -38,6 +38,7 @@ module sequencer #(
     output logic        gear_wide,
     output logic        cal_fail,
     output logic        fine_steep,
+    output logic [1:0]  step_drop,
     output logic        bias_fast
 );
 
@@ -178,7 +179,8 @@ module sequencer #(
         .fail       (cal_refused),
         .busy       (cal_busy),
         .gain       (gain),
-        .fine_steep (fine_steep)
+        .fine_steep (fine_steep),
+        .step_drop  (step_drop)
     );
 
     // Multiply the band step by the fine gain whenever either changes
