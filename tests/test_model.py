@@ -356,10 +356,13 @@ def test_run_lock_bad_input():
 
 
 def test_tracking_shift_follows_the_logic_rule():
-    # gain calibration halves the tracking step when the fine span dc exceeds 7 N
-    assert model.tracking_shift(71, 10) == model.STEP_SHIFT - 1
-    assert model.tracking_shift(70, 10) == model.STEP_SHIFT
+    # gain calibration lowers the tracking step by one shift above a fine span dc of 5 N and by two above 10 N
+    assert model.tracking_shift(50, 10) == model.STEP_SHIFT
+    assert model.tracking_shift(51, 10) == model.STEP_SHIFT - 1
+    assert model.tracking_shift(100, 10) == model.STEP_SHIFT - 1
+    assert model.tracking_shift(101, 10) == model.STEP_SHIFT - 2
     assert model.tracking_shift(78, 16) == model.STEP_SHIFT
+    assert model.tracking_shift(110, 16) == model.STEP_SHIFT - 1
 
 
 # python-control loop

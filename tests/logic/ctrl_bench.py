@@ -8,6 +8,9 @@ from cocotb.utils import get_sim_time
 
 STEP_SHIFT = 4
 HOLD_PAIRS = 20
+DWELL_PAIRS = 2
+# pairs after the gear at two and then one shift above its base
+SETTLE_PAIRS = 16
 # gear starts above the tracking step: from a calibration or preset, and from a relock or rail step
 NARROW_STEPS = 4
 WIDE_STEPS = 6
@@ -20,12 +23,21 @@ MID = {"band": 16, "fine": 512, "icp": 16}
 QUALIFY_CYCLES = 10
 # fb falling edges from the logic's new P, S word to its launch
 LAUNCH_EDGES = 4
-# fine span assumed before a calibration; above 7 N the logic tracks at STEP_SHIFT - 1
+# fine span assumed before a calibration; the logic tracks one shift lower above 5 N and two above 10 N,
+# and the gear runs from one shift lower above 7 N
 DC_DEFAULT = 104
 MODES = {"RESET": 0, "SEARCH": 1, "CALIBRATE": 2, "ACQUIRE": 3, "TRACK": 4, "RELOCK": 5, "FAIL": 6}
 MODE_NAMES = {code: name for name, code in MODES.items()}
 # modes with the loop closed, in which the bias filter is in
 CLOSED_MODES = ("ACQUIRE", "TRACK", "RELOCK")
+
+
+def tracking_shift(span, ratio):
+    return STEP_SHIFT - (span > 5 * ratio) - (span > 10 * ratio)
+
+
+def base_shift(span, ratio):
+    return STEP_SHIFT - (span > 7 * ratio)
 
 
 def divider_code(n):
@@ -123,7 +135,7 @@ async def sign_transfer(tb):
             await ReadOnly()
             start = value(tb.dut.accumulator.acc)
             shift = value(tb.dut.gear_shift)
-            want_shift = STEP_SHIFT - 1 if DC_DEFAULT > 7 * divide else STEP_SHIFT
+            want_shift = tracking_shift(DC_DEFAULT, divide)
             if shift != want_shift:
                 failures.append((divide, phase, "shift", shift, want_shift))
                 tb._log.error(f"N {divide} phase {phase}: tracking shift {shift}, expected {want_shift}")
@@ -214,7 +226,7 @@ async def drive_to_rail(tb, level, cycles_limit, hold_cycles):
 @cocotb.test()
 async def fine_rails(tb):
     """The accumulator driven into both rails keeps fine in 0..1023 and monotonic."""
-    # at N = 16 the default fine span keeps the tracking step at STEP_SHIFT
+    # at N = 16 the default fine span puts the tracking step at STEP_SHIFT - 1
     await apply_reset(tb, ratio=16, preset=(MID["band"], 1000, MID["icp"]), divide=16, phase=5)
     await release(tb)
     tb.fb_enable.value = 1
@@ -225,7 +237,7 @@ async def fine_rails(tb):
     assert value(tb.fine) == FINE_MAX and value(tb.fine_rail_hi) == 1
 
     tb._log.info("driving down from the upper rail to the lower rail")
-    down_problems, cycles = await drive_to_rail(tb, 0, 40000, 256)
+    down_problems, cycles = await drive_to_rail(tb, 0, 80000, 256)
     tb._log.info(f"lower rail after {cycles} cycles, {len(down_problems)} problems")
     problems += down_problems
     assert value(tb.fine) == 0 and value(tb.fine_rail_lo) == 1
@@ -318,18 +330,46 @@ async def resume_pairs(tb):
     tb.fb_enable.value = 1
 
 
-def shift_after(shift):
-    # a reversal quarters the step from four shifts above tracking, else halves it
-    if shift <= STEP_SHIFT:
-        return shift
-    return shift - 2 if shift >= STEP_SHIFT + 4 else shift - 1
+class Gear:
+    """The integral's step ladder for pairs of equal signs, as the RTL steps it."""
 
+    def __init__(self, shift, base, track):
+        self.shift, self.base, self.track = shift, base, track
+        self.settle = self.stepped = self.dwell = 0
+        self.have_last = False
+        self.last_up = False
+        self.done = False
 
-def reversal_step(shift, stepped):
-    # the reversing pair: one pair of the new step, and at large steps the lag
-    # taken back, at most TAKE_BACK pairs and no more than were stepped
-    new = 2 << shift_after(shift)
-    return new + (min(TAKE_BACK, stepped) * (2 << shift) if shift >= STEP_SHIFT + 3 else 0)
+    def pair(self, up):
+        # return the accumulator's move for one pair
+        full = 2 << self.shift
+        if self.settle:
+            self.settle -= 1
+            if self.settle == SETTLE_PAIRS:
+                self.shift = self.base + 1
+            elif self.settle == 0:
+                self.shift = self.track
+            return full if up else -full
+        if self.have_last and up != self.last_up and self.dwell == 0:
+            # a reversal quarters the step from four shifts above the base, else halves it,
+            # takes back the lag at large steps and hands over from one above the base
+            drop = 2 if self.shift >= self.base + 4 else 1
+            new = 2 << (self.shift - drop) if self.shift > self.base else full
+            move = new + (min(TAKE_BACK, self.stepped) * full if self.shift >= self.base + 3 else 0)
+            if self.shift == self.base + 1:
+                self.shift, self.settle, self.done = self.base + 2, 2 * SETTLE_PAIRS, True
+            elif self.shift > self.base:
+                self.shift -= drop
+            self.stepped, self.last_up = 1, up
+            self.dwell = DWELL_PAIRS if self.base < self.shift <= self.base + 2 else 0
+            return move if up else -move
+        self.stepped = min(self.stepped + 1, 3)
+        if self.dwell:
+            self.dwell -= 1
+        else:
+            self.last_up = up
+        self.have_last = True
+        return full if up else -full
 
 
 @cocotb.test()
@@ -353,23 +393,20 @@ async def gear_steps(tb):
     if held != 0:
         problems.append(f"hold: {held} pairs held after a preset start")
 
-    # alternate blocks of equal pairs, each block one reversal
+    # alternate blocks of equal pairs, each block one reversal, past the settling pairs
     block = 5
-    expected_shift = STEP_SHIFT + NARROW_STEPS
+    gear = Gear(STEP_SHIFT + NARROW_STEPS, base_shift(DC_DEFAULT, 16), tracking_shift(DC_DEFAULT, 16))
     direction = -1
-    for reversal in range(7):
+    for reversal in range(11):
         start = value(tb.dut.accumulator.acc)
         await resume_pairs(tb)
         await send_signs(tb, [direction] * (2 * block))
         await settle_events(tb)
         end = value(tb.dut.accumulator.acc)
-        first = 2 << expected_shift
-        if reversal > 0:
-            first = reversal_step(expected_shift, block)
-            expected_shift = shift_after(expected_shift)
-        want = direction * (first + (block - 1) * (2 << expected_shift))
+        want = sum(gear.pair(direction > 0) for _ in range(block))
+        expected_shift = gear.shift
         mode, shift = value(tb.dut.mode), value(tb.dut.gear_shift)
-        want_mode = "TRACK" if expected_shift == STEP_SHIFT else "ACQUIRE"
+        want_mode = "TRACK" if gear.done else "ACQUIRE"
         tb._log.info(f"block {reversal}: {block} pairs of {direction:+d}, moved {end - start} (want {want}), "
                      f"shift {shift}, mode {MODE_NAMES[mode]}")
         if end - start != want or shift != expected_shift or MODE_NAMES[mode] != want_mode:
