@@ -3,7 +3,7 @@
 module gain_cal #(
     // icp = ICP_NUM * N / dc puts alpha at 0.18 at tt, where the pump pulses
     // ask 107.7 at N = 10 and 108.6 at N = 16. Fast asks 101 to 104 and slow
-    // 117 to 119, so alpha runs from 0.17 at slow to 0.19 at fast.
+    // 117 to 120, so alpha runs from 0.16 at slow to 0.20 at fast.
     parameter int ICP_NUM = 108,
     // Smallest fine span accepted, ring cycles per 128 reference cycles
     parameter int DC_MIN = 32,

@@ -8,8 +8,8 @@ module integral #(
     // STEP_SHIFT = 4 at Kfine = 0.19 MHz gives 12 kHz per sign and beta = 0.0025 at 4 GHz and sigma = 3.8 ps.
     // Gain calibration lowers the tracking shift by step_drop as the fine DAC
     // steepens. The gear runs from a base of STEP_SHIFT, one lower on a
-    // steep fine DAC (fine_steep), and hands over to the tracking shift
-    // from one shift above that base.
+    // steep fine DAC (fine_steep), ends on a turn one shift above that base
+    // and settles over 2 SETTLE_PAIRS pairs before it tracks.
     parameter int STEP_SHIFT = 4,
     // Acquisition starts 2^NARROW_STEPS above the gear's base, one code a
     // sign at a base of 4, from a calibration or a preset, whose error is the 2 MHz of a
@@ -207,6 +207,14 @@ module integral #(
                 if (pair_event)
                     hold <= hold - 5'd1;
             end else if (settle != 6'd0) begin
+
+                // settle two and then one shift above the base before tracking
+                // The gear ends on noisy pairs with up to 3 codes left, about 1 ps
+                // of static phase a code. At the tracking step of 1/16 or 1/32 of
+                // a code a pair the first 64-sign lock judgement then failed on the
+                // lean, and a second took the relock past 1 us. At 1/4 of a code
+                // the lean is worked off within the first judgement. One shift above
+                // the base, it no longer moves the phase past the detector's noise.
                 if (pair_event) begin
                     settle <= settle - 6'd1;
                     if (settle == 6'(SETTLE_PAIRS + 1))
