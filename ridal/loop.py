@@ -99,6 +99,12 @@ def settled_bias_point(corner, codes, name="loop_bias"):
     result = spice.run(name, body, corner, waves=["all"])
     point = {key.lower(): float(values[-1]) for key, values in result.vectors.items()
              if key != "time" and _kept(key.lower())}
+
+    # Take vbp from the diode, since the DAC gate line's filter (about 25 us)
+    # holds it at the 25 C point through the transient.
+    if "xbias.diode" not in point:
+        raise spice.SimulationError(f"{name}: the bias diode's net is missing from the settling")
+    point["vbp"] = point["xbias.diode"]
     result.cpu_s += warm_result.cpu_s
     result.steps += warm_result.steps
     return loop_start(point, name), point, result
