@@ -233,7 +233,8 @@ def settling(corner, found):
     """Figures of the settling run from the chain's own presets, named settle_*, with its CPU and steps.
 
     The settling run starts in geared acquisition at the code the chain found,
-    not at the transistor run's code for the detector's zero. It runs in its
+    aimed again from its own deck held in reset, not at the transistor run's
+    code for the detector's zero. It runs in its
     own folder, with its own bias point and compiled logic, beside the
     transistor run.
     """
@@ -242,7 +243,7 @@ def settling(corner, found):
     corner = replace(corner, folder=folder, header=corner.header.resolve(), netlist=corner.netlist.resolve())
     target = corner.ratio * F_REF
     codes = {"band": found["band"], "fine": found["fine"], "icp": lock.pump_code(found["kring_hz_per_a"], target),
-             "kring": found["kring_hz_per_a"]}
+             "kring": found["kring_hz_per_a"], "fine_step": found["fine_step_hz"]}
     start, _, bias = bias_start(corner, codes)
     lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"], corner.ratio,
                                         corner.vdd, inputs=lock.LOGIC_INPUTS, supply=("vdd", "0")))

@@ -107,8 +107,9 @@ clock buffer on every phase as the next stage.
    * - bias
      - DAC reference summed from a PTAT share (an NMOS constant-gm core, T/R) and a Vgs/R share over a copy of R
        (falling with temperature), weighted 9:10 so that the oscillator at fixed codes drifts least; the DAC gate
-       line vbp low-passed by 125 kOhm and 200 pF (6.4 kHz), bypassed by a transmission gate with twenty extra
-       bias slices while bias_fast is high; ibias for the pump from the same sum; a PMOS constant-gm reference
+       line vbp low-passed by 125 kOhm and 200 pF (6.4 kHz); while bias_fast is high a narrow transmission gate
+       and sixty extra bias slices drive the line, with a wide gate for the first 117 to 296 ns of the bias wait,
+       and the slices fade over about 200 us once bias_fast falls; ibias for the pump from the same sum; a PMOS constant-gm reference
        at the transconductor's density whose resistor copies R, so gm of the transconductor times R holds over
        corners; and vpref held by a local loop (an 80-fin copy of the transconductor's density senses it and a
        128-fin follower absorbs the current through R)
@@ -163,9 +164,10 @@ the synchronous reset is released.
      - five successive-approximation steps and a neighbour check on 16-cycle counts; records the band step
    * - gain_cal
      - 128-cycle counts at fine 0 and 1023 give the fine span dc of the home band, and 64-cycle counts the span at
-       the two of bands 2, 12 and 22 farthest from it. fine = 1023 (128 N - c0) / dc, icp = 74 N / dc, and the
-       tracking shift is 3 when dc > 7 N, else 4. A band or ratio change takes dc from a piecewise line through
-       the three spans. A dc under 32 or a target outside the span is refused (``cal_fail``, pump off)
+       the two of bands 2, 12 and 22 farthest from it. fine = 1023 (128 N - c0) / dc, icp = 108 N / dc, and the
+       tracking shift is 4, less one when dc > 5 N and one more when dc > 10 N; the gear's base is 4, or 3 when
+       dc > 7 N. A band or ratio change takes dc from a piecewise line through the three spans. A dc under 32
+       or a target outside the span is refused (``cal_fail``, pump off)
    * - integral
      - 18-bit saturating accumulator, fine code in its top ten bits with first-order dither; the geared step
    * - lock_detect
@@ -183,14 +185,15 @@ the synchronous reset is released.
    * - shift_divide, shift_multiply
      - the shift-and-add division and multiplication of calibration and relock
 
-Geared acquisition starts four shifts above the tracking step after a calibration or a preset (one code a pair at
-shift 4) and six above after a relock or a rail step. After a calibration, relock or rail step it holds its first
+Geared acquisition starts four shifts above the gear's base after a calibration or a preset (one code a pair at a
+base of 4) and six above after a relock or a rail step. After a calibration, relock or rail step it holds its first
 20 sign pairs while the proportional path pulls the phase in, then steps on each pair of equal signs. At a reversal of the pair sign it takes back the loop's
 lag, at most three pairs of the old step and no more than it has stepped since the last reversal, and cuts the
 step: a quarter from four shifts above tracking and up, a half below. After a small halving two pairs neither
-reverse nor set the direction. At two shifts above tracking a level pair counts as a reversal, and at one shift
-above only when the last four pairs lean by at most two. When the step returns to tracking the mode becomes TRACK
-and lock is judged. A fine
+reverse nor set the direction. At two shifts above the base a level pair counts as a reversal, and at one shift
+above only when the last four pairs lean by at most two. The gear ends on such a turn one shift above its base;
+the integral then steps 16 pairs at two shifts and 16 pairs at one shift above the base, which takes out the 1 to
+3 codes the gear can leave, and drops to the tracking step. The mode then becomes TRACK and lock is judged. A fine
 code at a rail during acquisition steps the band and recentres the code.
 
 A one-step change of the ratio relocks. The pump code, the fine gain and the tracking step are rescaled for the
@@ -579,42 +582,70 @@ The lowest margins are 10% at the top (4.51 GHz at ss, 125 °C, R +20%) and 10% 
 bottom at ff, 125 °C, R -20% and 3.97 GHz at the top at ss, -40 °C, R +20%, so both crossing rows fail.
 
 The DAC gate line is low-passed by 125 kOhm (times the passives' spread) and 200 pF to vdd, a corner of 6.4 kHz
-at tt and 9.9 kHz at R and C -20%. While bias_fast is high a transmission gate (400 fins NMOS, 250 fins PMOS,
-slvt) shorts the resistor and twenty extra slices at the same density drive the diode node. The bias_start bench
-ramps vdd in 10 ns with bias_fast high for the logic's 24 ticks (384 ns counted from the ramp, the shortest wait
-the sequencer can give) and then lowers it.
+at tt and 9.9 kHz at R and C -20%. While bias_fast is high, sixty extra slices at the diode's density drive the
+diode node, and a narrow transmission gate (80 fins NMOS, 60 fins PMOS, slvt) shorts the resistor. A wide gate
+(400 and 250 fins) shorts it too for the first part of the bias wait, until a local timer, a 0.6 pF capacitor
+discharged by one fin of the sum's mirror, opens it 117 to 296 ns after the release. The slices then take out
+the wide gate's charge through the narrow gate before the wait ends. When bias_fast falls the narrow gate opens,
+the slices are cut from the diode node 10 ns later, and their gates discharge over about 200 us (100 MOhm and
+2 pF), so that their supply current does not step. The bias_start bench ramps vdd in 10 ns with bias_fast high
+for the logic's 24 ticks (384 ns counted from the ramp, the shortest wait the sequencer can give) and then lowers
+it. Its supply has 1 Ohm of resistance, and each current reading is a 1 ns mean.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bias_start bench, tt)
+   * - Figure (bias_start bench)
      - Limit (own rows)
-     - R and C -20%
-     - R -20%, C +20%
-     - R +20%, C -20%
-     - R and C +20%
-   * - Distance from the settled DAC current at the end of the wait
+     - tt
+     - slow
+     - fast
+   * - Distance from the settled DAC current at the end of the wait, worst of R and C at 0.8 and 1.2
      - at most 0.03%
-     - 0.000%
-     - 0.003%
-     - 0.000%
-     - 0.067% (missed)
-   * - Move of the DAC current when the bypass opens
+     - 0.00012%
+     - 0.0028%
+     - 0.00019%
+   * - Move of the DAC current when the bypass opens, the same
      - at most 1 fine code
-     - 11.1 (missed)
-     - 10.9 (missed)
-     - 5.0 (missed)
-     - 5.1 (missed)
-   * - Leakage shift between bypassed and filtered at 125 °C
-     - none set
-     - 15.2 codes
-     - 15.2 codes
-     - 32.8 codes
-     - 32.8 codes
+     - 0.081
+     - 0.226
+     - 0.241
 
-These four runs took 15 to 16 s of CPU each (``signoff sim`` at commit 1ffbce2). A two-stage bypass, a wide
-gate opened by a local timer and a narrow gate held until bias_fast falls, brought the step under half a code in
-scratch runs of the bias block alone; it is not in this release.
+These runs took 36 to 54 s of CPU each (``signoff sim`` of the bench at each corner, commit 04e8266). The same
+bench on the twenty-slice bypass gave 0.60% and 26.9 codes at slow (commit 0d3b5f5).
+
+The DAC fins' gate leakage drops across Rf, 308 to 326 uV at 125 C at slow, about 58 fine codes at R +20%. The
+line reaches it over Rf times Cf, about 25 us after the bypass opens, so the loop tracks it as a slow drift. The
+slices' fade moves the DAC current too, by about 0.2 code in its first 100 ns and by up to 80 codes over its
+200 us at slow with R -20%, where the slices' 3.5 mA leaves the bench's 1 Ohm supply. The bench's
+``leak_codes_125`` compares bias_fast high and low at DC, so with the fade it reads the supply's recovery
+(-80 to +2.8 codes), not the leakage alone.
+
+The oscillator's drift at the codes nearest 4.0 GHz, from runs of the oscillator level at -40, 25 and 125 C with
+those codes held, is the drift bench's figure (``signoff sim`` at commit 26660b1, 221 to 408 s of CPU a run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - -40, 25, 125 C
+     - Largest slope (own row, at most 1.5 MHz/K)
+   * - tt
+     - band 18, fine 404
+     - 3.9844, 3.9998, 4.0460 GHz
+     - 0.46 MHz/K
+   * - slow
+     - band 24, fine 433
+     - 4.0724, 4.0265, 3.9988 GHz
+     - 0.71 MHz/K
+   * - fast
+     - band 13, fine 560
+     - 3.9999, 4.0690, 4.1773 GHz
+     - 1.08 MHz/K
+
+The first reference, whose current followed T/R, drifted 9.02, 7.47 and 10.39 MHz/K (commit 84a686d). A die
+warming by 8 K now moves the ring by at most 8.7 MHz, about 31 fine codes at fast.
 
 Corner crossings
 ----------------

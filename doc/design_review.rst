@@ -641,7 +641,7 @@ The loop bench, the random-jitter estimate, the tracking bias and the doubled wi
 clean-clone CI run of their last commit, by one reviewer given the specification, the plan and the design. Its
 oscillator-level runs used the project's own cells at fixed codes. Each finding was checked against those runs'
 logs or the benches' own output, and the plan was changed. The rows below give what was built against each, and
-the run that shows it (``signoff run`` in the clean-clone CI of commit 1ffbce2 unless another run is named).
+the run that shows it (``signoff sim`` of the named bench at the named commit).
 
 .. list-table::
    :header-rows: 1
@@ -658,12 +658,15 @@ the run that shows it (``signoff run`` in the clean-clone CI of commit 1ffbce2 u
        the DACs and the proportional path at 4.2 to 4.4 ps.
      - serious
      - The ring, both DACs and the transconductor carry twice the current, the fine DAC's local mirror ten times
-       its current, and the DAC gate line is low-passed at 6.4 kHz (125 kOhm, 200 pF) with its bypass and slices
-       on bias_fast, which the logic holds high from reset through band search and calibration. The DAC
-       reference's noise is gone from the estimate. What is left of the bias term is the gm reference, whose core
-       reaches the ring through vpref and the transconductor: 5.31 ps of 6.33 at tt, N = 10. Open.
-     - random_jitter (6.33 ps at tt, 6.18 at slow), bias_start (settling, bypass step, leakage shift), the logic
-       bench's bias_fast checks.
+       its current, and the DAC gate line is low-passed at 6.4 kHz (125 kOhm, 200 pF). While bias_fast is high
+       a narrow gate and sixty slices drive the line, with a wide gate on a local timer for the first part of the
+       bias wait; the slices fade over about 200 us once it falls. The DAC reference's noise is gone from the
+       estimate. The bias term left is the gm reference through vpref and the transconductor. A bypassed filter
+       on its line gave 3.62 to 3.75 ps but is not in this release, because the benches' node shunts read its
+       transconductor 5 to 6% low. Open.
+     - random_jitter (5.84 ps at tt, 6.14 at slow, model bench at commit 3160773), bias_settle (at most
+       0.0028%) and bias_bypass_step (at most 0.24 code, bias_start bench at every corner, commit 04e8266), the
+       logic bench's bias_fast checks.
    * - G2
      - The band set misses 2.5 to 4.0 GHz at the crossings of temperature and passives, which the three corners
        cannot see, because the DAC current follows T/R.
@@ -671,19 +674,20 @@ the run that shows it (``signoff run`` in the clean-clone CI of commit 1ffbce2 u
      - The DAC reference is the sum of a PTAT share and a Vgs/R share over a copy of R, and the band set is wider
        (1.70 to 5.20 GHz at tt). The DAC current per fin stays within 0.80 to 1.33 of typical at every crossing.
      - range_low_crossings (at most 2.24 GHz), range_high_crossings (at least 4.51 GHz), reference_unit and
-       reference_unit_crossings (band_ends bench), and the planted fault ``flat_share.patch``.
+       reference_unit_crossings (band_ends bench, commit 1ffbce2), and the planted fault ``flat_share.patch``.
    * - G3
      - The die warming after lock runs the fine code into its guard, sets lol and starts a band search.
      - serious
-     - The reference is set for the oscillator's least drift at fixed codes. The band step while tracking is
-       not built yet.
-     - oscillator_drift (drift bench).
+     - The reference is set for the oscillator's least drift at fixed codes: 0.46, 0.71 and 1.08 MHz/K at tt,
+       slow and fast, so a die warming by 8 K moves the ring by at most about 31 fine codes. The band step while
+       tracking is not built yet.
+     - oscillator_drift (drift bench at every corner, commit 26660b1).
    * - G4
      - Tracking misses by +24.2% at ff, -40 C, R +20%, where the DAC mirrors ran at 0.6 of their density.
      - serious
-     - The new reference holds the DAC and pump density within 0.80 to 1.33 of typical at the crossings. The
-       crossings of ``make crossings`` were not rerun on these circuits.
-     - tracking at tt, slow and fast (-7.5% at slow, +5.8% at fast, ``signoff sim`` at commit 1ffbce2).
+     - The new reference holds the DAC and pump density within 0.80 to 1.33 of typical at the crossings.
+     - tracking at tt, slow and fast (-7.50% at slow, commit 04e8266), and at the four crossings of
+       ``make crossings`` (datasheet, Corner crossings).
    * - G5
      - CI had little room left, and the lock bench's time-out was 100 minutes against the plan's 75.
      - serious
@@ -723,15 +727,16 @@ nothing else, ran no simulation, and reported eight faults by arithmetic.
      - The leakage drop across the filter resistor is 0.41 mV at 125 C (0.50 mV at R +20%), 21 to 55 fine codes,
        and the fine code walks that far after the bypass opens.
      - minor
-     - The bias_start bench measures it: 15 to 33 fine codes at 125 C. Open: halving the resistor and doubling
-       the capacitor halves it.
+     - The drop is 308 to 326 uV at 125 C at slow, about 58 codes at R +20%, and the line reaches it over about
+       25 us after the bypass opens, which the loop tracks as a slow drift. Open: halving the resistor and
+       doubling the capacitor halves it.
      - bias_start's leak_codes_125.
    * - H4
      - Opening the bypass at acquisition adds 5 to 11 fine codes to the hand-over error.
      - minor
-     - Open; listed in ``signoff/pending``. Opening it at the start of calibration would let calibration count on
-       the filtered line.
-     - bias_bypass_step.
+     - The narrow gate that opens at acquisition steps the line by at most 0.24 code; the wide gate that settles
+       the cold start opens inside the bias wait, and the slices remove its charge before the wait ends.
+     - bias_bypass_step and bias_settle (bias_start bench at every corner, commit 04e8266).
    * - H5
      - At the bottom of the band set at the crossings (1.29 GHz) the logic clock is 161 MHz, and a tick takes 12.4
        to 18.6 ns to load against 16 ns between ticks.

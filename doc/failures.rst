@@ -549,12 +549,20 @@ Presets with the former transconductor's gm
    1480 uS.
 
 Jitter-transfer peaking with the wider band set
-   The wider band set raised the fine LSB by 4/3 against the pump unit. The gain calibration's numerator went
-   from 74 to 99 with it, but the model bench still asks for 108 at tt and 117 to 119 at slow, so alpha sits at
-   0.15 to 0.17, and the tracking-step rule (half the step above a span of 7 N) was not derived again. At
-   N = 10 (pump code 6, shift 3) zeta is 0.87 at half the estimated sigma and the peaking 2.14 dB at tt and
-   2.21 dB at slow, against 1.5 (model bench, clean-clone CI of commit 1ffbce2). Open: the model bench reads
-   that a tracking shift of 2 would meet it.
+   The wider band set raised the fine LSB by 4/3 against the pump unit. One rule, half the tracking step above a
+   fine span of 7 N, left dc/N times the step varying fourfold over the corners, and a numerator of 99 put alpha
+   at 0.15 to 0.17. At N = 10 zeta fell to 0.85 at half the estimated sigma and the peaking rose to 2.14 dB at tt
+   and 2.21 dB at slow (model bench, clean-clone CI of commit 1ffbce2). The tracking shift now drops by one above
+   a span of 5 N and by two above 10 N, and ICP_NUM is 108, which puts alpha at 0.18 at tt. The rule keeps zeta
+   at or above 1.13 down to a sigma of 1.4 ps.
+
+Relock past 1 us after the gear
+   The gear ends on a level or reversed pair, which the detector's noise gives with 1 to 3 codes of frequency
+   still left, about 1 ps of static phase a code. At the tracking step the first 64-sign judgement then failed,
+   and a second one took the relock to 1.0 to 1.3 us (model bench at fast, 15 to 16, and four ratio walks of the
+   logic bench). After its last turn the integral now steps 16 pairs at two shifts and 16 pairs at one shift
+   above the gear's base before it drops to tracking. A longer lean window only lengthened the gears and was
+   dropped.
 
 The gm reference's noise through vpref
    With the DAC gate line filtered, the bias term of the random-jitter estimate is the transconductor's gm
@@ -562,4 +570,53 @@ The gm reference's noise through vpref
    is the transconductor's gate reference, with no filter. It gives 5.3 of 6.3 ps at tt, N = 10. A low-pass of
    8 kHz (1 MOhm, 20 pF) on Nnpr's gate took the estimate to 3.52 ps at slow and 3.68 ps at tt with doubled
    wire loads, but raised the peaking to 3.0 to 3.2 dB through the smaller sigma (``signoff sim`` of the model
-   bench on that change, not in this release).
+   bench on that change, not in this release). That filter also had no bypass, so from a cold start vpref
+   settled with a time constant of 20 us. A second draft (5 MOhm, 5.2 pF, a one-fin bypass on bias_fast, the
+   core at four units) settled within 0.0012% by 1.5 us and gave 3.75 ps at tt and 3.62 ps at slow, but the
+   benches' 1 GOhm node shunts draw 0.3 nA through its resistor and read the transconductor 5 to 6% low, and a
+   run settled from the 25 C point leaves the filter there, 15% low at fast. It is not in this release.
+
+The quiet reference in the loop
+-------------------------------
+
+The whole loop below the oscillator chain
+   With the ring at twice its current the whole loop, held in reset at the chain's preset codes, ran 0.12% below
+   the chain's prediction at slow and 0.29% below it at tt, against 0.04% before. The proportional path held that
+   as a static skew: the lock bench at tt ended 28.3 ps late with every sign the same and 35.2 ps peak-to-peak,
+   and the loop bench at slow could not cut a coherent spur record (``signoff sim`` at commit 26660b1). The cause
+   in the circuit is not found. The lock and loop benches now read the held loop's own frequency at the presets
+   over 16 ns and aim the fine code again from it.
+
+The bypass closed for the lead-in
+   The lock and loop decks hold reset for about 12 ns before the reference starts, and the logic raises bias_fast
+   in reset. The bypass and the slices then disturbed the gate line, whose filter kept the disturbance for the
+   whole run: the loop bench at slow ran the ring 0.8% slow and never locked (mean error 1.23 ns, clean-clone CI
+   of commit b3babbf). Those runs start in tracking from the filtered bias point, so the bias block's bias_fast
+   is held low in them and the logic's own bias_fast is read on its own net.
+
+Slices stopped on a timer inside the wait
+   Stopping the slices inside the bias wait stepped vdd by 2.3 mV through the bench's 1 Ohm supply, and the
+   references' supply sensitivity moved the line's target by about 140 uV. The diode alone could not follow
+   within the wait, so the line read 0.13 to 0.19% from its settled value. The slices now run until bias_fast
+   falls and then fade over about 200 us.
+
+Too few slices at slow
+   With twenty slices the line was still 0.60% from its settled value at the end of the 384 ns wait at slow with
+   R and C +20% (bias_start bench, commit 0d3b5f5). Forty slices left 0.063%, and sixty leave 0.003%.
+
+A wide bypass gate's charge on the line
+   The wide transmission gate that settles Cf from a cold start moved the line by 5 to 27 fine codes when it
+   opened (bias_start bench at tt and slow, commit 0d3b5f5). It now opens on a local timer 117 to 296 ns into the
+   wait, and a narrow gate with its PMOS at 3/4 of its NMOS holds the line until bias_fast falls. With the PMOS
+   at 5/8 the narrow gate left 0.55 codes at fast. The step is now within 0.25 code at every corner.
+
+A timer that stopped the transient
+   The timer's reset re-crossed its inverter and left the NAND's inner node floating, and the transient stopped
+   with a time step too small. The stack order is swapped and a 20 MOhm pull-up replaces the reset, so the timer
+   is not armed again when bias_fast rises after a loss of lock.
+
+Single-point current readings after bias_fast falls
+   After the fall the held ring supply's current alternated by about one fine code from one time step to the
+   next, so single readings of a step near 0.1 code ranged from -0.47 to +0.76 codes. The bias_start bench now
+   reads 1 ns means.
+

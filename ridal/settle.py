@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ridal import measure, osc, spice
+from ridal import cosim, loop, measure, osc, spice
 from ridal.loop import RING_SUPPLY
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -482,14 +482,43 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
-def settle_deck(corner, lines, start, stop, max_step):
+def settle_deck(corner, lines, start, stop, max_step, held=False):
     """The lock bench's deck with settle_pll in place of pll, no phase loads and its own largest step."""
-    text = lock.deck(corner, lines, start, stop)
+    text = lock.deck(corner, lines, start, stop, held=held)
     text = replace_once(text, "+ fb bb refb vdd 0 pll\n", "+ fb bb refb vdd 0 settle_pll\n")
     text = replace_once(text, "\n".join(osc.next_stage("vdd", "0")) + "\n", "")
     text = replace_once(text, f" v(xpll.xosc.r0)=0 v(xpll.xosc.r4)={corner.vdd}\n", "\n")
     text = replace_once(text, f" 0 {lock.MAX_STEP} uic\n", f" 0 {max_step:.3e} uic\n")
     return text
+
+
+def held_frequency(corner, ring, level, lines, start, max_step):
+    """The fitted ring's frequency at the mean vring of the settling deck held in reset, and the run.
+
+    The deck's reference is parked and reset held over lock.HELD_STOP, so the
+    behavioural ring runs at what the transistor blocks give it in the loop.
+    """
+    body = level + "\n" + settle_deck(corner, lines, start, lock.HELD_STOP, max_step, held=True)
+    result = spice.run("settle_held", body, corner, waves=["v(xpll.vring)"], includes=[])
+    vring = loop.time_average(result.vectors["time"], result.vectors["v(xpll.vring)"], lock.HELD_FROM,
+                              lock.HELD_STOP)
+    x = vring - ring["v0"]
+    frequency = ring["frequency"]
+    return frequency[0] + frequency[1] * x + frequency[2] * x * x, vring, result
+
+
+def held_start(corner, codes):
+    """.ic and co-simulation lines of the settling run at the codes, its bias run."""
+    try:
+        start, _, bias = loop.bias_point(corner, codes, name="settle_bias")
+    except spice.SimulationError:
+        log = corner.folder / "settle_bias.log"
+        if "operating point could not be simulated" not in log.read_text(errors="replace").lower():
+            raise
+        start, _, bias = loop.settled_bias_point(corner, codes, name="settle_bias_settled")
+    lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"], corner.ratio,
+                                        corner.vdd, inputs=lock.LOGIC_INPUTS, supply=("vdd", "0")))
+    return start, lines, bias
 
 
 def settling_cycles(alpha):
@@ -653,6 +682,21 @@ def run(corner, max_steps=MAX_STEPS, cycles=None, presets=None):
     offset = (fb["rise"] - target * FIRST_EDGE) % fb["period"]
     level = settle_level(corner, ring, dividers, target, offset, FIRST_EDGE - lock.REF_PERIOD / 4)
     start = replace_once(start, f".ic v(xpll.vring)={RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
+
+    # aim the fine code from the deck held at the presets
+    # The held loop ran 0.12 to 0.29% off the chain's prediction with the
+    # ring at twice its current, so the settling run aims from its own deck.
+    f_held, vring, result = held_frequency(corner, ring, level, lines, start, max_steps[0])
+    spent("settle_held", result.cpu_s, result.steps)
+    fine = min(max(codes["fine"] + round((target - f_held) / codes["fine_step"]), 0), osc.FINE_MAX)
+    print(f"settle_held: vring {vring * 1e3:.3f} mV, {f_held / 1e9:.6f} GHz on the fit at fine {codes['fine']}; "
+          f"fine {fine} aims at {target / 1e9:.6f} GHz", flush=True)
+    f_chain = f_held + (fine - codes["fine"]) * codes["fine_step"]
+    if fine != codes["fine"]:
+        codes = {**codes, "fine": fine}
+        start, lines, bias = held_start(corner, codes)
+        spent("settle_bias", bias.cpu_s, bias.steps)
+        start = replace_once(start, f".ic v(xpll.vring)={RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
     waves = ["v(refb)", "v(fb)", "v(bb)", "v(xpll.vp)", "v(xpll.vpref)", "v(xpll.vring)",
              *[f"v({name}{bit})" for name, width in (("p", 4), ("s", 3)) for bit in range(width)]]
 
