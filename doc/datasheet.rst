@@ -652,9 +652,8 @@ Corner crossings
 
 Each block's shortest bench ran once at four crossings of the specification's ranges, outside CI, with
 ``make crossings`` (``signoff/crossings.toml``, ``signoff sim`` of the pfd_pump, bbpd, vpref, tracking, divider
-and osc benches at commit 51e6d1d, on the circuits before the summed DAC reference and the doubled ring). They
-have not been rerun on this release's circuits, whose band set at the crossings the band_ends bench gives in CI
-(see the section on the DAC reference). The results, failures included, are below. The osc bench also ran with every wire load doubled, which moved no figure by more than 0.06 GHz.
+and osc benches at commit 26660b1, two at a time, 15 to 1,399 s of CPU a run). The osc bench also ran with every
+wire load doubled, which moved no band end by more than 0.04 GHz. The results, failures included, are below.
 
 .. list-table::
    :header-rows: 1
@@ -667,46 +666,46 @@ have not been rerun on this release's circuits, whose band set at the crossings 
      - fast_rhigh: ff, 0.735 V, -40 °C, R and C +20%
    * - Lowest and highest frequency of the band set (osc)
      - 2.5 GHz or less, 4.0 GHz or more
-     - 1.42, 3.48 GHz (missed)
-     - 2.94 (missed), 5.74 GHz
-     - 3.00 (missed), 5.45 GHz
-     - no figure: the ring gave one edge in its second window and the bench stopped
+     - 1.38, 4.71 GHz
+     - 2.14, 5.57 GHz
+     - 2.23, 5.42 GHz
+     - 1.29, 4.64 GHz
    * - Least band overlap, largest phase spacing error (osc)
      - 10%, 0.5 ps
-     - 50.1%, 0.105 ps
-     - 56.2%, 0.045 ps
-     - 55.5%, 0.038 ps
-     - no figure
+     - 52.3%, 0.087 ps
+     - 57.5%, 0.065 ps
+     - 56.2%, 0.054 ps
+     - 55.3%, 0.109 ps
    * - Headroom across the DACs at 4.4 GHz (osc)
      - 120 mV (plan)
-     - 221 mV
-     - 261 mV
-     - 209 mV
-     - no figure
+     - 198 mV
+     - 264 mV
+     - 211 mV
+     - 302 mV
    * - Pump unit current, up and down mismatch (pfd_pump)
      - none set, at most 5%
-     - 1.68 uA, 1.29%
-     - 4.47 uA, 3.15%
-     - 4.60 uA, 5.65% (missed)
-     - 1.60 uA, 3.42%
+     - 1.98 uA, 1.07%
+     - 3.19 uA, 3.13%
+     - 3.21 uA, 2.35%
+     - 2.08 uA, 2.54%
    * - Dead zone, largest code step from 8 up (pfd_pump)
      - 1 ps, 12%
-     - 0, 11.78%
-     - 0, 11.55%
-     - 0, 11.69%
-     - 0, 11.78%
+     - 0, 11.76%
+     - 0, 11.50%
+     - 0, 11.53%
+     - 0, 11.74%
    * - Tracking of Kp*Icp*R, transconductor gm (tracking)
      - within 8%
-     - +4.46%, 575 uS
-     - -6.17%, 941 uS
-     - -6.87%, 818 uS
-     - +24.16% (missed), 681 uS
+     - -3.52%, 1143 uS
+     - -4.21%, 1893 uS
+     - -12.66% (missed), 1649 uS
+     - +11.59% (missed), 1352 uS
    * - Detector zero (bbpd), vpref's share (vpref)
      - 15 ps, 5%
-     - -1.63 ps, 0.31%
+     - -1.63 ps, 0.32%
      - -3.38 ps, 0.61%
-     - -4.13 ps, 0.94%
-     - -1.13 ps, 0.29%
+     - -4.13 ps, 0.95%
+     - -1.13 ps, 0.27%
    * - Wrong feedback periods, stops, div8 errors, highest clock (divider)
      - 0, 0, 0, 4.4 GHz
      - 0, 0, 0, 5.3 GHz
@@ -714,13 +713,15 @@ have not been rerun on this release's circuits, whose band set at the crossings 
      - 0, 0, 0, 5.3 GHz
      - 0, 0, 0, 5.3 GHz
 
-The band set misses the range at three crossings and stops at the fourth, because every current of the ring comes
-from the constant-gm core, whose current follows 1/R and the devices' temperature. The pump's unit current spans
-1.60 to 4.60 uA over the crossings against 2.68 uA at tt, and the band set moves with it, from 1.42 to 3.48 GHz at
-slow and cold to 2.94 to 5.74 GHz at fast and hot. At fast_rhigh the lowest bands leave the ring too little current
-to oscillate. The fix is a reference for the DAC currents that does not follow R, or a band set wide enough to
-cover the shift, and it is not built. These cases are listed in ``signoff/pending`` (``crossing_range``,
-``crossing_pump_mismatch``, ``crossing_tracking``). The divider, the detector and vpref work at every crossing.
+The band set covers 2.5 to 4.0 GHz at every crossing, and the pump's unit current spans 1.98 to 3.21 uA against
+2.52 uA at tt, where the first reference gave 1.60 to 4.60 uA. On that first reference the osc bench at
+fast_rhigh printed no figure because the bench stopped on a window with one edge; the band_ends bench later
+showed that the ring runs at every band there and the band set topped out at 3.28 GHz (commit 84a686d).
+
+Tracking still misses at the two crossings where temperature and R pull the same way, -12.7% at ss, 125 °C,
+R -20% and +11.6% at ff, -40 °C, R +20%. The DAC and pump densities now hold within 0.80 to 1.33 of typical, so
+what is left is the transconductor's gm against the fine DAC's gain at those densities. This case is listed in
+``signoff/pending`` (``crossing_tracking``).
 
 Whole loop at typical
 ---------------------
