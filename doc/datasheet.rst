@@ -726,9 +726,34 @@ what is left is the transconductor's gm against the fine DAC's gain at those den
 Whole loop at typical
 ---------------------
 
-This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
-the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+On this release's circuits the lock bench gives the figures below (spec stage of the clean-clone CI of commit
+791fc72). The bench now reads the loop held in reset at the chain's presets and aims the fine code again from
+that reading: at tt the held loop ran 3.98501 GHz at fine 387, and fine 458 aimed it at 4.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lock bench, tt)
+     - Limit
+     - This release
+   * - Peak-to-peak time error over the last 32 of 49 cycles
+     - at most 10 ps
+     - 7.53 ps from an 84.5 ps start
+   * - Mean error over the last 16 cycles, their signs
+     - -15 to 15 ps, at least 1 of each
+     - -1.46 ps, 12 late and 4 early
+   * - Decay a cycle before the first zero crossing, alpha set
+     - none set
+     - 0.803, 0.180
+   * - Power of the analog blocks over the last 32 cycles
+     - at most 13 mW
+     - 1.212 mW
+   * - CPU time and accepted steps, presets and held run included
+     - 75 min (time-out)
+     - 3,372 s, 129,300
+
+The rest of this section's figures come from the circuits before the ring's doubled current, the summed DAC
+reference and the filtered gate line, at the commits named in it.
 
 Every analog block runs as transistors and the logic is co-simulated in Icarus with its accumulator acting, at
 N = 16. The bench finds its presets with the oscillator chain alone: a sweep of every fourth band and both fine
@@ -801,9 +826,55 @@ final +3.9 ps from cycle 31 on, with 4.0 ps peak-to-peak over the last 32 cycles
 Loop bench at every corner
 --------------------------
 
-This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
-the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+On this release's circuits the loop bench gives the figures below (spec stage of the clean-clone CI of commit
+791fc72). Both runs aim their fine code again from their own deck held in reset at the presets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop bench)
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Settling run, peak-to-peak over the last 32 cycles
+     - at most 10 ps
+     - 7.42 ps
+     - 6.60 ps
+     - 8.54 ps
+   * - Its last 16 signs, late and early
+     - at least 1 of each
+     - 11, 5
+     - 12, 4
+     - 14, 2
+   * - Transistor run, signs before the step, late and early
+     - none set
+     - 5, 3
+     - 6, 2
+     - 7, 1
+   * - Reference spur before the step
+     - at most -32 dBc
+     - -59.9 dBc
+     - -57.3 dBc
+     - -63.3 dBc
+   * - Model against the transistor run on the 50 ps step
+     - at most 20%
+     - 3.49%
+     - 1.73%
+     - 1.84%
+   * - Ring cycles per feedback period against N, both paths' correction sign
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - The held loop against the chain at the chain's fine code
+     - none set
+     - -0.333%
+     - -0.184%
+     - -0.707%
+
+The rest of this section's figures come from the circuits before the ring's doubled current, the summed DAC
+reference and the filtered gate line, at the commits named in it.
 
 The whole transistor loop takes over 30 minutes a corner, so at every corner the loop bench (``loop``) runs two
 runs that stand in for it, and the model beside the second. It finds presets with the oscillator chain as the lock
@@ -914,9 +985,11 @@ there while the proportional path corrects the right way. The frequency monitor 
 Oscillator chain against the loop
 ---------------------------------
 
-This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
-the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+With the ring at twice its current the whole loop held in reset runs 0.18 to 0.71% below the oscillator chain
+at the same codes (the loop bench's held runs above), against 0.04% before, and the settling run's fitted ring
+reads the same shift in the whole loop's deck. The cause is not found. The lock and loop benches therefore aim
+their fine code from the held loop. The rest of this section's figures come from the circuits before the ring's
+doubled current, the summed DAC reference and the filtered gate line, at the commits named in it.
 
 The freerun case bench (``make cases``, outside CI) finds the presets as the lock bench does, reads the oscillator
 chain at those codes at both largest steps, and runs the whole loop at the same codes with reset held and the
@@ -948,9 +1021,9 @@ about 0.07% low. That is far inside the margins of the range rows, and the prese
 Loop model and logic bench
 --------------------------
 
-This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
-the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+This release's model and logic bench figures are in the README's results table (spec stage of the clean-clone
+CI of commit 791fc72). The rest of this section's figures come from the circuits before the ring's doubled
+current, the summed DAC reference and the filtered gate line, at the commits named in it.
 
 The z-domain model (``ridal/model.py``) reads like its equations. Each reference cycle the PFD's pulse of width
 equal to the time error moves the output phase by alpha times the error, a share (1 - carry) within the cycle
@@ -1099,10 +1172,6 @@ passing relock steps rose from 0.822 to 0.835 us and the worst from 0.979 to 0.9
 Random jitter
 -------------
 
-This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
-the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
-
 The random jitter is an estimate from simulated sensitivities and device noise, never from a noiseless
 transient. The model cards carry no noise parameters, so BSIM-CMG's default flicker and thermal noise apply to
 every figure here. The model bench estimates it at N = 10 and 16 at every corner:
@@ -1121,7 +1190,8 @@ every figure here. The model bench estimates it at N = 10 and 16 at every corner
   the loop, H for the reference side), the fine DAC's quantization term is added, and the sum is integrated from
   100 kHz to 125 MHz.
 
-Figures from the model bench runs above, at N = 10, the worse ratio at every corner:
+Figures from the model bench at N = 10, the worse ratio at every corner (spec stage of the clean-clone CI of
+commit 791fc72):
 
 .. list-table::
    :header-rows: 1
@@ -1133,29 +1203,29 @@ Figures from the model bench runs above, at N = 10, the worse ratio at every cor
      - fast
    * - All sources (``random_jitter``, at most 5 ps; stretch 4 ps)
      - 2.8 ps
-     - 26.9 ps (missed)
-     - 22.3 ps (missed)
-     - 28.7 ps (missed)
-   * - Bias core, through the DAC mirrors
+     - 5.83 ps (missed)
+     - 6.14 ps (missed)
+     - 5.59 ps (missed)
+   * - Bias, nearly all of it the gm reference through vpref
      - 
-     - 26.5 ps
-     - 21.8 ps
-     - 28.4 ps
+     - 4.88 ps
+     - 5.11 ps
+     - 4.61 ps
    * - Ring, thermal and flicker
      - 2.0 ps
-     - 3.75 ps
-     - 3.82 ps
-     - 3.73 ps
+     - 2.63 ps
+     - 2.88 ps
+     - 2.63 ps
    * - Band and fine DACs' own devices
      - 1.5 ps
-     - 1.73 ps
-     - 1.66 ps
-     - 1.36 ps
+     - 1.06 ps
+     - 0.97 ps
+     - 0.98 ps
    * - R, transconductor and pump
      - 1.0 ps
-     - 1.30, 0.49, 0.28 ps
-     - 1.38, 0.53, 0.31 ps
-     - 1.25, 0.46, 0.24 ps
+     - 1.38, 0.37, 0.29 ps
+     - 1.42, 0.39, 0.36 ps
+     - 1.35, 0.35, 0.23 ps
    * - Reference buffer, PFD and divider
      - 0.8 ps
      - 0.03, 0.06, 0.07 ps
@@ -1163,22 +1233,22 @@ Figures from the model bench runs above, at N = 10, the worse ratio at every cor
      - 0.02, 0.04, 0.05 ps
    * - Fine DAC quantization
      - 0.3 ps
-     - 0.17 ps
-     - 0.19 ps
-     - 0.16 ps
-   * - ISF rms and dc, q_max
+     - 0.24 ps
+     - 0.21 ps
+     - 0.28 ps
+   * - q_max of the ring's impulse sensitivity
      - 
-     - 0.42, 0.26, 12.6 fC
-     - 0.30, 0.18, 9.3 fC
-     - 0.54, 0.34, 15.5 fC
+     - 21.1 fC
+     - 17.6 fC
+     - 32.6 fC
 
-The constant-gm core's noise sets the jitter: it is mirrored about 50 times into the ring current through the
-band and fine DACs with no filter, and it is about 25 times the budget's whole figure. The ring alone gives 3.7 to
-3.8 ps at N = 10 and 2.1 to 2.2 ps at N = 16, so without the bias term the sum would lie near the limit. A filter
-on vbp, with a bypass while the bias settles at cold start, is the planned fix and is not built (pending:
-``ridal:spec:random_jitter``). The plot ``doc/plots/phase_noise_fast.png`` shows the phase noise by source at
-fast, N = 10, from the model bench at commit b4527bf (the previous transconductor, 29.9 ps in all), and is
-generated by ``scripts/plots.py phase_noise:CORNER`` from the bench's ``phase_noise.csv``.
+The ring at twice its current and the filtered DAC gate line took the estimate from 22 to 29 ps to 5.6 to 6.1 ps.
+What is left of the bias term is the gm reference, whose core reaches the ring through vpref and the
+transconductor with no filter. A bypassed 6 kHz filter on that line gave 3.62 to 3.75 ps in a draft that is not in
+this release (design failures, The gm reference's noise through vpref). The row stays pending with its attempts
+(``ridal:spec:random_jitter``). The plot ``doc/plots/phase_noise_slow.png`` shows the phase noise by source at
+slow, N = 10, the worst corner, from the same run, and is generated by ``scripts/plots.py phase_noise:CORNER``
+from the bench's ``phase_noise.csv``.
 
 Bench cost
 ----------
