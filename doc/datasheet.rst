@@ -245,7 +245,7 @@ Block figures
 
 This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
 the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+README's results table, from the spec stage of the clean-clone CI of commit 791fc72.
 
 Figures from ``signoff sim`` runs of the previous release's circuits, one bench and corner at a time: osc, tracking
 and vpref at commit 96f3f12, pfd_pump at e340cf2 (which changed only comments), the divider at ba2fc4a, and the
@@ -392,7 +392,7 @@ Doubled wire loads
 
 This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
 the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from ``signoff run`` in the clean-clone CI of commit b3babbf.
+README's results table, from the spec stage of the clean-clone CI of commit 791fc72.
 
 Nothing analog is drawn on this kit, so the layout step is stood in for by a rerun with every wire load doubled
 (``wire = 2``, 0.30 fF a net). The ring and the proportional node are the blocks whose margins this moves. The
@@ -533,7 +533,7 @@ weak inversion and a Vgs/R share, an NMOS gate voltage held across a 4R copy by 
 weighted 9 to 10, so the sum rises about 0.04%/K, where the oscillator at fixed codes drifts least. Both shares
 follow 1/R, so at the corners and crossings only the passives' spread is left. The band_ends bench reads the band
 set's two ends over 10 ns windows and the DAC current per fin from an operating point of the bias with both DACs
-on vbp (``signoff run`` in the clean-clone CI of commit 1ffbce2).
+on vbp (spec stage of the clean-clone CI of commit 791fc72).
 
 .. list-table::
    :header-rows: 1
@@ -552,23 +552,23 @@ on vbp (``signoff run`` in the clean-clone CI of commit 1ffbce2).
      - 1.29
    * - ss, -40 °C, R +20%
      - 1.38 GHz
-     - 4.71 GHz
+     - 4.72 GHz
      - 0.80
    * - ss, 125 °C, R +20% (the slow corner)
-     - 1.66 GHz
+     - 1.67 GHz
      - 4.51 GHz
      - 0.85
    * - ff, -40 °C, R -20% (the fast corner)
      - 1.80 GHz
-     - 6.06 GHz
+     - 6.07 GHz
      - 1.25
    * - ff, 125 °C, R -20%
      - 2.24 GHz
      - 5.83 GHz
      - 1.33
    * - ff, -40 °C, R +20%
-     - 1.29 GHz
-     - 4.64 GHz
+     - 1.30 GHz
+     - 4.65 GHz
      - 0.82
    * - ff, 125 °C, R +20%
      - 1.67 GHz

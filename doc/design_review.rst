@@ -664,7 +664,7 @@ the run that shows it (``signoff sim`` of the named bench at the named commit).
        estimate. The bias term left is the gm reference through vpref and the transconductor. A bypassed filter
        on its line gave 3.62 to 3.75 ps but is not in this release, because the benches' node shunts read its
        transconductor 5 to 6% low. Open.
-     - random_jitter (5.84 ps at tt, 6.14 at slow, model bench at commit 3160773), bias_settle (at most
+     - random_jitter (5.83 ps at tt, 6.14 at slow, 5.59 at fast, model bench, spec stage of the clean-clone CI of commit 791fc72), bias_settle (at most
        0.0028%) and bias_bypass_step (at most 0.24 code, bias_start bench at every corner, commit 04e8266), the
        logic bench's bias_fast checks.
    * - G2
@@ -674,7 +674,7 @@ the run that shows it (``signoff sim`` of the named bench at the named commit).
      - The DAC reference is the sum of a PTAT share and a Vgs/R share over a copy of R, and the band set is wider
        (1.70 to 5.20 GHz at tt). The DAC current per fin stays within 0.80 to 1.33 of typical at every crossing.
      - range_low_crossings (at most 2.24 GHz), range_high_crossings (at least 4.51 GHz), reference_unit and
-       reference_unit_crossings (band_ends bench, commit 1ffbce2), and the planted fault ``flat_share.patch``.
+       reference_unit_crossings (band_ends bench, spec stage of the clean-clone CI of commit 791fc72), and the planted fault ``flat_share.patch``.
    * - G3
      - The die warming after lock runs the fine code into its guard, sets lol and starts a band search.
      - serious

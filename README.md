@@ -34,58 +34,64 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest frequency of the band set | at most 2.5 GHz | 2.05 tt, 2.26 slow, 1.91 fast GHz | osc bench |
-| Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.54 slow, 4.65 fast GHz | osc bench |
-| Least band overlap over 2.5 to 4.0 GHz | at least 10% | 51.8 tt, 55.7 slow, 52.7 fast % | osc bench |
-| The same three, every wire load doubled | as above | 1.89 to 2.23 GHz, 4.48 to 4.60 GHz, at least 51.9% | osc bench, wire = 2 |
-| Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.09 tt, 0.10 slow, 0.07 fast ps, at most 0.12 with wire doubled | osc bench |
-| Lock of the whole transistor loop, peak-to-peak over the last 32 of 49 cycles | at most 10 ps | 8.11 ps from an 87 ps start | lock bench, tt |
-| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -1.56 ps | lock bench, tt |
+| Lowest frequency of the band set | at most 2.5 GHz | 1.70 tt, 1.66 slow, 1.80 fast GHz | osc bench |
+| Highest frequency of the band set | at least 4.0 GHz | 5.21 tt, 4.51 slow, 6.07 fast GHz | osc bench |
+| Least band overlap over 2.5 to 4.0 GHz | at least 10% | 54.5 tt, 57.8 slow, 54.3 fast % | osc bench |
+| The same three, every wire load doubled | as above | 1.65 to 1.79 GHz, 4.48 to 6.04 GHz, at least 54.3% | osc bench, wire = 2 |
+| Band set's ends at the crossings of temperature and passives, ss and ff | at most 2.5 GHz, at least 4.0 GHz | at most 2.24 GHz, at least 4.51 GHz | band_ends bench |
+| DAC current per fin against typical, at every corner and crossing (the project's own rows) | 0.75 to 1.45 | 0.85 to 1.25 at the corners, 0.80 to 1.33 at the crossings | band_ends bench |
+| Oscillator's drift at the codes nearest 4.0 GHz, -40 to 125 C (the project's own row) | at most 1.5 MHz/K | 0.45 tt, 0.72 slow, 1.08 fast MHz/K | drift bench |
+| DAC gate line at the end of the bias wait, and its step as the bypass opens, R and C at 0.8 and 1.2 (the project's own rows) | at most 0.03%, at most 1 fine code | at most 0.0028%, at most 0.24 code | bias_start bench |
+| Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.10 tt, 0.10 slow, 0.07 fast ps, at most 0.11 with wire doubled | osc bench |
+| Lock of the whole transistor loop, peak-to-peak over the last 32 of 49 cycles | at most 10 ps | 7.53 ps from an 84.5 ps start | lock bench, tt |
+| Mean error over the last 16 cycles of the same run (the project's own row) | -15 to 15 ps | -1.46 ps | lock bench, tt |
 | Detector signs of both polarities over those 16 cycles, the fewer (the project's own row) | at least 1 | 4 (12 late, 4 early) | lock bench, tt |
-| Power of the analog blocks | at most 13 mW | 0.651 mW, last 32 cycles of the same run | lock bench, tt |
-| Settling run at every corner, behavioural ring and dividers fitted at the corner, peak-to-peak over the last 32 cycles | at most 10 ps | 4.53 tt, 8.31 slow, 9.60 fast ps | loop bench |
-| Detector signs of both polarities at the end of the settling run, the fewer (the project's own row) | at least 1 | 0 tt (missed), 2 slow, 4 fast | loop bench |
+| Power of the analog blocks | at most 13 mW | 1.212 mW, last 32 cycles of the same run | lock bench, tt |
+| Settling run at every corner, behavioural ring and dividers fitted at the corner, peak-to-peak over the last 32 cycles | at most 10 ps | 7.42 tt, 6.60 slow, 8.54 fast ps | loop bench |
+| Detector signs of both polarities at the end of the settling run, the fewer (the project's own row) | at least 1 | 5 tt, 4 slow, 2 fast | loop bench |
 | Ring cycles per feedback period against N, transistor run | 0 | 0 at every corner | loop bench |
-| Both paths correct a 50 ps step the right way, transistor run | 1 | 1 tt, 1 slow, 0 fast (missed) | loop bench |
-| Reference spur before the step, transistor run | at most -32 dBc | -53.8 tt, -58.5 slow, -51.2 fast dBc | loop bench |
-| Model against the transistor run on the 50 ps step | at most 20% | 2.56 tt, 5.62 slow, 2.02 fast % | loop bench |
-| Tracking of Kp*Icp*R against the fine DAC gain (the project's own row) | within 8% | 0 tt, -3.36 slow, +1.57 fast % | tracking bench |
-| Up and down mismatch of the pump, worst code (the project's own row) | at most 5% | 1.32 tt, 2.25 slow, 0.88 fast % | pfd_pump bench |
+| Both paths correct a 50 ps step the right way, transistor run | 1 | 1 at every corner | loop bench |
+| Reference spur before the step, transistor run | at most -32 dBc | -59.9 tt, -57.3 slow, -63.3 fast dBc | loop bench |
+| Model against the transistor run on the 50 ps step | at most 20% | 3.49 tt, 1.73 slow, 1.84 fast % | loop bench |
+| Tracking of Kp*Icp*R against the fine DAC gain (the project's own row) | within 8% | 0 tt, -7.50 slow, +5.86 fast % | tracking bench |
+| Up and down mismatch of the pump, worst code (the project's own row) | at most 5% | 1.16 tt, 3.07 slow, 1.05 fast % | pfd_pump bench |
 | Feedback periods with a wrong N, P and S launched from fb (the project's own row) | 0 | 0 at every corner | divider bench |
-| Pole of the proportional node, at wire = 1 and 2 (the project's own rows) | at least 60 MHz | 144.9 tt, 99.5 slow, 223.7 fast MHz, at least 98.9 with wire doubled | prop bench |
+| Pole of the proportional node, at wire = 1 and 2 (the project's own rows) | at least 60 MHz | 142.1 tt, 98.5 slow, 217.7 fast MHz, at least 98.1 with wire doubled | prop bench |
 | vpref's move as a share of vp's, worse of 1 and 100 MHz (the project's own row) | at most 5% | 0.36 tt, 0.96 slow, 0.22 fast % | vpref bench |
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
-| Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 3.81 tt, 3.82 slow, 3.82 fast us | model bench |
-| Relock after a one-step ratio change, worst of the pairs and the walks 10 to 16 and 16 to 10 | at most 1 us | 0.940 tt, 0.909 slow, 0.949 fast us | model bench |
-| Lowest and highest jitter-transfer bandwidth after calibration, worst over both sigmas and their halves | 5 to 12 MHz | 7.77 to 9.78 tt, 7.12 to 9.05 slow, 8.88 to 10.26 fast MHz | model bench |
-| Largest jitter-transfer peaking, the same | at most 1.5 dB | 0.88 tt, 1.22 slow, 0.77 fast dB | model bench |
-| The three jitter-transfer rows, every wire load doubled | as above | 7.00 to 10.48 MHz, at most 1.20 dB | model bench, wire = 2 |
-| Random jitter, 100 kHz to 125 MHz, estimate, worst ratio | at most 5 ps (stretch 4 ps) | 26.9 tt, 22.3 slow, 28.7 fast ps (missed) | model bench |
-| Failed checks of the logic bench closed around the model | 0 | 0 in 67 cases, and 1 listed miss (a relock of 1.043 us) | logic bench |
+| Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 3.99 tt, 4.02 slow, 3.97 fast us | model bench |
+| Relock after a one-step ratio change, worst of the pairs and the walks 10 to 16 and 16 to 10 | at most 1 us | 0.899 tt, 0.982 slow, 0.888 fast us | model bench |
+| Lowest and highest jitter-transfer bandwidth after calibration, worst over both sigmas and their halves | 5 to 12 MHz | 8.13 to 9.56 tt, 7.29 to 9.35 slow, 8.22 to 10.23 fast MHz | model bench |
+| Largest jitter-transfer peaking, the same | at most 1.5 dB | 0.87 tt, 1.10 slow, 0.85 fast dB | model bench |
+| The three jitter-transfer rows, every wire load doubled | as above | 7.23 to 10.06 MHz, at most 0.95 dB | model bench, wire = 2 |
+| Random jitter, 100 kHz to 125 MHz, estimate, worst ratio | at most 5 ps (stretch 4 ps) | 5.83 tt, 6.14 slow, 5.59 fast ps (missed) | model bench |
+| Failed checks of the logic bench closed around the model | 0 | 0, and 2 listed misses (a pump code two under a fresh calibration's in the low gain set's walks) | logic bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-The range rows are from the osc bench at commit 96f3f12, the lock rows from the lock bench at tt at commit
-51e6d1d, the model rows from the model bench at commit ee09045 (tt) and ef977f7 (slow and fast), the loop rows
-from the loop bench at commit d1988f6, the tracking and vpref rows from commit 96f3f12, the pole rows from commit f7bdaed, the pump row from commit e340cf2, the divider row from
-commit ba2fc4a and the logic rows from the logic bench at commit ba2fc4a, each run with `signoff sim`. The lock
-bench finds its presets with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb,
-and releases the loop in geared acquisition with the whole logic co-simulated. Its error decays by 0.814 a cycle,
-an alpha of 0.186 against 0.183 set from the block figures, and its last 16 cycles sit at the detector's zero with
-signs of both polarities.
+Every figure above is from the spec stage of the clean-clone CI run of commit 791fc72, whose own verdict failed
+only on two pending rows that it met (settle_signs and lock_sign, now off the list) and on two planted faults
+that shared a patch without a name of their own (now named). The lock and loop benches find their presets with
+the chain, then read the whole loop held in reset at those codes and aim the fine code again from that reading,
+because the held loop runs 0.18 to 0.71% below the chain with the ring at twice its current. The lock bench
+places its reference 100 ps ahead of fb and releases the loop in geared acquisition with the whole logic
+co-simulated. Its error decays by 0.803 a cycle, and its last 16 cycles sit at the detector's zero with signs of
+both polarities.
 
 The logic calibrates the loop by itself: it searches the band on ring-cycle counts, measures the fine DAC's gain
 and sets the pump code and tracking step from it, acquires phase with a geared integral step, judges lock at the
-detector's zero and relocks after a one-step ratio change. The transconductor's gm times R tracks the fine gain
-within 4% over the three corners, so one calibration constant puts alpha within 0.16 to 0.20 everywhere. The
-z-domain model bench measures every gain it needs at each corner and runs the logic in Icarus under cocotb
-against an event-level plant at those gains. The loop bench stands in for the whole transistor loop at every
-corner: a settling run with a behavioural ring and dividers fitted at the corner, and a transistor run started
-near lock that takes a 50 ps phase step, beside the model.
+detector's zero and relocks after a one-step ratio change. The z-domain model bench measures every gain it needs
+at each corner and runs the logic in Icarus under cocotb against an event-level plant at those gains. The loop
+bench stands in for the whole transistor loop at every corner: a settling run with a behavioural ring and
+dividers fitted at the corner, and a transistor run started at the detector's zero that takes a 50 ps phase
+step, beside the model.
 
-Random jitter misses by far: the bias core's noise reaches the ring current through the DAC mirrors unfiltered.
-The crossings of the corners (`make crossings`) show the band set moving with R and temperature off the range at
-three crossings. The frequency monitor, the flow of the logic and the mismatch bench are not built yet;
-`signoff/pending` lists these and every other open item.
+Every ring current now comes from a DAC reference summed from a PTAT share and a Vgs/R share, so the band set
+covers 2.5 to 4.0 GHz at every crossing of temperature and passives and the ring drifts at most 1.08 MHz/K. The
+DAC gate line is filtered at 6.4 kHz, with a timed bypass and slices for the cold start. Random jitter still
+misses: most of what is left is the gm reference's core, which reaches the ring through vpref. Tracking misses at
+two of the four crossings of `make crossings` (-12.7% and +11.6%). The frequency monitor, the flow of the logic,
+the mismatch bench and the gm reference's mismatch sizing are not built yet; `signoff/pending` lists these and
+every other open item.
 
 The datasheet has the blocks, ports, logic, corners, block figures, the model and logic benches and the cost of
 the benches.
