@@ -1253,11 +1253,12 @@ from the bench's ``phase_noise.csv``.
 Bench cost
 ----------
 
-Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The table gives them from the
-``signoff sim`` runs named in the sections above, on 8 cores with up to eight simulations at once. A run is one
-corner. The osc and model benches run six times, because the doubled-wire rows rerun them, and the planted faults
-rerun the logic bench once, the model bench at each corner and the osc bench at each corner. The same code has
-taken up to twice the CPU on another machine.
+Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The table gives them from the spec
+stage of the clean-clone CI run of commit 791fc72, on 8 cores with up to eight simulations at once. A run is one
+corner, or one point of a bench that runs several. The osc and model benches run six times, because the
+doubled-wire rows rerun them. The planted faults rerun the logic bench once, the model bench at each corner, the
+osc bench at each corner, the prop bench and the band_ends bench at slow and fast twice. The same code has taken
+up to twice the CPU on another machine.
 
 .. list-table::
    :header-rows: 1
@@ -1269,60 +1270,74 @@ taken up to twice the CPU on another machine.
      - CPU in CI
    * - loop
      - 3
-     - 1,953 s tt, 1,914 s slow, 3,115 s fast (the whole loop at 1 ps)
-     - 254,901 tt and slow, 330,487 fast (presets left out)
-     - 116.4 min
+     - 3,045 s tt, 3,111 s slow, 4,668 s fast (its transistor run at 1 ps); the held runs take 371 to 653 s of it
+     - 280,979 to 366,027
+     - 180.4 min
    * - lock (tt)
      - 1
-     - 1,999 s (49 cycles)
-     - 117,261
-     - 33.3 min
+     - 3,372 s (49 cycles, presets and held run included)
+     - 129,300
+     - 56.2 min
    * - model
-     - 6, and 3 for the planted pump fault
-     - 473 to 849 s (849 s at fast, whose grid runs at 2 ps), ctrl under cocotb and the noise runs included
-     - 108,639 to 108,659, and 150,087 at fast
-     - 57.1 min for its rows, about 31 for the fault
+     - 6
+     - 701 to 1,337 s (1,337 s at fast, whose grid runs at 2 ps)
+     - 108,636 to 150,089
+     - 89.8 min
    * - osc
-     - 6, and 3 for the planted ring fault
-     - 313 to 468 s (468 s at fast, where 4 ps stalls and the sweep runs at 2 ps)
-     - 40,134 to 40,136, and 70,858 at fast
-     - 36.2 min for its rows, about 23 for the fault (431, 424 and 541 s at tt, slow and fast in
-       ``signoff sim`` on the patch, the band set's ends read again over 10 ns windows)
+     - 6
+     - 545 to 1,043 s (945 and 1,043 s at fast)
+     - 40,134 to 70,860
+     - 70.5 min
    * - divider
      - 3
-     - 577 to 603 s
-     - about 199,000
-     - 29.5 min
+     - 692 to 709 s
+     - about 198,900
+     - 35.0 min
+   * - band_ends
+     - 11 (three corners and eight crossings)
+     - 56 to 185 s
+     - 6,091 to 12,165
+     - 19.5 min
+   * - drift
+     - 3
+     - 278 to 375 s
+     - 24,047 to 30,420
+     - 15.6 min
    * - tracking
      - 3
-     - 126 to 269 s (slow and fast rerun typical as their reference)
-     - 29,870 to 59,754
-     - 10.4 min
+     - 160 to 366 s (slow and fast rerun typical as their reference)
+     - 29,870 to 59,760
+     - 14.3 min
    * - pfd_pump
      - 3
-     - 97 to 205 s
-     - 67,664 to 165,450
-     - 6.8 min
+     - 118 to 294 s
+     - 67,664 to 165,466
+     - 8.9 min
    * - bbpd
      - 3
-     - 90 to 92 s (CI run of commit c6a7ae0, same blocks)
+     - 102 to 117 s
      - about 128,600
-     - 4.6 min
+     - 5.5 min
+   * - bias_start
+     - 12 (R and C at 0.8 and 1.2 at each corner)
+     - 19 to 27 s
+     - 6,028 to 6,205
+     - 4.5 min
+   * - logic
+     - 1
+     - 257 s (Icarus under cocotb, no time steps)
+     - none
+     - 4.3 min
+   * - prop
+     - 6
+     - 18 to 39 s
+     - 1,612 to 2,811
+     - 2.4 min
    * - vpref
      - 3
-     - 15 to 29 s
+     - 21 to 43 s
      - 1,452 to 2,651
-     - 1.0 min
-   * - prop
-     - 6, and 3 for the planted wire fault
-     - 11 to 23 s (``signoff sim`` at commit f7bdaed)
-     - 1,612 to 2,811
-     - 1.7 min
-   * - logic
-     - 1, and 1 for the planted sign fault
-     - 128 s (Icarus under cocotb, no time steps)
-     - none
-     - 4.0 min
+     - 1.4 min
    * - monitor_ref
      - 1
      - 0.1 s (Python, no time steps)
@@ -1332,13 +1347,14 @@ taken up to twice the CPU on another machine.
      - 
      - 
      - 
-     - about 355 min
+     - about 508 min
 
-signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the whole-loop rows
-first, so the lock bench and the three loop runs start at once and the rest fill the other cores. The loop bench
-at fast is the longest run, because its transistor run stalls at 2 ps there and runs at 1 ps. The planted faults
-run after every bench has ended. In the clean-clone CI run of commit ae979dd the loop bench at fast took 2,994 s,
-its settling run then still before the transistor run, and the planted pump fault's model bench ran at tt and
-slow together and at fast once slow had ended, 1,449 s in all, for 74 min 34 s of CI. The settling run now runs
-beside the transistor run. The whole transistor loop costs about 9 s of CPU a nanosecond of loop time at 2 ps
-(1,043 s for the 116 ns of the transistor run at tt) and about 15 s at 1 ps.
+The sum is over the plan's 480 minutes, and the loop bench at fast takes 77.8 minutes of CPU against 75, because
+the held runs that aim the lock and loop benches' fine codes came with this release (about 26 minutes in all) and
+the cold-start bench's runs grew threefold. Its two threads run side by side, so its wall time at fast was about
+60 minutes under the 75-minute time-out. The spec stage of that run took 3,909 s and the whole run 65 min 22 s,
+with the planted faults not yet run (they stopped on two entries that shared a patch without a name). A shorter
+held window changed the held reading at slow by 155 ppm, about four fine codes, so it was left as it is until the
+benches can be run again. signoff starts its runs in the order of the rows, eight at a time, and the locked file
+lists the whole-loop rows first, so the lock bench and the three loop runs start at once and the rest fill the
+other cores.
