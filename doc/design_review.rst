@@ -691,8 +691,12 @@ the run that shows it (``signoff sim`` of the named bench at the named commit).
    * - G5
      - CI had little room left, and the lock bench's time-out was 100 minutes against the plan's 75.
      - serious
-     - Every bench's time-out is at most 75 minutes. The clean-clone CI's wall time is given in the datasheet.
-     - .ci/run's printed wall time.
+     - Every bench's time-out is at most 75 minutes. The spec stage of the clean-clone CI of commit 791fc72 took
+       3,909 s on 8 cores, and its benches' CPU sums to about 508 minutes, over the plan's 480, with the loop
+       bench at fast at 77.8 minutes of CPU. Open: the held runs that came with this release cost about 26 of
+       them.
+     - .ci/run's printed wall time (65 min 22 s for that run, before its planted faults), the datasheet's bench
+       cost.
 
 Review of the quiet reference
 -----------------------------
