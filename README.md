@@ -109,7 +109,7 @@ plots.
 | `make test` | the logic compiled and synthesised from source, then the Python and cocotb tests beside `signoff run` |
 | `make rtl` | the logic through Icarus and Yosys only |
 | `make cases` | recorded whole-loop runs too long for CI (`signoff/cases.toml`): the loop held in reset against the oscillator chain, and the loop at tt with fb 3 ns late |
-| `make crossings` | each block's shortest bench at the corner crossings (`signoff/crossings.toml`), outside CI, about an hour on 2 cores |
+| `make crossings` | each block's shortest bench at the corner crossings (`signoff/crossings.toml`), outside CI, about two hours on 2 cores beside other runs |
 | `make plots` | the tuning curves and lock transient from the newest bench runs; `scripts/plots.py phase_noise:CORNER` draws the phase noise by source |
 | `.ci/run` | installs the packages, then `make test`, then prints `signoff/pending` and its own wall time |
 
