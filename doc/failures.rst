@@ -481,3 +481,63 @@ A wire load in pF hidden by the limits at wire = 1
    0.15 pF on vp where 0.15 fF belongs still leaves the proportional pole at 63.7 MHz at slow with the wire loads
    as drawn, above the 60 MHz that the pole row asks for. Only the doubled load takes it to 46.6 MHz. The pole is
    therefore judged at wire = 2 as well, and the planted fault is aimed at that row.
+
+
+A quiet, temperature-flat reference
+-----------------------------------
+
+DAC reference following T/R
+   Every ring current comes from the NMOS constant-gm core, whose current goes as T/R. The three corners pair
+   each temperature against its passives and hide it: the DAC current per fin reads 1.00, 1.08 and 1.02 of
+   typical. At the crossings of temperature and passives it reads 0.61 to 1.86, so the band set spans 1.27 to
+   3.28 GHz at ff, -40 C, R +20% and 3.13 to 6.13 GHz at ff, 125 C, R -20%, and the ring drifts 7.5 to
+   10.4 MHz/K at the codes nearest 4.0 GHz (band_ends and drift benches, commit 84a686d). Open, listed in
+   ``signoff/pending``.
+
+A first build of the quiet reference regressed the loop
+   A first build of the repairs was put together and run through a clean-clone CI, and it is not in this
+   release. It doubled the ring, both DACs and the transconductor, widened the band set to 1.70 to 5.20 GHz at
+   tt with a band unit of 40 fins and a fine LSB 4/3 of the former one against the pump unit, summed the DAC
+   reference from a PTAT share and a Vgs/R share over a 4R copy (weighted 9 to 10, about +0.04%/K), low-passed
+   the DAC gate line at 6.4 kHz (125 kOhm, 200 pF) with a bypass and slices on a new ctrl output bias_fast, and
+   lengthened the bias wait to 24 ticks. Its band set met both crossing rows (at most 2.24 GHz at the bottom, at
+   least 4.51 GHz at the top) with the DAC current per fin within 0.80 to 1.33 of typical, and the random-jitter
+   estimate fell from 22 to 29 ps to 6.1 to 6.3 ps. It missed rows this release meets. The jitter-transfer
+   peaking rose to 2.1 to 2.2 dB at every corner, because the gain calibration's numerator (raised from 74 to 99)
+   still left alpha at 0.15 to 0.17 and the tracking-step rule was not derived again for the larger fine LSB
+   (zeta 0.87 at N = 10 and half the estimated sigma). The relock at fast timed out, the logic bench failed one
+   case, and the loop bench's settling run at slow ended 266 ps peak to peak with a -21.5 dBc spur. The next
+   build must derive the tracking step, the calibration numerator and the lock and loop benches' typed-in pump
+   unit and gm again, before the reference and the wider band set can land.
+
+Presets with the former transconductor's gm
+   In that build the lock and loop benches still chose their preset pump code from the typed-in 742 uS of the
+   former transconductor, so the loop bench at tt preset pump code 30, read alpha 0.43 from its UP pulse and
+   slipped a cycle after the 50 ps step. With this release's figures at twice the gm (1480 uS) it preset code
+   16 and read alpha 0.18.
+
+The gm reference's noise through vpref
+   With the DAC gate line filtered, the bias term of the estimate is the transconductor's gm reference: its
+   core (Nqd, Rq, Nq1, Nqm, Nq2, 97% of the bias term) sets vpref through Nnpr and Npsn, and vpref is the
+   transconductor's gate reference, with no filter. It gave 5.3 of 6.3 ps at tt, N = 10. A low-pass of 8 kHz
+   (1 MOhm, 20 pF) on Nnpr's gate took the estimate to 3.52 ps at slow and 3.68 ps at tt with doubled wire loads,
+   but raised the peaking to 3.0 to 3.2 dB through the smaller sigma.
+
+A gm reference sized for mismatch lost tracking at slow
+   A gm reference of K = 8 with Rq at half of R and larger devices brings the threshold-mismatch arithmetic for
+   gm times R to about 3.6%, but the tracking bench gave -9.9% at slow against 8%. The K = 2 reference tracked
+   -7.5% at slow and +5.8% at fast in the same build.
+
+Opening the bypass steps the DAC current
+   The cold-start bench of that build read a move of 5 to 11 fine codes in the DAC current at tt when the bypass
+   opened, against one code, while the gate line itself moved by under 4 uV. The twenty slices draw 0.7 to
+   1.2 mA and stop when the bypass opens, which steps vdd by about a millivolt through the bench's 1 Ohm supply.
+   With a 1 mOhm supply the step was 0.09 to 0.72 codes. The slices' current must fade out or move to a dummy as
+   the bypass opens.
+
+Slice switch leaking, start-up sense too small, a coefficient too high
+   In the same build a slice switch whose PMOS sat at Vgs = 0 leaked about 1.3 uA into the diode node at 125 C,
+   and was replaced by an NMOS alone held 0.4 V beyond its threshold. A 4-fin start-up sense under a 16-fin core
+   diode carried less than its pull-up's 3.5 uA and kept injecting, and now has twice the core's fins. A sum
+   rising +0.114%/K still drifted +2.1 MHz/K at fixed codes, because the frequency rises faster than the ring
+   current, so the shares were weighted for about +0.04%/K.
