@@ -633,3 +633,61 @@ not from a reviewer.
      - jtf_bandwidth_high_wire2 (built).
 
 
+
+Review of the loop at every corner
+----------------------------------
+
+The loop bench, the random-jitter estimate, the tracking bias and the doubled wire loads were read beside a
+clean-clone CI run of their last commit, by one reviewer given the specification, the plan and the design. Each
+finding was checked against that reviewer's oscillator-level runs or the benches' own output, and the plan was
+changed. A first build of the fixes ran through a clean-clone CI but regressed the loop (see the design
+failures), so it is not in this release; the rows say what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - G1
+     - Random jitter of 22 to 29 ps against 5 ps, nearly all of it the constant-gm core's noise mirrored into
+       the ring through the DAC mirrors.
+     - serious
+     - Open. The first build (twice the ring current, a 6.4 kHz filter on the DAC gate line with a bypass on
+       bias_fast) gave 6.1 to 6.3 ps, most of the rest from the gm reference through vpref; a filter on Nnpr's
+       gate gave 3.5 to 3.7 ps but raised the peaking.
+     - random_jitter (model bench); a cold-start bench of the bias and filter (built in the first build).
+   * - G2
+     - The band set misses 2.5 to 4.0 GHz at the crossings of temperature and passives, which the three corners
+       cannot see.
+     - serious
+     - Open. The band_ends bench shows it on this release (1.27 to 3.28 GHz at ff, -40 C, R +20%). The first
+       build's summed reference met both rows with 10% margin.
+     - range_low_crossings, range_high_crossings, reference_unit and reference_unit_crossings (band_ends, built).
+   * - G3
+     - The die warming after lock runs the fine code into its guard and starts a band search.
+     - serious
+     - Open. The drift bench reads 7.5 to 10.4 MHz/K on this release; the first build's reference read under
+       1 MHz/K at fixed codes in scratch runs.
+     - oscillator_drift (drift, built).
+   * - G4
+     - Tracking misses by +24.2% at ff, -40 C, R +20%.
+     - serious
+     - Open; it follows G2's reference.
+     - The tracking bench at the crossings (``make crossings``).
+   * - G5
+     - CI has little room left, and the lock bench's time-out was 100 minutes.
+     - serious
+     - Every bench's time-out is now at most 75 minutes.
+     - .ci/run's printed wall time.
+
+A reviewer given the specification, the plan and a change note of the first build, and nothing else, reported by
+arithmetic: that the gm reference's 14% mismatch leaves the bandwidth under 5 MHz at about -2.3 sigma at slow;
+that the new reference's own mismatch is not reported while the band set's ends clear the plan's 2.3 to 4.4 GHz
+by about 2.5%; that the leakage drop across the filter is 21 to 55 fine codes, not a few; that opening the bypass
+at the start of calibration rather than at acquisition would keep its step out of the hand-over error; that at
+1.29 GHz the logic clock loads a tick in 12.4 to 18.6 ns against 16 ns between ticks; and that a band step while
+tracking, with a recorded step off by up to 15%, sets lol. These stand against the next build.

@@ -513,7 +513,7 @@ A first build of the quiet reference regressed the loop
 Presets with the former transconductor's gm
    In that build the lock and loop benches still chose their preset pump code from the typed-in 742 uS of the
    former transconductor, so the loop bench at tt preset pump code 30, read alpha 0.43 from its UP pulse and
-   slipped a cycle after the 50 ps step. With this release's figures at twice the gm (1480 uS) it preset code
+   slipped a cycle after the 50 ps step. With the build's own figures at twice the gm (1480 uS) it preset code
    16 and read alpha 0.18.
 
 The gm reference's noise through vpref
