@@ -37,6 +37,11 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Lowest frequency of the band set | at most 2.5 GHz | 2.05 tt, 2.26 slow, 1.91 fast GHz | osc bench |
 | Highest frequency of the band set | at least 4.0 GHz | 4.58 tt, 4.54 slow, 4.65 fast GHz | osc bench |
 | Least band overlap over 2.5 to 4.0 GHz | at least 10% | 51.8 tt, 55.7 slow, 52.7 fast % | osc bench |
+| Lowest frequency of the band set at the crossings of -40 and 125 °C with R ±20%, ss and ff | at most 2.5 GHz | 1.41 to 3.00 slow, 1.27 to 3.13 fast GHz (missed) | band_ends bench |
+| Highest frequency of the band set at the same crossings | at least 4.0 GHz | 3.50 to 5.45 slow, 3.28 to 6.13 fast GHz (missed) | band_ends bench |
+| DAC current per fin against typical, at the corners (the project's own row) | 0.75 to 1.45 | 1.000 tt, 1.084 slow, 1.021 fast | band_ends bench |
+| The same at the crossings (the project's own row) | 0.75 to 1.45 | 0.617 to 1.691 slow, 0.606 to 1.856 fast (missed) | band_ends bench |
+| Oscillator drift at the codes nearest 4.0 GHz, -40 to 125 °C (the project's own row) | at most 1.5 MHz/K | 9.02 tt, 7.47 slow, 10.39 fast MHz/K (missed) | drift bench |
 | The same three, every wire load doubled | as above | 1.89 to 2.23 GHz, 4.48 to 4.60 GHz, at least 51.9% | osc bench, wire = 2 |
 | Largest deviation of the eight phases from equal spacing (the project's own row) | at most 0.5 ps | 0.09 tt, 0.10 slow, 0.07 fast ps, at most 0.12 with wire doubled | osc bench |
 | Lock of the whole transistor loop, peak-to-peak over the last 32 of 49 cycles | at most 10 ps | 8.11 ps from an 87 ps start | lock bench, tt |
@@ -66,7 +71,7 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 
 The range rows are from the osc bench at commit 96f3f12, the lock rows from the lock bench at tt at commit
 51e6d1d, the model rows from the model bench at commit ee09045 (tt) and ef977f7 (slow and fast), the loop rows
-from the loop bench at commit d1988f6, the tracking and vpref rows from commit 96f3f12, the pole rows from commit f7bdaed, the pump row from commit e340cf2, the divider row from
+from the loop bench at commit d1988f6, the band_ends and drift rows from commit 84a686d, the tracking and vpref rows from commit 96f3f12, the pole rows from commit f7bdaed, the pump row from commit e340cf2, the divider row from
 commit ba2fc4a and the logic rows from the logic bench at commit ba2fc4a, each run with `signoff sim`. The lock
 bench finds its presets with the chain alone, within 2 MHz of the target, places its reference 100 ps ahead of fb,
 and releases the loop in geared acquisition with the whole logic co-simulated. Its error decays by 0.814 a cycle,
@@ -83,8 +88,10 @@ corner: a settling run with a behavioural ring and dividers fitted at the corner
 near lock that takes a 50 ps phase step, beside the model.
 
 Random jitter misses by far: the bias core's noise reaches the ring current through the DAC mirrors unfiltered.
-The crossings of the corners (`make crossings`) show the band set moving with R and temperature off the range at
-three crossings. The frequency monitor, the flow of the logic and the mismatch bench are not built yet;
+The DAC reference follows T/R, so at the crossings of temperature and passives the band set leaves 2.5 to 4.0 GHz
+and the locked ring drifts 7.5 to 10.4 MHz/K. A first build of a quiet, temperature-flat reference met the
+crossing rows and brought the jitter estimate to about 6 ps, but it regressed the loop and is not in this release;
+the design failures describe it. The frequency monitor, the flow of the logic and the mismatch bench are not built yet;
 `signoff/pending` lists these and every other open item.
 
 The datasheet has the blocks, ports, logic, corners, block figures, the model and logic benches and the cost of
