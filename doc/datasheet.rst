@@ -506,6 +506,81 @@ tt, 46.6 MHz at slow and 83.2 MHz at fast, so prop_pole_wire2 fails at slow. At 
 86.1, 63.7 and 121.4 MHz, which prop_pole alone would let pass. The prop bench costs 11 to 23 s of CPU a run,
 so ``signoff run`` spends well under a minute of CPU on the fault.
 
+Band set and reference at the crossings
+---------------------------------------
+
+The three corners pair each temperature against its passives, so the two locked crossing rows run the band_ends
+bench at ss and ff, each at -40 and 125 °C with R at 0.8 and 1.2 of nominal. It reads band 0 at fine 0 and band
+31 at fine 1023 over 10 ns windows of the oscillator level, and the DAC current per fin from an operating point
+of the bias with both DACs on vbp and a one-fin replica, against the same point at typical that the bench runs
+itself. The drift bench finds the codes nearest 4.0 GHz at the corner and runs the oscillator level there at -40,
+25 and 125 °C. Both ran with ``signoff sim`` at commit 84a686d, and every crossing misses: the DAC reference is
+the NMOS constant-gm core, whose current goes as T/R.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band 0, fine 0 (at most 2.5 GHz)
+     - Band 31, fine 1023 (at least 4.0 GHz)
+     - DAC current per fin against typical (0.75 to 1.45)
+   * - ss, -40 °C, R -20%
+     - 2.15 GHz
+     - 4.99 GHz
+     - 1.086
+   * - ss, 125 °C, R -20%
+     - 3.00 GHz (missed)
+     - 5.45 GHz
+     - 1.691 (missed)
+   * - ss, -40 °C, R +20%
+     - 1.41 GHz
+     - 3.50 GHz (missed)
+     - 0.617 (missed)
+   * - ss, 125 °C, R +20% (the slow corner)
+     - 2.26 GHz
+     - 4.55 GHz
+     - 1.084
+   * - ff, -40 °C, R -20% (the fast corner)
+     - 1.91 GHz
+     - 4.66 GHz
+     - 1.021
+   * - ff, 125 °C, R -20%
+     - 3.13 GHz (missed)
+     - 6.13 GHz
+     - 1.856 (missed)
+   * - ff, -40 °C, R +20%
+     - 1.27 GHz
+     - 3.28 GHz (missed)
+     - 0.606 (missed)
+   * - ff, 125 °C, R +20%
+     - 2.28 GHz
+     - 4.74 GHz
+     - 1.125
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drift bench
+     - Codes
+     - -40, 25, 125 °C
+     - Largest drift (at most 1.5 MHz/K)
+   * - tt
+     - band 23, fine 419
+     - 3.417, 4.003, 4.707 GHz
+     - 9.02 MHz/K (missed)
+   * - slow
+     - band 22, fine 466
+     - 2.944, 3.429, 4.003 GHz
+     - 7.47 MHz/K (missed)
+   * - fast
+     - band 23, fine 401
+     - 4.002, 4.677, 5.478 GHz
+     - 10.39 MHz/K (missed)
+
+The band_ends bench takes 53 to 155 s of CPU a run (the cold runs fall back to a 2 ps step) and runs eleven times
+in CI, the eight crossings and the three corners for the DAC current per fin. The drift bench takes 243, 283 and
+394 s at tt, slow and fast.
+
 Corner crossings
 ----------------
 
