@@ -1170,11 +1170,21 @@ taken up to twice the CPU on another machine.
      - 0.1 s (Python, no time steps)
      - none
      - 0.0 min
+   * - band_ends
+     - 11
+     - 53 to 155 s (commit 84a686d)
+     - 6,091, and 12,165 at -40 °C at fast
+     - 16.5 min
+   * - drift
+     - 3
+     - 243 s tt, 283 s slow, 394 s fast (commit 84a686d)
+     - 24,047, and 30,420 at fast
+     - 15.3 min
    * - Sum
      - 
      - 
      - 
-     - about 355 min
+     - about 387 min
 
 signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the whole-loop rows
 first, so the lock bench and the three loop runs start at once and the rest fill the other cores. The loop bench
@@ -1182,5 +1192,5 @@ at fast is the longest run, because its transistor run stalls at 2 ps there and 
 run after every bench has ended. In the clean-clone CI run of commit ae979dd the loop bench at fast took 2,994 s,
 its settling run then still before the transistor run, and the planted pump fault's model bench ran at tt and
 slow together and at fast once slow had ended, 1,449 s in all, for 74 min 34 s of CI. The settling run now runs
-beside the transistor run. The whole transistor loop costs about 9 s of CPU a nanosecond of loop time at 2 ps
+beside the transistor run. Every bench's time-out is at most 75 minutes. The whole transistor loop costs about 9 s of CPU a nanosecond of loop time at 2 ps
 (1,043 s for the 116 ns of the transistor run at tt) and about 15 s at 1 ps.
