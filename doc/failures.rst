@@ -587,7 +587,7 @@ The whole loop below the oscillator chain
    in the circuit is not found. The lock and loop benches now read the held loop's own frequency at the presets
    over 16 ns and aim the fine code again from it.
 
-The bypass closed for the lead-in
+The bypass closed while reset was held
    The lock and loop decks hold reset for about 12 ns before the reference starts, and the logic raises bias_fast
    in reset. The bypass and the slices then disturbed the gate line, whose filter kept the disturbance for the
    whole run: the loop bench at slow ran the ring 0.8% slow and never locked (mean error 1.23 ns, clean-clone CI
