@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from ridal import cosim, measure, osc, spice
-from ridal.loop import bias_point
+from ridal.loop import bias_point, matching_fine
 
 REF_PERIOD = 4e-9
 # The 32 cycles judged must start after the decay from 100 ps, below about
@@ -29,11 +29,10 @@ MAX_STEP = 2e-12
 SIGN_DELAY = 1e-9
 
 # The loop held in reset at the presets, its reference parked, runs its ring
-# free. With the ring at twice its current it ran 0.11 to 0.14% below the
-# chain's prediction at tt and slow, more than the proportional path pulls in
-# within the run, while the held reading agreed with the locked run's own
-# frequency within 0.02% at slow. The fine code is aimed again from the
-# reading over HELD_FROM to HELD_STOP.
+# free. With the ring at twice its current it ran 0.18 to 0.71% below the
+# chain's prediction (loop bench at every corner, commit 791fc72), more than
+# the proportional path pulls in within the run. The fine code is aimed again
+# from the reading over HELD_FROM to HELD_STOP.
 HELD_FROM = 8e-9
 HELD_STOP = 24e-9
 INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
@@ -116,8 +115,9 @@ xpll ref band0 band1 band2 band3 band4
 * bias line in tracking
 * The run starts in tracking from the filtered bias point, so the bias
 * block's bias_fast is held low. ctrl's bias_fast, high while reset is
-* held, would close the bypass for the lead-in and leave its transient on
-* the 25 us filter; its level is read on its own net instead.
+* held before the first reference edge, would close the bypass then and
+* leave its transient on the 25 us filter; its level is read on its own net
+* instead.
 vhold bias_hold 0 0
 
 * logic, co-simulated, in reset until steer() releases it
@@ -180,9 +180,14 @@ def start_conditions(corner, target):
     start, point, result = bias_point(corner, codes)
     print(f"lock_bias: vbp {point['vbp']:.4f} vpref {point['vpref']:.4f} V, "
           f"{len(point)} nets from the operating point", flush=True)
-    lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"],
-                                        corner.ratio, corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0")))
+    lines = preset_lines(corner, codes)
     return codes, found["f_hz"], lines, start, found["cpu_s"] + result.cpu_s, found["steps"] + result.steps
+
+
+def preset_lines(corner, codes, track=False):
+    """Co-simulation lines of the logic at the preset codes, in geared acquisition or in tracking."""
+    return "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"], corner.ratio,
+                                       corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0"), track=track))
 
 
 def held_frequency(corner, lines, start, name="lock_held", max_step=MAX_STEP):
@@ -202,7 +207,7 @@ def aimed_start(corner, codes, lines, start, wanted):
     """
     f_held, held = held_frequency(corner, lines, start)
     read = codes["fine"]
-    fine = min(max(read + round((wanted - f_held) / codes["fine_step"]), 0), 1023)
+    fine = matching_fine(read, f_held, codes["fine_step"], wanted)
     print(f"lock_held: at fine {read} the held loop runs {f_held / 1e9:.6f} GHz; fine {fine} aims at "
           f"{wanted / 1e9:.6f} GHz", flush=True)
     expected = f_held + (fine - read) * codes["fine_step"]
@@ -210,9 +215,7 @@ def aimed_start(corner, codes, lines, start, wanted):
         return codes, lines, start, expected, [held]
     codes = {**codes, "fine": fine}
     start, _, bias = bias_point(corner, codes)
-    lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], fine, codes["icp"],
-                                        corner.ratio, corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0")))
-    return codes, lines, start, expected, [held, bias]
+    return codes, preset_lines(corner, codes), start, expected, [held, bias]
 
 
 def released(run, corner, name):

@@ -56,7 +56,6 @@ COLD = 0.0
 # it is not used.
 LOOP_AGAINST_CHAIN = -0.041e-2
 
-
 # nets of the logic's codes, as cosim.decode reads them
 CODE_NETS = tuple(cosim.OUTPUTS)
 
@@ -175,14 +174,7 @@ def steer(corner, fb_period, error):
 
 def bias_start(corner, codes, name="loop_bias"):
     """The loop's .ic lines from the bias deck's operating point, or from its settling where that fails."""
-    try:
-        return loop.bias_point(corner, codes, name=name)
-    except spice.SimulationError:
-        log = corner.folder / f"{name}.log"
-        if "operating point could not be simulated" not in log.read_text(errors="replace").lower():
-            raise
-    print(f"{name}: no operating point at the corner, settled from the one at 25 C instead", flush=True)
-    return loop.settled_bias_point(corner, codes, name=f"{name}_settled")
+    return loop.start_point(corner, codes, name)
 
 
 def transistor_run(corner, body, lines):
@@ -245,8 +237,7 @@ def settling(corner, found):
     codes = {"band": found["band"], "fine": found["fine"], "icp": lock.pump_code(found["kring_hz_per_a"], target),
              "kring": found["kring_hz_per_a"], "fine_step": found["fine_step_hz"]}
     start, _, bias = bias_start(corner, codes)
-    lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"], corner.ratio,
-                                        corner.vdd, inputs=lock.LOGIC_INPUTS, supply=("vdd", "0")))
+    lines = lock.preset_lines(corner, codes)
     figures = settle.run(corner, presets=(codes, found["f_hz"], lines, start, 0.0, 0))
     if "settle_pp_ps" not in figures:
         raise LoopError("the settling run returned no settle_pp_ps")
@@ -285,10 +276,9 @@ def main():
 
 def loop_start(corner, band, fine, icp):
     """The .ic lines, bias point, co-simulation lines and bias run of the loop at the codes."""
-    start, point, bias = bias_start(corner, {"band": band, "fine": fine, "icp": icp})
-    lines = "\n".join(cosim.spice_lines(corner.folder, band, fine, icp, corner.ratio, corner.vdd,
-                                        inputs=lock.LOGIC_INPUTS, supply=("vdd", "0"), track=True))
-    return start, point, lines, bias
+    codes = {"band": band, "fine": fine, "icp": icp}
+    start, point, bias = bias_start(corner, codes)
+    return start, point, lock.preset_lines(corner, codes, track=True), bias
 
 
 def transistor_figures(corner, found, spent):

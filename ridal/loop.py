@@ -110,6 +110,18 @@ def settled_bias_point(corner, codes, name="loop_bias"):
     return loop_start(point, name), point, result
 
 
+def start_point(corner, codes, name):
+    """The loop's .ic lines from the bias deck's operating point, or from its settling where that fails."""
+    try:
+        return bias_point(corner, codes, name=name)
+    except spice.SimulationError:
+        log = corner.folder / f"{name}.log"
+        if "operating point could not be simulated" not in log.read_text(errors="replace").lower():
+            raise
+    print(f"{name}: no operating point at the corner, settled from the one at 25 C instead", flush=True)
+    return settled_bias_point(corner, codes, name=f"{name}_settled")
+
+
 def hold_frequency(target, alpha, skew, f_ref):
     """Ring frequency at which the proportional path holds a static skew at the PFD.
 

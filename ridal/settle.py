@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ridal import cosim, loop, measure, osc, spice
-from ridal.loop import RING_SUPPLY
+from ridal import loop, measure, osc, spice
+from ridal.loop import RING_SUPPLY, matching_fine
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -509,16 +509,8 @@ def held_frequency(corner, ring, level, lines, start, max_step):
 
 def held_start(corner, codes):
     """.ic and co-simulation lines of the settling run at the codes, its bias run."""
-    try:
-        start, _, bias = loop.bias_point(corner, codes, name="settle_bias")
-    except spice.SimulationError:
-        log = corner.folder / "settle_bias.log"
-        if "operating point could not be simulated" not in log.read_text(errors="replace").lower():
-            raise
-        start, _, bias = loop.settled_bias_point(corner, codes, name="settle_bias_settled")
-    lines = "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"], corner.ratio,
-                                        corner.vdd, inputs=lock.LOGIC_INPUTS, supply=("vdd", "0")))
-    return start, lines, bias
+    start, _, bias = loop.start_point(corner, codes, "settle_bias")
+    return start, lock.preset_lines(corner, codes), bias
 
 
 def settling_cycles(alpha):
@@ -684,11 +676,11 @@ def run(corner, max_steps=MAX_STEPS, cycles=None, presets=None):
     start = replace_once(start, f".ic v(xpll.vring)={RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
 
     # aim the fine code from the deck held at the presets
-    # The held loop ran 0.12 to 0.29% off the chain's prediction with the
+    # The held loop ran 0.18 to 0.71% below the chain's prediction with the
     # ring at twice its current, so the settling run aims from its own deck.
     f_held, vring, result = held_frequency(corner, ring, level, lines, start, max_steps[0])
     spent("settle_held", result.cpu_s, result.steps)
-    fine = min(max(codes["fine"] + round((target - f_held) / codes["fine_step"]), 0), osc.FINE_MAX)
+    fine = matching_fine(codes["fine"], f_held, codes["fine_step"], target)
     print(f"settle_held: vring {vring * 1e3:.3f} mV, {f_held / 1e9:.6f} GHz on the fit at fine {codes['fine']}; "
           f"fine {fine} aims at {target / 1e9:.6f} GHz", flush=True)
     f_chain = f_held + (fine - codes["fine"]) * codes["fine_step"]
