@@ -502,9 +502,8 @@ def held_frequency(corner, ring, level, lines, start, max_step):
     result = spice.run("settle_held", body, corner, waves=["v(xpll.vring)"], includes=[])
     vring = loop.time_average(result.vectors["time"], result.vectors["v(xpll.vring)"], lock.HELD_FROM,
                               lock.HELD_STOP)
-    x = vring - ring["v0"]
-    frequency = ring["frequency"]
-    return frequency[0] + frequency[1] * x + frequency[2] * x * x, vring, result
+    frequency = float(np.polynomial.polynomial.polyval(vring - ring["v0"], ring["frequency"]))
+    return frequency, vring, result
 
 
 def held_start(corner, codes):
