@@ -77,20 +77,18 @@ def phase_jitter(offsets, single_sideband, f_out, f_low=F_LOW, f_high=F_HIGH):
 
 # impulse sensitivity
 
-def kick_schedule(frequency, count, doubled, gap_cycles, start):
-    """Kick times and relative sizes for one transient.
+def kick_plan(count, doubled, gap_cycles):
+    """Cycle, phase in cycles and relative size of each kick, counted from the first cycle kicked.
 
-    Phases step by 0.382 of a cycle (one less the golden ratio), so that an
-    error of a few percent in the expected frequency still spreads them over
-    the cycle, and each kick goes in the first cycle that leaves at least
-    gap_cycles after the one before, 1.38 cycles apart for a gap of 1.25.
-    Each of the first doubled kicks is followed by a kick of twice its size
-    at the same phase, whole cycles later, so that the check of linearity
-    compares like with like.
+    Phases step by 0.382 of a cycle (one less the golden ratio), so that they
+    spread over the cycle, and each kick goes in the first cycle that leaves
+    at least gap_cycles after the one before, 1.38 cycles apart for a gap of
+    1.25. Each of the first doubled kicks is followed by a kick of twice its
+    size at the same phase, whole cycles later, so that the check of
+    linearity compares like with like.
     """
     if count < 2 or doubled < 0 or doubled > count or gap_cycles <= 0:
         raise NoiseError(f"{count} kicks with {doubled} doubled cannot be scheduled")
-    period = 1 / frequency
     plan = []
     for index in range(count):
         plan.append((index * (1 - GOLDEN) % 1.0, 1.0))
@@ -103,9 +101,43 @@ def kick_schedule(frequency, count, doubled, gap_cycles, start):
             while cycle + phase - last < gap_cycles:
                 cycle += 1
         last = cycle + phase
-        kicks.append((start + last * period, size))
-    stop = kicks[-1][0] + 2 * gap_cycles * period
-    return kicks, stop
+        kicks.append((cycle, phase, size))
+    return kicks
+
+
+def kick_stop(frequency, count, doubled, gap_cycles, start, margin=0.1):
+    """End of both runs: the plan's cycles at the expected frequency, two gaps after the last, and a margin.
+
+    The margin covers a ring that runs slower than expected, since the kicks
+    land on the free run's own crossings.
+    """
+    last_cycle, _, _ = kick_plan(count, doubled, gap_cycles)[-1]
+    return start + (last_cycle + 2 + 2 * gap_cycles) * (1 + margin) / frequency
+
+
+def kick_schedule(rises, count, doubled, gap_cycles, start):
+    """Kick times and relative sizes, on the rising crossings of the kicked node in the free run.
+
+    A kick at phase x of a cycle goes x of that cycle's own length after the
+    cycle's rising crossing, counted from the first crossing after start. So a
+    doubled kick lands at its twin's phase whatever the ring's period: a
+    schedule at the model's expected frequency, 0.5% off the ring's at tt and
+    N = 16, put the doubled kick 0.009 of a cycle after its twin, on the
+    ISF's steepest flank, and it read 1.63 times its twin instead of 2.
+    Two gaps of crossings must follow the last kick, for its shift.
+    """
+    rises = np.asarray(rises, dtype=float)
+    first = int(np.searchsorted(rises, start))
+    plan = kick_plan(count, doubled, gap_cycles)
+    needed = first + plan[-1][0] + 2 + int(math.ceil(2 * gap_cycles))
+    if rises.size <= needed:
+        raise NoiseError(f"the free run has {rises.size} rising crossings of the kicked node, "
+                         f"the kicks need {needed + 1}")
+    kicks = []
+    for cycle, phase, size in plan:
+        begin, end = rises[first + cycle], rises[first + cycle + 1]
+        kicks.append((float(begin + phase * (end - begin)), size))
+    return kicks
 
 
 def kick_pwl(kicks, charge, width):
@@ -117,23 +149,24 @@ def kick_pwl(kicks, charge, width):
     return " ".join(points)
 
 
-def isf_runs(name, corner, band, fine, kicks, charge, width, stop, max_steps=osc.STEPS):
-    """The oscillator chain at one code, without and with charge kicks into one ring node.
+def isf_runs(name, corner, band, fine, schedule, charge, width, stop, max_steps=osc.STEPS):
+    """The oscillator chain at one code, free and then with charge kicks into one ring node.
 
-    Both runs share the largest step of max_steps that gets them through, so
-    that the integration's own edge noise is alike in both.
+    schedule takes the free run and gives the kicks, so that they land on its
+    crossings. Both runs share the largest step of max_steps that gets them
+    through, so that the integration's own edge noise is alike in both.
+    Returns the free run, the kicked run and the kicks.
     """
     steps = [(0.0, band, fine)]
     waves = [*PHASES, "v(xosc.r0)", "v(xosc.r3)", "v(xosc.r4)", "v(vring)"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for tmax in max_steps:
-        results = []
         try:
-            for label, kicked in (("free", False), ("kicked", True)):
-                body = osc.chain(corner, steps, stop, None, tmax)
-                if kicked:
-                    body += f"\nIkick 0 xosc.{KICK_NODE} pwl({kick_pwl(kicks, charge, width)})"
-                results.append(spice.run(f"{name}_{label}", body, corner, waves=waves, includes=[osc.LEVEL]))
+            body = osc.chain(corner, steps, stop, None, tmax)
+            free = spice.run(f"{name}_free", body, corner, waves=waves, includes=[osc.LEVEL])
+            kicks = schedule(free)
+            body += f"\nIkick 0 xosc.{KICK_NODE} pwl({kick_pwl(kicks, charge, width)})"
+            kicked = spice.run(f"{name}_kicked", body, corner, waves=waves, includes=[osc.LEVEL])
             break
         except spice.SimulationError as error:
             if "too small" not in str(error).lower() or tmax == max_steps[-1]:
@@ -141,13 +174,13 @@ def isf_runs(name, corner, band, fine, kicks, charge, width, stop, max_steps=osc
             print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, both again smaller",
                   flush=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for result in results:
+    for result in (free, kicked):
         result.tmax = tmax
         if result.steps == 0:
             result.steps = int(result.vectors["time"].size)
     spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    results[1].cpu_s = max(results[1].cpu_s, spent - results[0].cpu_s)
-    return results
+    kicked.cpu_s = max(kicked.cpu_s, spent - free.cpu_s)
+    return free, kicked, kicks
 
 
 def phase_edges(vectors, level):
@@ -608,10 +641,19 @@ def estimate(offsets, open_loop, reference, quantization, response, f_out):
 
 # ring measurement
 
+# Six doubled kicks at the plan's first six phases leave three or more twins
+# where the sensitivity is large; three left one at tt and N = 16. A kick's
+# lead still grows by about 2% over the first cycle after it (a lone kick at
+# tt, N = 16, band 18, fine 435: 439 fs over that cycle, 449 fs after), so
+# each shift is read from one cycle after its kick, and a gap of 1.75 cycles
+# leaves 12 or more edges to average. In runs of the ISF alone at that code,
+# doubled twins read 1.90 times as far with half a cycle of settling in gaps
+# of 1.25 cycles, 1.93 with three quarters, and 2.03 with one cycle in gaps
+# of 1.75 cycles.
 KICK_COUNT = 20
-KICK_DOUBLED = 3
-KICK_GAP = 1.25
-KICK_SETTLE = 0.5
+KICK_DOUBLED = 6
+KICK_GAP = 1.75
+KICK_SETTLE = 1.0
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 4e-12
 KICK_START = 1.0e-9
@@ -621,15 +663,28 @@ CYCLE_SAMPLES = 16
 def ring_noise(name, corner, band, fine, expected, offsets, max_steps=osc.STEPS):
     """ISF of the ring from kicks, its devices' noise along the cycle, and its open-loop S_phi at offsets.
 
-    A kick of 0.5 fC over 4 ps moves the phase by up to about 1 ps at 4 GHz
-    and tt, 20 to 40 times the edge noise of the 4 ps integration, while one
-    of 1 fC over 2 ps (a peak of 1 mA, above the stage's own 0.55 mA) read
-    1.65 times a single kick instead of 2.
+    A kick of 0.5 fC over 4 ps moves the phase by up to about 0.5 ps at 4 GHz
+    and tt (a lone kick at band 18, fine 435: 449 fs, with 8 fs rms between
+    the settled edges at a largest step of 2 ps). At the ring's former
+    current, a kick of 1 fC over 2 ps (a peak of 1 mA, above the stage's
+    0.55 mA then) read 1.65 times a single kick instead of 2.
     """
-    kicks, stop = kick_schedule(expected, KICK_COUNT, KICK_DOUBLED, KICK_GAP, KICK_START)
-    free, kicked = isf_runs(name, corner, band, fine, kicks, KICK_CHARGE, KICK_WIDTH, stop, max_steps)
-    time = free.vectors["time"]
+    stop = kick_stop(expected, KICK_COUNT, KICK_DOUBLED, KICK_GAP, KICK_START)
     level = corner.vdd / 2
+
+    def node_rises(free):
+        # rising crossings of the kicked node at the middle of its swing once started
+        time = free.vectors["time"]
+        node = free.vectors["v(xosc.r0)"][time > KICK_START / 2]
+        if node.size == 0:
+            raise NoiseError(f"{name}: the free run ends before {KICK_START / 2 * 1e9:g} ns")
+        return osc.edges(time, free.vectors["v(xosc.r0)"], (node.max() + node.min()) / 2)
+
+    free, kicked, kicks = isf_runs(name, corner, band, fine,
+                                   lambda run: kick_schedule(node_rises(run), KICK_COUNT, KICK_DOUBLED, KICK_GAP,
+                                                             KICK_START),
+                                   KICK_CHARGE, KICK_WIDTH, stop, max_steps)
+    time = free.vectors["time"]
 
     # period and kick phases from the free run
     rises = osc.edges(time, free.vectors["v(ck0)"], level)
@@ -637,10 +692,8 @@ def ring_noise(name, corner, band, fine, expected, offsets, max_steps=osc.STEPS)
     if rises.size < 4:
         raise NoiseError(f"{name}: only {rises.size} rising edges of ck0 in the free run")
     period = float(np.mean(np.diff(rises)))
-    node = free.vectors["v(xosc.r0)"][time > KICK_START / 2]
-    node_level = (node.max() + node.min()) / 2
-    node_rises = osc.edges(time, free.vectors["v(xosc.r0)"], node_level)
-    phases = kick_phases(node_rises, kicks, period)
+    crossings = node_rises(free)
+    phases = kick_phases(crossings, kicks, period)
 
     # phase shift of each kick, its linearity, and the sensitivity
     shifts = kick_shifts(phase_edges(free.vectors, level), phase_edges(kicked.vectors, level), kicks, period,
@@ -653,7 +706,7 @@ def ring_noise(name, corner, band, fine, expected, offsets, max_steps=osc.STEPS)
     gamma_rms, gamma_dc = isf_figures(sensitivity, q_max)
 
     # node voltages over the last whole cycle of the free run
-    last = node_rises[node_rises < time[-1] - period]
+    last = crossings[crossings < time[-1] - period]
     if last.size == 0:
         raise NoiseError(f"{name}: no whole cycle at the end of the free run")
     sample_phases = 2 * np.pi * np.arange(CYCLE_SAMPLES) / CYCLE_SAMPLES

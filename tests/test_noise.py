@@ -140,7 +140,9 @@ def test_isf_of_a_known_shape_is_recovered():
     period = 250e-12
     charge = 0.5e-15
     q_max = 20e-15
-    kicks, stop = noise.kick_schedule(1 / period, 24, 0, 1.25, 1e-9)
+    stop = noise.kick_stop(1 / period, 24, 0, 1.25, 1e-9)
+    rises = np.arange(0.0, stop, period)
+    kicks = noise.kick_schedule(rises, 24, 0, 1.25, 1e-9)
     phases = np.array([2 * np.pi * ((when - 0.0) / period % 1.0) for when, _ in kicks])
     gamma = 0.2 + 0.6 * np.cos(phases - 1.0)
     shifts = gamma * charge / q_max
@@ -149,7 +151,6 @@ def test_isf_of_a_known_shape_is_recovered():
     assert found == pytest.approx(shifts, rel=1e-6, abs=1e-9)
 
     # the table on a grid, and its figures
-    rises = np.arange(0.0, stop, period)
     assert noise.kick_phases(rises, kicks, period) == pytest.approx(phases % (2 * np.pi), abs=1e-9)
     grid, sensitivity = noise.isf_table(phases, found, charge)
     rms, dc = noise.isf_figures(sensitivity, q_max)
@@ -159,20 +160,33 @@ def test_isf_of_a_known_shape_is_recovered():
 
 
 def test_kicks_spread_over_the_cycle_and_double_in_place():
-    print("phases 0.382 of a cycle apart, doubled kicks whole cycles after their twins, gaps of 1.25 cycles")
-    period = 250e-12
-    kicks, stop = noise.kick_schedule(1 / period, 20, 4, 1.25, 1e-9)
+    print("phases 0.382 of a cycle apart, doubled kicks whole cycles after their twins at their phase of the "
+          "ring's own cycles, 0.8% slower than expected and drifting, gaps of 1.25 cycles")
+    expected = 250e-12
+    stop = noise.kick_stop(1 / expected, 20, 4, 1.25, 1e-9)
+    rises = [0.3e-9]
+    while rises[-1] < stop:
+        rises.append(rises[-1] + expected * (1.008 + 0.002 * rises[-1] / stop))
+    rises = np.array(rises[:-1])
+    kicks = noise.kick_schedule(rises, 20, 4, 1.25, 1e-9)
     assert len(kicks) == 24
     sizes = [size for _, size in kicks]
     assert sizes[:8] == [1.0, 2.0] * 4 and set(sizes[8:]) == {1.0}
-    offsets = [((when - 1e-9) / period) % 1.0 for when, _ in kicks]
+    offsets = []
+    for when, _ in kicks:
+        cycle = np.searchsorted(rises, when) - 1
+        offsets.append((when - rises[cycle]) / (rises[cycle + 1] - rises[cycle]))
     for index in range(1, 8, 2):
         assert offsets[index] == pytest.approx(offsets[index - 1], abs=1e-9)
     phases = sorted(offset for offset, size in zip(offsets, sizes) if size == 1.0)
     assert max(np.diff(phases + [phases[0] + 1])) < 0.1
-    gaps = np.diff([when for when, _ in kicks]) / period
-    assert gaps.min() >= 1.25 - 1e-9 and gaps.max() <= 2.25
-    assert stop > kicks[-1][0]
+    gaps = np.diff([when for when, _ in kicks]) / (expected * 1.01)
+    assert gaps.min() >= 1.25 - 0.01 and gaps.max() <= 2.25 + 0.01
+    assert kicks[0][0] > 1e-9 and rises[-1] - kicks[-1][0] > 2 * 1.25 * expected
+
+    # a ring that ends too soon for the plan fails
+    with pytest.raises(noise.NoiseError, match="rising crossings"):
+        noise.kick_schedule(rises[:40], 20, 4, 1.25, 1e-9)
 
 
 def test_a_kick_that_is_not_small_fails():
@@ -204,7 +218,8 @@ def test_a_kick_shift_of_twice_the_size_is_caught():
 def test_unpaired_runs_fail():
     print("kicked and free runs with different edge counts before the first kick fail")
     period = 250e-12
-    kicks, stop = noise.kick_schedule(1 / period, 10, 0, 1.25, 1e-9)
+    stop = noise.kick_stop(1 / period, 10, 0, 1.25, 1e-9)
+    kicks = noise.kick_schedule(np.arange(0.0, stop, period), 10, 0, 1.25, 1e-9)
     free, kicked = synthetic_edges(kicks, np.zeros(10), period, stop)
     with pytest.raises(noise.NoiseError, match="different edge counts"):
         noise.kick_shifts(free, kicked[1:], kicks, period)
