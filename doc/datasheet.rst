@@ -1179,8 +1179,10 @@ transient. The model cards carry no noise parameters, so BSIM-CMG's default flic
 every figure here. The model bench estimates it at N = 10 and 16 at every corner:
 
 * The ring's impulse sensitivity comes from 20 charge kicks of 0.5 fC over 4 ps into one ring node in one
-  transient of the oscillator level at the lock codes, at phases 0.382 of a cycle apart and at least 1.25 cycles
-  apart, against the unkicked run. Three doubled kicks check that the phase shift is linear in the charge.
+  transient of the oscillator level at the lock codes, at phases 0.382 of a cycle apart and at least 1.75 cycles
+  apart, against the unkicked run. The kicks are placed on the unkicked run's own rising crossings of that node,
+  and each shift is read from one cycle after its kick. Six doubled kicks, each whole cycles after its single
+  twin at the same phase, check that the phase shift is linear in the charge.
 * The ring's device noise comes from ``.noise`` (without KLU) at 16 points over the cycle, each device held by DC
   sources at the node voltages of the free run. White noise is weighted by the rms of the ISF and flicker by its
   mean, with the eight nodes counted alike.

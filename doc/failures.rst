@@ -439,6 +439,17 @@ Doubled kicks away from their twins
    twins, and one twin on the steep flank of the ISF read 2.93 times. Each doubled kick now follows its twin by whole
    cycles, and the linearity is a least-squares fit over all twins.
 
+Doubled kicks off their twins' phase at the wider band set
+   The kicks were timed at the model's expected frequency, which at tt, N = 16 (band 18) was 0.5% above the
+   ring's, so a doubled kick two cycles after its twin landed 0.009 of a cycle later in the cycle, on the ISF's
+   steepest flank. Of three twins only that one was large enough to count, and it read 1.63 times its twin in
+   the clean-clone CI of commit fc02aa1 and 1.59 under the planted pump fault, which stopped the model bench at tt
+   and left the fault's row with an error there instead of a miss. A lone kick also showed its lead growing by
+   about 2% over the first cycle after it, which a reading from half a cycle after the kick took in. The kicks
+   now land on the unkicked run's own rising crossings of the node, six of them are doubled, and each shift is
+   read from one cycle after its kick with gaps of 1.75 cycles. In runs of the ISF alone at that code, the fit
+   went from 1.85 (three doubled, kicks on the crossings) to 2.03.
+
 Self-biased inverter off its threshold
    A 1 Tohm feedback resistor left the self-biased reference stage at 37 mV, because gate leakage pulled it off.
    100 Mohm with 1 nF on the gates holds the threshold.

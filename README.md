@@ -61,14 +61,16 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Monitor reference, mean of twenty 256-cycle windows at 10.2 | 326.3 to 326.5 | 326.4 | monitor_ref bench |
 | Cold start to lock, band search and calibration included, worst ratio | at most 5 us | 3.99 tt, 4.02 slow, 3.97 fast us | model bench |
 | Relock after a one-step ratio change, worst of the pairs and the walks 10 to 16 and 16 to 10 | at most 1 us | 0.899 tt, 0.982 slow, 0.888 fast us | model bench |
-| Lowest and highest jitter-transfer bandwidth after calibration, worst over both sigmas and their halves | 5 to 12 MHz | 8.13 to 9.56 tt, 7.29 to 9.35 slow, 8.22 to 10.23 fast MHz | model bench |
-| Largest jitter-transfer peaking, the same | at most 1.5 dB | 0.87 tt, 1.10 slow, 0.85 fast dB | model bench |
+| Lowest and highest jitter-transfer bandwidth after calibration, worst over both sigmas and their halves | 5 to 12 MHz | 8.13 to 9.56 tt, 7.29 to 9.35 slow, 8.22 to 10.24 fast MHz | model bench |
+| Largest jitter-transfer peaking, the same | at most 1.5 dB | 0.85 tt, 1.10 slow, 0.87 fast dB | model bench |
 | The three jitter-transfer rows, every wire load doubled | as above | 7.23 to 10.06 MHz, at most 0.95 dB | model bench, wire = 2 |
-| Random jitter, 100 kHz to 125 MHz, estimate, worst ratio | at most 5 ps (stretch 4 ps) | 5.83 tt, 6.14 slow, 5.59 fast ps (missed) | model bench |
+| Random jitter, 100 kHz to 125 MHz, estimate, worst ratio | at most 5 ps (stretch 4 ps) | 5.81 tt, 6.06 slow, 5.55 fast ps (missed) | model bench |
 | Failed checks of the logic bench closed around the model | 0 | 0, and 2 listed misses (a pump code two under a fresh calibration's in the low gain set's walks) | logic bench |
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
-Every figure above is from the spec stage of the clean-clone CI run of commit 791fc72, whose own verdict failed
+The model bench's rows are from `signoff sim` of that bench at commit f8b6e99 at each corner, whose ring
+kicks land on the ring's own crossings. Every other figure above is from the spec stage of the clean-clone CI
+run of commit 791fc72, whose own verdict failed
 only on two pending rows that it met (settle_signs and lock_sign, now off the list) and on two planted faults
 that shared a patch without a name of their own (now named). The lock and loop benches find their presets with
 the chain, then read the whole loop held in reset at those codes and aim the fine code again from that reading,
