@@ -531,9 +531,12 @@ against the logic and the benches' runs.
      - The PMOS reference carries only 28 mV across its resistor at tt, so a threshold mismatch of 3.9 mV between
        its two devices moves gm times R by about 14% at one sigma, which calibration does not see.
      - serious
-     - Open. No mismatch run covers the bias and prop. Calibrating the proportional path itself with a held pump
-       pulse and a count would remove the term.
-     - None yet (pending: ``review_gm_mismatch``).
+     - Open. The fixed-seed mismatch run of bias, prop and pump (gm_mc bench, 20 seeds at tt, commit 08cb8ff)
+       gives sigma(gm*R) of 36.0% and 38.4% for the product that sets alpha. The gm reference's 4-fin NMOS mirror
+       Nqd and Nqm moves gm by 30.7% and 17.5% a sigma each, more than the PMOS pair the arithmetic counted
+       (10.4% and 7.1%). About 80 times their area would bring it to 4%. Calibrating the proportional path
+       itself with a held pump pulse and a count would remove the term. No resizing has been tried.
+     - The gm_mc bench's rows ``gm_mismatch`` and ``alpha_mismatch``, at most 4% (built, missed, pending).
    * - Q5
      - The worst relock of the logic bench leaves 12 ns to the 1 us row, and the low-density transconductor
        compresses corrections for errors of a fraction of a nanosecond, which the linear model misses.

@@ -439,6 +439,14 @@ Doubled kicks away from their twins
    twins, and one twin on the steep flank of the ISF read 2.93 times. Each doubled kick now follows its twin by whole
    cycles, and the linearity is a least-squares fit over all twins.
 
+The gm reference's mismatch in its NMOS mirror
+   The plan's arithmetic counted only the PMOS pair of the gm reference, at about 14% of gm*R a sigma. The first
+   fixed-seed run of bias, prop and pump (gm_mc bench, 20 seeds at tt, commit 08cb8ff) gives 36.0%, because the
+   reference's NMOS mirror Nqd and Nqm is 4 fins at 40 nm (7.1 mV a sigma) and Nqd also sets the gate of Nnpr,
+   which feeds vpref and the transconductor. One sigma on each moves gm by 30.7% and 17.5%. Not fixed yet: the
+   mirror and the core pair need about 80 times their area for 4%, or the proportional path a calibration of its
+   own.
+
 Doubled kicks off their twins' phase at the wider band set
    The kicks were timed at the model's expected frequency, which at tt, N = 16 (band 18) was 0.5% above the
    ring's, so a doubled kick two cycles after its twin landed 0.009 of a cycle later in the cycle, on the ISF's
