@@ -699,7 +699,9 @@ the run that shows it (``signoff sim`` of the named bench at the named commit).
        bench at fast at 77.8 minutes of CPU. Open: the held runs that came with this release cost about 26 of
        them.
      - .ci/run's printed wall time (65 min 22 s for that run, before its planted faults), the datasheet's bench
-       cost.
+       cost. The clean-clone CI of commit e7eae6e took 89 min 14 s on this machine, 3,029 s of it the spec stage
+       and 2,317 s the planted faults, and the landing CI of commit fc02aa1 took 98 min 22 s, so the 90-minute
+       plan is not yet held on the machine that runs CI.
 
 Review of the quiet reference
 -----------------------------
