@@ -4,6 +4,7 @@
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -94,39 +95,51 @@ def target_band(mids, target):
     return int(np.argmin(np.abs(mids - target)))
 
 
-def measure_ring(corner, quiescent):
-    """Band grid, then Kp around the quiescent vp at the mid fine code of the bands nearest the targets."""
+def in_parallel(*calls):
+    """Results of (function, *args) calls, each in its own thread, in the order given."""
+    with ThreadPoolExecutor(len(calls)) as pool:
+        jobs = [pool.submit(function, *args) for function, *args in calls]
+        return [job.result() for job in jobs]
+
+
+def measure_grid(corner):
+    """Band grid of the ring at both fine ends."""
     points = grid_points()
     print(f"model: ring at {len(points)} grid points", flush=True)
     freqs, _, grid = osc.run_points("model_grid", corner, points, settle=SETTLE, window=WINDOW, start=START,
                                     least=osc.SWEEP_EDGES)
     print(f"model: grid took {grid.steps} steps at a largest step of {grid.tmax * 1e12:g} ps, "
           f"{grid.cpu_s:.1f} s CPU", flush=True)
+    return points, freqs, grid
+
+
+def measure_kp(corner, quiescent, points, freqs, grid):
+    """Kp around the quiescent vp at the mid fine code of the bands nearest the targets."""
     ring = tuple((band, fine, float(freq)) for (band, fine), freq in zip(points, freqs))
     mids = mid_frequencies(points, freqs)
 
     # One run for each target, so that no band step lies between its windows.
     # A step of 20 bands left a tail of +1.4% after 1.5 ns. Start at the grid's
     # step, since a chain that stalls at 4 ps at this corner stalls in each run.
-    runs = [grid]
-    kp = []
-    bands = {}
     steps = tuple(step for step in osc.STEPS if step <= grid.tmax)
-    for ratio in TARGET_RATIOS:
+
+    def run(ratio):
         band = target_band(mids, ratio * F_REF)
         print(f"model: Kp at band {band}, fine {MID_FINE}, vp offsets of {blocks.KP_OFFSET * 1e3:g} mV", flush=True)
         levels = [quiescent + offset for offset in OFFSETS]
         freqs, vp, _, result = blocks.chain_vp(f"model_kp_{ratio}", corner, [(band, MID_FINE)] * len(OFFSETS),
                                                levels, SETTLE, WINDOW, START, max_steps=steps)
-        print(f"model: Kp run took {result.steps} steps at a largest step of {result.tmax * 1e12:g} ps, "
-              f"{result.cpu_s:.1f} s CPU", flush=True)
-        runs.append(result)
+        print(f"model: Kp run at N = {ratio} took {result.steps} steps at a largest step of "
+              f"{result.tmax * 1e12:g} ps, {result.cpu_s:.1f} s CPU", flush=True)
 
         # average both windows below, and tag the gain with the grid's frequency
         below, below_vp = (freqs[0] + freqs[2]) / 2, (vp[0] + vp[2]) / 2
-        kp.append((float(mids[band]), blocks.proportional_gain(below, freqs[1], below_vp, vp[1])))
-        bands[ratio] = band
-    return ring, tuple(kp), bands, runs
+        return band, (float(mids[band]), blocks.proportional_gain(below, freqs[1], below_vp, vp[1])), result
+
+    found = in_parallel(*[(run, ratio) for ratio in TARGET_RATIOS])
+    bands = {ratio: band for ratio, (band, _, _) in zip(TARGET_RATIOS, found)}
+    kp = tuple(gain for _, gain, _ in found)
+    return ring, kp, bands, [grid, *(result for _, _, result in found)]
 
 
 def measure_pump(corner):
@@ -154,8 +167,8 @@ def measure_pulses(corner, gains, bands):
     # Start at 4 ps even where the grid needed 2 ps. The pulse decks hold
     # their codes from the start, and a stall falls back to 2 ps by itself.
     steps = blocks.PULSE_STEPS
-    rows, figures, runs = [], {}, []
-    for ratio in TARGET_RATIOS:
+
+    def run(ratio):
         band = bands[ratio]
         fine = model.fine_for(gains, band, ratio * F_REF)
         span = model.fine_span(gains, band)
@@ -163,36 +176,39 @@ def measure_pulses(corner, gains, bands):
         print(f"model: pump pulses of {', '.join(f'{width * 1e12:g}' for _, width in slots)} ps at N = {ratio}, "
               f"band {band}, fine {fine}, icp {icp} (span {span})", flush=True)
         up, down = blocks.pulse_runs(f"model_pulse_{ratio}", corner, band, fine, icp, slots, stop, max_steps=steps)
-        print(f"model: pulse runs took {up.steps} and {down.steps} steps at a largest step of "
+        print(f"model: pulse runs at N = {ratio} took {up.steps} and {down.steps} steps at a largest step of "
               f"{up.tmax * 1e12:g} ps, {up.cpu_s + down.cpu_s:.1f} s CPU", flush=True)
-        runs += [up, down]
 
         # advance of the up-pulsed run over the dn-pulsed one
         edges, advances = blocks.edge_advance((down.vectors["time"], down.vectors["v(ck0)"]),
                                               (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2,
                                               slots[0][0])
         # tag the row with both runs' mean frequency after the ring's start, where up and dn cancel
-        hz = float(np.mean([run_frequency(run, corner.vdd / 2, slots[0][0] / 2) for run in (up, down)]))
+        hz = float(np.mean([run_frequency(result, corner.vdd / 2, slots[0][0] / 2) for result in (up, down)]))
 
         # vp of the up-pulsed run less the dn-pulsed one, on the dn run's time points
         vp_time = down.vectors["time"]
         vp_split = np.interp(vp_time, up.vectors["time"], up.vectors["v(vp)"]) - down.vectors["v(vp)"]
         moves = blocks.pulse_moves(edges, advances, slots, 1 / F_REF, vp_time, vp_split)
         for move in moves:
-            print(f"model: {move['width'] * 1e12:g} ps pair: lead {move['early'] * 1e12:.3f} ps after one period, "
-                  f"{move['final'] * 1e12:.3f} ps in all, {move['tail'] * 1e12:.3f} ps of it in a tail of "
-                  f"{move['tau'] * 1e9:.2f} ns", flush=True)
+            print(f"model: N = {ratio}, {move['width'] * 1e12:g} ps pair: lead {move['early'] * 1e12:.3f} ps "
+                  f"after one period, {move['final'] * 1e12:.3f} ps in all, {move['tail'] * 1e12:.3f} ps of it "
+                  f"in a tail of {move['tau'] * 1e9:.2f} ns", flush=True)
         alpha, carry = blocks.pulse_gain(moves)
-        rows.append((float(hz), alpha / icp, carry))
+        figures = {
+            f"pulse_f_n{ratio}_ghz": hz / 1e9,
+            f"pulse_icp_n{ratio}": icp,
+            f"alpha_pulse_n{ratio}": alpha,
+            f"alpha_static_n{ratio}": model.static_alpha(gains, hz, icp),
+            f"carry_n{ratio}": carry,
+            f"icp_num_for_alpha_n{ratio}": ALPHA_TARGET / (alpha / icp) * span / ratio,
+        }
+        return (float(hz), alpha / icp, carry), figures, [up, down]
 
-        figures[f"pulse_f_n{ratio}_ghz"] = hz / 1e9
-        figures[f"pulse_icp_n{ratio}"] = icp
-        figures[f"alpha_pulse_n{ratio}"] = alpha
-        figures[f"alpha_static_n{ratio}"] = model.static_alpha(gains, hz, icp)
-        figures[f"carry_n{ratio}"] = carry
-        figures[f"icp_num_for_alpha_n{ratio}"] = ALPHA_TARGET / (alpha / icp) * span / ratio
+    found = in_parallel(*[(run, ratio) for ratio in TARGET_RATIOS])
+    figures = {name: value for _, part, _ in found for name, value in part.items()}
     figures["carry_rc"] = model.carry_of(gains)
-    return tuple(rows), figures, runs
+    return tuple(row for row, _, _ in found), figures, [result for _, _, runs in found for result in runs]
 
 
 def measure_detector(corner):
@@ -408,19 +424,40 @@ def loop_point(gains, ratio, icp, shift, sigma):
     return model.alpha_of(gains, f_out, icp), beta, model.carry_of(gains, f_out), model.delay_at(gains, ratio)
 
 
-def measure_noise(corner, gains, codes, steps):
-    """Random jitter by source at each target ratio, and the detector's sigma that the estimate gives.
-
-    The kicked runs start at the largest of steps, the ones the grid got
-    through. Returns the figures, the spectra for the CSV and the runs.
-    """
-    figures, spectra, runs = {}, {}, []
+def measure_front(corner):
+    """Slew and pump on-time of the reference path, and one logic stage's noise."""
     slew, width, refpath = measure_refpath(corner)
-    runs.append(refpath)
-    fraction = noise.on_fraction(width, F_REF)
     loads = pfd_pump.load_inverter("lo", "out").splitlines()
     frequency, density, level, stage_run = noise.stage_noise("model_noise_stage", corner, loads)
-    runs.append(stage_run)
+    return slew, width, (frequency, density, level), [refpath, stage_run]
+
+
+def measure_isf(corner, gains, steps):
+    """The ring's ISF and open-loop noise at each target ratio, one thread a ratio.
+
+    The kicked runs start at the largest of steps, the ones the grid got through.
+    """
+    def run(ratio):
+        f_out = ratio * F_REF
+        band = model.band_for(gains, f_out)
+        fine = model.fine_for(gains, band, f_out)
+        print(f"model: ring noise at N = {ratio}: band {band}, fine {fine}, {noise.KICK_COUNT} kicks "
+              f"and {noise.KICK_DOUBLED} doubled", flush=True)
+        return noise.ring_noise(f"model_isf_{ratio}", corner, band, fine, gains.frequency(band, fine),
+                                NOISE_OFFSETS, steps)
+
+    return dict(zip(TARGET_RATIOS, in_parallel(*[(run, ratio) for ratio in TARGET_RATIOS])))
+
+
+def measure_noise(corner, gains, codes, front, rings):
+    """Random jitter by source at each target ratio, and the detector's sigma that the estimate gives.
+
+    Returns the figures, the spectra for the CSV and the runs.
+    """
+    figures, spectra = {}, {}
+    slew, width, (frequency, density, level), runs = front
+    runs = list(runs)
+    fraction = noise.on_fraction(width, F_REF)
     stage = noise.edge_jitter(frequency, density, slew)
     edge = {"refbuf": stage * np.sqrt(noise.REFBUF_STAGES), "pfd": stage * np.sqrt(noise.PFD_STAGES),
             "divider": stage * np.sqrt(noise.DIVIDER_STAGES)}
@@ -441,10 +478,8 @@ def measure_noise(corner, gains, codes, steps):
         f_out = ratio * F_REF
         band = model.band_for(gains, f_out)
         fine = model.fine_for(gains, band, f_out)
-        print(f"model: noise at N = {ratio}: band {band}, fine {fine}, icp {icp}, {noise.KICK_COUNT} kicks "
-              f"and {noise.KICK_DOUBLED} doubled", flush=True)
-        ring = noise.ring_noise(f"model_isf_{ratio}", corner, band, fine, gains.frequency(band, fine),
-                                NOISE_OFFSETS, steps)
+        print(f"model: noise at N = {ratio}: band {band}, fine {fine}, icp {icp}", flush=True)
+        ring = rings[ratio]
         runs += ring["runs"]
         block_frequency, groups, per_code, block_run = noise.block_noise(f"model_noise_blocks_{ratio}", corner,
                                                                          band, fine, icp, ring["vring"])
@@ -522,10 +557,12 @@ def main():
 
     # block runs at the corner
     resistance, capacitance = blocks.loop_filter(corner)
-    unit, leakage, quiescent, pump_run = measure_pump(corner)
-    ring, kp, bands, ring_runs = measure_ring(corner, quiescent)
+    pumped, gridded, detected = in_parallel((measure_pump, corner), (measure_grid, corner),
+                                            (measure_detector, corner))
+    unit, leakage, quiescent, pump_run = pumped
+    offset, decision, slowest, detector_runs = detected
+    ring, kp, bands, ring_runs = measure_kp(corner, quiescent, *gridded)
     ring_steps = tuple(step for step in osc.STEPS if step <= ring_runs[0].tmax)
-    offset, decision, slowest, detector_runs = measure_detector(corner)
     static = model.Gains(corner=corner.name, f_ref=F_REF, ring=ring, kp=kp, icp_unit_a=unit, r_ohm=resistance,
                          cp_f=capacitance)
     pulse, pulse_figures, pulse_runs = measure_pulses(corner, static, bands)
@@ -556,8 +593,11 @@ def main():
     show(figures)
     print(f"model: the front end takes the sign on fb's {'rising' if capture == 'rise' else 'falling'} edge", flush=True)
 
-    # logic against the plant
-    figures, codes, crashes, unrun = closed_runs(gains, folder)
+    # logic against the plant, with the noise runs that need no codes beside it
+    with ThreadPoolExecutor(2) as beside:
+        front_job = beside.submit(measure_front, corner)
+        rings_job = beside.submit(measure_isf, corner, gains, ring_steps)
+        figures, codes, crashes, unrun = closed_runs(gains, folder)
     if crashes:
         raise ClosedCrash("; ".join(crashes))
     for label, ratio, icp, shift in codes:
@@ -567,7 +607,8 @@ def main():
             figures[f"alpha_n{ratio}"] = model.alpha_of(gains, ratio * F_REF, icp)
 
     # random jitter, and the detector's sigma it gives
-    noise_figures, spectra, sigma, noise_runs = measure_noise(corner, gains, codes, ring_steps)
+    noise_figures, spectra, sigma, noise_runs = measure_noise(corner, gains, codes, front_job.result(),
+                                                              rings_job.result())
     figures.update(noise_figures)
     runs += noise_runs
     write_spectra(folder / "phase_noise.csv", spectra, corner)

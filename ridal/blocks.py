@@ -4,7 +4,7 @@ import ast
 import math
 import operator
 import re
-import resource
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -167,10 +167,8 @@ def pump_deck(corner, codes=PUMP_CODES):
 def pump_currents(corner, name="model_pump", codes=PUMP_CODES):
     """Up and down currents at each code, and the leakage and vpref with cp_en low, at the operating point."""
     body, steer, measures = pump_deck(corner, codes)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = spice.run(name, body, corner, measures=measures, steer=steer)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result.cpu_s = max(result.cpu_s, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+    result.cpu_s = max(result.cpu_s, result.own_cpu_s)
 
     # up sinks from vp, so the held source delivers it
     up = np.array([-result.measures[f"up{code}"] for code in codes])
@@ -213,7 +211,7 @@ def chain_vp(name, corner, points, levels, settle, window, start, least=osc.SWEE
     """
     steps, windows, stop = osc.schedule(points, settle, window, start)
     forcing = ["* vp held", f"Vvp vp 0 pwl({level_pwl(steps, levels)})"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lost = 0.0
     for tmax in max_steps:
         body = osc.chain(corner, steps, stop, None, tmax) + "\n" + "\n".join(forcing)
         try:
@@ -222,15 +220,15 @@ def chain_vp(name, corner, points, levels, settle, window, start, least=osc.SWEE
         except spice.SimulationError as error:
             if "too small" not in str(error).lower() or tmax == max_steps[-1]:
                 raise
+            lost += error.cpu_s
             log = corner.folder / f"{name}.log"
             log.replace(log.with_name(f"{name}.step{tmax * 1e12:g}ps.log"))
             print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, again smaller",
                   flush=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result.tmax = tmax
     if result.steps == 0:
         result.steps = int(result.vectors["time"].size)
-    result.cpu_s = max(result.cpu_s, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
+    result.cpu_s = max(result.cpu_s, result.own_cpu_s + lost)
 
     # frequency and vp in every window
     time = result.vectors["time"]
@@ -342,27 +340,33 @@ def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS
     cancels between them, while each slot moves them apart by the sum of its
     up and dn moves. Both move to the next smaller step when either stalls.
     """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def run(label, up, down, tmax):
+        body = pulse_deck(corner, band, fine, icp, up, down, stop, tmax)
+        return spice.run(f"{name}_{label}", body, corner, waves=["v(ck0)", "v(vp)", "v(vpref)"], includes=[osc.LEVEL])
+
+    # both at once
+    lost = 0.0
     for tmax in max_steps:
-        results = []
-        try:
-            for label, up, down in (("up", slots, []), ("dn", [], slots)):
-                body = pulse_deck(corner, band, fine, icp, up, down, stop, tmax)
-                results.append(spice.run(f"{name}_{label}", body, corner, waves=["v(ck0)", "v(vp)", "v(vpref)"],
-                                         includes=[osc.LEVEL]))
+        with ThreadPoolExecutor(2) as pool:
+            jobs = [pool.submit(run, label, up, down, tmax) for label, up, down in (("up", slots, []), ("dn", [], slots))]
+        failures = [job.exception() for job in jobs if job.exception() is not None]
+        if not failures:
+            results = [job.result() for job in jobs]
             break
-        except spice.SimulationError as error:
-            if "too small" not in str(error).lower() or tmax == max_steps[-1]:
-                raise
-            print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, both again smaller",
-                  flush=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        lost += sum(getattr(failure, "cpu_s", 0.0) for failure in failures)
+        lost += sum(job.result().own_cpu_s for job in jobs if job.exception() is None)
+        error = failures[0]
+        if not isinstance(error, spice.SimulationError) or "too small" not in str(error).lower() \
+                or tmax == max_steps[-1]:
+            raise error
+        print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, both again smaller",
+              flush=True)
     for result in results:
         result.tmax = tmax
         if result.steps == 0:
             result.steps = int(result.vectors["time"].size)
-    spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    results[1].cpu_s = max(results[1].cpu_s, spent - results[0].cpu_s)
+        result.cpu_s = max(result.cpu_s, result.own_cpu_s)
+    results[1].cpu_s += lost
     return results
 
 

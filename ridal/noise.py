@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 
 import numpy as np
 
@@ -159,8 +158,9 @@ def isf_runs(name, corner, band, fine, schedule, charge, width, stop, max_steps=
     """
     steps = [(0.0, band, fine)]
     waves = [*PHASES, "v(xosc.r0)", "v(xosc.r3)", "v(xosc.r4)", "v(vring)"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lost = 0.0
     for tmax in max_steps:
+        free = None
         try:
             body = osc.chain(corner, steps, stop, None, tmax)
             free = spice.run(f"{name}_free", body, corner, waves=waves, includes=[osc.LEVEL])
@@ -171,15 +171,15 @@ def isf_runs(name, corner, band, fine, schedule, charge, width, stop, max_steps=
         except spice.SimulationError as error:
             if "too small" not in str(error).lower() or tmax == max_steps[-1]:
                 raise
+            lost += error.cpu_s + (free.own_cpu_s if free is not None else 0.0)
             print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, both again smaller",
                   flush=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     for result in (free, kicked):
         result.tmax = tmax
         if result.steps == 0:
             result.steps = int(result.vectors["time"].size)
-    spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    kicked.cpu_s = max(kicked.cpu_s, spent - free.cpu_s)
+        result.cpu_s = max(result.cpu_s, result.own_cpu_s)
+    kicked.cpu_s += lost
     return free, kicked, kicks
 
 

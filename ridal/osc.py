@@ -1,6 +1,5 @@
 """Oscillator chain decks and ck0 frequency readout."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -236,7 +235,7 @@ def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, s
     points.
     """
     steps, windows, stop = schedule(points, settle, window, start)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lost = 0.0
     for tmax in max_steps:
         body = chain(corner, steps, stop, extra, tmax)
         try:
@@ -246,19 +245,18 @@ def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, s
         except spice.SimulationError as error:
             if "too small" not in str(error).lower() or tmax == max_steps[-1]:
                 raise
+            lost += error.cpu_s
             log = corner.folder / f"{name}.log"
             log.replace(log.with_name(f"{name}.step{tmax * 1e12:g}ps.log"))
             print(f"{name}: time step too small at a largest step of {tmax * 1e12:g} ps, again smaller",
                   flush=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     result.tmax = tmax
     time = result.vectors["time"]
 
-    # take CPU time and steps from the children and the data when the log has none
+    # take CPU time from the process and steps from the data when the log has none
     if result.steps == 0:
         result.steps = int(time.size)
-    child = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    result.cpu_s = max(result.cpu_s, child)
+    result.cpu_s = max(result.cpu_s, result.own_cpu_s + lost)
     ck0 = result.vectors["v(ck0)"]
     freqs = []
     result.slow_points = []

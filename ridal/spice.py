@@ -11,7 +11,9 @@ import numpy as np
 
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, cpu_s=0.0):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 @dataclass
@@ -55,6 +57,7 @@ class Result:
     cpu_s: float
     log: Path
     vectors: dict = field(default_factory=dict)
+    own_cpu_s: float = 0.0
 
 
 _MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
@@ -71,10 +74,17 @@ _OP_FAILED = re.compile(r"transient op failed", re.I)
 
 
 def _ngspice(deck, log, folder):
-    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    """The finished process, its log and output, and its own CPU seconds."""
+    proc = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = proc.stdout.read()
+    proc.stdout.close()
+
+    # reap it here, so that its CPU is its own while other threads run ngspice too
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace") if log.exists() else ""
-    return proc, text + proc.stdout
+    return proc, text + output, usage.ru_utime + usage.ru_stime
 
 
 def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), steer=("run",)):
@@ -114,7 +124,7 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), s
 
     # run it, one thread
     started = time.process_time()
-    proc, text = _ngspice(deck, log, folder)
+    proc, text, own = _ngspice(deck, log, folder)
 
     # Retry a failed transient operating point once without the direct Newton
     # iteration. At fast, band 0, fine 0, the held ring nodes leave that
@@ -127,13 +137,14 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), s
         if data.exists():
             data.unlink()
         print(f"{name}: transient operating point failed, again with noopiter", flush=True)
-        proc, text = _ngspice(deck, log, folder)
+        proc, text, again = _ngspice(deck, log, folder)
+        own += again
     fatal = _FATAL_STEERED if "resume" in steer else _FATAL
     for line in text.splitlines():
         if fatal.search(line.strip()):
-            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+            raise SimulationError(f"{name}: {line.strip()} (see {log})", own)
     if proc.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}")
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}; see {log}", own)
 
     # collect measures and statistics
     found = {}
@@ -154,7 +165,7 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), s
     hit = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
     cpu = float(hit.group(1)) if hit else time.process_time() - started
 
-    result = Result(found, steps, cpu, log)
+    result = Result(found, steps, cpu, log, own_cpu_s=own)
     if waves:
         if not data.exists():
             raise SimulationError(f"{name}: no waveform data written (see {log})")
