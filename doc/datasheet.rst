@@ -1398,3 +1398,12 @@ held window changed the held reading at slow by 155 ppm, about four fine codes, 
 benches can be run again. signoff starts its runs in the order of the rows, eight at a time, and the locked file
 lists the whole-loop rows first, so the lock bench and the three loop runs start at once and the rest fill the
 other cores.
+
+Every bench but lock and loop runs at niceness 5, so that the whole-loop runs keep their cores while the rest fill
+the others. signoff then runs the planted faults side by side, each with one job, so a fault whose row spans three
+corners runs them one after another. The model bench therefore runs its independent simulations at once, up to
+four of them, with each run's CPU read from its own process. The clean-clone CI of commit e7eae6e took
+89 min 14 s on this machine, 3,029 s of it the spec stage and 2,317 s the planted faults, and the landing CI of
+the release after it stopped at 119 min 46 s, when the pump fault's model bench passed its 60-minute time-out. In
+a run of the planted faults alone on this machine at commit 31c27a5, with the lock bench and another
+simulation running beside them, the pump fault took 20 minutes, the ring fault 14 minutes and the rest at most 11.

@@ -700,8 +700,12 @@ the run that shows it (``signoff sim`` of the named bench at the named commit).
        them.
      - .ci/run's printed wall time (65 min 22 s for that run, before its planted faults), the datasheet's bench
        cost. The clean-clone CI of commit e7eae6e took 89 min 14 s on this machine, 3,029 s of it the spec stage
-       and 2,317 s the planted faults, and the landing CI of commit fc02aa1 took 98 min 22 s, so the 90-minute
-       plan is not yet held on the machine that runs CI.
+       and 2,317 s the planted faults, and the landing CI of commit fc02aa1 took 98 min 22 s. The landing CI of
+       the release after it stopped at 119 min 46 s, when the pump fault, whose model bench ran its three corners
+       and its block simulations one after another, passed its 60-minute time-out. The model bench now runs its
+       independent simulations at once and every bench but lock and loop runs at niceness 5. The planted faults
+       alone then took 20 minutes on this machine (commit 31c27a5, every fault caught). Open: the 90-minute plan
+       on the machine that runs CI, and the CPU sum over 480 minutes.
 
 Review of the quiet reference
 -----------------------------

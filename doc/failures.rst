@@ -486,6 +486,18 @@ CI at 74.5 minutes
    together and at fast when slow had ended (1,449 s in all). The settling run now runs in its own folder, beside
    the transistor run, with which it shares no file.
 
+A planted fault past its time-out
+   The landing CI of the previous release ended in SIGNOFF FAIL after 119 min 46 s, because the planted pump fault
+   had not finished after its 60-minute time-out. signoff runs each planted fault with one job, so the fault's
+   model bench ran its corners one after another, and each run ran its block simulations one after another, about
+   17 minutes at fast alone. The model bench now runs its independent simulations at once (the pump, the band grid
+   and the detector, then both Kp runs, then the four pulse runs, and the ring's noise runs beside the closed runs
+   of the logic), and every bench but lock and loop runs at niceness 5, so that the whole-loop runs keep their
+   cores. The model bench at tt gave the same figures as before, rj_ps 5.81 and jtf_bw_low_mhz 8.13 among them,
+   in 440 s of wall time for both wire loads at once (``signoff sim``, with the niceness then set in the bench). In
+   a run of the planted faults alone on this machine (commit 31c27a5), the pump fault took 20 minutes for its
+   three corners, its row read 4.03, 4.25 and 4.34 MHz at slow, tt and fast as before, and every fault was caught.
+
 
 Doubled wire loads
 ------------------
