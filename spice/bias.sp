@@ -136,11 +136,11 @@ Cfade sgate vss {2p*cscale}                     $ holds the slices' gates as the
 * with Rq a copy of the prop R, so gm of Ngm is a fixed multiple of 1/R at
 * every corner. Npsn, at the same density, takes 4x the core current and
 * sets vpref, so Ngm sits at that density as well.
-Nq1 qg qg vdd vdd pmos_sram l=40n nfin=20        $ unit device, 0.26 uA a fin at tt, weak inversion, where gm*R of the core varies least over corners
-Nq2 qd qg qs vdd pmos_sram l=40n nfin=42         $ K = 2.1, small so that gm*R stays near ln K from weak to moderate inversion; 2.1, not 2, since with qd near qg Nq2 no longer gains from DIBL at 0.39 V of Vsd, and 2.1 gives back the core current of 5.1 uA
+Nq1 qg qg vdd vdd pmos_sram l=40n nfin=56        $ unit device, 0.24 uA a fin at tt, weak inversion as before; 56 fins for the 2.6x current that K = 8 brings
+Nq2 qd qg qs vdd pmos_sram l=40n nfin=448        $ K = 8: 3x the drop on Rq (ln 8 against ln 2), so an offset or mirror error weighs a third as much
 Rq vdd qs {5k*rscale}                            $ copy of the prop R, 1:1
-Nqd qd qd vss vss nmos_lvt l=2u nfin=36          $ mirror diode, long for area (144x, 0.59 mV a sigma) and at 0.14 uA a fin, so qd sits near qg: Nq2 then has the Vsd of Nq1 and Nqm the Vds of Nqd, and DIBL cancels in both pairs
-Nqm qg qd vss vss nmos_lvt l=2u nfin=36          $ matches Nqd
+Nqd qd qd vss vss nmos_lvt l=40n nfin=12         $ mirror diode, 3x the fins for the 2.6x core current, about the old density
+Nqm qg qd vss vss nmos_lvt l=40n nfin=12         $ matches Nqd
 Cqg qg vdd {50f*cscale}                          $ quiets the core gates, small for a quick start
 Cqd qd vss {50f*cscale}                          $ same filter on the NMOS gates
 
@@ -148,14 +148,14 @@ Cqd qd vss {50f*cscale}                          $ same filter on the NMOS gates
 * Nqst pulls qg down and qd up while the core carries no current, and is
 * cut off once Nqsense pulls stq below qd.
 Rstq vdd stq {200k*rscale}                       $ weak pull-up, 3.5 uA at most
-Nqsense stq qd vss vss nmos_lvt l=40n nfin=8     $ twice the core current, sinks far more than Rstq gives
+Nqsense stq qd vss vss nmos_lvt l=40n nfin=8     $ 2/3 of Nqd, still sinks far more than Rstq gives
 Nqst qg stq qd vss nmos_lvt l=40n nfin=2         $ injects start-up current, off in operation
 
 * vpref, the far end of R
 * The transconductor mirrors Npsn, whose gate is vpref. Nfol closes a loop
 * that holds vpref where Npsn carries 4x the core current from Nnpr, so the
 * current through R lands in Nfol and vpref moves by 7 to 41 ohm times it.
-Nnpr sense qd vss vss nmos_lvt l=2u nfin=144    $ 4x Nqd at its length, about 21 uA
+Nnpr sense qd vss vss nmos_lvt l=40n nfin=18     $ 3/2 of the core current of 13.6 uA, 21 uA as before
 Npsn sense vpref vdd vdd pmos_sram l=40n nfin=80 $ density of Nq1 at 21 uA, since at 5 uA the loop peaked to 320 ohm at 1 GHz
 Nfol vdd sense vpref vss nmos_slvt l=20n nfin=128 $ wide and low threshold, so Npsn keeps 0.15 V of Vds at slow
 Nnfs vpref ng vss vss nmos_lvt l=40n nfin=132   $ 60 uA, well above the current of R in lock, so Nfol never turns off
