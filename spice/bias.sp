@@ -134,13 +134,13 @@ Cfade sgate vss {2p*cscale}                     $ holds the slices' gates as the
 * gm reference for the transconductor
 * A constant-gm core of pmos_sram devices at the current density of Ngm,
 * with Rq a copy of the prop R, so gm of Ngm is a fixed multiple of 1/R at
-* every corner. Npsn, at the same density, takes 4x the core current and
-* sets vpref, so Ngm sits at that density as well.
-Nq1 qg qg vdd vdd pmos_sram l=40n nfin=56        $ unit device, 0.24 uA a fin at tt, weak inversion as before; 56 fins for the 2.6x current that K = 8 brings
-Nq2 qd qg qs vdd pmos_sram l=40n nfin=448        $ K = 8: 3x the drop on Rq (ln 8 against ln 2), so an offset or mirror error weighs a third as much
+* every corner. Npsn, at the same inversion, takes 4.9x the core current
+* and sets vpref, so Ngm sits at that density as well.
+Nq1 qg qg vdd vdd pmos_sram l=80n nfin=112       $ unit device, 12.6 uA at K = 8, 0.11 uA a fin at 80 nm, the inversion of 0.22 uA a fin at 40 nm; 4x the area of 56 fins at 40 nm, 0.95 mV a sigma
+Nq2 qd qg qs vdd pmos_sram l=80n nfin=896        $ K = 8 at Nq1's length: 3x the drop on Rq (ln 8 against ln 2), so an offset or mirror error weighs a third as much
 Rq vdd qs {5k*rscale}                            $ copy of the prop R, 1:1
-Nqd qd qd vss vss nmos_lvt l=40n nfin=12         $ mirror diode, 3x the fins for the 2.6x core current, about the old density
-Nqm qg qd vss vss nmos_lvt l=40n nfin=12         $ matches Nqd
+Nqd qd qd vss vss nmos_lvt l=1u nfin=48          $ mirror diode, long for area (0.41 mV a sigma) and at 0.26 uA a fin, so qd sits near qg: Nq2 then has the Vsd of Nq1 and Nqm the Vds of Nqd, and DIBL cancels in both pairs
+Nqm qg qd vss vss nmos_lvt l=1u nfin=48          $ matches Nqd
 Cqg qg vdd {50f*cscale}                          $ quiets the core gates, small for a quick start
 Cqd qd vss {50f*cscale}                          $ same filter on the NMOS gates
 
@@ -148,15 +148,15 @@ Cqd qd vss {50f*cscale}                          $ same filter on the NMOS gates
 * Nqst pulls qg down and qd up while the core carries no current, and is
 * cut off once Nqsense pulls stq below qd.
 Rstq vdd stq {200k*rscale}                       $ weak pull-up, 3.5 uA at most
-Nqsense stq qd vss vss nmos_lvt l=40n nfin=8     $ 2/3 of Nqd, still sinks far more than Rstq gives
+Nqsense stq qd vss vss nmos_lvt l=40n nfin=8     $ at qd near 0.37 V sinks far more than Rstq gives
 Nqst qg stq qd vss nmos_lvt l=40n nfin=2         $ injects start-up current, off in operation
 
 * vpref, the far end of R
 * The transconductor mirrors Npsn, whose gate is vpref. Nfol closes a loop
-* that holds vpref where Npsn carries 4x the core current from Nnpr, so the
+* that holds vpref where Npsn carries 4.9x the core current from Nnpr, so the
 * current through R lands in Nfol and vpref moves by 7 to 41 ohm times it.
-Nnpr sense qd vss vss nmos_lvt l=40n nfin=18     $ 3/2 of the core current of 13.6 uA, 21 uA as before
-Npsn sense vpref vdd vdd pmos_sram l=40n nfin=80 $ density of Nq1 at 21 uA, since at 5 uA the loop peaked to 320 ohm at 1 GHz
+Nnpr sense qd vss vss nmos_lvt l=1u nfin=236      $ 4.9x Nqd at its length, 64 uA for Npsn
+Npsn sense vpref vdd vdd pmos_sram l=40n nfin=240 $ Ngm's density at 64 uA, 3x the fins and current of 80 at 21 uA: its offset (0.91 mV a sigma) moves gm directly, as Ngm's own does
 Nfol vdd sense vpref vss nmos_slvt l=20n nfin=128 $ wide and low threshold, so Npsn keeps 0.15 V of Vds at slow
 Nnfs vpref ng vss vss nmos_lvt l=40n nfin=132   $ 60 uA, well above the current of R in lock, so Nfol never turns off
 Cpr vpref vdd {2p*cscale}                       $ holds vpref above the loop's bandwidth
