@@ -1283,7 +1283,32 @@ Figures from ``signoff sim`` of the gm_mc bench at commit 08cb8ff, tt:
      - 22.4%, 16.1%
 
 Nearly all of gm*R's spread is the gm reference's NMOS mirror (design failures, The gm reference's mismatch in
-its NMOS mirror). Both rows stay pending until the reference is resized.
+its NMOS mirror). Three resized references were run through the gm_mc, prop, vpref, bias_start and tracking
+benches, and none is taken, because each moves gm*R at slow further below typical than the tracking row allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (commit)
+     - Sigma of gm*R
+     - Sigma of alpha
+     - Tracking at slow (within 8%)
+   * - Mirror at 36 fins and 2 um, K = 2.1 (20f48d3)
+     - 15.3%
+     - 16.6%
+     - -8.81%
+   * - K = 8 (700609c)
+     - 12.6%
+     - 16.9%
+     - -8.59%
+   * - K = 8 at 80 nm, mirror at 1 um, Npsn at 64 uA (eb2f519)
+     - 3.36%
+     - 9.40%
+     - -9.64%
+
+The third reaches 4% on gm*R, where the transconductor's own device (2.0%) and Npsn (1.8%) are what is left. Its
+gm*R at slow falls 2.9% below typical, against 0.6% now. Alpha also needs the pump's own mirror (Nbd, Nmm and
+Nppd) resized, or a calibration of the proportional path. Both rows stay pending.
 
 Bench cost
 ----------

@@ -534,8 +534,10 @@ against the logic and the benches' runs.
      - Open. The fixed-seed mismatch run of bias, prop and pump (gm_mc bench, 20 seeds at tt, commit 08cb8ff)
        gives sigma(gm*R) of 36.0% and 38.4% for the product that sets alpha. The gm reference's 4-fin NMOS mirror
        Nqd and Nqm moves gm by 30.7% and 17.5% a sigma each, more than the PMOS pair the arithmetic counted
-       (10.4% and 7.1%). About 80 times their area would bring it to 4%. Calibrating the proportional path
-       itself with a held pump pulse and a count would remove the term. No resizing has been tried.
+       (10.4% and 7.1%). Three resized references (commits 20f48d3, 700609c and eb2f519) gave 15.3%, 12.6% and
+       3.36%, and 16.6%, 16.9% and 9.40% for alpha, but each moved tracking at slow past 8% (-8.81% to -9.64%),
+       so none is taken (datasheet, Mismatch of the proportional gain). Calibrating the proportional path itself
+       with a held pump pulse and a count would remove the term.
      - The gm_mc bench's rows ``gm_mismatch`` and ``alpha_mismatch``, at most 4% (built, missed, pending).
    * - Q5
      - The worst relock of the logic bench leaves 12 ns to the 1 us row, and the low-density transconductor

@@ -447,6 +447,13 @@ The gm reference's mismatch in its NMOS mirror
    mirror and the core pair need about 80 times their area for 4%, or the proportional path a calibration of its
    own.
 
+A gm reference sized for mismatch that no longer tracks
+   A gm reference with K = 8, its core at 80 nm with four times the area, a 1 um NMOS mirror and Npsn at 64 uA
+   read sigma(gm*R) of 3.36% (gm_mc bench at tt, commit eb2f519), within the project's 4%. Its gm*R at slow fell
+   2.9% below typical against 0.6% before, and the tracking bench at slow read -9.64% against 8%. A copy with
+   the core back at 40 nm (a scratch run, not committed) fell by the same 2.95%, so the larger K and the
+   mirror's new bias move it, not the length. The reference is kept as it was, and the attempt is recorded with the two before it.
+
 Doubled kicks off their twins' phase at the wider band set
    The kicks were timed at the model's expected frequency, which at tt, N = 16 (band 18) was 0.5% above the
    ring's, so a doubled kick two cycles after its twin landed 0.009 of a cycle later in the cycle, on the ISF's
