@@ -452,7 +452,8 @@ A gm reference sized for mismatch that no longer tracks
    read sigma(gm*R) of 3.36% (gm_mc bench at tt, commit eb2f519), within the project's 4%. Its gm*R at slow fell
    2.9% below typical against 0.6% before, and the tracking bench at slow read -9.64% against 8%. A copy with
    the core back at 40 nm (a scratch run, not committed) fell by the same 2.95%, so the larger K and the
-   mirror's new bias move it, not the length. The reference is kept as it was, and the attempt is recorded with the two before it.
+   mirror's new bias move it, not the length. The reference is kept as it was, and the attempt is recorded
+   with the two before it.
 
 Doubled kicks off their twins' phase at the wider band set
    The kicks were timed at the model's expected frequency, which at tt, N = 16 (band 18) was 0.5% above the
