@@ -7,10 +7,19 @@ RTL := $(sort $(wildcard rtl/*.sv))
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: all lock cases crossings plots rtl test pytest signoff pending clean
+.PHONY: all setup lock cases crossings plots rtl test pytest signoff pending clean
 
 # main job: the whole loop at typical, its plots and the results table
-all: lock plots
+all: setup
+	$(MAKE) --no-print-directory lock plots
+
+# Python packages, once for each change of requirements.txt
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 lock:
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
@@ -55,7 +64,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # the Python tests run beside signoff, whose lock bench is the longest job
-test: rtl
+test: setup rtl
 	$(MAKE) --no-print-directory -j2 -O pytest signoff
 	$(MAKE) --no-print-directory pending
 
