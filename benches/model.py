@@ -22,6 +22,8 @@ COLD_RATIOS = tuple(range(10, 17))
 RELOCK_STEPS = ((15, 16), (16, 15), (10, 11), (11, 10))
 WALKS = (tuple(range(10, 17)), tuple(range(16, 9, -1)))
 SEED = 1
+# closed-loop cases at once, each one Icarus process
+CLOSED_THREADS = 3
 ICP_NUM = rtl.parameter("ICP_NUM")
 ALPHA_TARGET = 0.18
 ZETA_LEAST = 1.2
@@ -269,13 +271,25 @@ def closed_runs(gains, folder):
     ended each run with, the crashes and what could not run.
     """
     figures, codes, crashes, unrun = {}, [], [], []
+    walk = getattr(closed, "walk", None)
+    if walk is None:
+        unrun.append("ridal.closed has no walk(), so the ratio walks did not run")
+
+    # start every case, each its own simulation
+    closed.build(folder / "closed")
+    with ThreadPoolExecutor(CLOSED_THREADS) as pool:
+        cold_jobs = [pool.submit(closed.cold_lock, gains, ratio, folder / "closed", SEED, name=f"cold_{ratio}",
+                                 timeout_us=COLD_TIMEOUT_US) for ratio in COLD_RATIOS]
+        relock_jobs = [pool.submit(closed.relock, gains, ratio_from, ratio_to, folder / "closed", SEED,
+                                   name=f"relock_{ratio_from}_{ratio_to}") for ratio_from, ratio_to in RELOCK_STEPS]
+        walk_jobs = [pool.submit(walk, gains, ratios, folder / "closed", SEED, name=f"walk_{ratios[0]}_{ratios[-1]}")
+                     for ratios in (WALKS if walk else ())]
 
     # cold start at every ratio
     print(f"model: cold start at N = {COLD_RATIOS[0]} to {COLD_RATIOS[-1]}", flush=True)
     cold = []
-    for ratio in COLD_RATIOS:
-        result = closed.cold_lock(gains, ratio, folder / "closed", SEED, name=f"cold_{ratio}",
-                                  timeout_us=COLD_TIMEOUT_US)
+    for ratio, job in zip(COLD_RATIOS, cold_jobs):
+        result = job.result()
         if crashed(result):
             crashes.append(f"cold start at N = {ratio}: {'; '.join(result.get('misses', []))}")
             continue
@@ -290,9 +304,8 @@ def closed_runs(gains, folder):
 
     # relock after one step each way
     relocks = []
-    for ratio_from, ratio_to in RELOCK_STEPS:
-        result = closed.relock(gains, ratio_from, ratio_to, folder / "closed", SEED,
-                               name=f"relock_{ratio_from}_{ratio_to}")
+    for (ratio_from, ratio_to), job in zip(RELOCK_STEPS, relock_jobs):
+        result = job.result()
         if crashed(result):
             crashes.append(f"relock {ratio_from} -> {ratio_to}: {'; '.join(result.get('misses', []))}")
             continue
@@ -305,14 +318,11 @@ def closed_runs(gains, folder):
     figures["relock_pairs_us"] = max(relocks, default=RELOCK_TIMEOUT_US)
 
     # walk the ratio one step at a time both ways
-    walk = getattr(closed, "walk", None)
     walked = []
-    if walk is None:
-        unrun.append("ridal.closed has no walk(), so the ratio walks did not run")
-    for ratios in WALKS if walk else ():
+    for ratios, job in zip(WALKS, walk_jobs):
         label = f"walk_{ratios[0]}_{ratios[-1]}"
         print(f"model: walk {' -> '.join(str(ratio) for ratio in ratios)}", flush=True)
-        steps = walk(gains, ratios, folder / "closed", SEED, name=label)
+        steps = job.result()
         if len(steps) != len(ratios) - 1:
             crashes.append(f"{label}: {len(steps)} results for {len(ratios) - 1} steps")
             continue
@@ -565,38 +575,43 @@ def main():
     ring_steps = tuple(step for step in osc.STEPS if step <= ring_runs[0].tmax)
     static = model.Gains(corner=corner.name, f_ref=F_REF, ring=ring, kp=kp, icp_unit_a=unit, r_ohm=resistance,
                          cp_f=capacitance)
-    pulse, pulse_figures, pulse_runs = measure_pulses(corner, static, bands)
-    runs = [pump_run, *ring_runs, *detector_runs, *pulse_runs]
 
-    # gains as measured, the delay following from the front end at each ratio
-    gains = replace(static, pulse=pulse, bbpd_offset_s=offset, bbpd_decision_s=decision)
-    figures = {}
-    for (hz, gain), ratio in zip(kp, TARGET_RATIOS):
-        figures[f"band_n{ratio}"] = bands[ratio]
-        figures[f"f_mid_n{ratio}_ghz"] = hz / 1e9
-        figures[f"kfine_n{ratio}_khz"] = gains.kfine(bands[ratio]) / 1e3
-        figures[f"kp_n{ratio}_ghz_per_v"] = gain / 1e9
-    figures.update(pulse_figures)
-    figures["iu_ua"] = unit * 1e6
-    figures["pump_leakage_na"] = leakage * 1e9
-    figures["vp_quiescent_v"] = quiescent
-    figures["r_kohm"] = resistance / 1e3
-    figures["cp_ff"] = capacitance * 1e15
-    figures["bbpd_offset_ps"] = offset * 1e12
-    figures["bbpd_decision_ps"] = decision * 1e12
-    figures["bbpd_decision_max_ps"] = slowest * 1e12
-    capture = model.capture_edge()
-    for ratio in COLD_RATIOS:
-        figures[f"delay_n{ratio}_cycles"] = model.delay_at(gains, ratio, capture)
-    figures["spice_cpu_s"] = sum(run.cpu_s for run in runs)
-    figures["spice_steps"] = sum(run.steps for run in runs)
-    show(figures)
-    print(f"model: the front end takes the sign on fb's {'rising' if capture == 'rise' else 'falling'} edge", flush=True)
-
-    # logic against the plant, with the noise runs that need no codes beside it
+    # start the noise runs that need only the ring's grid
+    # The ring's codes come from the grid alone, so its ISF runs go beside the
+    # pulse and closed runs, the longest chain of a corner.
     with ThreadPoolExecutor(2) as beside:
         front_job = beside.submit(measure_front, corner)
-        rings_job = beside.submit(measure_isf, corner, gains, ring_steps)
+        rings_job = beside.submit(measure_isf, corner, static, ring_steps)
+        pulse, pulse_figures, pulse_runs = measure_pulses(corner, static, bands)
+        runs = [pump_run, *ring_runs, *detector_runs, *pulse_runs]
+
+        # gains as measured, the delay following from the front end at each ratio
+        gains = replace(static, pulse=pulse, bbpd_offset_s=offset, bbpd_decision_s=decision)
+        figures = {}
+        for (hz, gain), ratio in zip(kp, TARGET_RATIOS):
+            figures[f"band_n{ratio}"] = bands[ratio]
+            figures[f"f_mid_n{ratio}_ghz"] = hz / 1e9
+            figures[f"kfine_n{ratio}_khz"] = gains.kfine(bands[ratio]) / 1e3
+            figures[f"kp_n{ratio}_ghz_per_v"] = gain / 1e9
+        figures.update(pulse_figures)
+        figures["iu_ua"] = unit * 1e6
+        figures["pump_leakage_na"] = leakage * 1e9
+        figures["vp_quiescent_v"] = quiescent
+        figures["r_kohm"] = resistance / 1e3
+        figures["cp_ff"] = capacitance * 1e15
+        figures["bbpd_offset_ps"] = offset * 1e12
+        figures["bbpd_decision_ps"] = decision * 1e12
+        figures["bbpd_decision_max_ps"] = slowest * 1e12
+        capture = model.capture_edge()
+        for ratio in COLD_RATIOS:
+            figures[f"delay_n{ratio}_cycles"] = model.delay_at(gains, ratio, capture)
+        figures["spice_cpu_s"] = sum(run.cpu_s for run in runs)
+        figures["spice_steps"] = sum(run.steps for run in runs)
+        show(figures)
+        edge = "rising" if capture == "rise" else "falling"
+        print(f"model: the front end takes the sign on fb's {edge} edge", flush=True)
+
+        # logic against the plant, the noise runs still going beside it
         figures, codes, crashes, unrun = closed_runs(gains, folder)
     if crashes:
         raise ClosedCrash("; ".join(crashes))

@@ -1,8 +1,10 @@
 """Closed loop of ctrl and the plant."""
 
+import copy
 import json
 import shutil
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -18,6 +20,7 @@ BANDS = 32
 FINE_TOP = 1023
 
 _built = {}
+_building = threading.Lock()
 
 
 class ClosedError(RuntimeError):
@@ -34,8 +37,13 @@ def _sources():
 def build(folder):
     """Compile the closed-loop top into folder once per process and return the runner."""
     folder = Path(folder).resolve()
-    if folder in _built:
+    with _building:
+        if folder not in _built:
+            _built[folder] = _compile(folder)
         return _built[folder]
+
+
+def _compile(folder):
     from cocotb_tools.runner import get_runner
 
     # The runner hands its own sys.path to the simulator as PYTHONPATH
@@ -55,7 +63,6 @@ def build(folder):
     except (RuntimeError, SystemExit) as error:
         tail = log.read_text()[-3000:] if log.exists() else ""
         raise ClosedError(f"building {TOP} failed ({error}):\n{tail}") from error
-    _built[folder] = runner
     return runner
 
 
@@ -117,7 +124,9 @@ def run_files(label, gains_path, case_path, folder):
     cases = listing.get("cases", [listing])
     run_dir = Path(case_path).parent
     log = run_dir / "sim.log"
-    runner = build(folder)
+    # A runner keeps each test's settings on itself, so every run takes its own
+    # copy, and cases can run in threads side by side.
+    runner = copy.copy(build(folder))
 
     # Run the one cocotb test with the files named in the environment, BLAS on one thread
     environment = {"RIDAL_GAINS": str(gains_path), "RIDAL_CASE": str(case_path), "OPENBLAS_NUM_THREADS": "1",

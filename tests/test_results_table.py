@@ -79,3 +79,16 @@ def test_missing_or_garbled_values_fail(tmp_path):
     (tmp_path / "h" / "values.csv").write_text("row,value\nspur,-60\n")
     with pytest.raises(results_table.TableError):
         results_table.read_values("header", tmp_path / "h")
+
+
+def test_readme_block_is_replaced_and_markers_are_required(tmp_path):
+    folder = write_values(tmp_path / "a", ["spur,tt,-60,dBc,schematic"])
+    runs = [("run A", *results_table.read_values("run A", folder))]
+    lines = results_table.markdown(SPECS[:1], runs, set())
+    assert lines[0].startswith("| Row | Limit | tt |")
+    text = f"intro\n{results_table.README_START}\nold\n{results_table.README_END}\nafter\n"
+    replaced = results_table.replace_block(text, lines, "README")
+    assert "old" not in replaced and "| spur | at most -32 dBc | -60 |" in replaced
+    assert replaced.startswith("intro\n") and replaced.endswith("after\n")
+    with pytest.raises(results_table.TableError):
+        results_table.replace_block("no markers", lines, "README")
