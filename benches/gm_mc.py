@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Mismatch of gm*R and of alpha's product"""
 
-import re
 import resource
 import sys
 from dataclasses import replace
@@ -12,14 +11,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ridal import blocks, osc, spice  # noqa: E402
+from ridal.mismatch import MismatchError, draw, spread, with_offsets  # noqa: E402
 import vpref  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
-
-# Threshold mismatch: sigma = 20 mV * sqrt(one fin * 20 nm / (nfin * l * m)),
-# drawn per device as delvtrand, one normal draw a device in deck order.
-SIGMA_MINIMUM = 20e-3
-MINIMUM_AREA = 1 * 20e-9
 
 # Every device of these subcircuits carries an offset. The ring, its buffers,
 # both DACs and the kit cells carry none, so the ring's gain is common to
@@ -37,97 +32,6 @@ FINE_CODE = 2 ** FINE_BIT
 # keep twenty seeds within the bench's time, and the point with cp_en low is
 # left out, since one seed's bias found no operating point there.
 PUMP_CODES = (8, 16, 24, 31)
-
-_DEVICE = re.compile(r"^\s*(N\S+)\s", re.I)
-_PARAMETER = re.compile(r"(?<![a-z_])(nfin|l|m)\s*=\s*(\S+)", re.I)
-
-
-class MismatchError(RuntimeError):
-    pass
-
-
-def threshold_sigma(nfin, length, multiplier=1):
-    """Threshold sigma in volts of a device of nfin fins, length in metres and multiplier m."""
-    if nfin <= 0 or length <= 0 or multiplier <= 0:
-        raise MismatchError(f"device of {nfin} fins, l = {length:g}, m = {multiplier:g} has no area")
-    return SIGMA_MINIMUM * float(np.sqrt(MINIMUM_AREA / (nfin * length * multiplier)))
-
-
-def devices(text, subckt):
-    """(name, nfin, l, m) of every device of a subcircuit, in deck order."""
-    found = []
-    for line in blocks.subckt_lines(text, subckt):
-        hit = _DEVICE.match(line)
-        if not hit:
-            continue
-        params = {key.lower(): value for key, value in _PARAMETER.findall(line)}
-        if "nfin" not in params or "l" not in params:
-            raise MismatchError(f"{subckt}: device {hit.group(1)} has no nfin or l")
-        found.append((hit.group(1), blocks.spice_number(params["nfin"]), blocks.spice_number(params["l"]),
-                      blocks.spice_number(params.get("m", "1"))))
-    if not found:
-        raise MismatchError(f"{subckt}: no devices")
-    return found
-
-
-def draw(text, seed, subckts=MISMATCHED):
-    """Offsets in volts, {subckt: {device: offset}}, from numpy's default_rng(seed)."""
-    rng = np.random.default_rng(seed)
-    offsets = {}
-    for subckt in subckts:
-        listed = devices(text, subckt)
-        sigmas = np.array([threshold_sigma(nfin, length, multiplier) for _, nfin, length, multiplier in listed])
-        values = rng.standard_normal(len(listed)) * sigmas
-        offsets[subckt] = {name: float(value) for (name, _, _, _), value in zip(listed, values)}
-    return offsets
-
-
-def with_offsets(text, offsets):
-    """The netlist with delvtrand on every device of the subcircuits in offsets."""
-    lines = text.splitlines()
-    inside = None
-    placed = {subckt: set() for subckt in offsets}
-    for index, line in enumerate(lines):
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1:
-            inside = next((name for name in offsets if name.lower() == words[1].lower()), None)
-            continue
-        if head == ".ends":
-            inside = None
-            continue
-        if inside is None:
-            continue
-        hit = _DEVICE.match(line)
-        if not hit:
-            continue
-        name = hit.group(1)
-        if name not in offsets[inside]:
-            raise MismatchError(f"{inside}: device {name} has no offset drawn")
-        if re.search(r"delvtrand\s*=", line, re.I):
-            raise MismatchError(f"{inside}: device {name} already carries delvtrand")
-        body, mark, comment = line.partition("$")
-        lines[index] = f"{body.rstrip()} delvtrand={offsets[inside][name]:.6e}"
-        if mark:
-            lines[index] += f" {mark}{comment}"
-        placed[inside].add(name)
-    for subckt, names in offsets.items():
-        missing = set(names) - placed[subckt]
-        if missing:
-            raise MismatchError(f"{subckt}: no place for the offsets of {', '.join(sorted(missing))}")
-    return "\n".join(lines) + "\n"
-
-
-def spread(values, nominal):
-    """Sample sigma and the largest deviation from nominal, both in percent of nominal."""
-    values = np.asarray(values, dtype=float)
-    if values.size < 2:
-        raise MismatchError("a spread needs two or more samples")
-    if not np.all(np.isfinite(values)) or not np.isfinite(nominal) or nominal == 0:
-        raise MismatchError("samples or nominal not finite")
-    deviations = (values - nominal) / nominal * 100
-    worst = deviations[int(np.argmax(np.abs(deviations)))]
-    return float(np.std(values, ddof=1) / abs(nominal) * 100), float(worst)
 
 
 def steer(vdd):
@@ -190,7 +94,7 @@ def main():
         folder = corner.folder / f"seed{seed:02d}"
         folder.mkdir(exist_ok=True)
         netlist = folder / "cells_mismatch.spice"
-        netlist.write_text(with_offsets(text, draw(text, seed)))
+        netlist.write_text(with_offsets(text, draw(text, seed, MISMATCHED)))
         gm, fine, pump, done = operating_point(replace(corner, folder=folder, netlist=netlist), f"seed{seed:02d}",
                                                vring)
         gms.append(gm)
