@@ -91,6 +91,49 @@ def with_offsets(text, offsets):
     return "\n".join(lines) + "\n"
 
 
+def copy_subckt(text, subckt, name):
+    """The subcircuit subckt of a netlist again under name, continuation lines joined and comments dropped.
+
+    A subcircuit placed more than once takes its delvtrand on every placement
+    alike, so each placement that needs its own draw gets a copy of its own.
+    """
+    ports = _ports(text, subckt)
+    lines = blocks.subckt_lines(text, subckt)
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *[line for line in lines if line], f".ends {name}"])
+
+
+def _ports(text, subckt):
+    # the .subckt line with its continuation lines
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.split("$")[0].split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise MismatchError(f"subcircuit {subckt} not found")
+
+
+def rebind(text, instance, subckt):
+    """The netlist with one instance placed as subckt in place of its own subcircuit."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines)
+             if line.split()[:1] and line.split()[0].lower() == instance.lower()]
+    if len(found) != 1:
+        raise MismatchError(f"{len(found)} places of instance {instance}, not one")
+    index = found[0]
+    body, mark, comment = lines[index].partition("$")
+    words = body.split()
+    if any("=" in word for word in words) or len(words) < 3:
+        raise MismatchError(f"instance {instance} is not a plain placement: {lines[index]!r}")
+    words[-1] = subckt
+    lines[index] = " ".join(words) + (f" {mark}{comment}" if mark else "")
+    return "\n".join(lines) + "\n"
+
+
 def spread(values, nominal):
     """Sample sigma and the largest deviation from nominal, both in percent of nominal."""
     values = np.asarray(values, dtype=float)

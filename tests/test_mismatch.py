@@ -93,3 +93,58 @@ def test_spread_refuses_too_few_or_bad_samples():
     with pytest.raises(mismatch.MismatchError):
         mismatch.spread([1.0, np.nan], 1.0)
 
+
+def test_copy_keeps_ports_and_devices():
+    print("mismatch: a copy of bias under its own name, comments dropped")
+    copy = mismatch.copy_subckt(NETLIST, "bias", "bias_1")
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt bias_1 a b vdd vss"
+    assert lines[-1] == ".ends bias_1"
+    assert "Nq1 a a vdd vdd pmos_sram l=40n nfin=20" in lines
+    assert [item[0] for item in mismatch.devices(NETLIST + copy, "bias_1")] == ["Nq1", "Nq2"]
+
+
+def test_copies_take_their_own_draws():
+    print("mismatch: two copies of one subcircuit draw different offsets")
+    copies = [mismatch.copy_subckt(NETLIST, "ring", name) for name in ("ring_0", "ring_1")]
+    text = NETLIST + "\n".join(copies)
+    offsets = mismatch.draw(text, 5, ("ring_0", "ring_1"))
+    assert offsets["ring_0"]["Nr1"] != offsets["ring_1"]["Nr1"]
+    placed = mismatch.with_offsets(text, offsets)
+    assert "Nr1 a a vss vss nmos_rvt l=20n nfin=1\n" in placed
+    assert placed.count("delvtrand=") == 2
+
+
+def test_copy_of_a_missing_subcircuit_fails():
+    print("mismatch: no subcircuit to copy is an error")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.copy_subckt(NETLIST, "tapbuf", "tapbuf_0")
+
+
+LEVEL = """* two buffers
+.subckt pair a b out0 out1 vdd vss
+xbuf0 a b out0 vdd vss cml2cmos
+Xbuf1 b a out1 vdd vss cml2cmos $ the other side
+xbuf10 a b out0 vdd vss cml2cmos
+.ends pair
+"""
+
+
+def test_rebind_moves_one_instance():
+    print("mismatch: xbuf1 placed as cml2cmos_1, the comment and the other instances kept")
+    text = mismatch.rebind(LEVEL, "xbuf1", "cml2cmos_1")
+    lines = text.splitlines()
+    assert "Xbuf1 b a out1 vdd vss cml2cmos_1 $ the other side" in lines
+    assert "xbuf0 a b out0 vdd vss cml2cmos" in lines
+    assert "xbuf10 a b out0 vdd vss cml2cmos" in lines
+
+
+@pytest.mark.parametrize("text, instance", [
+    (LEVEL, "xbuf7"),
+    (LEVEL + "xbuf0 a b out0 vdd vss cml2cmos\n", "xbuf0"),
+    ("xbuf0 a b out0 vdd vss cml2cmos gain=2\n", "xbuf0"),
+])
+def test_rebind_refuses_a_missing_twice_placed_or_parametrised_instance(text, instance):
+    print(f"mismatch: rebinding {instance} fails")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.rebind(text, instance, "cml2cmos_0")
