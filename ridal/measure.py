@@ -224,6 +224,56 @@ def phase_spacing(edges_by_phase, period=None):
     return deviation, float(np.abs(deviation).max())
 
 
+def quadrature_spacing(edges_by_phase, tolerance=0.25):
+    """Deviation of the quadrature spacings from T/4, and the largest one, in seconds.
+
+    The spacings run from ck0 to ck2, ck2 to ck4, ck4 to ck6 and ck6 to the
+    next ck0. edges_by_phase holds the rising edges of those four phases.
+    Each spacing is averaged over the ck0 cycles that hold an edge of every
+    phase, and T is the mean period of those cycles, so the four deviations
+    sum to zero.
+    """
+    names = ("ck0", "ck2", "ck4", "ck6")
+    if len(edges_by_phase) != len(names):
+        raise ValueError(f"expected the four phases ck0, ck2, ck4 and ck6, got {len(edges_by_phase)}")
+
+    # every phase regular and at ck0's rate
+    phases = []
+    rates = []
+    for name, edges in zip(names, edges_by_phase):
+        edges, period = _regular(f"{name} edges", edges, tolerance)
+        phases.append(edges)
+        rates.append(period)
+    for name, period in zip(names[1:], rates[1:]):
+        if abs(period / rates[0] - 1) > tolerance:
+            raise ValueError(f"{name} has a period of {period:.4g} s against ck0's {rates[0]:.4g} s")
+
+    # each ck0 cycle with the first edge of every phase in it
+    starts, ends = phases[0][:-1], phases[0][1:]
+    times = [starts]
+    for edges in phases[1:]:
+        index = np.searchsorted(edges, starts, "left")
+        found = np.full(starts.size, np.inf)
+        inside = index < edges.size
+        found[inside] = edges[index[inside]]
+        times.append(found)
+    times.append(ends)
+    times = np.vstack(times)
+    whole = np.all(times[1:4] < ends, axis=0)
+    if not whole.any():
+        raise ValueError("no ck0 cycle holds an edge of every phase")
+
+    # average the spacings over whole cycles
+    period = float(np.mean(ends[whole] - starts[whole]))
+    deviation = np.diff(times[:, whole], axis=0).mean(axis=1) - period / 4
+    far = np.flatnonzero(np.abs(deviation) > period / 8)
+    if far.size:
+        k = int(far[0])
+        raise ValueError(f"{names[k]} to {names[(k + 1) % 4]} lies {deviation[k]:.4g} s off T/4, beyond "
+                         f"T/8 = {period / 8:.4g} s, so phases are swapped or one is missing")
+    return deviation, float(np.abs(deviation).max())
+
+
 def sign_counts(sample_times, time, wave, level):
     """Reads of wave above and below level at the sample times, as (above, below).
 

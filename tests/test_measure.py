@@ -386,6 +386,115 @@ def test_phase_spacing_bad_input(case, message):
         measure.phase_spacing(trains, period)
 
 
+# quadrature spacing
+
+def quadrature(delays=(0.0,) * 8, **options):
+    # ck0, ck2, ck4 and ck6 of eight_phases
+    return eight_phases(delays, **options)[0::2]
+
+
+def test_quadrature_of_ideal_phases():
+    print("quadrature of ideal phases at 4 GHz")
+    deviation, largest = measure.quadrature_spacing(quadrature())
+    assert deviation == pytest.approx(np.zeros(4), abs=1e-15)
+    assert largest == pytest.approx(0.0, abs=1e-15)
+
+
+def test_quadrature_known_answer():
+    print("quadrature with ck2 3 ps late: +3 ps, then -3 ps, in the first two spacings")
+    delays = np.zeros(8)
+    delays[2] = 3e-12
+    deviation, largest = measure.quadrature_spacing(quadrature(delays))
+    assert deviation == pytest.approx(np.array([3.0, -3.0, 0.0, 0.0]) * 1e-12, abs=1e-16)
+    assert largest == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_quadrature_worst_in_both_orders():
+    print("quadrature picks the largest spacing error wherever it stands and whatever its sign")
+    # delays of ck2, ck4, ck6 give spacings (d2, d4 - d2, d6 - d4, -d6) off T/4
+    delays = np.zeros(8)
+    delays[2], delays[4] = 1e-12, 3e-12
+    deviation, largest = measure.quadrature_spacing(quadrature(delays))
+    assert deviation == pytest.approx(np.array([1.0, 2.0, -3.0, 0.0]) * 1e-12, abs=1e-16)
+    assert largest == pytest.approx(3e-12, abs=1e-16)
+
+    delays[2], delays[4] = 3e-12, 1e-12
+    deviation, largest = measure.quadrature_spacing(quadrature(delays))
+    assert deviation == pytest.approx(np.array([3.0, -2.0, -1.0, 0.0]) * 1e-12, abs=1e-16)
+    assert largest == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_quadrature_averages_over_cycles():
+    print("quadrature with ck4 moving +-0.5 ps on alternate cycles and 1 ps late")
+    trains = quadrature()
+    trains[2] = trains[2] + 1e-12 + 0.5e-12 * (-1.0) ** np.arange(trains[2].size)
+    deviation, largest = measure.quadrature_spacing(trains)
+    assert deviation == pytest.approx(np.array([0.0, 1.0, -1.0, 0.0]) * 1e-12, abs=0.03e-12)
+
+
+def test_quadrature_of_a_phase_starting_before_ck0():
+    print("quadrature with ck6 starting a period before ck0, 2 ps early")
+    delays = np.zeros(8)
+    delays[6] = -2e-12
+    deviation, largest = measure.quadrature_spacing(quadrature(delays, early=(6,)))
+    assert deviation == pytest.approx(np.array([0.0, 0.0, -2.0, 2.0]) * 1e-12, abs=1e-16)
+    assert largest == pytest.approx(2e-12, abs=1e-16)
+
+
+def test_quadrature_catches_a_doubled_error():
+    print("quadrature of ck2 6 ps late reads twice that of 3 ps, not the same")
+    delays = np.zeros(8)
+    delays[2] = 3e-12
+    _, single = measure.quadrature_spacing(quadrature(delays))
+    delays[2] = 6e-12
+    _, double = measure.quadrature_spacing(quadrature(delays))
+    assert double == pytest.approx(2 * single, abs=1e-16)
+    assert double != pytest.approx(single, abs=1e-12)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ck2 and ck6 swapped", "swapped"),
+    ("ck4 at twice the rate", "period"),
+    ("ck6 at half the rate", "period"),
+    ("ck4 one edge missing", "missing or extra"),
+    ("three phases", "four phases"),
+    ("eight phases", "four phases"),
+    ("empty phase", "at least 3"),
+    ("two edges", "at least 3"),
+    ("nan", "NaN"),
+    ("reversed", "increase"),
+    ("no whole cycle", "no ck0 cycle"),
+])
+def test_quadrature_bad_input(case, message):
+    print(f"quadrature fails: {case}")
+    trains = quadrature()
+    period = 1 / F_OUT
+    if case == "ck2 and ck6 swapped":
+        trains[1], trains[3] = trains[3], trains[1]
+    elif case == "ck4 at twice the rate":
+        trains[2] = trains[2][0] + np.arange(2 * trains[2].size) * period / 2
+    elif case == "ck6 at half the rate":
+        trains[3] = trains[3][::2]
+    elif case == "ck4 one edge missing":
+        trains[2] = np.delete(trains[2], 10)
+    elif case == "three phases":
+        del trains[3]
+    elif case == "eight phases":
+        trains = eight_phases()
+    elif case == "empty phase":
+        trains[2] = []
+    elif case == "two edges":
+        trains[2] = trains[2][:2]
+    elif case == "nan":
+        trains[2][7] = np.nan
+    elif case == "reversed":
+        trains[2] = trains[2][::-1]
+    elif case == "no whole cycle":
+        trains[3] = trains[3] + 100 * period
+    with pytest.raises(ValueError, match=message):
+        measure.quadrature_spacing(trains)
+
+
 # sign counts
 
 def square_wave(cycles, period=1e-9, edge=20e-12, high=0.7):
