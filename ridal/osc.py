@@ -164,7 +164,7 @@ def instance(up, cp_en, vddb):
     ]
 
 
-def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE):
+def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE, ring_start=None):
     """Deck body: the oscillator level with the pump idle and a next stage on every phase, codes stepped.
 
     The dividers are left out. They hang behind the tap buffers, two stages from
@@ -172,6 +172,8 @@ def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE):
 
     steps is a list of (time, band, fine); extra is a list of (time, amps) for
     an ideal current step into vring, or None. icp is the idle pump's code.
+    ring_start holds the eight ring nodes' voltages for the operating point,
+    or None to start r0 at 0 and r4 at vdd.
     """
     vdd = corner.vdd
     lines = [
@@ -196,7 +198,12 @@ def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE):
             lines.append(f"C{name}{index} {name}{index} 0 {{0.15f*wire}}")
 
     # start the ring off its symmetric operating point
-    lines.append(f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}")
+    if ring_start is None:
+        lines.append(f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}")
+    else:
+        if len(ring_start) != 8:
+            raise ValueError(f"ring_start needs eight voltages, not {len(ring_start)}")
+        lines.append(".ic " + " ".join(f"v(xosc.r{index})={value:.6g}" for index, value in enumerate(ring_start)))
     if extra:
         points = ["0 0"]
         last = 0.0
@@ -226,8 +233,11 @@ def schedule(points, settle=SETTLE, window=WINDOW, start=START):
 
 
 def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, start=START, waves=(), least=3,
-               max_steps=STEPS, slow=False):
+               max_steps=STEPS, slow=False, level=LEVEL, ring_start=None):
     """Run one stepped transient; return frequencies, windows and the result.
+
+    level is the oscillator level's netlist, the project's own unless a bench
+    gives a rewritten copy. ring_start goes to chain.
 
     The run takes the largest step of max_steps that gets through; result.tmax says which.
     With slow, a point with too few edges in its window reads NaN, or 0 Hz where
@@ -237,10 +247,10 @@ def run_points(name, corner, points, extra=None, settle=SETTLE, window=WINDOW, s
     steps, windows, stop = schedule(points, settle, window, start)
     lost = 0.0
     for tmax in max_steps:
-        body = chain(corner, steps, stop, extra, tmax)
+        body = chain(corner, steps, stop, extra, tmax, ring_start=ring_start)
         try:
             result = spice.run(name, body, corner, waves=["v(ck0)", "i(Vcore)", "i(Vbuf)", "v(vring)", *waves],
-                               includes=[LEVEL])
+                               includes=[level])
             break
         except spice.SimulationError as error:
             if "too small" not in str(error).lower() or tmax == max_steps[-1]:
