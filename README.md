@@ -55,6 +55,7 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Model against the transistor run on the 50 ps step | at most 20% | 3.49 tt, 1.73 slow, 1.84 fast % | loop bench |
 | Tracking of Kp*Icp*R against the fine DAC gain (the project's own row) | within 8% | 0 tt, -7.50 slow, +5.86 fast % | tracking bench |
 | Sigma of gm*R, and of gm*R times the pump unit over the fine unit, threshold mismatch over 20 seeds at tt (the project's own rows) | at most 4% | 36.0%, 38.4% (missed) | gm_mc bench |
+| Quadrature spacing error before trim, worst over 20 threshold-mismatch seeds at the codes nearest 4.0 and 2.5 GHz (stretch) | at most 4 ps | 2.65 ps, 0.15 ps with nominal devices, sigma 1.06 ps | ring_mc bench, tt |
 | Up and down mismatch of the pump, worst code (the project's own row) | at most 5% | 1.16 tt, 3.07 slow, 1.05 fast % | pfd_pump bench |
 | Feedback periods with a wrong N, P and S launched from fb (the project's own row) | 0 | 0 at every corner | divider bench |
 | Pole of the proportional node, at wire = 1 and 2 (the project's own rows) | at least 60 MHz | 142.1 tt, 98.5 slow, 217.7 fast MHz, at least 98.1 with wire doubled | prop bench |
@@ -70,7 +71,8 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
 The model bench's rows are from `signoff sim` of that bench at commit f8b6e99 at each corner, whose ring
-kicks land on the ring's own crossings, and the gm_mc bench's from `signoff sim` at commit 08cb8ff. Every other figure above is from the spec stage of the clean-clone CI
+kicks land on the ring's own crossings, the gm_mc bench's from `signoff sim` at commit 08cb8ff, and the ring_mc bench's from `signoff sim` at commit
+9b43fdf. Every other figure above is from the spec stage of the clean-clone CI
 run of commit 791fc72, whose own verdict failed
 only on two pending rows that it met (settle_signs and lock_sign, now off the list) and on two planted faults
 that shared a patch without a name of their own (now named). The lock and loop benches find their presets with
