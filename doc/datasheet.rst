@@ -40,6 +40,10 @@ Ports
    * - ratio[4:0]
      - in
      - N, 10 to 16
+   * - mon_win[2:0], mon_min[9:0], mon_max[9:0]
+     - in
+     - frequency monitor window of 16 times 2 to the mon_win reference cycles (codes above 4 act as 4), and the
+       limits of its reading
    * - preset_en, preset_band[4:0], preset_fine[9:0], preset_icp[4:0], preset_track
      - in
      - presets loaded at reset for benches, and whether to start in tracking rather than geared acquisition
@@ -52,6 +56,9 @@ Ports
    * - fine_rail_hi, fine_rail_lo
      - out
      - the integral accumulator at a rail
+   * - mon_count[9:0], mon_flag
+     - out
+     - the frequency monitor's held reading in clk_div8 edges, and its flag
    * - bias_fast
      - out (to bias)
      - high from reset through band search and calibration, when the DAC gate line's filter is bypassed, low
@@ -1309,6 +1316,45 @@ benches, and none is taken, because each moves gm*R at slow further below typica
 The third reaches 4% on gm*R, where the transconductor's own device (2.0%) and Npsn (1.8%) are what is left. Its
 gm*R at slow falls 2.9% below typical, against 0.6% now. Alpha also needs the pump's own mirror (Nbd, Nmm and
 Nppd) resized, or a calibration of the proportional path. Both rows stay pending.
+
+Quadrature over mismatch
+------------------------
+
+The DRAM interface takes its quarter-cycle strobe from ck2, so the spacing of the phases 90 degrees apart sets
+how far the strobe sits from the eye's centre before any trim. The ring_mc bench draws a threshold offset
+(``delvtrand``) on every device of the ring and of each phase's own cml2cmos and tap buffer, 160 offsets a seed,
+with a sigma of 20 mV for a minimum device (one fin, 20 nm) scaled by the square root of the area. Each phase gets
+its own copy of the buffer subcircuits, because an offset on a shared subcircuit would move all eight alike and
+cancel in the spacing. Bias, both DACs, prop and the clock loads carry nominal devices, as the osc bench runs
+them. For each of 20 fixed seeds the bench runs the chain at band 18, fine 512 (4.03 GHz) and band 4, fine 512
+(2.46 GHz) at a largest step of 2 ps, and reads the rising-edge spacing ck0 to ck2, ck2 to ck4, ck4 to ck6 and
+ck6 to ck0 against a quarter period, averaged over whole ck0 cycles of a 1.8 ns window.
+
+Figures from ``signoff sim`` of the ring_mc bench at commit 9b43fdf, tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4.03 GHz
+     - 2.46 GHz
+   * - Quadrature error with nominal devices
+     - 0.10 ps
+     - 0.15 ps
+   * - Sample sigma of a quadrature spacing over the seeds, widest of the four
+     - 0.64 ps
+     - 1.06 ps
+   * - Worst quadrature error over the seeds (``quadrature``, stretch, at most 4 ps)
+     - 1.55 ps
+     - 2.65 ps (seed 20)
+   * - Worst deviation of the eight phases from equal spacing
+     - 0.94 ps
+     - 1.54 ps
+
+The error grows at the low end of the range, because each stage's delay, and with it the time an offset moves,
+is longer there. The nominal figure is what the ring's start leaves in the window. The 2 ps step agrees with 1 ps
+within 0.02 ps, while 4 ps scattered the spacing by 0.4 ps from cycle to cycle. The bench takes 836 s of CPU and
+89,286 steps, with two seeds at once.
 
 Bench cost
 ----------
