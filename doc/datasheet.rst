@@ -191,6 +191,9 @@ the synchronous reset is released.
        shows from reset until the first launch
    * - shift_divide, shift_multiply
      - the shift-and-add division and multiplication of calibration and relock
+   * - freq_monitor
+     - clk_div8 edges between the reference's captures over abutting windows of 16 to 256 reference cycles, held
+       and flagged against mon_min and mon_max, in every mode
 
 Geared acquisition starts four shifts above the gear's base after a calibration or a preset (one code a pair at a
 base of 4) and six above after a relock or a rail step. After a calibration, relock or rail step it holds its first
@@ -214,7 +217,45 @@ synchroniser on fb's rising edge to the launch register on its falling edge is a
 at 4.4 GHz.
 
 Yosys (``synth -top ctrl; check -assert``) maps the logic to its generic cells with no warning that fails the
-check; the flow with the kit's cells is not run yet.
+check. The section Logic through the flow gives the logic on the kit's cells.
+
+Frequency monitor
+-----------------
+
+The monitor counts clk_div8 rising edges over abutting windows of 16 times 2 to the ``mon_win`` reference cycles.
+It reuses the count that the reference domain captures every four reference cycles for band search, so a reading
+counts the whole div8 cycles begun between two captures, and a locked loop reads 2N in a 16-cycle window. The
+first window opens on the first capture after reset, and the monitor runs in every mode of the sequencer, band
+search and calibration included. Each reading is held until the next window closes and shows three to five
+logic periods after its last capture. Both outputs read 0 from the asynchronous reset until the first window
+closes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Function
+   * - mon_win
+     - 3 bits, in
+     - window of 16, 32, 64, 128 or 256 reference cycles for codes 0 to 4, taken as each window opens. Codes 5 to
+       7 act as 4, which keeps a ring below 8 GHz from wrapping the reading
+   * - mon_min, mon_max
+     - 10 bits each, in
+     - limits of the reading, taken as each window closes
+   * - mon_count
+     - 10 bits, out
+     - clk_div8 edges in the last window closed, 2N times 2 to the mon_win for a locked loop
+   * - mon_flag
+     - 1 bit, out
+     - high while the held reading lies outside mon_min to mon_max
+
+One count is 125 MHz of ring frequency in a 16-cycle window and 7.8 MHz in a 256-cycle window. The monitor's
+Python reference (``ridal/monitor.py``) gives 326.4 over twenty 256-cycle windows for an input at 10.2 times the
+reference (monitor_ref bench). The cocotb test ``tests/logic/test_monitor_rtl.py`` reads every window code of the
+RTL against that reference at ring frequencies from 6.64 to 24.3 times the reference, with reset released at
+eight points of the reference and capture cycles, and both flag sides. The loop bench reads one 16-cycle window
+of its transistor run at every corner through the co-simulated logic (row monitor_count).
 
 Corners
 -------
