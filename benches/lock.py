@@ -184,10 +184,15 @@ def start_conditions(corner, target):
     return codes, found["f_hz"], lines, start, found["cpu_s"] + result.cpu_s, found["steps"] + result.steps
 
 
-def preset_lines(corner, codes, track=False):
-    """Co-simulation lines of the logic at the preset codes, in geared acquisition or in tracking."""
+def preset_lines(corner, codes, track=False, monitor=None):
+    """Co-simulation lines of the logic at the preset codes, in geared acquisition or in tracking.
+
+    monitor = (mon_win, mon_min, mon_max) brings the monitor's reading out
+    on nets of its own (cosim.spice_lines).
+    """
     return "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"], corner.ratio,
-                                       corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0"), track=track))
+                                       corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0"), track=track,
+                                       monitor=monitor))
 
 
 def held_frequency(corner, lines, start, name="lock_held", max_step=MAX_STEP):

@@ -27,7 +27,7 @@ PEEKS = ("gear", "mode", "band_step")
 # watch word of loop_tb, most significant field first
 WATCH = (("gear", 8), ("mode", 8), ("band_step", 8), ("band", 5), ("fine", 10), ("icp", 5), ("cp_en", 1),
          ("bias_fast", 1), ("p", 4), ("s", 3), ("lock", 1), ("lol", 1), ("cal_fail", 1), ("ratio_bad", 1),
-         ("fine_rail_hi", 1), ("fine_rail_lo", 1))
+         ("fine_rail_hi", 1), ("fine_rail_lo", 1), ("mon_count", 10), ("mon_flag", 1))
 
 RESET_HOLD_S = 40e-9
 RELEASE_SKEW_S = 37e-12

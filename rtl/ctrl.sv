@@ -16,6 +16,9 @@ module ctrl #(
     input  logic [3:0] state,
     input  logic       rst_n,
     input  logic [4:0] ratio,
+    input  logic [2:0] mon_win,
+    input  logic [9:0] mon_min,
+    input  logic [9:0] mon_max,
     input  logic       preset_en,
     input  logic [4:0] preset_band,
     input  logic [9:0] preset_fine,
@@ -33,7 +36,9 @@ module ctrl #(
     output logic       cal_fail,
     output logic       ratio_bad,
     output logic       fine_rail_hi,
-    output logic       fine_rail_lo
+    output logic       fine_rail_lo,
+    output logic [9:0] mon_count,
+    output logic       mon_flag
 );
 
     // Mode codes of ctrl.mode, the same in the sequencer
@@ -69,6 +74,8 @@ module ctrl #(
 
     logic       tick;
     logic [7:0] cycles;
+    logic       count_loaded;
+    logic [9:0] count_edges;
     logic       up_toggle, down_toggle, level_toggle;
     logic       up_event, down_event, level_event;
 
@@ -108,7 +115,23 @@ module ctrl #(
         .rst_n   (rst_n),
         .reset   (reset),
         .tick    (tick),
-        .cycles  (cycles)
+        .cycles  (cycles),
+        .loaded  (count_loaded),
+        .edges   (count_edges)
+    );
+
+    // Read the ring over abutting windows in every mode
+    freq_monitor monitor (
+        .clk      (clk_div8),
+        .rst_n    (rst_n),
+        .reset    (reset),
+        .loaded   (count_loaded),
+        .edges    (count_edges),
+        .mon_win  (mon_win),
+        .mon_min  (mon_min),
+        .mon_max  (mon_max),
+        .mon_count(mon_count),
+        .mon_flag (mon_flag)
     );
 
     // Pair detector signs in the fb domain

@@ -7,7 +7,9 @@ module ring_count (
     input  logic       rst_n,
     input  logic       reset,
     output logic       tick,
-    output logic [7:0] cycles
+    output logic [7:0] cycles,
+    output logic       loaded,
+    output logic [9:0] edges
 );
 
     // Totals run modulo 2^13 ring cycles, eight to a clk_div8 edge.
@@ -21,9 +23,8 @@ module ring_count (
 
     logic [WIDTH-1:0]      word_rise, word_fall;
     logic [3:0]            word_state;
-    logic                  loaded, decoded, primed;
+    logic                  decoded, primed;
     logic [2:0]            ring_phase;
-    logic [WIDTH-1:0]      edges;
     logic [TOTAL_BITS-1:0] total, latest, previous, difference;
 
     // Decode Gray to binary

@@ -16,14 +16,18 @@ module delay_tb;
     logic [3:0] p;
     logic [2:0] s;
     logic       cp_en, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
+    logic [9:0] mon_count;
+    logic       mon_flag;
 
     ctrl dut (
         .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
-        .ratio(ratio), .preset_en(1'b1), .preset_band(5'd16), .preset_fine(10'd512),
+        .ratio(ratio), .mon_win(3'd0), .mon_min(10'd0), .mon_max(10'd1023),
+        .preset_en(1'b1), .preset_band(5'd16), .preset_fine(10'd512),
         .preset_icp(5'd16), .preset_track(1'b1),
         .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .p(p), .s(s),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
-        .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
+        .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo),
+        .mon_count(mon_count), .mon_flag(mon_flag)
     );
 
     localparam real PERIOD = 4000.0;

@@ -55,7 +55,7 @@ def value(handle):
 
 def outputs(tb):
     names = ("band", "fine", "icp", "cp_en", "bias_fast", "p", "s", "lock", "lol", "cal_fail", "ratio_bad",
-             "fine_rail_hi", "fine_rail_lo")
+             "fine_rail_hi", "fine_rail_lo", "mon_count", "mon_flag")
     return {name: value(getattr(tb, name)) for name in names}
 
 
@@ -272,7 +272,7 @@ async def reset_codes(tb):
 
     # mid codes, before and after release, with signs arriving
     await apply_reset(tb, ratio=12)
-    await check_codes(tb, mid, "mid codes in reset without a clock")
+    await check_codes(tb, {**mid, "mon_count": 0, "mon_flag": 0}, "mid codes in reset without a clock")
     await release(tb)
     await start_pairs(tb)
     await send_signs(tb, [1] * 40)
@@ -283,7 +283,8 @@ async def reset_codes(tb):
     want = {"band": 3, "fine": 1000, "icp": 21, "cp_en": 1, "bias_fast": 0, "p": p_code, "s": s_code,
             "lock": 0, "lol": 0, "cal_fail": 0, "ratio_bad": 0, "fine_rail_hi": 0, "fine_rail_lo": 0}
     await apply_reset(tb, ratio=12, preset=preset)
-    await check_codes(tb, {**want, "cp_en": 0, "bias_fast": 1}, "presets in reset without a clock")
+    await check_codes(tb, {**want, "cp_en": 0, "bias_fast": 1, "mon_count": 0, "mon_flag": 0},
+                      "presets in reset without a clock")
     await release(tb)
     await check_codes(tb, want, "presets after release")
     await start_pairs(tb)

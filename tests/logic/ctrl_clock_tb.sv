@@ -17,12 +17,17 @@ module ctrl_clock_tb #(
     logic       bb, rst_n, preset_en, preset_track;
     logic [4:0] ratio, preset_band, preset_icp;
     logic [9:0] preset_fine;
+    logic [2:0] mon_win = 3'd0;
+    logic [9:0] mon_min = 10'd0;
+    logic [9:0] mon_max = 10'd1023;
 
     logic [4:0] band, icp;
     logic [9:0] fine;
     logic [3:0] p;
     logic [2:0] s;
     logic       cp_en, bias_fast, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
+    logic [9:0] mon_count;
+    logic       mon_flag;
 
     logic [31:0] tick = 0;
     logic        fb_raw, fb_gate = 1'b0, fb, clk_div8, refclk;
@@ -54,11 +59,13 @@ module ctrl_clock_tb #(
 
     ctrl dut (
         .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
-        .ratio(ratio), .preset_en(preset_en), .preset_band(preset_band),
+        .ratio(ratio), .mon_win(mon_win), .mon_min(mon_min), .mon_max(mon_max),
+        .preset_en(preset_en), .preset_band(preset_band),
         .preset_fine(preset_fine), .preset_icp(preset_icp), .preset_track(preset_track),
         .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .bias_fast(bias_fast), .p(p), .s(s),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
-        .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
+        .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo),
+        .mon_count(mon_count), .mon_flag(mon_flag)
     );
 
     // Count the sign events that reach the accumulator

@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 35;
+    localparam int OUTPUT_BITS = 46;
 
     logic       ring = 1'b0, refclk = 1'b0, fb = 1'b0, bb = 1'b0, rst_n = 1'b1;
     logic       clocks_on = 1'b0;
@@ -13,12 +13,16 @@ module reset_tb;
     logic       preset_en = 1'b0, preset_track = 1'b0;
     logic [4:0] preset_band = 5'd5, preset_icp = 5'd27;
     logic [9:0] preset_fine = 10'd700;
+    logic [2:0] mon_win = 3'd1;
+    logic [9:0] mon_min = 10'd40, mon_max = 10'd60;
 
     logic [4:0] band, icp;
     logic [9:0] fine;
     logic [3:0] p;
     logic [2:0] s;
     logic       cp_en, bias_fast, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo;
+    logic [9:0] mon_count;
+    logic       mon_flag;
 
     logic [OUTPUT_BITS-1:0] outputs, unknown_bits;
     integer      checks = 0, wrong_levels = 0;
@@ -26,14 +30,17 @@ module reset_tb;
 
     ctrl dut (
         .refclk(refclk), .fb(fb), .bb(bb), .clk_div8(clk_div8), .state(state), .rst_n(rst_n),
-        .ratio(ratio), .preset_en(preset_en), .preset_band(preset_band),
+        .ratio(ratio), .mon_win(mon_win), .mon_min(mon_min), .mon_max(mon_max),
+        .preset_en(preset_en), .preset_band(preset_band),
         .preset_fine(preset_fine), .preset_icp(preset_icp), .preset_track(preset_track),
         .band(band), .fine(fine), .icp(icp), .cp_en(cp_en), .bias_fast(bias_fast), .p(p), .s(s),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .ratio_bad(ratio_bad),
-        .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo)
+        .fine_rail_hi(fine_rail_hi), .fine_rail_lo(fine_rail_lo),
+        .mon_count(mon_count), .mon_flag(mon_flag)
     );
 
-    assign outputs = {band, fine, icp, cp_en, bias_fast, p, s, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo};
+    assign outputs = {band, fine, icp, cp_en, bias_fast, p, s, lock, lol, cal_fail, ratio_bad, fine_rail_hi, fine_rail_lo,
+                      mon_count, mon_flag};
 
     // Run a 4 GHz ring, its Johnson divider and a 250 MHz reference
     // clk_div8 follows state[0] through 150 ps of clock tree, fb is ring/13.
