@@ -979,7 +979,7 @@ async def case_dead(loop, case, misses):
 
 
 async def case_count(loop, case, misses):
-    """Free-running ring at fixed codes, every tick and 16-cycle count against the ring's frequency."""
+    """Free-running ring at fixed codes, every tick, 16-cycle count and monitor reading against the ring's frequency."""
     gains = loop.gains
     instance = count_instance(rtl_text())
     counter = getattr(loop.tb.dut, instance)
@@ -1005,15 +1005,26 @@ async def case_count(loop, case, misses):
         windows = [sum(ticks[index:index + 4]) for index in range(len(ticks) - 3)]
         tick_error = max((abs(count - per_tick) for count in ticks), default=None)
         window_error = max((abs(count - per_window) for count in windows), default=None)
+
+        # monitor readings since release, 16-cycle windows of clk_div8 edges
+        readings = sorted({value for _, value in loop.changes("mon_count", release)})
+        monitor_error = max((abs(reading - per_window / 8) for reading in readings), default=None)
         summary = {"hz": round(ring_hz), "tree_ps": ps(loop.plant.tree_s), "ref_phase": point.get("ref_phase", 0.0),
                    "ticks": len(ticks), "tick_error": None if tick_error is None else round(tick_error, 3),
-                   "window_error": None if window_error is None else round(window_error, 3)}
+                   "window_error": None if window_error is None else round(window_error, 3),
+                   "monitor_readings": readings,
+                   "monitor_error": None if monitor_error is None else round(monitor_error, 3)}
         points.append(summary)
         if len(windows) < case.get("ticks", 12) - 5:
             misses.append(f"{summary}: only {len(ticks)} ticks")
         elif window_error > 1 or tick_error > 1:
             misses.append(f"{summary}: count off by more than one")
-    return {"points": points, "worst_window_error": max((point["window_error"] or 0) for point in points)}
+        if monitor_error is None:
+            misses.append(f"{summary}: no monitor reading")
+        elif monitor_error > 1:
+            misses.append(f"{summary}: monitor reading off by more than one")
+    return {"points": points, "worst_window_error": max((point["window_error"] or 0) for point in points),
+            "worst_monitor_error": max((point["monitor_error"] or 0) for point in points)}
 
 
 async def case_wait(loop, case, misses):

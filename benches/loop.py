@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 
 import bbpd  # noqa: E402
 import lock  # noqa: E402
-from ridal import blocks, cosim, loop, measure, model, osc, rtl, settle, spice  # noqa: E402
+from ridal import blocks, cosim, loop, measure, model, monitor, osc, rtl, settle, spice  # noqa: E402
 
 # the model bench, for its detector ladder and CPU count
 _spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent / "model.py")
@@ -26,14 +26,21 @@ _spec.loader.exec_module(model_bench)
 F_REF = 1 / lock.REF_PERIOD
 
 # Cycles from the first regular reference edge: the spur record from SPUR_FROM
-# up to the step, the step at STEP_CYCLE, and its response to the end. The last
-# 16 cycles are the frequency monitor's window.
+# up to the step, the step at STEP_CYCLE, and its response to the end.
+# window_ring_cycles sums the ring cycles of the last MONITOR_CYCLES.
 CYCLES = 24
 SPUR_FROM = 2
 STEP_CYCLE = 10
 BASELINE = 4
 MONITOR_CYCLES = 16
 STEP = 50e-12
+
+# The co-simulated monitor reads 16-cycle windows. Its first opens on the
+# sixth reference edge after release, cycle 5, and closes at cycle 21. The
+# reading shows three to four logic periods later, since the simulated
+# synchroniser never misses the toggle: 102 to 104 ns at tt and 110 to
+# 114 ns at fast (N = 10), inside the run's 116 ns.
+MONITOR_CODE = 0
 
 # The divider's first real edge came at 8.3 ns at tt and slow and at 13.4 ns
 # at fast, and the first regular reference edge one fb period after it.
@@ -56,10 +63,12 @@ COLD = 0.0
 # it is not used.
 LOOP_AGAINST_CHAIN = -0.041e-2
 
-# nets of the logic's codes, as cosim.decode reads them
+# nets of the logic's codes and of the monitor, as cosim.decode reads them
 CODE_NETS = tuple(cosim.OUTPUTS)
+MONITOR_NETS = tuple(cosim.MONITOR_OUTPUTS)
 
-WAVES = ["v(refb)", "v(fb)", "v(bb)", "v(ck0)", "v(xpll.vp)", *(f"v({net})" for net in CODE_NETS)]
+WAVES = ["v(refb)", "v(fb)", "v(bb)", "v(ck0)", "v(xpll.vp)", "v(clk_div8)", "v(rst_n)",
+         *(f"v({net})" for net in CODE_NETS + MONITOR_NETS)]
 
 
 # The settling run's own folder: it runs beside the transistor run, which
@@ -274,11 +283,16 @@ def main():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
+def monitor_limits(ratio):
+    """mon_win, mon_min and mon_max of the co-simulated monitor: 16 cycles, within one count of 2N."""
+    return MONITOR_CODE, 2 * ratio - 1, 2 * ratio + 1
+
+
 def loop_start(corner, band, fine, icp):
     """The .ic lines, bias point, co-simulation lines and bias run of the loop at the codes."""
     codes = {"band": band, "fine": fine, "icp": icp}
     start, point, bias = bias_start(corner, codes)
-    return start, point, lock.preset_lines(corner, codes, track=True), bias
+    return start, point, lock.preset_lines(corner, codes, track=True, monitor=monitor_limits(corner.ratio)), bias
 
 
 def transistor_figures(corner, found, spent):
@@ -338,7 +352,7 @@ def transistor_figures(corner, found, spent):
     run.steps += lost_steps
     runs.append(run)
     spent["transistor run"] = (run.cpu_s, run.steps)
-    placed = logged(run, ("buffer", "first", "stepat"))
+    placed = logged(run, ("edge", "buffer", "first", "stepat"))
     first, ref_edges, fb_edges = lock.released(run, corner, "loop")
     print(f"loop: first regular reference edge at {first * 1e9:.3f} ns, step at cycle {STEP_CYCLE}, "
           f"{len(fb_edges)} fb edges, {run.cpu_s:.1f} s CPU, {run.steps} steps", flush=True)
@@ -387,6 +401,28 @@ def transistor_figures(corner, found, spent):
                                       corner.vdd / 2)
     last = {name: int(np.asarray(value)[-1]) for name, value in decoded.items()}
 
+    # monitor: the last reading of a window opened once the ring and dividers ran
+    div8 = measure.crossings(time, run.vectors["v(clk_div8)"], corner.vdd / 2, "rise")
+    release = measure.crossings(time, run.vectors["v(rst_n)"], corner.vdd / 2, "rise")[0]
+    running = max(placed["edge"], div8[0])
+    shown = cosim.decode({net: run.vectors[f"v({net})"] for net in MONITOR_NETS}, corner.vdd, fields=cosim.MONITOR)
+    all_refs = measure.crossings(time, run.vectors["v(refb)"], corner.vdd / 2, "rise")
+    try:
+        reading = monitor.loop_reading(time, shown["mon_count"], all_refs, release, running, div8, MONITOR_CODE)
+    except monitor.NoReading as why:
+        reading = None
+        print(f"loop: no monitor_error, since no monitor window opened after the ring and dividers ran "
+              f"({running * 1e9:.3f} ns) and showed its reading in the run: {why}", flush=True)
+    else:
+        flag = int(shown["mon_flag"][np.searchsorted(time, reading["read_at"], "right") - 1])
+        appeared = "as the reading before it" if reading["appeared"] is None else \
+            f"from {reading['appeared'] * 1e9:.3f} ns"
+        low, high = monitor_limits(ratio)[1:]
+        print(f"loop: monitor window opened at {reading['opened'] * 1e9:.3f} ns and closed at "
+              f"{reading['closed'] * 1e9:.3f} ns, with rst_n released at {release * 1e9:.3f} ns and the ring "
+              f"and dividers running from {running * 1e9:.3f} ns. mon_count reads {reading['count']} {appeared}, "
+              f"mon_flag {flag} for [{low}, {high}]", flush=True)
+
     with open(corner.folder / "loop_error.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_ns", "error_ps", "ring_cycles", "vp_mv", "model_ps"])
@@ -425,6 +461,7 @@ def transistor_figures(corner, found, spent):
         "proportional_sign": int(vp_right),
         "integral_sign": int(fine_right),
         "window_ring_cycles": window,
+        **({"monitor_count": reading["count"], "monitor_error": abs(reading["count"] - 2 * ratio)} if reading else {}),
         "alpha_pulse": alpha,
         "carry": carry,
         "model_delay_cycles": model.delay_at(gains, ratio),

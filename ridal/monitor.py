@@ -93,3 +93,115 @@ def readings_at_ratio(ratio, period, code, windows, phase, mon_min=0, mon_max=(1
     cycles = window_cycles(code) * windows
     return monitor(reference_edges(period, cycles), div8_edges(ratio, period, cycles, phase),
                    code, mon_min, mon_max)
+
+
+# ctrl's captures: front_ref arms on the second reference edge after rst_n
+# rises and captures the clk_div8 count on every fourth edge from then on
+ARM_EDGES = 2
+CAPTURE_CYCLES = 4
+
+# Logic periods from a capture to its reading on mon_count: the toggle's
+# two-flop synchroniser, the word's load and the reading's register, and one
+# more when the synchroniser's first flop misses the toggle.
+READ_LATENCY = (3, 5)
+
+# allowance for the co-simulation's bridges and its logic delay
+BRIDGE_SLACK = 0.1e-9
+
+
+class NoReading(ValueError):
+    """No window of the monitor both opened and showed its reading within a run."""
+
+
+def capture_edges(ref_edges, release):
+    """Reference edges on which ctrl captures the clk_div8 count, from rst_n's release at release."""
+    ref = edge_train("reference edges", ref_edges)
+    if not np.isfinite(release):
+        raise ValueError(f"release must be a finite time, not {release}")
+    return ref[ref > release][ARM_EDGES + CAPTURE_CYCLES - 1::CAPTURE_CYCLES]
+
+
+def windows(captures, code):
+    """(open, close) of every whole window over the captures, the first opening on the first capture."""
+    captures = np.asarray(captures, dtype=float)
+    per = window_cycles(code) // CAPTURE_CYCLES
+    whole = max(captures.size - 1, 0) // per
+    return [(float(captures[k * per]), float(captures[(k + 1) * per])) for k in range(whole)]
+
+
+def loop_reading(time, counts, ref_edges, release, running, div8_edges, code=0):
+    """The last reading that ctrl's monitor showed on mon_count in a run, of a window opened after running.
+
+    counts holds mon_count decoded at each time sample, and the windows
+    follow ctrl's captures from rst_n's release. A window counts when it
+    opened at or after running and its reading showed within the run.
+    mon_count must stay as it is from the window's close until three logic
+    periods after it, and from five logic periods after it until the next
+    reading can come. The first window's reading must replace the reset
+    value. A later one may equal the reading before it, which is then taken
+    as its own once five logic periods have passed.
+
+    Returns opened, closed, appeared (None for an equal reading), the count
+    and the time it was read at. Raises NoReading, saying why, when no
+    window qualifies, and ValueError on a bad record or on a mon_count that
+    moved when no reading was due.
+    """
+    time = edge_train("time", time)
+    counts = np.asarray(counts)
+    if counts.shape != time.shape:
+        raise ValueError(f"mon_count has shape {counts.shape} against {time.size} time samples")
+    if counts.dtype.kind not in "iu" or counts.min() < 0 or counts.max() >= 1 << COUNT_BITS:
+        raise ValueError(f"mon_count must hold {COUNT_BITS}-bit whole numbers")
+    div8 = edge_train("clk_div8 edges", div8_edges)
+    if not np.isfinite(running):
+        raise ValueError(f"running must be a finite time, not {running}")
+    captures = capture_edges(ref_edges, release)
+    bounds = windows(captures, code)
+    if not bounds:
+        raise NoReading(f"{captures.size} captures after the release at {release * 1e9:.3f} ns hold no whole "
+                        f"window of {window_cycles(code)} cycles")
+
+    end = time[-1]
+    moves = time[np.flatnonzero(np.diff(counts) != 0) + 1]
+    found, reasons = [], []
+    for index, (opened, closed) in enumerate(bounds):
+        inside = div8[(div8 >= opened) & (div8 <= closed)]
+        if inside.size < 2:
+            raise ValueError(f"clk_div8 has {inside.size} edges in the window from {opened * 1e9:.3f} ns")
+        period = float(np.median(np.diff(inside)))
+        earliest = closed + READ_LATENCY[0] * period - BRIDGE_SLACK
+        latest = closed + READ_LATENCY[1] * period + BRIDGE_SLACK
+        read_by = min(latest, end)
+        span = f"window {opened * 1e9:.3f} to {closed * 1e9:.3f} ns"
+
+        # quiet before the reading can come
+        early = moves[(moves > closed) & (moves <= earliest)]
+        if early.size:
+            raise ValueError(f"{span}: mon_count moved at {early[0] * 1e9:.3f} ns, before its reading could come")
+
+        # the reading, shown within the run
+        arrivals = moves[(moves > earliest) & (moves <= read_by)]
+        appeared = float(arrivals[-1]) if arrivals.size else None
+        if latest > end and (appeared is None or appeared > end - BRIDGE_SLACK):
+            reasons.append(f"{span}: its reading was due by {latest * 1e9:.3f} ns and had not shown when the run "
+                           f"ended at {end * 1e9:.3f} ns")
+            continue
+
+        # held until the next reading can come
+        hold_end = end if index + 1 == len(bounds) else min(end, bounds[index + 1][1] + READ_LATENCY[0] * period
+                                                               - BRIDGE_SLACK)
+        late = moves[(moves > read_by) & (moves <= hold_end)]
+        if late.size:
+            raise ValueError(f"{span}: mon_count moved at {late[0] * 1e9:.3f} ns while its reading was held")
+        sample = int(np.searchsorted(time, read_by, "right")) - 1
+        if appeared is None and index == 0:
+            raise NoReading(f"{span}: mon_count still read {int(counts[sample])} from reset at "
+                            f"{latest * 1e9:.3f} ns")
+        if opened < running:
+            reasons.append(f"{span}: opened before the ring and dividers ran ({running * 1e9:.3f} ns)")
+            continue
+        found.append({"opened": opened, "closed": closed, "appeared": appeared, "count": int(counts[sample]),
+                      "read_at": float(time[sample])})
+    if not found:
+        raise NoReading("; ".join(reasons))
+    return found[-1]

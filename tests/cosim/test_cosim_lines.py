@@ -78,3 +78,52 @@ def test_decode_known_levels_and_missing_net():
     del levels["s2"]
     with pytest.raises(cosim.CosimError, match="s2"):
         cosim.decode(levels, 0.7)
+
+
+def test_monitor_leaves_the_code_nets_as_they_are():
+    plain = cosim.spice_lines(SCRATCH, 9, 700, 12, 11, 0.7, prefix="top_")
+    lines = cosim.spice_lines(SCRATCH, 9, 700, 12, 11, 0.7, prefix="top_", monitor=(0, 21, 23))
+    instance = next(line for line in lines if line.startswith("atop_ctrl "))
+    outputs = instance.split("[")[2].split("]")[0].split()
+    assert len(outputs) == 42 and outputs[-1] == "top_ctrl_q_mon_flag" and outputs[31] == "top_ctrl_q_mon_count0"
+    bridge = next(line for line in lines if line.startswith("atop_ctrl_mon "))
+    assert bridge.split("[")[2].split("]")[0].split() == [f"top_mon_count{bit}" for bit in range(10)] + ["top_mon_flag"]
+    assert bridge.endswith("top_ctrl_dac")
+    assert [line for line in lines if not line.startswith(("atop_ctrl ", "atop_ctrl_mon "))] == \
+        [line for line in plain if not line.startswith("atop_ctrl ")]
+    text = (SCRATCH / "top_ctrl_cosim.sv").read_text()
+    assert ".mon_win(3'd0), .mon_min(10'd21), .mon_max(10'd23)" in text
+    assert "output wire [30:0] dout,\n    output wire [10:0] monitor_out\n" in text
+
+
+def test_wrapper_puts_the_monitor_on_its_own_port_uninverted():
+    # no port may be wider than 32 bits under d_cosim
+    text = cosim.wrapper_text(9, 700, 12, 11, monitor=(4, 500, 520))
+    codes = text.split("assign dout = ~{")[1].split("}")[0].split(",")
+    assert [item.strip() for item in codes][-1] == "lol" and len(codes) == 31
+    monitor = text.split("assign monitor_out = {")[1].split("}")[0].split(",")
+    assert [item.strip() for item in monitor] == [f"mon_count[{bit}]" for bit in range(10)] + ["mon_flag"]
+    assert ".mon_win(3'd4), .mon_min(10'd500), .mon_max(10'd520)" in text
+    unread = cosim.wrapper_text(9, 700, 12, 11)
+    assert ".mon_win(3'd0), .mon_min(10'd0), .mon_max(10'd1023)" in unread
+    assert "output wire [30:0] dout\n);" in unread and "monitor_out" not in unread
+
+
+@pytest.mark.parametrize("monitor", [(8, 0, 10), (0, 1024, 0), (0, 0, -1), (0, 1), (0.5, 0, 10)])
+def test_wrapper_rejects_monitor_settings_that_do_not_fit(monitor):
+    with pytest.raises(cosim.CosimError):
+        cosim.wrapper_text(9, 700, 12, 11, monitor=monitor)
+
+
+def test_decode_monitor_and_missing_net():
+    levels = {net: 0.0 for net in cosim.MONITOR_OUTPUTS}
+    levels["mon_count5"] = np.array([0.0, 0.7])
+    levels["mon_count0"] = 0.7
+    levels["mon_flag"] = np.array([0.7, 0.0])
+    read = cosim.decode(levels, 0.7, fields=cosim.MONITOR)
+    assert list(read["mon_count"]) == [1, 33] and list(read["mon_flag"]) == [1, 0]
+    del levels["mon_count9"]
+    with pytest.raises(cosim.CosimError, match="mon_count9"):
+        cosim.decode(levels, 0.7, fields=cosim.MONITOR)
+    with pytest.raises(cosim.CosimError, match="band0"):
+        cosim.decode(levels, 0.7)

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from ridal import cosim, spice  # noqa: E402
+from ridal import cosim, measure, monitor, spice  # noqa: E402
 
 KIT_CELLS = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp")
 MODELS = Path("/opt/pdk/asap7/models/ngspice/7nm_TT.pm")
@@ -62,7 +62,7 @@ def kit_subcircuits(names, target):
     return target
 
 
-def run_smoke(case, bb_level):
+def run_smoke(case, bb_level, limits):
     folder = SCRATCH / case
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.dat"):
@@ -72,7 +72,7 @@ def run_smoke(case, bb_level):
     header.write_text(f"* typical\n.include {MODELS}\n.temp 25\n.param vdd={VDD}\n")
     cells = kit_subcircuits([cosim.INVERTER], folder / "kit_cells.spice")
 
-    lines = cosim.spice_lines(folder, BAND, FINE, ICP, RATIO, VDD)
+    lines = cosim.spice_lines(folder, BAND, FINE, ICP, RATIO, VDD, monitor=(0, *limits))
 
     # Johnson state of a 4 GHz ring, state0 150 ps ahead of clk_div8, each bit one ring cycle later
     for bit in range(4):
@@ -90,14 +90,32 @@ def run_smoke(case, bb_level):
     ]
     corner = spice.Corner(name="tt", vdd=VDD, temp=25, rscale=1, cscale=1, wire=1, ratio=RATIO,
                           header=header, netlist=cells, folder=folder)
-    waves = [f"v({net})" for net in cosim.OUTPUTS]
+    waves = [f"v({net})" for net in ("refclk", "clk_div8", "rst_n", *cosim.OUTPUTS, *cosim.MONITOR_OUTPUTS)]
     print(f"running {case}: bb held at {bb_level * VDD:.2f} V", flush=True)
     result = spice.run(case, "\n".join(lines), corner, waves=waves)
     time = result.vectors["time"]
     levels = {net: result.vectors[f"v({net})"] for net in cosim.OUTPUTS}
     codes = cosim.decode(levels, VDD)
     print(f"{case}: steps = {result.steps}, cpu_s = {result.cpu_s:.1f}", flush=True)
+    check_monitor(result, limits)
     return time, codes
+
+
+def check_monitor(result, limits):
+    # the last 16-cycle reading on the monitor's own nets, 32 for a 4 GHz ring
+    time = result.vectors["time"]
+    shown = cosim.decode({net: result.vectors[f"v({net})"] for net in cosim.MONITOR_OUTPUTS}, VDD,
+                         fields=cosim.MONITOR)
+    edges = {net: measure.crossings(time, result.vectors[f"v({net})"], VDD / 2, "rise")
+             for net in ("refclk", "clk_div8", "rst_n")}
+    reading = monitor.loop_reading(time, shown["mon_count"], edges["refclk"], edges["rst_n"][0], 0.0,
+                                   edges["clk_div8"])
+    flag = int(shown["mon_flag"][np.searchsorted(time, reading["read_at"], "right") - 1])
+    print(f"monitor: window {reading['opened'] * 1e9:.2f} to {reading['closed'] * 1e9:.2f} ns reads "
+          f"{reading['count']}, flag {flag} for {limits}", flush=True)
+    assert reading["count"] == 32
+    assert reading["closed"] == pytest.approx(88.3e-9, abs=0.05e-9)
+    assert flag == int(not limits[0] <= 32 <= limits[1])
 
 
 def window(time, code, start, stop):
@@ -118,7 +136,7 @@ def check_static(time, codes):
 
 
 def test_fine_rises_with_bb_high():
-    time, codes = run_smoke("smoke_high", 1)
+    time, codes = run_smoke("smoke_high", 1, (40, 50))
     check_static(time, codes)
     start = window(time, codes["fine"], 6e-9, 12e-9)
     end = window(time, codes["fine"], 130e-9, 160e-9)
@@ -128,7 +146,7 @@ def test_fine_rises_with_bb_high():
 
 
 def test_fine_falls_with_bb_low():
-    time, codes = run_smoke("smoke_low", 0)
+    time, codes = run_smoke("smoke_low", 0, (31, 33))
     check_static(time, codes)
     start = window(time, codes["fine"], 6e-9, 12e-9)
     end = window(time, codes["fine"], 130e-9, 160e-9)
