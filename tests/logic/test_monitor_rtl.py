@@ -206,13 +206,20 @@ async def run_case(tb, ratio, phase, windows):
     recorder.cancel()
     await Timer(1, unit="fs")
 
+    # captures where the loop bench's model of front_ref puts them
+    refs = start + ref_delay + REF_PERIOD_FS * np.arange(int((deadline - start) / REF_PERIOD_FS) + 2)
+    modelled = monitor.capture_edges(refs.astype(float), float(release))
+    times = [time for time, *_ in captures]
+    if not times or list(modelled[:len(times)]) != times:
+        problems.append(f"captures at {[time / 1e6 for time in times[:3]]} ns, "
+                        f"monitor.capture_edges gives {[time / 1e6 for time in modelled[:3]]} ns")
+
     # the reference from the capture edge that opened the first window
     expected = []
     if opened is not None:
-        first_capture = captures[0][0] if captures else None
-        if first_capture is None or opened != first_capture:
+        if not times or opened != times[0]:
             problems.append(f"first window opened at the capture of {opened / 1e6:.3f} ns, not the first after "
-                            f"release at {first_capture}")
+                            f"release")
         div8 = start + half + 16 * half * np.arange(int((deadline - start) / div8_period) + 2)
         bound = opened
         for index, entry in enumerate(planned):
