@@ -1,9 +1,10 @@
 # Frequency monitor cases of tests/logic/test_monitor_rtl.py
 #
 # Each ratio is the ring's frequency over the 250 MHz reference: the band
-# set's ends at 2.3 and 4.4 GHz, N = 10 and 16, a ratio between the integers,
-# and 5.5 GHz, where a 256-cycle window reads 704 of the 1023 that 10 bits hold.
-ratios = [9.2, 10.0, 13.3, 16.0, 17.6, 22.0]
+# set's ends over the corners (1.66 GHz slow and 6.07 GHz fast, osc bench),
+# the plan's 2.3 and 4.4 GHz, N = 10 and 16, and a ratio between integers.
+# At 6.07 GHz a 256-cycle window reads 777 of the 1023 that 10 bits hold.
+ratios = [6.64, 9.2, 10.0, 13.3, 16.0, 17.6, 24.28]
 
 # Window phases, every one at every ratio
 # The reference's first edge comes ref_phase div8 periods after the ring

@@ -26,10 +26,8 @@ RESET_HOLD_FS = 12_000_000
 MODES = ("RESET", "SEARCH", "CALIBRATE", "ACQUIRE", "TRACK", "RELOCK", "FAIL")
 PRESET = {"band": 16, "fine": 512, "icp": 16}
 
-# Logic periods from a capture to its reading: two in the synchroniser, one
-# to load the word, one to register the reading, and one more when the
-# synchroniser's first flop misses the toggle.
-LATENCY_CYCLES = 5
+# Logic periods from a capture to its reading, as the loop bench takes them
+EARLIEST, LATEST = monitor.READ_LATENCY
 # Reference cycles from release to the first capture: two to arm, four to the first
 ARM_CYCLES = 6
 
@@ -155,7 +153,7 @@ async def run_case(tb, ratio, phase, windows):
 
     # read every logic cycle until the last window closes
     total = sum(entry["cycles"] for entry in planned)
-    deadline = release + (ARM_CYCLES + 4 + total) * REF_PERIOD_FS + 2 * LATENCY_CYCLES * div8_period
+    deadline = release + (ARM_CYCLES + 4 + total) * REF_PERIOD_FS + 2 * LATEST * div8_period
     previous = None
     opened = None
     closes = []
@@ -234,7 +232,7 @@ async def run_case(tb, ratio, phase, windows):
         if (got, bool(got_flag)) != (count, flag):
             problems.append(f"window {index} (code {entry['code']}, limits {entry['limits']}) reads {got}, flag "
                             f"{got_flag}, the reference {count}, flag {int(flag)}")
-        if not close < time <= close + LATENCY_CYCLES * div8_period:
+        if not close + EARLIEST * div8_period < time <= close + LATEST * div8_period:
             problems.append(f"window {index} closed at {close / 1e6:.3f} ns, its reading came at {time / 1e6:.3f} ns")
     summary = (f"ratio {exact:.4f}, ref phase {phase['ref_phase']}, release {phase['release_cycles']} cycles, "
                f"tree {phase['tree']}, {phase['start']}: readings {[got for _, got, _ in closes]}, "
