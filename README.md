@@ -88,13 +88,31 @@ bench stands in for the whole transistor loop at every corner: a settling run wi
 dividers fitted at the corner, and a transistor run started at the detector's zero that takes a 50 ps phase
 step, beside the model.
 
+The frequency monitor in `ctrl` counts clk_div8 rising edges over abutting windows of 16·2^m reference cycles.
+It reuses the count that the reference domain captures every four reference cycles, so a reading counts the
+whole div8 cycles begun between two captures. The first window opens on the first capture after reset, and the
+monitor runs in every mode of the sequencer. Each reading is held until the next window closes and shows three to
+five logic periods after its last capture. Both outputs read 0 from the asynchronous reset until the first window
+closes.
+
+| Port | Direction | Function |
+|---|---|---|
+| mon_win[2:0] | in | window of 16·2^m reference cycles, taken as each window opens. Codes 5 to 7 read as 4, which keeps a ring below 8 GHz from wrapping the reading |
+| mon_min[9:0], mon_max[9:0] | in | limits, taken as each window closes |
+| mon_count[9:0] | out | clk_div8 edges in the last window closed |
+| mon_flag | out | high while the held reading lies outside [mon_min, mon_max] |
+
+The cocotb test `tests/logic/test_monitor_rtl.py` reads every window code against the monitor's Python reference
+at ring frequencies from 6.64 to 24.3 times the reference, with reset released at eight points of the reference
+and capture cycles. The loop bench reads one 16-cycle window of the transistor run through the co-simulated
+logic.
+
 Every ring current now comes from a DAC reference summed from a PTAT share and a Vgs/R share, so the band set
 covers 2.5 to 4.0 GHz at every crossing of temperature and passives and the ring drifts at most 1.08 MHz/K. The
 DAC gate line is filtered at 6.4 kHz, with a timed bypass and slices for the cold start. Random jitter still
 misses: most of what is left is the gm reference's core, which reaches the ring through vpref. Tracking misses at
-two of the four crossings of `make crossings` (-12.7% and +11.6%). The frequency monitor, the flow of the logic,
-the mismatch bench and the gm reference's mismatch sizing are not built yet; `signoff/pending` lists these and
-every other open item.
+two of the four crossings of `make crossings` (-12.7% and +11.6%). The flow of the logic, the mismatch bench and
+the gm reference's mismatch sizing are not built yet; `signoff/pending` lists these and every other open item.
 
 The datasheet has the blocks, ports, logic, corners, block figures, the model and logic benches and the cost of
 the benches.
