@@ -53,6 +53,7 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Both paths correct a 50 ps step the right way, transistor run | 1 | 1 at every corner | loop bench |
 | Reference spur before the step, transistor run | at most -32 dBc | -59.9 tt, -57.3 slow, -63.3 fast dBc | loop bench |
 | Model against the transistor run on the 50 ps step | at most 20% | 3.49 tt, 1.73 slow, 1.84 fast % | loop bench |
+| Monitor reading with a 16-cycle window against 2N, transistor run with the logic co-simulated | at most 1 count | 0 tt (32 read, slow and fast not run yet) | loop bench, tt |
 | Tracking of Kp*Icp*R against the fine DAC gain (the project's own row) | within 8% | 0 tt, -7.50 slow, +5.86 fast % | tracking bench |
 | Sigma of gm*R, and of gm*R times the pump unit over the fine unit, threshold mismatch over 20 seeds at tt (the project's own rows) | at most 4% | 36.0%, 38.4% (missed) | gm_mc bench |
 | Up and down mismatch of the pump, worst code (the project's own row) | at most 5% | 1.16 tt, 3.07 slow, 1.05 fast % | pfd_pump bench |
@@ -70,7 +71,8 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
 The model bench's rows are from `signoff sim` of that bench at commit f8b6e99 at each corner, whose ring
-kicks land on the ring's own crossings, and the gm_mc bench's from `signoff sim` at commit 08cb8ff. Every other figure above is from the spec stage of the clean-clone CI
+kicks land on the ring's own crossings, the gm_mc bench's from `signoff sim` at commit 08cb8ff, and the monitor
+row from `signoff sim` of the loop bench at commit 02130b9 at tt. Every other figure above is from the spec stage of the clean-clone CI
 run of commit 791fc72, whose own verdict failed
 only on two pending rows that it met (settle_signs and lock_sign, now off the list) and on two planted faults
 that shared a patch without a name of their own (now named). The lock and loop benches find their presets with
