@@ -53,6 +53,7 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Both paths correct a 50 ps step the right way, transistor run | 1 | 1 at every corner | loop bench |
 | Reference spur before the step, transistor run | at most -32 dBc | -59.9 tt, -57.3 slow, -63.3 fast dBc | loop bench |
 | Model against the transistor run on the 50 ps step | at most 20% | 3.49 tt, 1.73 slow, 1.84 fast % | loop bench |
+| Monitor reading with a 16-cycle window against 2N, transistor run with the logic co-simulated | at most 1 count | 0 tt (32 read, slow and fast not run yet) | loop bench, tt |
 | Tracking of Kp*Icp*R against the fine DAC gain (the project's own row) | within 8% | 0 tt, -7.50 slow, +5.86 fast % | tracking bench |
 | Sigma of gm*R, and of gm*R times the pump unit over the fine unit, threshold mismatch over 20 seeds at tt (the project's own rows) | at most 4% | 36.0%, 38.4% (missed) | gm_mc bench |
 | Quadrature spacing error before trim, worst over 20 threshold-mismatch seeds at the codes nearest 4.0 and 2.5 GHz (stretch) | at most 4 ps | 2.65 ps, 0.15 ps with nominal devices, sigma 1.06 ps | ring_mc bench, tt |
@@ -71,8 +72,9 @@ datasheet give every figure with its CPU time. `signoff/pending` lists every row
 | Unknown outputs after reset | 0 | 0 | logic bench (Icarus) |
 
 The model bench's rows are from `signoff sim` of that bench at commit f8b6e99 at each corner, whose ring
-kicks land on the ring's own crossings, the gm_mc bench's from `signoff sim` at commit 08cb8ff, and the ring_mc bench's from `signoff sim` at commit
-9b43fdf. Every other figure above is from the spec stage of the clean-clone CI
+kicks land on the ring's own crossings, the gm_mc bench's from `signoff sim` at commit 08cb8ff, the ring_mc
+bench's from `signoff sim` at commit 9b43fdf, and the monitor row from `signoff sim` of the loop bench at commit
+02130b9 at tt. Every other figure above is from the spec stage of the clean-clone CI
 run of commit 791fc72, whose own verdict failed
 only on two pending rows that it met (settle_signs and lock_sign, now off the list) and on two planted faults
 that shared a patch without a name of their own (now named). The lock and loop benches find their presets with
@@ -90,13 +92,31 @@ bench stands in for the whole transistor loop at every corner: a settling run wi
 dividers fitted at the corner, and a transistor run started at the detector's zero that takes a 50 ps phase
 step, beside the model.
 
+The frequency monitor in `ctrl` counts clk_div8 rising edges over abutting windows of 16·2^m reference cycles.
+It reuses the count that the reference domain captures every four reference cycles, so a reading counts the
+whole div8 cycles begun between two captures. The first window opens on the first capture after reset, and the
+monitor runs in every mode of the sequencer. Each reading is held until the next window closes and shows three to
+five logic periods after its last capture. Both outputs read 0 from the asynchronous reset until the first window
+closes.
+
+| Port | Direction | Function |
+|---|---|---|
+| mon_win[2:0] | in | window of 16·2^m reference cycles, taken as each window opens. Codes 5 to 7 read as 4, which keeps a ring below 8 GHz from wrapping the reading |
+| mon_min[9:0], mon_max[9:0] | in | limits, taken as each window closes |
+| mon_count[9:0] | out | clk_div8 edges in the last window closed |
+| mon_flag | out | high while the held reading lies outside [mon_min, mon_max] |
+
+The cocotb test `tests/logic/test_monitor_rtl.py` reads every window code against the monitor's Python reference
+at ring frequencies from 6.64 to 24.3 times the reference, with reset released at eight points of the reference
+and capture cycles. The loop bench reads one 16-cycle window of the transistor run through the co-simulated
+logic.
+
 Every ring current now comes from a DAC reference summed from a PTAT share and a Vgs/R share, so the band set
 covers 2.5 to 4.0 GHz at every crossing of temperature and passives and the ring drifts at most 1.08 MHz/K. The
 DAC gate line is filtered at 6.4 kHz, with a timed bypass and slices for the cold start. Random jitter still
 misses: most of what is left is the gm reference's core, which reaches the ring through vpref. Tracking misses at
-two of the four crossings of `make crossings` (-12.7% and +11.6%). The frequency monitor, the flow of the logic,
-the mismatch bench and the gm reference's mismatch sizing are not built yet; `signoff/pending` lists these and
-every other open item.
+two of the four crossings of `make crossings` (-12.7% and +11.6%). The flow of the logic, the mismatch bench and
+the gm reference's mismatch sizing are not built yet; `signoff/pending` lists these and every other open item.
 
 The datasheet has the blocks, ports, logic, corners, block figures, the model and logic benches and the cost of
 the benches.
