@@ -945,8 +945,8 @@ The transistor run is the lock bench's deck with ``ctrl`` started in tracking at
 review case R11 asks. The bench measures the detector's zero and the PFD's zero from two bbpd decks, and alpha and
 carry from pump pulses at the run's codes, and sets the fine code so that the loop holds the PFD at the skew
 between the two zeros. It runs 24 reference cycles: the spur record over cycles 2 to 9, a 50 ps step of the
-reference at cycle 10, and the response to cycle 23. The last 16 cycles are the window that the frequency monitor
-will read. The sign-level model at the corner's pulse gains runs the same step. The settling run runs in a folder
+reference at cycle 10, and the response to cycle 23. The frequency monitor's 16-cycle window that it reads
+opens at the first capture once the ring and divider run (cycle 5 at tt) and closes at cycle 21. The sign-level model at the corner's pulse gains runs the same step. The settling run runs in a folder
 of its own beside the pump pulses, the detector decks and the transistor run, with which it shares no file, so
 the bench takes about as long as its transistor run and what comes before it.
 
@@ -1029,8 +1029,10 @@ presets, with reset held, would start it at the zero; it is not built (pending: 
 At fast the integral path's correction of the step is too small to read: the dithered fine code moved by 0.01
 code over the response, against the 0.1 to 0.25 code that about seven late signs at shift 3 and a delay of 3.8
 cycles should give, within the dither's noise and masked by the drift before the step, so ``lock_sign`` misses
-there while the proportional path corrects the right way. The frequency monitor is not in the logic yet, so
-``monitor_count`` has no figure.
+there while the proportional path corrects the right way. At tt the monitor read 32 for 2N = 32 (``monitor_error``
+0, ``signoff sim`` of the loop bench at commit 02130b9), its window open from 31.94 to 95.89 ns and its reading
+shown from 102.76 ns. The monitor's extra bridge moved ``step_error_pct`` from 3.486 to 3.478% there, because the
+reading's one change adds time-step breakpoints to the response, and no other figure beyond its seventh digit.
 
 Oscillator chain against the loop
 ---------------------------------

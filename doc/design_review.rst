@@ -76,8 +76,9 @@ Each row names the test or run that covers it and says whether that test exists 
      - moderate
      - The accumulator saturates so that the dithered code stays within 0 to 1023, rails are reported, and the
        monitor window is limited to 16 to 256 cycles.
-     - cocotb cases that drive the accumulator into both rails (``tests/logic``). Built for the accumulator; the
-       monitor's window limit waits for the monitor logic.
+     - cocotb cases that drive the accumulator into both rails (``tests/logic``), and the monitor's cocotb test
+       (``tests/logic/test_monitor_rtl.py``), which reads window code 7 as 256 cycles at 24.3 times the
+       reference without a wrap. Built.
    * - R8
      - The ratio and P, S cross clock domains as words, so a step from 15 to 16 can be read as 31 or 0, and a
        mixed code can load S = 0.
