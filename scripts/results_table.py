@@ -106,27 +106,31 @@ def entries(specs, runs, pending):
         if low is None and high is None:
             raise TableError(f"row {name} has no limit")
 
-        # the newest run that has the row
-        chosen = next(((label, values, units) for label, values, units in reversed(runs) if name in values), None)
+        # each corner from the newest run that has it
         unit = spec.get("unit", "")
-        cells = []
-        if chosen is None:
-            cells = ["", "", ""]
+        cells, every, labels = [], [], []
+        for corner in CORNERS:
+            chosen = next(((label, values, units) for label, values, units in reversed(runs)
+                           if corner in values.get(name, {})), None)
+            if chosen is None:
+                cells.append("")
+                continue
+            label, values, units = chosen
+            unit = units.get(name, unit)
+            points = values[name][corner]
+            every += points
+            cells.append(f"{worst(points, low, high)[1]:.4g}")
+            if label not in labels:
+                labels.append(label)
+        if not every:
             margin_text = "not measured"
             run_text = "none"
         else:
-            label, values, units = chosen
-            unit = units.get(name, unit)
-            every = []
-            for corner in CORNERS:
-                points = values[name].get(corner, [])
-                every += points
-                cells.append(f"{worst(points, low, high)[1]:.4g}" if points else "")
             where, value = worst(every, low, high)
             distance = margin(value, low, high)
             verdict = "met" if distance >= 0 else "missed"
             margin_text = f"{distance:+.3g} {unit} at {where} ({verdict})".replace("  ", " ")
-            run_text = label
+            run_text = ", ".join(labels)
         notes = []
         if spec.get("stretch"):
             notes.append("stretch")

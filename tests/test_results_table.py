@@ -92,3 +92,13 @@ def test_readme_block_is_replaced_and_markers_are_required(tmp_path):
     assert replaced.startswith("intro\n") and replaced.endswith("after\n")
     with pytest.raises(results_table.TableError):
         results_table.replace_block("no markers", lines, "README")
+
+
+def test_corners_merge_over_runs(tmp_path):
+    first = write_values(tmp_path / "a", ["spur,tt,-60,dBc,schematic", "spur,slow,-50,dBc,schematic"])
+    second = write_values(tmp_path / "b", ["spur,slow,-55,dBc,schematic"])
+    runs = [("run A", *results_table.read_values("run A", first)),
+            ("run B", *results_table.read_values("run B", second))]
+    (cells,) = results_table.entries(SPECS[:1], runs, set())
+    assert cells[2:5] == ("-60", "-55", "")
+    assert cells[-1] == "run A, run B"
