@@ -99,7 +99,11 @@ def main():
     if not sources:
         fail("no RTL in rtl/")
     revision = commit()
-    (folder / "flow_run.txt").write_text(f"command = benches/flow.py\ncommit = {revision}\nfolder = {folder}\n")
+    if os.environ.get("SIGNOFF_DIR"):
+        command = f"benches/flow.py under signoff at {os.environ.get('SIGNOFF_CORNER', 'no corner')}"
+    else:
+        command = " ".join(sys.argv)
+    (folder / "flow_run.txt").write_text(f"command = {command}\ncommit = {revision}\nfolder = {folder}\n")
     print(f"flow: commit {revision}, {len(sources)} sources in rtl/, work in {work}", flush=True)
 
     # synthesise, place, build the tree, route and finish
