@@ -63,7 +63,7 @@ def commit():
     return head.stdout.strip() + ("-modified" if state.stdout.strip() else "")
 
 
-def make(folder, work, log_name, *targets):
+def make(folder, work, log_name, step, *targets):
     """Run the stock flow's make on targets, its output in log_name."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -75,10 +75,10 @@ def make(folder, work, log_name, *targets):
     started = time.monotonic()
     with log.open("w") as output:
         result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment)
-    print(f"flow: make {' '.join(targets)} took {time.monotonic() - started:.0f} s (log {log.name})", flush=True)
+    print(f"flow: {step} took {time.monotonic() - started:.0f} s (log {log.name})", flush=True)
     if result.returncode != 0:
         print("".join(log.read_text(errors="replace").splitlines(keepends=True)[-30:]), flush=True)
-        fail(f"make {' '.join(targets)} exited {result.returncode}")
+        fail(f"{step} failed, make exited {result.returncode}")
     return log
 
 
@@ -108,10 +108,10 @@ def main():
 
     # synthesise, place, build the tree, route and finish
     started = time.monotonic()
-    make(folder, work, "make_flow.log", "finish")
+    make(folder, work, "make_flow.log", "synthesis to finish", "finish")
 
     # time the routed design and estimate its power
-    report = make(folder, work, "make_report.log", "run", f"RUN_SCRIPT={REPORT}",
+    report = make(folder, work, "make_report.log", "timing and power", "run", f"RUN_SCRIPT={REPORT}",
                   "RUN_LOG_NAME_STEM=7_ridal_report")
     wall = time.monotonic() - started
 
