@@ -148,7 +148,8 @@ module integral #(
 
     // Step and saturate, both steps ready before the sign arrives
     // The sign comes through its synchroniser late in the cycle, so it only
-    // selects among sums formed from registers, within 1.25 ns at 800 MHz.
+    // selects among sums formed from registers. The sums still take about
+    // 1.8 ns at the kit's slow cells, over the 1.25 ns of 800 MHz.
     assign raised_full  = saturated_raise(acc, full_step);
     assign raised_back  = saturated_raise(acc, back_step);
     assign lowered_full = saturated_lower(acc, full_step);
