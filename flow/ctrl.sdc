@@ -24,10 +24,10 @@ set budget 0.2
 set_input_delay [expr {$budget * 4000}] -clock refclk [get_ports {state[*]}]
 set_input_delay [expr {$budget * 10 * $ring_period}] -clock fb [get_ports bb]
 set_input_delay [expr {$budget * 8 * $ring_period}] -clock clk_div8 \
-  [get_ports {rst_n ratio[*] preset_*}]
+  [get_ports {rst_n ratio[*] preset_* mon_win[*] mon_min[*] mon_max[*]}]
 set_output_delay [expr {$budget * 10 * $ring_period}] -clock fb [get_ports {p[*] s[*]}]
 set_output_delay [expr {$budget * 8 * $ring_period}] -clock clk_div8 \
-  [get_ports {band[*] fine[*] icp[*] cp_en bias_fast lock lol cal_fail ratio_bad fine_rail_*}]
+  [get_ports {band[*] fine[*] icp[*] cp_en bias_fast lock lol cal_fail ratio_bad fine_rail_* mon_count[*] mon_flag}]
 
 # Drive and load
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
