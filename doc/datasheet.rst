@@ -257,6 +257,58 @@ RTL against that reference at ring frequencies from 6.64 to 24.3 times the refer
 eight points of the reference and capture cycles, and both flag sides. The loop bench reads one 16-cycle window
 of its transistor run at every corner through the co-simulated logic (row monitor_count).
 
+Logic through the flow
+----------------------
+
+The flow bench takes ``ctrl`` from ``rtl/`` through the kit's stock OpenROAD flow (ORFS, platform asap7) in one
+script, ``benches/flow.py``, with its design settings in ``flow/config.mk`` and its constraints in
+``flow/ctrl.sdc``. Synthesis maps to the slow cells, and timing repair sees the slow and fast Liberty. refclk is
+timed at 250 MHz, fb at 640 MHz and clk_div8 at 800 MHz, the top of the plan's logic clock, as unrelated clocks,
+because every crossing passes a toggle synchroniser, a Gray count or a word held still until it is loaded. Every
+port has a fifth of its clock period as budget, and a 5% derate (0.95 early, 1.05 late) applies at both corners.
+After detailed routing the bench reads the extracted parasitics, reports setup (with recovery) and hold (with
+removal) at the slow and fast corners, and estimates power at the typical corner at 800 MHz with OpenSTA's
+default activity. Note that the kit's Liberty corners are SS at 0.63 V and 100 C, TT at 0.70 V and 25 C, and FF
+at 0.77 V and 0 C, not the loop's corners.
+
+.. figure:: plots/logic_layout.png
+   :width: 60%
+
+   Routed logic, 68.45 um square (``scripts/layout_png.py`` from the flow bench under ``signoff sim`` at commit
+   f9ef323).
+
+Figures from ``signoff sim`` of the flow bench at commit f9ef323, before the frequency monitor was added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Routing violations after detailed routing (``flow_violations``)
+     - 0
+     - 0
+   * - Worst setup slack at slow and fast, 5% derate (``flow_setup_slack``)
+     - at least 0 ns
+     - -0.826 ns at slow (missed), +0.084 ns at fast
+   * - Worst hold slack at slow and fast, 5% derate (``flow_hold_slack``)
+     - at least 0 ns
+     - +0.042 ns at slow, +0.017 ns at fast
+   * - Power of the routed logic at 800 MHz, typical (``logic_power``)
+     - at most 13 mW
+     - 4.33 mW
+   * - Logic cells, die
+     -
+     - 10,930 cells with about 1,200 flip-flops, 68.45 x 68.45 um at 30% utilisation
+
+Setup misses at the slow cells. Over 200 endpoints fail there: gain_cal's span taken from the scaled band through
+a multiply and an add in one cycle (-0.83 ns), the integral accumulator's saturating sums (-0.57 ns), the
+shift-and-add divider and multipliers, and the relock's landing code. The logic closes at about 2.1 ns at the slow
+cells, longer than the 1.77 ns period at the band set's top at slow (4.51 GHz), so those paths need pipelining
+before the logic can follow band search to the top bands at slow. Hold is met at both corners. The bench costs
+about 950 s of wall time and 1,660 s of CPU on two threads, 649 s of it detailed routing, whose first passes meet
+about 1,840 metal-2 end-of-line violations at every utilisation tried from 30 to 45%.
+
 Corners
 -------
 
