@@ -19,6 +19,19 @@ fine DAC. ``lock`` rises once the loop sits at the detector's zero. A one-step c
 without a search; a larger one searches again. With ``preset_en`` high at reset the logic skips the search and
 calibration and starts from the preset codes, in geared acquisition, or in tracking with ``preset_track``.
 
+Results
+-------
+
+The table gives every row of the specification and every row of the project's own with its worst figure at each
+corner over the row's crossings and wire loads, the margin of the worst to its limit (negative where missed),
+where the figure comes from and the run that made it. "CI" names the spec stage of a clean-clone CI run and
+"sim" a ``signoff sim`` run of the bench, each at the commit given. Doubled wire loads stand in for the layout's.
+Rows marked pending are listed with their reasons in ``signoff/pending``. The goal ``power_with_logic_mw`` adds
+the logic's power from the flow to the analog power of the whole loop at typical: 1.21 mW and 4.33 mW give 5.5 mW
+against 13 mW.
+
+.. include:: results.rst
+
 Ports
 -----
 
@@ -345,7 +358,7 @@ Block figures
 
 This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
 the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from the spec stage of the clean-clone CI of commit 791fc72.
+section Results.
 
 Figures from ``signoff sim`` runs of the previous release's circuits, one bench and corner at a time: osc, tracking
 and vpref at commit 96f3f12, pfd_pump at e340cf2 (which changed only comments), the divider at ba2fc4a, and the
@@ -492,7 +505,7 @@ Doubled wire loads
 
 This section's figures come from the circuits before the ring's doubled current, the summed DAC reference and
 the filtered gate line, at the commits named in it. This release's figures for the same rows are in the
-README's results table, from the spec stage of the clean-clone CI of commit 791fc72.
+section Results.
 
 Nothing analog is drawn on this kit, so the layout step is stood in for by a rerun with every wire load doubled
 (``wire = 2``, 0.30 fF a net). The ring and the proportional node are the blocks whose margins this moves. The

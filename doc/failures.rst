@@ -659,3 +659,21 @@ Single-point current readings after bias_fast falls
    next, so single readings of a step near 0.1 code ranged from -0.47 to +0.76 codes. The bias_start bench now
    reads 1 ns means.
 
+
+A co-simulated port wider than 32 bits
+   Carrying the monitor's 11 bits out on the same d_cosim output port as the 34 code bits made the co-simulation
+   hang: an Icarus port of 32 bits ran in 7 s, one of 33 bits never finished. The monitor's bits now leave on a
+   second port and a dac_bridge of their own, with no inverters or loads, so the loop's code nets are unchanged.
+
+Logic that misses setup at the kit's slow cells
+   The first flow run of ``ctrl`` at 800 MHz with a 5% derate left -0.83 ns of setup slack at the SS Liberty (flow
+   bench, commit f9ef323), over 200 endpoints failing. gain_cal takes the span of the band in use through a
+   multiply and an add in the cycle after the band is scaled, and the integral accumulator forms its saturating
+   sums in one cycle, which the code had assumed fits 1.25 ns. Both need another register stage. Full repair in
+   the flow moved the slack by 9 ps, so the row stays pending until the long paths are pipelined.
+
+A flow bench over its plan
+   The plan allows 8 minutes for the flow bench. Detailed routing of about 10,900 cells alone takes 11 minutes on
+   two threads, because its first passes meet about 1,840 metal-2 end-of-line violations at every utilisation
+   tried from 30 to 45%. Trimmed repair, 30% utilisation and one site of cell padding brought the bench from
+   1,358 s to about 950 s of wall time. Its time-out is 40 minutes.
