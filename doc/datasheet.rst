@@ -1468,11 +1468,12 @@ Bench cost
 ----------
 
 Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The table gives them from the spec
-stage of the clean-clone CI run of commit 791fc72, on 8 cores with up to eight simulations at once. A run is one
-corner, or one point of a bench that runs several. The osc and model benches run six times, because the
-doubled-wire rows rerun them. The planted faults rerun the logic bench once, the model bench at each corner, the
-osc bench at each corner, the prop bench and the band_ends bench at slow and fast twice. The same code has taken
-up to twice the CPU on another machine.
+stage of the clean-clone CI run of commit 3fc0f85, on 8 cores with up to eight simulations at once, and for the
+flow and ring_mc benches, which came after it, from their ``signoff sim`` runs. A run is one corner, or one point
+of a bench that runs several. The osc and model benches run six times, because the doubled-wire rows rerun them.
+The planted faults rerun the logic bench once, the model bench at each corner, the osc bench at each corner, the
+prop bench and the band_ends bench at slow and fast twice. The same code has taken up to twice the CPU on another
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -1484,105 +1485,116 @@ up to twice the CPU on another machine.
      - CPU in CI
    * - loop
      - 3
-     - 3,045 s tt, 3,111 s slow, 4,668 s fast (its transistor run at 1 ps); the held runs take 371 to 653 s of it
+     - 2,445 s tt, 2,486 s slow, 3,792 s fast (its transistor run at 1 ps), held runs included
      - 280,979 to 366,027
-     - 180.4 min
-   * - lock (tt)
-     - 1
-     - 3,372 s (49 cycles, presets and held run included)
-     - 129,300
-     - 56.2 min
-   * - model
-     - 6
-     - 701 to 1,337 s (1,337 s at fast, whose grid runs at 2 ps)
-     - 108,636 to 150,089
-     - 89.8 min
+     - 145.4 min
    * - osc
      - 6
-     - 545 to 1,043 s (945 and 1,043 s at fast)
+     - 362 to 1,299 s (1,299 s at fast)
      - 40,134 to 70,860
-     - 70.5 min
+     - 96.2 min
+   * - model
+     - 6
+     - 672 to 1,236 s (1,236 s at fast, whose grid runs at 2 ps)
+     - 119,720 to 172,228
+     - 82.1 min
+   * - lock (tt)
+     - 1
+     - 2,548 s (49 cycles, presets and held run included)
+     - 129,300
+     - 42.5 min
    * - divider
      - 3
-     - 692 to 709 s
-     - about 198,900
-     - 35.0 min
+     - 649 to 769 s
+     - about 198,940
+     - 34.5 min
+   * - flow (tt)
+     - 1
+     - 1,659 s (ORFS on two threads, 649 s wall of it detailed routing; sim at commit f9ef323)
+     - none
+     - 27.7 min
+   * - ring_mc (tt)
+     - 1
+     - 836 s (20 seeds at two points, two at once; sim at commit 9b43fdf)
+     - 89,286
+     - 13.9 min
    * - band_ends
      - 11 (three corners and eight crossings)
-     - 56 to 185 s
+     - 48 to 108 s
      - 6,091 to 12,165
-     - 19.5 min
-   * - drift
-     - 3
-     - 278 to 375 s
-     - 24,047 to 30,420
-     - 15.6 min
+     - 12.8 min
    * - tracking
      - 3
-     - 160 to 366 s (slow and fast rerun typical as their reference)
+     - 142 to 309 s (slow and fast rerun typical as their reference)
      - 29,870 to 59,760
-     - 14.3 min
+     - 12.2 min
+   * - drift
+     - 3
+     - 196 to 251 s
+     - 24,047 to 30,420
+     - 10.8 min
    * - pfd_pump
      - 3
-     - 118 to 294 s
+     - 109 to 259 s
      - 67,664 to 165,466
-     - 8.9 min
+     - 8.0 min
    * - bbpd
      - 3
-     - 102 to 117 s
+     - 93 to 100 s
      - about 128,600
-     - 5.5 min
-   * - bias_start
-     - 12 (R and C at 0.8 and 1.2 at each corner)
-     - 19 to 27 s
-     - 6,028 to 6,205
-     - 4.5 min
+     - 4.9 min
    * - logic
      - 1
-     - 257 s (Icarus under cocotb, no time steps)
+     - 258 s (Icarus under cocotb, no time steps)
      - none
      - 4.3 min
-   * - prop
-     - 6
-     - 18 to 39 s
-     - 1,612 to 2,811
-     - 2.4 min
+   * - bias_start
+     - 12 (R and C at 0.8 and 1.2 at each corner)
+     - 16 to 18 s
+     - 6,028 to 6,205
+     - 3.5 min
    * - gm_mc (tt)
      - 1
-     - 179 s (20 seeds and the nominal devices, at commit 08cb8ff)
+     - 204 s (20 seeds and the nominal devices)
      - 1,441
-     - 3.0 min
+     - 3.4 min
+   * - prop
+     - 6
+     - 16 to 34 s
+     - 1,612 to 2,811
+     - 2.0 min
    * - vpref
      - 3
-     - 21 to 43 s
+     - 19 to 39 s
      - 1,452 to 2,651
-     - 1.4 min
+     - 1.3 min
    * - monitor_ref
      - 1
      - 0.1 s (Python, no time steps)
      - none
      - 0.0 min
    * - Sum
-     - 
-     - 
-     - 
-     - about 511 min
+     -
+     -
+     -
+     - about 506 min
 
-The sum is over the plan's 480 minutes, and the loop bench at fast takes 77.8 minutes of CPU against 75, because
-the held runs that aim the lock and loop benches' fine codes came with this release (about 26 minutes in all) and
-the cold-start bench's runs grew threefold. Its two threads run side by side, so its wall time at fast was about
-60 minutes under the 75-minute time-out. The spec stage of that run took 3,909 s and the whole run 65 min 22 s,
-with the planted faults not yet run (they stopped on two entries that shared a patch without a name). A shorter
-held window changed the held reading at slow by 155 ppm, about four fine codes, so it was left as it is until the
-benches can be run again. signoff starts its runs in the order of the rows, eight at a time, and the locked file
-lists the whole-loop rows first, so the lock bench and the three loop runs start at once and the rest fill the
-other cores.
+The sum is over the plan's 480 minutes by about 26. The spec stage of commit 3fc0f85 printed 464 minutes, and
+the flow (28 minutes) and ring_mc (14 minutes) benches came after it. The flow bench alone runs twice the plan's
+8 minutes of wall time, because detailed routing of the logic takes 11 minutes (design failures, A flow bench over
+its plan). The loop bench at fast takes 63 minutes of CPU against 75. Its two threads run side by side, so its
+wall time was about 50 minutes, and it is the longest single job of the spec stage.
 
-Every bench but lock and loop runs at niceness 5, so that the whole-loop runs keep their cores while the rest fill
-the others. signoff then runs the planted faults side by side, each with one job, so a fault whose row spans three
-corners runs them one after another. The model bench therefore runs its independent simulations at once, up to
-four of them, with each run's CPU read from its own process. The clean-clone CI of commit e7eae6e took
-89 min 14 s on this machine, 3,029 s of it the spec stage and 2,317 s the planted faults, and the landing CI of
-the release after it stopped at 119 min 46 s, when the pump fault's model bench passed its 60-minute time-out. In
-a run of the planted faults alone on this machine at commit 31c27a5, with the lock bench and another
-simulation running beside them, the pump fault took 20 minutes, the ring fault 14 minutes and the rest at most 11.
+signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the whole-loop rows
+first, so the lock bench and the three loop runs start at once and the rest fill the other cores. Every bench but
+lock and loop runs at niceness 5, so that the whole-loop runs keep their cores. signoff then runs the planted
+faults side by side, each with one job, so a fault whose row spans three corners runs them one after another. The
+model bench therefore runs its independent simulations at once: the pump, grid and detector runs together, the
+ring's ISF runs beside the pulse runs once the Kp runs are done, and the closed-loop cases three at a time, each
+ngspice run's CPU read from its own process.
+
+The clean-clone CI of commit 3fc0f85 took 71 min 55 s on this machine, 3,231 s of it the spec stage and
+1,073 s the planted faults (the pump fault 17 min 52 s, the ring fault 13 min), and its landing CI took
+85 min 23 s. Moving the ISF runs and running the closed-loop cases at once left every model figure unchanged at
+tt and fast at both wire loads (``signoff sim`` at commit 7151188), and took the closed-loop cases at fast from
+about 2 minutes to 45 to 75 seconds under load.

@@ -707,8 +707,11 @@ the run that shows it (``signoff sim`` of the named bench at the named commit).
        the release after it stopped at 119 min 46 s, when the pump fault, whose model bench ran its three corners
        and its block simulations one after another, passed its 60-minute time-out. The model bench now runs its
        independent simulations at once and every bench but lock and loop runs at niceness 5. The planted faults
-       alone then took 20 minutes on this machine (commit 31c27a5, every fault caught). Open: the 90-minute plan
-       on the machine that runs CI, and the CPU sum over 480 minutes.
+       alone then took 20 minutes on this machine (commit 31c27a5, every fault caught). The clean-clone CI of
+       commit 3fc0f85 took 71 min 55 s on this machine and its landing CI 85 min 23 s, within the 90-minute
+       plan. The model bench's ISF runs now start beside its pulse runs and its closed-loop cases run three at a
+       time, which shortens the pump fault's three corners. Open: the CPU sum, 464 minutes at commit 3fc0f85 and
+       about 506 with the flow and ring_mc benches that came after it.
 
 Review of the quiet reference
 -----------------------------
