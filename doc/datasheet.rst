@@ -27,8 +27,8 @@ corner over the row's crossings and wire loads, the margin of the worst to its l
 where the figure comes from and the run that made it. "CI" names the spec stage of a clean-clone CI run and
 "sim" a ``signoff sim`` run of the bench, each at the commit given. Doubled wire loads stand in for the layout's.
 Rows marked pending are listed with their reasons in ``signoff/pending``. The goal ``power_with_logic_mw`` adds
-the logic's power from the flow to the analog power of the whole loop at typical: 1.21 mW and 4.33 mW give 5.5 mW
-against 13 mW.
+the logic's power from the flow to the analog power of the whole loop at typical: 1.21 mW and 4.85 mW give
+6.06 mW against 13 mW.
 
 .. include:: results.rst
 
@@ -287,10 +287,10 @@ at 0.77 V and 0 C, not the loop's corners.
 .. figure:: plots/logic_layout.png
    :width: 60%
 
-   Routed logic, 68.45 um square (``scripts/layout_png.py`` from the flow bench under ``signoff sim`` at commit
-   f9ef323).
+   Routed logic before the frequency monitor was added, 68.45 um square (``scripts/layout_png.py`` from the flow
+   bench under ``signoff sim`` at commit f9ef323).
 
-Figures from ``signoff sim`` of the flow bench at commit f9ef323, before the frequency monitor was added:
+Figures from ``signoff sim`` of the flow bench at commit b3db80a, with the frequency monitor:
 
 .. list-table::
    :header-rows: 1
@@ -303,23 +303,23 @@ Figures from ``signoff sim`` of the flow bench at commit f9ef323, before the fre
      - 0
    * - Worst setup slack at slow and fast, 5% derate (``flow_setup_slack``)
      - at least 0 ns
-     - -0.826 ns at slow (missed), +0.084 ns at fast
+     - -0.831 ns at slow (missed), +0.091 ns at fast
    * - Worst hold slack at slow and fast, 5% derate (``flow_hold_slack``)
      - at least 0 ns
-     - +0.042 ns at slow, +0.017 ns at fast
+     - +0.050 ns at slow, +0.020 ns at fast
    * - Power of the routed logic at 800 MHz, typical (``logic_power``)
      - at most 13 mW
-     - 4.33 mW
+     - 4.85 mW
    * - Logic cells, die
      -
-     - 10,930 cells with about 1,200 flip-flops, 68.45 x 68.45 um at 30% utilisation
+     - 11,322 cells, 69.31 x 69.31 um at 30% utilisation
 
 Setup misses at the slow cells. Over 200 endpoints fail there: gain_cal's span taken from the scaled band through
 a multiply and an add in one cycle (-0.83 ns), the integral accumulator's saturating sums (-0.57 ns), the
 shift-and-add divider and multipliers, and the relock's landing code. The logic closes at about 2.1 ns at the slow
 cells, longer than the 1.77 ns period at the band set's top at slow (4.51 GHz), so those paths need pipelining
 before the logic can follow band search to the top bands at slow. Hold is met at both corners. The bench costs
-about 950 s of wall time and 1,660 s of CPU on two threads, 649 s of it detailed routing, whose first passes meet
+about 930 s of wall time and 1,610 s of CPU on two threads, about 650 s of it detailed routing, whose first passes meet
 about 1,840 metal-2 end-of-line violations at every utilisation tried from 30 to 45%.
 
 Corners
@@ -1526,9 +1526,9 @@ machine.
      - 34.5 min
    * - flow (tt)
      - 1
-     - 1,659 s (ORFS on two threads, 649 s wall of it detailed routing; sim at commit f9ef323)
+     - 1,614 s (ORFS on two threads, about 650 s wall of it detailed routing; sim at commit b3db80a)
      - none
-     - 27.7 min
+     - 26.9 min
    * - ring_mc (tt)
      - 1
      - 836 s (20 seeds at two points, two at once; sim at commit 9b43fdf)
@@ -1593,10 +1593,10 @@ machine.
      -
      -
      -
-     - about 506 min
+     - about 505 min
 
-The sum is over the plan's 480 minutes by about 26. The spec stage of commit 3fc0f85 printed 464 minutes, and
-the flow (28 minutes) and ring_mc (14 minutes) benches came after it. The flow bench alone runs twice the plan's
+The sum is over the plan's 480 minutes by about 25. The spec stage of commit 3fc0f85 printed 464 minutes, and
+the flow (27 minutes) and ring_mc (14 minutes) benches came after it. The flow bench alone runs twice the plan's
 8 minutes of wall time, because detailed routing of the logic takes 11 minutes (design failures, A flow bench over
 its plan). The loop bench at fast takes 63 minutes of CPU against 75. Its two threads run side by side, so its
 wall time was about 50 minutes, and it is the longest single job of the spec stage.

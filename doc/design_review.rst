@@ -711,7 +711,7 @@ the run that shows it (``signoff sim`` of the named bench at the named commit).
        commit 3fc0f85 took 71 min 55 s on this machine and its landing CI 85 min 23 s, within the 90-minute
        plan. The model bench's ISF runs now start beside its pulse runs and its closed-loop cases run three at a
        time, which shortens the pump fault's three corners. Open: the CPU sum, 464 minutes at commit 3fc0f85 and
-       about 506 with the flow and ring_mc benches that came after it.
+       about 505 with the flow and ring_mc benches that came after it.
 
 Review of the quiet reference
 -----------------------------

@@ -25,7 +25,7 @@ SOURCES = {
 }
 SETTLING_ROWS = {"lock_every_corner", "settle_signs"}
 SETTLING = "settling run, behavioural ring fitted at the corner"
-WIRE_STAND_IN = "schematic, wire loads doubled as the layout stand-in"
+WIRE_STAND_IN = "wire loads doubled as the layout stand-in"
 
 
 class TableError(RuntimeError):
@@ -89,9 +89,10 @@ def source(spec):
     bench = spec["figure"].split(".")[0]
     if spec["name"] in SETTLING_ROWS:
         return SETTLING
+    found = SOURCES.get(bench, "schematic")
     if spec.get("at", {}).get("wire"):
-        return WIRE_STAND_IN
-    return SOURCES.get(bench, "schematic")
+        return f"{found.split(',')[0]}, {WIRE_STAND_IN}"
+    return found
 
 
 HEADINGS = ("Row", "Limit", "tt", "slow", "fast", "Margin", "From", "Run")
