@@ -1100,7 +1100,7 @@ path's slow return after its undershoot, so its own row ``settle_signs`` misses 
 from a fine code read from the chain, which misses the loop by 0.02 to 0.04%, so before the step it sits 2.5 ps
 early of the zero at tt with every sign early, and at slow it is still moving. Its spur is therefore read at a PFD
 skew of about 5 ps at tt instead of 2 ps, and it meets the row by 21 dB or more. An in-loop frequency reading at the
-presets, with reset held, would start it at the zero; it is not built (pending: ``case_spur_at_detector_zero``).
+presets, with reset held, would start it at the zero; that case is not built yet.
 At fast the integral path's correction of the step is too small to read: the dithered fine code moved by 0.01
 code over the response, against the 0.1 to 0.25 code that about seven late signs at shift 3 and a delay of 3.8
 cycles should give, within the dither's noise and masked by the drift before the step, so ``lock_sign`` misses

@@ -735,7 +735,9 @@ nothing else, ran no simulation, and reported eight faults by arithmetic.
        falls under 5 MHz of bandwidth and its zeta near 0.86.
      - serious
      - Open. A K = 8 core sized for 3.6% tracked -9.9% at slow and was not kept.
-     - The fixed-seed mismatch run of bias and prop (not built).
+     - The fixed-seed mismatch run of bias and prop, the gm_mc bench: sigma of gm*R 36.0% at tt (``signoff sim``
+       at commit 08cb8ff), with three recorded sizing attempts in the datasheet's section Mismatch of the
+       proportional gain.
    * - H2
      - The new reference's own mismatch is not reported, and the band set's ends clear the plan's 2.3 to 4.4 GHz
        by only about 2.5% at the worst crossings.
