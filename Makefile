@@ -7,11 +7,11 @@ RTL := $(sort $(wildcard rtl/*.sv))
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: all setup lock cases crossings plots rtl test pytest signoff pending clean
+.PHONY: all setup lock main cases crossings plots rtl test pytest signoff pending clean
 
-# main job: the whole loop at typical, its plots and the results table
+# main job: the whole loop and the oscillator at typical, and their plots
 all: setup
-	$(MAKE) --no-print-directory lock plots
+	$(MAKE) --no-print-directory main plots
 
 # Python packages, once for each change of requirements.txt
 setup: build/setup.stamp
@@ -23,6 +23,10 @@ build/setup.stamp: requirements.txt
 
 lock:
 	$(SIGNOFF) sim $(CONFIG) lock --corner tt
+
+# the lock bench and the osc bench that the plots read, side by side
+main:
+	$(SIGNOFF) sim $(CONFIG) lock osc --corner tt -j 3
 
 # recorded whole-loop runs too long for every CI run (signoff/cases.toml)
 cases:

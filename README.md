@@ -132,7 +132,7 @@ specification is served (numpy, scipy, control, cocotb, pytest), with matplotlib
 
 | Command | What it runs |
 |---|---|
-| `make` | installs the packages of `requirements.txt`, then runs the whole transistor loop at typical (the `lock` bench) and the plots |
+| `make` | installs the packages of `requirements.txt`, then runs the whole transistor loop (the `lock` bench) and the oscillator bench at typical, and draws the tuning curves and lock transient from them |
 | `make test` | installs the packages, compiles and synthesises the logic from source, then runs the Python and cocotb tests beside `signoff run` |
 | `make rtl` | the logic through Icarus and Yosys only |
 | `make cases` | recorded whole-loop runs too long for CI (`signoff/cases.toml`): the loop held in reset against the oscillator chain, and the loop at tt with fb 3 ns late |
