@@ -68,7 +68,11 @@ def make(folder, work, log_name, step, *targets):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         fail(f"FLOW_HOME does not name the flow ({flow_home!r})")
-    environment = dict(os.environ, TMPDIR="/tmp", RIDAL_SDC=str(SDC))
+    # Drop an outer make's flags: under `make test` they carry -j and its jobserver,
+    # and the stock flow's steps then race on their shared result files.
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "GNUMAKEFLAGS", "MAKELEVEL", "MAKEFILES")}
+    environment.update(TMPDIR="/tmp", RIDAL_SDC=str(SDC))
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={THREADS}", *targets]
     log = folder / log_name
