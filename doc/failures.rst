@@ -677,3 +677,10 @@ A flow bench over its plan
    two threads, because its first passes meet about 1,840 metal-2 end-of-line violations at every utilisation
    tried from 30 to 45%. Trimmed repair, 30% utilisation and one site of cell padding brought the bench from
    1,358 s to about 950 s of wall time. Its time-out is 40 minutes.
+
+A flow that broke under make test
+   The flow bench passed under ``signoff sim`` but stopped at the floorplan in the clean-clone CI of commit
+   652234a, with "No rule to make target 2_1_floorplan.sdc". CI runs signoff under ``make -j2``, whose flags and
+   named-pipe jobserver reach the stock flow's own make through the environment, so its steps ran in parallel and
+   raced on their shared result files. The bench now drops the outer make's variables before it calls the flow,
+   and a run under ``make -j2`` then passed the floorplan with every result file in place (commit 55b0963).
