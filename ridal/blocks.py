@@ -76,16 +76,21 @@ def evaluate(expression, params):
     return value(tree)
 
 
-def subckt_lines(text, name):
-    """Lines of one subcircuit, continuation lines joined, comments dropped."""
+def joined_lines(text):
+    """Lines of a netlist with each continuation line joined to the line before."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
+    return joined
+
+
+def subckt_lines(text, name):
+    """Lines of one subcircuit, continuation lines joined, comments dropped."""
     body = None
-    for line in joined:
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue

@@ -104,13 +104,7 @@ def copy_subckt(text, subckt, name):
 
 def _ports(text, subckt):
     # the .subckt line with its continuation lines
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
+    for line in blocks.joined_lines(text):
         words = line.split("$")[0].split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
             return [word for word in words[2:] if "=" not in word]
