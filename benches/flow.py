@@ -2,7 +2,6 @@
 """ctrl through the kit's stock OpenROAD flow."""
 
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ridal import flow  # noqa: E402
+from ridal import flow, spice  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "ctrl.sdc"
@@ -23,13 +22,6 @@ STAGE = Path("asap7") / "ctrl" / "base"
 
 def fail(message):
     sys.exit(f"flow: {message}")
-
-
-def cpu_seconds():
-    # CPU of this process and of every tool it has waited for
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + used.ru_utime + used.ru_stime
 
 
 def run_folder():
@@ -140,7 +132,7 @@ def main():
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"logic_power_mw = {figures['logic_power_mw']:.4f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.process_cpu_s():.1f}")
     # The flow has no simulator time steps
     print("steps = 0")
 

@@ -5,7 +5,6 @@ import dataclasses
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import tomllib
@@ -18,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
+from ridal import spice  # noqa: E402
 from ridal.rtl import parameter as rtl_parameter  # noqa: E402
 
 SEED = 20261221
@@ -162,13 +162,6 @@ def model_cases(sets):
             for label, ratio in (("low", 16), ("typical", 16), ("high", 10))]
 
 
-def cpu_seconds():
-    # CPU of this process and of every simulator it has waited for
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + used.ru_utime + used.ru_stime
-
-
 def shown(result):
     # the figures of a result on one line, without the bulky ones
     skip = {"name", "kind", "passed", "misses", "error", "series", "points", "steps", "refused"}
@@ -200,7 +193,7 @@ def closed_cases(folder):
             batches.append((gains, []))
         batches[-1][1].append(settings)
     for index, (gains, listing) in enumerate(batches):
-        started = cpu_seconds()
+        started = spice.process_cpu_s()
         names = [settings["name"] for settings in listing]
         print(f"logic: running {', '.join(names)} on {gains.corner}", flush=True)
         try:
@@ -213,16 +206,17 @@ def closed_cases(folder):
             results[name] = batch[name]
             if report(name, batch[name]):
                 misses.append(name)
-        print(f"logic: {len(names)} cases on {gains.corner} took {cpu_seconds() - started:.1f} s of CPU", flush=True)
+        spent = spice.process_cpu_s() - started
+        print(f"logic: {len(names)} cases on {gains.corner} took {spent:.1f} s of CPU", flush=True)
 
     # The model alone
     for name, run in model_cases(sets):
-        started = cpu_seconds()
+        started = spice.process_cpu_s()
         try:
             result = run()
         except Exception as error:  # a run that cannot finish counts as a failure
             result = {"passed": False, "misses": [f"raised {type(error).__name__}: {error}"]}
-        result["cpu_s"] = round(cpu_seconds() - started, 2)
+        result["cpu_s"] = round(spice.process_cpu_s() - started, 2)
         results[name] = result
         if report(name, result):
             misses.append(name)
@@ -313,7 +307,7 @@ def main():
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
         print(f"reset_bypass_errors = {bypass_errors}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
+    print(f"cpu_s = {spice.process_cpu_s():.2f}")
     print("steps = 0")
     if unknowns is None:
         sys.exit("logic: the reset test did not run")

@@ -277,7 +277,7 @@ def main():
     for name, (cpu, steps) in spent.items():
         print(f"loop: {name}: {cpu:.1f} s CPU, {steps} steps", flush=True)
     figures["spice_cpu_s"] = sum(run.cpu_s for run in runs) + settle_cpu
-    figures["cpu_s"] = model_bench.cpu_seconds()
+    figures["cpu_s"] = spice.process_cpu_s()
     figures["steps"] = sum(run.steps for run in runs) + settle_steps
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)

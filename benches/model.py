@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop model bench"""
 
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -239,12 +238,6 @@ def measure_detector(corner):
     falling = bbpd.flip_bracket(rows_fine[ladder.size:])
     offset = (sum(rising) + sum(falling)) / 4
     return offset, float(np.median(resolved)), float(np.nanmax(delays)), [coarse, fine]
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def show(figures):
@@ -644,7 +637,7 @@ def main():
     figures["jtf_peaking_db"] = max(estimate["jtf_peaking_db"], budget["jtf_peaking_db"])
     figures["zeta_low_alpha_half_sigma"] = min(estimate["zeta_low_alpha_half_sigma"],
                                                budget["zeta_low_alpha_half_sigma"])
-    figures["cpu_s"] = cpu_seconds()
+    figures["cpu_s"] = spice.process_cpu_s()
     figures["steps"] = sum(run.steps for run in runs)
     show(figures)
     for reason in unrun:

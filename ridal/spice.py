@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import time
 from dataclasses import dataclass, field, replace
@@ -9,6 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
+
+
+def process_cpu_s():
+    """CPU seconds of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 class SimulationError(RuntimeError):
     def __init__(self, message, cpu_s=0.0):
