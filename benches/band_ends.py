@@ -51,7 +51,7 @@ def reference_deck(corner):
         f"Vunit unit 0 {UNIT_DRAIN}",
         "",
         "* a path at every node for the operating point, 1 Gohm as in the oscillator benches",
-        ".options rshunt=1e9",
+        ".options rshunt=1e12",
     ]
     return "\n".join(lines)
 

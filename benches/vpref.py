@@ -43,7 +43,7 @@ def deck(corner, node, vring):
         f"Vhold vring 0 {vring:.5f}",
         f"Iinject 0 {node} dc 0 ac 1",
         # a path at every node for the operating point, 1 Gohm as in the oscillator benches
-        ".options rshunt=1e9",
+        ".options rshunt=1e12",
     ]
     return "\n".join(lines)
 

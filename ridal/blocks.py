@@ -149,7 +149,7 @@ def pump_deck(corner, codes=PUMP_CODES):
         "Vdn dn 0 0",
         "Ven en 0 0",
         *[f"Vc{bit} c{bit} 0 0" for bit in range(5)],
-        ".options rshunt=1e9",
+        ".options rshunt=1e12",
     ]
 
     # one operating point per code and direction, then both off
@@ -333,7 +333,7 @@ def pulse_deck(corner, band, fine, icp, up, down, stop, tmax):
             lines.append(f"C{name}{index} {name}{index} 0 {{0.15f*wire}}")
 
     lines.append(f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}")
-    lines.append(".options method=trap rshunt=1e9")
+    lines.append(".options method=trap rshunt=1e12")
     lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
     return "\n".join(lines)
 

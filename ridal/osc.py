@@ -213,7 +213,7 @@ def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE, ring_start=
         lines.append(f"Iextra vdd vring pwl({' '.join(points)})")
 
     # the shunt gives the operating point a path at every node, 0.7 nA at most
-    lines.append(".options method=trap rshunt=1e9")
+    lines.append(".options method=trap rshunt=1e12")
     lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
     return "\n".join(lines)
 

@@ -19,6 +19,10 @@ import lock  # noqa: E402
 
 PLL = ROOT / "spice" / "pll.sp"
 
+# Shunt every node with 1 Tohm, not 1 Gohm: the bias block's filtered gate
+# lines sit behind megaohms, where 1 Gohm pulls them by a millivolt.
+SHUNT = ".options rshunt=1e12"
+
 # ring fit at the preset code
 # vring settles within about 20 ps of a kick, so each window follows its kick closely.
 KICKS = (0.0, 12e-6, -12e-6, 24e-6, -24e-6)
@@ -333,7 +337,7 @@ def divider_deck(corner, frequency, stop, tmax):
     lines += ["", "* start one prescaler cycle before a reload, as the divider bench does",
               ".ic v(xcount.pq0)={0.9*vdd} v(xcount.pq1)=0 v(xcount.pq2)=0 v(xcount.pq3)=0",
               ".ic v(xcount.sq0)=0 v(xcount.sq1)=0 v(xcount.sq2)=0 v(xcount.fb_q)=0 v(xpre.a)=0 v(xpre.b)=0",
-              ".options method=trap", divider.OPTIONS,
+              ".options method=trap", SHUNT,
               f".tran 1p {stop:.6e} 0 {tmax:.3e}"]
     return "\n".join(lines)
 
@@ -579,7 +583,7 @@ def judge(corner, result, name="settle"):
 
 @contextlib.contextmanager
 def shunted_bias():
-    """Retry the lock bench's bias point with 1 Gohm on every node where it has no solution.
+    """Retry the lock bench's bias point with 1 Tohm on every node where it has no solution.
 
     At fast (-40 C) the operating point of bias, pump, prop and the DACs fails in
     gmin and source stepping, as the divider bench found for its own decks at that
@@ -593,8 +597,8 @@ def shunted_bias():
         except spice.SimulationError as error:
             if name != "lock_bias" or body.count("\n.op\n") != 1:
                 raise
-            print(f"{name}: {error}; again with {divider.OPTIONS}", flush=True)
-            return original(name, body.replace("\n.op\n", f"\n{divider.OPTIONS}\n.op\n"), *args, **keywords)
+            print(f"{name}: {error}; again with {SHUNT}", flush=True)
+            return original(name, body.replace("\n.op\n", f"\n{SHUNT}\n.op\n"), *args, **keywords)
 
     spice.run = retried
     try:

@@ -341,7 +341,7 @@ def test_bias_point_retried_with_shunts(monkeypatch):
             spice.run("lock_find_kring", "vdd vdd 0 0.7\n.tran 1p 1n\n")
     assert spice.run is fake
     assert [name for name, _ in bodies] == ["lock_bias", "lock_bias", "lock_find_kring"]
-    assert "\n.options rshunt=1e9\n.op\n" in bodies[1][1]
+    assert "\n.options rshunt=1e12\n.op\n" in bodies[1][1]
     print("bias point retried once with shunts")
 
 
