@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from ridal import cosim, measure, osc, spice
-from ridal.loop import bias_point, matching_fine
+from ridal.loop import chain_start
 
 REF_PERIOD = 4e-9
 # The 32 cycles judged must start after the decay from 100 ps, below about
@@ -28,13 +28,10 @@ REF_EDGE = 30e-12
 MAX_STEP = 2e-12
 SIGN_DELAY = 1e-9
 
-# The loop held in reset at the presets, its reference parked, runs its ring
-# free. With the ring at twice its current it ran 0.18 to 0.71% below the
-# chain's prediction (loop bench at every corner, commit 791fc72), more than
-# the proportional path pulls in within the run. The fine code is aimed again
-# from the reading over HELD_FROM to HELD_STOP.
-HELD_FROM = 8e-9
-HELD_STOP = 24e-9
+# the DAC gate line's hold through the start, well before the first fb edge
+PIN_RELEASE = 2e-9
+PIN_EDGE = 20e-12
+
 INCLUDES = [Path("spice/oscillator.sp"), Path("spice/pll.sp")]
 
 # proportional path at typical
@@ -91,10 +88,19 @@ def cycle_means(edges, time, wave):
     return np.array(means)
 
 
+def start_level(start, net="xpll.xosc.vbp"):
+    """The value that the .ic lines give one net."""
+    found = re.findall(rf"^\.ic v\({re.escape(net)}\)=([-+0-9.e]+)\s*$", start, re.M)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the loop's start gives {net} {len(found)} values, not one")
+    return float(found[0])
+
+
 def deck(corner, lines, start, stop, held=False):
     """The loop with its reference parked and reset held until steer() places and releases them."""
     vdd = corner.vdd
     reset = "0" if held else f"pulse(0 {vdd} 1 20p 20p 1 2)"
+    vbp = start_level(start)
     return f"""
 * supply, and the reference through 50 ohm with 30 ps edges and a pad load
 * vclear adds one pulse that clears the PFD before the first regular edge
@@ -124,7 +130,17 @@ vhold bias_hold 0 0
 vrst rst_n 0 {reset}
 {lines}
 
-* start from the bias point, the ring off its symmetric point
+* DAC gate line held at its start value through the start
+* With uic, every net without an ideal capacitor leaves its .ic value in the
+* first step and returns within about 50 ps, and that move kicked the line
+* by 0.16 mV at tt, which its 25 us filter keeps through any run. A switch
+* holds the line until PIN_RELEASE and then leaves it through 1e15 ohm.
+vpin pin 0 {vbp:.6f}
+vpinctl pin_control 0 pwl(0 1 {PIN_RELEASE:.3e} 1 {PIN_RELEASE + PIN_EDGE:.3e} 0)
+spin xpll.xosc.vbp pin pin_control 0 pin_switch
+.model pin_switch sw vt=0.5 vh=0 ron=1 roff=1e15
+
+* start from the chain's operating point, the ring off its symmetric point
 {start}
 .ic v(vdd)={vdd} v(xpll.xosc.r0)=0 v(xpll.xosc.r4)={vdd}
 .options method=trap
@@ -165,7 +181,7 @@ def steer(corner, fb_period, error):
 
 
 def start_conditions(corner, target):
-    """Preset codes from the oscillator chain, and the loop's bias point at those codes.
+    """Preset codes from the oscillator chain, and the loop's start from the chain's operating point there.
 
     Returns the codes, the chain's frequency at them, the co-simulation lines, the
     .ic lines, and the CPU seconds and steps spent.
@@ -177,9 +193,9 @@ def start_conditions(corner, target):
           f"{found['f_hz'] / 1e9:.5f} GHz predicted in the oscillator chain for {target / 1e9:.5f} GHz "
           f"({found['f_read_hz'] / 1e9:.5f} GHz read at fine {found['fine_read']}), "
           f"Kring {found['kring_hz_per_a'] / 1e12:.3f} MHz/uA", flush=True)
-    start, point, result = bias_point(corner, codes)
-    print(f"lock_bias: vbp {point['vbp']:.4f} vpref {point['vpref']:.4f} V, "
-          f"{len(point)} nets from the operating point", flush=True)
+    start, point, result = chain_start(corner, codes, "lock_start")
+    print(f"lock_start: vbp {point['xosc.vbp']:.6f} vpref {point['vpref']:.6f} vring {point['vring']:.4f} V, "
+          f"{len(start.splitlines())} nets from the chain's operating point", flush=True)
     lines = preset_lines(corner, codes)
     return codes, found["f_hz"], lines, start, found["cpu_s"] + result.cpu_s, found["steps"] + result.steps
 
@@ -193,34 +209,6 @@ def preset_lines(corner, codes, track=False, monitor=None):
     return "\n".join(cosim.spice_lines(corner.folder, codes["band"], codes["fine"], codes["icp"], corner.ratio,
                                        corner.vdd, inputs=LOGIC_INPUTS, supply=("vdd", "0"), track=track,
                                        monitor=monitor))
-
-
-def held_frequency(corner, lines, start, name="lock_held", max_step=MAX_STEP):
-    """ck0's frequency of the loop held in reset at the presets, its reference parked, and the run."""
-    body = deck(corner, lines, start, HELD_STOP, held=True).replace(f" 0 {MAX_STEP} uic", f" 0 {max_step:.3e} uic")
-    run = spice.run(name, body, corner, waves=["v(ck0)"], includes=INCLUDES)
-    try:
-        return osc.frequency(run.vectors["time"], run.vectors["v(ck0)"], corner.vdd / 2, HELD_FROM, HELD_STOP), run
-    except osc.MeasureError as error:
-        raise spice.SimulationError(f"{name}: the held run gave no frequency: {error}") from error
-
-
-def aimed_start(corner, codes, lines, start, wanted):
-    """Codes, co-simulation lines and .ic lines aimed at a frequency from the loop held at the presets.
-
-    Returns them with the frequency expected there and the runs spent.
-    """
-    f_held, held = held_frequency(corner, lines, start)
-    read = codes["fine"]
-    fine = matching_fine(read, f_held, codes["fine_step"], wanted)
-    print(f"lock_held: at fine {read} the held loop runs {f_held / 1e9:.6f} GHz; fine {fine} aims at "
-          f"{wanted / 1e9:.6f} GHz", flush=True)
-    expected = f_held + (fine - read) * codes["fine_step"]
-    if fine == read:
-        return codes, lines, start, expected, [held]
-    codes = {**codes, "fine": fine}
-    start, _, bias = bias_point(corner, codes)
-    return codes, preset_lines(corner, codes), start, expected, [held, bias]
 
 
 def released(run, corner, name):
@@ -245,11 +233,7 @@ def main():
     codes, f_chain, lines, start, cpu, steps = start_conditions(corner, target)
     print(f"preset_error_mhz = {(f_chain - target) / 1e6:.3f}", flush=True)
 
-    # aim the fine code from the loop held at the presets
-    codes, lines, start, f_loop, held = aimed_start(corner, codes, lines, start, target)
-    cpu += sum(run.cpu_s for run in held)
-    steps += sum(run.steps for run in held)
-    fb_period = corner.ratio / f_loop
+    fb_period = corner.ratio / f_chain
 
     # the locking run
     stop = LEAD_IN + CYCLES * REF_PERIOD + REF_PERIOD / 2

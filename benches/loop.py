@@ -54,14 +54,12 @@ STEPS = (lock.MAX_STEP, 1e-12)
 COLD_STEPS = (1e-12,)
 COLD = 0.0
 
-# The whole loop runs 0.041% below the oscillator chain at the same codes at
-# the loop's step (freerun case bench at tt, before the ring's doubled
-# current). The fine code is aimed with it first, then again from the loop
-# held in reset at that code (lock.held_frequency). The fb period read in the
-# run-in, one period after the divider's first real edge, disagreed with the
-# static error of the locked run by about 0.8 MHz at tt and 5 MHz at slow, so
-# it is not used.
-LOOP_AGAINST_CHAIN = -0.041e-2
+# The fine code is aimed from the oscillator chain's reading alone. The loop
+# starts from the chain's operating point at its codes, so that the DAC gate
+# line, which its 25 us filter holds through the run, sits where the chain had
+# it (freerun case bench). The fb period read in the run-in, one period after
+# the divider's first real edge, disagreed with the static error of the locked
+# run by about 0.8 MHz at tt and 5 MHz at slow, so it is not used.
 
 # nets of the logic's codes and of the monitor, as cosim.decode reads them
 CODE_NETS = tuple(cosim.OUTPUTS)
@@ -110,11 +108,15 @@ def detector(corner):
 
 
 def pulses(corner, band, fine, icp):
-    """alpha per pump code, carry and frequency from up and dn pulses at the run's codes."""
+    """alpha per pump code, carry and frequency from up and dn pulses at the run's codes.
+
+    The two pulse runs go one after the other, since they run beside the
+    transistor run.
+    """
     slots, stop = blocks.pulse_schedule()
     print(f"loop: pump pulses of {', '.join(f'{width * 1e12:g}' for _, width in slots)} ps at band {band}, "
           f"fine {fine}, icp {icp}", flush=True)
-    up, down = blocks.pulse_runs("loop_pulse", corner, band, fine, icp, slots, stop)
+    up, down = blocks.pulse_runs("loop_pulse", corner, band, fine, icp, slots, stop, workers=1)
     edges, advances = blocks.edge_advance((down.vectors["time"], down.vectors["v(ck0)"]),
                                           (up.vectors["time"], up.vectors["v(ck0)"]), corner.vdd / 2,
                                           slots[0][0])
@@ -181,11 +183,6 @@ def steer(corner, fb_period, error):
     return lines
 
 
-def bias_start(corner, codes, name="loop_bias"):
-    """The loop's .ic lines from the bias deck's operating point, or from its settling where that fails."""
-    return loop.start_point(corner, codes, name)
-
-
 def transistor_run(corner, body, lines):
     """The steered whole-loop run at the first largest step of STEPS that does not stall.
 
@@ -234,10 +231,8 @@ def settling(corner, found):
     """Figures of the settling run from the chain's own presets, named settle_*, with its CPU and steps.
 
     The settling run starts in geared acquisition at the code the chain found,
-    aimed again from its own deck held in reset, not at the transistor run's
-    code for the detector's zero. It runs in its
-    own folder, with its own bias point and compiled logic, beside the
-    transistor run.
+    not at the transistor run's code for the detector's zero. It runs in its
+    own folder, with its own start and compiled logic, beside the transistor run.
     """
     folder = corner.folder / SETTLING_FOLDER
     folder.mkdir(exist_ok=True)
@@ -245,14 +240,14 @@ def settling(corner, found):
     target = corner.ratio * F_REF
     codes = {"band": found["band"], "fine": found["fine"], "icp": lock.pump_code(found["kring_hz_per_a"], target),
              "kring": found["kring_hz_per_a"], "fine_step": found["fine_step_hz"]}
-    start, _, bias = bias_start(corner, codes)
+    start, _, chain = loop.chain_start(corner, codes, "settle_start")
     lines = lock.preset_lines(corner, codes)
     figures = settle.run(corner, presets=(codes, found["f_hz"], lines, start, 0.0, 0))
     if "settle_pp_ps" not in figures:
         raise LoopError("the settling run returned no settle_pp_ps")
     named = {name if name.startswith("settle_") else f"settle_{name}": value for name, value in figures.items()
              if name not in ("error", "cpu_s", "steps")}
-    return named, figures["cpu_s"] + bias.cpu_s, figures["steps"] + bias.steps
+    return named, figures["cpu_s"] + chain.cpu_s, figures["steps"] + chain.steps
 
 
 def main():
@@ -260,17 +255,19 @@ def main():
     target = corner.ratio * F_REF
     print(f"loop: corner {corner.name}, N = {corner.ratio}", flush=True)
 
-    # presets from the oscillator chain
-    found = osc.find_code(corner, target, name="loop_find")
-    spent = {"presets": (found["cpu_s"], found["steps"])}
-    icp = lock.pump_code(found["kring_hz_per_a"], target)
-    print(f"loop_find: band {found['band']} fine {found['fine']} icp {icp}, {found['f_hz'] / 1e9:.5f} GHz predicted, "
-          f"fine gain {found['fine_step_hz'] / 1e3:.1f} kHz a code", flush=True)
-
-    # the settling run from the chain's presets, beside everything that follows
+    # One run goes beside the main line at a time, so that the bench keeps
+    # two simulations at once: the detector beside the presets, then the
+    # settling run and the pump pulses beside the transistor run.
+    spent = {}
     with ThreadPoolExecutor(1) as beside:
+        detector_run = beside.submit(detector, corner)
+        found = osc.find_code(corner, target, name="loop_find")
+        spent["presets"] = (found["cpu_s"], found["steps"])
+        icp = lock.pump_code(found["kring_hz_per_a"], target)
+        print(f"loop_find: band {found['band']} fine {found['fine']} icp {icp}, {found['f_hz'] / 1e9:.5f} GHz "
+              f"predicted, fine gain {found['fine_step_hz'] / 1e3:.1f} kHz a code", flush=True)
         settling_run = beside.submit(settling, corner, found)
-        figures, runs = transistor_figures(corner, found, spent)
+        figures, runs = transistor_figures(corner, found, spent, detector_run, beside)
         settled, settle_cpu, settle_steps = settling_run.result()
     spent["settling run"] = (settle_cpu, settle_steps)
     figures = {**settled, **figures}
@@ -289,14 +286,18 @@ def monitor_limits(ratio):
 
 
 def loop_start(corner, band, fine, icp):
-    """The .ic lines, bias point, co-simulation lines and bias run of the loop at the codes."""
+    """The .ic lines, chain operating point, co-simulation lines and operating-point run of the loop at the codes."""
     codes = {"band": band, "fine": fine, "icp": icp}
-    start, point, bias = bias_start(corner, codes)
-    return start, point, lock.preset_lines(corner, codes, track=True, monitor=monitor_limits(corner.ratio)), bias
+    start, point, chain = loop.chain_start(corner, codes, "loop_start")
+    return start, point, lock.preset_lines(corner, codes, track=True, monitor=monitor_limits(corner.ratio)), chain
 
 
-def transistor_figures(corner, found, spent):
-    """The transistor run from the chain's presets, and its figures beside the model's; its runs and CPU."""
+def transistor_figures(corner, found, spent, detector_run, beside):
+    """The transistor run from the chain's presets, and its figures beside the model's; its runs and CPU.
+
+    detector_run is the detector's future; the pump pulses go to the executor
+    beside once the run's codes are known.
+    """
     ratio = corner.ratio
     target = ratio * F_REF
     band = found["band"]
@@ -304,45 +305,29 @@ def transistor_figures(corner, found, spent):
     shift = model.tracking_shift(rtl.parameter("DC_DEFAULT"), ratio)
     runs = []
 
-    # gains the way the loop applies them
-    alpha_per_code, carry, pulse_hz, pulse_runs = pulses(corner, band, found["fine"], icp)
-    runs += pulse_runs
-    spent["pulses"] = (sum(run.cpu_s for run in pulse_runs), sum(run.steps for run in pulse_runs))
-    alpha = alpha_per_code * icp
-    print(f"loop: alpha {alpha:.4f} at icp {icp}, carry {carry:.4f}, at {pulse_hz / 1e9:.5f} GHz", flush=True)
-
     # detector's zero against the PFD's
-    zero, pfd_zero, decision, detector_runs = detector(corner)
+    zero, pfd_zero, decision, detector_runs = detector_run.result()
     runs += detector_runs
     spent["detector"] = (sum(run.cpu_s for run in detector_runs), sum(run.steps for run in detector_runs))
     skew = zero - pfd_zero
     print(f"loop: detector's zero {zero * 1e12:.3f} ps, PFD's zero {pfd_zero * 1e12:.3f} ps, skew "
           f"{skew * 1e12:.3f} ps, decision {decision * 1e12:.2f} ps", flush=True)
 
-    # fine code that holds the loop at the detector's zero
-    f_hold = loop.hold_frequency(target, alpha, skew, F_REF)
-    fine = loop.matching_fine(found["fine_read"], found["f_read_hz"], found["fine_step_hz"],
-                              f_hold / (1 + LOOP_AGAINST_CHAIN))
-    start, point, lines, bias = loop_start(corner, band, fine, icp)
-    runs.append(bias)
-    f_loop = (found["f_read_hz"] + (fine - found["fine_read"]) * found["fine_step_hz"]) * (1 + LOOP_AGAINST_CHAIN)
+    # Aim the fine code that holds the loop at the detector's zero with the
+    # pump code's alpha from the block figures. The pulse alpha, measured
+    # beside the run, moves that aim by under a tenth of a fine code.
+    alpha_set = lock.alpha_at(icp, found["kring_hz_per_a"], target)
+    f_hold = loop.hold_frequency(target, alpha_set, skew, F_REF)
+    fine = loop.matching_fine(found["fine_read"], found["f_read_hz"], found["fine_step_hz"], f_hold)
+    f_loop = found["f_read_hz"] + (fine - found["fine_read"]) * found["fine_step_hz"]
+    start, point, lines, chain = loop_start(corner, band, fine, icp)
+    runs.append(chain)
+    spent["start"] = (chain.cpu_s, chain.steps)
+    print(f"loop: fine {fine} for {f_hold / 1e9:.6f} GHz in the loop at alpha {alpha_set:.4f}, "
+          f"{f_loop / 1e9:.6f} GHz predicted there by the chain, vbp {point['xosc.vbp'] * 1e3:.4f} mV", flush=True)
 
-    # aim the fine code again from the loop held at the presets
-    f_held, held = lock.held_frequency(corner, lines, start, name="loop_held",
-                                       max_step=(COLD_STEPS if corner.temp < COLD else STEPS)[0])
-    runs.append(held)
-    spent["held run"] = (held.cpu_s, held.steps)
-    aimed = loop.matching_fine(fine, f_held, found["fine_step_hz"], f_hold)
-    print(f"loop: held at fine {fine} the ring runs {f_held / 1e9:.6f} GHz, "
-          f"{(f_held / f_loop - 1) * 100:+.3f}% from the chain's {f_loop / 1e9:.6f} GHz; fine {aimed} aims at "
-          f"{f_hold / 1e9:.6f} GHz", flush=True)
-    if aimed != fine:
-        start, point, lines, bias = loop_start(corner, band, aimed, icp)
-        runs.append(bias)
-    f_loop = f_held + (aimed - fine) * found["fine_step_hz"]
-    fine = aimed
-    print(f"loop: fine {fine} for {f_hold / 1e9:.6f} GHz in the loop, {f_loop / 1e9:.6f} GHz predicted there, "
-          f"vpref {point['vpref']:.4f} V", flush=True)
+    # gains the way the loop applies them, beside the transistor run
+    pulse_run = beside.submit(pulses, corner, band, fine, icp)
 
     # the transistor run
     stop = RUN_IN + CYCLES * lock.REF_PERIOD + lock.REF_PERIOD / 2
@@ -376,6 +361,14 @@ def transistor_figures(corner, found, spent):
     # spur before the step, from the ring's own edges
     record = ring[(ring >= fb_edges[SPUR_FROM]) & (ring < refs[STEP_CYCLE])]
     spur = measure.spur_dbc(record, F_REF)
+
+    # pulse gains from beside the run
+    alpha_per_code, carry, pulse_hz, pulse_runs = pulse_run.result()
+    runs += pulse_runs
+    spent["pulses"] = (sum(run.cpu_s for run in pulse_runs), sum(run.steps for run in pulse_runs))
+    alpha = alpha_per_code * icp
+    print(f"loop: alpha {alpha:.4f} at icp {icp} from the pulses ({alpha_set:.4f} set), carry {carry:.4f}, at "
+          f"{pulse_hz / 1e9:.5f} GHz", flush=True)
 
     # response to the step against the model's
     measured, baseline = loop.response(error, STEP_CYCLE, BASELINE)
@@ -463,6 +456,7 @@ def transistor_figures(corner, found, spent):
         "window_ring_cycles": window,
         **({"monitor_count": reading["count"], "monitor_error": abs(reading["count"] - 2 * ratio)} if reading else {}),
         "alpha_pulse": alpha,
+        "alpha_set": alpha_set,
         "carry": carry,
         "model_delay_cycles": model.delay_at(gains, ratio),
         "tracking_shift": shift,

@@ -338,12 +338,13 @@ def pulse_deck(corner, band, fine, icp, up, down, stop, tmax):
     return "\n".join(lines)
 
 
-def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS):
+def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS, workers=2):
     """The same deck twice, pulsed on up in every slot and on dn in every slot, at one largest step.
 
     Both runs start alike and share the step limit, so the drift of the start
     cancels between them, while each slot moves them apart by the sum of its
     up and dn moves. Both move to the next smaller step when either stalls.
+    workers runs them side by side, or one after the other with 1.
     """
     def run(label, up, down, tmax):
         body = pulse_deck(corner, band, fine, icp, up, down, stop, tmax)
@@ -352,7 +353,7 @@ def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS
     # both at once
     lost = 0.0
     for tmax in max_steps:
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(workers) as pool:
             jobs = [pool.submit(run, label, up, down, tmax) for label, up, down in (("up", slots, []), ("dn", [], slots))]
         failures = [job.exception() for job in jobs if job.exception() is not None]
         if not failures:

@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from ridal import measure, model, spice
+from ridal import measure, model, osc, spice
 
 # cycles of the sign-level model, the fewest run_lock takes
 MODEL_CYCLES = model.LOCK_SIGNS
@@ -120,6 +120,56 @@ def start_point(corner, codes, name):
             raise
     print(f"{name}: no operating point at the corner, settled from the one at 25 C instead", flush=True)
     return settled_bias_point(corner, codes, name=f"{name}_settled")
+
+
+# top-level nets of the oscillator chain that are nets of the loop's deck too
+CHAIN_PORTS = {"vp": "xpll.vp", "vpref": "xpll.vpref", "vring": "xpll.vring", "tap0": "xpll.tap0",
+               "tap4": "xpll.tap4"}
+CHAIN_CODES = re.compile(r"(band[0-4]|fine\d|icp[0-4]|cp_en0|ck[0-7])")
+
+
+def chain_nets(point):
+    """The loop's .ic lines from the oscillator chain's operating point, its nets renamed into the loop's deck.
+
+    Every net of the oscillator level, the code nets and the phases keep their
+    value; the chain's own supplies and code drivers are left out.
+    """
+    names = {}
+    for node, value in point.items():
+        if "#" in node or "%" in node or node in ("xosc.r0", "xosc.r4"):
+            continue
+        if node.startswith("xosc."):
+            names[f"xpll.{node}"] = value
+        elif node in CHAIN_PORTS:
+            names[CHAIN_PORTS[node]] = value
+        elif CHAIN_CODES.fullmatch(node):
+            names["cp_en" if node == "cp_en0" else node] = value
+    missing = [net for net in ("xpll.xosc.vbp", "xpll.xosc.vbg", "xpll.vpref", "xpll.vp", "xpll.vring")
+               if net not in names]
+    if missing:
+        raise spice.SimulationError(f"chain operating point: {', '.join(missing)} missing")
+    return "\n".join(f".ic v({net})={value:.6f}" for net, value in sorted(names.items()))
+
+
+def chain_start(corner, codes, name):
+    """.ic lines of the loop from the oscillator chain's operating point at the codes, the point and the run.
+
+    The whole loop starts from the state in which the chain that found its
+    codes holds them, so that the DAC gate line, which its 25 us filter keeps
+    through any run, sits where the chain had it.
+    """
+    body = osc.chain(corner, [(0.0, codes["band"], codes["fine"])], 1e-9, icp=codes["icp"])
+    tran = re.search(r"^\.tran .*$", body, re.M)
+    if not tran:
+        raise spice.SimulationError(f"{name}: the oscillator chain holds no .tran line")
+    result = spice.run(name, body.replace(tran.group(0), ".op"), corner, control=["print all"],
+                       includes=[osc.LEVEL])
+    point = {}
+    for line in result.log.read_text(errors="replace").splitlines():
+        hit = re.match(r"^\s*([a-z][\w.#%]*)\s*=\s*([-+0-9.e]+)\s*$", line, re.I)
+        if hit:
+            point[hit.group(1).lower()] = float(hit.group(2))
+    return chain_nets(point), point, result
 
 
 def hold_frequency(target, alpha, skew, f_ref):

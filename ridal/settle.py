@@ -1,6 +1,5 @@
 """Settling run with a fitted behavioural oscillator."""
 
-import contextlib
 import math
 import re
 import sys
@@ -8,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ridal import loop, measure, osc, spice
-from ridal.loop import RING_SUPPLY, matching_fine
+from ridal import measure, osc, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -496,24 +494,27 @@ def settle_deck(corner, lines, start, stop, max_step, held=False):
     return text
 
 
-def held_frequency(corner, ring, level, lines, start, max_step):
-    """The fitted ring's frequency at the mean vring of the settling deck held in reset, and the run.
-
-    The deck's reference is parked and reset held over lock.HELD_STOP, so the
-    behavioural ring runs at what the transistor blocks give it in the loop.
-    """
-    body = level + "\n" + settle_deck(corner, lines, start, lock.HELD_STOP, max_step, held=True)
-    result = spice.run("settle_held", body, corner, waves=["v(xpll.vring)"], includes=[])
-    vring = loop.time_average(result.vectors["time"], result.vectors["v(xpll.vring)"], lock.HELD_FROM,
-                              lock.HELD_STOP)
-    frequency = float(np.polynomial.polynomial.polyval(vring - ring["v0"], ring["frequency"]))
-    return frequency, vring, result
+# nets of the chain's operating point that the settling deck holds: the
+# oscillator level's transistor blocks, the proportional nets and the codes
+SETTLE_NETS = re.compile(r"xpll\.(vp|vpref|vring|xosc\.(vbp|vbg|ibias|(xbias|xpump|xprop|xband|xfine)\..+))"
+                         r"|band\d|fine\d|icp\d|cp_en")
+START_LINE = re.compile(r"^\.ic v\(([^)]+)\)=(\S+)$")
 
 
-def held_start(corner, codes):
-    """.ic and co-simulation lines of the settling run at the codes, its bias run."""
-    start, _, bias = loop.start_point(corner, codes, "settle_bias")
-    return start, lock.preset_lines(corner, codes), bias
+def settle_start(start, vring):
+    """The loop's .ic lines from the chain cut to the nets of the settling deck, vring at the fitted ring's level."""
+    kept = []
+    for line in start.splitlines():
+        hit = START_LINE.match(line.strip())
+        if not hit:
+            raise FitError(f"not a single .ic line: {line!r}")
+        if SETTLE_NETS.fullmatch(hit.group(1)):
+            kept.append(line.strip() if hit.group(1) != "xpll.vring" else f".ic v(xpll.vring)={vring:.6f}")
+    if sum(line.startswith(".ic v(xpll.vring)=") for line in kept) != 1:
+        raise FitError("the start holds no single vring line")
+    if not any(line.startswith(".ic v(xpll.xosc.vbp)=") for line in kept):
+        raise FitError("the start holds no vbp line")
+    return "\n".join(kept)
 
 
 def settling_cycles(alpha):
@@ -581,32 +582,6 @@ def judge(corner, result, name="settle"):
     }
 
 
-@contextlib.contextmanager
-def shunted_bias():
-    """Retry the lock bench's bias point with 1 Tohm on every node where it has no solution.
-
-    At fast (-40 C) the operating point of bias, pump, prop and the DACs fails in
-    gmin and source stepping, as the divider bench found for its own decks at that
-    temperature. The lock bench runs at typical alone and has no such retry.
-    """
-    original = spice.run
-
-    def retried(name, body, *args, **keywords):
-        try:
-            return original(name, body, *args, **keywords)
-        except spice.SimulationError as error:
-            if name != "lock_bias" or body.count("\n.op\n") != 1:
-                raise
-            print(f"{name}: {error}; again with {SHUNT}", flush=True)
-            return original(name, body.replace("\n.op\n", f"\n{SHUNT}\n.op\n"), *args, **keywords)
-
-    spice.run = retried
-    try:
-        yield
-    finally:
-        spice.run = original
-
-
 def run(corner, max_steps=MAX_STEPS, cycles=None, presets=None):
     """Fit at the corner, run the settling loop and return its figures.
 
@@ -623,11 +598,10 @@ def run(corner, max_steps=MAX_STEPS, cycles=None, presets=None):
         steps += count
         print(f"{name}: cpu_s {seconds:.1f}, steps {count}", flush=True)
 
-    # find presets and bias point as the lock bench does
+    # find presets and start as the lock bench does
     if presets is None:
-        with shunted_bias():
-            codes, f_chain, lines, start, used, taken = lock.start_conditions(corner, target)
-        for name in ("lock_find_coarse", "lock_find_ends", "lock_find_kring", "lock_bias"):
+        codes, f_chain, lines, start, used, taken = lock.start_conditions(corner, target)
+        for name in ("lock_find_coarse", "lock_find_ends", "lock_find_kring", "lock_start"):
             seconds, count = log_figures(corner.folder / f"{name}.log")
             print(f"{name}: ngspice's own cpu_s {seconds:.1f}, steps {count}", flush=True)
         spent("presets", used, taken)
@@ -676,22 +650,7 @@ def run(corner, max_steps=MAX_STEPS, cycles=None, presets=None):
     fb = dividers["fb"]
     offset = (fb["rise"] - target * FIRST_EDGE) % fb["period"]
     level = settle_level(corner, ring, dividers, target, offset, FIRST_EDGE - lock.REF_PERIOD / 4)
-    start = replace_once(start, f".ic v(xpll.vring)={RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
-
-    # aim the fine code from the deck held at the presets
-    # The held loop ran 0.18 to 0.71% below the chain's prediction with the
-    # ring at twice its current, so the settling run aims from its own deck.
-    f_held, vring, result = held_frequency(corner, ring, level, lines, start, max_steps[0])
-    spent("settle_held", result.cpu_s, result.steps)
-    fine = matching_fine(codes["fine"], f_held, codes["fine_step"], target)
-    print(f"settle_held: vring {vring * 1e3:.3f} mV, {f_held / 1e9:.6f} GHz on the fit at fine {codes['fine']}; "
-          f"fine {fine} aims at {target / 1e9:.6f} GHz", flush=True)
-    f_chain = f_held + (fine - codes["fine"]) * codes["fine_step"]
-    if fine != codes["fine"]:
-        codes = {**codes, "fine": fine}
-        start, lines, bias = held_start(corner, codes)
-        spent("settle_bias", bias.cpu_s, bias.steps)
-        start = replace_once(start, f".ic v(xpll.vring)={RING_SUPPLY}", f".ic v(xpll.vring)={ring['v0']:.5f}")
+    start = settle_start(start, ring["v0"])
     waves = ["v(refb)", "v(fb)", "v(bb)", "v(xpll.vp)", "v(xpll.vpref)", "v(xpll.vring)",
              *[f"v({name}{bit})" for name, width in (("p", 4), ("s", 3)) for bit in range(width)]]
 

@@ -11,12 +11,12 @@ from pathlib import Path
 import numpy as np
 
 
-
 def process_cpu_s():
     """CPU seconds of this process and of every child it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
 
 class SimulationError(RuntimeError):
     def __init__(self, message, cpu_s=0.0):
@@ -79,6 +79,9 @@ _FATAL = re.compile("(" + "|".join(_FAILURES) + ")", re.I)
 _FATAL_STEERED = re.compile("(" + "|".join(item for item in _FAILURES if item != "simulation interrupted") + ")", re.I)
 _TRAN = re.compile(r"^\s*\.tran\s+\S+\s+([-+0-9.eE]+)(\s|$)", re.I | re.M)
 _OP_FAILED = re.compile(r"transient op failed", re.I)
+_NO_POINT = re.compile(r"transient op failed|operating point could not be simulated|no convergence in dc", re.I)
+SHUNT_FINE = "rshunt=1e12"
+SHUNT_COARSE = "rshunt=1e10"
 
 
 def _ngspice(deck, log, folder):
@@ -145,6 +148,20 @@ def run(name, body, corner_, measures=(), waves=None, includes=(), control=(), s
         if data.exists():
             data.unlink()
         print(f"{name}: transient operating point failed, again with noopiter", flush=True)
+        proc, text, again = _ngspice(deck, log, folder)
+        own += again
+
+    # Retry once more with a 10 Gohm shunt. At fast (-40 C) the oscillator
+    # chain's operating point fails with 1 Tohm on every node, gmin and source
+    # stepping included, and passes with 10 Gohm, which pulls the DAC gate line
+    # by about 20 uV there against 0.2 mV with 1 Gohm.
+    if _NO_POINT.search(text) and SHUNT_FINE in body:
+        log.replace(log.with_name(f"{name}.opfail{SHUNT_FINE.split('=')[1]}.log"))
+        lines = [line.replace(SHUNT_FINE, SHUNT_COARSE) for line in lines if line != ".options noopiter"]
+        deck.write_text("\n".join(lines) + "\n")
+        if data.exists():
+            data.unlink()
+        print(f"{name}: transient operating point failed, again with {SHUNT_COARSE}", flush=True)
         proc, text, again = _ngspice(deck, log, folder)
         own += again
     fatal = _FATAL_STEERED if "resume" in steer else _FATAL

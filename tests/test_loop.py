@@ -199,3 +199,26 @@ def test_bias_deck_sets_the_codes():
     assert "vband0 band0 0 0.7" in deck and "vband3 band3 0 0.0" in deck and "vband4 band4 0 0.7" in deck
     assert "vfine0 fine0 0 0.7" in deck and "vfine1 fine1 0 0.7" in deck and "vfine5 fine5 0 0.0" in deck
     assert ".op" not in deck and ".tran" not in deck
+
+
+def test_chain_nets_renamed_into_the_loop():
+    print("chain start: the chain's nets renamed into the loop's deck, its own supplies and drivers left out")
+    point = {"xosc.vbp": 0.369766, "xosc.vbg": 0.276, "vpref": 0.3654, "vp": 0.3653, "vring": 0.4123,
+             "xosc.xbias.diode": 0.3698, "tap0": 0.05, "tap4": 0.65, "band3": 0.7, "fine9": 0.0, "icp4": 0.7,
+             "cp_en0": 0.0, "ck5": 0.31, "vdd": 0.7, "vddb": 0.7, "vddl": 0.7, "band0n": 0.0,
+             "xband0.x_pm_invx1_asap7_75t_r%a.1": 0.1, "n.xosc.xtap4.np2#t": 0.2, "xosc.r0": 0.0, "xosc.r4": 0.7,
+             "xosc.r2": 0.31}
+    lines = loop.chain_nets(point).splitlines()
+    for line in (".ic v(xpll.xosc.vbp)=0.369766", ".ic v(xpll.vring)=0.412300", ".ic v(xpll.vp)=0.365300",
+                 ".ic v(xpll.tap0)=0.050000", ".ic v(band3)=0.700000", ".ic v(cp_en)=0.000000",
+                 ".ic v(ck5)=0.310000", ".ic v(xpll.xosc.xbias.diode)=0.369800", ".ic v(xpll.xosc.r2)=0.310000"):
+        assert line in lines
+    assert len(lines) == 14
+    assert not any(word in line for line in lines for word in ("vdd", "band0n", "xband0", "#", "xosc.r0)", "r4)"))
+
+
+def test_chain_nets_need_the_bias_lines():
+    with pytest.raises(Exception, match="xpll.xosc.vbp"):
+        loop.chain_nets({"xosc.vbg": 0.27, "vpref": 0.36, "vp": 0.36, "vring": 0.41})
+    with pytest.raises(Exception, match="xpll.vring"):
+        loop.chain_nets({"xosc.vbp": 0.37, "xosc.vbg": 0.27, "vpref": 0.36, "vp": 0.36})

@@ -278,8 +278,9 @@ def test_fb_held_low_until_released():
 
 def test_deck_is_the_lock_bench_deck_adapted():
     lines = "* logic"
-    start = ".ic v(xpll.vp)=0.3\n.ic v(xpll.vring)=0.43"
+    start = ".ic v(xpll.vp)=0.3\n.ic v(xpll.xosc.vbp)=0.369766\n.ic v(xpll.vring)=0.43"
     text = settle.settle_deck(corner(), lines, start, 2e-7, 10e-12)
+    assert "vpin pin 0 0.369766" in text and "spin xpll.xosc.vbp pin pin_control 0 pin_switch" in text
     assert "+ fb bb refb vdd 0 settle_pll\n" in text
     assert "Nnext" not in text
     assert "xpll.xosc.r0" not in text
@@ -289,10 +290,27 @@ def test_deck_is_the_lock_bench_deck_adapted():
 
 
 def test_deck_refuses_a_changed_lock_deck(monkeypatch):
-    text = settle.lock.deck(corner(), "", "", 2e-7).replace(" 0 pll\n", " 0 pll_other\n")
+    start = ".ic v(xpll.xosc.vbp)=0.37"
+    text = settle.lock.deck(corner(), "", start, 2e-7).replace(" 0 pll\n", " 0 pll_other\n")
     monkeypatch.setattr(settle.lock, "deck", lambda *args, **keywords: text)
     with pytest.raises(settle.FitError, match="exactly one"):
-        settle.settle_deck(corner(), "", "", 2e-7, 10e-12)
+        settle.settle_deck(corner(), "", start, 2e-7, 10e-12)
+
+
+def test_deck_pins_the_gate_line_to_its_start():
+    print("lock deck: the DAC gate line held at its start value until the pin's release")
+    text = settle.lock.deck(corner(), "", ".ic v(xpll.vp)=0.3\n.ic v(xpll.xosc.vbp)=0.3712", 2e-7)
+    assert "vpin pin 0 0.371200" in text
+    release = settle.lock.PIN_RELEASE
+    assert f"pwl(0 1 {release:.3e} 1 {release + settle.lock.PIN_EDGE:.3e} 0)" in text
+    assert release < 5e-9
+
+
+def test_deck_needs_one_gate_line_value():
+    with pytest.raises(spice.SimulationError, match="0 values"):
+        settle.lock.deck(corner(), "", ".ic v(xpll.vp)=0.3", 2e-7)
+    with pytest.raises(spice.SimulationError, match="2 values"):
+        settle.lock.deck(corner(), "", ".ic v(xpll.xosc.vbp)=0.3\n.ic v(xpll.xosc.vbp)=0.31", 2e-7)
 
 
 def test_probe_level_puts_an_ammeter_before_the_ring():
@@ -325,24 +343,25 @@ def test_source_lines_must_all_be_found(tmp_path):
         settle.source_lines(level, ["xbias", "xprop"])
 
 
-def test_bias_point_retried_with_shunts(monkeypatch):
-    bodies = []
+def test_settle_start_keeps_the_transistor_blocks_and_codes():
+    print("settling start: the chain's nets cut to the settling deck, vring at the fit's level")
+    start = "\n".join([".ic v(xpll.xosc.vbp)=0.369766", ".ic v(xpll.xosc.xbias.diode)=0.37", ".ic v(xpll.vp)=0.36",
+                       ".ic v(xpll.vring)=0.41", ".ic v(xpll.xosc.r3)=0.2", ".ic v(xpll.xosc.xbuf2.in)=0.3",
+                       ".ic v(ck5)=0.7", ".ic v(fine9)=0.7", ".ic v(cp_en)=0", ".ic v(xpll.tap0)=0.1"])
+    lines = settle.settle_start(start, 0.4321).splitlines()
+    assert ".ic v(xpll.vring)=0.432100" in lines
+    assert ".ic v(xpll.xosc.vbp)=0.369766" in lines and ".ic v(xpll.xosc.xbias.diode)=0.37" in lines
+    assert ".ic v(fine9)=0.7" in lines and ".ic v(cp_en)=0" in lines and ".ic v(xpll.vp)=0.36" in lines
+    assert not any(net in text for text in lines for net in ("r3", "xbuf2", "ck5", "tap0"))
 
-    def fake(name, body, *args, **keywords):
-        bodies.append((name, body))
-        if "rshunt" not in body:
-            raise spice.SimulationError(f"{name}: Transient op failed")
-        return "result"
 
-    monkeypatch.setattr(spice, "run", fake)
-    with settle.shunted_bias():
-        assert spice.run("lock_bias", "vdd vdd 0 0.7\n.op\n") == "result"
-        with pytest.raises(spice.SimulationError):
-            spice.run("lock_find_kring", "vdd vdd 0 0.7\n.tran 1p 1n\n")
-    assert spice.run is fake
-    assert [name for name, _ in bodies] == ["lock_bias", "lock_bias", "lock_find_kring"]
-    assert "\n.options rshunt=1e12\n.op\n" in bodies[1][1]
-    print("bias point retried once with shunts")
+def test_settle_start_refuses_a_garbled_start():
+    with pytest.raises(settle.FitError, match="single .ic"):
+        settle.settle_start(".ic v(xpll.xosc.vbp)=0.37 v(xpll.vring)=0.4", 0.43)
+    with pytest.raises(settle.FitError, match="vring"):
+        settle.settle_start(".ic v(xpll.xosc.vbp)=0.37", 0.43)
+    with pytest.raises(settle.FitError, match="vbp"):
+        settle.settle_start(".ic v(xpll.vring)=0.43", 0.43)
 
 
 # run length and logs
