@@ -30,7 +30,7 @@ main:
 
 # recorded whole-loop runs too long for every CI run (signoff/cases.toml)
 cases:
-	$(SIGNOFF) sim signoff/cases.toml freerun --corner tt
+	$(SIGNOFF) sim signoff/cases.toml freerun --corner tt,slow,fast -j 3
 	$(SIGNOFF) sim signoff/cases.toml lock_late --corner tt
 
 # each block's shortest bench at the corner crossings (signoff/crossings.toml)

@@ -46,6 +46,32 @@ Presets aimed at the bench's step
    (2 pi f h)^2/12, which is 0.08% at 4 GHz and 4 ps and 0.02% at the loop's 2 ps. The search now reads its final
    code at 2 ps, and the loop then ran 0.031% below the chain.
 
+Oscillator chain fast of the loop by a shunt on the filtered gate line
+   The whole loop held in reset at the chain's preset codes ran 0.37% slow against the chain at tt (3.985 against
+   4.000 GHz, lock bench of the clean-clone CI of commit 303cba3), and the benches aimed their fine code again from
+   a held run of the whole loop. Every deck of the oscillator chain shunted each node with 1 GOhm, which pulled
+   the DAC gate line, filtered behind 125 kOhm, 0.25 mV low in the chain's operating point, so the chain's core
+   drew 0.25% more current than the loop's. The shunt is now 1 TOhm. The held loop then ran 0.144% slow at tt
+   and 0.041% at slow (freerun case bench, commit 604c4db), which left the start of the next entry.
+
+Gate line kicked by the loop's uic start
+   Started with ``uic``, the whole loop honours its ``.ic`` values only on nets with an ideal capacitor. Every
+   other net (vring, the codes, the bias block's switch gates) is solved afresh in the first step and returns to
+   its operating point within about 50 ps, and that move coupled into the DAC gate line, which Cf holds. The line
+   came out 0.16 mV high at tt, 0.12 mV at slow and 0.24 mV at fast, and its 25 us filter kept that through every
+   run, so the held loop ran 0.144%, 0.067% and 0.50% below the chain (freerun case bench, commits 604c4db and
+   bd286db before the fix). At fast the loop also started from the bias diode's voltage, since the bias deck has
+   no operating point there. The loop now starts from the chain's own operating point at its codes, and a
+   switch holds the gate line at that value for the first 2 ns and then leaves it through 1e15 ohm. The held loop
+   then ran -0.011% from the chain at tt and +0.004% at slow (freerun at commit bd286db).
+
+No operating point of the chain at fast with 1 TOhm shunts
+   With every node shunted by 1 TOhm the oscillator chain's operating point at fast (-40 C) failed in gmin and
+   source stepping and in the transient operating point, with and without the direct Newton iteration, from a
+   full set of node sets taken from the 1 GOhm solution as well. 10 GOhm passes and pulls the gate line by about
+   20 uV there, against 0.18 mV with 1 GOhm. A run that finds no operating point with 1 TOhm is now retried once
+   with 10 GOhm, and says so in its log.
+
 Reference placed from the start-up glitch
    The first lock bench that placed its own reference released reset at 1 ns, with one reference pulse early on to
    clear the PFD. The fb glitch at the start had not set DN, so that pulse left UP set, and from the moment the

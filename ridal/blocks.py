@@ -333,7 +333,7 @@ def pulse_deck(corner, band, fine, icp, up, down, stop, tmax):
             lines.append(f"C{name}{index} {name}{index} 0 {{0.15f*wire}}")
 
     lines.append(f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}")
-    lines.append(".options method=trap rshunt=1e12")
+    lines.append(f".options method=trap {spice.shunt(corner)}")
     lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
     return "\n".join(lines)
 

@@ -212,8 +212,8 @@ def chain(corner, steps, stop, extra=None, tmax=2e-12, icp=ICP_IDLE, ring_start=
             last = amps
         lines.append(f"Iextra vdd vring pwl({' '.join(points)})")
 
-    # the shunt gives the operating point a path at every node, 0.7 nA at most
-    lines.append(".options method=trap rshunt=1e12")
+    # the shunt gives the operating point a path at every node, 70 pA at most
+    lines.append(f".options method=trap {spice.shunt(corner)}")
     lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
     return "\n".join(lines)
 

@@ -38,6 +38,11 @@ class Corner:
     folder: Path
 
 
+def shunt(corner_):
+    """The node shunt of a deck that holds the filtered gate line, at the corner's temperature."""
+    return SHUNT_COARSE if corner_.temp < COLD_SHUNT_BELOW else SHUNT_FINE
+
+
 def corner():
     # read the corner that signoff sets
     missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
@@ -79,6 +84,9 @@ _FATAL = re.compile("(" + "|".join(_FAILURES) + ")", re.I)
 _FATAL_STEERED = re.compile("(" + "|".join(item for item in _FAILURES if item != "simulation interrupted") + ")", re.I)
 _TRAN = re.compile(r"^\s*\.tran\s+\S+\s+([-+0-9.eE]+)(\s|$)", re.I | re.M)
 _OP_FAILED = re.compile(r"transient op failed", re.I)
+# Below 0 C the oscillator chain has no operating point with 1 Tohm on every
+# node, so its decks start there with 10 Gohm rather than fail twice first.
+COLD_SHUNT_BELOW = 0.0
 _NO_POINT = re.compile(r"transient op failed|operating point could not be simulated|no convergence in dc", re.I)
 SHUNT_FINE = "rshunt=1e12"
 SHUNT_COARSE = "rshunt=1e10"

@@ -55,3 +55,12 @@ def test_failure_with_the_coarser_shunt_still_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError, match="operating point"):
         spice.run("op", "vdd vdd 0 0.7\n.options rshunt=1e12\n.op\n", corner(tmp_path))
     assert len(decks) == 2 and "rshunt=1e10" in decks[1]
+
+
+def test_cold_corner_starts_with_the_coarser_shunt(tmp_path):
+    warm, cold = corner(tmp_path), corner(tmp_path)
+    cold.temp = -40
+    assert spice.shunt(warm) == "rshunt=1e12" and spice.shunt(cold) == "rshunt=1e10"
+    hot = corner(tmp_path)
+    hot.temp = 125
+    assert spice.shunt(hot) == "rshunt=1e12"
