@@ -27,11 +27,13 @@ COARSE_BANDS = tuple(range(0, osc.BANDS, 4)) + (osc.BANDS - 1,)
 
 # the osc bench's step for phase spacing
 STEP = 2e-12
-WINDOW = 1.8e-9
 
-# Settle longer at 2.5 GHz, where the start leaves about three times the error
-# that it leaves at 4 GHz.
-START = {"4g0": 1.6e-9, "2g5": 2.8e-9}
+# Settle and read each point over a little more than four ck0 cycles. The
+# start's residue decays with about 1.1 ns and is three times larger at
+# 2.5 GHz, so that point settles longer. Each window holds four rising edges
+# of every phase down to 3.6 and 2.3 GHz, and whole ck0 cycles are averaged.
+START = {"4g0": 1.2e-9, "2g5": 2.2e-9}
+WINDOW = {"4g0": 1.1e-9, "2g5": 1.75e-9}
 # three whole ck0 cycles at the least
 LEAST_EDGES = 4
 
@@ -160,7 +162,7 @@ def run(job, corner):
     here = replace(corner, folder=job.folder, netlist=job.netlist)
     waves = [f"v(ck{index})" for index in range(1, PHASES)]
     freqs, windows, result = osc.run_points(f"ring_mc_{job.point}", here, [job.codes], start=START[job.point],
-                                            window=WINDOW, waves=waves, max_steps=(STEP,), level=job.oscillator,
+                                            window=WINDOW[job.point], waves=waves, max_steps=(STEP,), level=job.oscillator,
                                             ring_start=ring_start(job.level))
     edges = rising_edges(result, windows[0], corner.vdd)
     job.quadrature, job.quadrature_worst, job.spacing_worst = spacing_figures(edges)

@@ -1112,38 +1112,61 @@ reading's one change adds time-step breakpoints to the response, and no other fi
 Oscillator chain against the loop
 ---------------------------------
 
-With the ring at twice its current the whole loop held in reset runs 0.18 to 0.71% below the oscillator chain
-at the same codes (the loop bench's held runs above), against 0.04% before, and the settling run's fitted ring
-reads the same shift in the whole loop's deck. The cause is not found. The lock and loop benches therefore aim
-their fine code from the held loop. The rest of this section's figures come from the circuits before the ring's
-doubled current, the summed DAC reference and the filtered gate line, at the commits named in it.
+The lock and loop benches aim their fine code from the oscillator chain alone, so the chain must predict the whole
+loop at the same codes. The freerun case bench (``make cases``, outside CI) checks that at every corner. It finds
+the presets as the lock bench does, reads the chain at those codes at the loop's 2 ps step, and runs the whole
+loop at the same codes with reset held and the reference parked, from the chain's operating point and with the
+DAC gate line held at that point through the start (design failures, "Gate line kicked by the loop's uic
+start"). The loop is read over 8 to 24 ns, at 1 ps at fast as the loop bench runs there.
 
-The freerun case bench (``make cases``, outside CI) finds the presets as the lock bench does, reads the oscillator
-chain at those codes at both largest steps, and runs the whole loop at the same codes with reset held and the
-reference parked. One run at tt on commit 599d779, N = 16, band 23, fine 402:
+Figures from ``signoff sim`` of the freerun case bench at commit bd286db:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - ck0 frequency
-     - Loop against it
-   * - Oscillator chain at the loop's 2 ps step (window from 6.1 to 7.9 ns)
-     - 4.000367 GHz
-     - -0.041% (-1.64 MHz)
-   * - Oscillator chain at the osc bench's 4 ps step
-     - 3.995907 GHz
-     - +0.071%
-   * - Whole loop, reset held, from 12 to 24 ns (fb times 16: 3.998586 GHz)
-     - 3.998726 GHz
-     - 
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Presets (band, fine) at N = 16, 16, 10
+     - 18, 431
+     - 24, 462
+     - 3, 422
+   * - Chain's prediction at the presets
+     - 4.000083 GHz
+     - 3.999938 GHz
+     - 2.499880 GHz
+   * - Chain read at the presets, 6.1 to 7.9 ns
+     - 4.000049 GHz
+     - 3.999844 GHz
+     - 2.499806 GHz
+   * - Whole loop held in reset (fb times N)
+     - 3.999646 GHz (3.99964)
+     - 4.000090 GHz (4.00009)
+     - 2.500090 GHz (2.50009)
+   * - Held loop against the prediction (limit of the plan 0.05%)
+     - -0.011%
+     - +0.004%
+     - +0.008%
+   * - DAC gate line, loop against chain over the windows
+     - +14 uV
+     - -5 uV
+     - +6 uV
+   * - CPU of the held run, of the whole bench
+     - 313 s, 543 s
+     - 321 s, 561 s
+     - 474 s, 818 s
 
-The loop runs within 0.05% of the chain at the same step, so the presets land within about 2 MHz of the target
-(1.3 MHz low in this run) and leave a static skew of a few ps. The remaining 0.04% was not traced further; the
-dividers, which the chain leaves out, and the loop's slower settling from its start are the candidates. At 4 ps the
-trapezoidal rule slows the ring by about (2 pi f h)^2/12, 0.08% at 4 GHz, so the osc bench reads every band edge
-about 0.07% low. That is far inside the margins of the range rows, and the preset search reads its final code at
-2 ps. The run took 590 s of CPU and 31,488 accepted steps.
+The chain at fast shunts every node with 10 GOhm in place of 1 TOhm, since it has no operating point at -40 C
+with 1 TOhm (design failures). That pulls the gate line by about 20 uV there, which is inside the figure above.
+
+Before the gate line was held, the same bench gave -0.144% at tt and -0.041% at slow with the loop started from
+the bias deck's operating point and the chain's 1 TOhm shunts of commit 604c4db, and -0.50% at fast, where
+that start takes the bias diode's voltage. The held loop's gate line then sat 157 uV, 79 uV and 391 uV above the
+chain's, most of it the start's kick. With the chain's former 1 GOhm shunts the clean-clone CI of commit 303cba3
+read -0.37% at tt. At 4 ps the trapezoidal rule slows a ring by about (2 pi f h)^2/12, 0.08% at 4 GHz, so the osc
+bench reads every band edge about 0.07% low, far inside the margins of the range rows, and the preset search
+reads its final code at 2 ps.
 
 Loop model and logic bench
 --------------------------

@@ -57,20 +57,23 @@ Oscillator chain fast of the loop by a shunt on the filtered gate line
 Gate line kicked by the loop's uic start
    Started with ``uic``, the whole loop honours its ``.ic`` values only on nets with an ideal capacitor. Every
    other net (vring, the codes, the bias block's switch gates) is solved afresh in the first step and returns to
-   its operating point within about 50 ps, and that move coupled into the DAC gate line, which Cf holds. The line
-   came out 0.16 mV high at tt, 0.12 mV at slow and 0.24 mV at fast, and its 25 us filter kept that through every
-   run, so the held loop ran 0.144%, 0.067% and 0.50% below the chain (freerun case bench, commits 604c4db and
-   bd286db before the fix). At fast the loop also started from the bias diode's voltage, since the bias deck has
-   no operating point there. The loop now starts from the chain's own operating point at its codes, and a
-   switch holds the gate line at that value for the first 2 ns and then leaves it through 1e15 ohm. The held loop
-   then ran -0.011% from the chain at tt and +0.004% at slow (freerun at commit bd286db).
+   its operating point within about 50 ps, and that move couples into the DAC gate line, which Cf holds. Started
+   from the chain's own operating point, the line came out 159 uV high at tt and 122 uV at slow, and the held loop
+   ran 0.158% and 0.067% below the chain. From the bias deck's operating point, as the benches of commit 604c4db
+   started, the loop ran 0.144%, 0.041% and 0.50% below the chain at tt, slow and fast, its line 157, 79 and 391
+   uV above the chain's. At fast that start takes the bias diode's voltage, since the bias deck has no operating
+   point there, and the line moved 244 uV from it. The 25 us filter keeps such a kick through any run (freerun
+   case bench at every corner). The loop now starts from the chain's operating point at its codes, and a switch
+   holds the gate line at that value for the first 2 ns and then leaves it through 1e15 ohm. The held loop then
+   ran -0.011%, +0.004% and +0.008% from the chain at tt, slow and fast (freerun at commit bd286db).
 
 No operating point of the chain at fast with 1 TOhm shunts
    With every node shunted by 1 TOhm the oscillator chain's operating point at fast (-40 C) failed in gmin and
    source stepping and in the transient operating point, with and without the direct Newton iteration, from a
-   full set of node sets taken from the 1 GOhm solution as well. 10 GOhm passes and pulls the gate line by about
-   20 uV there, against 0.18 mV with 1 GOhm. A run that finds no operating point with 1 TOhm is now retried once
-   with 10 GOhm, and says so in its log.
+   full set of node sets taken from the 1 GOhm solution as well. 10 GOhm passes. Its operating point put the gate
+   line 184 uV above the one with 1 GOhm, so 10 GOhm pulls it by about 20 uV. The decks of the chain and of the
+   pump pulses below 0 C now shunt with 10 GOhm from the start, and any run that finds no operating point with
+   1 TOhm is retried once with 10 GOhm and says so in its log.
 
 Reference placed from the start-up glitch
    The first lock bench that placed its own reference released reset at 1 ns, with one reference pulse early on to

@@ -17,10 +17,6 @@ import lock  # noqa: E402
 
 PLL = ROOT / "spice" / "pll.sp"
 
-# Shunt every node with 1 Tohm, not 1 Gohm: the bias block's filtered gate
-# lines sit behind megaohms, where 1 Gohm pulls them by a millivolt.
-SHUNT = ".options rshunt=1e12"
-
 # ring fit at the preset code
 # vring settles within about 20 ps of a kick, so each window follows its kick closely.
 KICKS = (0.0, 12e-6, -12e-6, 24e-6, -24e-6)
@@ -335,7 +331,7 @@ def divider_deck(corner, frequency, stop, tmax):
     lines += ["", "* start one prescaler cycle before a reload, as the divider bench does",
               ".ic v(xcount.pq0)={0.9*vdd} v(xcount.pq1)=0 v(xcount.pq2)=0 v(xcount.pq3)=0",
               ".ic v(xcount.sq0)=0 v(xcount.sq1)=0 v(xcount.sq2)=0 v(xcount.fb_q)=0 v(xpre.a)=0 v(xpre.b)=0",
-              ".options method=trap", SHUNT,
+              f".options method=trap {spice.shunt(corner)}",
               f".tran 1p {stop:.6e} 0 {tmax:.3e}"]
     return "\n".join(lines)
 
