@@ -785,3 +785,53 @@ nothing else, ran no simulation, and reported eight faults by arithmetic.
 Left unjudged by the reviewer: the start-up of the two reference shares at ss, -40 C, 0.665 V (the band_ends
 bench runs that crossing's operating point and its ring), the follower loop's stability, the transconductor's
 linearity, and the CPU of the new benches against the plan.
+
+Review of the built loop
+------------------------
+
+Every part of the specification now had a figure when the built loop was read beside a clean-clone CI run of
+commit 303cba3, by one reviewer given the specification, the plan and the design, with short runs of its own on
+the project's cells at fixed codes. The rows below give what was built against the findings on the benches'
+start, the quadrature run and the CI's time, and the run that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - J5
+     - The whole loop held in reset at the chain's presets ran 0.37% slow of the oscillator chain at tt (3.985
+       against 4.000 GHz, 71 fine codes), and the benches hid it by aiming again from a held run of the loop.
+     - moderate
+     - Two causes, one in each deck. The chain's 1 GOhm node shunts pulled the filtered DAC gate line 0.25 mV
+       low, and are 1 TOhm (10 GOhm below 0 C, where 1 TOhm has no operating point). The loop's ``uic`` start
+       then kicked the same line 0.16 mV high at tt, 0.12 mV at slow and 0.24 mV at fast, which the 25 us filter
+       keeps. The loop now starts from the chain's operating point at its codes with the line held for the
+       first 2 ns. The held runs are gone from the lock and loop benches and the settling run.
+     - The freerun case bench at every corner (``make cases``), ``signoff sim`` at commit bd286db: the held
+       loop -0.011%, +0.004% and +0.008% from the chain's prediction at tt, slow and fast. The lock bench at tt
+       (commit a861579) met its four rows from the chain's presets alone.
+   * - J6
+     - ring_mc's 42 transients took 28 to 106 s of CPU each under a full CI and its 20-minute time-out ended it
+       at seed 19, so the quadrature row had no figure and CI stayed green.
+     - moderate
+     - Each point settles and is read over a little more than four ck0 cycles (1.2 + 1.1 ns and 2.2 + 1.75 ns
+       against 1.6 + 1.8 and 2.8 + 1.8 ns), 21% fewer steps. The bench keeps two transients at once and its
+       time-out of 20 minutes.
+     - ``signoff sim`` of ring_mc at commit 426325d, tt: 2.58 ps worst (2.65 ps with the longer runs at commit
+       9b43fdf), nominal 0.21 and 0.22 ps, 817 s of CPU and 70,911 steps. Not yet seen in a clean-clone CI.
+   * - J7
+     - CI ran within 12 minutes of its 120-minute limit on a slower machine, its critical path the loop bench at
+       fast: presets 234 s, pulses 291 s, detector 86 s, held run 533 s and transistor run 2,836 s of CPU.
+     - serious
+     - The held run is gone. The detector runs beside the preset search and the pulses beside the transistor
+       run, so the main line is the preset search, one operating point and the transistor run. A split of the
+       transistor run is not taken, since the monitor's reading shows at 105.6 ns of the 116 ns run, so no part
+       would be shorter. The transistor run stays at 1 ps at fast, where 2 ps stalls at 0.41 ns.
+     - ``signoff sim`` of the loop bench at fast, commit bd286db: presets 265 s, start 4 s and transistor run
+       2,372 s on the main line (4,068 s of CPU in all, 50.7 min of wall time at a load average near 20). A
+       clean-clone CI has not been run on these benches.

@@ -135,7 +135,7 @@ specification is served (numpy, scipy, control, cocotb, pytest), with matplotlib
 | `make` | installs the packages of `requirements.txt`, then runs the whole transistor loop (the `lock` bench) and the oscillator bench at typical, and draws the tuning curves and lock transient from them |
 | `make test` | installs the packages, compiles and synthesises the logic from source, then runs the Python and cocotb tests beside `signoff run` |
 | `make rtl` | the logic through Icarus and Yosys only |
-| `make cases` | recorded whole-loop runs too long for CI (`signoff/cases.toml`): the loop held in reset against the oscillator chain, and the loop at tt with fb 3 ns late |
+| `make cases` | recorded whole-loop runs too long for CI (`signoff/cases.toml`): the loop held in reset against the oscillator chain at every corner, and the loop at tt with fb 3 ns late |
 | `make crossings` | each block's shortest bench at the corner crossings (`signoff/crossings.toml`), outside CI, about two hours on 2 cores beside other runs |
 | `make plots` | the tuning curves and lock transient from the newest bench runs; `scripts/plots.py phase_noise:CORNER` draws the phase noise by source, and `$PYTHON_EXE scripts/layout_png.py` the routed logic from a flow bench run |
 | `.ci/run` | installs the packages, then `make test`, then prints `signoff/pending` and its own wall time |
