@@ -839,9 +839,11 @@ what is left is the transconductor's gm against the fine DAC's gain at those den
 Whole loop at typical
 ---------------------
 
-On this release's circuits the lock bench gives the figures below (spec stage of the clean-clone CI of commit
-791fc72). The bench now reads the loop held in reset at the chain's presets and aims the fine code again from
-that reading: at tt the held loop ran 3.98501 GHz at fine 387, and fine 458 aimed it at 4.0 GHz.
+On this release's circuits the lock bench gives the figures below (``signoff sim`` of the lock bench at tt,
+commit a861579). The bench aims its fine code from the oscillator chain alone and starts the loop from the
+chain's operating point at the presets, so the presets land 0.083 MHz from 4.0 GHz (band 18, fine 431, icp 16).
+The clean-clone CI of commit 791fc72 aimed from a held run of the loop instead, and gave 7.53 ps, -1.46 ps with
+12 late and 4 early signs, and 3,372 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -851,19 +853,19 @@ that reading: at tt the held loop ran 3.98501 GHz at fine 387, and fine 458 aime
      - This release
    * - Peak-to-peak time error over the last 32 of 49 cycles
      - at most 10 ps
-     - 7.53 ps from an 84.5 ps start
+     - 6.35 ps from an 84.9 ps start
    * - Mean error over the last 16 cycles, their signs
      - -15 to 15 ps, at least 1 of each
-     - -1.46 ps, 12 late and 4 early
+     - -1.37 ps, 12 late and 4 early
    * - Decay a cycle before the first zero crossing, alpha set
      - none set
-     - 0.803, 0.180
+     - 0.816, 0.179
    * - Power of the analog blocks over the last 32 cycles
      - at most 13 mW
      - 1.212 mW
-   * - CPU time and accepted steps, presets and held run included
+   * - CPU time and accepted steps, presets included
      - 75 min (time-out)
-     - 3,372 s, 129,300
+     - 2,705 s, 117,282 (45 min wall on 8 cores at a load average near 20)
 
 The rest of this section's figures come from the circuits before the ring's doubled current, the summed DAC
 reference and the filtered gate line, at the commits named in it.
@@ -951,59 +953,9 @@ final +3.9 ps from cycle 31 on, with 4.0 ps peak-to-peak over the last 32 cycles
 Loop bench at every corner
 --------------------------
 
-On this release's circuits the loop bench gives the figures below (spec stage of the clean-clone CI of commit
-791fc72). Both runs aim their fine code again from their own deck held in reset at the presets.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (loop bench)
-     - Limit
-     - tt
-     - slow
-     - fast
-   * - Settling run, peak-to-peak over the last 32 cycles
-     - at most 10 ps
-     - 7.42 ps
-     - 6.60 ps
-     - 8.54 ps
-   * - Its last 16 signs, late and early
-     - at least 1 of each
-     - 11, 5
-     - 12, 4
-     - 14, 2
-   * - Transistor run, signs before the step, late and early
-     - none set
-     - 5, 3
-     - 6, 2
-     - 7, 1
-   * - Reference spur before the step
-     - at most -32 dBc
-     - -59.9 dBc
-     - -57.3 dBc
-     - -63.3 dBc
-   * - Model against the transistor run on the 50 ps step
-     - at most 20%
-     - 3.49%
-     - 1.73%
-     - 1.84%
-   * - Ring cycles per feedback period against N, both paths' correction sign
-     - 0, 1
-     - 0, 1
-     - 0, 1
-     - 0, 1
-   * - The held loop against the chain at the chain's fine code
-     - none set
-     - -0.333%
-     - -0.184%
-     - -0.707%
-
-The rest of this section's figures come from the circuits before the ring's doubled current, the summed DAC
-reference and the filtered gate line, at the commits named in it.
-
 The whole transistor loop takes over 30 minutes a corner, so at every corner the loop bench (``loop``) runs two
 runs that stand in for it, and the model beside the second. It finds presets with the oscillator chain as the lock
-bench does.
+bench does, and aims every fine code from the chain's reading alone.
 
 The settling run fits a behavioural ring and dividers at the corner and keeps every other block as transistors
 (bias, pump, prop, both DACs, refbuf, PFD and bbpd) with ``ctrl`` co-simulated. One run of the oscillator level at
@@ -1017,13 +969,81 @@ and its length follows from alpha measured with a 100 ps UP pulse at the corner.
 (design failures, "A larger step does not follow from removing the ring").
 
 The transistor run is the lock bench's deck with ``ctrl`` started in tracking at the detector's zero, as design
-review case R11 asks. The bench measures the detector's zero and the PFD's zero from two bbpd decks, and alpha and
-carry from pump pulses at the run's codes, and sets the fine code so that the loop holds the PFD at the skew
-between the two zeros. It runs 24 reference cycles: the spur record over cycles 2 to 9, a 50 ps step of the
-reference at cycle 10, and the response to cycle 23. The frequency monitor's 16-cycle window that it reads
-opens at the first capture once the ring and divider run (cycle 5 at tt) and closes at cycle 21. The sign-level model at the corner's pulse gains runs the same step. The settling run runs in a folder
-of its own beside the pump pulses, the detector decks and the transistor run, with which it shares no file, so
-the bench takes about as long as its transistor run and what comes before it.
+review case R11 asks. The bench measures the detector's zero and the PFD's zero from two bbpd decks, and sets
+the fine code so that the loop holds the PFD at the skew between the two zeros with the alpha that the pump code
+sets from the block figures. It runs 24 reference cycles: the spur record over cycles 2 to 9, a 50 ps step of the
+reference at cycle 10, and the response to cycle 23. The frequency monitor's 16-cycle window that it reads opens
+at the first capture once the ring and divider run (cycle 5) and closes at cycle 21. Alpha and carry come from
+pump pulses at the run's codes, and the sign-level model at those gains runs the same step.
+
+The bench keeps two simulations at once. The main line runs the preset search, the chain's operating point at
+the run's codes and the transistor run. Beside it, one at a time, run the detector decks (during the preset
+search), then the settling run in a folder of its own, then the two pump-pulse runs, so the bench takes about as
+long as its preset search and transistor run. The monitor's reading shows three to four logic periods after its
+window closes, 105.6 ns into the 116 ns run at fast, so a run split into a monitor part and a step part would
+not be shorter than this one, and it would cost a second run-in and start. The transistor run at fast stays at
+a largest step of 1 ps: the loop deck held in reset stopped with a time step too small 0.41 ns into the run at
+2 ps, from the chain's operating point as well.
+
+Figures from ``signoff sim`` of the loop bench at fast on commit bd286db and at tt on commit 426325d. The machine
+ran at a load average near 20 on its 8 cores through both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (loop bench)
+     - Limit
+     - tt
+     - fast
+   * - Settling run, peak-to-peak over the last 32 cycles (``lock_every_corner``)
+     - at most 10 ps
+     - 6.71 ps
+     - 8.68 ps
+   * - Its mean error and last 16 signs, late and early (``settle_signs``, the fewer)
+     - at least 1
+     - -0.75 ps, 15 and 1
+     - -0.02 ps, 14 and 2
+   * - Transistor run, ring cycles per feedback period against N (``lock_count``)
+     - 0
+     - 0
+     - 0
+   * - Transistor run, both paths correct the 50 ps step the right way (``lock_sign``)
+     - 1
+     - 1 (vp -2.56 mV, fine +0.50 code)
+     - 1 (vp -1.14 mV, fine +0.26 code)
+   * - Transistor run, largest spur at a reference offset before the step (``reference_spur``)
+     - at most -32 dBc
+     - -58.1 dBc
+     - -61.3 dBc
+   * - Transistor run, 16-cycle monitor reading against 2N (``monitor_count``)
+     - at most 1
+     - 32 for 32
+     - 20 for 20
+   * - Transistor run against the model on the step, as a share of 50 ps (``model_agreement``)
+     - at most 20%
+     - 3.09%
+     - 1.18%
+   * - Transistor run before the step: mean error, drift a cycle, signs late and early, detector's zero
+     - 
+     - +0.81 ps, +0.78 ps, 7 and 1, -2.25 ps
+     - -0.73 ps, +0.54 ps, 6 and 2, -1.25 ps
+   * - alpha from the pulses and set, carry, model delay in cycles
+     - 
+     - 0.178 and 0.179, 0.055, 2.76
+     - 0.234 and 0.173, 0.023, 3.79
+   * - CPU: presets, detector, start, transistor run (largest step), pulses, settling run
+     - 
+     - 143, 55, 2, 1,300 s (2 ps), 102, 780 s
+     - 265, 52, 4, 2,372 s (1 ps), 270, 757 s
+   * - CPU of the whole bench, its wall time
+     - 75 min (time-out)
+     - 2,377 s, 24.2 min
+     - 4,068 s, 50.7 min
+
+The slow corner was not run on this release's benches.
+
+The rest of this section's figures come from the circuits before the ring's doubled current, the summed DAC
+reference and the filtered gate line, at the commits named in it.
 
 Figures from ``signoff sim`` of the loop bench at commit d1988f6.
 
@@ -1473,35 +1493,41 @@ how far the strobe sits from the eye's centre before any trim. The ring_mc bench
 with a sigma of 20 mV for a minimum device (one fin, 20 nm) scaled by the square root of the area. Each phase gets
 its own copy of the buffer subcircuits, because an offset on a shared subcircuit would move all eight alike and
 cancel in the spacing. Bias, both DACs, prop and the clock loads carry nominal devices, as the osc bench runs
-them. For each of 20 fixed seeds the bench runs the chain at band 18, fine 512 (4.03 GHz) and band 4, fine 512
+them. For each of 20 fixed seeds the bench runs the chain at band 18, fine 512 (4.02 GHz) and band 4, fine 512
 (2.46 GHz) at a largest step of 2 ps, and reads the rising-edge spacing ck0 to ck2, ck2 to ck4, ck4 to ck6 and
-ck6 to ck0 against a quarter period, averaged over whole ck0 cycles of a 1.8 ns window.
+ck6 to ck0 against a quarter period, averaged over the whole ck0 cycles of a window of a little over four cycles
+(1.1 ns at 4.02 GHz after 1.2 ns of settling, 1.75 ns at 2.46 GHz after 2.2 ns).
 
-Figures from ``signoff sim`` of the ring_mc bench at commit 9b43fdf, tt:
+Figures from ``signoff sim`` of the ring_mc bench at commit 426325d, tt, with its transients run one at a time
+rather than two:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 4.03 GHz
+     - 4.02 GHz
      - 2.46 GHz
    * - Quadrature error with nominal devices
-     - 0.10 ps
-     - 0.15 ps
+     - 0.21 ps
+     - 0.22 ps
    * - Sample sigma of a quadrature spacing over the seeds, widest of the four
-     - 0.64 ps
-     - 1.06 ps
+     - 0.60 ps
+     - 1.03 ps
    * - Worst quadrature error over the seeds (``quadrature``, stretch, at most 4 ps)
-     - 1.55 ps
-     - 2.65 ps (seed 20)
+     - 1.41 ps
+     - 2.58 ps (seed 20)
    * - Worst deviation of the eight phases from equal spacing
-     - 0.94 ps
-     - 1.54 ps
+     - 0.90 ps
+     - 1.53 ps
 
 The error grows at the low end of the range, because each stage's delay, and with it the time an offset moves,
-is longer there. The nominal figure is what the ring's start leaves in the window. The 2 ps step agrees with 1 ps
-within 0.02 ps, while 4 ps scattered the spacing by 0.4 ps from cycle to cycle. The bench takes 836 s of CPU and
-89,286 steps, with two seeds at once.
+is longer there. The nominal figure is what the ring's start leaves in the window. With 1.6 and 2.8 ns of
+settling and 1.8 ns windows (commit 9b43fdf, the circuits before the summed DAC reference) the nominal figures
+were 0.10 and 0.15 ps and the worst 2.65 ps at the same seed, so the shorter runs read the start's residue
+about 0.1 ps higher and no seed lower. The 2 ps step agrees with 1 ps within 0.02 ps, while 4 ps scattered the
+spacing by 0.4 ps from cycle to cycle. The bench took 817 s of CPU and 70,911 steps against 89,286 before, 12
+to 27 s a transient on a machine at a load average near 20, and 819 s of wall time one transient at a time; the
+bench runs two at once.
 
 Bench cost
 ----------
@@ -1524,9 +1550,10 @@ machine.
      - CPU in CI
    * - loop
      - 3
-     - 2,445 s tt, 2,486 s slow, 3,792 s fast (its transistor run at 1 ps), held runs included
-     - 280,979 to 366,027
-     - 145.4 min
+     - 2,377 s tt and 4,068 s fast without held runs (sims at commits 426325d and bd286db, the transistor run at
+       fast at 1 ps); 2,486 s slow with its held run in the CI
+     - 256,942 tt, 321,927 fast
+     - 149 min
    * - osc
      - 6
      - 362 to 1,299 s (1,299 s at fast)
@@ -1539,9 +1566,9 @@ machine.
      - 82.1 min
    * - lock (tt)
      - 1
-     - 2,548 s (49 cycles, presets and held run included)
-     - 129,300
-     - 42.5 min
+     - 2,705 s (49 cycles, presets included, no held run; sim at commit a861579)
+     - 117,282
+     - 45.1 min
    * - divider
      - 3
      - 649 to 769 s
@@ -1554,9 +1581,9 @@ machine.
      - 26.9 min
    * - ring_mc (tt)
      - 1
-     - 836 s (20 seeds at two points, two at once; sim at commit 9b43fdf)
-     - 89,286
-     - 13.9 min
+     - 817 s (20 seeds at two points, about four cycles of settling and four read; sim at commit 426325d)
+     - 70,911
+     - 13.6 min
    * - band_ends
      - 11 (three corners and eight crossings)
      - 48 to 108 s
@@ -1616,12 +1643,15 @@ machine.
      -
      -
      -
-     - about 505 min
+     - about 511 min
 
-The sum is over the plan's 480 minutes by about 25. The spec stage of commit 3fc0f85 printed 464 minutes, and
+The sum is over the plan's 480 minutes by about 30. The loop, lock and ring_mc rows of this release come from
+``signoff sim`` runs on a machine at a load average near 20, where the same steps cost more CPU than in a CI on
+an idle machine: the loop bench at fast took 321,927 steps against 366,027 with its held run, and ring_mc 70,911
+against 89,286. The spec stage of commit 3fc0f85 printed 464 minutes, and
 the flow (27 minutes) and ring_mc (14 minutes) benches came after it. The flow bench alone runs twice the plan's
 8 minutes of wall time, because detailed routing of the logic takes 11 minutes (design failures, A flow bench over
-its plan). The loop bench at fast takes 63 minutes of CPU against 75. Its two threads run side by side, so its
+its plan). In that CI the loop bench at fast took 63 minutes of CPU against its 75-minute time-out. Its two threads run side by side, so its
 wall time was about 50 minutes, and it is the longest single job of the spec stage.
 
 signoff starts its runs in the order of the rows, eight at a time, and the locked file lists the whole-loop rows

@@ -833,5 +833,6 @@ start, the quadrature run and the CI's time, and the run that shows each.
        transistor run is not taken, since the monitor's reading shows at 105.6 ns of the 116 ns run, so no part
        would be shorter. The transistor run stays at 1 ps at fast, where 2 ps stalls at 0.41 ns.
      - ``signoff sim`` of the loop bench at fast, commit bd286db: presets 265 s, start 4 s and transistor run
-       2,372 s on the main line (4,068 s of CPU in all, 50.7 min of wall time at a load average near 20). A
-       clean-clone CI has not been run on these benches.
+       2,372 s on the main line (4,068 s of CPU in all, 50.7 min of wall time at a load average near 20); at tt,
+       commit 426325d, 2,377 s and 24.2 min with the transistor run at 1,300 s. A clean-clone CI has not been run
+       on these benches.
