@@ -73,7 +73,9 @@ No operating point of the chain at fast with 1 TOhm shunts
    full set of node sets taken from the 1 GOhm solution as well. 10 GOhm passes. Its operating point put the gate
    line 184 uV above the one with 1 GOhm, so 10 GOhm pulls it by about 20 uV. The decks of the chain and of the
    pump pulses below 0 C now shunt with 10 GOhm from the start, and any run that finds no operating point with
-   1 TOhm is retried once with 10 GOhm and says so in its log.
+   1 TOhm is retried once with 10 GOhm and says so in its log. The settling run's divider deck, which holds no
+   filtered line, had no operating point at slow with 1 TOhm or 10 GOhm (loop bench at slow, commit 3ba8072), and
+   keeps the divider bench's 1 GOhm, with which the same deck ran through.
 
 Reference placed from the start-up glitch
    The first lock bench that placed its own reference released reset at 1 ns, with one reference pulse early on to

@@ -331,7 +331,7 @@ def divider_deck(corner, frequency, stop, tmax):
     lines += ["", "* start one prescaler cycle before a reload, as the divider bench does",
               ".ic v(xcount.pq0)={0.9*vdd} v(xcount.pq1)=0 v(xcount.pq2)=0 v(xcount.pq3)=0",
               ".ic v(xcount.sq0)=0 v(xcount.sq1)=0 v(xcount.sq2)=0 v(xcount.fb_q)=0 v(xpre.a)=0 v(xpre.b)=0",
-              f".options method=trap {spice.shunt(corner)}",
+              ".options method=trap", divider.OPTIONS,
               f".tran 1p {stop:.6e} 0 {tmax:.3e}"]
     return "\n".join(lines)
 
