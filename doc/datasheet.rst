@@ -1040,7 +1040,9 @@ ran at a load average near 20 on its 8 cores through both runs.
      - 2,377 s, 24.2 min
      - 4,068 s, 50.7 min
 
-The slow corner was not run on this release's benches.
+The loop bench at slow (commit 3ba8072) failed in the settling run's divider deck, which had no operating point
+with a 1 TOhm or 10 GOhm shunt, after its transistor run had taken 1,134 s of CPU. That deck keeps the divider
+bench's 1 GOhm from commit 41c6ea2, and the bench has not been run at slow since.
 
 The rest of this section's figures come from the circuits before the ring's doubled current, the summed DAC
 reference and the filtered gate line, at the commits named in it.
