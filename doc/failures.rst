@@ -46,6 +46,37 @@ Presets aimed at the bench's step
    (2 pi f h)^2/12, which is 0.08% at 4 GHz and 4 ps and 0.02% at the loop's 2 ps. The search now reads its final
    code at 2 ps, and the loop then ran 0.031% below the chain.
 
+Oscillator chain fast of the loop by a shunt on the filtered gate line
+   The whole loop held in reset at the chain's preset codes ran 0.37% slow against the chain at tt (3.985 against
+   4.000 GHz, lock bench of the clean-clone CI of commit 303cba3), and the benches aimed their fine code again from
+   a held run of the whole loop. Every deck of the oscillator chain shunted each node with 1 GOhm, which pulled
+   the DAC gate line, filtered behind 125 kOhm, 0.25 mV low in the chain's operating point, so the chain's core
+   drew 0.25% more current than the loop's. The shunt is now 1 TOhm. The held loop then ran 0.144% slow at tt
+   and 0.041% at slow (freerun case bench, commit 604c4db), which left the start of the next entry.
+
+Gate line kicked by the loop's uic start
+   Started with ``uic``, the whole loop honours its ``.ic`` values only on nets with an ideal capacitor. Every
+   other net (vring, the codes, the bias block's switch gates) is solved afresh in the first step and returns to
+   its operating point within about 50 ps, and that move couples into the DAC gate line, which Cf holds. Started
+   from the chain's own operating point, the line came out 159 uV high at tt and 122 uV at slow, and the held loop
+   ran 0.158% and 0.067% below the chain. From the bias deck's operating point, as the benches of commit 604c4db
+   started, the loop ran 0.144%, 0.041% and 0.50% below the chain at tt, slow and fast, its line 157, 79 and 391
+   uV above the chain's. At fast that start takes the bias diode's voltage, since the bias deck has no operating
+   point there, and the line moved 244 uV from it. The 25 us filter keeps such a kick through any run (freerun
+   case bench at every corner). The loop now starts from the chain's operating point at its codes, and a switch
+   holds the gate line at that value for the first 2 ns and then leaves it through 1e15 ohm. The held loop then
+   ran -0.011%, +0.004% and +0.008% from the chain at tt, slow and fast (freerun at commit bd286db).
+
+No operating point of the chain at fast with 1 TOhm shunts
+   With every node shunted by 1 TOhm the oscillator chain's operating point at fast (-40 C) failed in gmin and
+   source stepping and in the transient operating point, with and without the direct Newton iteration, from a
+   full set of node sets taken from the 1 GOhm solution as well. 10 GOhm passes. Its operating point put the gate
+   line 184 uV above the one with 1 GOhm, so 10 GOhm pulls it by about 20 uV. The decks of the chain and of the
+   pump pulses below 0 C now shunt with 10 GOhm from the start, and any run that finds no operating point with
+   1 TOhm is retried once with 10 GOhm and says so in its log. The settling run's divider deck, which holds no
+   filtered line, had no operating point at slow with 1 TOhm or 10 GOhm (loop bench at slow, commit 3ba8072), and
+   keeps the divider bench's 1 GOhm, with which the same deck ran through.
+
 Reference placed from the start-up glitch
    The first lock bench that placed its own reference released reset at 1 ns, with one reference pulse early on to
    clear the PFD. The fb glitch at the start had not set DN, so that pulse left UP set, and from the moment the

@@ -333,17 +333,18 @@ def pulse_deck(corner, band, fine, icp, up, down, stop, tmax):
             lines.append(f"C{name}{index} {name}{index} 0 {{0.15f*wire}}")
 
     lines.append(f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}")
-    lines.append(".options method=trap rshunt=1e12")
+    lines.append(f".options method=trap {spice.shunt(corner)}")
     lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
     return "\n".join(lines)
 
 
-def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS):
+def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS, workers=2):
     """The same deck twice, pulsed on up in every slot and on dn in every slot, at one largest step.
 
     Both runs start alike and share the step limit, so the drift of the start
     cancels between them, while each slot moves them apart by the sum of its
     up and dn moves. Both move to the next smaller step when either stalls.
+    workers runs them side by side, or one after the other with 1.
     """
     def run(label, up, down, tmax):
         body = pulse_deck(corner, band, fine, icp, up, down, stop, tmax)
@@ -352,7 +353,7 @@ def pulse_runs(name, corner, band, fine, icp, slots, stop, max_steps=PULSE_STEPS
     # both at once
     lost = 0.0
     for tmax in max_steps:
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(workers) as pool:
             jobs = [pool.submit(run, label, up, down, tmax) for label, up, down in (("up", slots, []), ("dn", [], slots))]
         failures = [job.exception() for job in jobs if job.exception() is not None]
         if not failures:
