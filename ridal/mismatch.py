@@ -138,3 +138,87 @@ def spread(values, nominal):
     deviations = (values - nominal) / nominal * 100
     worst = deviations[int(np.argmax(np.abs(deviations)))]
     return float(np.std(values, ddof=1) / abs(nominal) * 100), float(worst)
+
+
+# gain calibration of the proportional path
+
+# The logic holds UP and then DN at CAL_CODE and counts ring cycles over
+# CAL_WINDOW reference cycles in each state.
+CAL_CODE = 2
+CAL_WINDOW = 64
+ALPHA_TARGET = 0.18
+CODE_TOP = 31
+
+
+def code_current(bit_currents, code):
+    """Current of a pump code, the sum of the currents of its set bits (bit_currents[0] is bit 0)."""
+    currents = np.asarray(bit_currents, dtype=float)
+    if currents.shape != (5,) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise MismatchError(f"five positive bit currents needed, not {bit_currents!r}")
+    if not 1 <= code <= CODE_TOP or int(code) != code:
+        raise MismatchError(f"pump code {code!r} outside 1..{CODE_TOP}")
+    return float(sum(currents[bit] for bit in range(5) if (int(code) >> bit) & 1))
+
+
+def calibration_code(reading, ratio, cal_code=CAL_CODE, window=CAL_WINDOW, target=ALPHA_TARGET):
+    """Pump code and failure flag that gain calibration takes from a held reading.
+
+    reading is c_up - c_dn in ring cycles, ideally 2 alpha(cal_code) N window.
+    The code is target 2 cal_code N window / reading rounded half up and held to
+    1..CODE_TOP. A reading under one cycle, or a code past CODE_TOP, fails; the
+    code is then held at CODE_TOP.
+    """
+    if not np.isfinite(reading) or ratio <= 0:
+        raise MismatchError(f"reading {reading!r} at ratio {ratio!r} cannot set a code")
+    if reading < 1:
+        return CODE_TOP, True
+    code = int(np.floor(target * 2 * cal_code * ratio * window / reading + 0.5))
+    if code > CODE_TOP:
+        return CODE_TOP, True
+    return max(code, 1), False
+
+
+def scaled(value, gm, current, gm_reference, current_reference):
+    """value of the reference devices moved to other devices, in proportion to gm times the pump current.
+
+    Both the held reading and alpha go as Kring gm R I / f_out, and the ring,
+    R and f_out are common to every seed.
+    """
+    items = (value, gm, current, gm_reference, current_reference)
+    if not all(np.isfinite(item) for item in items) or min(gm, current, gm_reference, current_reference) <= 0:
+        raise MismatchError(f"cannot scale {value!r} by gm {gm!r} and current {current!r}")
+    return value * (gm * current) / (gm_reference * current_reference)
+
+
+def calibrate(reading_reference, alpha_reference, code_reference, gm_reference, bits_reference, gm, bits, ratio):
+    """Held reading, code, failure flag and alpha of one set of devices after gain calibration.
+
+    The reference devices give the held reading at CAL_CODE and the pulse alpha
+    at code_reference from transients. The reading of these devices is scaled
+    from it by gm times the CAL_CODE current and rounded to whole ring cycles,
+    as the logic counts them. Their alpha at the code the reading sets is
+    scaled from alpha_reference by gm times that code's current, each current
+    summed from its own bits.
+    """
+    reading = scaled(reading_reference, gm, code_current(bits, CAL_CODE), gm_reference,
+                     code_current(bits_reference, CAL_CODE))
+    code, failed = calibration_code(float(np.floor(reading + 0.5)), ratio)
+    alpha = scaled(alpha_reference, gm, code_current(bits, code), gm_reference,
+                   code_current(bits_reference, code_reference))
+    return reading, code, failed, alpha
+
+
+def landing(alphas, target=ALPHA_TARGET, within=3.0):
+    """Sigma, rms and worst deviation of alphas from target, in percent of target, and how many lie outside within."""
+    alphas = np.asarray(alphas, dtype=float)
+    if alphas.size < 2 or not np.all(np.isfinite(alphas)) or np.any(alphas <= 0):
+        raise MismatchError("a landing needs two or more positive alphas")
+    deviations = (alphas / target - 1) * 100
+    worst = int(np.argmax(np.abs(deviations)))
+    return {
+        "sigma_pct": float(np.std(alphas, ddof=1) / target * 100),
+        "rms_pct": float(np.sqrt(np.mean(deviations ** 2))),
+        "worst_pct": float(deviations[worst]),
+        "worst_index": worst,
+        "outside": int(np.count_nonzero(np.abs(deviations) > within)),
+    }

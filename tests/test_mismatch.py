@@ -148,3 +148,131 @@ def test_rebind_refuses_a_missing_twice_placed_or_parametrised_instance(text, in
     print(f"mismatch: rebinding {instance} fails")
     with pytest.raises(mismatch.MismatchError):
         mismatch.rebind(text, instance, "cml2cmos_0")
+
+
+BITS = [1e-6, 2e-6, 4e-6, 8e-6, 16e-6]
+
+
+def test_code_current_sums_its_bits():
+    print("calibration: code 17 is bits 4 and 0, code 2 bit 1 alone")
+    bits = [1.1e-6, 2.0e-6, 4.0e-6, 8.0e-6, 15.0e-6]
+    assert mismatch.code_current(bits, 17) == pytest.approx(16.1e-6)
+    assert mismatch.code_current(bits, 2) == pytest.approx(2.0e-6)
+    assert mismatch.code_current(bits, 31) == pytest.approx(30.1e-6)
+
+
+def test_code_current_refuses_a_bad_code_or_bits():
+    print("calibration: code 0, code 32, four bits and a NaN bit are errors")
+    for code in (0, 32, 2.5):
+        with pytest.raises(mismatch.MismatchError):
+            mismatch.code_current(BITS, code)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.code_current(BITS[:4], 3)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.code_current([np.nan, *BITS[1:]], 3)
+
+
+def test_calibration_code_known_answers():
+    print("calibration: alpha 0.0225 at code 2 and N = 16 reads 46.08 cycles and sets code 16")
+    reading = 2 * 0.0225 * 16 * 64
+    assert mismatch.calibration_code(reading, 16) == (16, False)
+    # half the gain reads half the cycles and doubles the code
+    assert mismatch.calibration_code(reading / 2, 16) == (31, True)
+    assert mismatch.calibration_code(reading / 1.5, 16) == (24, False)
+    # twice the gain halves it
+    assert mismatch.calibration_code(reading * 2, 16) == (8, False)
+    # N = 10 reads fewer cycles for the same alpha and sets the same code
+    assert mismatch.calibration_code(2 * 0.0225 * 10 * 64, 10) == (16, False)
+
+
+def test_calibration_code_rounds_half_up_and_limits():
+    print("calibration: 16.5 rounds to 17, 31.49 to 31, 31.5 fails, a huge reading gives 1")
+    numerator = 0.18 * 2 * 2 * 16 * 64
+    assert mismatch.calibration_code(numerator / 16.5, 16) == (17, False)
+    assert mismatch.calibration_code(numerator / 16.49, 16) == (16, False)
+    assert mismatch.calibration_code(numerator / 31.49, 16) == (31, False)
+    assert mismatch.calibration_code(numerator / 31.5, 16) == (31, True)
+    assert mismatch.calibration_code(1e6, 16) == (1, False)
+    assert mismatch.calibration_code(0.5, 16) == (31, True)
+
+
+def test_calibration_code_refuses_a_missing_reading():
+    print("calibration: a NaN reading or no ratio is an error")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.calibration_code(float("nan"), 16)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.calibration_code(46.0, 0)
+
+
+def test_calibrate_the_reference_itself():
+    print("calibration: the reference devices keep their reading, code and alpha")
+    reading = 2 * 0.0225 * 16 * 64
+    result = mismatch.calibrate(reading, 0.1805, 16, 1.4e-3, BITS, 1.4e-3, BITS, 16)
+    assert result == (pytest.approx(reading), 16, False, pytest.approx(0.1805))
+
+
+def test_calibrate_removes_a_low_gm():
+    print("calibration: gm at 0.6 of the reference reads 27.65 cycles, counted 28, sets code 26")
+    reading = 2 * 0.0225 * 16 * 64
+    got, code, failed, alpha = mismatch.calibrate(reading, 0.18, 16, 1e-3, BITS, 0.6e-3, BITS, 16)
+    assert got == pytest.approx(0.6 * reading)
+    assert (code, failed) == (26, False)
+    assert alpha == pytest.approx(0.18 * 0.6 * 26 / 16)
+
+
+def test_calibrate_follows_the_bit_weights():
+    print("calibration: bit 1 10% high reads 10% more and lands alpha about 10% low; bit 4 10% high lands it high")
+    reading = 2 * 0.0225 * 16 * 64
+    strong_bit1 = [1e-6, 2.2e-6, 4e-6, 8e-6, 16e-6]
+    got, code, _, alpha = mismatch.calibrate(reading, 0.18, 16, 1e-3, BITS, 1e-3, strong_bit1, 16)
+    assert got == pytest.approx(1.1 * reading)
+    assert code == 14
+    assert alpha == pytest.approx(0.18 * (2.2 + 4 + 8) / 16)
+    strong_bit4 = [1e-6, 2e-6, 4e-6, 8e-6, 17.6e-6]
+    _, code, _, alpha = mismatch.calibrate(reading, 0.18, 16, 1e-3, BITS, 1e-3, strong_bit4, 16)
+    assert code == 16
+    assert alpha == pytest.approx(0.18 * 1.1)
+
+
+def test_calibrate_flags_a_gain_out_of_reach():
+    print("calibration: gm at 0.4 of the reference asks code 40, fails and holds 31")
+    reading = 2 * 0.0225 * 16 * 64
+    _, code, failed, alpha = mismatch.calibrate(reading, 0.18, 16, 1e-3, BITS, 0.4e-3, BITS, 16)
+    assert (code, failed) == (31, True)
+    assert alpha == pytest.approx(0.18 * 0.4 * 31 / 16)
+
+
+def test_calibrate_refuses_a_missing_gm():
+    print("calibration: a gm of zero or NaN is an error")
+    for gm in (0.0, float("nan")):
+        with pytest.raises(mismatch.MismatchError):
+            mismatch.calibrate(46.0, 0.18, 16, 1e-3, BITS, gm, BITS, 16)
+
+
+def test_landing_known_answer():
+    print("calibration: sigma, rms and worst of alphas against 0.18")
+    alphas = [0.18, 0.18594, 0.1764, 0.18]
+    land = mismatch.landing(alphas)
+    assert land["sigma_pct"] == pytest.approx(np.std(alphas, ddof=1) / 0.18 * 100)
+    assert land["rms_pct"] == pytest.approx(np.sqrt((3.3 ** 2 + 2.0 ** 2) / 4))
+    assert land["worst_pct"] == pytest.approx(3.3)
+    assert land["worst_index"] == 1
+    assert land["outside"] == 1
+
+
+def test_landing_picks_the_worst_in_both_orders():
+    print("calibration: the worst deviation wins whichever comes first, and keeps its sign")
+    low_first = mismatch.landing([0.171, 0.1845, 0.18])
+    high_first = mismatch.landing([0.1845, 0.171, 0.18])
+    assert low_first["worst_pct"] == pytest.approx(-5.0)
+    assert high_first["worst_pct"] == pytest.approx(-5.0)
+    assert (low_first["worst_index"], high_first["worst_index"]) == (0, 1)
+    assert low_first["outside"] == 1
+    assert mismatch.landing([0.18, 0.09])["worst_pct"] == pytest.approx(-50.0)
+
+
+def test_landing_refuses_bad_alphas():
+    print("calibration: one alpha, a NaN or a negative alpha is an error")
+    for alphas in ([0.18], [0.18, float("nan")], [0.18, -0.1]):
+        with pytest.raises(mismatch.MismatchError):
+            mismatch.landing(alphas)
