@@ -46,8 +46,13 @@ HOLD_SETTLE = 6e-9
 HOLD_WINDOW = 4e-9
 
 
-def steer(vdd):
-    """The fine DAC's current at FINE_CODE and at 0, then gm at GM_AT, FINE_CODE held."""
+def steer(vdd, held):
+    """The fine DAC's current at FINE_CODE and at 0, gm at GM_AT, FINE_CODE held, then vp's current held at -held and +held.
+
+    The held currents stand in for the pump at CAL_CODE with UP and then DN
+    held on, so the transconductor's current in each gives the reading's
+    chord, whose expansion over the held swing the small-signal gm leaves out.
+    """
     return [
         f"dc vfine{FINE_BIT} {vdd:.4g} 0 {-vdd:.4g}",
         "let fine_on = vhold#branch[0]",
@@ -57,17 +62,20 @@ def steer(vdd):
         SWEEP,
         "let gm_ac = mag(vhold#branch) / mag(v(vp))",
         "print gm_ac",
+        f"alter iinject = {-held:.6e}",
+        "op",
+        "let held_up = vhold#branch",
+        "print held_up",
+        f"alter iinject = {held:.6e}",
+        "op",
+        "let held_dn = vhold#branch",
+        "print held_dn",
     ]
 
 
 def operating_point(corner, label, vring):
-    """gm of prop, the fine DAC unit and the pump unit at one draw's operating point, and the runs."""
+    """gm of prop, the fine DAC unit, the pump unit and bits, and the transconductor's held swing at one draw."""
     print(f"gm_mc: {label}", flush=True)
-    small = spice.run(f"gm_mc_{label}", vpref.deck(corner, "vp", vring), corner,
-                      measures=["fine_on", "fine_off", "gm_ac"], includes=[osc.LEVEL], steer=steer(corner.vdd))
-    fine_unit = (small.measures["fine_on"] - small.measures["fine_off"]) / FINE_CODE
-    if not fine_unit > 0:
-        raise MismatchError(f"{label}: the fine DAC gives {fine_unit:g} A a code")
 
     # the pump's unit over PUMP_CODES of both directions, vp held at vpref
     body, lines, measures = blocks.pump_deck(corner, PUMP_CODES)
@@ -81,7 +89,17 @@ def operating_point(corner, label, vring):
 
     # each bit as the loop applies it, the mean of up and down
     bits = np.array([(up[code] + down[code]) / 2 for code in BIT_CODES])
-    return small.measures["gm_ac"], fine_unit, pump_unit, bits, [small, pump]
+
+    # prop with vring held, the fine DAC and the held swing at this draw's CAL_CODE current
+    held = mismatch.code_current(bits, mismatch.CAL_CODE)
+    small = spice.run(f"gm_mc_{label}", vpref.deck(corner, "vp", vring), corner,
+                      measures=["fine_on", "fine_off", "gm_ac", "held_up", "held_dn"], includes=[osc.LEVEL],
+                      steer=steer(corner.vdd, held))
+    fine_unit = (small.measures["fine_on"] - small.measures["fine_off"]) / FINE_CODE
+    if not fine_unit > 0:
+        raise MismatchError(f"{label}: the fine DAC gives {fine_unit:g} A a code")
+    swing = abs(small.measures["held_up"] - small.measures["held_dn"])
+    return {"gm": small.measures["gm_ac"], "fine": fine_unit, "pump": pump_unit, "bits": bits, "swing": swing}
 
 
 def held_reading(corner, label, band, fine):
@@ -170,9 +188,35 @@ def pulse_alpha(corner, label, band, fine, code):
     return alpha, [up, down]
 
 
+def find_point(corner, label, target):
+    """Band and fine code nearest target, from the first two runs of osc.find_code.
+
+    The pulses and the held reading need the ring near target, not Kring, so
+    the third run of osc.find_code, which reads Kring at the loop's step, is
+    left out.
+    """
+    cost, steps = 0.0, 0
+    coarse = list(range(0, osc.BANDS, 4)) + [osc.BANDS - 1]
+    timing = {"settle": osc.SWEEP_SETTLE, "window": osc.SWEEP_WINDOW, "least": osc.SWEEP_EDGES}
+    freqs, _, result = osc.run_points(f"gm_mc_find_{label}_coarse", corner, [(band, 512) for band in coarse],
+                                      **timing)
+    cost, steps = cost + result.cpu_s, steps + result.steps
+    band = int(round(float(np.interp(target, freqs, coarse))))
+
+    # both fine ends of that band
+    ends, _, result = osc.run_points(f"gm_mc_find_{label}_ends", corner, [(band, 0), (band, osc.FINE_MAX)],
+                                     **timing)
+    cost, steps = cost + result.cpu_s, steps + result.steps
+    if not ends[0] <= target <= ends[1]:
+        raise osc.MeasureError(f"{target / 1e9:.3f} GHz lies outside band {band}, {ends[0] / 1e9:.3f} to "
+                               f"{ends[1] / 1e9:.3f} GHz")
+    fine = int(round((target - ends[0]) / (ends[1] - ends[0]) * osc.FINE_MAX))
+    return {"band": band, "fine": fine, "cpu_s": cost, "steps": steps}
+
+
 def calibration_run(corner, label, ratio):
     """Codes for N f_ref, the held reading there, the code it sets and the pulse alpha at that code."""
-    found = osc.find_code(corner, ratio * F_REF, name=f"gm_mc_find_{label}")
+    found = find_point(corner, label, ratio * F_REF)
     print(f"gm_mc_find_{label}: band {found['band']} fine {found['fine']} for {ratio * F_REF / 1e9:.3f} GHz",
           flush=True)
     reading, hertz, held = held_reading(corner, label, found["band"], found["fine"])
@@ -202,22 +246,21 @@ def main():
     folder = corner.folder / "nominal"
     folder.mkdir(exist_ok=True)
     nominal_corner = replace(corner, folder=folder)
-    gm_nominal, fine_nominal, pump_nominal, bits_nominal, _ = operating_point(nominal_corner, "nominal", vring)
+    nominal_point = operating_point(nominal_corner, "nominal", vring)
+    gm_nominal, fine_nominal, pump_nominal, bits_nominal = (nominal_point[key] for key in
+                                                            ("gm", "fine", "pump", "bits"))
 
     # one netlist copy a seed, offsets on every device of MISMATCHED
-    gms, fines, pumps, bits, corners = [], [], [], [], []
+    points, corners = [], []
     for seed in SEEDS:
         folder = corner.folder / f"seed{seed:02d}"
         folder.mkdir(exist_ok=True)
         netlist = folder / "cells_mismatch.spice"
         netlist.write_text(with_offsets(text, draw(text, seed, MISMATCHED)))
         corners.append(replace(corner, folder=folder, netlist=netlist))
-        gm, fine, pump, bit, _ = operating_point(corners[-1], f"seed{seed:02d}", vring)
-        gms.append(gm)
-        fines.append(fine)
-        pumps.append(pump)
-        bits.append(bit)
-    steps += (len(SEEDS) + 1) * (3 + 2 * len(PUMP_CODES))
+        points.append(operating_point(corners[-1], f"seed{seed:02d}", vring))
+    gms, fines, pumps, bits = ([point[key] for point in points] for key in ("gm", "fine", "pump", "bits"))
+    steps += (len(SEEDS) + 1) * (5 + 2 * len(PUMP_CODES))
 
     # a model that ignored delvtrand would leave every seed at the nominal value
     gm_r = np.array(gms) * resistance
@@ -243,9 +286,9 @@ def main():
     held_error = (reading_alpha * mismatch.code_current(bits_nominal, nominal["code"]) / reading_bits
                   / nominal["alpha"] - 1) * 100
 
-    # every seed from its gm and bit currents
-    calibrated = [mismatch.calibrate(nominal["reading"], nominal["alpha"], nominal["code"], gm_nominal,
-                                     bits_nominal, gm, bit, ratio) for gm, bit in zip(gms, bits)]
+    # every seed from its swing, gm and bit currents
+    reference = dict(nominal_point, reading=nominal["reading"], alpha=nominal["alpha"], code=nominal["code"])
+    calibrated = [mismatch.calibrate(reference, point, ratio) for point in points]
     alphas = [alpha for _, _, _, alpha in calibrated]
     land = mismatch.landing(alphas)
     worst = land["worst_index"]
@@ -255,9 +298,22 @@ def main():
     print(f"gm_mc: held reading and pump pulses, seed {SEEDS[worst]}", flush=True)
     check = calibration_run(corners[worst], f"seed{SEEDS[worst]:02d}", ratio)
     steps += check["steps"]
-    check_alpha = mismatch.scaled(nominal["alpha"], gms[worst], mismatch.code_current(bits[worst], check["code"]),
-                                  gm_nominal, mismatch.code_current(bits_nominal, nominal["code"]))
+    check_alpha = mismatch.scaled(nominal["alpha"], gms[worst] * mismatch.code_current(bits[worst], check["code"]),
+                                  gm_nominal * mismatch.code_current(bits_nominal, nominal["code"]))
     spent = spice.process_cpu_s() - started
+
+    # one row a seed, nominal devices first
+    table = corner.folder / "gm_mc.csv"
+    with table.open("w") as out:
+        out.write("# generated by benches/gm_mc.py\n"
+                  "seed,gm_us,swing_ua,bit0_ua,bit1_ua,bit2_ua,bit3_ua,bit4_ua,fine_na,reading_cycles,code,failed,"
+                  "alpha\n")
+        rows = [(0, nominal_point, (nominal["reading"], nominal["code"], nominal["failed"], nominal["alpha"]))]
+        rows += list(zip(SEEDS, points, calibrated))
+        for seed, point, (reading, code, failed, alpha) in rows:
+            out.write(f"{seed},{point['gm'] * 1e6:.3f},{point['swing'] * 1e6:.4f},"
+                      + ",".join(f"{value * 1e6:.5f}" for value in point["bits"])
+                      + f",{point['fine'] * 1e9:.4f},{reading:.4f},{code},{int(failed)},{alpha:.6f}\n")
 
     for seed, value in zip(SEEDS, gm_r):
         print(f"gm_r_seed_{seed} = {value:.5f}")
@@ -275,6 +331,8 @@ def main():
     weights = [mismatch.code_current(bit, mismatch.CAL_CODE) / mismatch.CAL_CODE
                / (mismatch.code_current(bit, 31) / 31) for bit in bits]
     print(f"cal_weight_sigma_pct = {spread(weights, 1.0)[0]:.3f}")
+    print(f"held_swing_ua_nominal = {nominal_point['swing'] * 1e6:.4f}")
+    print(f"held_swing_sigma_pct = {spread([point['swing'] for point in points], nominal_point['swing'])[0]:.3f}")
     print(f"fine_unit_na_nominal = {fine_nominal * 1e9:.4f}")
     print(f"fine_unit_sigma_pct = {spread(fines, fine_nominal)[0]:.3f}")
     print(f"alpha_product_nominal = {product_nominal:.3f}")

@@ -178,33 +178,30 @@ def calibration_code(reading, ratio, cal_code=CAL_CODE, window=CAL_WINDOW, targe
     return max(code, 1), False
 
 
-def scaled(value, gm, current, gm_reference, current_reference):
-    """value of the reference devices moved to other devices, in proportion to gm times the pump current.
-
-    Both the held reading and alpha go as Kring gm R I / f_out, and the ring,
-    R and f_out are common to every seed.
-    """
-    items = (value, gm, current, gm_reference, current_reference)
-    if not all(np.isfinite(item) for item in items) or min(gm, current, gm_reference, current_reference) <= 0:
-        raise MismatchError(f"cannot scale {value!r} by gm {gm!r} and current {current!r}")
-    return value * (gm * current) / (gm_reference * current_reference)
+def scaled(value, numerator, denominator):
+    """value times numerator over denominator, each a positive product of currents and gains."""
+    items = (value, numerator, denominator)
+    if not all(np.isfinite(item) for item in items) or min(numerator, denominator) <= 0:
+        raise MismatchError(f"cannot scale {value!r} by {numerator!r} over {denominator!r}")
+    return value * numerator / denominator
 
 
-def calibrate(reading_reference, alpha_reference, code_reference, gm_reference, bits_reference, gm, bits, ratio):
+def calibrate(reference, devices, ratio):
     """Held reading, code, failure flag and alpha of one set of devices after gain calibration.
 
-    The reference devices give the held reading at CAL_CODE and the pulse alpha
-    at code_reference from transients. The reading of these devices is scaled
-    from it by gm times the CAL_CODE current and rounded to whole ring cycles,
-    as the logic counts them. Their alpha at the code the reading sets is
-    scaled from alpha_reference by gm times that code's current, each current
-    summed from its own bits.
+    reference holds the reference devices' held reading in ring cycles
+    (reading) and pulse alpha (alpha) at a pump code (code) from transients,
+    and, like devices, the transconductor's current swing between the held
+    states (swing), its small-signal gm (gm) and the five bit currents (bits).
+    The ring, R and f_out are common to both, so the reading goes as the swing,
+    rounded to whole ring cycles as the logic counts them, and alpha at the
+    code that it sets goes as gm times that code's current summed from its
+    bits.
     """
-    reading = scaled(reading_reference, gm, code_current(bits, CAL_CODE), gm_reference,
-                     code_current(bits_reference, CAL_CODE))
+    reading = scaled(reference["reading"], devices["swing"], reference["swing"])
     code, failed = calibration_code(float(np.floor(reading + 0.5)), ratio)
-    alpha = scaled(alpha_reference, gm, code_current(bits, code), gm_reference,
-                   code_current(bits_reference, code_reference))
+    alpha = scaled(reference["alpha"], devices["gm"] * code_current(devices["bits"], code),
+                   reference["gm"] * code_current(reference["bits"], reference["code"]))
     return reading, code, failed, alpha
 
 

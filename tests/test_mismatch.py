@@ -204,49 +204,66 @@ def test_calibration_code_refuses_a_missing_reading():
         mismatch.calibration_code(46.0, 0)
 
 
+READING = 2 * 0.0225 * 16 * 64
+
+
+def reference(alpha=0.18):
+    return {"reading": READING, "alpha": alpha, "code": 16, "swing": 50e-6, "gm": 1e-3, "bits": BITS}
+
+
+def devices(swing=50e-6, gm=1e-3, bits=BITS):
+    return {"swing": swing, "gm": gm, "bits": bits}
+
+
 def test_calibrate_the_reference_itself():
     print("calibration: the reference devices keep their reading, code and alpha")
-    reading = 2 * 0.0225 * 16 * 64
-    result = mismatch.calibrate(reading, 0.1805, 16, 1.4e-3, BITS, 1.4e-3, BITS, 16)
-    assert result == (pytest.approx(reading), 16, False, pytest.approx(0.1805))
+    result = mismatch.calibrate(reference(0.1805), devices(), 16)
+    assert result == (pytest.approx(READING), 16, False, pytest.approx(0.1805))
 
 
 def test_calibrate_removes_a_low_gm():
-    print("calibration: gm at 0.6 of the reference reads 27.65 cycles, counted 28, sets code 26")
-    reading = 2 * 0.0225 * 16 * 64
-    got, code, failed, alpha = mismatch.calibrate(reading, 0.18, 16, 1e-3, BITS, 0.6e-3, BITS, 16)
-    assert got == pytest.approx(0.6 * reading)
+    print("calibration: gm and swing at 0.6 of the reference read 27.65 cycles, counted 28, set code 26")
+    got, code, failed, alpha = mismatch.calibrate(reference(), devices(swing=30e-6, gm=0.6e-3), 16)
+    assert got == pytest.approx(0.6 * READING)
     assert (code, failed) == (26, False)
     assert alpha == pytest.approx(0.18 * 0.6 * 26 / 16)
 
 
-def test_calibrate_follows_the_bit_weights():
-    print("calibration: bit 1 10% high reads 10% more and lands alpha about 10% low; bit 4 10% high lands it high")
-    reading = 2 * 0.0225 * 16 * 64
-    strong_bit1 = [1e-6, 2.2e-6, 4e-6, 8e-6, 16e-6]
-    got, code, _, alpha = mismatch.calibrate(reading, 0.18, 16, 1e-3, BITS, 1e-3, strong_bit1, 16)
-    assert got == pytest.approx(1.1 * reading)
+def test_calibrate_reads_the_swing_not_the_gm():
+    print("calibration: a swing 10% wider than gm alone reads 10% more and lands alpha 10% low")
+    got, code, _, alpha = mismatch.calibrate(reference(), devices(swing=55e-6), 16)
+    assert got == pytest.approx(1.1 * READING)
     assert code == 14
-    assert alpha == pytest.approx(0.18 * (2.2 + 4 + 8) / 16)
+    assert alpha == pytest.approx(0.18 * 14 / 16)
+
+
+def test_calibrate_follows_the_bit_weights():
+    print("calibration: bit 4 10% high lands alpha 10% high at code 16; bit 0 moves code 17 alone")
     strong_bit4 = [1e-6, 2e-6, 4e-6, 8e-6, 17.6e-6]
-    _, code, _, alpha = mismatch.calibrate(reading, 0.18, 16, 1e-3, BITS, 1e-3, strong_bit4, 16)
+    _, code, _, alpha = mismatch.calibrate(reference(), devices(bits=strong_bit4), 16)
     assert code == 16
     assert alpha == pytest.approx(0.18 * 1.1)
+    strong_bit0 = [1.5e-6, 2e-6, 4e-6, 8e-6, 16e-6]
+    low = dict(reference(), reading=READING * 16 / 17)
+    _, code, _, alpha = mismatch.calibrate(low, devices(bits=strong_bit0), 16)
+    assert code == 17
+    assert alpha == pytest.approx(0.18 * 17.5 / 16)
 
 
 def test_calibrate_flags_a_gain_out_of_reach():
-    print("calibration: gm at 0.4 of the reference asks code 40, fails and holds 31")
-    reading = 2 * 0.0225 * 16 * 64
-    _, code, failed, alpha = mismatch.calibrate(reading, 0.18, 16, 1e-3, BITS, 0.4e-3, BITS, 16)
+    print("calibration: gm and swing at 0.4 of the reference ask code 40, fail and hold 31")
+    _, code, failed, alpha = mismatch.calibrate(reference(), devices(swing=20e-6, gm=0.4e-3), 16)
     assert (code, failed) == (31, True)
     assert alpha == pytest.approx(0.18 * 0.4 * 31 / 16)
 
 
-def test_calibrate_refuses_a_missing_gm():
-    print("calibration: a gm of zero or NaN is an error")
-    for gm in (0.0, float("nan")):
+def test_calibrate_refuses_a_missing_gm_or_swing():
+    print("calibration: a gm of zero, a NaN swing or a missing entry is an error")
+    for bad in (devices(gm=0.0), devices(swing=float("nan"))):
         with pytest.raises(mismatch.MismatchError):
-            mismatch.calibrate(46.0, 0.18, 16, 1e-3, BITS, gm, BITS, 16)
+            mismatch.calibrate(reference(), bad, 16)
+    with pytest.raises(KeyError):
+        mismatch.calibrate(reference(), {"gm": 1e-3, "bits": BITS}, 16)
 
 
 def test_landing_known_answer():
