@@ -73,17 +73,36 @@ def steer(vdd, held):
     ]
 
 
+def pump_steer(vdd, direction):
+    """Operating points of blocks.pump_deck's circuit at every code of PUMP_CODES, one direction on.
+
+    Each direction starts from its own operating point, because with the
+    operating point of code 31 up as the start, the first code down of one
+    seed found none.
+    """
+    lines = [f"alter ven = {vdd:.4g}", f"alter v{direction} = {vdd:.4g}"]
+    state = [0] * 5
+    for code in PUMP_CODES:
+        for bit, level in enumerate(osc.bits(code, 5)):
+            if level != state[bit]:
+                lines.append(f"alter vc{bit} = {vdd * level:.4g}")
+                state[bit] = level
+        lines += ["op", f"let {direction}{code} = i(vmeas)", f"print {direction}{code}"]
+    return lines
+
+
 def operating_point(corner, label, vring):
     """gm of prop, the fine DAC unit, the pump unit and bits, and the transconductor's held swing at one draw."""
     print(f"gm_mc: {label}", flush=True)
 
-    # the pump's unit over PUMP_CODES of both directions, vp held at vpref
-    body, lines, measures = blocks.pump_deck(corner, PUMP_CODES)
-    cut = lines.index("alter ven = 0")
-    pump = spice.run(f"gm_mc_pump_{label}", body, corner, measures=measures[:2 * len(PUMP_CODES)],
-                     steer=lines[:cut])
-    up = {code: -pump.measures[f"up{code}"] for code in PUMP_CODES}
-    down = {code: pump.measures[f"dn{code}"] for code in PUMP_CODES}
+    # the pump's unit over PUMP_CODES, vp held at vpref, one run a direction
+    body, _, _ = blocks.pump_deck(corner, PUMP_CODES)
+    runs = {direction: spice.run(f"gm_mc_pump_{direction}_{label}", body, corner,
+                                 measures=[f"{direction}{code}" for code in PUMP_CODES],
+                                 steer=pump_steer(corner.vdd, direction))
+            for direction in ("up", "dn")}
+    up = {code: -runs["up"].measures[f"up{code}"] for code in PUMP_CODES}
+    down = {code: runs["dn"].measures[f"dn{code}"] for code in PUMP_CODES}
     pump_unit = blocks.unit_current(UNIT_CODES, [up[code] for code in UNIT_CODES],
                                     [down[code] for code in UNIT_CODES])
 
