@@ -52,6 +52,8 @@ def steer(vdd, held):
     The held currents stand in for the pump at CAL_CODE with UP and then DN
     held on, so the transconductor's current in each gives the reading's
     chord, whose expansion over the held swing the small-signal gm leaves out.
+    They are one DC sweep through zero, because a fresh operating point at
+    -held found none for one seed.
     """
     return [
         f"dc vfine{FINE_BIT} {vdd:.4g} 0 {-vdd:.4g}",
@@ -62,13 +64,10 @@ def steer(vdd, held):
         SWEEP,
         "let gm_ac = mag(vhold#branch) / mag(v(vp))",
         "print gm_ac",
-        f"alter iinject = {-held:.6e}",
-        "op",
-        "let held_up = vhold#branch",
+        f"dc iinject {-held:.6e} {held:.6e} {held:.6e}",
+        "let held_up = vhold#branch[0]",
+        "let held_dn = vhold#branch[2]",
         "print held_up",
-        f"alter iinject = {held:.6e}",
-        "op",
-        "let held_dn = vhold#branch",
         "print held_dn",
     ]
 
@@ -279,7 +278,7 @@ def main():
         corners.append(replace(corner, folder=folder, netlist=netlist))
         points.append(operating_point(corners[-1], f"seed{seed:02d}", vring))
     gms, fines, pumps, bits = ([point[key] for point in points] for key in ("gm", "fine", "pump", "bits"))
-    steps += (len(SEEDS) + 1) * (5 + 2 * len(PUMP_CODES))
+    steps += (len(SEEDS) + 1) * (6 + 2 * len(PUMP_CODES))
 
     # a model that ignored delvtrand would leave every seed at the nominal value
     gm_r = np.array(gms) * resistance
