@@ -46,15 +46,8 @@ HOLD_SETTLE = 6e-9
 HOLD_WINDOW = 4e-9
 
 
-def steer(vdd, held):
-    """The fine DAC's current at FINE_CODE and at 0, gm at GM_AT, FINE_CODE held, then vp's current held at -held and +held.
-
-    The held currents stand in for the pump at CAL_CODE with UP and then DN
-    held on, so the transconductor's current in each gives the reading's
-    chord, whose expansion over the held swing the small-signal gm leaves out.
-    They are one DC sweep through zero, because a fresh operating point at
-    -held found none for one seed.
-    """
+def steer(vdd):
+    """The fine DAC's current at FINE_CODE and at 0, then gm at GM_AT, FINE_CODE held."""
     return [
         f"dc vfine{FINE_BIT} {vdd:.4g} 0 {-vdd:.4g}",
         "let fine_on = vhold#branch[0]",
@@ -64,12 +57,36 @@ def steer(vdd, held):
         SWEEP,
         "let gm_ac = mag(vhold#branch) / mag(v(vp))",
         "print gm_ac",
-        f"dc iinject {-held:.6e} {held:.6e} {held:.6e}",
-        "let held_up = vhold#branch[0]",
-        "let held_dn = vhold#branch[2]",
+    ]
+
+
+def swing_deck(corner, vring, held):
+    """Bias and prop with vring held, and vp's current swept out from zero to -held and to +held.
+
+    The held currents stand in for the pump at CAL_CODE with UP and then DN
+    held on, so the transconductor's current at each end gives the reading's
+    chord, whose expansion over the held swing the small-signal gm leaves
+    out. The sweeps run on bias and prop alone, because fresh operating points
+    of the whole oscillator level at the held currents found none for two
+    seeds.
+    """
+    body = "\n".join([
+        f"Vdd vdd 0 {corner.vdd}",
+        "Xbias 0 ibias vbp vbg vpref vdd 0 bias",
+        "Xprop vp vpref vring vbg vdd 0 prop",
+        f"Vring vring 0 {vring:.5f}",
+        "Iinject 0 vp dc 0",
+        ".options rshunt=1e12",
+    ])
+    control = [
+        f"dc iinject 0 {-held:.6e} {-held / 2:.6e}",
+        "let held_up = vring#branch[2]",
         "print held_up",
+        f"dc iinject 0 {held:.6e} {held / 2:.6e}",
+        "let held_dn = vring#branch[2]",
         "print held_dn",
     ]
+    return body, control
 
 
 def pump_steer(vdd, direction):
@@ -108,15 +125,17 @@ def operating_point(corner, label, vring):
     # each bit as the loop applies it, the mean of up and down
     bits = np.array([(up[code] + down[code]) / 2 for code in BIT_CODES])
 
-    # prop with vring held, the fine DAC and the held swing at this draw's CAL_CODE current
-    held = mismatch.code_current(bits, mismatch.CAL_CODE)
+    # prop with vring held and the fine DAC
     small = spice.run(f"gm_mc_{label}", vpref.deck(corner, "vp", vring), corner,
-                      measures=["fine_on", "fine_off", "gm_ac", "held_up", "held_dn"], includes=[osc.LEVEL],
-                      steer=steer(corner.vdd, held))
+                      measures=["fine_on", "fine_off", "gm_ac"], includes=[osc.LEVEL], steer=steer(corner.vdd))
     fine_unit = (small.measures["fine_on"] - small.measures["fine_off"]) / FINE_CODE
     if not fine_unit > 0:
         raise MismatchError(f"{label}: the fine DAC gives {fine_unit:g} A a code")
-    swing = abs(small.measures["held_up"] - small.measures["held_dn"])
+
+    # the transconductor's swing between the held states at this draw's CAL_CODE current
+    body, control = swing_deck(corner, vring, mismatch.code_current(bits, mismatch.CAL_CODE))
+    held = spice.run(f"gm_mc_swing_{label}", body, corner, measures=["held_up", "held_dn"], steer=control)
+    swing = abs(held.measures["held_up"] - held.measures["held_dn"])
     return {"gm": small.measures["gm_ac"], "fine": fine_unit, "pump": pump_unit, "bits": bits, "swing": swing}
 
 
@@ -278,7 +297,7 @@ def main():
         corners.append(replace(corner, folder=folder, netlist=netlist))
         points.append(operating_point(corners[-1], f"seed{seed:02d}", vring))
     gms, fines, pumps, bits = ([point[key] for point in points] for key in ("gm", "fine", "pump", "bits"))
-    steps += (len(SEEDS) + 1) * (6 + 2 * len(PUMP_CODES))
+    steps += (len(SEEDS) + 1) * (9 + 2 * len(PUMP_CODES))
 
     # a model that ignored delvtrand would leave every seed at the nominal value
     gm_r = np.array(gms) * resistance
