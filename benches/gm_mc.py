@@ -61,14 +61,13 @@ def steer(vdd):
 
 
 def swing_deck(corner, vring, held):
-    """Bias and prop with vring held, and vp's current swept out from zero to -held and to +held.
+    """Bias and prop with vring held, and vp's current held at -held and at +held.
 
     The held currents stand in for the pump at CAL_CODE with UP and then DN
     held on, so the transconductor's current at each end gives the reading's
     chord, whose expansion over the held swing the small-signal gm leaves
-    out. The sweeps run on bias and prop alone, because fresh operating points
-    of the whole oscillator level at the held currents found none for two
-    seeds.
+    out. They run on bias and prop alone, because operating points of the
+    whole oscillator level at the held currents found none for three seeds.
     """
     body = "\n".join([
         f"Vdd vdd 0 {corner.vdd}",
@@ -79,11 +78,13 @@ def swing_deck(corner, vring, held):
         ".options rshunt=1e12",
     ])
     control = [
-        f"dc iinject 0 {-held:.6e} {-held / 2:.6e}",
-        "let held_up = vring#branch[2]",
+        f"alter iinject = {-held:.6e}",
+        "op",
+        "let held_up = vring#branch",
         "print held_up",
-        f"dc iinject 0 {held:.6e} {held / 2:.6e}",
-        "let held_dn = vring#branch[2]",
+        f"alter iinject = {held:.6e}",
+        "op",
+        "let held_dn = vring#branch",
         "print held_dn",
     ]
     return body, control
@@ -297,7 +298,7 @@ def main():
         corners.append(replace(corner, folder=folder, netlist=netlist))
         points.append(operating_point(corners[-1], f"seed{seed:02d}", vring))
     gms, fines, pumps, bits = ([point[key] for point in points] for key in ("gm", "fine", "pump", "bits"))
-    steps += (len(SEEDS) + 1) * (9 + 2 * len(PUMP_CODES))
+    steps += (len(SEEDS) + 1) * (5 + 2 * len(PUMP_CODES))
 
     # a model that ignored delvtrand would leave every seed at the nominal value
     gm_r = np.array(gms) * resistance
