@@ -29,24 +29,17 @@ Ncp3 icpn3 icp3 vdd vdd pmos_rvt l=20n nfin=1 $ bit 3 source switch gate
 Nci4 icpn4 icp4 vss vss nmos_rvt l=20n nfin=1 $ bit 4 source switch gate
 Ncp4 icpn4 icp4 vdd vdd pmos_rvt l=20n nfin=1 $ bit 4 source switch gate
 
-* Every mirror and current source is 120 nm long with twice the fins of a
-* 60 nm design, so each runs at the same gate voltage at half the current a
-* fin. That is four times the area at about the same gm/I, so threshold
-* mismatch spreads each bit's current about half as much, which the bit
-* weights that scale the calibration code need, and ibias and pbias keep
-* their headroom.
-
 * sink bias from ibias
-Nbd ibias ibias bd1 vss nmos_lvt l=120n nfin=16 $ 10 uA on 16 fins, four units of 2.5 uA
+Nbd ibias ibias bd1 vss nmos_lvt l=60n nfin=8 $ 10 uA on 8 fins, four units of 2.5 uA
 Nbc bd1 vdd bd2 vss nmos_rvt l=20n nfin=4 $ replica of the code switch at unit density, rvt as the switch
 Nbu bd2 vdd vss vss nmos_lvt l=20n nfin=4 $ replica of the up switch
 Cbn ibias vss {50f*cscale} $ holds the mirror gates against switch kickback
 
 * source bias, 10 uA mirrored into a PMOS diode
-Nmm pbias ibias mm1 vss nmos_lvt l=120n nfin=16 $ copy of the sink diode, 10 uA
+Nmm pbias ibias mm1 vss nmos_lvt l=60n nfin=8 $ copy of the sink diode, 10 uA
 Nmc mm1 vdd mm2 vss nmos_rvt l=20n nfin=4 $ replica of the code switch
 Nmu mm2 vdd vss vss nmos_lvt l=20n nfin=4 $ replica switch
-Nppd pbias pbias pd1 vdd pmos_lvt l=120n nfin=32 $ 10 uA on 32 fins, same density as the source units
+Nppd pbias pbias pd1 vdd pmos_lvt l=60n nfin=16 $ 10 uA on 16 fins, same density as the source units
 Nppc pd1 vss pd2 vdd pmos_rvt l=20n nfin=8 $ replica of the code switch, rvt at 2 fins a unit
 Nppu pd2 vss vdd vdd pmos_lvt l=20n nfin=4 $ replica of the dn switch
 Cbp pbias vdd {100f*cscale} $ holds the source gates against switch kickback, twice Cbn for twice the source fins
@@ -61,42 +54,42 @@ Cbp pbias vdd {100f*cscale} $ holds the source gates against switch kickback, tw
 * the vpref of every corner (0.37 V at slow, where vdd - vp is 0.30 V).
 
 * bit 0, 1 units
-Nsc0 vp ibias ns0a vss nmos_lvt l=120n nfin=4 $ 1 x 2.5 uA sink at 0.63 uA a fin
+Nsc0 vp ibias ns0a vss nmos_lvt l=60n nfin=2 $ 1 x 2.5 uA sink
 Nsk0 ns0a icp0 ns0b vss nmos_rvt l=20n nfin=1 $ code switch at the replica density
 Nsu0 ns0b upg vss vss nmos_lvt l=20n nfin=1 $ up switch at the replica density
-Npsc0 vp pbias ps0a vdd pmos_lvt l=120n nfin=8 $ 1 x 2.5 uA source at 0.31 uA a fin
+Npsc0 vp pbias ps0a vdd pmos_lvt l=60n nfin=4 $ 1 x 2.5 uA source at 0.63 uA a fin
 Npsk0 ps0a icpn0 ps0b vdd pmos_rvt l=20n nfin=2 $ code switch, 2 fins a unit to halve its rvt drop
 Npsu0 ps0b dng vdd vdd pmos_lvt l=20n nfin=1 $ dn switch
 
 * bit 1, 2 units
-Nsc1 vp ibias ns1a vss nmos_lvt l=120n nfin=8 $ 2 x 2.5 uA sink at 0.63 uA a fin
+Nsc1 vp ibias ns1a vss nmos_lvt l=60n nfin=4 $ 2 x 2.5 uA sink
 Nsk1 ns1a icp1 ns1b vss nmos_rvt l=20n nfin=2 $ code switch at the replica density
 Nsu1 ns1b upg vss vss nmos_lvt l=20n nfin=2 $ up switch at the replica density
-Npsc1 vp pbias ps1a vdd pmos_lvt l=120n nfin=16 $ 2 x 2.5 uA source at 0.31 uA a fin
+Npsc1 vp pbias ps1a vdd pmos_lvt l=60n nfin=8 $ 2 x 2.5 uA source at 0.63 uA a fin
 Npsk1 ps1a icpn1 ps1b vdd pmos_rvt l=20n nfin=4 $ code switch, 2 fins a unit to halve its rvt drop
 Npsu1 ps1b dng vdd vdd pmos_lvt l=20n nfin=2 $ dn switch
 
 * bit 2, 4 units
-Nsc2 vp ibias ns2a vss nmos_lvt l=120n nfin=16 $ 4 x 2.5 uA sink at 0.63 uA a fin
+Nsc2 vp ibias ns2a vss nmos_lvt l=60n nfin=8 $ 4 x 2.5 uA sink
 Nsk2 ns2a icp2 ns2b vss nmos_rvt l=20n nfin=4 $ code switch at the replica density
 Nsu2 ns2b upg vss vss nmos_lvt l=20n nfin=4 $ up switch at the replica density
-Npsc2 vp pbias ps2a vdd pmos_lvt l=120n nfin=32 $ 4 x 2.5 uA source at 0.31 uA a fin
+Npsc2 vp pbias ps2a vdd pmos_lvt l=60n nfin=16 $ 4 x 2.5 uA source at 0.63 uA a fin
 Npsk2 ps2a icpn2 ps2b vdd pmos_rvt l=20n nfin=8 $ code switch, 2 fins a unit to halve its rvt drop
 Npsu2 ps2b dng vdd vdd pmos_lvt l=20n nfin=4 $ dn switch
 
 * bit 3, 8 units
-Nsc3 vp ibias ns3a vss nmos_lvt l=120n nfin=32 $ 8 x 2.5 uA sink at 0.63 uA a fin
+Nsc3 vp ibias ns3a vss nmos_lvt l=60n nfin=16 $ 8 x 2.5 uA sink
 Nsk3 ns3a icp3 ns3b vss nmos_rvt l=20n nfin=8 $ code switch at the replica density
 Nsu3 ns3b upg vss vss nmos_lvt l=20n nfin=8 $ up switch at the replica density
-Npsc3 vp pbias ps3a vdd pmos_lvt l=120n nfin=64 $ 8 x 2.5 uA source at 0.31 uA a fin
+Npsc3 vp pbias ps3a vdd pmos_lvt l=60n nfin=32 $ 8 x 2.5 uA source at 0.63 uA a fin
 Npsk3 ps3a icpn3 ps3b vdd pmos_rvt l=20n nfin=16 $ code switch, 2 fins a unit to halve its rvt drop
 Npsu3 ps3b dng vdd vdd pmos_lvt l=20n nfin=8 $ dn switch
 
 * bit 4, 16 units
-Nsc4 vp ibias ns4a vss nmos_lvt l=120n nfin=64 $ 16 x 2.5 uA sink at 0.63 uA a fin
+Nsc4 vp ibias ns4a vss nmos_lvt l=60n nfin=32 $ 16 x 2.5 uA sink
 Nsk4 ns4a icp4 ns4b vss nmos_rvt l=20n nfin=16 $ code switch at the replica density
 Nsu4 ns4b upg vss vss nmos_lvt l=20n nfin=16 $ up switch at the replica density
-Npsc4 vp pbias ps4a vdd pmos_lvt l=120n nfin=128 $ 16 x 2.5 uA source at 0.31 uA a fin
+Npsc4 vp pbias ps4a vdd pmos_lvt l=60n nfin=64 $ 16 x 2.5 uA source at 0.63 uA a fin
 Npsk4 ps4a icpn4 ps4b vdd pmos_rvt l=20n nfin=32 $ code switch, 2 fins a unit to halve its rvt drop
 Npsu4 ps4b dng vdd vdd pmos_lvt l=20n nfin=16 $ dn switch
 
