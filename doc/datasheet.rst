@@ -1388,10 +1388,10 @@ from the bench's ``phase_noise.csv``.
 Mismatch of the proportional gain
 ---------------------------------
 
-Calibration measures only the fine DAC's gain, so a mismatch in gm*R or in the pump unit moves alpha and the
-jitter-transfer bandwidth directly. The gm_mc bench reads the transconductor's gm as the prop bench does, at
-1 MHz with vring held, and the pump and fine DAC units, with a threshold offset (``delvtrand``) on every device of
-bias, prop and pump. The sigma is 20 mV for a minimum device (one fin, 20 nm), scaled by the square root of the
+Gain calibration sets the pump code from a reading of the proportional path itself, so the raw spread of gm*R
+and of the pump unit sets the range the code must span, and what the reading misses sets alpha. The gm_mc bench
+reads the transconductor's gm as the prop bench does, at 1 MHz with vring held, and the pump and fine DAC units,
+with a threshold offset (``delvtrand``) on every device of bias, prop and pump. The sigma is 20 mV for a minimum device (one fin, 20 nm), scaled by the square root of the
 area. The bench runs at tt over 20 fixed seeds. The ring, both DACs' own devices, the resistors and the
 capacitors carry no mismatch, so the figures leave them out.
 
@@ -1440,6 +1440,92 @@ benches, and none is taken, because each moves gm*R at slow further below typica
 The third reaches 4% on gm*R, where the transconductor's own device (2.0%) and Npsn (1.8%) are what is left. Its
 gm*R at slow falls 2.9% below typical, against 0.6% now. Alpha also needs the pump's own mirror (Nbd, Nmm and
 Nppd) resized, or a calibration of the proportional path. Both rows stay pending.
+
+Calibrated alpha over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pump at code 2 the logic holds UP and then DN on and counts ring cycles over 64 reference cycles in
+each state. It takes the difference r = c_up - c_dn, ideally 2 alpha(2) N 64, and sets
+icp = 0.18 x 2 x 2 x N x 64 / r, rounded and held to 1 to 31. A code past 31 fails the calibration.
+
+The gm_mc bench takes the reading and alpha of each seed from the nominal devices' transients at N = 16 and
+from the seed's own operating points. The nominal devices run the held reading (the oscillator level with UP
+and DN held at code 2 on the pump's ports, 6 ns of settling and a 4 ns window in each state) and pump pulses
+at the code that reading sets. A seed's reading is the nominal one times the ratio of the transconductor's
+current swing between the two held currents (bias and prop with vring held, vp's current at minus and plus the
+seed's code-2 current), counted in whole ring cycles. Its alpha at the code that reading sets is the nominal
+pulse alpha times the ratio of small-signal gm times that code's current, summed from the seed's own five bit
+currents. The worst seed then runs the same two transients at its own codes for 4.0 GHz, which checks that
+arithmetic.
+
+Figures from ``signoff sim`` of the gm_mc bench at tt on the files of commit e977054 (15.9 min of CPU):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit (the project's own)
+     - Value
+   * - Sigma of calibrated alpha over 0.18 (``alpha_calibrated_mismatch``)
+     - at most 4%
+     - 32.4% (missed), mean 0.201
+   * - Worst seed by the arithmetic (seed 17)
+     - within 3% (plan)
+     - code 28, alpha 0.334 (+85.5%)
+   * - Worst seed from its own held reading and pulses
+     -
+     - 26.4 cycles (25.9 predicted), code 28, alpha 0.0887
+   * - Seeds whose code would pass 31, seeds outside 3%
+     -
+     - 4, 17
+   * - Nominal devices: held reading, code, pulse alpha
+     -
+     - 47.26 cycles, 16, 0.1779
+   * - Held reading against pulses at the nominal code
+     -
+     - 3.8% high
+   * - Sigma of the code-2 bit weight against code 31
+     -
+     - 4.55%
+   * - Sigma of calibrated alpha with gm*R and the swing at nominal (pump alone, arithmetic on the same run)
+     -
+     - 5.2%
+
+The reading follows the transconductor's large-signal swing, while a pump pulse at the running code follows
+its small-signal gm, and for some seeds the two part. Seeds whose gm*R lies 50 to 71% low sit deep in weak
+inversion and expand over the held 26 mV either side of vpref. Seeds whose prop clamp acts near the held
+swing read too few cycles: seed 17, whose one-fin Nrf drew -21 mV, reads like a gm 45% low while its gm is 18%
+high, and at the code 28 that the reading sets its pulses give 0.0887, since the clamp also limits the pulses
+there. No pump code reaches 4% while the gm reference keeps its 36% and the clamp its threshold: 2, 4 and 8 times
+finer codes with ideal bit weights give 33.0 to 33.1% on the same seeds.
+
+Three pump resizes were tried. Each was run through the pfd_pump and tracking benches, and the last through
+gm_mc. None is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump mirrors and sources
+     - pfd_pump (up and down mismatch, at most 5%)
+     - Tracking at slow (within 8%)
+     - gm_mc
+   * - 240 nm, same fins (scratch run)
+     - 9.72% at tt (missed)
+     - not run
+     - not run
+   * - 120 nm, same fins (3129232)
+     - 4.12%, 3.75%, 4.32% (tt, slow, fast)
+     - -8.39% (missed)
+     - not run
+   * - 120 nm, twice the fins (18f427d)
+     - 4.56%, 3.17%, 5.00% (tt, slow, fast)
+     - -7.74%
+     - 31.4%, bit weight 2.39%, pump alone 3.37% (commit 7311b2a)
+
+The third halves the bit weights' spread, but its larger gate charge slows each source's start. The nominal
+pulse alpha falls from 0.1779 to 0.1682, so the reading is then 9.9% high against pulses, and the pump's charge
+zero at slow moves from 9.65 to 15.6 ps (pfd_pump at slow), which the static skew budget of 15 ps does not
+hold.
 
 Quadrature over mismatch
 ------------------------
@@ -1571,9 +1657,10 @@ machine.
      - 3.5 min
    * - gm_mc (tt)
      - 1
-     - 204 s (20 seeds and the nominal devices)
-     - 1,441
-     - 3.4 min
+     - 952 s (20 seeds and the nominal devices, the calibration's transients on the nominal devices and the worst
+       seed; files of commit e977054)
+     - 44,189
+     - 15.9 min
    * - prop
      - 6
      - 16 to 34 s
@@ -1593,10 +1680,10 @@ machine.
      -
      -
      -
-     - about 505 min
+     - about 518 min
 
-The sum is over the plan's 480 minutes by about 25. The spec stage of commit 3fc0f85 printed 464 minutes, and
-the flow (27 minutes) and ring_mc (14 minutes) benches came after it. The flow bench alone runs twice the plan's
+The sum is over the plan's 480 minutes by about 38, 12.5 of them the gm_mc bench's calibration transients.
+The spec stage of commit 3fc0f85 printed 464 minutes, and the flow (27 minutes) and ring_mc (14 minutes) benches came after it. The flow bench alone runs twice the plan's
 8 minutes of wall time, because detailed routing of the logic takes 11 minutes (design failures, A flow bench over
 its plan). The loop bench at fast takes 63 minutes of CPU against 75. Its two threads run side by side, so its
 wall time was about 50 minutes, and it is the longest single job of the spec stage.

@@ -785,3 +785,35 @@ nothing else, ran no simulation, and reported eight faults by arithmetic.
 Left unjudged by the reviewer: the start-up of the two reference shares at ss, -40 C, 0.665 V (the band_ends
 bench runs that crossing's operating point and its ring), the follower loop's stability, the transconductor's
 linearity, and the CPU of the new benches against the plan.
+
+Review of the built loop
+------------------------
+
+The loop as built, with the frequency monitor, the logic through the kit's flow, the quadrature and gm_mc mismatch
+runs and the filtered DAC gate line, was read beside a clean-clone CI run, with the specification, the plan and
+the design as its only inputs. This section keeps the circuit side of its finding J1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - J1
+     - Gain calibration measured only the fine DAC, so alpha rested on gm*R, the pump unit and the fine DAC unit
+       matching. The gm_mc bench gave sigma(gm*R) 36.0% and sigma(alpha) 38.4% over 20 seeds at tt, worst seed
+       -70.5%, alpha near 0.053 at N = 16.
+     - serious
+     - The logic is to read the proportional path itself (UP and DN held at code 2, counted over 64 reference
+       cycles). On the circuits, the gm_mc bench now gives each seed's reading, code and alpha. Open: sigma of
+       the calibrated alpha is 32.4%, with 4 seeds past code 31 and 17 outside 3%. The reading follows the
+       transconductor's swing and the pulses its gm, and both the gm reference's 36% and a prop clamp whose
+       one-fin threshold device sits near the held swing for some seeds part them. Three pump resizes halved the
+       bit weights' spread at best (4.55% to 2.39%) and none is taken. Finer pump codes give 33.0 to 33.1%, so
+       the gm reference (bias) and the clamp (prop) come first.
+     - alpha_calibrated_mismatch (gm_mc at tt, files of commit e977054), with the attempts in the datasheet's
+       section Mismatch of the proportional gain; the logic-bench cases at half and twice the gain are not built
+       here.

@@ -455,6 +455,51 @@ A gm reference sized for mismatch that no longer tracks
    mirror's new bias move it, not the length. The reference is kept as it was, and the attempt is recorded
    with the two before it.
 
+A calibration bench over its time-out
+   The first gm_mc bench with gain calibration (commit a57c6fb) stopped at its 15-minute time-out after 834 s of
+   CPU. Beside the 21 operating points it ran osc.find_code's three runs on the nominal devices and on the worst
+   seed, and the third, which reads Kring at the loop's 2 ps step, is not needed for a held reading or pulses.
+   The bench now stops its code search after the band sweep and the chosen band's two ends, and its time-out is
+   30 minutes.
+
+A held reading scaled by the small-signal gm
+   Scaled from the nominal devices by gm times the code-2 current, seed 14 (gm*R 71% low) read 14.85 ring cycles,
+   where its own held transient read 16.97 (gm_mc bench, commit a57c6fb). Its transconductor sits deeper in weak
+   inversion, so it expands more over the held 26 mV either side of vpref, and a small-signal gm misses that.
+   The bench now scales the reading by each seed's transconductor current between the two held currents.
+
+Operating points at the held currents
+   Operating points of the whole oscillator level with vp's current at the code-2 current found none for seeds 2,
+   17 and 18, with and without the direct Newton iteration. DC sweeps out from zero, tried next, stopped one point
+   short of their end for some seeds and read the swing at half the current, 82% a sigma. The held currents are
+   now operating points of bias and prop alone with vring held, which converge for every seed and put vp at
+   0.3395 and 0.3912 V on the nominal devices, as the held transient does (0.3397 and 0.3911 V).
+
+A pump at 240 nm
+   With every mirror and current source of the pump at 240 nm and the same fins (a scratch run, not committed),
+   the pfd_pump bench at tt read 9.72% between up and down against 5%, and code 31 gave 70.8 and
+   64.2 uA against 31 units of 2.48. The larger gate charge of the sources kicks ibias and pbias when the switches
+   at their sources close, and the code bench's windows read the current while the mirrors recover. Not kept.
+
+A pump at 120 nm that no longer tracks
+   With the same fins at 120 nm (commit 3129232) the pump met its rows at every corner (4.12%, 3.75% and 4.32% up
+   and down mismatch), but its sinks run at a higher gate voltage, the unit at slow fell to 0.85 of typical, and
+   the tracking bench at slow read -8.39% against 8%. Twice the fins at 120 nm (commit 18f427d) keep the gate
+   voltages of the 60 nm design and read -7.74%.
+
+A prop clamp that calibration reads as a low gain (open)
+   At seed 17 of the gm_mc bench the held reading at code 2 gave 26.4 ring cycles, which sets code 28, while the
+   seed's small-signal gm is 18% above nominal. Its pulses at code 28 then gave alpha 0.0887 against 0.334 from
+   its gm (files of commit e977054). The seed's one-fin Nrf in the prop clamp drew -21 mV, which brings the
+   clamp's threshold near the held swing, so the clamp limits both the held UP state and the pulses. Not fixed:
+   the clamp's threshold device needs the area, or a threshold farther above the held swing, to keep it out of
+   calibration at every seed.
+
+Tracking at fast from the 25 C operating point (open)
+   The tracking bench at fast read +76.9% against 8% with this pump (files of commit e977054) and +77.2% with the
+   120 nm one. Its ring, gm and held decks find no operating point at fast and start from the one at 25 C, and
+   the fine gain reads 168 kHz a code against 195 at tt. The cause is not yet found.
+
 Doubled kicks off their twins' phase at the wider band set
    The kicks were timed at the model's expected frequency, which at tt, N = 16 (band 18) was 0.5% above the
    ring's, so a doubled kick two cycles after its twin landed 0.009 of a cycle later in the cycle, on the ISF's
