@@ -116,6 +116,10 @@ line is filtered at 6.4 kHz, with a timed bypass and slices for the cold start. 
 - Random jitter misses 5 ps by up to 1.06 ps; most of what is left is the gm reference's core, which reaches the
   ring through vpref.
 - The gm reference's threshold mismatch moves gm*R and alpha by 36% and 38% a sigma against 4%.
+- A gain calibration that reads the proportional path itself (UP and DN held at pump code 2) would still leave
+  alpha spread by 32.4% a sigma over the gm_mc bench's 20 seeds (`alpha_calibrated_mismatch`), because the held
+  reading follows the transconductor's swing where the pulses follow its gm. The logic does not yet calibrate
+  alpha this way in this release.
 - The logic misses setup at the kit's slow cells by 0.83 ns at 800 MHz, so its long arithmetic paths need
   pipelining.
 - Tracking misses at two of the four crossings of `make crossings` (-12.7% and +11.6%).
