@@ -50,8 +50,8 @@ def reference_deck(corner):
         "Nunit unit vbp vdd vdd pmos_lvt l=80n nfin=1",
         f"Vunit unit 0 {UNIT_DRAIN}",
         "",
-        "* a path at every node for the operating point, 1 Gohm as in the oscillator benches",
-        ".options rshunt=1e12",
+        "* a path at every node for the operating point, as in the oscillator benches",
+        f".options {spice.shunt(corner)}",
     ]
     return "\n".join(lines)
 

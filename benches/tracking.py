@@ -91,7 +91,7 @@ def ring_deck(corner):
     for k in range(10):
         lines.append(driver(f"f{k}", f"fine{k}", steps_of([(segment[0] >> k) & 1 for segment in PLAN]), vdd))
     lines.append(driver("en", "en", steps_of([segment[2] for segment in PLAN]), vdd))
-    lines.append(".options method=trap rshunt=1e12")
+    lines.append(f".options method=trap {spice.shunt(corner)}")
     stop = begin(len(PLAN))
     return "\n".join(lines), stop
 

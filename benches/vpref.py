@@ -42,8 +42,8 @@ def deck(corner, node, vring):
         *levels(corner.vdd, BAND, FINE, ICP_CODE),
         f"Vhold vring 0 {vring:.5f}",
         f"Iinject 0 {node} dc 0 ac 1",
-        # a path at every node for the operating point, 1 Gohm as in the oscillator benches
-        ".options rshunt=1e12",
+        # a path at every node for the operating point, as in the oscillator benches
+        f".options {spice.shunt(corner)}",
     ]
     return "\n".join(lines)
 

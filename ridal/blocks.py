@@ -149,7 +149,7 @@ def pump_deck(corner, codes=PUMP_CODES):
         "Vdn dn 0 0",
         "Ven en 0 0",
         *[f"Vc{bit} c{bit} 0 0" for bit in range(5)],
-        ".options rshunt=1e12",
+        f".options {spice.shunt(corner)}",
     ]
 
     # one operating point per code and direction, then both off

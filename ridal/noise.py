@@ -486,7 +486,7 @@ def block_noise(name, corner, band, fine, icp, vring, delta=64):
              "Vbias_fast bias_fast 0 dc 0"]
     lines += code_sources("band", 5, band, vdd) + code_sources("fine", 10, fine, vdd)
     lines += code_sources("icp", 5, icp, vdd)
-    lines.append(".options sparse rshunt=1e12")
+    lines.append(f".options sparse {spice.shunt(corner)}")
     # noise first, so the spectra land in plots noise1 and noise3
     steer = ["set filetype=ascii", f"noise v(out) vdum {NOISE_SWEEP} 1", "setplot noise1",
              f"write {corner.folder / f'{name}_idle.raw'}",
