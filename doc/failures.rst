@@ -526,10 +526,17 @@ A prop clamp that calibration reads as a low gain (open)
    the clamp's threshold device needs the area, or a threshold farther above the held swing, to keep it out of
    calibration at every seed.
 
-Tracking at fast from the 25 C operating point (open)
+Tracking at fast from the 25 C operating point
    The tracking bench at fast read +76.9% against 8% with this pump (files of commit e977054) and +77.2% with the
-   120 nm one. Its ring, gm and held decks find no operating point at fast and start from the one at 25 C, and
-   the fine gain reads 168 kHz a code against 195 at tt. The cause is not yet found.
+   120 nm one. Its ring, gm and held decks found no operating point at fast with 1 TOhm shunts and started from
+   the one at 25 C, and the fine gain read 168 kHz a code against 195 at tt. With the retry at 10 GOhm the same
+   bench read +5.93% at fast (``signoff sim`` at commit 4887160).
+
+Block benches at fast past their time-out
+   With the retry at 10 GOhm, the vpref bench at fast tried each of its three decks at 1 TOhm, then without the
+   direct Newton iteration, then at 10 GOhm, about two minutes a try under load, and did not finish within its
+   10 minutes (``signoff sim`` at commit 1b1fdc8). Every bench deck below 0 C now takes 10 GOhm from the start,
+   as the chain's decks already did.
 
 Doubled kicks off their twins' phase at the wider band set
    The kicks were timed at the model's expected frequency, which at tt, N = 16 (band 18) was 0.5% above the
