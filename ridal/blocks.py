@@ -149,7 +149,9 @@ def pump_deck(corner, codes=PUMP_CODES):
         "Vdn dn 0 0",
         "Ven en 0 0",
         *[f"Vc{bit} c{bit} 0 0" for bit in range(5)],
-        f".options {spice.shunt(corner)}",
+        # The pump reads ibias ahead of the DAC gate line's filter, so 1 Gohm loads no
+        # filtered line here, and at -40 C only 1 Gohm gives this deck an operating point.
+        ".options rshunt=1e9",
     ]
 
     # one operating point per code and direction, then both off
