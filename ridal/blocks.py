@@ -335,7 +335,12 @@ def pulse_deck(corner, band, fine, icp, up, down, stop, tmax):
             lines.append(f"C{name}{index} {name}{index} 0 {{0.15f*wire}}")
 
     lines.append(f".ic v(xosc.r0)=0 v(xosc.r4)={vdd}")
-    lines.append(f".options method=trap {spice.shunt(corner)}")
+
+    # Shunt the pulse runs below 0 C with 1 Gohm, as every release before the 1 Tohm
+    # shunts did: at fast, N = 16, the up run stalled at 0.5 ns with 10 Gohm, and the
+    # 0.25 mV that 1 Gohm pulls the gate line moves the ring current by about 0.25%.
+    shunt = "rshunt=1e9" if corner.temp < spice.COLD_SHUNT_BELOW else spice.shunt(corner)
+    lines.append(f".options method=trap {shunt}")
     lines.append(f".tran 1p {stop:.6e} 0 {tmax:.3e}")
     return "\n".join(lines)
 
