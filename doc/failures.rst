@@ -538,6 +538,13 @@ Block benches at fast past their time-out
    10 minutes (``signoff sim`` at commit 1b1fdc8). Every bench deck below 0 C now takes 10 GOhm from the start,
    as the chain's decks already did.
 
+Model bench at fast with 10 GOhm shunts
+   In the clean-clone CI of commit 943b512 the model bench at fast stopped in its pump deck, which had no
+   operating point with 10 GOhm, and with that deck at 1 GOhm the pulse run at N = 16 then stalled at 0.5 ns
+   (``signoff sim`` of the model bench at fast). The pump deck, which reads ibias ahead of the gate line's
+   filter, and the pulse runs below 0 C keep 1 GOhm, as every earlier release had them. That change was not run
+   through a whole CI.
+
 Doubled kicks off their twins' phase at the wider band set
    The kicks were timed at the model's expected frequency, which at tt, N = 16 (band 18) was 0.5% above the
    ring's, so a doubled kick two cycles after its twin landed 0.009 of a cycle later in the cycle, on the ISF's
