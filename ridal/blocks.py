@@ -149,8 +149,9 @@ def pump_deck(corner, codes=PUMP_CODES):
         "Vdn dn 0 0",
         "Ven en 0 0",
         *[f"Vc{bit} c{bit} 0 0" for bit in range(5)],
-        # The pump reads ibias ahead of the DAC gate line's filter, so 1 Gohm loads no
-        # filtered line here, and at -40 C only 1 Gohm gives this deck an operating point.
+        # Keep 1 Gohm here. The pump reads ibias ahead of the DAC gate line's filter, so it
+        # loads no filtered line, and at -40 C this deck found no operating point with 1 Tohm
+        # or 10 Gohm, while earlier releases found one with 1 Gohm.
         ".options rshunt=1e9",
     ]
 
