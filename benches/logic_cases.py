@@ -92,11 +92,12 @@ def count_instance(text):
 class Loop:
     """Plant stepped event by event against ctrl in loop_tb."""
 
-    def __init__(self, tb, gains, seed, noise=True):
+    def __init__(self, tb, gains, seed, noise=True, line=None):
         self.tb = tb
         self.gains = gains
         self.seed = seed
         self.noise = noise
+        self.line = line
         self.modes = mode_codes(rtl_text())
         self.plant = None
         self.base_s = 0.0
@@ -174,14 +175,20 @@ class Loop:
             codes.update(self.free_codes)
         return codes
 
+    def apply(self, values):
+        # hand the plant the codes and bias_fast that ctrl shows
+        self.plant.set_codes(**self.plant_codes(values))
+        self.plant.set_bias_fast(values["bias_fast"])
+
     # plant
 
     async def start_plant(self, start_phase_s=0.0, tree_s=None):
         # start a plant at the current time with the codes ctrl shows now
         await self.wait_until(self.now() + 1e-12)
         values = await self.sample()
-        self.plant = Plant(self.gains, seed=self.seed, noise=self.noise, start_phase_s=start_phase_s, tree_s=tree_s)
-        self.plant.set_codes(**self.plant_codes(values))
+        self.plant = Plant(self.gains, seed=self.seed, noise=self.noise, start_phase_s=start_phase_s, tree_s=tree_s,
+                           line=self.line)
+        self.apply(values)
         if self.fine_force is not None:
             self.plant.pin_fine(self.fine_force)
         if self.frozen_hz is not None:
@@ -217,7 +224,7 @@ class Loop:
                 tb.clk_div8.value = value
                 if value:
                     values = await self.sample()
-                    self.plant.set_codes(**self.plant_codes(values))
+                    self.apply(values)
                     for hook in self.on_clock:
                         hook(self, values)
                     if stop is not None and stop(self):
@@ -233,7 +240,7 @@ class Loop:
                 else:
                     # P and S are launched on fb's falling edge, so take them there
                     values = await self.sample()
-                    self.plant.set_codes(**self.plant_codes(values))
+                    self.apply(values)
             elif kind == "bb":
                 tb.bb.value = value
                 self.signs.append((absolute, 1 if value else -1))
@@ -1067,7 +1074,7 @@ async def run_one(tb, gains_text, case):
         # leave the previous case's read-only phase before driving anything
         await Timer(1, unit="ps")
         gains = Gains.from_json(gains_text())
-        loop = Loop(tb, gains, case["seed"], noise=case.get("noise", True))
+        loop = Loop(tb, gains, case["seed"], noise=case.get("noise", True), line=case.get("line"))
         started = loop.now()
         figures = await CASES[case["kind"]](loop, case, misses)
 

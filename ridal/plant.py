@@ -16,7 +16,18 @@ CLOCK_FALL = 4
 # flip-flop clocked by fb never samples bb in the same time step as it moves.
 BB_SETTLE_S = 1e-12
 
-ORDER = {"bb": 0, "ref": 1, "ring": 2, "clk": 3}
+ORDER = {"line": 0, "bb": 1, "ref": 2, "ring": 3, "clk": 4}
+
+# DAC current in fine codes of 0.08 vbp fin: the band DAC's base of 250 fins
+# and its unit of 40 fins, all on the one gate line
+DAC_BASE_CODES = 3125
+DAC_BAND_CODES = 500
+# A collapsed DAC current slows the ring along the fine DAC's gain down to
+# this share of its frequency at the codes.
+RING_FLOOR = 0.05
+# the filtered gate line after a fall of bias_fast, in steps of its time constant
+DECAY_STEP = 0.02
+DECAY_STEPS = 250
 
 
 class Plant:
@@ -30,9 +41,16 @@ class Plant:
     reference at each fb rising edge and shows its sign gains.bbpd_decision_s
     later, as the StrongARM and its latch do. A pin_fine or freeze made
     before that first set_codes holds from the start.
+
+    line, when given, is the DAC gate line's answer to bias_fast as a dict:
+    "table" holds (seconds after a rise of bias_fast, relative change of the
+    DAC current) in time order, each change holding from its time to the
+    next and the last one while bias_fast stays high, and "tau_s" the
+    filter's time constant, over which the change left at a fall decays.
+    set_bias_fast passes bias_fast on.
     """
 
-    def __init__(self, gains, seed, noise=True, start_phase_s=0.0, tree_s=None):
+    def __init__(self, gains, seed, noise=True, start_phase_s=0.0, tree_s=None, line=None):
         if not isinstance(gains, Gains):
             raise TypeError(f"gains must be a Gains, not {type(gains).__name__}")
         self.gains = gains
@@ -64,6 +82,25 @@ class Plant:
         self.clock = deque()
         self.ready = deque()
         self.ring_time = None
+        self.line = self._line(line)
+        self.bias_fast = None
+        self.line_change = 0.0
+        self.line_events = deque()
+
+    @staticmethod
+    def _line(line):
+        if line is None:
+            return None
+        table = [(float(after), float(change)) for after, change in line["table"]]
+        tau = float(line["tau_s"])
+        times = [after for after, _ in table]
+        if not table or times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise ValueError("the gate line's table must be non-empty, from zero on and rising in time")
+        if not all(math.isfinite(change) and change > -1 for _, change in table):
+            raise ValueError("a change of the DAC current must be finite and above -1")
+        if not tau > 0:
+            raise ValueError(f"the filter's time constant must be positive, not {tau}")
+        return {"table": table, "tau_s": tau}
 
     # codes
 
@@ -81,6 +118,25 @@ class Plant:
         self._retune()
         if first:
             self._place()
+
+    def set_bias_fast(self, level):
+        """Take bias_fast from the current time on; with a line, a rise or fall starts its answer."""
+        level = int(level)
+        if level not in (0, 1):
+            raise ValueError(f"bias_fast must be 0 or 1, not {level!r}")
+        previous, self.bias_fast = self.bias_fast, level
+        if self.line is None or previous is None or level == previous:
+            return
+
+        # replay the measured change after a rise, or decay what is left after a fall
+        self.line_events.clear()
+        if level:
+            self.line_events.extend((self.time + after, change) for after, change in self.line["table"])
+        else:
+            tau, start = self.line["tau_s"], self.line_change
+            self.line_events.extend((self.time + step * DECAY_STEP * tau, start * math.exp(-step * DECAY_STEP))
+                                    for step in range(1, DECAY_STEPS + 1))
+            self.line_events.append((self.time + (DECAY_STEPS + 1) * DECAY_STEP * tau, 0.0))
 
     def pin_fine(self, code):
         """Hold the fine DAC at code whatever the DUT sets, as a dead DAC would; None releases it."""
@@ -109,6 +165,9 @@ class Plant:
         if self.pinned_fine is not None:
             fine = self.pinned_fine
         self.base_hz = self.gains.frequency(band, fine)
+        if self.line_change:
+            moved = self.gains.kfine(band) * self.line_change * (DAC_BASE_CODES + DAC_BAND_CODES * band + fine)
+            self.base_hz = max(self.base_hz + moved, RING_FLOOR * self.base_hz)
         self.kp = self.gains.loop_kp(self.base_hz)
         self.current_r = icp * self.gains.icp_unit_a * self.gains.r_ohm if cp_en else 0.0
         if self.frozen_hz is not None:
@@ -181,17 +240,26 @@ class Plant:
             raise RuntimeError("set_codes must come before the first event")
         if self.ready:
             return self.ready.popleft()
-        if self.ring_time is None:
-            self.ring_time = self._next_ring()
+        while True:
+            if self.ring_time is None:
+                self.ring_time = self._next_ring()
 
-        # pick the earliest source
-        choices = [(self._reference_time(), ORDER["ref"], "ref"), (self.ring_time, ORDER["ring"], "ring")]
-        if self.clock:
-            choices.append((self.clock[0][0], ORDER["clk"], "clk"))
-        if self.decisions:
-            choices.append((self.decisions[0][0], ORDER["bb"], "bb"))
-        time, _, kind = min(choices)
-        self._advance(time)
+            # pick the earliest source
+            choices = [(self._reference_time(), ORDER["ref"], "ref"), (self.ring_time, ORDER["ring"], "ring")]
+            if self.clock:
+                choices.append((self.clock[0][0], ORDER["clk"], "clk"))
+            if self.decisions:
+                choices.append((self.decisions[0][0], ORDER["bb"], "bb"))
+            if self.line_events:
+                choices.append((self.line_events[0][0], ORDER["line"], "line"))
+            time, _, kind = min(choices)
+            self._advance(time)
+            if kind != "line":
+                break
+
+            # the gate line moves the ring between events
+            _, self.line_change = self.line_events.popleft()
+            self._retune()
 
         if kind == "bb":
             return self.decisions.popleft()

@@ -6,7 +6,7 @@ import math
 import pytest
 
 from ridal import model
-from ridal.plant import JOHNSON, Plant
+from ridal.plant import DAC_BAND_CODES, DAC_BASE_CODES, JOHNSON, Plant
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -236,6 +236,100 @@ def test_pinned_fine_dac_ignores_the_fine_code():
         fb = rising(events(plant, 30e-9), "fb")
         periods.append(fb[2] - fb[1])
     assert periods[0] == periods[1] == pytest.approx(16 / typical().frequency(20, 300), rel=1e-12)
+
+
+# DAC gate line after bias_fast moves
+
+def line_plant(table, tau_s=25e-6):
+    plant = Plant(typical(), 1, noise=False, line={"table": table, "tau_s": tau_s})
+    plant.set_bias_fast(0)
+    plant.set_codes(20, 512, 12, 0, *divider(16))
+    return plant
+
+
+def run_to(plant, until):
+    while plant.time < until:
+        plant.next_event()
+
+
+def test_rise_replays_the_dac_change_along_the_fine_gain():
+    print("bias_fast rises with the DAC current 10% low for 100 ns, then 1% high")
+    plant = line_plant([(0.0, -0.1), (100e-9, 0.01)])
+    codes = DAC_BASE_CODES + DAC_BAND_CODES * 20 + 512
+    base = typical().frequency(20, 512)
+    run_to(plant, 10e-9)
+    assert plant.frequency() == pytest.approx(base, rel=1e-12)
+    plant.set_bias_fast(1)
+    start = plant.time
+    run_to(plant, start + 50e-9)
+    assert plant.frequency() == pytest.approx(base - 0.1 * codes * 143e3, rel=1e-9)
+    assert plant.frequency() < base
+    run_to(plant, start + 150e-9)
+    assert plant.frequency() == pytest.approx(base + 0.01 * codes * 143e3, rel=1e-9)
+
+    # the last change holds while bias_fast stays high
+    run_to(plant, start + 2e-6)
+    assert plant.frequency() == pytest.approx(base + 0.01 * codes * 143e3, rel=1e-9)
+
+
+def test_fall_decays_the_change_over_the_filter_time():
+    print("bias_fast falls with the DAC current 1% high, filter at 1 us")
+    plant = line_plant([(0.0, 0.01)], tau_s=1e-6)
+    codes = DAC_BASE_CODES + DAC_BAND_CODES * 20 + 512
+    base = typical().frequency(20, 512)
+    plant.set_bias_fast(1)
+    run_to(plant, 100e-9)
+    plant.set_bias_fast(0)
+    fall = plant.time
+    run_to(plant, fall + 1e-6 + 1e-9)
+    assert plant.frequency() - base == pytest.approx(0.01 * codes * 143e3 * math.exp(-1), rel=0.03)
+    run_to(plant, fall + 6e-6)
+    assert plant.frequency() == pytest.approx(base, rel=1e-12)
+
+
+def test_ring_slows_no_further_than_its_floor():
+    print("DAC current 90% low, 400 kHz a fine code")
+    ring = []
+    for band in range(32):
+        low = 2.25e9 + 68e6 * band
+        ring += [(band, 0, low), (band, 1023, low + 400e3 * 1023)]
+    gains = typical(ring=tuple(ring))
+    plant = Plant(gains, 1, noise=False, line={"table": [(0.0, -0.9)], "tau_s": 1e-6})
+    plant.set_bias_fast(0)
+    plant.set_codes(20, 512, 12, 0, *divider(16))
+    plant.set_bias_fast(1)
+    run_to(plant, 10e-9)
+    assert plant.frequency() == pytest.approx(0.05 * gains.frequency(20, 512), rel=1e-12)
+
+
+def test_without_a_line_bias_fast_moves_nothing():
+    print("no gate line given")
+    plant = Plant(typical(), 1, noise=False)
+    plant.set_codes(20, 512, 12, 0, *divider(16))
+    plant.set_bias_fast(0)
+    plant.set_bias_fast(1)
+    run_to(plant, 100e-9)
+    assert plant.frequency() == pytest.approx(typical().frequency(20, 512), rel=1e-12)
+
+
+@pytest.mark.parametrize("line, message", [
+    ({"table": [], "tau_s": 1e-6}, "non-empty"),
+    ({"table": [(1e-9, 0.1), (0.5e-9, 0.1)], "tau_s": 1e-6}, "rising in time"),
+    ({"table": [(-1e-9, 0.1)], "tau_s": 1e-6}, "from zero on"),
+    ({"table": [(0.0, -1.0)], "tau_s": 1e-6}, "above -1"),
+    ({"table": [(0.0, float("nan"))], "tau_s": 1e-6}, "finite"),
+    ({"table": [(0.0, 0.1)], "tau_s": 0.0}, "time constant"),
+])
+def test_garbled_gate_line_fails(line, message):
+    print(f"gate line {line}")
+    with pytest.raises(ValueError, match=message):
+        Plant(typical(), 1, noise=False, line=line)
+
+
+def test_bias_fast_must_be_a_level():
+    print("bias_fast of 2")
+    with pytest.raises(ValueError, match="0 or 1"):
+        Plant(typical(), 1, noise=False).set_bias_fast(2)
 
 
 # bad input
