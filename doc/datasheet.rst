@@ -15,9 +15,11 @@ the pump off. After reset the logic calibrates the loop by itself: it waits abou
 filter of the DAC gate line bypassed, finds the band on ring-cycle counts, measures the fine DAC's gain and sets the pump code and the starting fine code from it,
 then opens the filter's bypass and closes the loop in geared acquisition. The PFD and pump correct each reference cycle through the resistor
 and the transconductor, and the bang-bang detector steps the integral accumulator, whose top ten bits drive the
-fine DAC. ``lock`` rises once the loop sits at the detector's zero. A one-step change of ``ratio`` relocks
-without a search; a larger one searches again. With ``preset_en`` high at reset the logic skips the search and
-calibration and starts from the preset codes, in geared acquisition, or in tracking with ``preset_track``.
+fine DAC. ``lock`` rises once the detector's signs balance and the ring count lies within one clk_div8 edge of
+16 N, so a loop that slips cycles at a smaller frequency error also shows lock. A one-step change of ``ratio``
+relocks without a search. A larger change, or a loss of lock, bypasses the filter again and waits the bias wait
+before it searches. With ``preset_en`` high at reset the logic skips the search and calibration and starts from
+the preset codes, in geared acquisition, or in tracking with ``preset_track``.
 
 Results
 -------
@@ -59,7 +61,9 @@ Ports
        limits of its reading
    * - preset_en, preset_band[4:0], preset_fine[9:0], preset_icp[4:0], preset_track
      - in
-     - presets loaded at reset for benches, and whether to start in tracking rather than geared acquisition
+     - presets loaded at reset for benches, and whether to start in tracking rather than geared acquisition. A
+       preset start from a running loop with a reset shorter than the bias wait can leave the ring off
+       frequency, and tracking does not pull it in.
    * - lock, lol
      - out
      - phase lock, and loss of lock, sticky until reset
@@ -74,8 +78,8 @@ Ports
      - the frequency monitor's held reading in clk_div8 edges, and its flag
    * - bias_fast
      - out (to bias)
-     - high from reset through band search and calibration, when the DAC gate line's filter is bypassed, low
-       from acquisition on
+     - high in reset and from every search request through the bias wait, band search and calibration, when
+       the DAC gate line's filter is bypassed, low from acquisition on
    * - ck[7:0]
      - out
      - eight phases, ck0 at 0 degrees, ck2 at 90 degrees
@@ -179,7 +183,9 @@ the synchronous reset is released.
        the signs and sends a pair of +2 or -2 as a toggle of its own, and a pair of 0 as a third, so that no word
        crosses into clk_div8
    * - sequencer
-     - the modes RESET, SEARCH, CALIBRATE, ACQUIRE, TRACK, RELOCK and FAIL (``ctrl.mode`` 0 to 6)
+     - the modes RESET, SEARCH, CALIBRATE, ACQUIRE, TRACK, RELOCK and FAIL (``ctrl.mode`` 0 to 6); band search
+       starts 24 window ticks after reset, and a search asked for in ACQUIRE, TRACK or RELOCK waits as long in
+       SEARCH with bias_fast high
    * - band_search
      - five successive-approximation steps and a neighbour check on 16-cycle counts; records the band step
    * - gain_cal
@@ -195,7 +201,7 @@ the synchronous reset is released.
        ring cycles (one clk_div8 edge) of 16 N, and the fine code is more than 16 codes from a rail; sticky loss of
        lock on two windows in a row 16 ring cycles off, the sum of the last 256 signs past 224 twice in a row, or
        the fine code within 16 codes of a rail. These rules act only in tracking after lock. A loss of lock starts
-       band search again, and ``lol`` stays set until reset
+       a search again after the bias wait, and ``lol`` stays set until reset
    * - ratio_qual
      - takes the ratio after four equal samples and refuses one outside 10 to 16 (``ratio_bad``)
    * - divider_launch
@@ -222,7 +228,8 @@ code at a rail during acquisition steps the band and recentres the code.
 A one-step change of the ratio relocks. The pump code, the fine gain and the tracking step are rescaled for the
 new N from the span of the new band, the band walks by the recorded band step and the fine code by the calibrated
 gain, then one 16-cycle count runs with the pump off and sets the fine code from its reading. If that landing lies outside the fine range, the band step is derived again from the count
-and the walk is repeated once, without another count, before the gear starts. Any larger change searches again.
+and the walk is repeated once, without another count, before the gear starts. Any larger change searches again,
+after the bias wait.
 P and S leave clk_div8 on the edge at which the ratio is taken and reach the counter on fb's falling edge, one to
 two fb periods later. The launched code arrives at least 573 ps before the next reload at 4.4 GHz (divider bench at
 tt, slow and fast, commit ba2fc4a), so no feedback period loads a mixed code. Note that the path from the
@@ -1340,6 +1347,67 @@ launched from fb, 66 of 67 cases passed (``failures = 0``, ``listed_misses = 1``
 reset, in 128 s of CPU. Against the logic before the launch change, cold starts were the same, the mean of the 45
 passing relock steps rose from 0.822 to 0.835 us and the worst from 0.979 to 0.988 us (walk 16 to 10, step 11 to
 10).
+
+Band search from a running loop
+-------------------------------
+
+A ratio change of more than one step and a loss of lock raise bias_fast from tracking. By then the bias slices'
+gates have faded through Rfade and Rtr has recharged the settling timer, so the wide bypass opens and the sixty
+slices rejoin the diode node with their gates low. The DAC current collapses for about 100 ns and then recovers.
+The sequencer therefore holds such a search in SEARCH with bias_fast high, the pump off and the band held, for
+the same 24 window ticks as after reset (0.37 to 0.38 us), and only then starts band search.
+
+The bias_rise bench (``bias_rise``, every corner) covers both parts. A transistor run of bias, pump, prop and
+both DACs at band 18, fine 437 and pump code 16, with the DACs and prop feeding supplies held at 0.43 V, starts
+from the operating point with bias_fast low and raises it through a kit inverter. The DAC current after the
+rise, as a share of its settled value in 2 ns bins over 700 ns, is replayed by the logic bench's plant after
+every rise of bias_fast, and what is left at a fall decays over Rf Cf. The plant turns the share into fine codes
+with the band DAC's base of 250 fins and unit of 40 fins at 0.08 fin a code, and moves the ring along the fine
+DAC's gain. A cold start raises no edge of bias_fast in the plant, since bias_fast is high from reset, and the
+bias_start bench covers it. ``ctrl`` locks from a cold start at 16 or 10 on the corner's gain set of the logic
+bench (the low set at slow, the high set at fast), then the ratio changes to 12 or 14, or the fine DAC is pinned
+8 MHz off until loss of lock and released, with two noise seeds each. The row ``search_from_lock`` counts the
+cases that do not end in settled lock within 8 us.
+
+Figures from ``signoff sim`` of bias_rise at tt, slow and fast, at commit 92cad63 for the logic without the wait
+and on this release's logic for the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - DAC current against its settled value 30, 100, 200 and 690 ns after the rise, in fine codes
+     - -8,415, -63.6, -7.2, -7.4
+     - -5,465, -929, -5.4, +9.5
+     - -6,855, -32.1, -32.0, -31.9
+   * - Fine code of the DAC current
+     - 87.5 nA
+     - 79.0 nA
+     - 108.1 nA
+   * - Cases without lock, logic without the wait
+     - 2 of 6
+     - 2 of 6
+     - 2 of 6
+   * - Cases without lock, this release
+     - 0 of 6
+     - 0 of 6
+     - 0 of 6
+   * - Change or release to settled lock, worst
+     - 3.92 us
+     - 3.99 us
+     - 3.98 us
+   * - CPU of the bench
+     - 42 s
+     - 42 s
+     - 46 s
+
+Without the wait, ratio 16 to 12 ended at band 16 with ``cal_fail`` for both seeds at every corner, because the
+search's first 16-cycle count at band 16 fell inside the collapse, read the ring slow and kept bit 4. The changes
+from 10 to 14 and the loss of lock locked. With the wait, every case locks 3.78 to 3.99 us after the change or
+the release. The planted fault ``search_at_once`` starts the search at once again and must fail the row.
 
 Random jitter
 -------------

@@ -4,9 +4,10 @@ module sequencer #(
     parameter int ICP_NUM = 108,
     parameter int DC_MIN = 32,
     parameter int DC_DEFAULT = 104,
-    // Bias settling after reset, in ticks of 4 reference cycles
+    // Bias settling before a band search, in ticks of 4 reference cycles
     // The first tick comes about 40 ns after release, so 24 ticks start the
-    // band search 0.417 to 0.440 us after it, at clk_div8 of 584 to 190 MHz.
+    // band search 0.417 to 0.440 us after it, at clk_div8 of 584 to 190 MHz,
+    // and 0.368 to 0.384 us after a search request from the closed loop.
     parameter int SETTLE_TICKS = 24
 ) (
     input  logic        clk,
@@ -95,6 +96,7 @@ module sequencer #(
     logic        learn_lower;
     logic signed [12:0] learn_next;
 
+    logic        search_request, search_hold, search_wait;
     logic        search_start, relock_start, calibrate_start, relock_apply, relock_count, relock_finish;
     logic        rail_step;
     logic        count_start, count_done;
@@ -111,19 +113,26 @@ module sequencer #(
 
     // Mode changes asked for in this cycle
     // A loss of lock searches again from the start, and lol stays set.
-    assign search_start = !reset && (
-        (mode == RESET && !preset_en && tick && settle == 5'(SETTLE_TICKS - 1))
-        || (ratio_jump && mode != RESET && mode != FAIL)
+    // A search asked for while the filter is in waits the bias wait first,
+    // with the bypass open: the bias slices rejoin the gate line with faded
+    // gates, and the DAC current collapses for about 100 ns as they recharge.
+    // Ratio changes during that wait reach the search through ratio_n.
+    assign search_request = !reset && !search_wait && (
+        (ratio_jump && mode != RESET && mode != FAIL)
         || (ratio_step && (mode == SEARCH || mode == CALIBRATE))
         || (lost_lock && mode == TRACK));
-    assign relock_start    = ratio_step && !search_start && (mode == ACQUIRE || mode == TRACK || mode == RELOCK);
+    assign search_hold  = search_request && !bias_fast;
+    assign search_start = !reset && (
+        ((mode == RESET && !preset_en || search_wait) && tick && settle == 5'(SETTLE_TICKS - 1))
+        || (search_request && bias_fast));
+    assign relock_start    = ratio_step && !search_request && (mode == ACQUIRE || mode == TRACK || mode == RELOCK);
     assign calibrate_start = mode == SEARCH && search_done && !search_start;
-    assign relock_apply    = mode == RELOCK && relock_phase == WALK && !relock_start && recentre_ready
+    assign relock_apply    = mode == RELOCK && relock_phase == WALK && !relock_start && !search_request && recentre_ready
                           && !(relock_fine > upper_fine && relock_band != LAST_BAND)
                           && !(relock_fine < lower_fine && relock_band != 5'd0);
     assign relock_count    = relock_apply && !relock_again;
     assign relock_finish   = relock_apply && relock_again;
-    assign rail_step       = mode == ACQUIRE && !relock_start && !search_start && !gear_done && recentre_ready
+    assign rail_step       = mode == ACQUIRE && !relock_start && !search_request && !gear_done && recentre_ready
                           && ((rail_hi && band != LAST_BAND) || (rail_lo && band != 5'd0));
 
     // Count ring cycles for whichever step asks
@@ -160,7 +169,7 @@ module sequencer #(
         .clk        (clk),
         .reset      (reset),
         .start      (calibrate_start),
-        .abort      (search_start),
+        .abort      (search_start || search_hold),
         .follow     (mode == ACQUIRE || mode == TRACK || mode == RELOCK),
         .ratio_n    (ratio_n),
         .home       (search_band),
@@ -280,7 +289,7 @@ module sequencer #(
         fine_value = 10'd512;
         gear_start = 1'b0;
         gear_wide  = 1'b1;
-        if (search_start) begin
+        if (search_start || search_hold) begin
             fine_load = 1'b1;
         end else if (relock_start) begin
 
@@ -311,7 +320,7 @@ module sequencer #(
     // Step the modes
     // bias_fast is registered with each mode change, so the bias filter's
     // bypass never sees a decoding glitch. It is high until the loop closes,
-    // in FAIL too, and again from every band search.
+    // in FAIL too, and again from every search request.
     always_ff @(posedge clk)
         if (reset) begin
             mode             <= RESET;
@@ -319,6 +328,7 @@ module sequencer #(
             band             <= start_band;
             icp              <= start_icp;
             settle           <= 5'd0;
+            search_wait      <= 1'b0;
             cal_fail         <= 1'b0;
             relock_phase     <= WALK;
             relock_again     <= 1'b0;
@@ -343,10 +353,19 @@ module sequencer #(
                 learned <= 1'b0;
 
             if (search_start) begin
-                mode      <= SEARCH;
-                bias_fast <= 1'b1;
-                band      <= search_band;
-                learned   <= 1'b0;
+                mode        <= SEARCH;
+                bias_fast   <= 1'b1;
+                band        <= search_band;
+                learned     <= 1'b0;
+                search_wait <= 1'b0;
+            end else if (search_hold) begin
+
+                // open the bypass and wait for the bias, holding the band
+                mode        <= SEARCH;
+                bias_fast   <= 1'b1;
+                learned     <= 1'b0;
+                search_wait <= 1'b1;
+                settle      <= 5'd0;
             end else if (relock_start) begin
 
                 // add one ratio step of f_ref, continuing a walk under way
@@ -371,7 +390,10 @@ module sequencer #(
                         end else if (tick)
                             settle <= settle + 5'd1;
                     SEARCH:
-                        if (search_band_load) begin
+                        if (search_wait) begin
+                            if (tick)
+                                settle <= settle + 5'd1;
+                        end else if (search_band_load) begin
                             band <= search_band;
                             if (search_done)
                                 mode <= CALIBRATE;
