@@ -1370,7 +1370,7 @@ bench (the low set at slow, the high set at fast), then the ratio changes to 12 
 cases that do not end in settled lock within 8 us.
 
 Figures from ``signoff sim`` of bias_rise at tt, slow and fast, at commit 92cad63 for the logic without the wait
-and on this release's logic for the rest.
+and on the files of commit 843e9ca for the rest.
 
 .. list-table::
    :header-rows: 1
@@ -1690,10 +1690,10 @@ Bench cost
 
 Every bench prints its CPU time (``cpu_s``) and accepted steps (``steps``). The table gives them from the spec
 stage of the clean-clone CI run of commit 3fc0f85, on 8 cores with up to eight simulations at once, and for the
-flow and ring_mc benches, which came after it, from their ``signoff sim`` runs. A run is one corner, or one point
-of a bench that runs several. The osc and model benches run six times, because the doubled-wire rows rerun them.
-The planted faults rerun the logic bench once, the model bench at each corner, the osc bench at each corner, the
-prop bench and the band_ends bench at slow and fast twice. The same code has taken up to twice the CPU on another
+flow, ring_mc and bias_rise benches, which came after it, from their ``signoff sim`` runs. A run is one corner,
+or one point of a bench that runs several. The osc and model benches run six times, because the doubled-wire
+rows rerun them. The planted faults rerun the logic bench once, the model bench at each corner, the osc bench
+and the bias_rise bench at each corner, the prop bench and the band_ends bench at slow and fast twice. The same code has taken up to twice the CPU on another
 machine.
 
 .. list-table::
@@ -1781,6 +1781,12 @@ machine.
        seed; files of commit e977054)
      - 44,189
      - 15.9 min
+   * - bias_rise
+     - 6 (three corners and the planted fault at each)
+     - 36 to 46 s (a transistor run of 700 ns and six closed-loop cases in Icarus; sims at commits 92cad63 and
+       843e9ca)
+     - about 7,200
+     - 4.3 min
    * - prop
      - 6
      - 16 to 34 s
@@ -1800,9 +1806,9 @@ machine.
      -
      -
      -
-     - about 518 min
+     - about 522 min
 
-The sum is over the plan's 480 minutes by about 38, 12.5 of them the gm_mc bench's calibration transients. The loop, lock and ring_mc rows of this release come from
+The sum is over the plan's 480 minutes by about 42, 12.5 of them the gm_mc bench's calibration transients. The loop, lock and ring_mc rows of this release come from
 ``signoff sim`` runs on a machine at a load average near 20, where the same steps cost more CPU than in a CI on
 an idle machine: the loop bench at fast took 321,927 steps against 366,027 with its held run, and ring_mc 70,911
 against 89,286. The spec stage of commit 3fc0f85 printed 464 minutes, and

@@ -851,3 +851,9 @@ start, the quadrature run and the CI's time, and the run that shows each.
        2,372 s on the main line (4,068 s of CPU in all, 50.7 min of wall time at a load average near 20); at tt,
        commit 426325d, 2,377 s and 24.2 min with the transistor run at 1,300 s. A clean-clone CI has not been run
        on these benches.
+   * - J8
+     - A search from a running loop raised bias_fast onto faded slices, the DAC current collapsed during the
+       first count, and 16 to 12 ended in cal_fail.
+     - serious
+     - The search first waits the bias wait.
+     - search_from_lock (bias_rise, every corner).

@@ -403,6 +403,19 @@ Relock over 1 us
    difference was not traced. The trials' figures are therefore samples of the spread, not the bench's figures.
    No row judges relock with doubled wires.
 
+A band search from a running loop
+   After a ratio change of more than one step, ratio 16 to 12 ended at band 16 with ``cal_fail`` and the pump off
+   at tt, slow and fast, for both seeds (bias_rise bench, commit 92cad63). The search raised bias_fast at once from
+   tracking, where the bias slices' gates had faded through Rfade and Rtr had recharged the settling timer, so the
+   wide bypass opened and the sixty slices rejoined the diode node with their gates low. The DAC current fell by
+   5,465 to 8,415 fine codes 30 ns after the rise and recovered within about 200 ns, inside the search's first
+   16-cycle count at band 16, which read the ring slow and kept bit 4. A loss of lock took the same path. The
+   logic bench's plant set the ring from the codes alone, so its search cases had locked, and bias_start covered
+   only the cold start and the fall of bias_fast. The bias_rise bench now replays a transistor run of the rise in
+   the plant, and the sequencer waits the bias wait with bias_fast high before every band search, not only after
+   reset (0 of 6 cases without lock at every corner, commit 843e9ca). The wait does not cover a preset start from a
+   running loop with a reset shorter than the bias wait, and the datasheet says so.
+
 Loop bench
 ----------
 

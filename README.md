@@ -101,8 +101,10 @@ The goal `power_with_logic_mw` adds the logic's power from the flow to the analo
 typical: 1.21 mW and 4.85 mW give 6.06 mW against 13 mW.
 
 The logic calibrates the loop by itself: it searches the band on ring-cycle counts, measures the fine DAC's gain
-and sets the pump code and tracking step from it, acquires phase with a geared integral step, judges lock at the
-detector's zero and relocks after a one-step ratio change. The z-domain model bench measures every gain it needs
+and sets the pump code and tracking step from it, acquires phase with a geared integral step, and judges lock
+from the detector's signs and the ring count. It relocks after a one-step ratio change, and after a larger change
+or a loss of lock it waits the bias wait with the filter bypassed before it searches again. The bias_rise bench
+replays a transistor run of that bypass in the plant and runs those searches at every corner. The z-domain model bench measures every gain it needs
 at each corner and runs the logic in Icarus under cocotb against an event-level plant at those gains. The loop
 bench stands in for the whole transistor loop at every corner: a settling run with a behavioural ring and
 dividers fitted at the corner, and a transistor run started at the detector's zero that takes a 50 ps phase
