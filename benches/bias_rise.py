@@ -34,7 +34,7 @@ BEFORE_NS = 5.0
 TAIL_NS = 20.0
 TMAX = 0.1e-9
 EDGE = 50e-12
-# readings of the current in fine codes, as the issue of the fault gave them
+# times after the rise at which the DAC current is printed in fine codes
 READ_NS = (30.0, 100.0, 200.0, 690.0)
 # The tracking state's operating point fails at reltol 1e-5 and below, so the
 # run takes 1e-4, about one fine code of the DAC current.
