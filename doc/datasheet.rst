@@ -294,10 +294,10 @@ at 0.77 V and 0 C, not the loop's corners.
 .. figure:: plots/logic_layout.png
    :width: 60%
 
-   Routed logic before the frequency monitor was added, 68.45 um square (``scripts/layout_png.py`` from the flow
-   bench under ``signoff sim`` at commit f9ef323).
+   Routed logic, 69.41 um square (``scripts/layout_png.py`` from the flow bench under ``signoff sim`` on the
+   files of commit 843e9ca).
 
-Figures from ``signoff sim`` of the flow bench at commit b3db80a, with the frequency monitor:
+Figures from ``signoff sim`` of the flow bench on the files of commit 843e9ca:
 
 .. list-table::
    :header-rows: 1
@@ -310,23 +310,24 @@ Figures from ``signoff sim`` of the flow bench at commit b3db80a, with the frequ
      - 0
    * - Worst setup slack at slow and fast, 5% derate (``flow_setup_slack``)
      - at least 0 ns
-     - -0.831 ns at slow (missed), +0.091 ns at fast
+     - -1.013 ns at slow (missed), +0.094 ns at fast
    * - Worst hold slack at slow and fast, 5% derate (``flow_hold_slack``)
      - at least 0 ns
-     - +0.050 ns at slow, +0.020 ns at fast
+     - +0.052 ns at slow, +0.022 ns at fast
    * - Power of the routed logic at 800 MHz, typical (``logic_power``)
      - at most 13 mW
-     - 4.85 mW
+     - 5.13 mW
    * - Logic cells, die
      -
-     - 11,322 cells, 69.31 x 69.31 um at 30% utilisation
+     - 11,380 cells, 69.41 x 69.41 um at 30% utilisation
 
-Setup misses at the slow cells. Over 200 endpoints fail there: gain_cal's span taken from the scaled band through
-a multiply and an add in one cycle (-0.83 ns), the integral accumulator's saturating sums (-0.57 ns), the
-shift-and-add divider and multipliers, and the relock's landing code. The logic closes at about 2.1 ns at the slow
-cells, longer than the 1.77 ns period at the band set's top at slow (4.51 GHz), so those paths need pipelining
+Setup misses at the slow cells. The worst path is gain_cal's span taken from the scaled band through a multiply
+and an add in one cycle (-1.01 ns here, -0.83 ns in the run at commit b3db80a before the bias wait ahead of a
+search). At b3db80a over 200 endpoints failed: that path, the integral accumulator's saturating sums (-0.57 ns),
+the shift-and-add divider and multipliers, and the relock's landing code. The logic closes at about 2.1 ns at the
+slow cells, longer than the 1.77 ns period at the band set's top at slow (4.51 GHz), so those paths need pipelining
 before the logic can follow band search to the top bands at slow. Hold is met at both corners. The bench costs
-about 930 s of wall time and 1,610 s of CPU on two threads, about 650 s of it detailed routing, whose first passes meet
+about 1,050 s of wall time and 1,830 s of CPU on two threads, about 650 s of it detailed routing, whose first passes meet
 about 1,840 metal-2 end-of-line violations at every utilisation tried from 30 to 45%.
 
 Corners
@@ -1732,9 +1733,9 @@ machine.
      - 34.5 min
    * - flow (tt)
      - 1
-     - 1,614 s (ORFS on two threads, about 650 s wall of it detailed routing; sim at commit b3db80a)
+     - 1,833 s (ORFS on two threads, 1,046 s of wall time; sim on the files of commit 843e9ca)
      - none
-     - 26.9 min
+     - 30.6 min
    * - ring_mc (tt)
      - 1
      - 817 s (20 seeds at two points, about four cycles of settling and four read; sim at commit 426325d)
@@ -1806,9 +1807,9 @@ machine.
      -
      -
      -
-     - about 522 min
+     - about 526 min
 
-The sum is over the plan's 480 minutes by about 42, 12.5 of them the gm_mc bench's calibration transients. The loop, lock and ring_mc rows of this release come from
+The sum is over the plan's 480 minutes by about 46, 12.5 of them the gm_mc bench's calibration transients. The loop, lock and ring_mc rows of this release come from
 ``signoff sim`` runs on a machine at a load average near 20, where the same steps cost more CPU than in a CI on
 an idle machine: the loop bench at fast took 321,927 steps against 366,027 with its held run, and ring_mc 70,911
 against 89,286. The spec stage of commit 3fc0f85 printed 464 minutes, and

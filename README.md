@@ -122,7 +122,7 @@ line is filtered at 6.4 kHz, with a timed bypass and slices for the cold start. 
   alpha spread by 32.4% a sigma over the gm_mc bench's 20 seeds (`alpha_calibrated_mismatch`), because the held
   reading follows the transconductor's swing where the pulses follow its gm. The logic does not yet calibrate
   alpha this way in this release.
-- The logic misses setup at the kit's slow cells by 0.83 ns at 800 MHz, so its long arithmetic paths need
+- The logic misses setup at the kit's slow cells by 1.01 ns at 800 MHz, so its long arithmetic paths need
   pipelining.
 - Tracking misses at two of the four crossings of `make crossings` (-12.7% and +11.6%).
 
