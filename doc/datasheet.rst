@@ -1354,9 +1354,10 @@ Band search from a running loop
 
 A ratio change of more than one step and a loss of lock raise bias_fast from tracking. By then the bias slices'
 gates have faded through Rfade and Rtr has recharged the settling timer, so the wide bypass opens and the sixty
-slices rejoin the diode node with their gates low. The DAC current collapses for about 100 ns and then recovers.
-The sequencer therefore holds such a search in SEARCH with bias_fast high, the pump off and the band held, for
-the same 24 window ticks as after reset (0.37 to 0.38 us), and only then starts band search.
+slices rejoin the diode node with their gates low. The DAC current collapses and recovers within about 200 ns.
+The sequencer therefore holds such a search in SEARCH with bias_fast high, the pump off, the band held and the
+fine code at mid, for the same 24 window ticks as after reset (0.37 to 0.38 us), and only then starts band
+search.
 
 The bias_rise bench (``bias_rise``, every corner) covers both parts. A transistor run of bias, pump, prop and
 both DACs at band 18, fine 437 and pump code 16, with the DACs and prop feeding supplies held at 0.43 V, starts

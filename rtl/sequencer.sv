@@ -115,7 +115,7 @@ module sequencer #(
     // A loss of lock searches again from the start, and lol stays set.
     // A search asked for while the filter is in waits the bias wait first,
     // with the bypass open: the bias slices rejoin the gate line with faded
-    // gates, and the DAC current collapses for about 100 ns as they recharge.
+    // gates, and the DAC current collapses for up to 200 ns as they recharge.
     // Ratio changes during that wait reach the search through ratio_n.
     assign search_request = !reset && !search_wait && (
         (ratio_jump && mode != RESET && mode != FAIL)
