@@ -29,8 +29,8 @@ corner over the row's crossings and wire loads, the margin of the worst to its l
 where the figure comes from and the run that made it. "CI" names the spec stage of a clean-clone CI run and
 "sim" a ``signoff sim`` run of the bench, each at the commit given. Doubled wire loads stand in for the layout's.
 Rows marked pending are listed with their reasons in ``signoff/pending``. The goal ``power_with_logic_mw`` adds
-the logic's power from the flow to the analog power of the whole loop at typical: 1.21 mW and 4.85 mW give
-6.06 mW against 13 mW.
+the logic's power from the flow to the analog power of the whole loop at typical: 1.21 mW and 5.13 mW give
+6.34 mW against 13 mW.
 
 .. include:: results.rst
 
@@ -1832,3 +1832,8 @@ The clean-clone CI of commit 3fc0f85 took 71 min 55 s on this machine, 3,231 s o
 85 min 23 s. Moving the ISF runs and running the closed-loop cases at once left every model figure unchanged at
 tt and fast at both wire loads (``signoff sim`` at commit 7151188), and took the closed-loop cases at fast from
 about 2 minutes to 45 to 75 seconds under load.
+
+The clean-clone CI of commit 95d4251 took 92 min 40 s on this machine, 4,398 s of it the spec stage and 1,148 s
+the planted faults. Its spec stage printed 601 minutes of CPU, far over the plan's 480, with the loop bench at
+fast at 3,407 s, the lock bench at 2,716 s, and the osc, model, divider and ring_mc runs about a fifth to a half above the
+table's figures. The last job of the spec stage was gm_mc, which ended 7 minutes after the flow bench.

@@ -22,6 +22,7 @@ SOURCES = {
     "monitor_ref": "Python reference",
     "logic": "logic bench (Icarus)",
     "flow": "routed logic (flow)",
+    "bias_rise": "logic on the plant, DAC current from a transistor run",
 }
 SETTLING_ROWS = {"lock_every_corner", "settle_signs"}
 SETTLING = "settling run, behavioural ring fitted at the corner"
