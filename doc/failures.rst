@@ -416,6 +416,13 @@ A band search from a running loop
    reset (0 of 6 cases without lock at every corner, commit 843e9ca). The wait does not cover a preset start from a
    running loop with a reset shorter than the bias wait, and the datasheet says so.
 
+No operating point for the tracking state at tight tolerances
+   The bias_rise bench's first transient, at bias_start's reltol of 1e-6, found no operating point of bias,
+   pump, prop and both DACs with bias_fast low (gmin and source stepping failed at tt), and reltol 1e-5 failed
+   too. At fast (-40 C) the operating point at fine 0 and 1023 failed even at the default tolerances. The
+   bench now runs at reltol 1e-4, about one fine code of the DAC current, with the corner's node shunt
+   (10 Gohm below 0 C).
+
 Loop bench
 ----------
 
